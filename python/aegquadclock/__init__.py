@@ -1,0 +1,1 @@
+"""aegquadclock models and measurements"""

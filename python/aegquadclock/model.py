@@ -1,0 +1,409 @@
+"""Edge-by-edge loop model"""
+
+from dataclasses import dataclass
+from typing import NamedTuple
+
+import numpy as np
+
+try:
+    import numba
+except ImportError:
+    numba = None
+
+REFERENCE_HZ = 125e6
+DIVIDE = 32
+FRACTION_BITS = 16
+ONE = 1 << FRACTION_BITS
+FINE_CODES = 2048
+WORD_MAX = (FINE_CODES - 1) << FRACTION_BITS
+GAIN_LIMIT = 1 << 24
+PIPELINE_DEPTH = 2
+PROPORTIONAL_GEAR = 4
+INTEGRAL_GEAR = 16
+
+# First-cut oscillator formula
+F_HIGH = 4.35e9
+C_COARSE = 23e-15
+C_FINE = 55e-18
+C_FIXED = 1.97e-12
+
+# Tracking gains as fractional frequency steps, set for 2.0 MHz at sigma 0.35 ps
+KP_KF = 4.15e-6
+KI_KF = 3.49e-8
+
+# Jitter-transfer tones
+TONES_HZ = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
+                     2.2, 2.4, 2.7, 3.0, 3.5, 4.0, 5.0]) * 1e6
+
+
+class LoopRecord(NamedTuple):
+    phase_error: np.ndarray
+    decision: np.ndarray
+    fine: np.ndarray
+    integral: np.ndarray
+
+
+@dataclass(frozen=True)
+class LoopSettings:
+    kp: int
+    ki: int
+    acquisition: bool = False
+    sigma: float = 0.0
+    offset: float = 0.0
+    seed: int = 1
+    reference_hz: float = REFERENCE_HZ
+    divide: int = DIVIDE
+
+    @property
+    def reference_period(self):
+        return 1.0 / self.reference_hz
+
+    def steps(self):
+        """Proportional and integral steps in fine LSB with 16 fractional bits, gear applied."""
+        for name, gain in (("kp", self.kp), ("ki", self.ki)):
+            if int(gain) != gain or not 0 <= gain < GAIN_LIMIT:
+                raise ValueError(f"{name} = {gain} is not a 24-bit unsigned count")
+        if self.acquisition:
+            return int(self.kp) * PROPORTIONAL_GEAR, int(self.ki) * INTEGRAL_GEAR
+        return int(self.kp), int(self.ki)
+
+
+# Oscillator tuning
+
+def dco_frequency(coarse, fine, f_high=F_HIGH, c_coarse=C_COARSE, c_fine=C_FINE, c_fixed=C_FIXED):
+    """Oscillator frequency of a code from the tank's capacitance."""
+    coarse = np.asarray(coarse, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    return f_high / np.sqrt(1.0 + (coarse * c_coarse + fine * c_fine) / c_fixed)
+
+
+def fine_table(coarse, **formula):
+    """Frequency of every fine code in one coarse band."""
+    return dco_frequency(coarse, np.arange(FINE_CODES), **formula)
+
+
+def _table(table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (FINE_CODES,):
+        raise ValueError(f"fine table must hold {FINE_CODES} frequencies, not shape {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("fine table holds a frequency that is not positive and finite")
+    return table
+
+
+def lock_integral(table, target_hz):
+    """Integral word (16 fractional bits) whose fine position gives target_hz in one band."""
+    table = _table(table)
+    if np.any(np.diff(table) >= 0):
+        raise ValueError("fine table must fall with every code to be inverted")
+    if not table[-1] <= target_hz <= table[0]:
+        raise ValueError(f"{target_hz / 1e9:.4f} GHz lies outside the band")
+    position = np.interp(target_hz, table[::-1], np.arange(FINE_CODES)[::-1].astype(float))
+    return int(round(position * ONE))
+
+
+def lock_codes(target_hz, tables=None):
+    """Coarse band and integral word for target_hz with the fine code nearest mid-scale."""
+    if tables is None:
+        tables = [fine_table(coarse) for coarse in range(32)]
+    best = None
+    for coarse, table in enumerate(tables):
+        try:
+            integral = lock_integral(table, target_hz)
+        except ValueError:
+            continue
+        distance = abs(integral - (FINE_CODES // 2) * ONE)
+        if best is None or distance < best[2]:
+            best = (coarse, integral, distance)
+    if best is None:
+        raise ValueError(f"no band reaches {target_hz / 1e9:.4f} GHz")
+    return best[0], best[1]
+
+
+def fine_gain(table, integral):
+    """Fractional frequency step of one fine LSB at the integral word's code."""
+    table = _table(table)
+    code = min(int(integral) >> FRACTION_BITS, FINE_CODES - 2)
+    return float((table[code] - table[code + 1]) / table[code])
+
+
+def gains(kf, kp_kf=KP_KF, ki_kf=KI_KF):
+    """Kp and Ki counts (16 fractional bits) that give the tracking gains for a fine gain kf."""
+    if not np.isfinite(kf) or kf <= 0:
+        raise ValueError(f"fine gain {kf} is not positive")
+    return int(round(kp_kf / kf * ONE)), int(round(ki_kf / kf * ONE))
+
+
+# Kernels, built once in Python and once compiled
+
+def _kernels(jit):
+
+    @jit
+    def filter_step(integral, accumulator, early, kp_step, ki_step):
+        sign = 1 if early else -1
+
+        # Integrate, then add the proportional step
+        integral = min(max(integral + sign * ki_step, 0), WORD_MAX)
+        word = min(max(integral + sign * kp_step, 0), WORD_MAX)
+
+        # Carry of the first-order modulator adds one LSB
+        total = accumulator + (word & (ONE - 1))
+        accumulator = total & (ONE - 1)
+        fine = (word >> FRACTION_BITS) + (total >> FRACTION_BITS)
+        return integral, accumulator, fine
+
+    @jit
+    def run_filter(decisions, kp_step, ki_step, integral, accumulator, early_held, fine_out, integral_out):
+        fine = integral >> FRACTION_BITS
+        for n in range(decisions.size):
+            fine_out[n] = fine
+            integral_out[n] = integral
+            integral, accumulator, fine = filter_step(integral, accumulator, early_held, kp_step, ki_step)
+            early_held = decisions[n]
+
+    @jit
+    def run_loop(frequency, period, divide, kp_step, ki_step, integral, accumulator, early_held,
+                 lead, reference_phase, jitter, offset, phase_error, decision, fine_out, integral_out):
+        fine = integral >> FRACTION_BITS
+        previous = frequency[fine]
+        for n in range(reference_phase.size):
+            current = frequency[fine]
+
+            # Time the fb edge from the oscillator's lead at the ref grid. An edge that has
+            # already passed fell in the previous interval, so it is timed at that frequency.
+            if lead >= 0.0:
+                error = -lead / previous - reference_phase[n]
+            else:
+                error = -lead / current - reference_phase[n]
+            early = 1 if error + jitter[n] < offset else 0
+
+            phase_error[n] = error
+            decision[n] = early
+            fine_out[n] = fine
+            integral_out[n] = integral
+
+            # Advance one reference period, then update the bank. early_held is the capture
+            # flop, so this decision reaches the bank at the edge after next.
+            lead += current * period - divide
+            previous = current
+            integral, accumulator, fine = filter_step(integral, accumulator, early_held, kp_step, ki_step)
+            early_held = early
+
+    return filter_step, run_filter, run_loop
+
+
+_PYTHON = _kernels(lambda function: function)
+_COMPILED = _kernels(numba.njit) if numba is not None else None
+
+
+def _engine(compiled):
+    if compiled is None:
+        compiled = _COMPILED is not None
+    if compiled and _COMPILED is None:
+        raise ValueError("numba is not installed")
+    return _COMPILED if compiled else _PYTHON
+
+
+def _state(integral, accumulator):
+    if int(integral) != integral or not 0 <= integral <= WORD_MAX:
+        raise ValueError(f"integral {integral} is outside 0..{WORD_MAX}")
+    if int(accumulator) != accumulator or not 0 <= accumulator < ONE:
+        raise ValueError(f"accumulator {accumulator} is outside 0..{ONE - 1}")
+    return int(integral), int(accumulator)
+
+
+# Filter alone
+
+def run_filter(decisions, settings, integral, accumulator=0, previous_decision=0, compiled=None):
+    """Fine code and integral after each ref edge for a given decision sequence.
+
+    Entry n is the state after edge n. The integral word and an empty modulator are
+    loaded at edge 0 (a preset), previous_decision is the one captured at that edge,
+    and decision n reaches the fine code at edge n + 2.
+    """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0:
+        raise ValueError("decisions must be a non-empty one-dimensional list")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    integral, accumulator = _state(integral, accumulator)
+    kp_step, ki_step = settings.steps()
+    fine_out = np.empty(decisions.size, dtype=np.int64)
+    integral_out = np.empty(decisions.size, dtype=np.int64)
+    _engine(compiled)[1](decisions.astype(np.int64), kp_step, ki_step, integral, accumulator,
+                         int(bool(previous_decision)), fine_out, integral_out)
+    return fine_out, integral_out
+
+
+# Closed loop
+
+def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
+             previous_decision=None, reference_phase=None, compiled=None):
+    """Run the loop for a number of reference cycles from a preset.
+
+    phase_error is fb edge 0 minus ref edge 0 in seconds (positive when fb is late).
+    previous_decision is the detector output captured at edge 0, by default the one
+    that the starting phase error gives without jitter. reference_phase (seconds per
+    cycle) moves the reference edges, positive when late. The oscillator's own edges
+    are the output, so the fb phase against the ideal grid is phase_error + reference_phase.
+    """
+    table = _table(table)
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles = {cycles} is not a positive count")
+    cycles = int(cycles)
+    if not np.isfinite(settings.sigma) or settings.sigma < 0:
+        raise ValueError(f"sigma {settings.sigma} is not a jitter")
+    if not np.isfinite(phase_error) or abs(phase_error) >= settings.reference_period / 2:
+        raise ValueError(f"phase error {phase_error} is outside half a reference period")
+    integral, accumulator = _state(integral, accumulator)
+    kp_step, ki_step = settings.steps()
+
+    if reference_phase is None:
+        reference_phase = np.zeros(cycles)
+    reference_phase = np.asarray(reference_phase, dtype=float)
+    if reference_phase.shape != (cycles,) or not np.all(np.isfinite(reference_phase)):
+        raise ValueError("reference phase must hold one finite value a cycle")
+    jitter = np.zeros(cycles)
+    if settings.sigma > 0:
+        jitter = settings.sigma * np.random.default_rng(settings.seed).standard_normal(cycles)
+    if previous_decision is None:
+        previous_decision = phase_error < settings.offset
+
+    # Oscillator lead at edge 0, in oscillator cycles
+    lead = -(phase_error + reference_phase[0]) * table[integral >> FRACTION_BITS]
+
+    record = LoopRecord(np.empty(cycles), np.empty(cycles, dtype=np.int64),
+                        np.empty(cycles, dtype=np.int64), np.empty(cycles, dtype=np.int64))
+    _engine(compiled)[2](table, settings.reference_period, float(settings.divide), kp_step, ki_step,
+                         integral, accumulator, int(bool(previous_decision)), lead, reference_phase,
+                         jitter, float(settings.offset), *record)
+    return record
+
+
+# Jitter transfer
+
+def jitter_transfer(settings, table, integral, frequencies_hz=TONES_HZ, amplitude=0.1e-12,
+                    cycles=1 << 20, settle=1 << 13, compiled=None):
+    """Closed-loop transfer from reference phase to oscillator phase at each frequency.
+
+    Every tone is moved to the nearest whole number of periods in the record and
+    measured by correlation over `cycles` after `settle`. Returns (frequencies, complex gain).
+    """
+    frequencies_hz = np.atleast_1d(np.asarray(frequencies_hz, dtype=float))
+    if frequencies_hz.size == 0 or np.any(frequencies_hz <= 0):
+        raise ValueError("tone frequencies must be positive")
+    period = settings.reference_period
+    length = cycles * period
+    bins = np.round(frequencies_hz * length).astype(int)
+    if np.any(bins < 1) or np.any(bins >= cycles // 2):
+        raise ValueError("a tone lies outside the record's resolution")
+
+    index = np.arange(settle + cycles)
+    window = slice(settle, None)
+    gain = np.empty(bins.size, dtype=complex)
+    for number, tone in enumerate(bins):
+        reference = amplitude * np.sin(2 * np.pi * tone * index / cycles)
+        record = simulate(settings, table, settle + cycles, integral,
+                          reference_phase=reference, compiled=compiled)
+        output = record.phase_error + reference
+        carrier = np.exp(-2j * np.pi * tone * index[window] / cycles)
+        gain[number] = np.sum(output[window] * carrier) / np.sum(reference[window] * carrier)
+    return bins / length, gain
+
+
+def bandwidth(frequencies_hz, gain):
+    """-3 dB frequency (log-interpolated, beyond the peak) and peaking in dB of a transfer."""
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    level = 20 * np.log10(np.abs(np.asarray(gain)))
+    if frequencies_hz.size < 2 or np.any(np.diff(frequencies_hz) <= 0):
+        raise ValueError("frequencies must rise and number at least two")
+    if not np.all(np.isfinite(level)):
+        raise ValueError("transfer holds a zero or non-finite gain")
+    peak = int(np.argmax(level))
+    below = np.flatnonzero(level[peak:] < -3.0)
+    if below.size == 0:
+        raise ValueError("the transfer never falls 3 dB below its low-frequency level")
+    upper = peak + below[0]
+    if upper == 0:
+        raise ValueError("the transfer is already 3 dB down at the lowest tone")
+    lower = upper - 1
+    fraction = (-3.0 - level[lower]) / (level[upper] - level[lower])
+    corner = np.exp(np.log(frequencies_hz[lower]) + fraction * np.log(frequencies_hz[upper] / frequencies_hz[lower]))
+    return float(corner), float(max(level[peak], 0.0))
+
+
+# Lock and agreement
+
+def lock_cycle(phase_error, decision, reference_period=1 / REFERENCE_HZ, window=64,
+               ppm=100.0, longest_run=16, phase_limit=20e-12):
+    """First cycle ending a window that meets the lock criterion, and the first after which all do.
+
+    Over a window of cycles the fb period (from fb edge n - window to n) must be within
+    ppm of the reference's, no run of equal decisions inside it longer than longest_run,
+    and every phase error within phase_limit. Returns (-1, -1) when no window meets it.
+    """
+    phase_error = np.asarray(phase_error, dtype=float)
+    decision = np.asarray(decision)
+    if phase_error.ndim != 1 or phase_error.shape != decision.shape:
+        raise ValueError("phase error and decision records differ in shape")
+    if phase_error.size <= window:
+        raise ValueError(f"{phase_error.size} cycles recorded, more than {window} needed")
+    if not np.all(np.isfinite(phase_error)):
+        raise ValueError("phase error holds NaN or infinite values")
+
+    # Length of the run of equal decisions ending at each cycle
+    run = np.ones(decision.size, dtype=np.int64)
+    for n in range(1, decision.size):
+        if decision[n] == decision[n - 1]:
+            run[n] = run[n - 1] + 1
+
+    good = np.zeros(decision.size, dtype=bool)
+    drift_limit = ppm * 1e-6 * reference_period * window
+    for n in range(window, decision.size):
+        start = n - window + 1
+        inside = np.minimum(run[start:n + 1], np.arange(1, window + 1))
+        good[n] = (abs(phase_error[n] - phase_error[n - window]) <= drift_limit
+                   and inside.max() <= longest_run
+                   and np.all(np.abs(phase_error[start:n + 1]) <= phase_limit))
+    passing = np.flatnonzero(good)
+    if passing.size == 0:
+        return -1, -1
+    if not good[-1]:
+        return int(passing[0]), -1
+    failing = np.flatnonzero(~good[window:])
+    holds = window + failing[-1] + 1 if failing.size else window
+    return int(passing[0]), int(holds)
+
+
+def model_error_pct(model, transistors, model_step=0, transistor_step=0, cycles=None):
+    """RMS difference of two per-cycle phase-error records, as % of the transistors' RMS.
+
+    The records are aligned so that model[model_step] and transistors[transistor_step]
+    are the step's cycle. The comparison covers `cycles` cycles from the step, by
+    default all the transistor record holds after it, and the model must cover them.
+    """
+    if model is None or transistors is None:
+        raise ValueError("a phase-error record is missing")
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or transistors.ndim != 1:
+        raise ValueError("phase-error records must be one-dimensional")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise ValueError("a phase-error record holds NaN or infinite values")
+    for name, step, record in (("model", model_step, model), ("transistor", transistor_step, transistors)):
+        if int(step) != step or not 0 <= step < record.size:
+            raise ValueError(f"{name} step cycle {step} is outside its record of {record.size}")
+    if cycles is None:
+        cycles = transistors.size - transistor_step
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"{cycles} cycles to compare, at least 2 needed")
+    for name, step, record in (("model", model_step, model), ("transistor", transistor_step, transistors)):
+        if record.size - step < cycles:
+            raise ValueError(f"{name} record holds {record.size - step} cycles after the step, {cycles} needed")
+
+    reference = transistors[transistor_step:transistor_step + cycles]
+    scale = np.sqrt(np.mean(reference**2))
+    if scale == 0:
+        raise ValueError("the transistor record is all zero")
+    difference = model[model_step:model_step + cycles] - reference
+    return float(100.0 * np.sqrt(np.mean(difference**2)) / scale)

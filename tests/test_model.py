@@ -1,0 +1,310 @@
+"""Loop model tests"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aegquadclock import model
+
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "loop_filter.sv"
+ONE = model.ONE
+
+
+@pytest.fixture(scope="module")
+def band():
+    coarse, integral = model.lock_codes(4.0e9)
+    table = model.fine_table(coarse)
+    return coarse, integral, table
+
+
+# Oscillator tuning
+
+def test_formula_and_lock_codes(band):
+    coarse, integral, table = band
+    assert model.dco_frequency(0, 0) == pytest.approx(4.35e9)
+    assert coarse == 13
+    assert integral / ONE == pytest.approx(1106.05, abs=0.01)
+    assert np.interp(integral / ONE, np.arange(2048), table) == pytest.approx(4.0e9, rel=1e-7)
+    kf = model.fine_gain(table, integral)
+    print(f"lock at coarse {coarse}, fine {integral / ONE:.3f}, Kf {kf:.4e}")
+    assert kf == pytest.approx(1.180e-5, rel=0.01)
+
+
+# Open loop
+
+def test_frequency_offset_ramps_phase(band):
+    _, _, table = band
+    code = 1100
+    offset = 50e-6
+    settings = model.LoopSettings(0, 0, reference_hz=table[code] / 32 / (1 + offset))
+    record = model.simulate(settings, table, 200, code * ONE, phase_error=10e-12)
+    slope = np.diff(record.phase_error)
+    expected = -settings.reference_period * offset / (1 + offset)
+    print(f"phase slope {slope.mean() * 1e12:.4f} ps a cycle, expected {expected * 1e12:.4f}")
+    assert np.allclose(slope, expected, rtol=1e-6)
+    assert np.all(record.fine == code)
+
+    # A fast oscillator pulls fb ahead, so the detector turns early
+    assert record.decision[0] == 0 and record.decision[-1] == 1
+
+
+def test_early_run_lowers_frequency(band):
+    _, integral, table = band
+    settings = model.LoopSettings(kp=ONE, ki=ONE // 8)
+    fine, integrals = model.run_filter(np.ones(64, dtype=int), settings, integral, previous_decision=1)
+    assert np.array_equal(integrals, integral + settings.ki * np.arange(64))
+    assert fine[-1] > fine[1]
+    assert table[fine[-1]] < table[fine[1]]
+
+    # Closed loop, fb early by 30 ps
+    record = model.simulate(settings, table, 40, integral, phase_error=-30e-12)
+    assert np.all(record.decision[:20] == 1)
+    assert np.all(np.diff(record.phase_error[2:20]) > 0)
+
+
+def test_pipeline_depth_is_two(band):
+    _, _, table = band
+    settings = model.LoopSettings(kp=ONE, ki=0)
+    quiet = np.zeros(100, dtype=int)
+    marked = quiet.copy()
+    marked[50] = 1
+    fine_quiet, _ = model.run_filter(quiet, settings, 1000 * ONE)
+    fine_marked, _ = model.run_filter(marked, settings, 1000 * ONE)
+    changed = np.flatnonzero(fine_quiet != fine_marked)
+    assert model.PIPELINE_DEPTH == 2
+    assert np.array_equal(changed, [50 + model.PIPELINE_DEPTH])
+    assert fine_marked[52] - fine_quiet[52] == 2
+
+    # The closed loop drives its bank through the same pipeline
+    _, integral, _ = band
+    settings = model.LoopSettings(kp=20000, ki=300, sigma=0.35e-12)
+    record = model.simulate(settings, table, 2000, integral, phase_error=5e-12)
+    fine, integrals = model.run_filter(record.decision, settings, integral, previous_decision=0)
+    assert np.array_equal(fine, record.fine) and np.array_equal(integrals, record.integral)
+
+
+def test_dsm_average_equals_fraction():
+    fraction = 19661
+    settings = model.LoopSettings(0, 0)
+    decisions = np.random.default_rng(3).integers(0, 2, ONE + 1)
+    fine, _ = model.run_filter(decisions, settings, 1000 * ONE + fraction)
+    assert fine[0] == 1000
+    assert set(np.unique(fine[1:])) == {1000, 1001}
+    assert int(np.sum(fine[1:ONE + 1])) == 1000 * ONE + fraction
+
+
+def test_saturation(band):
+    settings = model.LoopSettings(kp=ONE, ki=ONE, acquisition=True)
+    fine, integrals = model.run_filter(np.ones(300, dtype=int), settings, 2000 * ONE)
+    assert integrals.max() == model.WORD_MAX and fine.max() == 2047
+    fine, integrals = model.run_filter(np.zeros(300, dtype=int), settings, 40 * ONE)
+    assert integrals.min() == 0 and fine.min() == 0
+
+
+def test_seed_reproducible(band):
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    runs = [model.simulate(model.LoopSettings(kp, ki, sigma=0.35e-12, seed=seed), table, 3000, integral, 20e-12)
+            for seed in (7, 7, 8)]
+    for first, second in zip(runs[0], runs[1]):
+        assert np.array_equal(first, second)
+    assert not np.array_equal(runs[0].decision, runs[2].decision)
+
+
+def test_compiled_matches_python(band):
+    if model.numba is None:
+        pytest.fail("numba is not installed, so the compiled loop cannot be checked")
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    for acquisition in (False, True):
+        settings = model.LoopSettings(kp, ki, acquisition=acquisition, sigma=0.35e-12, offset=0.2e-12)
+        modulation = 0.1e-12 * np.sin(np.arange(5000) / 40)
+        compiled = model.simulate(settings, table, 5000, integral, 20e-12, reference_phase=modulation, compiled=True)
+        python = model.simulate(settings, table, 5000, integral, 20e-12, reference_phase=modulation, compiled=False)
+        for first, second in zip(compiled, python):
+            assert np.array_equal(first, second)
+
+
+def test_bad_input(band):
+    _, integral, table = band
+    settings = model.LoopSettings(1000, 10)
+    cases = [
+        lambda: model.simulate(settings, table, 0, integral),
+        lambda: model.simulate(settings, table[:100], 10, integral),
+        lambda: model.simulate(settings, np.where(np.arange(2048) == 5, np.nan, table), 10, integral),
+        lambda: model.simulate(settings, table, 10, model.WORD_MAX + 1),
+        lambda: model.simulate(settings, table, 10, integral, phase_error=5e-9),
+        lambda: model.simulate(settings, table, 10, integral, reference_phase=np.zeros(9)),
+        lambda: model.simulate(model.LoopSettings(-1, 0), table, 10, integral),
+        lambda: model.simulate(model.LoopSettings(1 << 24, 0), table, 10, integral),
+        lambda: model.simulate(model.LoopSettings(0, 0, sigma=np.nan), table, 10, integral),
+        lambda: model.run_filter([0, 2, 1], settings, integral),
+        lambda: model.run_filter([], settings, integral),
+        lambda: model.lock_codes(5.0e9),
+    ]
+    for case in cases:
+        with pytest.raises(ValueError):
+            case()
+
+
+# Filter against the logic
+
+def test_filter_matches_rtl(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not installed, so the filter cannot be checked against the logic")
+    if not RTL.is_file():
+        pytest.fail(f"{RTL} is missing")
+
+    rng = np.random.default_rng(11)
+    cases = [
+        ("tracking", 23042, 194, 0, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("acquisition", 23042, 194, 1, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("runs", 40000, 900, 1, 1024 * ONE, np.repeat(rng.integers(0, 2, 60), 25)),
+        ("top", (1 << 24) - 1, (1 << 24) - 1, 1, 2040 * ONE, np.r_[np.ones(50, int), np.zeros(20, int)]),
+        ("bottom", (1 << 24) - 1, (1 << 24) - 1, 1, 9 * ONE, np.r_[np.zeros(50, int), np.ones(20, int)]),
+    ]
+    for name, kp, ki, gear, preset, decisions in cases:
+        print(f"comparing {name} over {decisions.size} cycles")
+        (tmp_path / "decisions.txt").write_text("".join(f"{int(d)}\n" for d in decisions))
+        bench = tmp_path / "bench.sv"
+        bench.write_text(f"""`timescale 1ns/1ps
+module bench;
+  logic ref_clk = 0, rst_n = 0, early = 0, preset_load = 0;
+  logic [4:0] coarse;
+  logic [10:0] fine;
+  logic fine_end;
+  logic decisions [0:{decisions.size - 1}];
+  integer n;
+  loop_filter dut (.ref_clk(ref_clk), .rst_n(rst_n), .early(early), .kp(24'd{kp}), .ki(24'd{ki}),
+    .gear(1'b{gear}), .preset_load(preset_load), .preset_coarse(5'd13), .preset_integral(27'd{preset}),
+    .coarse(coarse), .fine(fine), .fine_end(fine_end));
+  always #4 ref_clk = ~ref_clk;
+  initial begin
+    $readmemb("{tmp_path / 'decisions.txt'}", decisions);
+    #1 rst_n = 1;
+    preset_load = 1;
+    for (n = 0; n < {decisions.size}; n = n + 1) begin
+      @(posedge ref_clk);
+      #1 preset_load = 0;
+      early = decisions[n];
+      $display("%0d %0d", fine, dut.integral);
+    end
+    $finish;
+  end
+endmodule
+""")
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench), str(RTL)],
+                               capture_output=True, text=True)
+        assert build.returncode == 0, build.stderr
+        run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, cwd=tmp_path)
+        assert run.returncode == 0, run.stderr
+        rows = [line.split() for line in run.stdout.splitlines() if line[:1].isdigit()]
+        logic = np.array(rows, dtype=np.int64)
+        assert logic.shape == (decisions.size, 2)
+
+        # The logic's first update takes the reset value of its capture flop, a late decision
+        fine, integral = model.run_filter(decisions, model.LoopSettings(kp, ki, acquisition=bool(gear)),
+                                          preset, previous_decision=0)
+        mismatch = np.flatnonzero((logic[:, 0] != fine) | (logic[:, 1] != integral))
+        assert mismatch.size == 0, f"{name}: first mismatch at cycle {mismatch[0]}"
+
+
+# Bandwidth and lock measurements
+
+def test_bandwidth_known_answer():
+    frequencies = np.logspace(5, 7.5, 60)
+    first_order = 1 / (1 + 1j * frequencies / 2e6)
+    corner, peaking = model.bandwidth(frequencies, first_order)
+    assert corner == pytest.approx(2e6, rel=0.01)
+    assert peaking == 0.0
+
+    # Second order with a zero, damping 0.5
+    x = 1j * frequencies / 1e6
+    second_order = (1 + x) / (1 + x + x**2)
+    corner, peaking = model.bandwidth(frequencies, second_order)
+    assert corner == pytest.approx(1e6 * np.sqrt(1.5 + np.sqrt(3.25)), rel=0.01)
+    dense = 1j * np.logspace(-1, 1, 20001)
+    assert peaking == pytest.approx(np.max(20 * np.log10(np.abs((1 + dense) / (1 + dense + dense**2)))), abs=0.1)
+
+    with pytest.raises(ValueError):
+        model.bandwidth(frequencies, np.ones(frequencies.size))
+
+
+def test_jitter_transfer_shape(band):
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    settings = model.LoopSettings(kp, ki, sigma=0.35e-12)
+    frequencies, gain = model.jitter_transfer(settings, table, integral, [0.2e6, 2e6, 20e6], cycles=1 << 15)
+    level = 20 * np.log10(np.abs(gain))
+    print("jitter transfer " + ", ".join(f"{f / 1e6:.2f} MHz {g:.2f} dB" for f, g in zip(frequencies, level)))
+    assert abs(level[0]) < 1.5
+    assert -6.0 < level[1] < 0.0
+    assert level[2] < -12.0
+
+
+def test_lock_cycle_known_answer():
+    cycles = 400
+    decision = np.tile([0, 1], cycles // 2)
+    decision[:150] = 1
+    phase_error = np.zeros(cycles)
+    phase_error[:100] = 30e-12
+    first, holds = model.lock_cycle(phase_error, decision)
+    assert (first, holds) == (150 + 63 - 16, 150 + 63 - 16)
+
+    # A late excursion keeps lock from holding
+    phase_error[390] = 25e-12
+    assert model.lock_cycle(phase_error, decision) == (197, -1)
+
+    # A frequency error of 200 ppm fails the period check
+    ramp = np.arange(cycles) * 200e-6 * 8e-9 - 10e-12
+    assert model.lock_cycle(ramp, np.tile([0, 1], cycles // 2))[0] == -1
+
+    with pytest.raises(ValueError):
+        model.lock_cycle(np.zeros(64), np.zeros(64))
+
+
+def test_settles_from_20ps_step(band):
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    for acquisition, bound in ((False, 800), (True, 300)):
+        record = model.simulate(model.LoopSettings(kp, ki, acquisition=acquisition), table, 3000, integral, 20e-12)
+        first, holds = model.lock_cycle(record.phase_error, record.decision)
+        print(f"{'acquisition' if acquisition else 'tracking'} gear locks after {holds} cycles")
+        assert 0 < holds < bound
+
+
+# Agreement with transistors
+
+def test_model_error_known_answer():
+    transistors = 20e-12 * np.exp(-np.arange(300) / 60.0) * np.cos(np.arange(300) / 9.0)
+    assert model.model_error_pct(transistors, transistors) == 0.0
+    assert model.model_error_pct(1.5 * transistors, transistors) == pytest.approx(50.0, rel=1e-12)
+    assert model.model_error_pct(0.5 * transistors, transistors) == pytest.approx(50.0, rel=1e-12)
+
+    # Aligned on the step's cycle, with a longer model record
+    padded = np.r_[np.zeros(25), 1.5 * transistors, np.zeros(100)]
+    assert model.model_error_pct(padded, transistors, model_step=25) == pytest.approx(50.0, rel=1e-12)
+    shifted = np.r_[np.full(10, 1e-12), transistors]
+    assert model.model_error_pct(padded, shifted, model_step=25, transistor_step=10) == pytest.approx(50.0, rel=1e-12)
+    assert model.model_error_pct(padded, transistors) > 50.0
+
+
+def test_model_error_bad_input():
+    transistors = np.linspace(1e-12, 20e-12, 100)
+    cases = [
+        (transistors[:80], transistors, {}),
+        (transistors, transistors, {"cycles": 120}),
+        (transistors, transistors, {"model_step": 100}),
+        (transistors, transistors, {"transistor_step": -1}),
+        (None, transistors, {}),
+        (np.r_[transistors[:50], np.nan, transistors[51:]], transistors, {}),
+        (transistors.reshape(10, 10), transistors, {}),
+        (transistors, np.zeros(100), {}),
+        (transistors, transistors[:1], {}),
+    ]
+    for model_record, transistor_record, options in cases:
+        with pytest.raises(ValueError):
+            model.model_error_pct(model_record, transistor_record, **options)
