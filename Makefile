@@ -23,5 +23,32 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses symbols"; rm -f $@; exit 1; }
 
+# Build the logic for simulation and check it synthesises
+logic: build/logic/loop_cosim.vvp build/logic/loop_filter.json
+
+build/logic/loop_cosim.vvp: rtl/loop_cosim.sv rtl/loop_filter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+build/logic/loop_filter.json: rtl/loop_filter.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log -p 'read_slang $<; synth -top loop_filter; check -assert; write_json $@'
+
+# Install the model and measurement package
+python:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+
+# Run the tests
+test:
+	$(PYTHON) -m pytest -q
+
+# Run the closed loop at typical
+loop: netlist logic
+	signoff sim signoff/aegquadclock.toml loop --corner tt
+
+# Run the whole sign-off
+signoff: all
+	signoff run signoff/aegquadclock.toml
+
 clean:
 	rm -rf build

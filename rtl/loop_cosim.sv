@@ -6,7 +6,8 @@ module loop_cosim #(
   parameter int unsigned PRESET_INTEGRAL = 72486167,
   parameter int unsigned KP = 23042,
   parameter int unsigned KI = 194,
-  parameter int unsigned GEAR = 0
+  parameter int unsigned GEAR = 0,
+  parameter int unsigned HOLD = 1
 ) (
   input  logic [1:0]  in,
   output logic [15:0] out
@@ -14,7 +15,7 @@ module loop_cosim #(
 
   logic ref_clk, early;
   logic rst_n, preset_load, running;
-  logic [1:0] start_count;
+  int unsigned edges;
   logic [4:0] coarse;
   logic [10:0] fine;
 
@@ -23,6 +24,7 @@ module loop_cosim #(
   int unsigned kp = KP;
   int unsigned ki = KI;
   int unsigned gear = GEAR;
+  int unsigned hold = HOLD;
 
   // Take overrides from the deck's sim_args
   initial begin
@@ -31,23 +33,28 @@ module loop_cosim #(
     void'($value$plusargs("kp=%d", kp));
     void'($value$plusargs("ki=%d", ki));
     void'($value$plusargs("gear=%d", gear));
-    $display("loop_cosim: coarse %0d integral %0d kp %0d ki %0d gear %0d",
-             preset_coarse, preset_integral, kp, ki, gear);
+    void'($value$plusargs("hold=%d", hold));
+    if (hold < 1)
+      hold = 1;
+    $display("loop_cosim: coarse %0d integral %0d kp %0d ki %0d gear %0d hold %0d",
+             preset_coarse, preset_integral, kp, ki, gear, hold);
   end
 
   // The first element of a d_cosim vector is the most significant bit
   assign ref_clk = in[1];
   assign early = in[0];
 
-  // Release reset at the first edge and load the preset at the second
-  initial start_count = 2'd0;
+  // Release reset at the first edge and load the preset on the next `hold` edges
+  // The loop bench holds the codes while the oscillator and dividers settle, and the
+  // last loading edge is the model's edge 0.
+  initial edges = 0;
   always @(posedge ref_clk)
-    if (start_count != 2'd3)
-      start_count <= start_count + 2'd1;
+    if (edges <= hold)
+      edges <= edges + 1;
 
-  assign rst_n = start_count != 2'd0;
-  assign preset_load = start_count == 2'd1;
-  assign running = start_count >= 2'd2;
+  assign rst_n = edges != 0;
+  assign preset_load = edges >= 1 && edges <= hold;
+  assign running = edges > hold;
 
   loop_filter filter (
     .ref_clk, .rst_n, .early,
