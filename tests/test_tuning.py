@@ -1,0 +1,268 @@
+"""Tests of the oscillator tuning measurements"""
+
+import numpy as np
+import pytest
+
+from aegquadclock import tuning
+
+FREQUENCY = 4.0e9
+STEP = 5e-12
+
+
+def sampled_sine(frequency=FREQUENCY, cycles=40, offset=0.0, harmonic=0.0, phase=0.3):
+    time = np.arange(0.0, cycles / frequency, STEP)
+    angle = 2 * np.pi * frequency * time + phase
+    return time, np.sin(angle) + harmonic * np.sin(2 * angle) + offset
+
+
+# Crossings
+
+def test_rising_crossings_of_a_sine():
+    print("rising crossings of sin(2 pi f t)")
+    time, value = sampled_sine(phase=0.0)
+    found = tuning.crossings(time, value, "rising")
+    expected = np.arange(1, found.size + 1) / FREQUENCY
+    assert np.max(np.abs(found - expected)) < 20e-15
+
+
+def test_falling_crossings_are_half_a_period_later():
+    print("falling crossings of sin(2 pi f t)")
+    time, value = sampled_sine(phase=0.0)
+    found = tuning.crossings(time, value, "falling")
+    expected = (np.arange(found.size) + 0.5) / FREQUENCY
+    assert np.max(np.abs(found - expected)) < 20e-15
+
+
+def test_inverted_signal_swaps_the_edges():
+    print("an inverted sine swaps rising and falling")
+    time, value = sampled_sine(phase=0.0)
+    assert np.allclose(tuning.crossings(time, -value, "rising"), tuning.crossings(time, value, "falling"))
+
+
+def test_unknown_edge_raises():
+    time, value = sampled_sine()
+    with pytest.raises(ValueError):
+        tuning.crossings(time, value, "both")
+
+
+# Period fit
+
+@pytest.mark.parametrize("frequency", [3.6e9, 4.0e9, 4.4e9])
+def test_frequency_of_a_sampled_sine(frequency):
+    print(f"frequency of a {frequency / 1e9:g} GHz sine at 5 ps")
+    time, value = sampled_sine(frequency)
+    assert tuning.frequency(time, value) == pytest.approx(frequency, rel=1e-6)
+
+
+def test_offset_and_harmonic_do_not_bias_the_period():
+    print("offset and second harmonic move the edges, not the period")
+    time, value = sampled_sine(offset=0.2, harmonic=0.2)
+    fit = tuning.fit_period(time, value)
+    assert fit.period == pytest.approx(1 / FREQUENCY, rel=1e-6)
+    assert fit.count >= 70
+
+
+def test_start_drops_the_early_crossings():
+    print("a frequency change before start is ignored")
+    time = np.arange(0.0, 20e-9, STEP)
+    chirp = np.where(time < 5e-9, 3.0e9 * time, 3.0e9 * 5e-9 + FREQUENCY * (time - 5e-9))
+    value = np.sin(2 * np.pi * chirp + 0.1)
+    assert tuning.frequency(time, value, start=5e-9) == pytest.approx(FREQUENCY, rel=1e-5)
+    assert tuning.frequency(time, value) < 0.99 * FREQUENCY
+
+
+def test_two_frequencies_resolve_a_small_step():
+    print("a 14 ppm step between two runs")
+    time, value = sampled_sine(FREQUENCY, cycles=20)
+    _, shifted = sampled_sine(FREQUENCY - 55e3, cycles=20)
+    shifted = np.sin(2 * np.pi * (FREQUENCY - 55e3) * time + 0.3)
+    step = tuning.frequency(time, value) - tuning.frequency(time, shifted)
+    assert step == pytest.approx(55e3, rel=0.02)
+
+
+@pytest.mark.parametrize("time, value", [
+    (None, np.zeros(10)),
+    (np.arange(10.0), None),
+    (np.arange(10.0), np.zeros(9)),
+    (np.arange(10.0), np.array([0, 1, np.nan, 1, 0, -1, 0, 1, 0, -1.0])),
+    (np.array([0, 1, 2, 2, 3.0]), np.array([-1, 1, -1, 1, -1.0])),
+    (np.zeros((2, 5)), np.zeros((2, 5))),
+])
+def test_garbled_waveform_raises(time, value):
+    with pytest.raises(ValueError):
+        tuning.fit_period(time, value)
+
+
+def test_too_few_crossings_raise():
+    time, value = sampled_sine(cycles=5)
+    with pytest.raises(ValueError):
+        tuning.fit_period(time, value)
+    with pytest.raises(ValueError):
+        tuning.fit_period(time, np.ones_like(value))
+
+
+# Coarse bands
+
+def ladder(count=32, top=4.35e9, step=22e6, span_steps=5.0):
+    tops = top - step * np.arange(count)
+    return tops, tops - span_steps * step
+
+
+def test_band_figures_of_a_uniform_ladder():
+    print("uniform bands: span 5 steps, overlap 4 steps")
+    tops, bottoms = ladder()
+    figures = tuning.band_figures(tops, bottoms)
+    assert figures.fine_span_steps == pytest.approx(5.0)
+    assert figures.overlap_steps == pytest.approx(4.0)
+    assert np.allclose(figures.steps, 22e6)
+
+
+def test_band_figures_scale_with_the_step():
+    print("a halved span halves both figures")
+    tops, bottoms = ladder(span_steps=2.5)
+    figures = tuning.band_figures(tops, bottoms)
+    assert figures.fine_span_steps == pytest.approx(2.5)
+    assert figures.overlap_steps == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("band", [2, 28])
+def test_least_overlap_is_picked_wherever_it_is(band):
+    print(f"one wide coarse step after band {band}")
+    tops, bottoms = ladder()
+    tops[band + 1:] -= 2 * 22e6
+    bottoms[band + 1:] -= 2 * 22e6
+    figures = tuning.band_figures(tops, bottoms)
+    assert int(np.argmin(figures.overlaps)) == band
+    assert figures.overlap_steps == pytest.approx(2 / 3)
+    assert figures.fine_span_steps == pytest.approx(2.5)
+    assert int(np.argmin(figures.spans)) == band
+
+
+def test_reversed_coarse_code_raises():
+    tops, bottoms = ladder()
+    with pytest.raises(ValueError):
+        tuning.band_figures(tops[::-1], bottoms[::-1])
+
+
+def test_band_without_fine_span_raises():
+    tops, bottoms = ladder()
+    bottoms[5] = tops[5] + 1e6
+    with pytest.raises(ValueError):
+        tuning.band_figures(tops, bottoms)
+
+
+@pytest.mark.parametrize("tops, bottoms", [
+    (None, np.ones(4)),
+    (np.ones(4), np.ones(3)),
+    (np.array([4e9, np.nan, 3.9e9]), np.array([3.9e9, 3.8e9, 3.7e9])),
+    (np.array([4e9]), np.array([3.9e9])),
+])
+def test_garbled_bands_raise(tops, bottoms):
+    with pytest.raises(ValueError):
+        tuning.band_figures(tops, bottoms)
+
+
+# Fine carries
+
+def fine_curve(lsb=55e3, top=4.35e9):
+    return {code: top - lsb * code for code in range(2049)}
+
+
+def test_carry_codes():
+    pairs = tuning.carry_codes()
+    assert pairs[0] == (0, 1) and pairs[-1] == (1023, 1024) and len(pairs) == 11
+
+
+def test_fine_steps_of_a_uniform_bank():
+    print("uniform fine bank, 55 kHz steps")
+    steps = tuning.fine_steps(fine_curve())
+    assert np.allclose(steps, 55e3)
+    assert tuning.largest_step(steps) == pytest.approx(55e3)
+
+
+def test_wide_carry_is_reported():
+    print("a 90 kHz step at the 511 -> 512 carry")
+    curve = fine_curve()
+    for code in range(512, 2049):
+        curve[code] -= 35e3
+    steps = tuning.fine_steps(curve)
+    assert tuning.largest_step(steps) == pytest.approx(90e3)
+    assert int(np.argmax(steps)) == 9
+
+
+def test_wrong_way_step_fails():
+    print("a step that raises the frequency fails the bench")
+    curve = fine_curve()
+    for code in range(1024, 2049):
+        curve[code] += 80e3
+    with pytest.raises(tuning.WrongWayStep, match="1023 -> 1024"):
+        tuning.fine_steps(curve)
+
+
+def test_missing_carry_code_raises():
+    curve = fine_curve()
+    del curve[255]
+    with pytest.raises(ValueError):
+        tuning.fine_steps(curve)
+    with pytest.raises(ValueError):
+        tuning.fine_steps(None)
+
+
+@pytest.mark.parametrize("steps, expected", [([50e3, 90e3, 60e3], 90e3), ([90e3, 50e3, 60e3], 90e3),
+                                             ([50e3, -95e3], 95e3), ([-95e3, 50e3], 95e3)])
+def test_largest_step_picks_the_largest_magnitude(steps, expected):
+    assert tuning.largest_step(steps) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("steps", [[], [np.nan, 1.0], None])
+def test_largest_step_rejects_bad_input(steps):
+    with pytest.raises((ValueError, TypeError)):
+        tuning.largest_step(steps)
+
+
+# Ratings
+
+def test_rating_margin_of_a_sine():
+    print("1.0 V peak against a 1.32 V rating leaves 0.32 V")
+    time, value = sampled_sine()
+    margin, name = tuning.rating_margin([("gate", value, 1.32), ("drain", 0.5 * value, 1.32)])
+    assert margin == pytest.approx(0.32, abs=1e-3)
+    assert name == "gate"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rating_margin_picks_the_weakest_in_either_order(order):
+    items = [("switch", np.array([0.0, 2.0]), 3.63), ("core", np.array([0.0, 1.3]), 1.4), ("cap", np.array([3.0]), 15.0)]
+    margin, name = tuning.rating_margin(items[::order])
+    assert name == "core"
+    assert margin == pytest.approx(0.1)
+
+
+def test_rating_margin_goes_negative_when_exceeded():
+    margin, _ = tuning.rating_margin([("core", np.array([1.5]), 1.4)])
+    assert margin == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("items", [[], [("core", np.array([]), 1.4)], [("core", np.array([np.nan]), 1.4)],
+                                   [("core", np.array([1.0]), 0.0)]])
+def test_rating_margin_rejects_bad_input(items):
+    with pytest.raises(ValueError):
+        tuning.rating_margin(items)
+
+
+# Drift
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_picks_the_largest_in_either_order(order):
+    cold = np.array([4.00e9, 3.90e9])
+    hot = np.array([3.976e9, 3.885e9])
+    steps = np.array([20e6, 20e6])
+    assert tuning.drift_steps(cold[::order], hot[::order], steps[::order]) == pytest.approx(1.2)
+    assert tuning.drift_steps(hot[::order], cold[::order], steps[::order]) == pytest.approx(1.2)
+
+
+def test_drift_rejects_mismatched_input():
+    with pytest.raises(ValueError):
+        tuning.drift_steps([4e9], [4e9, 3.9e9], [2e7])
+    with pytest.raises(ValueError):
+        tuning.drift_steps([4e9], [np.nan], [2e7])
