@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench on transistors"""
+"""Closed-loop bench"""
 
 import os
 import re
@@ -20,15 +20,18 @@ TARGET_HZ = 4.0e9
 REFERENCE_PERIOD = 8e-9
 PHASE_STEP = -20e-12
 HOLD_EDGES = 12
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "800"))
+HELD_FOREVER = 100000
+SETTLING_CYCLES = 800
+TRANSISTOR_CYCLES = 16
 MAX_STEP = 5e-12
+BEHAVIOURAL_STEP = 50e-12
 SWEEP_STOP = 40e-9
 SWEEP_START = 15e-9
 REFERENCE_DELAY = 6e-9
 PRERUN_TRIES = 3
 WINDOW = lock.WINDOW
-
-BLOCKS = ["bias", "codes", "dco", "iqdiv", "bufi", "bufq", "dummy", "div2", "c2c", "div8", "refbuf", "bbpd"]
+DIVIDE = 32
+CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
 
 
 class BenchError(RuntimeError):
@@ -51,7 +54,7 @@ def environment():
     return settings
 
 
-# Decks
+# Deck pieces
 
 def probed_core(work):
     """pll_core with a 0 V current probe in each block's supply, for the per-block currents."""
@@ -76,32 +79,39 @@ def probed_core(work):
     return path, [probe.split()[0] for probe in probes]
 
 
-def common(settings, core):
+def includes(settings, *extra):
+    return "\n".join([f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}",
+                      *[f".include {path}" for path in extra]])
+
+
+def supplies():
+    return "* Supplies\nvvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}"
+
+
+def reference(delay):
     return "\n".join([
-        f".include {settings['SIGNOFF_HEADER']}",
-        f".include {settings['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'coil.spice'}",
-        f".include {core}",
-        "",
-        "* Supplies",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        "",
-        "* Output pins, 0.3 pF each",
-        *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
-        "",
-        "* Start the tank off balance",
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
+        "* Reference, 100 ps edges through its source resistance",
+        f"vref refsource 0 pulse(0 {{vdd}} {delay:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g}"
+        f" {REFERENCE_PERIOD:.6g})",
+        "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
     ])
 
 
-def code_sources(coarse, fine):
-    lines = ["* Static codes from the logic's levels"]
-    for bit in range(5):
-        lines.append(f"vc{bit} c{bit}_in 0 {{{(coarse >> bit) & 1}*vdd}}")
-    for bit in range(11):
-        lines.append(f"vf{bit} f{bit}_in 0 {{{(fine >> bit) & 1}*vdd}}")
-    return "\n".join(lines)
+def logic(vdd, coarse, integral, gains, hold, outputs):
+    kp, ki = gains
+    sim_args = (f'"loop_cosim.vvp" "+coarse={coarse}" "+integral={integral}" "+kp={kp}" "+ki={ki}" '
+                f'"+gear=0" "+hold={hold}"')
+    return "\n".join([
+        "* Logic",
+        "abridge_in [ref_clk early] [ref_d early_d] bridge_in",
+        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
+        f"alogic [ref_d early_d] [{' '.join('d' + node for node in CODE_NODES)}] logic",
+        f".model logic d_cosim simulation=\"ivlng\" delay=200p sim_args=[{sim_args}]",
+        f"abridge_out [{' '.join('d' + node for node in CODE_NODES)}]",
+        f"+ [{' '.join(node + outputs for node in CODE_NODES)}] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={1.0 if outputs == '_level' else vdd:.4g}"
+        f" out_undef=0 t_rise=50p t_fall=50p",
+    ])
 
 
 def pll_instance():
@@ -110,14 +120,14 @@ def pll_instance():
             "+ clk_ip clk_in clk_qp clk_qn 0 vcc vdd 0 pll_core")
 
 
-def control(stop, saves, raw, extra=""):
+def control(stop, step, saves, raw, extra=""):
     return "\n".join([
         ".options method=trap",
         f".save {' '.join(saves)}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
+        f"tran 1p {stop:.6g} 0 {step:.3g}",
         f"write {raw}",
         extra,
         "rusage tranpoints trantime",
@@ -126,49 +136,82 @@ def control(stop, saves, raw, extra=""):
     ])
 
 
-def sweep_deck(settings, core, coarse, fine, name):
+def sweep_deck(settings, coarse, fine, name):
+    """The oscillator with its coil, code buffers, bias and the quadrature divider it drives."""
+    levels = [f"v{node} {node}_in 0 {{{(coarse >> int(node[1:])) & 1 if node[0] == 'c' else (fine >> int(node[1:])) & 1}*vdd}}"
+              for node in CODE_NODES]
     return "\n".join([
-        f"* aegquadclock oscillator point {coarse} {fine}",
-        common(settings, core),
-        code_sources(coarse, fine),
-        "vref ref_in 0 0",
-        pll_instance(),
-        control(SWEEP_STOP, ["v(xpll.tankp)", "v(xpll.tankn)"], f"{name}.raw"),
+        f"* aegquadclock oscillator at coarse {coarse} fine {fine}",
+        includes(settings, ROOT / "spice" / "coil.spice"),
+        supplies(),
+        "* Static codes at the logic's levels",
+        *levels,
+        "xbias 0 vbn vcc vdd 0 bias",
+        "xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in",
+        "+ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf",
+        "xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco",
+        "xcoil tankp tankn vcc coil",
+        "xiqdiv tankp tankn ip in qp qn vbn vcc 0 iqdiv",
+        *[f"xwire_{node} {node} 0 cparasitic C=40f" for node in ("ip", "in", "qp", "qn")],
+        ".ic v(tankp)={vcc+0.05} v(tankn)={vcc-0.05}",
+        control(SWEEP_STOP, MAX_STEP, ["v(tankp)", "v(tankn)"], f"{name}.raw"),
     ])
 
 
-def loop_deck(settings, core, probes, coarse, integral, gains, reference_delay, stop, name, measure=True):
-    kp, ki = gains
+def transistor_deck(settings, core, probes, coarse, integral, gains, hold, reference_delay, stop, name):
+    """The whole loop on transistors, with the logic in d_cosim."""
     vdd = float(settings["SIGNOFF_VDD"])
-    window = (stop - WINDOW * REFERENCE_PERIOD, stop)
-    measures = []
-    if measure:
-        measures = [f"meas tran avg_{source} avg i({source}) from={window[0]:.6g} to={window[1]:.6g}"
-                    for source in probes + ["vvcc", "vvdd"]]
-    sim_args = (f'"loop_cosim.vvp" "+coarse={coarse}" "+integral={integral}" "+kp={kp}" "+ki={ki}" '
-                f'"+gear=0" "+hold={HOLD_EDGES}"')
+    window = (stop - 4 * REFERENCE_PERIOD, stop)
+    measures = [f"meas tran avg_{source} avg i({source}) from={window[0]:.6g} to={window[1]:.6g}"
+                for source in probes + ["vvcc", "vvdd"]]
     return "\n".join([
-        f"* aegquadclock closed loop from coarse {coarse} integral {integral}",
-        common(settings, core),
-        "",
-        "* Reference, 100 ps edges through its source resistance",
-        f"vref refsource 0 pulse(0 {{vdd}} {reference_delay:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g}"
-        f" {REFERENCE_PERIOD:.6g})",
-        "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
+        f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}",
+        includes(settings, ROOT / "spice" / "coil.spice", core),
+        supplies(),
+        "* Output pins, 0.3 pF each",
+        *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
+        reference(reference_delay),
         pll_instance(),
-        "",
-        "* Logic",
-        "abridge_in [ref_clk early] [ref_d early_d] bridge_in",
-        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
-        "alogic [ref_d early_d] [dc4 dc3 dc2 dc1 dc0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] logic",
-        f".model logic d_cosim simulation=\"ivlng\" delay=200p sim_args=[{sim_args}]",
-        "abridge_out [dc4 dc3 dc2 dc1 dc0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0]",
-        "+ [c4_in c3_in c2_in c1_in c0_in f10_in f9_in f8_in f7_in f6_in f5_in f4_in f3_in f2_in f1_in f0_in]"
-        " bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=50p t_fall=50p",
-        control(stop, ["v(ref_in)", "v(ref_clk)", "v(fb)", "v(early)", "v(clk_ip)", "v(clk_in)",
-                       "v(xpll.tankp)", "v(xpll.tankn)"],
+        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
+        logic(vdd, coarse, integral, gains, hold, "_in"),
+        control(stop, MAX_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"],
                 f"{name}.raw", "\n".join(measures)),
+    ])
+
+
+def behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay, stop, name):
+    """Oscillator and dividers behavioural, fitted to this corner; refbuf, bbpd and logic as built."""
+    vdd = float(settings["SIGNOFF_VDD"])
+    a2, a1, a0 = np.polyfit(np.arange(model.FINE_CODES), table, 2)
+    weights = " ".join(str(1 << bit) for bit in range(10, -1, -1))
+    fine_levels = " ".join(f"f{bit}_level 0" for bit in range(10, -1, -1))
+    return "\n".join([
+        f"* aegquadclock settling run, oscillator and dividers behavioural, coarse {coarse}",
+        includes(settings),
+        supplies(),
+        reference(reference_delay),
+        "xrefbuf ref_in ref_clk vdd 0 refbuf",
+        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_level"),
+        "",
+        "* Oscillator fitted to this corner's sweep, its control in GHz less 1",
+        f"efine fine 0 poly(11) {fine_levels} 0 {weights}",
+        f"bcontrol control 0 v={a0 / 1e9 - 1:.12g} + {a1 / 1e9:.12g}*v(fine) + {a2 / 1e9:.12g}*v(fine)*v(fine)",
+        "aoscillator control osc oscillator",
+        ".model oscillator d_osc cntl_array=[0 10] freq_array=[1e9 11e9] duty_cycle=0.5 init_phase=0"
+        " rise_delay=1p fall_delay=1p",
+        "",
+        "* Divide by 32, with the transistor chain's delay in the last stage",
+        "adivide1 osc1b osc null null osc1 osc1b toggle",
+        "adivide2 osc2b osc1 null null osc2 osc2b toggle",
+        "adivide3 osc3b osc2 null null osc3 osc3b toggle",
+        "adivide4 osc4b osc3 null null osc4 osc4b toggle",
+        "adivide5 fbd_b osc4 null null fbd fbd_b last",
+        ".model toggle d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+        f".model last d_dff clk_delay={fb_edge:.6g} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+        "abridge_fb [fbd fbd_b] [fb fbb] bridge_fb",
+        f".model bridge_fb dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=60p t_fall=60p",
+        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
     ])
 
 
@@ -183,42 +226,40 @@ def run_ngspice(work, name, text):
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
     fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|could not|not found|singular|too small", line, re.IGNORECASE)
-             and "frequency 0 is not positive" not in line]
+             if re.search(r"\berror\b|could not|not found|singular|too small", line, re.IGNORECASE)]
     if result.returncode != 0 or fatal or not (work / f"{name}.raw").is_file():
         detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
         raise BenchError(f"ngspice failed on {name}: {detail}")
-    points = re.search(r"Transient time-?points\s*=\s*(\d+)", log, re.IGNORECASE)
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     if not points:
         raise BenchError(f"{name}: ngspice printed no count of time points")
     measures = {match.group(1).lower(): float(match.group(2))
                 for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+    progress(f"{name}: {cpu:.0f} s of CPU, {points.group(1)} time points")
     return read_raw(work / f"{name}.raw"), measures, cpu, int(points.group(1))
 
 
-def tank_frequency(data, start):
-    time = data["time"]
-    fit = tuning.fit_period(time, data["v(xpll.tankp)"] - data["v(xpll.tankn)"], start=start)
-    return 1.0 / fit.period
+def tank_frequency(time, positive, negative, start):
+    return 1.0 / tuning.fit_period(time, positive - negative, start=start).period
 
 
 # Lock codes from the run's own oscillator sweep
 
-def sweep(settings, work, core):
+def sweep(settings, work):
     measured = {}
 
     def frequency(coarse, fine):
         if (coarse, fine) not in measured:
-            data, _, cpu, _ = run_ngspice(work, f"sweep_{coarse}_{fine}",
-                                          sweep_deck(settings, core, coarse, fine, f"sweep_{coarse}_{fine}"))
-            measured[coarse, fine] = tank_frequency(data, SWEEP_START)
-            progress(f"coarse {coarse} fine {fine}: {measured[coarse, fine] / 1e9:.5f} GHz ({cpu:.0f} s)")
+            name = f"sweep_{coarse}_{fine}"
+            data = run_ngspice(work, name, sweep_deck(settings, coarse, fine, name))[0]
+            measured[coarse, fine] = tank_frequency(data["time"], data["v(tankp)"], data["v(tankn)"], SWEEP_START)
+            progress(f"coarse {coarse} fine {fine}: {measured[coarse, fine] / 1e9:.5f} GHz")
         return measured[coarse, fine]
 
     # Find the band at mid-scale fine by bisection
     low, high = 0, 31
     if frequency(low, 1024) < TARGET_HZ or frequency(high, 1024) > TARGET_HZ:
-        raise BenchError("the oscillator's bands at mid-scale fine do not straddle the target")
+        raise BenchError("the bands at mid-scale fine do not straddle the target")
     while high - low > 1:
         middle = (low + high) // 2
         if frequency(middle, 1024) >= TARGET_HZ:
@@ -230,124 +271,167 @@ def sweep(settings, work, core):
     # Fit the fine curve of that band
     codes = [512, 1024, 1536]
     table = loopbench.fine_table(codes, [frequency(coarse, code) for code in codes])
-    integral = model.lock_integral(table, TARGET_HZ)
-    return coarse, integral, table, measured
+    return coarse, model.lock_integral(table, TARGET_HZ), table
 
 
-# Figures
+def align(record, edge):
+    """Shift of the reference that puts fb PHASE_STEP from ref_clk at the given ref edge."""
+    offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0]
+    shift = offset - PHASE_STEP
+    return (shift + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2, offset
 
-def decisions_before(record, edge_time):
-    index = np.searchsorted(record.early_times, edge_time - REFERENCE_PERIOD / 2, side="right") - 1
-    return int(record.early_levels[max(index, 0)])
+
+# Transistor run: ten-odd cycles from the step, against a held twin
+
+def transistor_runs(settings, work, vdd, coarse, integral, table):
+    core, probes = probed_core(work)
+    reference_delay = REFERENCE_DELAY
+    stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+    for attempt in range(PRERUN_TRIES):
+        gains = model.gains(model.fine_gain(table, integral))
+        name = f"held{attempt}"
+        held, _, _, _ = run_ngspice(work, name, transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                                HELD_FOREVER, reference_delay, stop, name))
+        code = integral >> model.FRACTION_BITS
+        found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop - 100e-9)
+        table = table * found / table[code]
+        corrected = model.lock_integral(table, TARGET_HZ)
+        record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
+        if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
+            raise BenchError(f"{name} saw {record.ref_edges.size} reference edges")
+        shift, offset = align(record, HOLD_EDGES)
+        progress(f"{name}: {found / 1e9:.6f} GHz at fine {code}, phase {offset * 1e12:.2f} ps at the last preset edge")
+        integral = corrected
+        if corrected >> model.FRACTION_BITS == code:
+            break
+    else:
+        raise BenchError("the lock code moved in every held run")
+    reference_delay += shift
+    gains = model.gains(model.fine_gain(table, integral))
+
+    # Run the same start with the loop closed
+    data, measures, cpu, steps = run_ngspice(work, "transistors",
+                                             transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                             HOLD_EDGES, reference_delay, stop, "transistors"))
+    for name in probes + ["vvcc", "vvdd"]:
+        if f"avg_{name}" not in measures:
+            raise BenchError(f"measure avg_{name} is missing from the transistor run")
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"the transistor run saw {record.ref_edges.size} reference edges")
+    zero = record.ref_edges[HOLD_EDGES]
+    errors = loopbench.phase_errors(record.ref_edges[HOLD_EDGES:], record.fb_edges)
+
+    # Count oscillator cycles in each fb period
+    tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
+    fb = record.fb_edges[record.fb_edges > zero - REFERENCE_PERIOD / 2]
+    counts = np.array([np.count_nonzero((tank >= start) & (tank < end)) for start, end in zip(fb[:-1], fb[1:])])
+
+    # The loop's own correction: fb against the held twin's fb
+    held_fb = edges.crossings(held["time"], held["v(fb)"], vdd / 2, "rising")
+    pairs = min(fb.size, np.count_nonzero(held_fb > zero - REFERENCE_PERIOD / 2))
+    correction = fb[:pairs] - held_fb[held_fb > zero - REFERENCE_PERIOD / 2][:pairs]
+    predicted = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), table, errors.size, integral,
+                               phase_error=float(errors[0]))
+    held_model = errors[0] + np.arange(errors.size) * (DIVIDE / table[integral >> model.FRACTION_BITS] - REFERENCE_PERIOD)
+    predicted_correction = predicted.phase_error - held_model
+
+    power = -(measures["avg_vvcc"] * float(settings["SIGNOFF_VCC"]) + measures["avg_vvdd"] * vdd) * 1e3
+    currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
+    return {
+        "coarse": coarse, "integral": integral, "table": table, "gains": gains,
+        "errors": errors, "counts": counts, "correction": correction,
+        "predicted_correction": predicted_correction[:pairs], "decisions": record,
+        "power": power, "currents": currents, "cpu": cpu, "steps": steps
+    }
+
+
+# Settling run: behavioural oscillator and dividers fitted to this corner
+
+def settling_run(settings, work, vdd, coarse, integral, table, gains):
+    reference_delay = REFERENCE_DELAY
+    edge_zero = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD
+    fb_edge = 100e-12
+    data = run_ngspice(work, "settling_align",
+                       behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay,
+                                        edge_zero + 2e-9, "settling_align"))[0]
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    shift, _ = align(record, HOLD_EDGES)
+    reference_delay += shift
+    stop = reference_delay + (HOLD_EDGES + SETTLING_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
+    data, _, cpu, steps = run_ngspice(work, "settling",
+                                      behavioural_deck(settings, coarse, integral, gains, table, fb_edge,
+                                                       reference_delay, stop, "settling"))
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    if record.ref_edges.size != HOLD_EDGES + 1 + SETTLING_CYCLES:
+        raise BenchError(f"the settling run saw {record.ref_edges.size} reference edges")
+    zero = record.ref_edges[HOLD_EDGES]
+    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:],
+                              fb_edges=record.fb_edges[record.fb_edges > zero - REFERENCE_PERIOD / 2],
+                              early_times=record.early_times, early_levels=record.early_levels, end=record.end)
+    return lock.check(loop_record), lock.check(loop_record, settle=2e-12).settling_cycles, cpu, steps, record
 
 
 def main():
     settings = environment()
     work = Path(settings["SIGNOFF_DIR"])
-    vdd, vcc = float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VCC"])
-    core, probes = probed_core(work)
+    vdd = float(settings["SIGNOFF_VDD"])
 
     # Build the logic for d_cosim
     subprocess.run(["iverilog", "-g2012", "-o", str(work / "loop_cosim.vvp"),
                     str(ROOT / "rtl" / "loop_cosim.sv"), str(ROOT / "rtl" / "loop_filter.sv")], check=True)
 
-    # Sweep the oscillator
+    # Find the lock codes
     progress("sweeping the oscillator for the lock codes")
-    coarse, integral, table, measured = sweep(settings, work, core)
+    coarse, integral, table = sweep(settings, work)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}")
 
-    # Place the reference 20 ps behind fb at the last preset edge
-    reference_delay = REFERENCE_DELAY
-    for attempt in range(PRERUN_TRIES):
-        kf = model.fine_gain(table, integral)
-        gains = model.gains(kf)
-        name = f"prerun{attempt}"
-        edge_zero = reference_delay + HOLD_EDGES * REFERENCE_PERIOD
-        data, _, cpu, _ = run_ngspice(work, name, loop_deck(settings, core, probes, coarse, integral, gains,
-                                                            reference_delay, edge_zero + 2e-9, name,
-                                                            measure=False))
-        found = tank_frequency(data, edge_zero - 60e-9)
-        code = integral >> model.FRACTION_BITS
-        table = table * found / table[code]
-        corrected = model.lock_integral(table, TARGET_HZ)
-        record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"],
-                                           vdd / 2)
-        last_ref = record.ref_edges[-1]
-        offset = loopbench.phase_errors([last_ref], record.fb_edges)[0]
-        shift = offset - PHASE_STEP
-        shift = (shift + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-        progress(f"prerun {attempt}: {found / 1e9:.6f} GHz at fine {code}, phase {offset * 1e12:.2f} ps, "
-                 f"ref edges {record.ref_edges.size} ({cpu:.0f} s)")
-        if record.ref_edges.size != HOLD_EDGES + 1:
-            raise BenchError(f"prerun saw {record.ref_edges.size} reference edges, {HOLD_EDGES + 1} expected")
-        reference_delay += shift
-        if corrected >> model.FRACTION_BITS == code:
-            integral = corrected
-            break
-        integral = corrected
-    else:
-        raise BenchError("the lock code did not settle in the preruns")
-    kf = model.fine_gain(table, integral)
-    gains = model.gains(kf)
-    progress(f"preset fine {integral / model.ONE:.4f}, Kf {kf:.4e}, Kp {gains[0]}, Ki {gains[1]}")
+    # Transistors from the step
+    progress("transistor run from the phase step")
+    run = transistor_runs(settings, work, vdd, coarse, integral, table)
+    counts_right = int(run["counts"].size > 0 and np.all(run["counts"] == DIVIDE))
+    direction = -np.sign(run["errors"][0])
+    sign_right = int(direction * run["correction"][-1] > 0
+                     and np.sign(run["predicted_correction"][-1]) == np.sign(run["correction"][-1]))
 
-    # Run the closed loop
-    stop = reference_delay + (HOLD_EDGES + LOOP_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-    progress(f"closed loop to {stop * 1e6:.3f} us")
-    data, measures, cpu, steps = run_ngspice(work, "loop", loop_deck(settings, core, probes, coarse, integral,
-                                                                      gains, reference_delay, stop, "loop"))
-    for name in probes + ["vvcc", "vvdd"]:
-        if f"avg_{name}" not in measures:
-            raise BenchError(f"measure avg_{name} is missing from the loop log")
+    # Settling on the fitted behavioural oscillator and dividers
+    progress("settling run")
+    result, settled, cpu, steps, record = settling_run(settings, work, vdd, run["coarse"], run["integral"],
+                                                       run["table"], run["gains"])
+    errors = result.phase_errors
+    modelled = model.simulate(model.LoopSettings(kp=run["gains"][0], ki=run["gains"][1]), run["table"], errors.size,
+                              run["integral"], phase_error=float(errors[0]))
+    error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=min(errors.size, settled + WINDOW))
 
-    # Judge lock from the last preset edge on
-    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
-    if record.ref_edges.size != HOLD_EDGES + 1 + LOOP_CYCLES:
-        raise BenchError(f"loop saw {record.ref_edges.size} reference edges, {HOLD_EDGES + 1 + LOOP_CYCLES} expected")
-    zero = record.ref_edges[HOLD_EDGES]
-    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:], fb_edges=record.fb_edges[record.fb_edges > zero - 4e-9],
-                              early_times=record.early_times, early_levels=record.early_levels, end=record.end)
-    result = lock.check(loop_record)
-    errors = loopbench.phase_errors(loop_record.ref_edges, loop_record.fb_edges)
-    settled = lock.check(loop_record, settle=2e-12).settling_cycles
-
-    # Compare with the model from the same start
-    settings_model = model.LoopSettings(kp=gains[0], ki=gains[1])
-    previous = decisions_before(record, zero)
-    modelled = model.simulate(settings_model, table, errors.size, integral, phase_error=float(errors[0]),
-                              previous_decision=previous)
-    compared = min(errors.size, settled + WINDOW)
-    error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=compared)
-
-    # Power and block currents over the last window
-    power = -(measures["avg_vvcc"] * vcc + measures["avg_vvdd"] * vdd) * 1e3
-    currents = {name: measures[f"avg_{name}"] * 1e3 for name in probes}
-
-    # Deterministic jitter of I on the schematic, over the last window
-    window_start = record.ref_edges[-WINDOW - 1]
-    clock = edges.crossings(data["time"], data["v(clk_ip)"], 0.0, "rising", negative=data["v(clk_in)"])
-    tie = edges.time_interval_error(clock[clock >= window_start])
-
-    progress(f"phase step {errors[0] * 1e12:.2f} ps, settled after {settled} cycles, "
-             f"longest run {result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps")
+    progress(f"settling run: step {errors[0] * 1e12:.2f} ps, settled after {settled} cycles, longest run "
+             f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, locked {int(result.locked)}")
+    progress(f"transistor run: counts {sorted(set(run['counts'].tolist()))}, correction "
+             f"{run['correction'][-1] * 1e12:.3f} ps against {run['predicted_correction'][-1] * 1e12:.3f} ps modelled")
     figures = {
-        "locked": int(result.locked),
+        "locked": int(result.locked and counts_right and sign_right),
+        "settling_locked": int(result.locked),
+        "transistor_count_right": counts_right,
+        "transistor_sign_right": sign_right,
+        "transistor_correction_ps": run["correction"][-1] * 1e12,
+        "model_correction_ps": run["predicted_correction"][-1] * 1e12,
+        "transistor_step_ps": run["errors"][0] * 1e12,
         "model_error_pct": error_pct,
-        "power_mw": power,
-        "run_time_s": cpu,
-        "steps": steps,
-        "phase_step_ps": errors[0] * 1e12,
+        "power_mw": run["power"],
+        "transistor_time_s": run["cpu"],
+        "transistor_steps": run["steps"],
+        "settling_time_s": cpu,
+        "settling_steps": steps,
+        "settling_step_ps": errors[0] * 1e12,
         "settling_cycles": settled,
         "longest_run": result.longest_run,
         "max_phase_error_ps": result.max_phase_error * 1e12,
         "period_error_ppm": result.period_error_ppm,
-        "dj_schematic_pp_ps": tie.peak_to_peak * 1e12,
-        "lock_coarse": coarse,
-        "lock_fine": integral / model.ONE,
-        "fine_gain_khz": kf * TARGET_HZ / 1e3,
+        "lock_coarse": run["coarse"],
+        "lock_fine": run["integral"] / model.ONE,
+        "fine_gain_khz": model.fine_gain(run["table"], run["integral"]) * TARGET_HZ / 1e3,
     }
-    for name, value in currents.items():
-        figures[f"current_{name.removeprefix('vprobe_')}_ma"] = value
+    for name, value in run["currents"].items():
+        figures[f"current_{name}_ma"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

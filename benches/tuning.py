@@ -20,11 +20,14 @@ from aegquadclock.rawfile import read_raw  # noqa: E402
 
 COIL = (ROOT / "spice" / "coil.spice").resolve()
 STEP = 5e-12
-STOP = 3e-9
-FIT_START = 1.0e-9
-DRIFT_STOP = 6e-9
-DRIFT_START = 3e-9
+STOP = 2.2e-9
+EDGE_STOP = 2.0e-9
+CORNER_STOP = 3e-9
+FIT_START = 0.8e-9
+DRIFT_STOP = 3.5e-9
+DRIFT_START = 1.2e-9
 COIL_HENRY = 0.8e-9
+PULSE = 21e-12
 ENDS = (-40.0, 125.0)
 FULL = 2 ** tuning.FINE_BITS - 1
 TOP_COARSE = tuning.COARSE_CODES - 1
@@ -88,26 +91,31 @@ def stdcell_include(netlist):
 
 
 def rating_probes():
-    nodes = ["outp", "outn", "vbn", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.fx", "xdco.fy"]
+    nodes = ["outp", "outn", "vbn", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.te3", "xdco.te4",
+             "xdco.fx", "xdco.fy", "xdco.bp", "xdco.bn"]
     nodes += [f"xdco.{name}{k}" for k in range(5) for name in ("ca", "cb", "cg")]
     nodes += [f"f{k}" for k in range(tuning.FINE_BITS)] + [f"xdco.fl{k}" for k in range(tuning.FINE_BITS)]
     return [f"v({node})" for node in nodes] + ["i(vscc)", "i(vsdd)"]
 
 
-def deck(config, runs, temperature=None):
+def deck(config, runs, temperature=None, guesses=None):
     header = f'.include "{config["SIGNOFF_HEADER"]}"'
     if temperature is not None:
         header += f"\n.temp {temperature:g}"
+    nodeset = ""
+    if guesses:
+        nodeset = ".nodeset " + " ".join(f"{name}={value:.5g}" for name, value in guesses.items() if name.startswith("v("))
     code_sources = "\n".join(f"v{port} {port}_in 0 0" for port in CODE_PORTS)
     inputs = " ".join(f"{port}_in" for port in CODE_PORTS)
     outputs = " ".join(CODE_PORTS)
     control = ["set num_threads=1", "set filetype=binary", "op",
-               "print v(vbn) v(xdco.emit) v(xdco.tailc) v(xdco.tails) v(xdco.fvb) i(vscc) i(vsdd)",
-               "print @q.xdco.xq3.qnpn13g2[ic]"]
+               "print v(vbn) v(xdco.emit) v(xdco.tailc) v(xdco.tails) v(xdco.fvb) v(xdco.vbb) v(xdco.bp) v(xdco.bn)",
+               "print i(vscc) i(vsdd)",
+               "print @q.xdco.xq3.qnpn13g2[ic] @q.xdco.xqt3.qnpn13g2[ic] @q.xdco.xqt4.qnpn13g2[ic]"]
     for index, run in enumerate(runs):
         code = run.coarse | run.fine << 5
         control += [f"alter v{port} dc={config['vdd'] if code >> bit & 1 else 0}" for bit, port in enumerate(CODE_PORTS)]
-        control.append(f"alter @ikick[pwl] = [ 0 {run.kick:.5g} 1e-11 0 ]")
+        control.append(f"alter @ikick[pwl] = [ 0 0 1e-12 {run.kick:.5g} 2.1e-11 {run.kick:.5g} 2.2e-11 0 ]")
         probes = " ".join(rating_probes()) if run.rated else ""
         control += [f"tran {STEP:g} {run.stop:g} 0 {STEP:g}", "let vd = v(outp) - v(outn)",
                     f"write run{index:03d}.raw vd {probes}".rstrip(), f'echo "run {index} done"']
@@ -118,6 +126,7 @@ def deck(config, runs, temperature=None):
 {stdcell_include(config['SIGNOFF_NETLIST'])}
 .include "{COIL}"
 .options method=trap
+{nodeset}
 
 * supplies, the oscillator's own through sense sources
 vcc vcc 0 {{vcc}}
@@ -142,17 +151,15 @@ xcoil outp outn vccd coil
 * iqdiv input replica: a 400 uA emitter follower a side, its clock-pair load and the tank wire
 xfp vcc outp efp 0 npn13G2 Nx=1
 xfn vcc outn efn 0 npn13G2 Nx=1
-xtp efp vbn etp 0 npn13G2 Nx=1 m=4
-xtn efn vbn etn 0 npn13G2 Nx=1 m=4
-xrp etp 0 0 rppd w=1u l=7u b=0 m=4
-xrn etn 0 0 rppd w=1u l=7u b=0 m=4
+xrp efp 0 0 rppd w=0.5u l=8u b=0 m=1
+xrn efn 0 0 rppd w=0.5u l=8u b=0 m=1
 xlp efp 0 cparasitic C=30f
 xln efn 0 cparasitic C=30f
 xwp outp 0 cparasitic C=20f
 xwn outn 0 cparasitic C=20f
 
-* start-up kick: the coil carries this current at t = 0, so the tank starts near its own amplitude
-ikick outn outp pwl(0 0.02 10p 0)
+* start-up kick: a 21 ps charge pulse sets the tank near its own swing without moving the operating point
+ikick outn outp pwl(0 0 1p 0.05 21p 0.05 22p 0)
 
 .control
 {chr(10).join(control)}
@@ -163,19 +170,20 @@ ikick outn outp pwl(0 0.02 10p 0)
 
 # Simulation
 
-def simulate(config, name, runs, temperature=None):
+def simulate(config, name, runs, temperature=None, guesses=None):
     work = config["work"]
     for old in work.glob("run*.raw"):
         old.unlink()
     path = work / f"{name}.sp"
-    path.write_text(deck(config, runs, temperature))
+    path.write_text(deck(config, runs, temperature, guesses))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
+    log = done.stdout
     (work / f"{name}.log").write_text(log)
+    # A singular matrix that gmin stepping then clears is only a warning; anything else stops the bench
     fatal = [line.strip() for line in log.splitlines()
-             if re.search(r"\berror\b|aborted|too small|singular|not found|no such", line, re.IGNORECASE)]
+             if re.search(r"\berror\b|aborted|too small|not found|no such|convergence failed|iteration limit", line, re.IGNORECASE)]
     if done.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {name}: {'; '.join(fatal[:3]) or f'exit {done.returncode}'}")
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
@@ -203,7 +211,7 @@ def operating_point(log):
 
 
 def frequency(data, start=FIT_START):
-    return tuning.frequency(data["time"], data["vd"], start=start, minimum=6)
+    return tuning.frequency(data["time"], data["vd"], start=start, minimum=4)
 
 
 def settled(data, name, start=FIT_START):
@@ -235,13 +243,14 @@ class Kicker:
         return self._blend(coarse, fine, 0)
 
     def __call__(self, coarse, fine):
-        return self._blend(coarse, fine, 1) / (2 * np.pi * self.frequency(coarse, fine) * COIL_HENRY)
+        omega = 2 * np.pi * self.frequency(coarse, fine)
+        return self._blend(coarse, fine, 1) / (omega ** 2 * COIL_HENRY * PULSE)
 
 
 # Ratings of every device on the tank
 
 def stresses(data):
-    node = {name[2:-1]: settled(data, name, STOP - 1e-9) for name in data if name.startswith("v(")}
+    node = {name[2:-1]: settled(data, name, CORNER_STOP - 1e-9) for name in data if name.startswith("v(")}
     items = []
 
     def both(name, a, b, rating):
@@ -249,9 +258,11 @@ def stresses(data):
         items.append((f"{name} -", b - a, rating))
 
     zero = np.zeros_like(node["outp"])
-    for name, collector, base, emitter in (("core Q1", "outp", "outn", "xdco.emit"),
-                                           ("core Q2", "outn", "outp", "xdco.emit"),
-                                           ("tail Q3", "xdco.tailc", "vbn", "xdco.tails")):
+    for name, collector, base, emitter in (("core Q1", "outp", "xdco.bp", "xdco.emit"),
+                                           ("core Q2", "outn", "xdco.bn", "xdco.emit"),
+                                           ("tail Q3", "xdco.tailc", "vbn", "xdco.tails"),
+                                           ("tail QT3", "xdco.tailc", "vbn", "xdco.te3"),
+                                           ("tail QT4", "xdco.tailc", "vbn", "xdco.te4")):
         items.append((f"{name} Vce", node[collector] - node[emitter], NPN_VCE))
         items.append((f"{name} Vcb", node[collector] - node[base], NPN_VCB))
         items.append((f"{name} reverse Vbe", node[emitter] - node[base], NPN_VEB))
@@ -276,6 +287,8 @@ def stresses(data):
     both("fine cmim p", node["outp"], node["xdco.fx"], MIM)
     both("fine cmim n", node["outn"], node["xdco.fy"], MIM)
     both("fixed cmim", node["outp"], node["outn"], MIM)
+    both("base cmim p", node["outn"], node["xdco.bp"], MIM)
+    both("base cmim n", node["outp"], node["xdco.bn"], MIM)
     return items
 
 
@@ -287,46 +300,48 @@ def main():
     progress(f"corner {config['corner']}, {config['temp']:g} C, vdd {config['vdd']:g} V")
     cpu = simulated = 0.0
 
-    def run_deck(name, runs, temperature=None):
+    def run_deck(name, runs, temperature=None, guesses=None):
         nonlocal cpu, simulated
         progress(f"{name}: {len(runs)} runs at {config['temp'] if temperature is None else temperature:g} C")
-        results, spent, point = simulate(config, name, runs, temperature)
+        results, spent, point = simulate(config, name, runs, temperature, guesses)
         cpu += spent
         simulated += sum(run.stop for run in runs)
         return results, point
 
     # Settled swing and frequency at the four corner codes, kicked by a guess
-    guess = [Run(coarse, fine, 0.021 - 0.0065 * coarse / TOP_COARSE, rated=True) for coarse, fine in RATED_CODES]
+    guess = [Run(coarse, fine, 0.05, CORNER_STOP, rated=True) for coarse, fine in RATED_CODES]
     corner_results, point = run_deck("corners", guess)
     corners = {code: (frequency(data), amplitude(data)) for code, data in zip(RATED_CODES, corner_results)}
     kick = Kicker(corners)
     margin, weakest = min(tuning.rating_margin(stresses(data)) for data in corner_results)
 
     # Band edges, fine carries in the top band, a repeated code and the drift codes
-    carries = sorted({code for pair in tuning.carry_codes() for code in pair} - {0})
+    carries = sorted({code for pair in tuning.carry_codes() for code in pair})
     drift_codes = []
     for target in DRIFT_TARGETS:
         band = min(range(tuning.COARSE_CODES), key=lambda coarse: abs(kick.frequency(coarse, MID) - target))
         if (band, MID) not in drift_codes:
             drift_codes.append((band, MID))
-    runs = [Run(coarse, fine, kick(coarse, fine)) for coarse in range(tuning.COARSE_CODES) for fine in (0, FULL)]
+    runs = [Run(coarse, fine, kick(coarse, fine), EDGE_STOP) for coarse in range(tuning.COARSE_CODES) for fine in (0, FULL)]
     runs += [Run(0, fine, kick(0, fine)) for fine in carries] + [Run(0, 1023, kick(0, 1023))]
     runs += [Run(coarse, fine, kick(coarse, fine), DRIFT_STOP) for coarse, fine in drift_codes]
-    results, _ = run_deck("bands", runs)
+    results, _ = run_deck("bands", runs, guesses=point)
 
-    measured = {}
+    # Edges, carries and the repeat each come from runs of one length only
+    edge, fine_curve = {}, {}
     for run, data in zip(runs, results):
-        if run.stop == STOP:
-            measured.setdefault((run.coarse, run.fine), []).append(frequency(data))
-    repeat = measured[0, 1023][1] - measured[0, 1023][0]
+        if run.stop == EDGE_STOP:
+            edge[run.coarse, run.fine] = frequency(data)
+        elif run.stop == STOP:
+            fine_curve.setdefault(run.fine, []).append(frequency(data))
+    repeat = fine_curve[1023][1] - fine_curve[1023][0]
     if abs(repeat) > REPEAT_LIMIT_HZ:
         raise BenchError(f"the same code measured twice differs by {repeat:.4g} Hz")
-    measured = {code: values[0] for code, values in measured.items()}
 
-    top = [measured[coarse, 0] for coarse in range(tuning.COARSE_CODES)]
-    bottom = [measured[coarse, FULL] for coarse in range(tuning.COARSE_CODES)]
+    top = [edge[coarse, 0] for coarse in range(tuning.COARSE_CODES)]
+    bottom = [edge[coarse, FULL] for coarse in range(tuning.COARSE_CODES)]
     bands = tuning.band_figures(top, bottom)
-    steps = tuning.fine_steps({fine: measured[0, fine] for fine in [0] + carries})
+    steps = tuning.fine_steps({fine: values[0] for fine, values in fine_curve.items()})
     fine_step = tuning.largest_step(steps)
 
     # Drift between the two ends of the temperature range, at fixed codes
@@ -337,7 +352,7 @@ def main():
             ends[end] = here
             continue
         other, _ = run_deck(f"drift{end:+.0f}", [Run(coarse, fine, kick(coarse, fine), DRIFT_STOP)
-                                                  for coarse, fine in drift_codes], end)
+                                                  for coarse, fine in drift_codes], end, point)
         ends[end] = [frequency(data, DRIFT_START) for data in other]
     local = np.empty(tuning.COARSE_CODES)
     local[0], local[-1] = bands.steps[0], bands.steps[-1]

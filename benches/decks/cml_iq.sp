@@ -22,10 +22,11 @@
 * Tank drive
 * amp is the single-ended tank amplitude. The replica capacitors take out the coil's own 40 fF
 * and about 20 fF that iqdiv presents at the tank.
-.param fin=4.1g amp=0.5
-.param ctank={1/((2*pi*fin)**2*0.4n) - 60f}
-.param side={sqrt(ctank/(1.5e-15*capk))}
-.param rtank={(2*pi*fin*0.8n)**2/2}
+.param fin=4.1e9 amp=0.5
+.param omega='2*3.14159265*fin'
+.param ctank='1/(omega*omega*0.4e-9) - 60e-15'
+.param side='sqrt(ctank/(1.5e-15*capk))'
+.param rtank='omega*omega*0.64e-18/2'
 
 * Supplies, one ammeter a block
 vvcc vcc 0 {vcc}
@@ -74,21 +75,24 @@ set num_threads=1
 tran 1p 20n 0 2p
 rusage trantime
 
-* Settle for 12 ns, then measure four output periods
+* Settle for 12 ns, then measure four output periods on the differential signals
 let start = 12n
-meas tran ti1 when v(ip,in)=0 rise=1 td=$&start
-meas tran ti5 when v(ip,in)=0 rise=5 td=$&start
-meas tran tif when v(ip,in)=0 fall=1 td=$&start
-meas tran tq1 when v(qp,qn)=0 rise=1 td=$&start
-meas tran tqf when v(qp,qn)=0 fall=1 td=$&start
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let vo = v(clk_ip) - v(clk_in)
+meas tran ti1 when vi=0 rise=1 td=$&start
+meas tran ti5 when vi=0 rise=5 td=$&start
+meas tran tif when vi=0 fall=1 td=$&start
+meas tran tq1 when vq=0 rise=1 td=$&start
+meas tran tqf when vq=0 fall=1 td=$&start
 let period = (ti5 - ti1)/4
 let lag_rise = (tq1 - ti1)/period - floor((tq1 - ti1)/period)
 let lag_fall = (tqf - tif)/period - floor((tqf - tif)/period)
 let iq_error_rise_deg = 360*lag_rise - 90
 let iq_error_fall_deg = 360*lag_fall - 90
 let duty_i_pct = 100*((tif - ti1)/period - floor((tif - ti1)/period))
-meas tran tq2 when v(qp,qn)=0 rise=2 td=$&start
-meas tran tqf2 when v(qp,qn)=0 fall=2 td=$&start
+meas tran tq2 when vq=0 rise=2 td=$&start
+meas tran tqf2 when vq=0 fall=2 td=$&start
 let duty_q_pct = 100*((tqf2 - tq2)/period - floor((tqf2 - tq2)/period))
 let f_i_ghz = 1e-9/period
 print f_i_ghz iq_error_rise_deg iq_error_fall_deg duty_i_pct duty_q_pct
@@ -106,12 +110,17 @@ let swing_pin = pin_max - pin_min
 print swing_i swing_div2 swing_pin
 
 * Output buffer edges, 20 to 80 % of the differential swing
-meas tran dmax max v(clk_ip,clk_in) from=$&start to=20n
-meas tran dmin min v(clk_ip,clk_in) from=$&start to=20n
+meas tran dmax max vo from=$&start to=20n
+meas tran dmin min vo from=$&start to=20n
 let low = dmin + 0.2*(dmax - dmin)
 let high = dmin + 0.8*(dmax - dmin)
-meas tran rise_2080 trig v(clk_ip,clk_in) val=$&low rise=1 td=$&start targ v(clk_ip,clk_in) val=$&high rise=1 td=$&start
-meas tran fall_2080 trig v(clk_ip,clk_in) val=$&high fall=1 td=$&start targ v(clk_ip,clk_in) val=$&low fall=1 td=$&start
+meas tran rise_from when vo=$&low rise=1 td=$&start
+meas tran rise_to when vo=$&high rise=1 td=$&rise_from
+meas tran fall_from when vo=$&high fall=1 td=$&start
+meas tran fall_to when vo=$&low fall=1 td=$&fall_from
+let rise_2080_ps = 1e12*(rise_to - rise_from)
+let fall_2080_ps = 1e12*(fall_to - fall_from)
+print rise_2080_ps fall_2080_ps
 
 * Supply current of each block
 meas tran i_iqdiv avg i(viq) from=$&start to=20n
