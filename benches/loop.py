@@ -19,10 +19,10 @@ from aegquadclock.rawfile import read_raw  # noqa: E402
 TARGET_HZ = 4.0e9
 REFERENCE_PERIOD = 8e-9
 PHASE_STEP = -20e-12
-HOLD_EDGES = 12
+HOLD_EDGES = 4
 HELD_FOREVER = 100000
 SETTLING_CYCLES = 800
-TRANSISTOR_CYCLES = 16
+TRANSISTOR_CYCLES = 12
 MAX_STEP = 5e-12
 BEHAVIOURAL_STEP = 50e-12
 SWEEP_STOP = 40e-9
@@ -162,8 +162,10 @@ def transistor_deck(settings, core, probes, coarse, integral, gains, hold, refer
     """The whole loop on transistors, with the logic in d_cosim."""
     vdd = float(settings["SIGNOFF_VDD"])
     window = (stop - 4 * REFERENCE_PERIOD, stop)
-    measures = [f"meas tran avg_{source} avg i({source}) from={window[0]:.6g} to={window[1]:.6g}"
-                for source in probes + ["vvcc", "vvdd"]]
+    currents = {probe: f"i(v.xpll.{probe})" for probe in probes}
+    currents.update({source: f"i({source})" for source in ("vvcc", "vvdd")})
+    measures = [f"meas tran avg_{name} avg {vector} from={window[0]:.6g} to={window[1]:.6g}"
+                for name, vector in currents.items()]
     return "\n".join([
         f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}",
         includes(settings, ROOT / "spice" / "coil.spice", core),
@@ -174,8 +176,8 @@ def transistor_deck(settings, core, probes, coarse, integral, gains, hold, refer
         pll_instance(),
         ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
         logic(vdd, coarse, integral, gains, hold, "_in"),
-        control(stop, MAX_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"],
-                f"{name}.raw", "\n".join(measures)),
+        control(stop, MAX_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)",
+                                 *currents.values()], f"{name}.raw", "\n".join(measures)),
     ])
 
 
@@ -285,28 +287,25 @@ def align(record, edge):
 
 def transistor_runs(settings, work, vdd, coarse, integral, table):
     core, probes = probed_core(work)
-    reference_delay = REFERENCE_DELAY
     stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-    for attempt in range(PRERUN_TRIES):
-        gains = model.gains(model.fine_gain(table, integral))
-        name = f"held{attempt}"
-        held, _, _, _ = run_ngspice(work, name, transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                                HELD_FOREVER, reference_delay, stop, name))
-        code = integral >> model.FRACTION_BITS
-        found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop - 100e-9)
-        table = table * found / table[code]
-        corrected = model.lock_integral(table, TARGET_HZ)
-        record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
-        if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
-            raise BenchError(f"{name} saw {record.ref_edges.size} reference edges")
-        shift, offset = align(record, HOLD_EDGES)
-        progress(f"{name}: {found / 1e9:.6f} GHz at fine {code}, phase {offset * 1e12:.2f} ps at the last preset edge")
-        integral = corrected
-        if corrected >> model.FRACTION_BITS == code:
-            break
-    else:
-        raise BenchError("the lock code moved in every held run")
-    reference_delay += shift
+
+    # Hold the preset codes throughout, to find the frequency, the phase and fb without correction
+    gains = model.gains(model.fine_gain(table, integral))
+    held, _, _, _ = run_ngspice(work, "held", transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                              HELD_FOREVER, REFERENCE_DELAY, stop, "held"))
+    code = integral >> model.FRACTION_BITS
+    found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
+    table = table * found / table[code]
+    record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
+    if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"the held run saw {record.ref_edges.size} reference edges")
+    shift, offset = align(record, HOLD_EDGES)
+    progress(f"held run: {found / 1e9:.6f} GHz at fine {code}, phase {offset * 1e12:.2f} ps at the last preset edge")
+
+    # Keep the held run's code, so both runs match up to the last preset edge
+    wanted = model.lock_integral(table, TARGET_HZ)
+    integral = min(max(wanted, code << model.FRACTION_BITS), ((code + 1) << model.FRACTION_BITS) - 1)
+    reference_delay = REFERENCE_DELAY + shift
     gains = model.gains(model.fine_gain(table, integral))
 
     # Run the same start with the loop closed

@@ -134,10 +134,11 @@ vdd vdd 0 {{vdd}}
 vscc vcc vccd 0
 vsdd vdd vddd 0
 
-* tail bias fixture, a diode-connected unit tail at 100 uA
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1u l=7u b=0 m=1
-xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=1
+* tail bias fixture: ten diode-connected unit tails fed at 1 mA, so the base current of 45 units
+* and the followers costs a few percent of the mirrored current even at hbt_wcs and 125 C
+xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=10
+xrbias ebias 0 0 rppd w=1u l=7u b=0 m=10
+xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=10
 xcbias vbn 0 cap_cmim w=20u l=20u m=1
 
 * code levels into the kit buffers
