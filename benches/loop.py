@@ -25,10 +25,10 @@ SETTLING_CYCLES = 800
 TRANSISTOR_CYCLES = 12
 MAX_STEP = 5e-12
 BEHAVIOURAL_STEP = 50e-12
-SWEEP_STOP = 40e-9
-SWEEP_START = 15e-9
+SWEEP_STOP = 20e-9
+SWEEP_START = 6e-9
 REFERENCE_DELAY = 6e-9
-PRERUN_TRIES = 3
+PRERUN_TRIES = 2
 WINDOW = lock.WINDOW
 DIVIDE = 32
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
@@ -136,16 +136,26 @@ def control(stop, step, saves, raw, extra=""):
     ])
 
 
+def static_codes(coarse, fine):
+    levels = ["* Static codes at the logic's levels"]
+    for node in CODE_NODES:
+        word = coarse if node[0] == "c" else fine
+        levels.append(f"v{node} {node}_in 0 {{{(word >> int(node[1:])) & 1}*vdd}}")
+    return "\n".join(levels)
+
+
+def output_loads():
+    return "\n".join(["* Output pins, 0.3 pF each"] + [f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1"
+                                                         for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")])
+
+
 def sweep_deck(settings, coarse, fine, name):
     """The oscillator with its coil, code buffers, bias and the quadrature divider it drives."""
-    levels = [f"v{node} {node}_in 0 {{{(coarse >> int(node[1:])) & 1 if node[0] == 'c' else (fine >> int(node[1:])) & 1}*vdd}}"
-              for node in CODE_NODES]
     return "\n".join([
         f"* aegquadclock oscillator at coarse {coarse} fine {fine}",
         includes(settings, ROOT / "spice" / "coil.spice"),
         supplies(),
-        "* Static codes at the logic's levels",
-        *levels,
+        static_codes(coarse, fine),
         "xbias 0 vbn vcc vdd 0 bias",
         "xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in",
         "+ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf",
@@ -155,6 +165,21 @@ def sweep_deck(settings, coarse, fine, name):
         *[f"xwire_{node} {node} 0 cparasitic C=40f" for node in ("ip", "in", "qp", "qn")],
         ".ic v(tankp)={vcc+0.05} v(tankn)={vcc-0.05}",
         control(SWEEP_STOP, MAX_STEP, ["v(tankp)", "v(tankn)"], f"{name}.raw"),
+    ])
+
+
+def anchor_deck(settings, core, coarse, fine, name):
+    """The whole loop with static codes and no reference."""
+    return "\n".join([
+        f"* aegquadclock whole loop at coarse {coarse} fine {fine}",
+        includes(settings, ROOT / "spice" / "coil.spice", core),
+        supplies(),
+        static_codes(coarse, fine),
+        output_loads(),
+        "vref ref_in 0 0",
+        pll_instance(),
+        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
+        control(SWEEP_STOP, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)"], f"{name}.raw"),
     ])
 
 
@@ -170,8 +195,7 @@ def transistor_deck(settings, core, probes, coarse, integral, gains, hold, refer
         f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}",
         includes(settings, ROOT / "spice" / "coil.spice", core),
         supplies(),
-        "* Output pins, 0.3 pF each",
-        *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
+        output_loads(),
         reference(reference_delay),
         pll_instance(),
         ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
@@ -276,6 +300,18 @@ def sweep(settings, work):
     return coarse, model.lock_integral(table, TARGET_HZ), table
 
 
+def anchor(settings, work, core, coarse, integral, table):
+    """Rescale the sweep's fine curve to the whole loop's frequency at the expected lock code."""
+    code = integral >> model.FRACTION_BITS
+    deck = anchor_deck(settings, core, coarse, code, "anchor")
+    data = run_ngspice(work, "anchor", deck)[0]
+    found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], SWEEP_START)
+    progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
+             f"sweep {table[code] / 1e9:.6f} GHz")
+    table = table * found / table[code]
+    return model.lock_integral(table, TARGET_HZ), table
+
+
 def align(record, edge):
     """Shift of the reference that puts fb PHASE_STEP from ref_clk at the given ref edge."""
     offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0]
@@ -290,21 +326,29 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
     stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
 
     # Hold the preset codes throughout, to find the frequency, the phase and fb without correction
-    gains = model.gains(model.fine_gain(table, integral))
-    held, _, _, _ = run_ngspice(work, "held", transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                              HELD_FOREVER, REFERENCE_DELAY, stop, "held"))
-    code = integral >> model.FRACTION_BITS
-    found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
-    table = table * found / table[code]
+    for attempt in range(PRERUN_TRIES):
+        gains = model.gains(model.fine_gain(table, integral))
+        name = f"held{attempt}"
+        held = run_ngspice(work, name, transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                       HELD_FOREVER, REFERENCE_DELAY, stop, name))[0]
+        code = integral >> model.FRACTION_BITS
+        found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
+        table = table * found / table[code]
+        wanted = model.lock_integral(table, TARGET_HZ)
+        progress(f"{name}: {found / 1e9:.6f} GHz at fine {code}, {wanted / model.ONE:.3f} wanted")
+        if wanted >> model.FRACTION_BITS == code:
+            break
+        integral = wanted
     record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
     if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
         raise BenchError(f"the held run saw {record.ref_edges.size} reference edges")
     shift, offset = align(record, HOLD_EDGES)
-    progress(f"held run: {found / 1e9:.6f} GHz at fine {code}, phase {offset * 1e12:.2f} ps at the last preset edge")
+    progress(f"held run: phase {offset * 1e12:.2f} ps at the last preset edge")
 
     # Keep the held run's code, so both runs match up to the last preset edge
-    wanted = model.lock_integral(table, TARGET_HZ)
     integral = min(max(wanted, code << model.FRACTION_BITS), ((code + 1) << model.FRACTION_BITS) - 1)
+    if integral != wanted:
+        progress(f"preset held at fine {integral / model.ONE:.3f}, {(wanted - integral) / model.ONE:.3f} LSB off")
     reference_delay = REFERENCE_DELAY + shift
     gains = model.gains(model.fine_gain(table, integral))
 
@@ -383,6 +427,7 @@ def main():
     # Find the lock codes
     progress("sweeping the oscillator for the lock codes")
     coarse, integral, table = sweep(settings, work)
+    integral, table = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}")
 
     # Transistors from the step

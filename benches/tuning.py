@@ -4,6 +4,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -178,7 +179,9 @@ def simulate(config, name, runs, temperature=None, guesses=None):
     path = work / f"{name}.sp"
     path.write_text(deck(config, runs, temperature, guesses))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # Line-buffer stdout so that notes on stderr cannot land inside a printed number
+    command = ["stdbuf", "-oL", "ngspice", "-b", path.name] if shutil.which("stdbuf") else ["ngspice", "-b", path.name]
+    done = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = done.stdout
     (work / f"{name}.log").write_text(log)
@@ -206,7 +209,8 @@ def simulate(config, name, runs, temperature=None, guesses=None):
 
 def operating_point(log):
     found = {}
-    for name, value in re.findall(r"^(v\(\S+\)|i\(\S+\)|@\S+)\s*=\s*(\S+)", log, re.MULTILINE):
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    for name, value in re.findall(rf"^(v\(\S+\)|i\(\S+\)|@\S+)\s*=\s*({number})", log, re.MULTILINE):
         found.setdefault(name, float(value))
     return found
 
