@@ -97,3 +97,39 @@ def test_bad_next_state_raises():
         johnson.transition_map(lambda state: state[:3])
     with pytest.raises(ValueError):
         johnson.worst_join({})
+
+
+def test_sample_states_reads_state_before_each_edge():
+    step = 10e-12
+    time = [index * step for index in range(1000)]
+    clock = [1.2 if moment >= 1e-9 and ((moment - 1e-9) % 2e-9) < 1e-9 else 0.0 for moment in time]
+    # s0 rises 0.3 ns after the first edge, s2 is high from the start
+    s0 = [1.2 if moment >= 1.3e-9 else 0.0 for moment in time]
+    s1 = [0.0 for _ in time]
+    s2 = [1.2 for _ in time]
+    s3 = [1.2 if moment >= 3.3e-9 else 0.0 for moment in time]
+    states = johnson.sample_states(time, clock, [s0, s1, s2, s3], 1.2)
+    assert states[0] == (0, 0, 1, 0)
+    assert states[1] == (1, 0, 1, 0)
+    assert states[2] == (1, 0, 1, 1)
+    assert len(states) == 5
+
+
+def test_sample_states_rejects_level_between_rails():
+    time = [index * 10e-12 for index in range(400)]
+    clock = [1.2 if moment >= 2e-9 else 0.0 for moment in time]
+    half = [0.6 for _ in time]
+    low = [0.0 for _ in time]
+    with pytest.raises(ValueError):
+        johnson.sample_states(time, clock, [half, low, low, low], 1.2)
+
+
+def test_sample_states_rejects_missing_input():
+    with pytest.raises(ValueError):
+        johnson.sample_states([], [], [[], [], [], []], 1.2)
+    time = [index * 10e-12 for index in range(100)]
+    flat = [0.0 for _ in time]
+    with pytest.raises(ValueError):
+        johnson.sample_states(time, flat, [flat, flat, flat, flat], 1.2)
+    with pytest.raises(ValueError):
+        johnson.sample_states(time, flat, [flat, flat, flat[:50], flat], 1.2)

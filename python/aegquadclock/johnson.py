@@ -126,3 +126,52 @@ def trace_join(trace, width=WIDTH, confirm=None):
     if len(states) - 1 - join < confirm:
         return None
     return join
+
+
+def sample_states(time, clock, bits, supply, before=30e-12, margin=0.2):
+    """Sample the state bits just before each rising clock edge.
+
+    time, clock and each entry of bits are equal-length sequences. The first
+    sample is the state before the first edge, so sample k is the state after
+    k edges. A bit that is not within margin*supply of a rail raises.
+    """
+    time = [float(value) for value in time]
+    clock = [float(value) for value in clock]
+    if len(time) < 2 or len(clock) != len(time) or any(len(bit) != len(time) for bit in bits):
+        raise ValueError("waveforms are missing or of unequal length")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ValueError("time does not increase")
+    threshold = supply / 2
+    edges = []
+    for index in range(1, len(time)):
+        if clock[index - 1] < threshold <= clock[index]:
+            fraction = (threshold - clock[index - 1]) / (clock[index] - clock[index - 1])
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    if not edges:
+        raise ValueError("no rising clock edge")
+    states = []
+    for edge in edges:
+        moment = edge - before
+        if moment < time[0]:
+            raise ValueError(f"clock edge at {edge:.3e} s leaves no time to sample before it")
+        state = []
+        for number, bit in enumerate(bits):
+            level = _interpolate(time, bit, moment)
+            if margin * supply < level < (1 - margin) * supply:
+                raise ValueError(f"bit s{number} is {level:.3f} V at {moment:.3e} s, between levels")
+            state.append(1 if level > threshold else 0)
+        states.append(tuple(state))
+    return states
+
+
+def _interpolate(time, value, moment):
+    low = 0
+    high = len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    return value[low] + (value[high] - value[low]) * (moment - time[low]) / span
