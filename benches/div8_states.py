@@ -54,11 +54,11 @@ def write_deck(folder, header, netlist):
             f"xck{instance} clk{instance} clkin{instance} vdd 0 sg13g2_buf_2",
             f"xdiv{instance} clk{instance} fb{instance} fbb{instance} "
             f"s0_{instance} s1_{instance} s2_{instance} s3_{instance} vdd 0 div8",
-            f"xpd{instance} 0 fb{instance} fbb{instance} e{instance} eb{instance} vdd 0 bbpd",
+            f"xpd{instance} p{instance} fb{instance} vdd 0 sg13g2_inv_1",
+            f"xpdb{instance} pb{instance} fbb{instance} vdd 0 sg13g2_inv_1",
         ]
         for bit in range(4):
-            lines += [f"xl{instance}_{bit} n{instance}_{bit} s{bit}_{instance} vdd 0 sg13g2_inv_1",
-                      f"xw{instance}_{bit} s{bit}_{instance} 0 cparasitic C=5f"]
+            lines.append(f"xw{instance}_{bit} s{bit}_{instance} 0 cparasitic C=7f")
         conditions = []
         for stage, bit in enumerate(state):
             conditions += flop_nodes(instance, stage, bit)
@@ -69,7 +69,7 @@ def write_deck(folder, header, netlist):
         vectors += [f"v(s{bit}_{instance})" for bit in range(4)]
     stop = 1e-9 + (CLOCKS + 0.5) * period
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10p {stop:.4e}",
+              f"tran 20p {stop:.4e} 0 50p",
               "wrdata states.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / "div8_states.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -107,7 +107,7 @@ def main():
     if netlist_path:
         netlist = f".include {netlist_path}"
     else:
-        cells = [ROOT / "build" / "netlist" / f"{name}.spice" for name in ("div8", "bbpd")]
+        cells = [ROOT / "build" / "netlist" / "div8.spice"]
         missing = [str(cell) for cell in cells if not cell.exists()]
         if missing:
             log("netlist missing (run make netlist): " + ", ".join(missing))
@@ -136,7 +136,7 @@ def main():
     for instance in range(16):
         start = tuple((instance >> bit) & 1 for bit in range(4))
         bits = [columns[f"v(s{bit}_{instance})"] for bit in range(4)]
-        trace = johnson.sample_states(columns["time"], columns[f"v(clk{instance})"], bits, supply)
+        trace = johnson.sample_states(columns["time"], columns[f"v(clk{instance})"], bits, supply, before=100e-12)
         if trace[0] != start:
             log(f"start {johnson.format_state(start)}: counter began in {johnson.format_state(trace[0])}")
             failed = True

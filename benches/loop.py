@@ -28,7 +28,6 @@ BEHAVIOURAL_STEP = 50e-12
 SWEEP_STOP = 20e-9
 SWEEP_START = 6e-9
 REFERENCE_DELAY = 6e-9
-PRERUN_TRIES = 2
 WINDOW = lock.WINDOW
 DIVIDE = 32
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
@@ -98,7 +97,20 @@ def reference(delay):
 
 
 def logic(vdd, coarse, integral, gains, hold, outputs):
+    """The filter in d_cosim, with bridges to the code inputs.
+
+    d_cosim gives 0 on every output until its first output delay, so the operating point
+    would see code 0 and the banks would then settle for tens of ns. A source in series
+    with each bridge holds the preset level at the operating point and hands over to the
+    bridge's own edge.
+    """
     kp, ki = gains
+    high = 1.0 if outputs == "_level" else vdd
+    word = {"c": coarse, "f": integral >> model.FRACTION_BITS}
+    handover = []
+    for node in CODE_NODES:
+        level = high * ((word[node[0]] >> int(node[1:])) & 1)
+        handover.append(f"vpreset_{node} {node}{outputs} {node}_bridge pwl(0 {level:.4g} 200p {level:.4g} 250p 0)")
     sim_args = (f'"loop_cosim.vvp" "+coarse={coarse}" "+integral={integral}" "+kp={kp}" "+ki={ki}" '
                 f'"+gear=0" "+hold={hold}"')
     return "\n".join([
@@ -108,9 +120,9 @@ def logic(vdd, coarse, integral, gains, hold, outputs):
         f"alogic [ref_d early_d] [{' '.join('d' + node for node in CODE_NODES)}] logic",
         f".model logic d_cosim simulation=\"ivlng\" delay=200p sim_args=[{sim_args}]",
         f"abridge_out [{' '.join('d' + node for node in CODE_NODES)}]",
-        f"+ [{' '.join(node + outputs for node in CODE_NODES)}] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={1.0 if outputs == '_level' else vdd:.4g}"
-        f" out_undef=0 t_rise=50p t_fall=50p",
+        f"+ [{' '.join(node + '_bridge' for node in CODE_NODES)}] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={high:.4g} out_undef=0 t_rise=50p t_fall=50p",
+        *handover,
     ])
 
 
@@ -326,29 +338,22 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
     stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
 
     # Hold the preset codes throughout, to find the frequency, the phase and fb without correction
-    for attempt in range(PRERUN_TRIES):
-        gains = model.gains(model.fine_gain(table, integral))
-        name = f"held{attempt}"
-        held = run_ngspice(work, name, transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                       HELD_FOREVER, REFERENCE_DELAY, stop, name))[0]
-        code = integral >> model.FRACTION_BITS
-        found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
-        table = table * found / table[code]
-        wanted = model.lock_integral(table, TARGET_HZ)
-        progress(f"{name}: {found / 1e9:.6f} GHz at fine {code}, {wanted / model.ONE:.3f} wanted")
-        if wanted >> model.FRACTION_BITS == code:
-            break
-        integral = wanted
+    gains = model.gains(model.fine_gain(table, integral))
+    held = run_ngspice(work, "held", transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                     HELD_FOREVER, REFERENCE_DELAY, stop, "held"))[0]
+    code = integral >> model.FRACTION_BITS
+    found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
+    table = table * found / table[code]
+    wanted = model.lock_integral(table, TARGET_HZ)
     record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
     if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
         raise BenchError(f"the held run saw {record.ref_edges.size} reference edges")
     shift, offset = align(record, HOLD_EDGES)
-    progress(f"held run: phase {offset * 1e12:.2f} ps at the last preset edge")
+    progress(f"held run: {found / 1e9:.6f} GHz at fine {code}, {wanted / model.ONE:.3f} wanted, "
+             f"phase {offset * 1e12:.2f} ps at the last preset edge")
 
-    # Keep the held run's code, so both runs match up to the last preset edge
+    # Keep the held run's code, so that both runs match up to the last preset edge
     integral = min(max(wanted, code << model.FRACTION_BITS), ((code + 1) << model.FRACTION_BITS) - 1)
-    if integral != wanted:
-        progress(f"preset held at fine {integral / model.ONE:.3f}, {(wanted - integral) / model.ONE:.3f} LSB off")
     reference_delay = REFERENCE_DELAY + shift
     gains = model.gains(model.fine_gain(table, integral))
 
@@ -382,7 +387,7 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
     power = -(measures["avg_vvcc"] * float(settings["SIGNOFF_VCC"]) + measures["avg_vvdd"] * vdd) * 1e3
     currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
     return {
-        "coarse": coarse, "integral": integral, "table": table, "gains": gains,
+        "coarse": coarse, "integral": integral, "wanted": wanted, "table": table, "gains": gains,
         "errors": errors, "counts": counts, "correction": correction,
         "predicted_correction": predicted_correction[:pairs], "decisions": record,
         "power": power, "currents": currents, "cpu": cpu, "steps": steps
@@ -440,11 +445,12 @@ def main():
 
     # Settling on the fitted behavioural oscillator and dividers
     progress("settling run")
-    result, settled, cpu, steps, record = settling_run(settings, work, vdd, run["coarse"], run["integral"],
-                                                       run["table"], run["gains"])
+    gains = model.gains(model.fine_gain(run["table"], run["wanted"]))
+    result, settled, cpu, steps, record = settling_run(settings, work, vdd, run["coarse"], run["wanted"],
+                                                       run["table"], gains)
     errors = result.phase_errors
-    modelled = model.simulate(model.LoopSettings(kp=run["gains"][0], ki=run["gains"][1]), run["table"], errors.size,
-                              run["integral"], phase_error=float(errors[0]))
+    modelled = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), run["table"], errors.size,
+                              run["wanted"], phase_error=float(errors[0]))
     error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=min(errors.size, settled + WINDOW))
 
     progress(f"settling run: step {errors[0] * 1e12:.2f} ps, settled after {settled} cycles, longest run "
@@ -471,8 +477,9 @@ def main():
         "max_phase_error_ps": result.max_phase_error * 1e12,
         "period_error_ppm": result.period_error_ppm,
         "lock_coarse": run["coarse"],
-        "lock_fine": run["integral"] / model.ONE,
-        "fine_gain_khz": model.fine_gain(run["table"], run["integral"]) * TARGET_HZ / 1e3,
+        "lock_fine": run["wanted"] / model.ONE,
+        "transistor_fine": run["integral"] / model.ONE,
+        "fine_gain_khz": model.fine_gain(run["table"], run["wanted"]) * TARGET_HZ / 1e3,
     }
     for name, value in run["currents"].items():
         figures[f"current_{name}_ma"] = value
