@@ -44,7 +44,10 @@ def write_deck(folder, header, netlist):
              "vdd vdd 0 {vdd}",
              "",
              "* clock with 50 ps edges through a kit resistor into a driver like the c2c output",
-             "vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})"]
+             "vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})",
+             "",
+             "* each counter drives an inverter on fb and on fbb, like the detector's input gates,",
+             "* and 7 fF on each state bit for the wire and a flip-flop input of the logic"]
     for instance in range(16):
         state = [(instance >> bit) & 1 for bit in range(4)]
         lines += [

@@ -451,7 +451,8 @@ def main():
     errors = result.phase_errors
     modelled = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), run["table"], errors.size,
                               run["wanted"], phase_error=float(errors[0]))
-    error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=min(errors.size, settled + WINDOW))
+    settling_error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=min(errors.size, settled + WINDOW))
+    error_pct = model.model_error_pct(run["predicted_correction"], run["correction"])
 
     progress(f"settling run: step {errors[0] * 1e12:.2f} ps, settled after {settled} cycles, longest run "
              f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, locked {int(result.locked)}")
@@ -466,6 +467,7 @@ def main():
         "model_correction_ps": run["predicted_correction"][-1] * 1e12,
         "transistor_step_ps": run["errors"][0] * 1e12,
         "model_error_pct": error_pct,
+        "model_error_settling_pct": settling_error_pct,
         "power_mw": run["power"],
         "transistor_time_s": run["cpu"],
         "transistor_steps": run["steps"],
