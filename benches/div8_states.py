@@ -46,7 +46,7 @@ def write_deck(folder, header, netlist):
              "* clock with 50 ps edges through a kit resistor into a driver like the c2c output",
              "vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})",
              "",
-             "* each counter drives an inverter on fb and on fbb, like the detector's input gates,",
+             "* each counter drives a buf_1 input on fb and on fbb, a load like the detector's input gates,",
              "* and 7 fF on each state bit for the wire and a flip-flop input of the logic"]
     for instance in range(16):
         state = [(instance >> bit) & 1 for bit in range(4)]
@@ -57,8 +57,8 @@ def write_deck(folder, header, netlist):
             f"xck{instance} clk{instance} clkin{instance} vdd 0 sg13g2_buf_2",
             f"xdiv{instance} clk{instance} fb{instance} fbb{instance} "
             f"s0_{instance} s1_{instance} s2_{instance} s3_{instance} vdd 0 div8",
-            f"xpd{instance} p{instance} fb{instance} vdd 0 sg13g2_inv_1",
-            f"xpdb{instance} pb{instance} fbb{instance} vdd 0 sg13g2_inv_1",
+            f"xpd{instance} p{instance} fb{instance} vdd 0 sg13g2_buf_1",
+            f"xpdb{instance} pb{instance} fbb{instance} vdd 0 sg13g2_buf_1",
         ]
         for bit in range(4):
             lines.append(f"xw{instance}_{bit} s{bit}_{instance} 0 cparasitic C=7f")

@@ -253,6 +253,24 @@ def behavioural_deck(settings, coarse, integral, gains, table, fb_edge, referenc
     ])
 
 
+def aperture_deck(settings, lead, name):
+    """refbuf and bbpd with fb rising `lead` seconds after the reference source's edge."""
+    period = REFERENCE_PERIOD
+    fb_edge = REFERENCE_DELAY + lead
+    return "\n".join([
+        f"* aegquadclock detector aperture, fb {lead * 1e12:.3f} ps after the reference",
+        includes(settings),
+        supplies(),
+        reference(REFERENCE_DELAY),
+        "xrefbuf ref_in ref_clk vdd 0 refbuf",
+        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+        "* fb and fbb with the divider's 60 ps edges",
+        f"vfb fb 0 pulse(0 {{vdd}} {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
+        f"vfbb fbb 0 pulse({{vdd}} 0 {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
+        control(REFERENCE_DELAY + period / 2 - 0.2e-9, 2e-12, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
+    ])
+
+
 # Running ngspice
 
 def run_ngspice(work, name, text):
@@ -324,16 +342,40 @@ def anchor(settings, work, core, coarse, integral, table):
     return model.lock_integral(table, TARGET_HZ), table
 
 
-def align(record, edge):
-    """Shift of the reference that puts fb PHASE_STEP from ref_clk at the given ref edge."""
-    offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0]
+def aperture(settings, work, vdd):
+    """fb edge minus ref_clk edge at which the detector's decision flips, by bisection."""
+
+    def decide(lead, name):
+        data = run_ngspice(work, name, aperture_deck(settings, lead, name))[0]
+        ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
+        fb = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rising")
+        if ref.size != 1 or fb.size != 1:
+            raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not one each")
+        sample = np.searchsorted(data["time"], ref[0] + 2.5e-9)
+        return int(data["v(early)"][sample] > vdd / 2), float(fb[0] - ref[0])
+
+    early, late = -400e-12, 600e-12
+    if decide(early, "aperture_early")[0] != 1 or decide(late, "aperture_late")[0] != 0:
+        raise BenchError("the detector does not decide early and late at the ends of its search")
+    for step in range(12):
+        middle = (early + late) / 2
+        if decide(middle, f"aperture_{step}")[0]:
+            early = middle
+        else:
+            late = middle
+    return decide((early + late) / 2, "aperture_final")[1]
+
+
+def align(record, edge, offset_zero):
+    """Shift of the reference that puts fb PHASE_STEP from the detector's flip point at a ref edge."""
+    offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0] - offset_zero
     shift = offset - PHASE_STEP
     return (shift + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2, offset
 
 
 # Transistor run: ten-odd cycles from the step, against a held twin
 
-def transistor_runs(settings, work, vdd, coarse, integral, table):
+def transistor_runs(settings, work, vdd, coarse, integral, table, offset_zero):
     core, probes = probed_core(work)
     stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
 
@@ -348,7 +390,7 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
     record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
     if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
         raise BenchError(f"the held run saw {record.ref_edges.size} reference edges")
-    shift, offset = align(record, HOLD_EDGES)
+    shift, offset = align(record, HOLD_EDGES, offset_zero)
     progress(f"held run: {found / 1e9:.6f} GHz at fine {code}, {wanted / model.ONE:.3f} wanted, "
              f"phase {offset * 1e12:.2f} ps at the last preset edge")
 
@@ -368,7 +410,7 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
     if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
         raise BenchError(f"the transistor run saw {record.ref_edges.size} reference edges")
     zero = record.ref_edges[HOLD_EDGES]
-    errors = loopbench.phase_errors(record.ref_edges[HOLD_EDGES:], record.fb_edges)
+    errors = loopbench.phase_errors(record.ref_edges[HOLD_EDGES:], record.fb_edges) - offset_zero
 
     # Count oscillator cycles in each fb period
     tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
@@ -396,7 +438,7 @@ def transistor_runs(settings, work, vdd, coarse, integral, table):
 
 # Settling run: behavioural oscillator and dividers fitted to this corner
 
-def settling_run(settings, work, vdd, coarse, integral, table, gains):
+def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zero):
     reference_delay = REFERENCE_DELAY
     edge_zero = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD
     fb_edge = 100e-12
@@ -404,7 +446,7 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains):
                        behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay,
                                         edge_zero + 2e-9, "settling_align"))[0]
     record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
-    shift, _ = align(record, HOLD_EDGES)
+    shift, _ = align(record, HOLD_EDGES, offset_zero)
     reference_delay += shift
     stop = reference_delay + (HOLD_EDGES + SETTLING_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
     data, _, cpu, steps = run_ngspice(work, "settling",
@@ -414,7 +456,7 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains):
     if record.ref_edges.size != HOLD_EDGES + 1 + SETTLING_CYCLES:
         raise BenchError(f"the settling run saw {record.ref_edges.size} reference edges")
     zero = record.ref_edges[HOLD_EDGES]
-    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:],
+    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:] + offset_zero,
                               fb_edges=record.fb_edges[record.fb_edges > zero - REFERENCE_PERIOD / 2],
                               early_times=record.early_times, early_levels=record.early_levels, end=record.end)
     return lock.check(loop_record), lock.check(loop_record, settle=2e-12).settling_cycles, cpu, steps, record
@@ -437,7 +479,9 @@ def main():
 
     # Transistors from the step
     progress("transistor run from the phase step")
-    run = transistor_runs(settings, work, vdd, coarse, integral, table)
+    offset_zero = aperture(settings, work, vdd)
+    progress(f"detector flips with fb {offset_zero * 1e12:.2f} ps after ref_clk")
+    run = transistor_runs(settings, work, vdd, coarse, integral, table, offset_zero)
     counts_right = int(run["counts"].size > 0 and np.all(run["counts"] == DIVIDE))
     direction = -np.sign(run["errors"][0])
     sign_right = int(direction * run["correction"][-1] > 0
@@ -447,7 +491,7 @@ def main():
     progress("settling run")
     gains = model.gains(model.fine_gain(run["table"], run["wanted"]))
     result, settled, cpu, steps, record = settling_run(settings, work, vdd, run["coarse"], run["wanted"],
-                                                       run["table"], gains)
+                                                       run["table"], gains, offset_zero)
     errors = result.phase_errors
     modelled = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), run["table"], errors.size,
                               run["wanted"], phase_error=float(errors[0]))
@@ -467,6 +511,7 @@ def main():
         "model_correction_ps": run["predicted_correction"][-1] * 1e12,
         "transistor_step_ps": run["errors"][0] * 1e12,
         "model_error_pct": error_pct,
+        "detector_offset_ps": offset_zero * 1e12,
         "model_error_settling_pct": settling_error_pct,
         "power_mw": run["power"],
         "transistor_time_s": run["cpu"],

@@ -14,8 +14,8 @@
 .include ../../build/netlist/div8.spice
 .include ../../build/netlist/bbpd.spice
 
-* The idle detector and flip-flops make the operating point hard to find; a 1 GOhm shunt on
-* every node (1 nA at 1 V) lets it converge at every corner.
+* The flip-flops and the converter's high-gain chain make the operating point hard to find.
+* A 1 GOhm shunt on every node (1 nA at 1 V) lets it converge at every corner.
 .options method=trap rshunt=1e9
 .param freq=1.025g per={1/freq}
 

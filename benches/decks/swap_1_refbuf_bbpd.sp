@@ -3,7 +3,7 @@
 * Run make netlist in the repository (ROOT), then from an output folder that holds the kit's .spiceinit:
 *   iverilog -g2012 -Ploop_cosim.PRESET_COARSE=0 -Ploop_cosim.PRESET_INTEGRAL=0 -o loop_cosim.vvp
 *     $ROOT/rtl/loop_cosim.sv $ROOT/rtl/loop_filter.sv
-*   ngspice -b $ROOT/benches/decks/swap_1_refbuf_bbpd.sp > swap_1_refbuf_bbpd.log 2>&1
+*   /usr/bin/time -f "user_s = %U" ngspice -b $ROOT/benches/decks/swap_1_refbuf_bbpd.sp > swap_1_refbuf_bbpd.log 2>&1
 *   PYTHONPATH=$ROOT/python python3 -m aegquadclock.loopswap swap_1_refbuf_bbpd.raw swap_1_refbuf_bbpd.log
 * The preset parameters are built at zero so that the codes from sim_args change the logic's
 * output at time 0. d_cosim passes no value that is already set when Icarus starts.
