@@ -30,7 +30,7 @@
 * tlock is the delay of the reference source at which the detector's first decision flips,
 * found by bisection with tphase=0. fb then sits on the detector's balance phase, and tphase
 * moves the reference ahead of it. Find tlock again after changing any block or delay here.
-.param tlock=8.0n tphase=20p
+.param tlock=51.40321n tphase=20p
 
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}

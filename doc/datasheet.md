@@ -57,3 +57,7 @@ The filter runs on ref_clk. The decision made at reference edge n is captured at
 | Modulator | first order on the 16 fractional bits |
 
 Kp and Ki are set from the measured fine gain Kf, so that Kp x Kf and Ki x Kf stay fixed. With these gains the model gives a tracking bandwidth of 2.0 MHz and 0.77 dB of peaking at a detector input jitter of 0.35 ps rms (`model.jitter_transfer`, 20 tones, seeds 1 to 4). These are model figures, and calibration, which sets them on the chip, comes with the sequencer.
+
+## Start-up sequence
+
+The sequencer is not built yet. It will run reset, oscillator start, band search, fine-gain calibration, frequency preset, phase alignment, acquisition and tracking. The frequency preset can leave up to 1 MHz, which the acquisition Kp of 64 kHz cannot absorb quickly, so the integral path must run during phase alignment. Both gains are then stepped down until the frequency error lies within the acquisition Kp, and the loss-of-lock test of 64 equal decisions is enabled only after that. The model's cold start must show this case.
