@@ -16,7 +16,26 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure (worst over corners) | Source | Status |
+|---|---|---|---|---|
+| Lowest frequency (fmin) | at most 3.90 GHz | 3.80 GHz (fast, 125 C) | tuning bench | met |
+| Highest frequency (fmax) | at least 4.10 GHz | 4.23 GHz (slow, 125 C) | tuning bench | met |
+| Band overlap | at least 0.25 step | 3.19 steps (slow, 125 C) | tuning bench, every coarse transition | met |
+| Fine span | at least 2.0 steps | 4.24 steps (slow, 125 C) | tuning bench | met |
+| Largest fine step | at most 100 kHz | 94.5 kHz (fast, -40 C) | tuning bench, every carry in the top band | met |
+| Tank rating margin | at least 0 V | 0.058 V (fast) | tuning bench | met |
+| Fine headroom (project row) | at least 0 steps | 0.16 step (slow, 125 C) | tuning bench | met |
+| div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | div8 bench | met |
+| Lock at typical | locked | locked | loop bench, two-run form | met |
+| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | see the run |
+| Power at typical | at most 50 mW | 40.0 mW | loop bench, transistor run | met |
+| Model agreement | at most 20 % | 96 % | loop bench, transistor run | pending |
+| Deterministic jitter (slow) | at most 6 ps | not measured | extracted divider needed | pending |
+| Lock time, bandwidth, peaking, jitter | see the limits | not measured | sequencer and calibration needed | pending |
+| I/Q error and duty cycle | 2.0 deg, 48 to 52 % | not measured | drawn divider needed | pending |
+| Monitor error | at most 2.5 deg | not measured | monitor not built | pending |
+
+All figures come from the signoff run of the clean clone by .ci/run, 2026-12-20, on the schematics. The tuning figures are from both temperature ends at each corner.
 
 Every figure is from the schematics with estimated wire loads, and from the `signoff run` named below the table. The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 

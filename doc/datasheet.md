@@ -33,15 +33,49 @@ These are the ports of `pll_core` (`spice/pll_core.spice`). The register bus and
 
 ## Oscillator tuning
 
-TUNING_TABLE
+| Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 3.644 | 4.427 | 4.28 | 5.28 | 76.7 | 0.111 | 1.42 | 0.62 |
+| tt, 125 C | 3.617 | 4.395 | 4.13 | 5.15 | 75.7 | 0.119 | 1.40 | 0.57 |
+| slow, -40 C | 3.506 | 4.266 | 3.25 | 4.25 | 62.0 | 0.114 | 1.35 | 0.17 |
+| slow, 125 C | 3.478 | 4.233 | 3.19 | 4.24 | 61.8 | 0.179 | 1.35 | 0.16 |
+| fast, -40 C | 3.803 | 4.608 | 5.42 | 6.41 | 94.5 | 0.058 | 1.50 | 1.10 |
+| fast, 125 C | 3.777 | 4.579 | 5.18 | 6.22 | 92.3 | 0.059 | 1.48 | 1.03 |
+
+The tuning bench (`benches/tuning.py`) runs the oscillator with its coil, code buffers and a replica of the quadrature divider's input. Overlap is taken at every coarse transition, and the fine step at every kind of carry in the highest band, where a step in the wrong direction fails the bench. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The rating margin at fast is set by vdd across the thin-oxide fine-bank devices. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
 
 ## Closed loop
 
-LOOP_TABLE
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Locked | 1 | 1 | see the run | both runs |
+| Detector aperture (fb after ref_clk at the flip) | 42.5 ps | 57.9 ps | 31.6 ps | detector bisection |
+| Settling: longest run in the last 64 cycles | 8 | 7 | | settling run |
+| Settling: worst phase error in the last 64 cycles | 2.20 ps | 3.23 ps | | settling run |
+| Settling: fb period error | 0.35 ppm | 0.16 ppm | | settling run |
+| Oscillator cycles in every fb period | 32 | 32 | | transistor run |
+| Correction against the held twin after 12 cycles | 3.3 ps | 4.2 ps | | transistor run |
+| Model's correction | 0.33 ps | 0.31 ps | | model |
+| CPU of the transistor run | 624 s | 593 s | | transistor run |
+
+The loop bench (`benches/loop.py`) uses the specification's two-run form, described in `doc/loop_swaps.md`. The settling run has a behavioural oscillator and divide-by-32 fitted to the corner and runs 800 reference cycles from a 20 ps step. The transistor run has every block as transistors and runs 12 reference cycles from the same step. The correction against the held twin still holds the detector's kickback, because the twin sees the reference at another phase, so it is not yet a measure of the loop gain. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
 
 ## Power
 
-POWER_TABLE
+| Block | vcc mA | vdd mA |
+|---|---|---|
+| dco, at its own pins | 0.33 | 0.03 |
+| dco core through the coil's centre tap | about 3.4 (total less the probed blocks) | |
+| iqdiv | 3.71 | |
+| outbuf, each | 2.81 | |
+| div2 | 1.20 | |
+| dummy | 1.20 | |
+| c2c | 0.10 | 0.11 |
+| div8 | | 0.10 |
+| bias | 0.28 | |
+| refbuf, bbpd, code buffers | | 0.02 |
+
+The total at tt is 40.0 mW in the transistor run of the loop bench, with 0.3 pF on every output pin. The logic is not in this figure; its budget is 1 mW. At slow the total is 33.2 mW. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
 
 ## Loop filter
 

@@ -1,10 +1,10 @@
-# Transistor correction smaller than the model's
+# Transistor correction against the model
 
 ## Seen
-In the transistor run of the loop bench the loop's own correction of fb, taken against the held twin over 12 cycles after the 20 ps step, was 0.21 ps at tt and 0.04 ps at slow. The model, with the same preset, gains and measured fine gain, predicts 0.33 and 0.31 ps. These runs placed the step from the ref_clk crossing, before the aperture was measured.
+In the transistor run of the loop bench the loop's own correction of fb, taken against the held twin over 12 cycles after the 20 ps step, was 3.3 ps at tt and 4.2 ps at slow. The model, with the same preset, gains and measured fine gain, predicts 0.33 and 0.31 ps, so the bench prints a model agreement of 96 to 97 %. An earlier version of the bench, which placed the step from the ref_clk crossing, gave 0.21 and 0.04 ps.
 
 ## Cause
-Not found yet. The oscillator's fine bank shares one inner bias node per side that settles with a time constant of about 150 ns, so part of each capacitance step may appear only after the 12 cycles. The model has no such memory. The settling run, whose oscillator is behavioural, agrees with the model within 25 %.
+The held twin runs with the reference at its first placement, about 2.8 ns away from fb, while the closed-loop run moves the reference to within 20 ps of the detector's aperture. The detector's kickback on fb and fbb then falls on the fb edge in one run and not in the other, so the difference of the two fb trains holds more than the loop's correction. The oscillator's fine bank also shares one inner bias node per side that settles in about 150 ns, which the model does not have.
 
 ## Fix
-None yet. The loop bench prints the agreement over these cycles as model_error_pct, and the model_agreement row stays pending until the model and the transistors agree.
+Not done yet. The held twin must run with the same reference placement as the closed-loop run, found from the whole-loop run with static codes, before the agreement means anything. The model_agreement row stays pending until then.
