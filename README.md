@@ -27,9 +27,9 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 | Fine headroom (project row) | at least 0 steps | 0.16 step (slow, 125 C) | tuning bench | met |
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | div8 bench | met |
 | Lock at typical | locked | locked | loop bench, two-run form | met |
-| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | see the run |
+| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | met |
 | Power at typical | at most 50 mW | 40.0 mW | loop bench, transistor run | met |
-| Model agreement | at most 20 % | 96 % | loop bench, transistor run | pending |
+| Model agreement | at most 20 % | 96.8 % (slow), 65 to 97 % over corners | loop bench, transistor run | pending |
 | Deterministic jitter (slow) | at most 6 ps | not measured | extracted divider needed | pending |
 | Lock time, bandwidth, peaking, jitter | see the limits | not measured | sequencer and calibration needed | pending |
 | I/Q error and duty cycle | 2.0 deg, 48 to 52 % | not measured | drawn divider needed | pending |

@@ -48,15 +48,16 @@ The tuning bench (`benches/tuning.py`) runs the oscillator with its coil, code b
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Locked | 1 | 1 | see the run | both runs |
+| Locked | 1 | 1 | 1 | both runs |
 | Detector aperture (fb after ref_clk at the flip) | 42.5 ps | 57.9 ps | 31.6 ps | detector bisection |
-| Settling: longest run in the last 64 cycles | 8 | 7 | | settling run |
-| Settling: worst phase error in the last 64 cycles | 2.20 ps | 3.23 ps | | settling run |
-| Settling: fb period error | 0.35 ppm | 0.16 ppm | | settling run |
-| Oscillator cycles in every fb period | 32 | 32 | | transistor run |
-| Correction against the held twin after 12 cycles | 3.3 ps | 4.2 ps | | transistor run |
-| Model's correction | 0.33 ps | 0.31 ps | | model |
-| CPU of the transistor run | 624 s | 593 s | | transistor run |
+| Settling: longest run in the last 64 cycles | 8 | 7 | 7 | settling run |
+| Settling: worst phase error in the last 64 cycles | 2.20 ps | 3.23 ps | 1.27 ps | settling run |
+| Settling: fb period error | 0.35 ppm | 0.16 ppm | 0.04 ppm | settling run |
+| Oscillator cycles in every fb period | 32 | 32 | 32 | transistor run |
+| Correction against the held twin after 12 cycles | 3.3 ps | 4.2 ps | 1.9 ps | transistor run |
+| Model's correction | 0.33 ps | 0.31 ps | 1.67 ps | model |
+| Model agreement over the 12 cycles | 95.8 % | 96.8 % | 65.2 % | transistor run against the model |
+| CPU of the transistor run | 624 s | 593 s | 801 s | transistor run |
 
 The loop bench (`benches/loop.py`) uses the specification's two-run form, described in `doc/loop_swaps.md`. The settling run has a behavioural oscillator and divide-by-32 fitted to the corner and runs 800 reference cycles from a 20 ps step. The transistor run has every block as transistors and runs 12 reference cycles from the same step. The correction against the held twin still holds the detector's kickback, because the twin sees the reference at another phase, so it is not yet a measure of the loop gain. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
 
@@ -75,7 +76,7 @@ The loop bench (`benches/loop.py`) uses the specification's two-run form, descri
 | bias | 0.28 | |
 | refbuf, bbpd, code buffers | | 0.02 |
 
-The total at tt is 40.0 mW in the transistor run of the loop bench, with 0.3 pF on every output pin. The logic is not in this figure; its budget is 1 mW. At slow the total is 33.2 mW. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
+The total at tt is 40.0 mW in the transistor run of the loop bench, with 0.3 pF on every output pin. The logic is not in this figure; its budget is 1 mW. At slow the total is 33.2 mW and at fast 48.8 mW. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
 
 ## Loop filter
 
