@@ -30,7 +30,7 @@
 .param tref=8n
 
 * Oscillator tuning law
-.param fhigh=4.35e9 ccoarse=23f cfine=55a ctank=1.97p idrive=4m
+.param fhigh=4.35e9 ccoarse=23f cfine=55a ctank=1.97p
 
 * Phase step
 * tlock is the delay of the reference source at which the detector's first decision flips,
@@ -79,7 +79,8 @@ ecapacitance capacitance 0 poly(16) ac0 0 ac1 0 ac2 0 ac3 0 ac4 0
 * Oscillator
 * The tank is the coil and a kit capacitor, driven by a sinusoidal current whose phase
 * integrates the frequency. The phase node counts cycles (1 V a cycle), so its current is
-* the frequency in Hz times 1 pF.
+* the frequency in Hz times 1 pF. A 4 mA drive swings the tank 0.4 V each side.
+.param idrive=4m
 bfrequency frequency 0 v={fhigh/1e9}/sqrt(1 + v(capacitance)*{1f/ctank}) - 1
 bphase 0 phase i=1e-3*(v(frequency) + 1)
 cphase phase 0 1p
