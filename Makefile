@@ -23,16 +23,26 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses symbols"; rm -f $@; exit 1; }
 
-# Build the logic for simulation and check it synthesises
-logic: build/logic/loop_cosim.vvp build/logic/loop_filter.json
+# Build the logic for simulation and check it synthesises without latches or loops
+LOGIC_SOURCES := $(filter-out rtl/loop_cosim.sv,$(wildcard rtl/*.sv))
+LATCH_CELLS := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
+LOGIC_CHECKS := select -assert-none $(LATCH_CELLS); scc -select; select -assert-none %
 
-build/logic/loop_cosim.vvp: rtl/loop_cosim.sv rtl/loop_filter.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+logic: build/logic/pll_logic.vvp build/logic/loop_cosim.vvp build/logic/pll_logic.json
 
-build/logic/loop_filter.json: rtl/loop_filter.sv
+build/logic/pll_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
-	yosys -q -l build/logic/synth.log -p 'read_slang $<; synth -top loop_filter; check -assert; write_json $@'
+	iverilog -g2012 -Wall -Wno-timescale -s pll_logic -o $@ $^
+
+build/logic/loop_cosim.vvp: rtl/loop_cosim.sv $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s loop_cosim -o $@ $^
+
+build/logic/pll_logic.json: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log \
+	  -p 'read_slang $^; synth -top pll_logic; check -assert; $(LOGIC_CHECKS); write_json $@' \
+	  || { rm -f $@; exit 1; }
 
 # Install the model and measurement package
 python:

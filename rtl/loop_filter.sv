@@ -4,15 +4,15 @@ module loop_filter (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
-  input  logic [23:0] kp,
-  input  logic [23:0] ki,
-  input  logic        gear,
+  input  logic [23:0] kp_step,
+  input  logic [23:0] ki_step,
   input  logic        preset_load,
   input  logic [4:0]  preset_coarse,
   input  logic [26:0] preset_integral,
   output logic [4:0]  coarse,
   output logic [10:0] fine,
-  output logic        fine_end
+  output logic        fine_end,
+  output logic [26:0] integral
 );
 
   // The decision sampled at ref edge n is captured at n+1 and reaches fine at n+2.
@@ -25,7 +25,6 @@ module loop_filter (
   localparam logic [WORD-1:0] MID_SCALE = WORD'(1024) << FRACTION;
 
   logic early_q;
-  logic [WORD-1:0] integral;
   logic [FRACTION-1:0] dsm_accumulator;
 
   logic signed [WORD+2:0] step_proportional;
@@ -47,9 +46,9 @@ module loop_filter (
       return value[WORD-1:0];
   endfunction
 
-  // Apply the acquisition gear
-  assign step_proportional = gear ? $signed({6'b0, kp} << 2) : $signed({6'b0, kp});
-  assign step_integral     = gear ? $signed({6'b0, ki} << 4) : $signed({6'b0, ki});
+  // Widen the steps
+  assign step_proportional = $signed({6'b0, kp_step});
+  assign step_integral     = $signed({6'b0, ki_step});
 
   // Integrate, then add the proportional step
   assign integral_sum  = $signed({3'b000, integral}) + (early_q ? step_integral : -step_integral);

@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "tests/cases/loop_filter_tb.sv", ROOT / "rtl/loop_filter.sv"]
+LOGIC = sorted((ROOT / "rtl").glob("*.sv"))
 
 FRACTION = 16
 ONE = 1 << FRACTION
@@ -25,13 +26,12 @@ class Row:
     early: int = 0
     kp: int = 0
     ki: int = 0
-    gear: int = 0
     load: int = 0
     coarse: int = 0
     integral: int = 0
 
     def line(self):
-        return (f"{self.reset} {self.early} {self.kp} {self.ki} {self.gear} "
+        return (f"{self.reset} {self.early} {self.kp} {self.ki} "
                 f"{self.load} {self.coarse} {self.integral}")
 
 
@@ -63,10 +63,8 @@ class Reference:
             self.fine_end = int(word in (0, FULL_SCALE))
         else:
             sign = 1 if self.early_q else -1
-            step_p = row.kp * (4 if row.gear else 1)
-            step_i = row.ki * (16 if row.gear else 1)
-            self.integral = clamp(self.integral + sign * step_i)
-            word = clamp(self.integral + sign * step_p)
+            self.integral = clamp(self.integral + sign * row.ki)
+            word = clamp(self.integral + sign * row.kp)
             total = self.accumulator + (word & (ONE - 1))
             self.accumulator = total & (ONE - 1)
             self.fine = (word >> FRACTION) + (total >> FRACTION)
@@ -193,23 +191,6 @@ def test_saturation_top_and_bottom(testbench):
     assert states[-1][1] > 0 and states[-1][2] == 0
 
 
-def test_gear_multipliers(testbench):
-    slopes = {}
-    jumps = {}
-    for gear in (0, 1):
-        gains = dict(kp=2 * ONE, ki=ONE, gear=gear)
-        start = preset_rows(1000 * ONE, **gains)
-        rows = start + [Row(early=0, **gains)] * 4 + [Row(early=1, **gains)] * 64
-        states = checked(testbench, rows, f"gear{gear}")
-        fines = [state[1] for state in states]
-        turn = len(start) + 4 + PIPELINE_DEPTH
-        jumps[gear] = fines[turn] - fines[turn - 1]
-        slopes[gear] = fines[turn + 40] - fines[turn]
-        print(f"gear {gear}: jump {jumps[gear]}, rise over 40 cycles {slopes[gear]}")
-    assert jumps == {0: 2 * 2 + 1, 1: 2 * 2 * 4 + 16}
-    assert slopes == {0: 40, 1: 40 * 16}
-
-
 def test_preset_load(testbench):
     integral = (1106 << FRACTION) + 3351
     rows = preset_rows(integral, coarse=9) + [Row()] * 4
@@ -225,36 +206,67 @@ def test_preset_load(testbench):
 def test_random_against_reference(testbench):
     generator = random.Random(20)
     rows = preset_rows(1106 * ONE, kp=22211, ki=185)
-    kp, ki, gear = 22211, 185, 0
+    kp, ki = 22211, 185
     for cycle in range(6000):
         if generator.random() < 0.01:
             kp = generator.randrange(1 << 24)
             ki = generator.randrange(1 << 20)
-            gear = generator.randrange(2)
         load = int(generator.random() < 0.003)
         reset = int(generator.random() > 0.002)
-        rows.append(Row(reset=reset, early=generator.randrange(2), kp=kp, ki=ki, gear=gear,
+        rows.append(Row(reset=reset, early=generator.randrange(2), kp=kp, ki=ki,
                         load=load, coarse=generator.randrange(32),
                         integral=generator.randrange(1 << 27)))
     states = checked(testbench, rows, "random")
     assert len({state[1] for state in states}) > 100
 
 
-def test_cosim_wrapper(tmp_path):
+def wrapper_codes(tmp_path, *arguments):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the wrapper bench")
     image = tmp_path / "loop_cosim_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim_tb", "-o", str(image),
-                    str(ROOT / "tests/cases/loop_cosim_tb.sv"), str(ROOT / "rtl/loop_cosim.sv"),
-                    str(ROOT / "rtl/loop_filter.sv")], check=True)
+    if not image.exists():
+        subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim_tb", "-o", str(image),
+                        str(ROOT / "tests/cases/loop_cosim_tb.sv")] + [str(path) for path in LOGIC],
+                       check=True)
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,
+                         check=True)
+    return [tuple(int(field) for field in line.split()[1:])
+            for line in run.stdout.splitlines() if line.startswith("codes")]
+
+
+def expected_wrapper_fines(integral, kp, ki, edges):
+    """Fine codes after each edge from the load, with early held at 1."""
+    accumulator = 0
+    fines = []
+    for _ in range(edges):
+        integral = clamp(integral + ki)
+        word = clamp(integral + kp)
+        total = accumulator + (word & (ONE - 1))
+        accumulator = total & (ONE - 1)
+        fines.append((word >> FRACTION) + (total >> FRACTION))
+    return fines
+
+
+@pytest.mark.parametrize("hold", [1, 4])
+def test_cosim_wrapper(tmp_path, hold):
     integral = (1500 << FRACTION) + 0x8000
-    run = subprocess.run(["vvp", "-n", str(image), "+coarse=9", f"+integral={integral}",
-                          f"+kp={ONE}", f"+ki={ONE}"], capture_output=True, text=True, check=True)
-    codes = [tuple(int(field) for field in line.split()[1:])
-             for line in run.stdout.splitlines() if line.startswith("codes")]
-    print(f"wrapper codes {codes}")
+    kp, ki = ONE // 2, ONE // 4
+    codes = wrapper_codes(tmp_path, "+coarse=9", f"+integral={integral}", f"+kp={kp}",
+                          f"+ki={ki}", f"+hold={hold}")
+    print(f"wrapper codes with hold {hold}: {codes}")
     assert len(codes) == 13
-    assert codes[:3] == [(9, 1500)] * 3
+    assert codes[:hold + 2] == [(9, 1500)] * (hold + 2)
     assert all(coarse == 9 for coarse, _ in codes)
-    assert [fine for _, fine in codes[3:]] == [1502, 1504, 1504, 1506, 1506, 1508, 1508,
-                                               1510, 1510, 1512]
+    tail = [fine for _, fine in codes[hold + 2:]]
+    assert tail == expected_wrapper_fines(integral, kp, ki, len(tail))
+    assert tail[:4] == [1501, 1501, 1502, 1502]
+
+
+def test_cosim_wrapper_late_decision(tmp_path):
+    integral = 1200 << FRACTION
+    codes = wrapper_codes(tmp_path, "+coarse=20", f"+integral={integral}", "+kp=65535",
+                          "+ki=0", "+hold=2", "+late=4")
+    print(f"wrapper codes with early from edge 4: {codes}")
+    fines = [fine for _, fine in codes]
+    assert fines[:4] == [1200] * 4
+    assert fines[4:7] == [1199, 1199, 1201]

@@ -6,21 +6,21 @@ module loop_filter_tb;
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        early = 1'b0;
-  logic [23:0] kp = '0;
-  logic [23:0] ki = '0;
-  logic        gear = 1'b0;
+  logic [23:0] kp_step = '0;
+  logic [23:0] ki_step = '0;
   logic        preset_load = 1'b0;
   logic [4:0]  preset_coarse = '0;
   logic [26:0] preset_integral = '0;
   logic [4:0]  coarse;
   logic [10:0] fine;
   logic        fine_end;
+  logic [26:0] integral;
 
   loop_filter dut (.*);
 
   string stimulus_name, result_name;
   int stimulus, result, count, cycle;
-  int in_reset, in_early, in_gear, in_load, in_coarse;
+  int in_reset, in_early, in_load, in_coarse;
   int unsigned in_kp, in_ki, in_integral;
 
   always #4 ref_clk = ~ref_clk;
@@ -37,15 +37,14 @@ module loop_filter_tb;
     cycle = 0;
     while (!$feof(stimulus)) begin
       @(posedge ref_clk);
-      count = $fscanf(stimulus, "%d %d %d %d %d %d %d %d\n",
-                      in_reset, in_early, in_kp, in_ki, in_gear, in_load, in_coarse, in_integral);
-      if (count != 8)
+      count = $fscanf(stimulus, "%d %d %d %d %d %d %d\n",
+                      in_reset, in_early, in_kp, in_ki, in_load, in_coarse, in_integral);
+      if (count != 7)
         $fatal(1, "stimulus row %0d has %0d fields", cycle, count);
       #1 rst_n = in_reset[0];
       early = in_early[0];
-      kp = in_kp[23:0];
-      ki = in_ki[23:0];
-      gear = in_gear[0];
+      kp_step = in_kp[23:0];
+      ki_step = in_ki[23:0];
       preset_load = in_load[0];
       preset_coarse = in_coarse[4:0];
       preset_integral = in_integral[26:0];

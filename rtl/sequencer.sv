@@ -1,0 +1,493 @@
+// Start-up, calibration and lock sequencer
+
+module sequencer #(
+  parameter int OSC_WAIT_CYCLES = 64,
+  parameter int OSC_ATTEMPTS = 8,
+  parameter int OSC_MARGIN = 8,
+  parameter int COARSE_SETTLE_CYCLES = 32,
+  parameter int FINE_SETTLE_CYCLES = 8,
+  parameter int KF_MIN = 24,
+  parameter int KF_MAX = 160,
+  parameter int PULLIN_WINDOWS = 16,
+  parameter int PULLIN_RUN = 8,
+  parameter int ACQUIRE_CYCLES = 384
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        run,
+  input  logic        manual,
+  input  logic        restart,
+  input  logic [3:0]  advance,
+  input  logic        decision,
+  input  logic [9:0]  run_length,
+  input  logic        lock_met,
+  input  logic        run_loss,
+  input  logic        count_loss,
+  input  logic        fine_end_loss,
+  input  logic [15:0] kp_kf,
+  input  logic [15:0] ki_kf,
+  input  logic [15:0] gear_factors,
+  output logic [3:0]  state,
+  output logic [1:0]  gear,
+  output logic [11:0] kp_factor,
+  output logic [11:0] ki_factor,
+  output logic        osc_pd,
+  output logic        preset_load,
+  output logic [4:0]  preset_coarse,
+  output logic [26:0] preset_integral,
+  output logic        detector_enable,
+  output logic        detector_acquisition,
+  output logic        window_clear,
+  output logic        watch_fine,
+  output logic        monitor_restart,
+  output logic        gains_write,
+  output logic [15:0] kp_calibrated,
+  output logic [15:0] ki_calibrated,
+  output logic [12:0] kf,
+  output logic        locked,
+  output logic        cal_fail,
+  output logic        osc_fail,
+  output logic        lock_event,
+  output logic        loss_event
+);
+
+  typedef enum logic [3:0] {
+    IDLE        = 4'd0,
+    OSC_START   = 4'd1,
+    BAND_SEARCH = 4'd2,
+    BAND_SELECT = 4'd3,
+    CALIBRATE   = 4'd4,
+    COMPUTE     = 4'd5,
+    PULL_IN     = 4'd6,
+    ACQUIRE     = 4'd7,
+    LOCK_DETECT = 4'd8,
+    TRACK       = 4'd9,
+    FAIL        = 4'd10,
+    MANUAL      = 4'd11
+  } state_t;
+
+  // The counter's samples trail the codes by three edges, so each wait adds them.
+  localparam int COUNTER_LATENCY = 3;
+  localparam logic [9:0] COARSE_WAIT = 10'(COARSE_SETTLE_CYCLES + COUNTER_LATENCY);
+  localparam logic [9:0] FINE_WAIT = 10'(FINE_SETTLE_CYCLES + COUNTER_LATENCY);
+  localparam logic [12:0] SHORT_TARGET = 13'd1024;
+  localparam logic [12:0] LONG_TARGET = 13'd4096;
+  localparam logic [26:0] MID_INTEGRAL = 27'(1024) << 16;
+  localparam int PULLIN_STAGES = 3;
+
+  function automatic logic [12:0] kf_half(input logic [12:0] value);
+    return value >> 1;
+  endfunction
+
+  state_t      current;
+  logic [9:0]  wait_left;
+  logic        gate_start;
+  logic        gate_long;
+  logic        gate_done;
+  logic [12:0] gate_count;
+
+  logic [3:0]  attempts;
+  logic [2:0]  bit_index;
+  logic [4:0]  found;
+  logic        have_pass;
+  logic        have_fail;
+  logic [12:0] fail_count;
+  logic [4:0]  band;
+  logic        second_count;
+  logic [12:0] count_low_fine;
+  logic [12:0] count_high_fine;
+  logic [1:0]  operation;
+  logic        divide_start;
+  logic        divide_done;
+  logic [23:0] dividend;
+  logic [11:0] divisor;
+  logic [23:0] quotient;
+  logic [10:0] preset_fine;
+  logic [1:0]  stage;
+  logic [4:0]  stage_windows;
+  logic [8:0]  dwell;
+  logic        entered;
+  logic        pullin_clear;
+  logic        manual_locked;
+  logic        filter_owned;
+
+  logic        pullin_done;
+  logic [6:0]  pullin_early;
+  logic [9:0]  pullin_longest;
+  logic [6:0]  imbalance;
+  logic [18:0] imbalance_scaled;
+  logic [13:0] imbalance_limit;
+  logic [4:0]  trial;
+  logic [4:0]  coarse_code;
+  logic [10:0] fine_code;
+  logic signed [13:0] count_sum;
+  logic [12:0] sum_magnitude;
+  logic [4:0]  band_nearer;
+  logic [13:0] band_sum;
+  logic [11:0] gear_kp;
+  logic [11:0] gear_ki;
+
+  count_gate search_gate (
+    .ref_clk, .rst_n, .advance,
+    .start(gate_start), .long_gate(gate_long),
+    .done(gate_done), .count(gate_count), .busy()
+  );
+
+  divider #(.DIVIDEND_WIDTH(24), .DIVISOR_WIDTH(12)) gain_divider (
+    .ref_clk, .rst_n,
+    .start(divide_start), .dividend, .divisor,
+    .done(divide_done), .quotient
+  );
+
+  decision_window #(.LENGTH(64)) pullin_window (
+    .ref_clk, .rst_n,
+    .clear(current != PULL_IN || pullin_clear),
+    .decision, .run_length,
+    .done(pullin_done), .early_count(pullin_early), .longest_run(pullin_longest)
+  );
+
+  assign state   = current;
+  assign gear_kp = {4'b0, gear_factors[7:0]};
+  assign gear_ki = {4'b0, gear_factors[15:8]};
+  assign trial = found | (5'd1 << bit_index);
+
+  // Pick the nearer of the found band and the next from the counts
+  assign band_sum    = 14'(gate_count) + {fail_count, 2'b00};
+  assign band_nearer = (!have_fail || band_sum <= 14'd8192) ? found : found + 5'd1;
+
+  // Compare the pull-in imbalance with the gear's step
+  assign imbalance        = (pullin_early >= 7'd32) ? 7'((pullin_early - 7'd32) << 1)
+                                                    : 7'((7'd32 - pullin_early) << 1);
+  assign imbalance_scaled = imbalance * kp_factor;
+  assign imbalance_limit  = {gear_factors[7:0], 6'b000000};
+
+  assign count_sum     = $signed({1'b0, count_low_fine}) + $signed({1'b0, count_high_fine}) - 14'sd8192;
+  assign sum_magnitude = count_sum[13] ? 13'(-count_sum) : 13'(count_sum);
+
+  // Gains of each gear
+  always_comb begin
+    gear      = 2'd0;
+    kp_factor = 12'd8;
+    ki_factor = 12'd8;
+    case (current)
+      PULL_IN: begin
+        gear = 2'd2;
+        case (stage)
+          2'd0:    begin kp_factor = 12'd128; ki_factor = 12'd2048; end
+          2'd1:    begin kp_factor = 12'd64;  ki_factor = 12'd512;  end
+          default: begin kp_factor = 12'd32;  ki_factor = 12'd128;  end
+        endcase
+      end
+      ACQUIRE: begin
+        gear      = 2'd1;
+        kp_factor = gear_kp;
+        ki_factor = gear_ki;
+      end
+      default: ;
+    endcase
+  end
+
+  // Codes held by the sequencer
+  always_comb begin
+    coarse_code = 5'd16;
+    fine_code   = 11'd1024;
+    case (current)
+      OSC_START:   begin coarse_code = 5'd0; fine_code = 11'd0; end
+      BAND_SEARCH: coarse_code = trial;
+      BAND_SELECT: coarse_code = found;
+      CALIBRATE:   begin coarse_code = band; fine_code = second_count ? 11'd1536 : 11'd512; end
+      COMPUTE:     begin coarse_code = band; fine_code = 11'd1536; end
+      PULL_IN:     begin coarse_code = band; fine_code = preset_fine; end
+      default: ;
+    endcase
+  end
+
+  // The filter follows the sequencer until pull-in starts, then runs on its own.
+  assign filter_owned    = current == PULL_IN || current == ACQUIRE || current == LOCK_DETECT
+                           || current == TRACK || current == MANUAL;
+  assign preset_load     = !filter_owned || (current == PULL_IN && !entered);
+  assign preset_coarse   = coarse_code;
+  assign preset_integral = {fine_code, 16'd0};
+
+  assign osc_pd               = current == IDLE;
+  assign detector_enable      = filter_owned && current != PULL_IN;
+  assign detector_acquisition = current == ACQUIRE;
+  assign window_clear         = (current == LOCK_DETECT) && !entered;
+  assign watch_fine           = filter_owned && current != MANUAL;
+  assign monitor_restart      = (current == ACQUIRE) && !entered;
+  assign locked               = (current == TRACK) || (current == MANUAL && manual_locked);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      current         <= IDLE;
+      entered         <= 1'b0;
+      pullin_clear    <= 1'b1;
+      manual_locked   <= 1'b0;
+      wait_left       <= '0;
+      gate_start      <= 1'b0;
+      gate_long       <= 1'b0;
+      attempts        <= '0;
+      bit_index       <= 3'd4;
+      found           <= '0;
+      have_pass       <= 1'b0;
+      have_fail       <= 1'b0;
+      fail_count      <= '0;
+      band            <= 5'd16;
+      second_count    <= 1'b0;
+      count_low_fine  <= '0;
+      count_high_fine <= '0;
+      operation       <= '0;
+      divide_start    <= 1'b0;
+      dividend        <= '0;
+      divisor         <= '0;
+      preset_fine     <= 11'd1024;
+      stage           <= '0;
+      stage_windows   <= '0;
+      dwell           <= '0;
+      gains_write     <= 1'b0;
+      kp_calibrated   <= '0;
+      ki_calibrated   <= '0;
+      kf              <= '0;
+      cal_fail        <= 1'b0;
+      osc_fail        <= 1'b0;
+      lock_event      <= 1'b0;
+      loss_event      <= 1'b0;
+    end else begin
+      gate_start   <= 1'b0;
+      divide_start <= 1'b0;
+      gains_write  <= 1'b0;
+      lock_event   <= 1'b0;
+      loss_event   <= 1'b0;
+      entered      <= 1'b1;
+      pullin_clear <= 1'b0;
+
+      // Settle, then gate
+      if (wait_left != 0) begin
+        wait_left <= wait_left - 10'd1;
+        if (wait_left == 10'd1) begin
+          gate_start <= 1'b1;
+        end
+      end
+
+      if (manual) begin
+        if (current != MANUAL) begin
+          current       <= MANUAL;
+          wait_left     <= '0;
+          manual_locked <= 1'b0;
+        end else if (manual_locked && (run_loss || count_loss)) begin
+          manual_locked <= 1'b0;
+          loss_event    <= 1'b1;
+        end else if (!manual_locked && lock_met) begin
+          manual_locked <= 1'b1;
+          lock_event    <= 1'b1;
+        end
+      end else if (!run || current == MANUAL) begin
+        current   <= IDLE;
+        wait_left <= '0;
+      end else if (restart) begin
+        current   <= OSC_START;
+        wait_left <= 10'(OSC_WAIT_CYCLES);
+        gate_long <= 1'b0;
+        attempts  <= '0;
+        cal_fail  <= 1'b0;
+        osc_fail  <= 1'b0;
+        if (locked)
+          loss_event <= 1'b1;
+      end else begin
+        case (current)
+          IDLE: begin
+            current   <= OSC_START;
+            wait_left <= 10'(OSC_WAIT_CYCLES);
+            gate_long <= 1'b0;
+            attempts  <= '0;
+            cal_fail  <= 1'b0;
+            osc_fail  <= 1'b0;
+          end
+
+          // Check the oscillator at the top of its range
+          // A stopped oscillator reads exactly the target, so the count must also be off it.
+          OSC_START: if (gate_done) begin
+            if (gate_count >= SHORT_TARGET - 13'd256 && gate_count <= SHORT_TARGET + 13'd256
+                && (gate_count >= SHORT_TARGET + 13'(OSC_MARGIN)
+                    || gate_count <= SHORT_TARGET - 13'(OSC_MARGIN))) begin
+              current   <= BAND_SEARCH;
+              bit_index <= 3'd4;
+              found     <= '0;
+              have_pass <= 1'b0;
+              have_fail <= 1'b0;
+              wait_left <= COARSE_WAIT;
+            end else if (attempts == 4'(OSC_ATTEMPTS - 1)) begin
+              current  <= FAIL;
+              osc_fail <= 1'b1;
+              cal_fail <= 1'b1;
+            end else begin
+              attempts  <= attempts + 4'd1;
+              wait_left <= 10'd1;
+            end
+          end
+
+          // Binary search over coarse at M = 128
+          BAND_SEARCH: if (gate_done) begin
+            if (gate_count >= SHORT_TARGET) begin
+              found     <= trial;
+              have_pass <= 1'b1;
+            end else begin
+              fail_count <= gate_count;
+              have_fail  <= 1'b1;
+            end
+            if (bit_index == 0) begin
+              current   <= BAND_SELECT;
+              gate_long <= 1'b1;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+            end
+            wait_left <= COARSE_WAIT;
+          end
+
+          // Keep the nearer band after one count at M = 512
+          BAND_SELECT: if (gate_done) begin
+            if (!have_pass && gate_count < LONG_TARGET) begin
+              current  <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              current      <= CALIBRATE;
+              band         <= band_nearer;
+              second_count <= 1'b0;
+              wait_left    <= COARSE_WAIT;
+            end
+          end
+
+          // Count at fine 512 and 1536
+          CALIBRATE: if (gate_done) begin
+            if (!second_count) begin
+              count_low_fine <= gate_count;
+              second_count   <= 1'b1;
+              wait_left      <= FINE_WAIT;
+            end else begin
+              count_high_fine <= gate_count;
+              kf              <= count_low_fine - gate_count;
+              if (count_low_fine < gate_count
+                  || count_low_fine - gate_count < 13'(KF_MIN)
+                  || count_low_fine - gate_count > 13'(KF_MAX)) begin
+                current  <= FAIL;
+                cal_fail <= 1'b1;
+              end else begin
+                current      <= COMPUTE;
+                operation    <= 2'd0;
+                divide_start <= 1'b1;
+                dividend     <= 24'({kp_kf, 5'b00000}) + 24'(kf_half(count_low_fine - gate_count));
+                divisor      <= 12'(count_low_fine - gate_count);
+              end
+            end
+          end
+
+          // Divide for Kp, Ki and the fine preset
+          COMPUTE: if (divide_done) begin
+            case (operation)
+              2'd0: begin
+                kp_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
+                operation     <= 2'd1;
+                divide_start  <= 1'b1;
+                dividend      <= 24'(ki_kf) + 24'({kf, 1'b0});
+                divisor       <= 12'({kf, 2'b00});
+              end
+              2'd1: begin
+                ki_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
+                operation     <= 2'd2;
+                divide_start  <= 1'b1;
+                dividend      <= 24'({sum_magnitude, 9'b0}) + 24'(kf_half(kf));
+                divisor       <= 12'(kf);
+              end
+              default: begin
+                if (quotient > 24'd1023) begin
+                  current  <= FAIL;
+                  cal_fail <= 1'b1;
+                end else begin
+                  current       <= PULL_IN;
+                  entered       <= 1'b0;
+                  gains_write   <= 1'b1;
+                  preset_fine   <= count_sum[13] ? 11'd1024 - quotient[10:0]
+                                                 : 11'd1024 + quotient[10:0];
+                  stage         <= '0;
+                  stage_windows <= '0;
+                end
+              end
+            endcase
+          end
+
+          // Step the gains down once the decisions alternate near the gear's step
+          PULL_IN: begin
+            if (fine_end_loss) begin
+              current   <= BAND_SEARCH;
+              bit_index <= 3'd4;
+              found     <= '0;
+              have_pass <= 1'b0;
+              have_fail <= 1'b0;
+              gate_long <= 1'b0;
+              wait_left <= COARSE_WAIT;
+            end else if (pullin_done) begin
+              if ((pullin_longest <= 10'(PULLIN_RUN) && imbalance_scaled <= 19'(imbalance_limit))
+                  || stage_windows == 5'(PULLIN_WINDOWS - 1)) begin
+                stage_windows <= '0;
+                if (stage == 2'(PULLIN_STAGES - 1)) begin
+                  current <= ACQUIRE;
+                  entered <= 1'b0;
+                  dwell   <= '0;
+                end else begin
+                  stage        <= stage + 2'd1;
+                  pullin_clear <= 1'b1;
+                end
+              end else begin
+                stage_windows <= stage_windows + 5'd1;
+              end
+            end
+          end
+
+          // Acquisition gear, then tracking
+          ACQUIRE: begin
+            if (count_loss || fine_end_loss) begin
+              current   <= BAND_SEARCH;
+              bit_index <= 3'd4;
+              found     <= '0;
+              have_pass <= 1'b0;
+              have_fail <= 1'b0;
+              gate_long <= 1'b0;
+              wait_left <= COARSE_WAIT;
+            end else if (run_loss) begin
+              dwell <= '0;
+            end else if (dwell == 9'(ACQUIRE_CYCLES - 1)) begin
+              current <= LOCK_DETECT;
+              entered <= 1'b0;
+            end else begin
+              dwell <= dwell + 9'd1;
+            end
+          end
+
+          LOCK_DETECT, TRACK: begin
+            if (count_loss || fine_end_loss) begin
+              current    <= BAND_SEARCH;
+              bit_index  <= 3'd4;
+              found      <= '0;
+              have_pass  <= 1'b0;
+              have_fail  <= 1'b0;
+              gate_long  <= 1'b0;
+              wait_left  <= COARSE_WAIT;
+              loss_event <= current == TRACK;
+            end else if (run_loss) begin
+              current    <= ACQUIRE;
+              entered    <= 1'b0;
+              dwell      <= '0;
+              loss_event <= current == TRACK;
+            end else if (current == LOCK_DETECT && lock_met) begin
+              current    <= TRACK;
+              lock_event <= 1'b1;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
