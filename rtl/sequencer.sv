@@ -10,7 +10,10 @@ module sequencer #(
   parameter int KF_MAX = 160,
   parameter int PULLIN_WINDOWS = 16,
   parameter int PULLIN_RUN = 8,
-  parameter int ACQUIRE_CYCLES = 384
+  parameter int ACQUIRE_CYCLES = 384,
+  parameter int PULLIN_STAGES = 4,
+  parameter logic [47:0] PULLIN_KP = {12'd32, 12'd128, 12'd512, 12'd2048},
+  parameter logic [47:0] PULLIN_KI = {12'd128, 12'd512, 12'd2048, 12'd0}
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -73,7 +76,6 @@ module sequencer #(
   localparam logic [12:0] SHORT_TARGET = 13'd1024;
   localparam logic [12:0] LONG_TARGET = 13'd4096;
   localparam logic [26:0] MID_INTEGRAL = 27'(1024) << 16;
-  localparam int PULLIN_STAGES = 3;
 
   function automatic logic [12:0] kf_half(input logic [12:0] value);
     return value >> 1;
@@ -126,6 +128,8 @@ module sequencer #(
   logic [13:0] band_sum;
   logic [11:0] gear_kp;
   logic [11:0] gear_ki;
+  logic [11:0] stage_kp;
+  logic [11:0] stage_ki;
 
   count_gate search_gate (
     .ref_clk, .rst_n, .advance,
@@ -149,6 +153,10 @@ module sequencer #(
   assign state   = current;
   assign gear_kp = {4'b0, gear_factors[7:0]};
   assign gear_ki = {4'b0, gear_factors[15:8]};
+
+  // Pull-in gains of the present stage, 3 fractional bits
+  assign stage_kp = PULLIN_KP[12 * stage +: 12];
+  assign stage_ki = PULLIN_KI[12 * stage +: 12];
   assign trial = found | (5'd1 << bit_index);
 
   // Pick the nearer of the found band and the next from the counts
@@ -172,11 +180,8 @@ module sequencer #(
     case (current)
       PULL_IN: begin
         gear = 2'd2;
-        case (stage)
-          2'd0:    begin kp_factor = 12'd128; ki_factor = 12'd2048; end
-          2'd1:    begin kp_factor = 12'd64;  ki_factor = 12'd512;  end
-          default: begin kp_factor = 12'd32;  ki_factor = 12'd128;  end
-        endcase
+        kp_factor = stage_kp;
+        ki_factor = stage_ki;
       end
       ACQUIRE: begin
         gear      = 2'd1;
@@ -426,7 +431,8 @@ module sequencer #(
               gate_long <= 1'b0;
               wait_left <= COARSE_WAIT;
             end else if (pullin_done) begin
-              if ((pullin_longest <= 10'(PULLIN_RUN) && imbalance_scaled <= 19'(imbalance_limit))
+              if ((pullin_longest <= 10'(PULLIN_RUN)
+                   && (stage != 2'(PULLIN_STAGES - 1) || imbalance_scaled <= 19'(imbalance_limit)))
                   || stage_windows == 5'(PULLIN_WINDOWS - 1)) begin
                 stage_windows <= '0;
                 if (stage == 2'(PULLIN_STAGES - 1)) begin
