@@ -19,8 +19,8 @@ module loop_cosim #(
   localparam logic [3:0] FRACTION = 4'd4;
   localparam logic [3:0] KP_ADDR  = 4'd5;
   localparam logic [3:0] KI_ADDR  = 4'd6;
-  localparam int unsigned GEAR_KP = 20;
-  localparam int unsigned GEAR_KI = 48;
+  localparam int unsigned GEAR_KP = 22;
+  localparam int unsigned GEAR_KI = 40;
 
   logic ref_clk, early;
   logic running, preset_phase;

@@ -32,7 +32,8 @@ module pll_logic (
 
   logic [3:0]  state;
   logic [1:0]  gear;
-  logic [11:0] kp_factor, ki_factor;
+  logic [2:0]  stage;
+  logic        run_clear;
   logic        sequencer_load;
   logic [4:0]  sequencer_coarse;
   logic [26:0] sequencer_integral;
@@ -76,7 +77,7 @@ module pll_logic (
     .done(monitor_done), .busy(monitor_busy), .count(monitor_count)
   );
 
-  run_length runs (.ref_clk, .rst_n(rst_n_sync), .clear(1'b0), .decision, .length(run_now));
+  run_length runs (.ref_clk, .rst_n(rst_n_sync), .clear(run_clear), .decision, .length(run_now));
 
   lock_detector detector (
     .ref_clk, .rst_n(rst_n_sync),
@@ -92,8 +93,8 @@ module pll_logic (
     .run, .manual, .restart,
     .advance, .decision, .run_length(run_now),
     .lock_met, .run_loss, .count_loss, .fine_end_loss,
-    .kp_kf, .ki_kf, .gear_factors,
-    .state, .gear, .kp_factor, .ki_factor,
+    .kp_kf, .ki_kf,
+    .state, .gear, .stage, .run_clear,
     .osc_pd,
     .preset_load(sequencer_load), .preset_coarse(sequencer_coarse),
     .preset_integral(sequencer_integral),
@@ -105,7 +106,7 @@ module pll_logic (
 
   gain_stage gains (
     .ref_clk, .rst_n(rst_n_sync),
-    .kp, .ki, .kp_factor, .ki_factor,
+    .kp, .ki, .gear_factors, .gear, .stage,
     .kp_step, .ki_step
   );
 

@@ -5,7 +5,7 @@ module register_block #(
   parameter logic [15:0] KI_RESET = 16'd165,
   parameter logic [15:0] KP_KF_RESET = 16'd35648,
   parameter logic [15:0] KI_KF_RESET = 16'd38373,
-  parameter logic [15:0] GEAR_RESET = 16'h3014
+  parameter logic [15:0] GEAR_RESET = 16'h2816
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

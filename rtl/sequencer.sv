@@ -8,12 +8,11 @@ module sequencer #(
   parameter int FINE_SETTLE_CYCLES = 8,
   parameter int KF_MIN = 24,
   parameter int KF_MAX = 160,
-  parameter int PULLIN_WINDOWS = 16,
-  parameter int PULLIN_RUN = 8,
+  parameter int PULLIN_RUN = 6,
+  parameter int PULLIN_QUIET = 64,
+  parameter int PULLIN_DWELL = 1024,
   parameter int ACQUIRE_CYCLES = 384,
-  parameter int PULLIN_STAGES = 4,
-  parameter logic [47:0] PULLIN_KP = {12'd32, 12'd128, 12'd512, 12'd2048},
-  parameter logic [47:0] PULLIN_KI = {12'd128, 12'd512, 12'd2048, 12'd0}
+  parameter int PULLIN_STAGES = 6
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -29,11 +28,10 @@ module sequencer #(
   input  logic        fine_end_loss,
   input  logic [15:0] kp_kf,
   input  logic [15:0] ki_kf,
-  input  logic [15:0] gear_factors,
   output logic [3:0]  state,
   output logic [1:0]  gear,
-  output logic [11:0] kp_factor,
-  output logic [11:0] ki_factor,
+  output logic [2:0]  stage,
+  output logic        run_clear,
   output logic        osc_pd,
   output logic        preset_load,
   output logic [4:0]  preset_coarse,
@@ -105,20 +103,16 @@ module sequencer #(
   logic [11:0] divisor;
   logic [23:0] quotient;
   logic [10:0] preset_fine;
-  logic [1:0]  stage;
-  logic [4:0]  stage_windows;
+  logic [6:0]  quiet;
+  logic [10:0] dwell_pullin;
+  logic [6:0]  quiet_next;
+  logic [10:0] dwell_next;
+  logic        first_update;
   logic [8:0]  dwell;
   logic        entered;
-  logic        pullin_clear;
   logic        manual_locked;
   logic        filter_owned;
 
-  logic        pullin_done;
-  logic [6:0]  pullin_early;
-  logic [9:0]  pullin_longest;
-  logic [6:0]  imbalance;
-  logic [18:0] imbalance_scaled;
-  logic [13:0] imbalance_limit;
   logic [4:0]  trial;
   logic [4:0]  coarse_code;
   logic [10:0] fine_code;
@@ -126,10 +120,6 @@ module sequencer #(
   logic [12:0] sum_magnitude;
   logic [4:0]  band_nearer;
   logic [13:0] band_sum;
-  logic [11:0] gear_kp;
-  logic [11:0] gear_ki;
-  logic [11:0] stage_kp;
-  logic [11:0] stage_ki;
 
   count_gate search_gate (
     .ref_clk, .rst_n, .advance,
@@ -143,52 +133,27 @@ module sequencer #(
     .done(divide_done), .quotient
   );
 
-  decision_window #(.LENGTH(64)) pullin_window (
-    .ref_clk, .rst_n,
-    .clear(current != PULL_IN || pullin_clear),
-    .decision, .run_length,
-    .done(pullin_done), .early_count(pullin_early), .longest_run(pullin_longest)
-  );
-
-  assign state   = current;
-  assign gear_kp = {4'b0, gear_factors[7:0]};
-  assign gear_ki = {4'b0, gear_factors[15:8]};
-
-  // Pull-in gains of the present stage, 3 fractional bits
-  assign stage_kp = PULLIN_KP[12 * stage +: 12];
-  assign stage_ki = PULLIN_KI[12 * stage +: 12];
+  assign state = current;
   assign trial = found | (5'd1 << bit_index);
 
   // Pick the nearer of the found band and the next from the counts
   assign band_sum    = 14'(gate_count) + {fail_count, 2'b00};
   assign band_nearer = (!have_fail || band_sum <= 14'd8192) ? found : found + 5'd1;
 
-  // Compare the pull-in imbalance with the gear's step
-  assign imbalance        = (pullin_early >= 7'd32) ? 7'((pullin_early - 7'd32) << 1)
-                                                    : 7'((7'd32 - pullin_early) << 1);
-  assign imbalance_scaled = imbalance * kp_factor;
-  assign imbalance_limit  = {gear_factors[7:0], 6'b000000};
+  // Count decisions without a long run, as the model does
+  assign quiet_next = (run_length <= 10'(PULLIN_RUN)) ? quiet + 7'd1 : 7'd0;
+  assign dwell_next = dwell_pullin + 11'd1;
+  assign run_clear  = current == PULL_IN && first_update;
 
   assign count_sum     = $signed({1'b0, count_low_fine}) + $signed({1'b0, count_high_fine}) - 14'sd8192;
   assign sum_magnitude = count_sum[13] ? 13'(-count_sum) : 13'(count_sum);
 
-  // Gains of each gear
+  // Gear of the filter
   always_comb begin
-    gear      = 2'd0;
-    kp_factor = 12'd8;
-    ki_factor = 12'd8;
     case (current)
-      PULL_IN: begin
-        gear = 2'd2;
-        kp_factor = stage_kp;
-        ki_factor = stage_ki;
-      end
-      ACQUIRE: begin
-        gear      = 2'd1;
-        kp_factor = gear_kp;
-        ki_factor = gear_ki;
-      end
-      default: ;
+      PULL_IN: gear = 2'd2;
+      ACQUIRE: gear = 2'd1;
+      default: gear = 2'd0;
     endcase
   end
 
@@ -226,7 +191,9 @@ module sequencer #(
     if (!rst_n) begin
       current         <= IDLE;
       entered         <= 1'b0;
-      pullin_clear    <= 1'b1;
+      first_update    <= 1'b0;
+      quiet           <= '0;
+      dwell_pullin    <= '0;
       manual_locked   <= 1'b0;
       wait_left       <= '0;
       gate_start      <= 1'b0;
@@ -247,7 +214,6 @@ module sequencer #(
       divisor         <= '0;
       preset_fine     <= 11'd1024;
       stage           <= '0;
-      stage_windows   <= '0;
       dwell           <= '0;
       gains_write     <= 1'b0;
       kp_calibrated   <= '0;
@@ -264,7 +230,7 @@ module sequencer #(
       lock_event   <= 1'b0;
       loss_event   <= 1'b0;
       entered      <= 1'b1;
-      pullin_clear <= 1'b0;
+      first_update <= current == PULL_IN && !entered;
 
       // Settle, then gate
       if (wait_left != 0) begin
@@ -414,13 +380,14 @@ module sequencer #(
                   preset_fine   <= count_sum[13] ? 11'd1024 - quotient[10:0]
                                                  : 11'd1024 + quotient[10:0];
                   stage         <= '0;
-                  stage_windows <= '0;
+                  quiet         <= '0;
+                  dwell_pullin  <= '0;
                 end
               end
             endcase
           end
 
-          // Step the gains down once the decisions alternate near the gear's step
+          // Step the gains down after 64 quiet decisions or 1024 cycles
           PULL_IN: begin
             if (fine_end_loss) begin
               current   <= BAND_SEARCH;
@@ -430,21 +397,20 @@ module sequencer #(
               have_fail <= 1'b0;
               gate_long <= 1'b0;
               wait_left <= COARSE_WAIT;
-            end else if (pullin_done) begin
-              if ((pullin_longest <= 10'(PULLIN_RUN)
-                   && (stage != 2'(PULLIN_STAGES - 1) || imbalance_scaled <= 19'(imbalance_limit)))
-                  || stage_windows == 5'(PULLIN_WINDOWS - 1)) begin
-                stage_windows <= '0;
-                if (stage == 2'(PULLIN_STAGES - 1)) begin
+            end else if (entered) begin
+              if (quiet_next >= 7'(PULLIN_QUIET) || dwell_next >= 11'(PULLIN_DWELL)) begin
+                quiet        <= '0;
+                dwell_pullin <= '0;
+                if (stage == 3'(PULLIN_STAGES - 1)) begin
                   current <= ACQUIRE;
                   entered <= 1'b0;
                   dwell   <= '0;
                 end else begin
-                  stage        <= stage + 2'd1;
-                  pullin_clear <= 1'b1;
+                  stage <= stage + 3'd1;
                 end
               end else begin
-                stage_windows <= stage_windows + 5'd1;
+                quiet        <= quiet_next;
+                dwell_pullin <= dwell_next;
               end
             end
           end
