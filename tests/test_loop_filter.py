@@ -270,3 +270,20 @@ def test_cosim_wrapper_late_decision(tmp_path):
     fines = [fine for _, fine in codes]
     assert fines[:4] == [1200] * 4
     assert fines[4:7] == [1199, 1199, 1201]
+
+
+def test_tracking_filter_matches_model(testbench):
+    from aegquadclock import model
+
+    settings = model.LoopSettings(kp=23042, ki=194)
+    generator = random.Random(31)
+    decisions = [int(generator.random() < 0.55) for _ in range(3000)]
+    integral = (1106 << FRACTION) + 12345
+    gains = dict(kp=settings.kp, ki=settings.ki)
+    rows = preset_rows(integral, **gains) + [Row(early=decision, **gains) for decision in decisions]
+    states = checked(testbench, rows, "model")
+    fine_model, _ = model.run_filter(decisions, settings, integral, previous_decision=0)
+    fine_rtl = [state[1] for state in states[3:]]
+    mismatches = [n for n, (rtl, reference) in enumerate(zip(fine_rtl, fine_model)) if rtl != reference]
+    print(f"model comparison over {len(fine_model)} edges, first mismatch {mismatches[:1]}")
+    assert len(fine_rtl) == len(fine_model) and not mismatches
