@@ -1,0 +1,161 @@
+# Logic
+
+pll_logic runs on ref_clk and turns the detector's decisions and div8's state bits into the oscillator's coarse and fine codes. A sequencer starts the oscillator, finds the band, measures the fine bank's gain and presets the fine code, then hands the codes to the PI filter, which pulls in, acquires and tracks. A lock detector raises locked and sends the loop back to acquisition or band search when lock is lost. Every setting and result is in a 16-register bus that is written and read at ref_clk. The top module is rtl/pll_logic.sv, and each part is a file of its own in rtl/.
+
+| File | Part |
+|---|---|
+| reset_sync.sv | rst_n asserted at once, released on the second ref_clk edge |
+| state_counter.sv | two flip-flops on div_state and the phase advance of each reference cycle |
+| count_gate.sv | sum of the phase advance over M = 128 or 512 cycles |
+| sequencer.sv | start, band search, calibration, preset, pull-in, acquisition and the loss paths |
+| divider.sv | 24-bit by 12-bit restoring divider, 25 cycles a division |
+| gain_stage.sv | filter steps of the tracking gear, the acquisition gear and the pull-in stages |
+| loop_filter.sv | PI filter, first-order delta-sigma modulator and clamp |
+| run_length.sv, decision_window.sv, lock_detector.sv | runs, balance and counts for lock |
+| register_block.sv | registers and the combinational read port |
+| loop_cosim.sv | pll_logic in manual mode for the d_cosim loop bench (not synthesised) |
+
+## Counter
+
+Each cycle the counter decodes the synchronised state into its position in the count of eight and adds 8 plus the wrapped difference to the previous position (a step of -4 to +3). A count over M cycles is therefore 8M plus the difference of the first and last positions, and only those two samples carry error. Because div8 changes one bit at a time, a skewed or metastable sample reads one of the two neighbouring states, so a count is within 2 of the truth. Nothing is clocked by fb. A state outside the count of eight, which div8 shows only while it corrects itself, counts as no move.
+
+Note that the counter aliases. A frequency off the target by more than half a fb period per reference cycle (50 %) cannot be read, and a stopped oscillator reads exactly the target. The oscillator start check allows for this, as described below.
+
+## Sequence
+
+The sequence starts when reset is released with control.run set (its reset value). The cycle counts below are reference cycles at the default parameters, and each wait includes the counter's 3-cycle latency, so the first sample of a gate is taken at least COARSE_SETTLE_CYCLES (32, 256 ns) after a coarse change and FINE_SETTLE_CYCLES (8) after a fine change.
+
+| State (status[7:4]) | Codes | What it does | Cycles |
+|---|---|---|---|
+| 0 IDLE | 16, 1024 | osc_pd = 1, waits for run | 1 |
+| 1 OSC_START | 0, 0 | releases osc_pd, waits 64 cycles, then counts 128-cycle gates until one lies within 25 % of 1024 and at least 8 counts away from it, at most 8 gates | 194, at most 1100 |
+| 2 BAND_SEARCH | trial, 1024 | five binary compares over coarse at M = 128, a bit kept when the count is at or above 1024 | 5 x 165 = 825 |
+| 3 BAND_SELECT | found, 1024 | one count at M = 512 on the found band c, then keeps c when N(c, 512) + 4 N(c+1, 128) <= 8192, else c+1 | 549 |
+| 4 CALIBRATE | band, 512 then 1536 | counts N512 and N1536 at M = 512, kf = N512 - N1536 | 1074 |
+| 5 COMPUTE | band, 1536 | divides for kp, ki and the fine preset | 78 |
+| 6 PULL_IN | band, preset | filter on at the six pull-in stages below | 460 to 960 in the plant testbench, at most 6144 |
+| 7 ACQUIRE | filter | acquisition gear, 64-decision loss test on | 384 |
+| 8 LOCK_DETECT | filter | tracking gear, waits for the lock rule | 258 |
+| 9 TRACK | filter | locked = 1 | |
+| 10 FAIL | 16, 1024 | cal_fail (and osc_fail when the oscillator never started) | |
+| 11 MANUAL | registers | sequencer bypassed | |
+
+The start check runs at coarse 0 and fine 0, the top of the oscillator's range, which lies well above 4.1 GHz at every corner. A running oscillator therefore counts well away from 1024, while a stopped one counts exactly 1024 and fails.
+
+The band-select rule compares the target with the midpoint of the two bands at fine 1024, using the M = 512 count of the found band and the last failing M = 128 count of the next band, which the binary search always measured. When no trial passed, the found band is 0, and its M = 512 count must reach 4096, else the sequence fails. When every trial passed, band 31 is kept.
+
+Calibration cannot succeed, and the sequencer goes to FAIL with the codes at mid-scale, when:
+- no count of the start check passes (osc_fail and cal_fail),
+- band 0 counts below the target at M = 512,
+- kf is below 24 or above 160 counts (the count at fine 1536 at or above the count at fine 512 included),
+- the fine preset lies more than 1023 codes from 1024.
+
+Writing control.restart or clearing and setting control.run starts the sequence again from the oscillator start and clears both flags.
+
+## Calibration arithmetic
+
+The fine gain is measured as kf = N512 - N1536, which is 8 x 512 x 1024 x Kf counts (about 50 to 60 at typical), with Kf the fractional frequency step of one fine LSB. The tracking gains are rescaled from it so that Kp x Kf and Ki x Kf stay at the targets in kp_kf and ki_kf.
+
+| Result | Formula (integer) | Typical, kf = 58 |
+|---|---|---|
+| kp | (kp_kf x 32 + kf / 2) / kf | 19668 |
+| ki | (ki_kf + 2 kf) / (4 kf) | 165 |
+| fine preset | 1024 + (512 abs(S) + kf / 2) / kf with the sign of S, S = N512 + N1536 - 8192 | 1106 at scale 1.0 in the plant testbench |
+
+The preset uses the mean of both calibration counts. Over 30 runs of the plant testbench at six targets from 0.96 to 1.05 of the band centre, with 200 ps of sampling skew, the residual was at most 0.56 MHz. The counter's worst case of 2 counts on both gates in the same direction would leave 2 MHz.
+
+## Pull-in and the gears
+
+The filter is loaded with the preset and starts at pull-in stage 0. A stage ends when 64 decisions in a row hold no run of equal decisions longer than 6, or after 1024 cycles, and the new stage's steps apply from the next edge. The run count restarts at the first decision of pull-in and is not cleared between stages. After stage 5 the acquisition gear runs for 384 cycles, and then the tracking gear.
+
+| Gear (status[9:8]) | kp_step | ki_step |
+|---|---|---|
+| 2, pull-in stage 0 | kp << 8 | ki << 10 |
+| 2, stage 1 | kp << 7 | ki << 8 |
+| 2, stage 2 | kp << 6 | ki << 6 |
+| 2, stage 3 | kp << 5 | ki << 4 |
+| 2, stage 4 | kp << 4 | ki << 3 |
+| 2, stage 5 | kp << 3 | ki << 3 |
+| 1, acquisition | (kp x gear[7:0]) >> 3 | (ki x gear[15:8]) >> 3 |
+| 0, tracking and manual | kp | ki |
+
+Steps saturate at 24 bits, which only a ki above 16383 reaches. The acquisition factors reset to 2.75 and 5.0, chosen with the sampled model for four times the tracking bandwidth.
+
+The filter keeps the arithmetic of the first loop: 16 fractional bits, the integral stepped first and the proportional step added to it, both clamped to 0 to 2047, and a first-order delta-sigma modulator on the fraction. A decision sampled by the detector at edge n is captured at edge n+1 and reaches fine at edge n+2.
+
+## Lock and loss of lock
+
+The lock detector runs in ACQUIRE, LOCK_DETECT, TRACK and MANUAL. Its 256-cycle window restarts on entry to LOCK_DETECT, and the frequency monitor's 512-cycle gate restarts on entry to ACQUIRE.
+
+| Rule | Limit |
+|---|---|
+| Lock, over one 256-cycle window | 103 to 153 early decisions, no run longer than 16, and the latest 512-cycle count taken since the detector was enabled within 2 of 4096 |
+| Run loss in ACQUIRE | a run longer than 64, restarts the acquisition dwell |
+| Run loss in LOCK_DETECT and TRACK | a run longer than 512, returns to ACQUIRE |
+| Count loss | a 512-cycle count more than 5 from 4096 (a quarter coarse step is 5.6 counts), returns to BAND_SEARCH |
+| Fine end | fine_end for 64 cycles in a row from PULL_IN on, returns to BAND_SEARCH |
+
+Only TRACK asserts locked (and MANUAL once the rule is met), so any band change deasserts it. Every loss from TRACK adds one to the losses register.
+
+## Registers
+
+Writes take effect at the ref_clk edge with reg_we high. The read port is combinational on reg_addr.
+
+| Addr | Name | Access | Reset | Contents and scaling |
+|---|---|---|---|---|
+| 0 | control | RW | 0x0001 | [0] run, [1] manual, [2] restart (reads 0), [3] monitor_enable |
+| 1 | status | RO | | [0] locked, [1] cal_fail, [2] fine_end, [3] osc_fail, [7:4] state, [9:8] gear |
+| 2 | coarse | RW | | read: coarse code. Write in manual: loads coarse and keeps the integral |
+| 3 | fine | RW | | read: fine code. Write in manual: loads the integral from [10:0] and the fraction register, clears the modulator |
+| 4 | fraction | RW | 0 | fractional part of a manual integral, 16 bits |
+| 5 | kp | RW | 19668 | tracking Kp in fine LSB, 16 fractional bits. Written by calibration outside manual |
+| 6 | ki | RW | 165 | tracking Ki, same format |
+| 7 | count | RO | 0 | last 512-cycle count of the frequency monitor, target 4096 |
+| 8 | kf | RO | 0 | N512 - N1536, two's complement |
+| 9 | kp_kf | RW | 35648 | Kp x Kf x 2^33, so 4.15e-6 is 35648 (resolution 3e-5) |
+| 10 | ki_kf | RW | 38373 | Ki x Kf x 2^40, so 3.49e-8 is 38373 (resolution 3e-5) |
+| 11 | gear | RW | 0x2816 | acquisition factors, [7:0] Kp and [15:8] Ki, unsigned with 3 fractional bits |
+| 12 | monitor | RW | 32 | [5:0] tap, [8] comparator result through two flip-flops (RO) |
+| 13 | lock_cycles | RO | 0 | reference cycles from reset release to the first lock, saturating at 65535 |
+| 14 | losses | RO | 0 | loss-of-lock events, saturating at 65535 |
+| 15 | reserved | RO | 0 | |
+
+The calibrated ki of about 165 is quantised to 0.3 %, which is the resolution the ki register gives. kp is quantised far more finely.
+
+## Manual mode
+
+With control.manual set, the sequencer stays in MANUAL, osc_pd is 0, the filter runs the tracking gear with the kp and ki registers, and writes to coarse and fine load the filter. rtl/loop_cosim.sv uses this to run pll_logic in the loop bench's d_cosim. It clocks reset and the register writes (manual, fraction, coarse, fine, kp, ki) with its own pulses in the first nanosecond, before the first reference edge, then writes the fine register at each of the `hold` edges after the first so that the last loading edge is the model's edge 0. Its ports and plusargs are those of the first loop. Because the kp and ki registers hold 16 bits, a larger +kp or +ki is clamped with a message, and +gear=1 applies the reset acquisition factors to the gains in the wrapper.
+
+You must compile the wrapper with every file in rtl/ (for example `iverilog -g2012 -s loop_cosim -o loop_cosim.vvp rtl/*.sv`).
+
+## Cold-start budget
+
+The sequence at the default parameters gives the following times. The pull-in and lock times are from tests/cases/logic_plant_tb.sv (behavioural oscillator from the first-cut formula at scale 1.0, detector sigma 0.35 ps, eight starting phases of fb), not from the model's plant.
+
+| Step | Budget (us) | This sequence (us) |
+|---|---|---|
+| Start | 2 | 1.6 |
+| Band search (five compares and the M = 512 select) | 9 | 11.0 |
+| Calibration and preset | 8 | 9.2 |
+| Pull-in | 14 | 3.7 to 7.7 |
+| Acquisition | 3 | 3.1 |
+| Lock detection | 4 | 2.1 |
+| Total | 40 | 30.6 to 34.6 |
+
+Band search is over its share by 2 us because each compare waits 35 cycles for the coarse bank and the counter, and the select gate alone is 4.1 us. Calibration is over by 1.2 us for the same reason. A late oscillator adds up to 8.8 us before osc_fail, and the behavioural plant started 5 us late locks 3.4 us later than one that starts at 0.5 us.
+
+## Verification
+
+| Test | What it checks |
+|---|---|
+| tests/test_logic_counter.py | counts at six frequencies from 0.913 to 1.087 of the target, M = 128 and 512, with per-bit skew and metastable picks, within 2 |
+| tests/test_logic_divider.py | 610 divisions against Python's integer division, and a garbled operand list that must fail |
+| tests/test_logic_lock_detector.py | balance 103 and 153 lock, 102 and 154 do not, run 16 locks and 17 does not, counts 2 off lock and 3 off do not, run loss at 65 and 513, count loss at 6 off, fine end at 64 |
+| tests/test_logic_gains.py | steps of every gear and stage against the table above |
+| tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, targets out of reach, a band forced 6 steps off after lock, a reset during calibration |
+| tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
+| tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, and the d_cosim wrapper's hand-over at hold 1, 2 and 4 |
+
+`make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
+
+tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, twelve of the fifteen sequencer tests fail.
