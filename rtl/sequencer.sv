@@ -73,7 +73,6 @@ module sequencer #(
   localparam logic [9:0] FINE_WAIT = 10'(FINE_SETTLE_CYCLES + COUNTER_LATENCY);
   localparam logic [12:0] SHORT_TARGET = 13'd1024;
   localparam logic [12:0] LONG_TARGET = 13'd4096;
-  localparam logic [26:0] MID_INTEGRAL = 27'(1024) << 16;
 
   function automatic logic [12:0] kf_half(input logic [12:0] value);
     return value >> 1;
@@ -84,6 +83,8 @@ module sequencer #(
   logic        gate_start;
   logic        gate_long;
   logic        gate_done;
+  logic        measuring;
+  logic        measured;
   logic [12:0] gate_count;
 
   logic [3:0]  attempts;
@@ -134,6 +135,9 @@ module sequencer #(
   );
 
   assign state = current;
+
+  // Take a count only from a gate that this state started
+  assign measured = gate_done && measuring;
   assign trial = found | (5'd1 << bit_index);
 
   // Pick the nearer of the found band and the next from the counts
@@ -197,6 +201,7 @@ module sequencer #(
       manual_locked   <= 1'b0;
       wait_left       <= '0;
       gate_start      <= 1'b0;
+      measuring       <= 1'b0;
       gate_long       <= 1'b0;
       attempts        <= '0;
       bit_index       <= 3'd4;
@@ -233,10 +238,13 @@ module sequencer #(
       first_update <= current == PULL_IN && !entered;
 
       // Settle, then gate
+      if (gate_done)
+        measuring <= 1'b0;
       if (wait_left != 0) begin
         wait_left <= wait_left - 10'd1;
         if (wait_left == 10'd1) begin
           gate_start <= 1'b1;
+          measuring  <= 1'b1;
         end
       end
 
@@ -244,6 +252,7 @@ module sequencer #(
         if (current != MANUAL) begin
           current       <= MANUAL;
           wait_left     <= '0;
+          measuring     <= 1'b0;
           manual_locked <= 1'b0;
         end else if (manual_locked && (run_loss || count_loss)) begin
           manual_locked <= 1'b0;
@@ -255,9 +264,11 @@ module sequencer #(
       end else if (!run || current == MANUAL) begin
         current   <= IDLE;
         wait_left <= '0;
+        measuring <= 1'b0;
       end else if (restart) begin
         current   <= OSC_START;
         wait_left <= 10'(OSC_WAIT_CYCLES);
+        measuring <= 1'b0;
         gate_long <= 1'b0;
         attempts  <= '0;
         cal_fail  <= 1'b0;
@@ -277,7 +288,7 @@ module sequencer #(
 
           // Check the oscillator at the top of its range
           // A stopped oscillator reads exactly the target, so the count must also be off it.
-          OSC_START: if (gate_done) begin
+          OSC_START: if (measured) begin
             if (gate_count >= SHORT_TARGET - 13'd256 && gate_count <= SHORT_TARGET + 13'd256
                 && (gate_count >= SHORT_TARGET + 13'(OSC_MARGIN)
                     || gate_count <= SHORT_TARGET - 13'(OSC_MARGIN))) begin
@@ -298,7 +309,7 @@ module sequencer #(
           end
 
           // Binary search over coarse at M = 128
-          BAND_SEARCH: if (gate_done) begin
+          BAND_SEARCH: if (measured) begin
             if (gate_count >= SHORT_TARGET) begin
               found     <= trial;
               have_pass <= 1'b1;
@@ -316,7 +327,7 @@ module sequencer #(
           end
 
           // Keep the nearer band after one count at M = 512
-          BAND_SELECT: if (gate_done) begin
+          BAND_SELECT: if (measured) begin
             if (!have_pass && gate_count < LONG_TARGET) begin
               current  <= FAIL;
               cal_fail <= 1'b1;
@@ -329,7 +340,7 @@ module sequencer #(
           end
 
           // Count at fine 512 and 1536
-          CALIBRATE: if (gate_done) begin
+          CALIBRATE: if (measured) begin
             if (!second_count) begin
               count_low_fine <= gate_count;
               second_count   <= 1'b1;

@@ -147,3 +147,23 @@ def test_reset_during_calibration(bench):
     run = simulate(bench, reset_us=15.0, cycles=7000)
     assert run.entered(IDLE)[-1] > run.entered(CALIBRATE)[0]
     assert len(run.entered(CALIBRATE)) == 2 and run.status()["locked"] == 1
+
+
+def test_restart_during_band_search(bench):
+    run = simulate(bench, write_us=4.0, write_addr=0, write_data=5, cycles=LOCK_LIMIT_CYCLES)
+    starts = run.entered(OSC_START)
+    assert len(starts) == 2 and 4.0e-6 * REFERENCE_HZ <= starts[1] <= 4.0e-6 * REFERENCE_HZ + 4
+    assert run.registers[0] == 1 and run.lock_cycle is not None and run.lock_cycle > starts[1]
+
+
+def test_cleared_run_holds_the_oscillator_off(bench):
+    run = simulate(bench, write_us=10.0, write_addr=0, write_data=0, cycles=2000)
+    assert run.states[-1][1] == IDLE and run.registers[0] == 0
+    assert (run.registers[2], run.registers[3]) == (16, 1024) and run.status()["locked"] == 0
+
+
+def test_written_gain_targets_set_the_calibrated_gains(bench):
+    run = simulate(bench, write_us=2.0, write_addr=9, write_data=17824, cycles=3000)
+    measured = run.registers[8]
+    assert run.registers[9] == 17824
+    assert run.registers[5] == (17824 * 32 + measured // 2) // measured

@@ -38,6 +38,9 @@ module logic_plant_tb;
   int  never_start = 0;
   int  coarse_offset = 0;
   real offset_us = 0.0;
+  real write_us = -1.0;
+  int  write_addr = 0;
+  int  write_data = 0;
 
   real phase = 0.0;
   real phase_start = 0.0;
@@ -146,6 +149,9 @@ module logic_plant_tb;
     void'($value$plusargs("coarse_offset=%d", coarse_offset));
     void'($value$plusargs("phase_start=%f", phase_start));
     void'($value$plusargs("offset_us=%f", offset_us));
+    void'($value$plusargs("write_us=%f", write_us));
+    void'($value$plusargs("write_addr=%d", write_addr));
+    void'($value$plusargs("write_data=%d", write_data));
     phase = phase_start;
     $display("plant scale %f start %f us settle %f ns cycles %0d seed %0d", scale, start_us,
              settle_ns, cycles, seed);
@@ -159,6 +165,17 @@ module logic_plant_tb;
       $display("reset %0d", cycle);
       rst_n = 1'b0;
       #20000 rst_n = 1'b1;
+    end
+    // Write one register when asked
+    if (write_us > 0.0) begin
+      wait (cycle >= int'(write_us * 125.0));
+      @(negedge ref_clk);
+      reg_addr = write_addr[3:0];
+      reg_wdata = write_data[15:0];
+      reg_we = 1'b1;
+      @(negedge ref_clk);
+      reg_we = 1'b0;
+      $display("write %0d %0d %0d", cycle, write_addr, write_data);
     end
     wait (cycle >= cycles);
     @(negedge ref_clk);
