@@ -287,3 +287,31 @@ def test_tracking_filter_matches_model(testbench):
     mismatches = [n for n, (rtl, reference) in enumerate(zip(fine_rtl, fine_model)) if rtl != reference]
     print(f"model comparison over {len(fine_model)} edges, first mismatch {mismatches[:1]}")
     assert len(fine_rtl) == len(fine_model) and not mismatches
+
+
+def test_cosim_wrapper_under_d_cosim(tmp_path):
+    """The wrapper's set-up pulses run before the first reference edge inside ngspice too."""
+    for tool in ("iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is needed for the d_cosim check")
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(tmp_path / "loop_cosim.vvp")]
+                   + [str(path) for path in LOGIC], check=True)
+    deck = tmp_path / "loop_cosim_d_cosim.cir"
+    deck.write_text((ROOT / "tests/cases/loop_cosim_d_cosim.cir").read_text())
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    measured = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^([fc])(\d+)n\s*=\s*(\S+)", line)
+        if match:
+            measured[(match.group(1), int(match.group(2)))] = float(match.group(3))
+    times = [1, 13, 21, 29, 37, 45, 53, 61, 69, 77, 85, 93, 101]
+    missing = [(kind, time) for kind in "fc" for time in times if (kind, time) not in measured]
+    assert not missing, f"measures failed: {missing}"
+    fines = [int(round(measured[("f", time)])) for time in times]
+    print(f"d_cosim fine codes {fines}")
+    assert all(measured[("c", time)] == 9 for time in times)
+    integral = (1500 << FRACTION) + 0x8000
+    assert fines[:6] == [1500] * 6
+    assert fines[6:] == expected_wrapper_fines(integral, ONE // 2, ONE // 4, len(fines) - 6)

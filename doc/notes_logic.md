@@ -154,7 +154,7 @@ Band search is over its share by 2 us because each compare waits 35 cycles for t
 | tests/test_logic_gains.py | steps of every gear and stage against the table above |
 | tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, targets out of reach, a band forced 6 steps off after lock, a reset during calibration |
 | tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
-| tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, and the d_cosim wrapper's hand-over at hold 1, 2 and 4 |
+| tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, the wrapper's hand-over at hold 1, 2 and 4 in Icarus, and at hold 4 inside ngspice's d_cosim (tests/cases/loop_cosim_d_cosim.cir) |
 
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
 
