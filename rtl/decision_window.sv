@@ -24,7 +24,7 @@ module decision_window #(
   assign early_next = early_sum + COUNT_WIDTH'(decision);
   assign peak_next  = (run_length > run_peak) ? run_length : run_peak;
 
-  // Run of equal decisions may start in the previous window, as the loop sees it
+  // Take runs that began in the previous window, as the loop sees them
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       position    <= '0;

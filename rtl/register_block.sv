@@ -74,7 +74,7 @@ module register_block #(
   assign coarse_write = reg_we && reg_addr == COARSE && manual;
   assign fine_write   = reg_we && reg_addr == FINE && manual;
 
-  // Writable registers
+  // Write the registers
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       run            <= 1'b1;
@@ -115,7 +115,7 @@ module register_block #(
     end
   end
 
-  // Frequency monitor and lock counters
+  // Keep the count and the lock counters
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       count_q     <= '0;
@@ -134,7 +134,7 @@ module register_block #(
     end
   end
 
-  // Read port
+  // Decode the read address
   always_comb begin
     case (reg_addr)
       CONTROL:     reg_rdata = {12'd0, monitor_enable, 1'b0, manual, run};

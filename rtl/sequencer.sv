@@ -152,7 +152,7 @@ module sequencer #(
   assign count_sum     = $signed({1'b0, count_low_fine}) + $signed({1'b0, count_high_fine}) - 14'sd8192;
   assign sum_magnitude = count_sum[13] ? 13'(-count_sum) : 13'(count_sum);
 
-  // Gear of the filter
+  // Select the filter's gear
   always_comb begin
     case (current)
       PULL_IN: gear = 2'd2;
@@ -161,7 +161,7 @@ module sequencer #(
     endcase
   end
 
-  // Codes held by the sequencer
+  // Hold the codes of each step
   always_comb begin
     coarse_code = 5'd16;
     fine_code   = 11'd1024;
@@ -308,7 +308,7 @@ module sequencer #(
             end
           end
 
-          // Binary search over coarse at M = 128
+          // Search the coarse bits at M = 128
           BAND_SEARCH: if (measured) begin
             if (gate_count >= SHORT_TARGET) begin
               found     <= trial;
@@ -426,7 +426,7 @@ module sequencer #(
             end
           end
 
-          // Acquisition gear, then tracking
+          // Run the acquisition gear, then tracking
           ACQUIRE: begin
             if (count_loss || fine_end_loss) begin
               current   <= BAND_SEARCH;
