@@ -21,45 +21,98 @@ module loop_filter (
 
   localparam int FRACTION = 16;
   localparam int WORD = 11 + FRACTION;
+  localparam int WIDE = WORD + 3;
   localparam logic [WORD-1:0] FULL_SCALE = WORD'(2047) << FRACTION;
   localparam logic [WORD-1:0] MID_SCALE = WORD'(1024) << FRACTION;
+  localparam logic signed [WIDE-1:0] ABOVE_FULL = -$signed(WIDE'(FULL_SCALE) + WIDE'(1));
 
   logic early_q;
   logic [FRACTION-1:0] dsm_accumulator;
 
-  logic signed [WORD+2:0] step_proportional;
-  logic signed [WORD+2:0] step_integral;
-  logic signed [WORD+2:0] integral_sum;
-  logic [WORD-1:0] integral_next;
-  logic signed [WORD+2:0] word_sum;
-  logic [WORD-1:0] fine_word;
-  logic [FRACTION:0] dsm_sum;
-  logic [10:0] fine_next;
+  logic signed [WIDE-1:0] step_integral, step_proportional, integral_wide;
+  logic signed [WIDE-1:0] integral_sum, integral_over, word_sum, word_over;
+  logic integral_low, integral_high, word_low, word_high;
+  logic [FRACTION-1:0] word_fraction;
+  logic [FRACTION:0] word_dsm, step_dsm, back_dsm;
+  logic [WORD-1:0] back_word;
+  logic [10:0] word_fine, step_fine, back_fine;
+  logic word_end, step_end;
   logic [WORD-1:0] preset_word;
 
-  function automatic logic [WORD-1:0] clamp(input logic signed [WORD+2:0] value);
+  logic [WORD-1:0] integral_next;
+  logic [FRACTION-1:0] dsm_next;
+  logic [10:0] fine_next;
+  logic fine_end_next;
+
+  function automatic logic [WORD-1:0] clamp(input logic signed [WIDE-1:0] value);
     if (value < 0)
       return '0;
-    else if (value > $signed({3'b000, FULL_SCALE}))
+    else if (value > $signed(WIDE'(FULL_SCALE)))
       return FULL_SCALE;
     else
       return value[WORD-1:0];
   endfunction
 
-  // Widen the steps
-  assign step_proportional = $signed({6'b0, kp_step});
-  assign step_integral     = $signed({6'b0, ki_step});
+  // Sign the steps by the captured decision
+  assign step_integral     = early_q ? $signed(WIDE'(ki_step)) : -$signed(WIDE'(ki_step));
+  assign step_proportional = early_q ? $signed(WIDE'(kp_step)) : -$signed(WIDE'(kp_step));
+  assign integral_wide     = $signed(WIDE'(integral));
 
   // Integrate, then add the proportional step
-  assign integral_sum  = $signed({3'b000, integral}) + (early_q ? step_integral : -step_integral);
-  assign integral_next = clamp(integral_sum);
-  assign word_sum      = $signed({3'b000, integral_next}) + (early_q ? step_proportional : -step_proportional);
-  assign fine_word     = clamp(word_sum);
-  assign preset_word   = clamp($signed({3'b000, preset_integral}));
+  // Both sums and both clamp tests are formed side by side from the registers and selected
+  // afterwards, so that only one adder lies on the path. The result equals clamping the
+  // integral first and then the word.
+  assign integral_sum  = integral_wide + step_integral;
+  assign integral_over = integral_wide + step_integral + ABOVE_FULL;
+  assign word_sum      = integral_wide + step_integral + step_proportional;
+  assign word_over     = integral_wide + step_integral + step_proportional + ABOVE_FULL;
+  assign integral_low  = integral_sum[WIDE-1];
+  assign integral_high = !integral_over[WIDE-1];
+  assign word_low      = word_sum[WIDE-1];
+  assign word_high     = !word_over[WIDE-1];
 
   // Carry of the first-order modulator adds one LSB
-  assign dsm_sum   = {1'b0, dsm_accumulator} + {1'b0, fine_word[FRACTION-1:0]};
-  assign fine_next = fine_word[WORD-1:FRACTION] + 11'(dsm_sum[FRACTION]);
+  assign word_fraction = integral[FRACTION-1:0] + step_integral[FRACTION-1:0]
+                         + step_proportional[FRACTION-1:0];
+  assign word_dsm      = {1'b0, dsm_accumulator} + {1'b0, word_fraction};
+  assign word_fine     = word_sum[WORD-1:FRACTION] + 11'(word_dsm[FRACTION]);
+  assign word_end      = word_sum[WORD-1:0] == '0 || word_sum[WORD-1:0] == FULL_SCALE;
+
+  // Words left when the integral clamps: the proportional step from 0, or back from full scale
+  assign step_dsm  = {1'b0, dsm_accumulator} + {1'b0, kp_step[FRACTION-1:0]};
+  assign step_fine = 11'(kp_step[23:FRACTION]) + 11'(step_dsm[FRACTION]);
+  assign step_end  = kp_step == '0;
+  assign back_word = FULL_SCALE - WORD'(kp_step);
+  assign back_dsm  = {1'b0, dsm_accumulator} + {1'b0, back_word[FRACTION-1:0]};
+  assign back_fine = back_word[WORD-1:FRACTION] + 11'(back_dsm[FRACTION]);
+
+  always_comb begin
+    integral_next = integral_sum[WORD-1:0];
+    dsm_next      = word_dsm[FRACTION-1:0];
+    fine_next     = word_fine;
+    fine_end_next = word_end;
+    if (integral_low) begin
+      integral_next = '0;
+      dsm_next      = early_q ? step_dsm[FRACTION-1:0] : dsm_accumulator;
+      fine_next     = early_q ? step_fine : 11'd0;
+      fine_end_next = early_q ? step_end : 1'b1;
+    end else if (integral_high) begin
+      integral_next = FULL_SCALE;
+      dsm_next      = early_q ? dsm_accumulator : back_dsm[FRACTION-1:0];
+      fine_next     = early_q ? 11'd2047 : back_fine;
+      fine_end_next = early_q ? 1'b1 : step_end;
+    end else if (word_low) begin
+      dsm_next      = dsm_accumulator;
+      fine_next     = 11'd0;
+      fine_end_next = 1'b1;
+    end else if (word_high) begin
+      dsm_next      = dsm_accumulator;
+      fine_next     = 11'd2047;
+      fine_end_next = 1'b1;
+    end
+  end
+
+  assign preset_word = clamp($signed(WIDE'(preset_integral)));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -83,9 +136,9 @@ module loop_filter (
       fine_end        <= (preset_word == '0) || (preset_word == FULL_SCALE);
     end else begin
       integral        <= integral_next;
-      dsm_accumulator <= dsm_sum[FRACTION-1:0];
+      dsm_accumulator <= dsm_next;
       fine            <= fine_next;
-      fine_end        <= (fine_word == '0) || (fine_word == FULL_SCALE);
+      fine_end        <= fine_end_next;
     end
   end
 
