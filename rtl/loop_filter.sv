@@ -29,14 +29,17 @@ module loop_filter (
   logic early_q;
   logic [FRACTION-1:0] dsm_accumulator;
 
-  logic signed [WIDE-1:0] step_integral, step_proportional, integral_wide;
-  logic signed [WIDE-1:0] integral_sum, integral_over, word_sum, word_over;
+  logic signed [WIDE-1:0] integral_wide, ki_wide, kp_wide;
+  logic signed [WIDE-1:0] integral_up, integral_down, integral_over_up, integral_over_down;
+  logic signed [WIDE-1:0] word_up, word_down, word_over_up, word_over_down;
+  logic signed [WIDE-1:0] integral_sum, word_sum;
   logic integral_low, integral_high, word_low, word_high;
-  logic [FRACTION-1:0] word_fraction;
-  logic [FRACTION:0] word_dsm, step_dsm, back_dsm;
+  logic [FRACTION:0] word_dsm_up, word_dsm_down, word_dsm, step_dsm, back_dsm;
+  logic [10:0] word_fine_up, word_fine_down, word_fine, step_fine, back_fine;
   logic [WORD-1:0] back_word;
-  logic [10:0] word_fine, step_fine, back_fine;
   logic word_end, step_end;
+  logic [WORD-1:0] integral_kept;
+  logic [FRACTION-1:0] word_left, step_left, back_left;
   logic [WORD-1:0] preset_word;
 
   logic [WORD-1:0] integral_next;
@@ -53,29 +56,38 @@ module loop_filter (
       return value[WORD-1:0];
   endfunction
 
-  // Sign the steps by the captured decision
-  assign step_integral     = early_q ? $signed(WIDE'(ki_step)) : -$signed(WIDE'(ki_step));
-  assign step_proportional = early_q ? $signed(WIDE'(kp_step)) : -$signed(WIDE'(kp_step));
-  assign integral_wide     = $signed(WIDE'(integral));
+  assign integral_wide = $signed(WIDE'(integral));
+  assign ki_wide       = $signed(WIDE'(ki_step));
+  assign kp_wide       = $signed(WIDE'(kp_step));
 
   // Integrate, then add the proportional step
-  // Both sums and both clamp tests are formed side by side from the registers and selected
-  // afterwards, so that only one adder lies on the path. The result equals clamping the
-  // integral first and then the word.
-  assign integral_sum  = integral_wide + step_integral;
-  assign integral_over = integral_wide + step_integral + ABOVE_FULL;
-  assign word_sum      = integral_wide + step_integral + step_proportional;
-  assign word_over     = integral_wide + step_integral + step_proportional + ABOVE_FULL;
-  assign integral_low  = integral_sum[WIDE-1];
-  assign integral_high = !integral_over[WIDE-1];
-  assign word_low      = word_sum[WIDE-1];
-  assign word_high     = !word_over[WIDE-1];
+  // Every sum and clamp test is formed for both decisions from the registers and the
+  // decision only selects among them, so that one adder lies on the path. The result
+  // equals clamping the integral first and then the word.
+  assign integral_up        = integral_wide + ki_wide;
+  assign integral_down      = integral_wide - ki_wide;
+  assign integral_over_up   = integral_wide + ki_wide + ABOVE_FULL;
+  assign integral_over_down = integral_wide - ki_wide + ABOVE_FULL;
+  assign word_up            = integral_wide + ki_wide + kp_wide;
+  assign word_down          = integral_wide - ki_wide - kp_wide;
+  assign word_over_up       = integral_wide + ki_wide + kp_wide + ABOVE_FULL;
+  assign word_over_down     = integral_wide - ki_wide - kp_wide + ABOVE_FULL;
 
   // Carry of the first-order modulator adds one LSB
-  assign word_fraction = integral[FRACTION-1:0] + step_integral[FRACTION-1:0]
-                         + step_proportional[FRACTION-1:0];
-  assign word_dsm      = {1'b0, dsm_accumulator} + {1'b0, word_fraction};
-  assign word_fine     = word_sum[WORD-1:FRACTION] + 11'(word_dsm[FRACTION]);
+  assign word_dsm_up    = {1'b0, dsm_accumulator} + {1'b0, word_up[FRACTION-1:0]};
+  assign word_dsm_down  = {1'b0, dsm_accumulator} + {1'b0, word_down[FRACTION-1:0]};
+  assign word_fine_up   = word_up[WORD-1:FRACTION] + 11'(word_dsm_up[FRACTION]);
+  assign word_fine_down = word_down[WORD-1:FRACTION] + 11'(word_dsm_down[FRACTION]);
+
+  // Take the decision's sums
+  assign integral_sum  = early_q ? integral_up : integral_down;
+  assign word_sum      = early_q ? word_up : word_down;
+  assign word_dsm      = early_q ? word_dsm_up : word_dsm_down;
+  assign word_fine     = early_q ? word_fine_up : word_fine_down;
+  assign integral_low  = integral_sum[WIDE-1];
+  assign integral_high = early_q ? !integral_over_up[WIDE-1] : !integral_over_down[WIDE-1];
+  assign word_low      = word_sum[WIDE-1];
+  assign word_high     = early_q ? !word_over_up[WIDE-1] : !word_over_down[WIDE-1];
   assign word_end      = word_sum[WORD-1:0] == '0 || word_sum[WORD-1:0] == FULL_SCALE;
 
   // Words left when the integral clamps: the proportional step from 0, or back from full scale
@@ -86,19 +98,25 @@ module loop_filter (
   assign back_dsm  = {1'b0, dsm_accumulator} + {1'b0, back_word[FRACTION-1:0]};
   assign back_fine = back_word[WORD-1:FRACTION] + 11'(back_dsm[FRACTION]);
 
+  assign integral_kept = integral_sum[WORD-1:0];
+  assign word_left     = word_dsm[FRACTION-1:0];
+  assign step_left     = step_dsm[FRACTION-1:0];
+  assign back_left     = back_dsm[FRACTION-1:0];
+
+  // Select the clamped case
   always_comb begin
-    integral_next = integral_sum[WORD-1:0];
-    dsm_next      = word_dsm[FRACTION-1:0];
+    integral_next = integral_kept;
+    dsm_next      = word_left;
     fine_next     = word_fine;
     fine_end_next = word_end;
     if (integral_low) begin
       integral_next = '0;
-      dsm_next      = early_q ? step_dsm[FRACTION-1:0] : dsm_accumulator;
+      dsm_next      = early_q ? step_left : dsm_accumulator;
       fine_next     = early_q ? step_fine : 11'd0;
       fine_end_next = early_q ? step_end : 1'b1;
     end else if (integral_high) begin
       integral_next = FULL_SCALE;
-      dsm_next      = early_q ? dsm_accumulator : back_dsm[FRACTION-1:0];
+      dsm_next      = early_q ? dsm_accumulator : back_left;
       fine_next     = early_q ? 11'd2047 : back_fine;
       fine_end_next = early_q ? 1'b1 : step_end;
     end else if (word_low) begin

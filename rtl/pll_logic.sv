@@ -47,6 +47,7 @@ module pll_logic (
   logic        lock_met, run_loss, count_loss, fine_end_loss;
 
   logic [23:0] kp_step, ki_step;
+  logic [23:0] kp_geared, ki_geared;
   logic        preset_load;
   logic [4:0]  preset_coarse;
   logic [26:0] preset_integral;
@@ -93,8 +94,8 @@ module pll_logic (
     .run, .manual, .restart,
     .advance, .decision, .run_length(run_now),
     .lock_met, .run_loss, .count_loss, .fine_end_loss,
-    .kp_kf, .ki_kf,
-    .state, .gear, .stage, .run_clear,
+    .kp_kf, .ki_kf, .kp, .ki, .kp_geared, .ki_geared,
+    .state, .gear, .stage, .kp_step, .ki_step, .run_clear,
     .osc_pd,
     .preset_load(sequencer_load), .preset_coarse(sequencer_coarse),
     .preset_integral(sequencer_integral),
@@ -106,8 +107,8 @@ module pll_logic (
 
   gain_stage gains (
     .ref_clk, .rst_n(rst_n_sync),
-    .kp, .ki, .gear_factors, .gear, .stage,
-    .kp_step, .ki_step
+    .kp, .ki, .gear_factors,
+    .kp_geared, .ki_geared
   );
 
   // Load the filter from the sequencer, or from register writes in manual

@@ -12,7 +12,9 @@ module sequencer #(
   parameter int PULLIN_QUIET = 64,
   parameter int PULLIN_DWELL = 1024,
   parameter int ACQUIRE_CYCLES = 384,
-  parameter int PULLIN_STAGES = 6
+  parameter int PULLIN_STAGES = 6,
+  parameter logic [23:0] PULLIN_KP_SHIFT = {4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8},
+  parameter logic [23:0] PULLIN_KI_SHIFT = {4'd3, 4'd3, 4'd4, 4'd6, 4'd8, 4'd10}
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -28,9 +30,15 @@ module sequencer #(
   input  logic        fine_end_loss,
   input  logic [15:0] kp_kf,
   input  logic [15:0] ki_kf,
+  input  logic [15:0] kp,
+  input  logic [15:0] ki,
+  input  logic [23:0] kp_geared,
+  input  logic [23:0] ki_geared,
   output logic [3:0]  state,
   output logic [1:0]  gear,
   output logic [2:0]  stage,
+  output logic [23:0] kp_step,
+  output logic [23:0] ki_step,
   output logic        run_clear,
   output logic        osc_pd,
   output logic        preset_load,
@@ -74,6 +82,12 @@ module sequencer #(
   localparam logic [12:0] SHORT_TARGET = 13'd1024;
   localparam logic [12:0] LONG_TARGET = 13'd4096;
 
+  function automatic logic [23:0] shifted(input logic [15:0] gain, input logic [3:0] shift);
+    logic [39:0] wide;
+    wide = {24'd0, gain} << shift;
+    return (wide[39:24] != 0) ? 24'hFFFFFF : wide[23:0];
+  endfunction
+
   function automatic logic [12:0] kf_half(input logic [12:0] value);
     return value >> 1;
   endfunction
@@ -104,6 +118,8 @@ module sequencer #(
   logic [11:0] divisor;
   logic [23:0] quotient;
   logic [10:0] preset_fine;
+  logic        sum_negative;
+  logic [12:0] offset_magnitude;
   logic [6:0]  quiet;
   logic [10:0] dwell_pullin;
   logic [6:0]  quiet_next;
@@ -191,7 +207,9 @@ module sequencer #(
   assign monitor_restart      = (current == ACQUIRE) && !entered;
   assign locked               = (current == TRACK) || (current == MANUAL && manual_locked);
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge ref_clk or negedge rst_n) begin : advance_state
+    state_t     current_next;
+    logic [2:0] stage_next;
     if (!rst_n) begin
       current         <= IDLE;
       entered         <= 1'b0;
@@ -218,7 +236,11 @@ module sequencer #(
       dividend        <= '0;
       divisor         <= '0;
       preset_fine     <= 11'd1024;
+      sum_negative    <= 1'b0;
+      offset_magnitude <= '0;
       stage           <= '0;
+      kp_step         <= '0;
+      ki_step         <= '0;
       dwell           <= '0;
       gains_write     <= 1'b0;
       kp_calibrated   <= '0;
@@ -229,6 +251,8 @@ module sequencer #(
       lock_event      <= 1'b0;
       loss_event      <= 1'b0;
     end else begin
+      current_next = current;
+      stage_next   = stage;
       gate_start   <= 1'b0;
       divide_start <= 1'b0;
       gains_write  <= 1'b0;
@@ -250,7 +274,7 @@ module sequencer #(
 
       if (manual) begin
         if (current != MANUAL) begin
-          current       <= MANUAL;
+          current_next  = MANUAL;
           wait_left     <= '0;
           measuring     <= 1'b0;
           manual_locked <= 1'b0;
@@ -262,11 +286,11 @@ module sequencer #(
           lock_event    <= 1'b1;
         end
       end else if (!run || current == MANUAL) begin
-        current   <= IDLE;
+        current_next = IDLE;
         wait_left <= '0;
         measuring <= 1'b0;
       end else if (restart) begin
-        current   <= OSC_START;
+        current_next = OSC_START;
         wait_left <= 10'(OSC_WAIT_CYCLES);
         measuring <= 1'b0;
         gate_long <= 1'b0;
@@ -278,7 +302,7 @@ module sequencer #(
       end else begin
         case (current)
           IDLE: begin
-            current   <= OSC_START;
+            current_next = OSC_START;
             wait_left <= 10'(OSC_WAIT_CYCLES);
             gate_long <= 1'b0;
             attempts  <= '0;
@@ -292,14 +316,14 @@ module sequencer #(
             if (gate_count >= SHORT_TARGET - 13'd256 && gate_count <= SHORT_TARGET + 13'd256
                 && (gate_count >= SHORT_TARGET + 13'(OSC_MARGIN)
                     || gate_count <= SHORT_TARGET - 13'(OSC_MARGIN))) begin
-              current   <= BAND_SEARCH;
+              current_next = BAND_SEARCH;
               bit_index <= 3'd4;
               found     <= '0;
               have_pass <= 1'b0;
               have_fail <= 1'b0;
               wait_left <= COARSE_WAIT;
             end else if (attempts == 4'(OSC_ATTEMPTS - 1)) begin
-              current  <= FAIL;
+              current_next = FAIL;
               osc_fail <= 1'b1;
               cal_fail <= 1'b1;
             end else begin
@@ -318,7 +342,7 @@ module sequencer #(
               have_fail  <= 1'b1;
             end
             if (bit_index == 0) begin
-              current   <= BAND_SELECT;
+              current_next = BAND_SELECT;
               gate_long <= 1'b1;
             end else begin
               bit_index <= bit_index - 3'd1;
@@ -329,10 +353,10 @@ module sequencer #(
           // Keep the nearer band after one count at M = 512
           BAND_SELECT: if (measured) begin
             if (!have_pass && gate_count < LONG_TARGET) begin
-              current  <= FAIL;
+              current_next = FAIL;
               cal_fail <= 1'b1;
             end else begin
-              current      <= CALIBRATE;
+              current_next = CALIBRATE;
               band         <= band_nearer;
               second_count <= 1'b0;
               wait_left    <= COARSE_WAIT;
@@ -348,60 +372,64 @@ module sequencer #(
             end else begin
               count_high_fine <= gate_count;
               kf              <= count_low_fine - gate_count;
-              if (count_low_fine < gate_count
-                  || count_low_fine - gate_count < 13'(KF_MIN)
-                  || count_low_fine - gate_count > 13'(KF_MAX)) begin
-                current  <= FAIL;
-                cal_fail <= 1'b1;
-              end else begin
-                current      <= COMPUTE;
-                operation    <= 2'd0;
-                divide_start <= 1'b1;
-                dividend     <= 24'({kp_kf, 5'b00000}) + 24'(kf_half(count_low_fine - gate_count));
-                divisor      <= 12'(count_low_fine - gate_count);
-              end
+              current_next    = COMPUTE;
+              operation       <= 2'd3;
             end
           end
 
-          // Divide for Kp, Ki and the fine preset
-          COMPUTE: if (divide_done) begin
-            case (operation)
-              2'd0: begin
-                kp_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
-                operation     <= 2'd1;
-                divide_start  <= 1'b1;
-                dividend      <= 24'(ki_kf) + 24'({kf, 1'b0});
-                divisor       <= 12'({kf, 2'b00});
+          // Check kf, then divide for Kp, Ki and the fine preset
+          COMPUTE: begin
+            if (operation == 2'd3) begin
+              sum_negative     <= count_sum[13];
+              offset_magnitude <= sum_magnitude;
+              if (kf[12] || kf < 13'(KF_MIN) || kf > 13'(KF_MAX)) begin
+                current_next = FAIL;
+                cal_fail     <= 1'b1;
+              end else begin
+                operation    <= 2'd0;
+                divide_start <= 1'b1;
+                dividend     <= 24'({kp_kf, 5'b00000}) + 24'(kf_half(kf));
+                divisor      <= 12'(kf);
               end
-              2'd1: begin
-                ki_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
-                operation     <= 2'd2;
-                divide_start  <= 1'b1;
-                dividend      <= 24'({sum_magnitude, 9'b0}) + 24'(kf_half(kf));
-                divisor       <= 12'(kf);
-              end
-              default: begin
-                if (quotient > 24'd1023) begin
-                  current  <= FAIL;
-                  cal_fail <= 1'b1;
-                end else begin
-                  current       <= PULL_IN;
-                  entered       <= 1'b0;
-                  gains_write   <= 1'b1;
-                  preset_fine   <= count_sum[13] ? 11'd1024 - quotient[10:0]
-                                                 : 11'd1024 + quotient[10:0];
-                  stage         <= '0;
-                  quiet         <= '0;
-                  dwell_pullin  <= '0;
+            end else if (divide_done) begin
+              case (operation)
+                2'd0: begin
+                  kp_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
+                  operation     <= 2'd1;
+                  divide_start  <= 1'b1;
+                  dividend      <= 24'(ki_kf) + 24'({kf, 1'b0});
+                  divisor       <= 12'({kf, 2'b00});
                 end
-              end
-            endcase
+                2'd1: begin
+                  ki_calibrated <= (quotient > 24'hFFFF) ? 16'hFFFF : quotient[15:0];
+                  operation     <= 2'd2;
+                  divide_start  <= 1'b1;
+                  dividend      <= 24'({offset_magnitude, 9'b0}) + 24'(kf_half(kf));
+                  divisor       <= 12'(kf);
+                end
+                default: begin
+                  if (quotient > 24'd1023) begin
+                    current_next = FAIL;
+                    cal_fail     <= 1'b1;
+                  end else begin
+                    current_next = PULL_IN;
+                    stage_next   = '0;
+                    entered      <= 1'b0;
+                    gains_write  <= 1'b1;
+                    preset_fine  <= sum_negative ? 11'd1024 - quotient[10:0]
+                                                 : 11'd1024 + quotient[10:0];
+                    quiet        <= '0;
+                    dwell_pullin <= '0;
+                  end
+                end
+              endcase
+            end
           end
 
           // Step the gains down after 64 quiet decisions or 1024 cycles
           PULL_IN: begin
             if (fine_end_loss) begin
-              current   <= BAND_SEARCH;
+              current_next = BAND_SEARCH;
               bit_index <= 3'd4;
               found     <= '0;
               have_pass <= 1'b0;
@@ -413,11 +441,11 @@ module sequencer #(
                 quiet        <= '0;
                 dwell_pullin <= '0;
                 if (stage == 3'(PULLIN_STAGES - 1)) begin
-                  current <= ACQUIRE;
+                  current_next = ACQUIRE;
                   entered <= 1'b0;
                   dwell   <= '0;
                 end else begin
-                  stage <= stage + 3'd1;
+                  stage_next = stage + 3'd1;
                 end
               end else begin
                 quiet        <= quiet_next;
@@ -429,7 +457,7 @@ module sequencer #(
           // Run the acquisition gear, then tracking
           ACQUIRE: begin
             if (count_loss || fine_end_loss) begin
-              current   <= BAND_SEARCH;
+              current_next = BAND_SEARCH;
               bit_index <= 3'd4;
               found     <= '0;
               have_pass <= 1'b0;
@@ -439,7 +467,7 @@ module sequencer #(
             end else if (run_loss) begin
               dwell <= '0;
             end else if (dwell == 9'(ACQUIRE_CYCLES - 1)) begin
-              current <= LOCK_DETECT;
+              current_next = LOCK_DETECT;
               entered <= 1'b0;
             end else begin
               dwell <= dwell + 9'd1;
@@ -448,7 +476,7 @@ module sequencer #(
 
           LOCK_DETECT, TRACK: begin
             if (count_loss || fine_end_loss) begin
-              current    <= BAND_SEARCH;
+              current_next = BAND_SEARCH;
               bit_index  <= 3'd4;
               found      <= '0;
               have_pass  <= 1'b0;
@@ -457,12 +485,12 @@ module sequencer #(
               wait_left  <= COARSE_WAIT;
               loss_event <= current == TRACK;
             end else if (run_loss) begin
-              current    <= ACQUIRE;
+              current_next = ACQUIRE;
               entered    <= 1'b0;
               dwell      <= '0;
               loss_event <= current == TRACK;
             end else if (current == LOCK_DETECT && lock_met) begin
-              current    <= TRACK;
+              current_next = TRACK;
               lock_event <= 1'b1;
             end
           end
@@ -470,6 +498,25 @@ module sequencer #(
           default: ;
         endcase
       end
+
+      current <= current_next;
+      stage   <= stage_next;
+
+      // Load the steps of the gear that follows this edge, so a new stage acts at the next edge
+      case (current_next)
+        PULL_IN: begin
+          kp_step <= shifted(kp_calibrated, PULLIN_KP_SHIFT[4 * stage_next +: 4]);
+          ki_step <= shifted(ki_calibrated, PULLIN_KI_SHIFT[4 * stage_next +: 4]);
+        end
+        ACQUIRE: begin
+          kp_step <= kp_geared;
+          ki_step <= ki_geared;
+        end
+        default: begin
+          kp_step <= {8'd0, kp};
+          ki_step <= {8'd0, ki};
+        end
+      endcase
     end
   end
 

@@ -50,6 +50,9 @@ module logic_plant_tb;
   int  cycle = 0;
   int  last_state = -1;
   int  last_coarse = -1;
+  logic [23:0] last_kp_step = '0;
+  logic [23:0] last_ki_step = '0;
+  int  last_stage = -1;
   int  lock_cycle = -1;
   bit  running = 0;
 
@@ -87,6 +90,12 @@ module logic_plant_tb;
     if (coarse != last_coarse) begin
       $display("coarse %0d %0d", cycle, coarse);
       last_coarse = coarse;
+    end
+    if (dut.kp_step != last_kp_step || dut.ki_step != last_ki_step || dut.stage != last_stage) begin
+      $display("steps %0d %0d %0d %0d %0d", cycle, dut.gear, dut.stage, dut.kp_step, dut.ki_step);
+      last_kp_step = dut.kp_step;
+      last_ki_step = dut.ki_step;
+      last_stage = dut.stage;
     end
     if (locked && lock_cycle < 0) begin
       lock_cycle = cycle;

@@ -7,9 +7,9 @@ pll_logic runs on ref_clk and turns the detector's decisions and div8's state bi
 | reset_sync.sv | rst_n asserted at once, released on the second ref_clk edge |
 | state_counter.sv | two flip-flops on div_state and the phase advance of each reference cycle |
 | count_gate.sv | sum of the phase advance over M = 128 or 512 cycles |
-| sequencer.sv | start, band search, calibration, preset, pull-in, acquisition and the loss paths |
+| sequencer.sv | start, band search, calibration, preset, pull-in, acquisition, the loss paths and the filter's step registers |
 | divider.sv | 24-bit by 12-bit restoring divider, 25 cycles a division |
-| gain_stage.sv | filter steps of the tracking gear, the acquisition gear and the pull-in stages |
+| gain_stage.sv | acquisition gear products of the tracking gains |
 | loop_filter.sv | PI filter, first-order delta-sigma modulator and clamp |
 | run_length.sv, decision_window.sv, lock_detector.sv | runs, balance and counts for lock |
 | register_block.sv | registers and the combinational read port |
@@ -32,8 +32,8 @@ The sequence starts when reset is released with control.run set (its reset value
 | 2 BAND_SEARCH | trial, 1024 | five binary compares over coarse at M = 128, a bit kept when the count is at or above 1024 | 5 x 165 = 825 |
 | 3 BAND_SELECT | found, 1024 | one count at M = 512 on the found band c, then keeps c when N(c, 512) + 4 N(c+1, 128) <= 8192, else c+1 | 549 |
 | 4 CALIBRATE | band, 512 then 1536 | counts N512 and N1536 at M = 512, kf = N512 - N1536 | 1074 |
-| 5 COMPUTE | band, 1536 | divides for kp, ki and the fine preset | 78 |
-| 6 PULL_IN | band, preset | filter on at the six pull-in stages below | 460 to 960 in the plant testbench, at most 6144 |
+| 5 COMPUTE | band, 1536 | checks kf, then divides for kp, ki and the fine preset | 79 |
+| 6 PULL_IN | band, preset | filter on at the six pull-in stages below | 573 to 1154 in the plant testbench, at most 6144 |
 | 7 ACQUIRE | filter | acquisition gear, 64-decision loss test on | 384 |
 | 8 LOCK_DETECT | filter | tracking gear, waits for the lock rule | 258 |
 | 9 TRACK | filter | locked = 1 | |
@@ -66,7 +66,7 @@ The preset uses the mean of both calibration counts. Over 30 runs of the plant t
 
 ## Pull-in and the gears
 
-The filter is loaded with the preset and starts at pull-in stage 0. A stage ends when 64 decisions in a row hold no run of equal decisions longer than 6, or after 1024 cycles, and the new stage's steps apply from the next edge. The run count restarts at the first decision of pull-in and is not cleared between stages. After stage 5 the acquisition gear runs for 384 cycles, and then the tracking gear.
+The filter is loaded with the preset and starts at pull-in stage 0. A stage ends when 64 decisions in a row hold no run of equal decisions longer than 6, or after 1024 cycles, and the new stage's steps apply from the next edge. The sequencer loads the step registers at the same edge as the state and stage that they belong to. The run count restarts at the first decision of pull-in and is not cleared between stages. After stage 5 the acquisition gear runs for 384 cycles, and then the tracking gear.
 
 | Gear (status[9:8]) | kp_step | ki_step |
 |---|---|---|
@@ -81,7 +81,7 @@ The filter is loaded with the preset and starts at pull-in stage 0. A stage ends
 
 Steps saturate at 24 bits, which only a ki above 16383 reaches. The acquisition factors reset to 2.75 and 5.0, chosen with the sampled model for four times the tracking bandwidth.
 
-The filter keeps the arithmetic of the first loop: 16 fractional bits, the integral stepped first and the proportional step added to it, both clamped to 0 to 2047, and a first-order delta-sigma modulator on the fraction. A decision sampled by the detector at edge n is captured at edge n+1 and reaches fine at edge n+2.
+The filter keeps the arithmetic of the first loop: 16 fractional bits, the integral stepped first and the proportional step added to it, both clamped to 0 to 2047, and a first-order delta-sigma modulator on the fraction. A decision sampled by the detector at edge n is captured at edge n+1 and reaches fine at edge n+2. To keep one adder on the path, every sum and clamp test is formed for both decisions and the captured decision selects among them.
 
 ## Lock and loss of lock
 
@@ -137,12 +137,12 @@ The sequence at the default parameters gives the following times. The pull-in an
 | Start | 2 | 1.6 |
 | Band search (five compares and the M = 512 select) | 9 | 11.0 |
 | Calibration and preset | 8 | 9.2 |
-| Pull-in | 14 | 3.7 to 7.7 |
+| Pull-in | 14 | 4.6 to 9.2 |
 | Acquisition | 3 | 3.1 |
 | Lock detection | 4 | 2.1 |
-| Total | 40 | 30.6 to 34.6 |
+| Total | 40 | 31.5 to 36.2 |
 
-Band search is over its share by 2 us because each compare waits 35 cycles for the coarse bank and the counter, and the select gate alone is 4.1 us. Calibration is over by 1.2 us for the same reason. A late oscillator adds up to 8.8 us before osc_fail, and the behavioural plant started 5 us late locks 3.4 us later than one that starts at 0.5 us.
+Band search is over its share by 2 us because each compare waits 35 cycles for the coarse bank and the counter, and the select gate alone is 4.1 us. Calibration is over by 1.2 us for the same reason. A late oscillator adds up to 8.8 us before osc_fail, and the behavioural plant started 5 us late locks 4.0 us later than one that starts at 0.5 us.
 
 ## Verification
 
@@ -151,7 +151,7 @@ Band search is over its share by 2 us because each compare waits 35 cycles for t
 | tests/test_logic_counter.py | counts at six frequencies from 0.913 to 1.087 of the target, M = 128 and 512, with per-bit skew and metastable picks, within 2 |
 | tests/test_logic_divider.py | 610 divisions against Python's integer division, and a garbled operand list that must fail |
 | tests/test_logic_lock_detector.py | balance 103 and 153 lock, 102 and 154 do not, run 16 locks and 17 does not, counts 2 off lock and 3 off do not, run loss at 65 and 513, count loss at 6 off, fine end at 64 |
-| tests/test_logic_gains.py | steps of every gear and stage against the table above |
+| tests/test_logic_gains.py | steps of every pull-in stage and the acquisition gear in a cold start against the table above, each changing at the same edge as its stage |
 | tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, targets out of reach, a band forced 6 steps off after lock, a reset during calibration |
 | tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
 | tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, the wrapper's hand-over at hold 1, 2 and 4 in Icarus, and at hold 4 inside ngspice's d_cosim (tests/cases/loop_cosim_d_cosim.cir) |
