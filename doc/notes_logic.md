@@ -158,4 +158,4 @@ Band search is over its share by 2 us because each compare waits 35 cycles for t
 
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
 
-tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, twelve of the fifteen sequencer tests fail.
+tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, fourteen of the eighteen sequencer tests fail.
