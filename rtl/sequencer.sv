@@ -3,7 +3,7 @@
 module sequencer #(
   parameter int OSC_WAIT_CYCLES = 64,
   parameter int OSC_ATTEMPTS = 8,
-  parameter int OSC_MARGIN = 8,
+  parameter int OSC_SPREAD = 16,
   parameter int COARSE_SETTLE_CYCLES = 32,
   parameter int FINE_SETTLE_CYCLES = 8,
   parameter int KF_MIN = 24,
@@ -101,7 +101,13 @@ module sequencer #(
   logic        measured;
   logic [12:0] gate_count;
 
-  logic [3:0]  attempts;
+  logic [4:0]  attempts;
+  logic        osc_top;
+  logic        have_previous;
+  logic        previous_in_range;
+  logic [12:0] previous_count;
+  logic        count_in_range;
+  logic [12:0] spread;
   logic [2:0]  bit_index;
   logic [4:0]  found;
   logic        have_pass;
@@ -152,6 +158,10 @@ module sequencer #(
 
   assign state = current;
 
+  // Compare the two ends of the range
+  assign count_in_range = gate_count >= SHORT_TARGET - 13'd256 && gate_count <= SHORT_TARGET + 13'd256;
+  assign spread         = osc_top ? gate_count - previous_count : previous_count - gate_count;
+
   // Take a count only from a gate that this state started
   assign measured = gate_done && measuring;
   assign trial = found | (5'd1 << bit_index);
@@ -182,7 +192,10 @@ module sequencer #(
     coarse_code = 5'd16;
     fine_code   = 11'd1024;
     case (current)
-      OSC_START:   begin coarse_code = 5'd0; fine_code = 11'd0; end
+      OSC_START:   begin
+        coarse_code = osc_top ? 5'd0 : 5'd31;
+        fine_code   = osc_top ? 11'd0 : 11'd2047;
+      end
       BAND_SEARCH: coarse_code = trial;
       BAND_SELECT: coarse_code = found;
       CALIBRATE:   begin coarse_code = band; fine_code = second_count ? 11'd1536 : 11'd512; end
@@ -222,6 +235,10 @@ module sequencer #(
       measuring       <= 1'b0;
       gate_long       <= 1'b0;
       attempts        <= '0;
+      osc_top         <= 1'b1;
+      have_previous   <= 1'b0;
+      previous_in_range <= 1'b0;
+      previous_count  <= '0;
       bit_index       <= 3'd4;
       found           <= '0;
       have_pass       <= 1'b0;
@@ -295,6 +312,8 @@ module sequencer #(
         measuring <= 1'b0;
         gate_long <= 1'b0;
         attempts  <= '0;
+        osc_top   <= 1'b1;
+        have_previous <= 1'b0;
         cal_fail  <= 1'b0;
         osc_fail  <= 1'b0;
         if (locked)
@@ -306,29 +325,35 @@ module sequencer #(
             wait_left <= 10'(OSC_WAIT_CYCLES);
             gate_long <= 1'b0;
             attempts  <= '0;
+            osc_top   <= 1'b1;
+            have_previous <= 1'b0;
             cal_fail  <= 1'b0;
             osc_fail  <= 1'b0;
           end
 
-          // Check the oscillator at the top of its range
-          // A stopped oscillator reads exactly the target, so the count must also be off it.
+          // Count at the top and the bottom of the range in turn
+          // A stopped oscillator reads exactly the target at any code, so a running one is
+          // told from it by the spread between the two ends, whatever the reference.
           OSC_START: if (measured) begin
-            if (gate_count >= SHORT_TARGET - 13'd256 && gate_count <= SHORT_TARGET + 13'd256
-                && (gate_count >= SHORT_TARGET + 13'(OSC_MARGIN)
-                    || gate_count <= SHORT_TARGET - 13'(OSC_MARGIN))) begin
+            if (have_previous && previous_in_range && count_in_range
+                && spread >= 13'(OSC_SPREAD)) begin
               current_next = BAND_SEARCH;
               bit_index <= 3'd4;
               found     <= '0;
               have_pass <= 1'b0;
               have_fail <= 1'b0;
               wait_left <= COARSE_WAIT;
-            end else if (attempts == 4'(OSC_ATTEMPTS - 1)) begin
+            end else if (attempts == 5'(2 * OSC_ATTEMPTS - 1)) begin
               current_next = FAIL;
               osc_fail <= 1'b1;
               cal_fail <= 1'b1;
             end else begin
-              attempts  <= attempts + 4'd1;
-              wait_left <= 10'd1;
+              attempts          <= attempts + 5'd1;
+              previous_count    <= gate_count;
+              previous_in_range <= count_in_range;
+              have_previous     <= 1'b1;
+              osc_top           <= !osc_top;
+              wait_left         <= COARSE_WAIT;
             end
           end
 

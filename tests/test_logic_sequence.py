@@ -111,12 +111,19 @@ def test_cold_start_locks_with_calibrated_gains(bench, scale, phase):
 
 
 def test_oscillator_never_starts(bench):
-    run = simulate(bench, never_start=1, cycles=2000)
+    run = simulate(bench, never_start=1, cycles=3000)
     status = run.status()
     assert status["osc_fail"] == 1 and status["cal_fail"] == 1 and status["locked"] == 0
     assert status["state"] == FAIL
     assert (run.registers[2], run.registers[3]) == (16, 1024)
     assert run.entered(BAND_SEARCH) == []
+
+
+def test_oscillator_top_on_target_still_starts(bench):
+    scale = TARGET_HZ / tank(1.0, 0, 0)
+    run = simulate(bench, scale=scale, cycles=1500)
+    assert abs(count(scale, 0, 0, 128) - 1024) < 0.5
+    assert run.status()["osc_fail"] == 0 and run.entered(BAND_SEARCH)
 
 
 def test_oscillator_five_us_late(bench):

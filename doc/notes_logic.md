@@ -28,19 +28,19 @@ The sequence starts when reset is released with control.run set (its reset value
 | State (status[7:4]) | Codes | What it does | Cycles |
 |---|---|---|---|
 | 0 IDLE | 16, 1024 | osc_pd = 1, waits for run | 1 |
-| 1 OSC_START | 0, 0 | releases osc_pd, waits 64 cycles, then counts 128-cycle gates until one lies within 25 % of 1024 and at least 8 counts away from it, at most 8 gates | 194, at most 1100 |
+| 1 OSC_START | 0, 0 and 31, 2047 in turn | releases osc_pd, waits 64 cycles, then counts 128-cycle gates at the top and the bottom of the range in turn until two successive counts lie within 25 % of 1024 and the top one exceeds the bottom one by at least 16, at most 16 gates | 359, at most 2670 |
 | 2 BAND_SEARCH | trial, 1024 | five binary compares over coarse at M = 128, a bit kept when the count is at or above 1024 | 5 x 165 = 825 |
 | 3 BAND_SELECT | found, 1024 | one count at M = 512 on the found band c, then keeps c when N(c, 512) + 4 N(c+1, 128) <= 8192, else c+1 | 549 |
 | 4 CALIBRATE | band, 512 then 1536 | counts N512 and N1536 at M = 512, kf = N512 - N1536 | 1074 |
 | 5 COMPUTE | band, 1536 | checks kf, then divides for kp, ki and the fine preset | 79 |
-| 6 PULL_IN | band, preset | filter on at the six pull-in stages below | 573 to 1154 in the plant testbench, at most 6144 |
+| 6 PULL_IN | band, preset | filter on at the six pull-in stages below | 475 to 1130 in the plant testbench, at most 6144 |
 | 7 ACQUIRE | filter | acquisition gear, 64-decision loss test on | 384 |
 | 8 LOCK_DETECT | filter | tracking gear, waits for the lock rule | 258 |
 | 9 TRACK | filter | locked = 1 | |
 | 10 FAIL | 16, 1024 | cal_fail (and osc_fail when the oscillator never started) | |
 | 11 MANUAL | registers | sequencer bypassed | |
 
-The start check runs at coarse 0 and fine 0, the top of the oscillator's range, which lies well above 4.1 GHz at every corner. A running oscillator therefore counts well away from 1024, while a stopped one counts exactly 1024 and fails.
+The start check compares the two ends of the oscillator's range, which lie at least 200 MHz apart (about 51 counts) because the range must cover 3.90 to 4.10 GHz. A stopped oscillator counts exactly 1024 at both ends and fails, whatever the reference frequency, while a running one passes even when one end of its range sits on the target.
 
 The band-select rule compares the target with the midpoint of the two bands at fine 1024, using the M = 512 count of the found band and the last failing M = 128 count of the next band, which the binary search always measured. When no trial passed, the found band is 0, and its M = 512 count must reach 4096, else the sequence fails. When every trial passed, band 31 is kept.
 
@@ -62,7 +62,7 @@ The fine gain is measured as kf = N512 - N1536, which is 8 x 512 x 1024 x Kf cou
 | ki | (ki_kf + 2 kf) / (4 kf) | 165 |
 | fine preset | 1024 + (512 abs(S) + kf / 2) / kf with the sign of S, S = N512 + N1536 - 8192 | 1106 at scale 1.0 in the plant testbench |
 
-The preset uses the mean of both calibration counts. Over 30 runs of the plant testbench at six targets from 0.96 to 1.05 of the band centre, with 200 ps of sampling skew, the residual was at most 0.56 MHz. The counter's worst case of 2 counts on both gates in the same direction would leave 2 MHz.
+The preset uses the mean of both calibration counts. Over 30 runs of the plant testbench with the oscillator's frequency scaled by six factors from 0.96 to 1.05, with 200 ps of sampling skew, the residual was at most 0.56 MHz. The counter's worst case of 2 counts on both gates in the same direction would leave 2 MHz.
 
 ## Pull-in and the gears
 
@@ -134,15 +134,15 @@ The sequence at the default parameters gives the following times. The pull-in an
 
 | Step | Budget (us) | This sequence (us) |
 |---|---|---|
-| Start | 2 | 1.6 |
+| Start | 2 | 2.9 |
 | Band search (five compares and the M = 512 select) | 9 | 11.0 |
 | Calibration and preset | 8 | 9.2 |
-| Pull-in | 14 | 4.6 to 9.2 |
+| Pull-in | 14 | 3.8 to 9.0 |
 | Acquisition | 3 | 3.1 |
 | Lock detection | 4 | 2.1 |
-| Total | 40 | 31.5 to 36.2 |
+| Total | 40 | 32.1 to 37.3 |
 
-Band search is over its share by 2 us because each compare waits 35 cycles for the coarse bank and the counter, and the select gate alone is 4.1 us. Calibration is over by 1.2 us for the same reason. A late oscillator adds up to 8.8 us before osc_fail, and the behavioural plant started 5 us late locks 4.0 us later than one that starts at 0.5 us.
+The start is over its share by 0.9 us because it counts at both ends of the range. Band search is over by 2 us because each compare waits 35 cycles for the coarse bank and the counter, and the select gate alone is 4.1 us. Calibration is over by 1.2 us for the same reason. An oscillator that never starts is flagged after 21.4 us, and the behavioural plant started 5 us late locks 2.8 us later than one that starts at 0.5 us.
 
 ## Verification
 
@@ -152,10 +152,10 @@ Band search is over its share by 2 us because each compare waits 35 cycles for t
 | tests/test_logic_divider.py | 610 divisions against Python's integer division, and a garbled operand list that must fail |
 | tests/test_logic_lock_detector.py | balance 103 and 153 lock, 102 and 154 do not, run 16 locks and 17 does not, counts 2 off lock and 3 off do not, run loss at 65 and 513, count loss at 6 off, fine end at 64 |
 | tests/test_logic_gains.py | steps of every pull-in stage and the acquisition gear in a cold start against the table above, each changing at the same edge as its stage |
-| tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, targets out of reach, a band forced 6 steps off after lock, a reset during calibration |
+| tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, one whose top sits on the target, targets out of reach, a band forced 6 steps off after lock, a reset during calibration, restart, run cleared, a written kp_kf |
 | tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
 | tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, the wrapper's hand-over at hold 1, 2 and 4 in Icarus, and at hold 4 inside ngspice's d_cosim (tests/cases/loop_cosim_d_cosim.cir) |
 
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
 
-tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, fourteen of the eighteen sequencer tests fail.
+tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, fourteen of the nineteen sequencer tests fail.

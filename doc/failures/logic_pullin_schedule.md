@@ -17,4 +17,4 @@ All runs are tests/cases/logic_plant_tb.sv at scale 1.0 (behavioural oscillator 
 | (256, 1024), (128, 256), (64, 64), (32, 16), (16, 8), (8, 8) | 64 decisions in a row with no run over 6, else 1024 cycles | 8 of 8 locked, at 3826 to 4325 cycles |
 
 ## Fix
-A first stage with a large proportional step pulls the phase in before the integral is raised. The last schedule is the one the sampled model chose for a 1 MHz residual at several detector sigmas, and the logic keeps it so that the model and the RTL run the same rule. Its pull-in took 460 to 960 cycles here, and 573 to 1154 cycles after COMPUTE gained a cycle for the kf check (the pull-in then starts at another fb phase).
+A first stage with a large proportional step pulls the phase in before the integral is raised. The last schedule is the one the sampled model chose for a 1 MHz residual at several detector sigmas, and the logic keeps it so that the model and the RTL run the same rule. Its pull-in took 460 to 960 cycles here. Later changes to the start check and to calibration move the cycle at which pull-in starts, and so its fb phase, and the same eight runs then took 475 to 1130 cycles.
