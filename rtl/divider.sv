@@ -17,14 +17,14 @@ module divider #(
 
   logic                     busy;
   logic [STEP_WIDTH-1:0]    steps_left;
-  logic [DIVISOR_WIDTH:0]   remainder;
+  logic [DIVISOR_WIDTH-1:0] remainder;
   logic [DIVIDEND_WIDTH-1:0] shifter;
   logic [DIVISOR_WIDTH-1:0] divisor_q;
   logic [DIVISOR_WIDTH:0]   trial;
   logic [DIVISOR_WIDTH:0]   difference;
 
   // Shift in one dividend bit and subtract where it fits
-  assign trial      = {remainder[DIVISOR_WIDTH-1:0], shifter[DIVIDEND_WIDTH-1]};
+  assign trial      = {remainder, shifter[DIVIDEND_WIDTH-1]};
   assign difference = trial - {1'b0, divisor_q};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -46,10 +46,10 @@ module divider #(
         divisor_q  <= divisor;
       end else if (busy) begin
         if (!difference[DIVISOR_WIDTH]) begin
-          remainder <= difference;
+          remainder <= difference[DIVISOR_WIDTH-1:0];
           shifter   <= {shifter[DIVIDEND_WIDTH-2:0], 1'b1};
         end else begin
-          remainder <= trial;
+          remainder <= trial[DIVISOR_WIDTH-1:0];
           shifter   <= {shifter[DIVIDEND_WIDTH-2:0], 1'b0};
         end
         steps_left <= steps_left - 1'b1;

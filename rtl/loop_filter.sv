@@ -34,7 +34,8 @@ module loop_filter (
   logic signed [WIDE-1:0] word_up, word_down, word_over_up, word_over_down;
   logic signed [WIDE-1:0] integral_sum, word_sum;
   logic integral_low, integral_high, word_low, word_high;
-  logic [FRACTION:0] word_dsm_up, word_dsm_down, word_dsm, step_dsm, back_dsm;
+  logic [FRACTION:0] word_dsm_up, word_dsm_down, step_dsm, back_dsm;
+  logic [FRACTION-1:0] word_dsm;
   logic [10:0] word_fine_up, word_fine_down, word_fine, step_fine, back_fine;
   logic [WORD-1:0] back_word;
   logic word_end, step_end;
@@ -82,7 +83,7 @@ module loop_filter (
   // Take the decision's sums
   assign integral_sum  = early_q ? integral_up : integral_down;
   assign word_sum      = early_q ? word_up : word_down;
-  assign word_dsm      = early_q ? word_dsm_up : word_dsm_down;
+  assign word_dsm      = early_q ? word_dsm_up[FRACTION-1:0] : word_dsm_down[FRACTION-1:0];
   assign word_fine     = early_q ? word_fine_up : word_fine_down;
   assign integral_low  = integral_sum[WIDE-1];
   assign integral_high = early_q ? !integral_over_up[WIDE-1] : !integral_over_down[WIDE-1];
@@ -99,7 +100,7 @@ module loop_filter (
   assign back_fine = back_word[WORD-1:FRACTION] + 11'(back_dsm[FRACTION]);
 
   assign integral_kept = integral_sum[WORD-1:0];
-  assign word_left     = word_dsm[FRACTION-1:0];
+  assign word_left     = word_dsm;
   assign step_left     = step_dsm[FRACTION-1:0];
   assign back_left     = back_dsm[FRACTION-1:0];
 

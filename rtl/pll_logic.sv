@@ -32,7 +32,6 @@ module pll_logic (
 
   logic [3:0]  state;
   logic [1:0]  gear;
-  logic [2:0]  stage;
   logic        run_clear;
   logic        sequencer_load;
   logic [4:0]  sequencer_coarse;
@@ -92,10 +91,10 @@ module pll_logic (
   sequencer control (
     .ref_clk, .rst_n(rst_n_sync),
     .run, .manual, .restart,
-    .advance, .decision, .run_length(run_now),
+    .advance, .run_length(run_now),
     .lock_met, .run_loss, .count_loss, .fine_end_loss,
     .kp_kf, .ki_kf, .kp, .ki, .kp_geared, .ki_geared,
-    .state, .gear, .stage, .kp_step, .ki_step, .run_clear,
+    .state, .gear, .kp_step, .ki_step, .run_clear,
     .osc_pd,
     .preset_load(sequencer_load), .preset_coarse(sequencer_coarse),
     .preset_integral(sequencer_integral),

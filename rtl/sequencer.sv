@@ -22,7 +22,6 @@ module sequencer #(
   input  logic        manual,
   input  logic        restart,
   input  logic [3:0]  advance,
-  input  logic        decision,
   input  logic [9:0]  run_length,
   input  logic        lock_met,
   input  logic        run_loss,
@@ -36,7 +35,6 @@ module sequencer #(
   input  logic [23:0] ki_geared,
   output logic [3:0]  state,
   output logic [1:0]  gear,
-  output logic [2:0]  stage,
   output logic [23:0] kp_step,
   output logic [23:0] ki_step,
   output logic        run_clear,
@@ -126,6 +124,7 @@ module sequencer #(
   logic [10:0] preset_fine;
   logic        sum_negative;
   logic [12:0] offset_magnitude;
+  logic [2:0]  stage;
   logic [6:0]  quiet;
   logic [10:0] dwell_pullin;
   logic [6:0]  quiet_next;
@@ -142,7 +141,7 @@ module sequencer #(
   logic signed [13:0] count_sum;
   logic [12:0] sum_magnitude;
   logic [4:0]  band_nearer;
-  logic [13:0] band_sum;
+  logic [14:0] band_sum;
 
   count_gate search_gate (
     .ref_clk, .rst_n, .advance,
@@ -167,8 +166,8 @@ module sequencer #(
   assign trial = found | (5'd1 << bit_index);
 
   // Pick the nearer of the found band and the next from the counts
-  assign band_sum    = 14'(gate_count) + {fail_count, 2'b00};
-  assign band_nearer = (!have_fail || band_sum <= 14'd8192) ? found : found + 5'd1;
+  assign band_sum    = 15'(gate_count) + 15'({fail_count, 2'b00});
+  assign band_nearer = (!have_fail || band_sum <= 15'd8192) ? found : found + 5'd1;
 
   // Count decisions without a long run, as the model does
   assign quiet_next = (run_length <= 10'(PULLIN_RUN)) ? quiet + 7'd1 : 7'd0;

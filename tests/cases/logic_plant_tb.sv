@@ -91,11 +91,11 @@ module logic_plant_tb;
       $display("coarse %0d %0d", cycle, coarse);
       last_coarse = coarse;
     end
-    if (dut.kp_step != last_kp_step || dut.ki_step != last_ki_step || dut.stage != last_stage) begin
-      $display("steps %0d %0d %0d %0d %0d", cycle, dut.gear, dut.stage, dut.kp_step, dut.ki_step);
+    if (dut.kp_step != last_kp_step || dut.ki_step != last_ki_step || dut.control.stage != last_stage) begin
+      $display("steps %0d %0d %0d %0d %0d", cycle, dut.gear, dut.control.stage, dut.kp_step, dut.ki_step);
       last_kp_step = dut.kp_step;
       last_ki_step = dut.ki_step;
-      last_stage = dut.stage;
+      last_stage = dut.control.stage;
     end
     if (locked && lock_cycle < 0) begin
       lock_cycle = cycle;
