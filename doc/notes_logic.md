@@ -159,3 +159,16 @@ The start is over its share by 0.9 us because it counts at both ends of the rang
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
 
 tests/faults/logic_band_search_direction.patch reverses the band-search compare. With it applied, fourteen of the nineteen sequencer tests fail.
+
+## Review findings
+
+| Finding | Where the logic answers it | Test |
+|---|---|---|
+| R2 | the filter keeps a pipeline of two edges from detector to bank | tests/test_loop_filter.py (pipeline depth, model comparison, d_cosim hand-over) |
+| R3 | the sixth compare at M = 512 keeps the nearer band, and the fine code is preset from the counts | band-search order and cold-start cases in tests/test_logic_sequence.py |
+| R5 | the counter samples div8's state in the reference domain and only the gate's first and last samples carry error | tests/test_logic_counter.py |
+| R6 | the start check, the count in the lock rule and the count and fine-end losses back to band search | oscillator, band-offset and lock-detector cases |
+| R8 | run limits of 512 in tracking and 64 in acquisition | tests/test_logic_lock_detector.py |
+| F3 | COARSE_SETTLE_CYCLES of 32 after every coarse change, counted from the first sample of the gate | band-search order with a 30 ns coarse lag in the plant testbench |
+| F8 | acquisition factors in register 11, reset to the model's 2.75 and 5.0 | tests/test_logic_gains.py |
+| G1 and S2 | six pull-in stages ahead of the gear, and the 64-decision loss test only after them | tests/test_logic_gains.py and the cold-start cases |
