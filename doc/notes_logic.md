@@ -99,7 +99,7 @@ Only TRACK asserts locked (and MANUAL once the rule is met), so any band change 
 
 ## Registers
 
-Writes take effect at the ref_clk edge with reg_we high. The read port is combinational on reg_addr.
+Writes take effect at the ref_clk edge with reg_we high. Because reset is released on the second ref_clk edge after rst_n rises, writes at those two edges are ignored. The read port is combinational on reg_addr.
 
 | Addr | Name | Access | Reset | Contents and scaling |
 |---|---|---|---|---|
@@ -154,6 +154,7 @@ The start is over its share by 0.9 us because it counts at both ends of the rang
 | tests/test_logic_gains.py | steps of every pull-in stage and the acquisition gear in a cold start against the table above, each changing at the same edge as its stage |
 | tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, one whose top sits on the target, targets out of reach, a band forced 6 steps off after lock, a reset during calibration, restart, run cleared, a written kp_kf |
 | tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
+| tests/test_logic_registers.py | reset values, read-back of every writable address, read-only addresses ignoring writes, the manual fine write and the control pins |
 | tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, the wrapper's hand-over at hold 1, 2 and 4 in Icarus, and at hold 4 inside ngspice's d_cosim (tests/cases/loop_cosim_d_cosim.cir) |
 
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
