@@ -223,49 +223,49 @@ module sequencer #(
     state_t     current_next;
     logic [2:0] stage_next;
     if (!rst_n) begin
-      current         <= IDLE;
-      entered         <= 1'b0;
-      first_update    <= 1'b0;
-      quiet           <= '0;
-      dwell_pullin    <= '0;
-      manual_locked   <= 1'b0;
-      wait_left       <= '0;
-      gate_start      <= 1'b0;
-      measuring       <= 1'b0;
-      gate_long       <= 1'b0;
-      attempts        <= '0;
-      osc_top         <= 1'b1;
-      have_previous   <= 1'b0;
+      current           <= IDLE;
+      entered           <= 1'b0;
+      first_update      <= 1'b0;
+      quiet             <= '0;
+      dwell_pullin      <= '0;
+      manual_locked     <= 1'b0;
+      wait_left         <= '0;
+      gate_start        <= 1'b0;
+      measuring         <= 1'b0;
+      gate_long         <= 1'b0;
+      attempts          <= '0;
+      osc_top           <= 1'b1;
+      have_previous     <= 1'b0;
       previous_in_range <= 1'b0;
-      previous_count  <= '0;
-      bit_index       <= 3'd4;
-      found           <= '0;
-      have_pass       <= 1'b0;
-      have_fail       <= 1'b0;
-      fail_count      <= '0;
-      band            <= 5'd16;
-      second_count    <= 1'b0;
-      count_low_fine  <= '0;
-      count_high_fine <= '0;
-      operation       <= '0;
-      divide_start    <= 1'b0;
-      dividend        <= '0;
-      divisor         <= '0;
-      preset_fine     <= 11'd1024;
-      sum_negative    <= 1'b0;
-      offset_magnitude <= '0;
-      stage           <= '0;
-      kp_step         <= '0;
-      ki_step         <= '0;
-      dwell           <= '0;
-      gains_write     <= 1'b0;
-      kp_calibrated   <= '0;
-      ki_calibrated   <= '0;
-      kf              <= '0;
-      cal_fail        <= 1'b0;
-      osc_fail        <= 1'b0;
-      lock_event      <= 1'b0;
-      loss_event      <= 1'b0;
+      previous_count    <= '0;
+      bit_index         <= 3'd4;
+      found             <= '0;
+      have_pass         <= 1'b0;
+      have_fail         <= 1'b0;
+      fail_count        <= '0;
+      band              <= 5'd16;
+      second_count      <= 1'b0;
+      count_low_fine    <= '0;
+      count_high_fine   <= '0;
+      operation         <= '0;
+      divide_start      <= 1'b0;
+      dividend          <= '0;
+      divisor           <= '0;
+      preset_fine       <= 11'd1024;
+      sum_negative      <= 1'b0;
+      offset_magnitude  <= '0;
+      stage             <= '0;
+      kp_step           <= '0;
+      ki_step           <= '0;
+      dwell             <= '0;
+      gains_write       <= 1'b0;
+      kp_calibrated     <= '0;
+      ki_calibrated     <= '0;
+      kf                <= '0;
+      cal_fail          <= 1'b0;
+      osc_fail          <= 1'b0;
+      lock_event        <= 1'b0;
+      loss_event        <= 1'b0;
     end else begin
       current_next = current;
       stage_next   = stage;
@@ -303,31 +303,31 @@ module sequencer #(
         end
       end else if (!run || current == MANUAL) begin
         current_next = IDLE;
-        wait_left <= '0;
-        measuring <= 1'b0;
+        wait_left    <= '0;
+        measuring    <= 1'b0;
       end else if (restart) begin
-        current_next = OSC_START;
-        wait_left <= 10'(OSC_WAIT_CYCLES);
-        measuring <= 1'b0;
-        gate_long <= 1'b0;
-        attempts  <= '0;
-        osc_top   <= 1'b1;
+        current_next  = OSC_START;
+        wait_left     <= 10'(OSC_WAIT_CYCLES);
+        measuring     <= 1'b0;
+        gate_long     <= 1'b0;
+        attempts      <= '0;
+        osc_top       <= 1'b1;
         have_previous <= 1'b0;
-        cal_fail  <= 1'b0;
-        osc_fail  <= 1'b0;
+        cal_fail      <= 1'b0;
+        osc_fail      <= 1'b0;
         if (locked)
           loss_event <= 1'b1;
       end else begin
         case (current)
           IDLE: begin
-            current_next = OSC_START;
-            wait_left <= 10'(OSC_WAIT_CYCLES);
-            gate_long <= 1'b0;
-            attempts  <= '0;
-            osc_top   <= 1'b1;
+            current_next  = OSC_START;
+            wait_left     <= 10'(OSC_WAIT_CYCLES);
+            gate_long     <= 1'b0;
+            attempts      <= '0;
+            osc_top       <= 1'b1;
             have_previous <= 1'b0;
-            cal_fail  <= 1'b0;
-            osc_fail  <= 1'b0;
+            cal_fail      <= 1'b0;
+            osc_fail      <= 1'b0;
           end
 
           // Count at the top and the bottom of the range in turn
@@ -337,15 +337,15 @@ module sequencer #(
             if (have_previous && previous_in_range && count_in_range
                 && spread >= 13'(OSC_SPREAD)) begin
               current_next = BAND_SEARCH;
-              bit_index <= 3'd4;
-              found     <= '0;
-              have_pass <= 1'b0;
-              have_fail <= 1'b0;
-              wait_left <= COARSE_WAIT;
+              bit_index    <= 3'd4;
+              found        <= '0;
+              have_pass    <= 1'b0;
+              have_fail    <= 1'b0;
+              wait_left    <= COARSE_WAIT;
             end else if (attempts == 5'(2 * OSC_ATTEMPTS - 1)) begin
               current_next = FAIL;
-              osc_fail <= 1'b1;
-              cal_fail <= 1'b1;
+              osc_fail     <= 1'b1;
+              cal_fail     <= 1'b1;
             end else begin
               attempts          <= attempts + 5'd1;
               previous_count    <= gate_count;
@@ -367,7 +367,7 @@ module sequencer #(
             end
             if (bit_index == 0) begin
               current_next = BAND_SELECT;
-              gate_long <= 1'b1;
+              gate_long    <= 1'b1;
             end else begin
               bit_index <= bit_index - 3'd1;
             end
@@ -378,7 +378,7 @@ module sequencer #(
           BAND_SELECT: if (measured) begin
             if (!have_pass && gate_count < LONG_TARGET) begin
               current_next = FAIL;
-              cal_fail <= 1'b1;
+              cal_fail     <= 1'b1;
             end else begin
               current_next = CALIBRATE;
               band         <= band_nearer;
@@ -454,20 +454,20 @@ module sequencer #(
           PULL_IN: begin
             if (fine_end_loss) begin
               current_next = BAND_SEARCH;
-              bit_index <= 3'd4;
-              found     <= '0;
-              have_pass <= 1'b0;
-              have_fail <= 1'b0;
-              gate_long <= 1'b0;
-              wait_left <= COARSE_WAIT;
+              bit_index    <= 3'd4;
+              found        <= '0;
+              have_pass    <= 1'b0;
+              have_fail    <= 1'b0;
+              gate_long    <= 1'b0;
+              wait_left    <= COARSE_WAIT;
             end else if (entered) begin
               if (quiet_next >= 7'(PULLIN_QUIET) || dwell_next >= 11'(PULLIN_DWELL)) begin
                 quiet        <= '0;
                 dwell_pullin <= '0;
                 if (stage == 3'(PULLIN_STAGES - 1)) begin
                   current_next = ACQUIRE;
-                  entered <= 1'b0;
-                  dwell   <= '0;
+                  entered      <= 1'b0;
+                  dwell        <= '0;
                 end else begin
                   stage_next = stage + 3'd1;
                 end
@@ -482,17 +482,17 @@ module sequencer #(
           ACQUIRE: begin
             if (count_loss || fine_end_loss) begin
               current_next = BAND_SEARCH;
-              bit_index <= 3'd4;
-              found     <= '0;
-              have_pass <= 1'b0;
-              have_fail <= 1'b0;
-              gate_long <= 1'b0;
-              wait_left <= COARSE_WAIT;
+              bit_index    <= 3'd4;
+              found        <= '0;
+              have_pass    <= 1'b0;
+              have_fail    <= 1'b0;
+              gate_long    <= 1'b0;
+              wait_left    <= COARSE_WAIT;
             end else if (run_loss) begin
               dwell <= '0;
             end else if (dwell == 9'(ACQUIRE_CYCLES - 1)) begin
               current_next = LOCK_DETECT;
-              entered <= 1'b0;
+              entered      <= 1'b0;
             end else begin
               dwell <= dwell + 9'd1;
             end
@@ -501,21 +501,21 @@ module sequencer #(
           LOCK_DETECT, TRACK: begin
             if (count_loss || fine_end_loss) begin
               current_next = BAND_SEARCH;
-              bit_index  <= 3'd4;
-              found      <= '0;
-              have_pass  <= 1'b0;
-              have_fail  <= 1'b0;
-              gate_long  <= 1'b0;
-              wait_left  <= COARSE_WAIT;
-              loss_event <= current == TRACK;
+              bit_index    <= 3'd4;
+              found        <= '0;
+              have_pass    <= 1'b0;
+              have_fail    <= 1'b0;
+              gate_long    <= 1'b0;
+              wait_left    <= COARSE_WAIT;
+              loss_event   <= current == TRACK;
             end else if (run_loss) begin
               current_next = ACQUIRE;
-              entered    <= 1'b0;
-              dwell      <= '0;
-              loss_event <= current == TRACK;
+              entered      <= 1'b0;
+              dwell        <= '0;
+              loss_event   <= current == TRACK;
             end else if (current == LOCK_DETECT && lock_met) begin
               current_next = TRACK;
-              lock_event <= 1'b1;
+              lock_event   <= 1'b1;
             end
           end
 
