@@ -1,5 +1,8 @@
 // Register block
 
+// Gains are in fine LSB with 16 fractional bits. kp_kf holds Kp x Kf x 2^33 and ki_kf holds
+// Ki x Kf x 2^40, so that 4.15e-6 and 3.49e-8 keep a resolution near 3e-5. Calibration then
+// sets kp = kp_kf x 32 / kf and ki = ki_kf / (4 kf), kf being 2^22 x Kf.
 module register_block #(
   parameter logic [15:0] KP_RESET = 16'd19668,
   parameter logic [15:0] KI_RESET = 16'd165,
