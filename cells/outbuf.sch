@@ -10,6 +10,7 @@ T {as the other load} 700 5 0 0 0.2 0.2 {}
 T {Nx=1: 2.8 mA near peak fT} 60 182 0 0 0.2 0.2 {}
 T {matches the other side} 700 182 0 0 0.2 0.2 {}
 T {28 units: 2.8 mA tail} 380 342 0 0 0.2 0.2 {}
+T {64 ohm: drops 0.2 V so the tail keeps Vce under 1.4 V at 2.625 V} 560 200 0 0 0.2 0.2 {}
 T {28 units} 380 425 0 0 0.2 0.2 {}
 T {outp wire} 40 605 0 0 0.2 0.2 {}
 T {outn wire} 200 605 0 0 0.2 0.2 {}
@@ -54,10 +55,20 @@ C {lab_pin.sym} 660 160 0 1 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 320 320 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 m=28
 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
-C {lab_pin.sym} 340 290 0 1 {name=l13 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 340 290 0 1 {name=l13 sig_type=std_logic lab=tail_collector}
 C {lab_pin.sym} 300 320 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 350 0 1 {name=l15 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 340 320 0 1 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=R4
+w=6e-6
+l=1.2e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 520 170 0 1 {name=l25 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 230 0 1 {name=l26 sig_type=std_logic lab=tail_collector}
 C {sg13g2_pr/rppd.sym} 340 420 0 0 {name=R3
 w=1e-6
 l=7e-6
