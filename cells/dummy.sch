@@ -5,311 +5,15 @@ V {}
 S {}
 E {}
 T {Dummy feedback divider} -40 -260 0 0 0.5 0.5 {}
-T {Nx=1: 0.1 mA follower shifts I by one Vbe} 260 22 0 0 0.2 0.2 {}
-T {1 unit: follower current} 260 142 0 0 0.2 0.2 {}
-T {1 unit} 260 225 0 0 0.2 0.2 {}
-T {matches the other follower} 900 22 0 0 0.2 0.2 {}
-T {1 unit: follower current} 900 142 0 0 0.2 0.2 {}
-T {1 unit} 900 225 0 0 0.2 0.2 {}
-T {600 ohm: 300 mV swing, tracks the tail over corners} 60 505 0 0 0.2 0.2 {}
-T {as the other load} 700 505 0 0 0.2 0.2 {}
-T {Nx=1: 0.5 mA} 60 682 0 0 0.2 0.2 {}
-T {matches the data pair} 380 682 0 0 0.2 0.2 {}
-T {cross-coupled hold pair} 700 682 0 0 0.2 0.2 {}
-T {matches the hold pair} 1020 682 0 0 0.2 0.2 {}
-T {master transparent on clock_p} 220 842 0 0 0.2 0.2 {}
-T {matches the clock pair} 860 842 0 0 0.2 0.2 {}
-T {5 units: 0.5 mA tail} 540 1002 0 0 0.2 0.2 {}
-T {5 units of the tail resistor} 540 1085 0 0 0.2 0.2 {}
-T {600 ohm: 300 mV swing, tracks the tail over corners} 60 1305 0 0 0.2 0.2 {}
-T {as the other load} 700 1305 0 0 0.2 0.2 {}
-T {slave data pair, same as master} 60 1482 0 0 0.2 0.2 {}
-T {matches the data pair} 380 1482 0 0 0.2 0.2 {}
-T {cross-coupled hold pair} 700 1482 0 0 0.2 0.2 {}
-T {matches the hold pair} 1020 1482 0 0 0.2 0.2 {}
-T {slave transparent on clock_n} 220 1642 0 0 0.2 0.2 {}
-T {matches the clock pair} 860 1642 0 0 0.2 0.2 {}
-T {5 units: 0.5 mA tail} 540 1802 0 0 0.2 0.2 {}
-T {5 units of the tail resistor} 540 1885 0 0 0.2 0.2 {}
-T {out_p wire} 40 2105 0 0 0.2 0.2 {}
-T {out_n wire} 200 2105 0 0 0.2 0.2 {}
-T {slave_p wire} 360 2105 0 0 0.2 0.2 {}
-T {slave_n wire} 520 2105 0 0 0.2 0.2 {}
-T {clock_p wire} 680 2105 0 0 0.2 0.2 {}
-T {clock_n wire} 840 2105 0 0 0.2 0.2 {}
-T {master_data wire} 1000 2105 0 0 0.2 0.2 {}
-T {master_hold wire} 1160 2105 0 0 0.2 0.2 {}
-T {master_tail wire} 1320 2105 0 0 0.2 0.2 {}
-T {slave_data wire} 1480 2105 0 0 0.2 0.2 {}
-T {slave_hold wire} 1640 2105 0 0 0.2 0.2 {}
-T {slave_tail wire} 1800 2105 0 0 0.2 0.2 {}
-T {20 fF: stands in for the converter input} 1440 705 0 0 0.2 0.2 {}
-T {as the other replica} 1440 905 0 0 0.2 0.2 {}
+T {The divider and converter are placed as instances of div2 and c2c, so Q sees exactly the load that I sees.
+The converter output drives nothing, because c2c's input load does not depend on it.} 0 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=clkp}
 C {ipin.sym} -200 -180 0 0 {name=p2 lab=clkn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -200 -140 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=clkp}
-C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=clock_p}
-C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 90 0 1 {name=l5 sig_type=std_logic lab=clock_p}
-C {lab_pin.sym} 180 120 0 0 {name=l6 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 150 0 1 {name=l7 sig_type=std_logic lab=follow_degen_p}
-C {lab_pin.sym} 220 120 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 220 220 0 0 {name=R1
-w=1e-6
-l=7e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 220 190 0 1 {name=l9 sig_type=std_logic lab=follow_degen_p}
-C {lab_pin.sym} 220 250 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 860 30 0 1 {name=l13 sig_type=std_logic lab=clock_n}
-C {lab_pin.sym} 860 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 840 120 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 90 0 1 {name=l15 sig_type=std_logic lab=clock_n}
-C {lab_pin.sym} 820 120 0 0 {name=l16 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 150 0 1 {name=l17 sig_type=std_logic lab=follow_degen_n}
-C {lab_pin.sym} 860 120 0 1 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 860 220 0 0 {name=R2
-w=1e-6
-l=7e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 860 190 0 1 {name=l19 sig_type=std_logic lab=follow_degen_n}
-C {lab_pin.sym} 860 250 0 1 {name=l20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=R3
-w=1e-6
-l=2.05e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 20 470 0 1 {name=l21 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 530 0 1 {name=l22 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/rppd.sym} 660 500 0 0 {name=R4
-w=1e-6
-l=2.05e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 660 470 0 1 {name=l23 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 660 530 0 1 {name=l24 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/npn13G2.sym} 0 660 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} -20 660 0 0 {name=l26 sig_type=std_logic lab=slave_n}
-C {lab_pin.sym} 20 690 0 1 {name=l27 sig_type=std_logic lab=master_data}
-C {lab_pin.sym} 20 660 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 320 660 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 630 0 1 {name=l29 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 300 660 0 0 {name=l30 sig_type=std_logic lab=slave_p}
-C {lab_pin.sym} 340 690 0 1 {name=l31 sig_type=std_logic lab=master_data}
-C {lab_pin.sym} 340 660 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 660 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 630 0 1 {name=l33 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 620 660 0 0 {name=l34 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 660 690 0 1 {name=l35 sig_type=std_logic lab=master_hold}
-C {lab_pin.sym} 660 660 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 960 660 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 630 0 1 {name=l37 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 940 660 0 0 {name=l38 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 980 690 0 1 {name=l39 sig_type=std_logic lab=master_hold}
-C {lab_pin.sym} 980 660 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 160 820 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 180 790 0 1 {name=l41 sig_type=std_logic lab=master_data}
-C {lab_pin.sym} 140 820 0 0 {name=l42 sig_type=std_logic lab=clock_p}
-C {lab_pin.sym} 180 850 0 1 {name=l43 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 180 820 0 1 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 820 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 790 0 1 {name=l45 sig_type=std_logic lab=master_hold}
-C {lab_pin.sym} 780 820 0 0 {name=l46 sig_type=std_logic lab=clock_n}
-C {lab_pin.sym} 820 850 0 1 {name=l47 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 820 820 0 1 {name=l48 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 480 980 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1 m=5
-format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
-lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
-C {lab_pin.sym} 500 950 0 1 {name=l49 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 460 980 0 0 {name=l50 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 1010 0 1 {name=l51 sig_type=std_logic lab=master_degen}
-C {lab_pin.sym} 500 980 0 1 {name=l52 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 500 1080 0 0 {name=R5
-w=1e-6
-l=7e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=5}
-C {lab_pin.sym} 500 1050 0 1 {name=l53 sig_type=std_logic lab=master_degen}
-C {lab_pin.sym} 500 1110 0 1 {name=l54 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 1300 0 0 {name=R6
-w=1e-6
-l=2.05e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 20 1270 0 1 {name=l55 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 1330 0 1 {name=l56 sig_type=std_logic lab=slave_p}
-C {sg13g2_pr/rppd.sym} 660 1300 0 0 {name=R7
-w=1e-6
-l=2.05e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 660 1270 0 1 {name=l57 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 660 1330 0 1 {name=l58 sig_type=std_logic lab=slave_n}
-C {sg13g2_pr/npn13G2.sym} 0 1460 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1430 0 1 {name=l59 sig_type=std_logic lab=slave_n}
-C {lab_pin.sym} -20 1460 0 0 {name=l60 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 20 1490 0 1 {name=l61 sig_type=std_logic lab=slave_data}
-C {lab_pin.sym} 20 1460 0 1 {name=l62 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 320 1460 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 1430 0 1 {name=l63 sig_type=std_logic lab=slave_p}
-C {lab_pin.sym} 300 1460 0 0 {name=l64 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 340 1490 0 1 {name=l65 sig_type=std_logic lab=slave_data}
-C {lab_pin.sym} 340 1460 0 1 {name=l66 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 640 1460 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 1430 0 1 {name=l67 sig_type=std_logic lab=slave_n}
-C {lab_pin.sym} 620 1460 0 0 {name=l68 sig_type=std_logic lab=slave_p}
-C {lab_pin.sym} 660 1490 0 1 {name=l69 sig_type=std_logic lab=slave_hold}
-C {lab_pin.sym} 660 1460 0 1 {name=l70 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 960 1460 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 1430 0 1 {name=l71 sig_type=std_logic lab=slave_p}
-C {lab_pin.sym} 940 1460 0 0 {name=l72 sig_type=std_logic lab=slave_n}
-C {lab_pin.sym} 980 1490 0 1 {name=l73 sig_type=std_logic lab=slave_hold}
-C {lab_pin.sym} 980 1460 0 1 {name=l74 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 160 1620 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 180 1590 0 1 {name=l75 sig_type=std_logic lab=slave_data}
-C {lab_pin.sym} 140 1620 0 0 {name=l76 sig_type=std_logic lab=clock_n}
-C {lab_pin.sym} 180 1650 0 1 {name=l77 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 180 1620 0 1 {name=l78 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 1620 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 1590 0 1 {name=l79 sig_type=std_logic lab=slave_hold}
-C {lab_pin.sym} 780 1620 0 0 {name=l80 sig_type=std_logic lab=clock_p}
-C {lab_pin.sym} 820 1650 0 1 {name=l81 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 820 1620 0 1 {name=l82 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 480 1780 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1 m=5
-format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
-lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
-C {lab_pin.sym} 500 1750 0 1 {name=l83 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 460 1780 0 0 {name=l84 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 1810 0 1 {name=l85 sig_type=std_logic lab=slave_degen}
-C {lab_pin.sym} 500 1780 0 1 {name=l86 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 500 1880 0 0 {name=R8
-w=1e-6
-l=7e-6
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=5}
-C {lab_pin.sym} 500 1850 0 1 {name=l87 sig_type=std_logic lab=slave_degen}
-C {lab_pin.sym} 500 1910 0 1 {name=l88 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=C1
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 1 {name=l89 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 0 2130 0 1 {name=l90 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 160 2100 0 0 {name=C2
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 160 2070 0 1 {name=l91 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 160 2130 0 1 {name=l92 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 320 2100 0 0 {name=C3
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 320 2070 0 1 {name=l93 sig_type=std_logic lab=slave_p}
-C {lab_pin.sym} 320 2130 0 1 {name=l94 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 480 2100 0 0 {name=C4
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 480 2070 0 1 {name=l95 sig_type=std_logic lab=slave_n}
-C {lab_pin.sym} 480 2130 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 640 2100 0 0 {name=C5
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {lab_pin.sym} 640 2070 0 1 {name=l97 sig_type=std_logic lab=clock_p}
-C {lab_pin.sym} 640 2130 0 1 {name=l98 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=C6
-model=cparasitic
-C=4f
-spiceprefix=X}
-C {lab_pin.sym} 800 2070 0 1 {name=l99 sig_type=std_logic lab=clock_n}
-C {lab_pin.sym} 800 2130 0 1 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 960 2100 0 0 {name=C7
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 960 2070 0 1 {name=l101 sig_type=std_logic lab=master_data}
-C {lab_pin.sym} 960 2130 0 1 {name=l102 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1120 2100 0 0 {name=C8
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1120 2070 0 1 {name=l103 sig_type=std_logic lab=master_hold}
-C {lab_pin.sym} 1120 2130 0 1 {name=l104 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1280 2100 0 0 {name=C9
-model=cparasitic
-C=3f
-spiceprefix=X}
-C {lab_pin.sym} 1280 2070 0 1 {name=l105 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 1280 2130 0 1 {name=l106 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1440 2100 0 0 {name=C10
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1440 2070 0 1 {name=l107 sig_type=std_logic lab=slave_data}
-C {lab_pin.sym} 1440 2130 0 1 {name=l108 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C11
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 1 {name=l109 sig_type=std_logic lab=slave_hold}
-C {lab_pin.sym} 1600 2130 0 1 {name=l110 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1760 2100 0 0 {name=C12
-model=cparasitic
-C=3f
-spiceprefix=X}
-C {lab_pin.sym} 1760 2070 0 1 {name=l111 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 1760 2130 0 1 {name=l112 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C13
-model=cap_cmim
-w=3.6e-6
-l=3.6e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 1 {name=l113 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1400 730 0 1 {name=l114 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=C14
-model=cap_cmim
-w=3.6e-6
-l=3.6e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1400 870 0 1 {name=l115 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1400 930 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {code.sym} 0 0 0 0 {name=instances
+only_toplevel=false
+value="xdivider clkp clkn out_p out_n vbn vcc gnd div2
+xconverter out_p out_n converted vbn vcc vdd gnd c2c"}

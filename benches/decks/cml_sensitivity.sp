@@ -15,6 +15,7 @@
 
 .include build/netlist/iqdiv.spice
 .include build/netlist/div2.spice
+.include build/netlist/c2c.spice
 .include build/netlist/dummy.spice
 .include build/netlist/outbuf.spice
 .options method=trap
@@ -55,9 +56,8 @@ xdum qp qn vbn vcc_dum vdd 0 dummy
 xobi ip in clk_ip clk_in vbn vcc_obi 0 outbuf
 xobq qp qn clk_qp clk_qn vbn vcc_obq 0 outbuf
 
-* Converter input until c2c is drawn, and the output pins
-xc2cp div_p 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xc2cn div_n 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1
+* Converter on the feedback divider, as in the dummy, and the output pins
+xc2c div_p div_n fbclk vbn vcc_div vdd 0 c2c
 xpip clk_ip 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xpin clk_in 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xpqp clk_qp 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
