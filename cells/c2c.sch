@@ -25,11 +25,15 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {as q1} 210 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=tail_collector}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=et}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
 T {unit tail, 100 uA} 510 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=r8 w=1u l=15.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -230 0 0 {name=l90 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 -170 0 0 {name=l91 sig_type=std_logic lab=tail_collector}
+T {about 4 kOhm: drops 0.4 V so the tail keeps Vce under 1.4 V at 2.625 V} 660 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=r3 w=1u l=7u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=et}
 C {lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=gnd}

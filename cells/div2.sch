@@ -7,6 +7,8 @@ E {}
 T {Feedback divide-by-two} -40 -260 0 0 0.5 0.5 {}
 T {Nx=1: 0.1 mA follower shifts I by one Vbe} 260 22 0 0 0.2 0.2 {}
 T {1 unit: follower current} 260 142 0 0 0.2 0.2 {}
+T {4 kohm: drops 0.4 V so the follower sink keeps Vce under 1.4 V at 2.625 V} 420 60 0 0 0.2 0.2 {}
+T {as the other sink resistor} 1060 60 0 0 0.2 0.2 {}
 T {1 unit} 260 225 0 0 0.2 0.2 {}
 T {matches the other follower} 900 22 0 0 0.2 0.2 {}
 T {1 unit: follower current} 900 142 0 0 0.2 0.2 {}
@@ -56,7 +58,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=clock_p}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 200 120 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 90 0 1 {name=l5 sig_type=std_logic lab=clock_p}
+C {lab_pin.sym} 220 90 0 1 {name=l5 sig_type=std_logic lab=follow_collector_p}
 C {lab_pin.sym} 180 120 0 0 {name=l6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 150 0 1 {name=l7 sig_type=std_logic lab=follow_degen_p}
 C {lab_pin.sym} 220 120 0 1 {name=l8 sig_type=std_logic lab=gnd}
@@ -76,7 +78,7 @@ C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 860 30 0 1 {name=l13 sig_type=std_logic lab=clock_n}
 C {lab_pin.sym} 860 0 0 1 {name=l14 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 840 120 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 90 0 1 {name=l15 sig_type=std_logic lab=clock_n}
+C {lab_pin.sym} 860 90 0 1 {name=l15 sig_type=std_logic lab=follow_collector_n}
 C {lab_pin.sym} 820 120 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 150 0 1 {name=l17 sig_type=std_logic lab=follow_degen_n}
 C {lab_pin.sym} 860 120 0 1 {name=l18 sig_type=std_logic lab=gnd}
@@ -296,3 +298,23 @@ C=3f
 spiceprefix=X}
 C {lab_pin.sym} 1760 2070 0 1 {name=l111 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 1760 2130 0 1 {name=l112 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 400 60 0 0 {name=R9
+w=1e-6
+l=15.1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 400 30 0 1 {name=lp90 sig_type=std_logic lab=clock_p}
+C {lab_pin.sym} 400 90 0 1 {name=lp91 sig_type=std_logic lab=follow_collector_p}
+C {sg13g2_pr/rppd.sym} 1040 60 0 0 {name=R10
+w=1e-6
+l=15.1e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1040 30 0 1 {name=ln90 sig_type=std_logic lab=clock_n}
+C {lab_pin.sym} 1040 90 0 1 {name=ln91 sig_type=std_logic lab=follow_collector_n}
