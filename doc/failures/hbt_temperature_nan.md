@@ -6,7 +6,7 @@ Nearly every ngspice log with the kit's HBTs prints this message once, followed 
 ## Cause
 The message comes from ngspice's logarithmic temperature limiter (`DEVlimitlog` in `devsup.c`). The VBIC model calls it on the thermal node of every instance that has self-heating, during Newton iterations. When it receives a NaN, it sets the temperature rise to zero, marks the iteration as not converged and prints the message the first time only. The kit's npn13G2 subcircuit turns self-heating on (`selft=1`, Rth = 3.26e3 (4/Nx)^0.9 K/W, about 11.4 kK/W at Nx=1).
 
-No single device is at fault. In an operating-point-only copy of deck cml_outbuf at tt, self-heating was turned off (`selft=0` on the instance line) on every HBT but one, and each of the 41 HBTs alone still brought the message. With `selft=0` on every HBT it did not appear. The arithmetic inside the model that yields the NaN was not traced.
+No single device is at fault. In an operating-point-only copy of deck cml_outbuf at tt, self-heating was turned off (`selft=0` on the instance line) on every HBT line of the netlist but one. Each of the 40 lines (in iqdiv, div2, c2c, outbuf and the bias fixture) alone still brought the message. With `selft=0` on every HBT it did not appear. The arithmetic inside the model that yields the NaN was not traced.
 
 One-transistor decks (`benches/decks/hbt_selfheat_nan.sp` is the active case at 125 C) show when it happens. Each cell is for hbt_typ, hbt_wcs and hbt_bcs in that order, with "yes" where the message appeared. With `selft=0` it appeared in none of them, and a deck with an rppd in place of the HBT never printed it.
 
