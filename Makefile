@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic python test loop signoff clean
+.PHONY: all netlist logic python test loop crossings signoff clean
 
 all: netlist logic python
 
@@ -45,6 +45,10 @@ test:
 # Run the closed loop at typical
 loop: netlist logic
 	signoff sim signoff/aegquadclock.toml loop --corner tt
+
+# Run each block's shortest bench at the corner crossings, outside CI
+crossings: netlist
+	$(PYTHON) benches/crossings.py
 
 # Run the whole sign-off
 signoff: all

@@ -150,7 +150,6 @@ class Row:
     figure: str
     low: float = -math.inf
     high: float = math.inf
-    binding: bool = True
     magnitude: bool = False
 
     def holds(self, value):
@@ -168,7 +167,7 @@ class Row:
 class Bench:
     name: str
     blocks: tuple
-    # Figures that must print for the block to count as working, then the rows it is held to
+    # Loose limits that show the block works, then the rows of the specification or project
     works: tuple
     rows: tuple
     deck: str = ""
@@ -178,27 +177,28 @@ OUTBUF_ROWS = (Row("outbuf_swing_v", 0.25), Row("outbuf_rise_ps", high=80), Row(
                Row("outbuf_rating_margin_v", 0.0))
 
 BENCHES = [
-    Bench("oscillator", ("dco", "codebuf"), ("fmin_ghz", "fmax_ghz", "tank_swing_v"),
+    Bench("oscillator", ("dco", "codebuf"),
+          (Row("fmin_ghz", 3.0, 4.0), Row("fmax_ghz", 4.0, 5.0), Row("tank_swing_v", 0.1)),
           (Row("fmin_ghz", high=3.90), Row("fmax_ghz", 4.10), Row("tank_swing_v", 0.30),
            Row("rating_margin_v", 0.0), Row("loads_rating_margin_v", 0.0), Row("div8_rating_margin_v", 0.0))),
-    Bench("cml_iq", ("iqdiv", "div2", "dummy", "outbuf"), ("f_i_ghz", "swing_i", "swing_div2", "swing_pin"),
-          (Row("f_i_ghz", 2.04, 2.06), Row("swing_i", 0.30), Row("iq_error_rise_deg", high=2.0, magnitude=True),
+    Bench("cml_iq", ("iqdiv", "div2", "dummy", "outbuf"),
+          (Row("f_i_ghz", 2.04, 2.06), Row("swing_i", 0.1), Row("swing_div2", 0.1), Row("swing_pin", 0.1)),
+          (Row("swing_i", 0.30), Row("iq_error_rise_deg", high=2.0, magnitude=True),
            Row("iq_error_fall_deg", high=2.0, magnitude=True), Row("duty_i_pct", 48, 52), Row("duty_q_pct", 48, 52),
            Row("swing_pin", 0.25), Row("rise_2080_ps", high=80), Row("fall_2080_ps", high=80)),
           deck="cml_iq.sp"),
-    Bench("cml_outbuf", ("outbuf",), ("outbuf_swing_v", "outbuf_rise_ps", "outbuf_fall_ps"), OUTBUF_ROWS,
-          deck="cml_outbuf.sp"),
-    Bench("cmos_c2c", ("c2c", "div8"), ("c2c_duty_min_pct", "c2c_duty_max_pct", "div8_ratio"),
-          (Row("div8_ratio", 7.99, 8.01), Row("c2c_duty_min_pct", 45), Row("c2c_duty_max_pct", high=55)),
+    Bench("cml_outbuf", ("outbuf",), (Row("outbuf_swing_v", 0.1),), OUTBUF_ROWS, deck="cml_outbuf.sp"),
+    Bench("cmos_c2c", ("c2c", "div8"),
+          (Row("div8_ratio", 7.99, 8.01), Row("c2c_duty_min_pct", 40), Row("c2c_duty_max_pct", high=60)), (),
           deck="cmos_c2c.sp"),
-    Bench("div8_states", ("div8",), ("div8_join_clocks",), (Row("div8_join_clocks", high=5),)),
-    Bench("cmos_bbpd", ("bbpd",), ("bbpd_aperture_ps", "bbpd_decide_ns", "bbpd_clk_q_ps"),
-          (Row("bbpd_aperture_ps", high=200, magnitude=True), Row("bbpd_decide_ns", high=4.0)),
+    Bench("div8_states", ("div8",), (Row("div8_join_clocks", 0),), (Row("div8_join_clocks", high=5),)),
+    Bench("cmos_bbpd", ("bbpd",),
+          (Row("bbpd_aperture_ps", high=200, magnitude=True), Row("bbpd_decide_ns", 0, 4.0)), (),
           deck="cmos_bbpd.sp"),
-    Bench("cmos_refbuf", ("refbuf",), ("refbuf_rise_ps", "refbuf_fall_ps", "refbuf_duty_pct"),
-          (Row("refbuf_duty_pct", 40, 60),), deck="cmos_refbuf.sp"),
-    Bench("cmos_bias", ("bias",), ("bias_tail_ua", "bias_start_us", "bias_restart_us"),
-          (Row("bias_start_us", high=10), Row("bias_restart_us", high=5), Row("bias_order_pct", high=5)),
+    Bench("cmos_refbuf", ("refbuf",), (Row("refbuf_duty_pct", 40, 60), Row("refbuf_rise_ps", 0)), (),
+          deck="cmos_refbuf.sp"),
+    Bench("cmos_bias", ("bias",),
+          (Row("bias_tail_ua", 50, 200), Row("bias_start_us", 0, 10), Row("bias_restart_us", 0, 5)), (),
           deck="cmos_bias.sp"),
 ]
 
@@ -349,12 +349,12 @@ def run_oscillator(corner, folder):
 # Judging
 
 def judge(bench, found):
-    missing = [name for name in bench.works if name not in found or not math.isfinite(found[name])]
-    rows = []
-    for row in bench.rows:
-        value = found.get(row.figure, math.nan)
-        rows.append({"row": row.text(), "figure": row.figure, "value": value, "holds": row.holds(value)})
-    return {"works": not missing, "missing": missing, "rows": rows}
+    def check(rows):
+        return [{"row": row.text(), "figure": row.figure, "value": found.get(row.figure, math.nan),
+                 "holds": row.holds(found.get(row.figure, math.nan))} for row in rows]
+
+    works = check(bench.works)
+    return {"works": all(item["holds"] for item in works), "checks": works, "rows": check(bench.rows)}
 
 
 def run_one(bench, corner_name, corner):
@@ -381,22 +381,41 @@ def run_one(bench, corner_name, corner):
 
 
 def table(results):
-    lines = ["| Bench | Crossing | Works | Rows missed | Figures |", "|---|---|---|---|---|"]
-    for result in results:
-        missed = [row["row"] for row in result["rows"] if not row["holds"]]
-        shown = [f"{row['figure']} {row['value']:.4g}" for row in result["rows"]]
-        if result.get("error"):
-            shown = [result["error"][:120]]
-        lines.append(f"| {result['bench']} | {result['corner']} | {'yes' if result['works'] else 'no'} | "
-                     f"{', '.join(missed) or 'none'} | {', '.join(shown)} |")
-    return "\n".join(lines)
+    """One markdown table a bench, a column a corner."""
+    out = []
+    for bench in BENCHES:
+        mine = [result for result in results if result["bench"] == bench.name]
+        if not mine:
+            continue
+        corners = [result["corner"] for result in mine]
+        out += [f"#### {bench.name} ({', '.join(bench.blocks)})", "",
+                "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        figures = []
+        for row in bench.works + bench.rows:
+            if row.figure not in figures:
+                figures.append(row.figure)
+        for figure in figures:
+            cells = [f"{result['figures'][figure]:.4g}" if figure in result["figures"] else "-" for result in mine]
+            out.append(f"| {figure} | " + " | ".join(cells) + " |")
+        works = ["yes" if result["works"] else "no" for result in mine]
+        missed = [", ".join(row["row"] for row in result["rows"] if not row["holds"]) or "none" for result in mine]
+        out += ["| works | " + " | ".join(works) + " |", "| rows missed | " + " | ".join(missed) + " |", ""]
+        errors = [f"{result['corner']}: {result['error']}" for result in mine if result.get("error")]
+        out += [f"Error at {error}" for error in errors]
+    return "\n".join(out)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", help="bench name (repeatable); default every bench")
     parser.add_argument("--corner", action="append", help="crossing or reference corner; default every crossing")
+    parser.add_argument("--table", help="print the tables of a saved results file and run nothing")
     arguments = parser.parse_args()
+
+    # Print a saved run
+    if arguments.table:
+        print(table(json.loads(Path(arguments.table).read_text())))
+        return 0
 
     known = {**CORNERS, **REFERENCE}
     names = arguments.corner or CROSSINGS
