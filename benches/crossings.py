@@ -120,7 +120,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no su
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-def run_ngspice(folder, deck_name, text):
+def run_ngspice(folder, deck_name, text, temperature):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / deck_name).write_text(text)
@@ -133,6 +133,11 @@ def run_ngspice(folder, deck_name, text):
     fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
     if done.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {deck_name}: {'; '.join(fatal[:3]) or f'exit {done.returncode}'}")
+
+    # Refuse a run that a deck moved to another temperature
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not temperatures or any(abs(value - temperature) > 0.01 for value in temperatures):
+        raise BenchError(f"{deck_name} ran at {sorted(temperatures)} C, not {temperature:g} C")
     return log, time.time() - started
 
 
@@ -218,7 +223,7 @@ def read_deck_text(text, folder):
 
 def run_deck_bench(bench, corner, folder):
     text = corner_deck(DECKS / bench.deck, corner)
-    log, seconds = run_ngspice(folder, bench.deck, text)
+    log, seconds = run_ngspice(folder, bench.deck, text, corner.temp)
     found = values(log)
     if bench.name == "cml_outbuf":
         margin = raw_margin(folder, text, "outbuf.raw", ["xobi", "xobq"], 6e-9)
@@ -238,6 +243,10 @@ def run_div8(corner, folder):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "div8_states.py"), str(folder)], cwd=ROOT,
                           env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "div8_states.out").write_text(done.stdout)
+    log = folder / "div8_states.log"
+    temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log.read_text())) if log.is_file() else set()
+    if done.returncode == 0 and {float(value) for value in temperatures} != {float(corner.temp)}:
+        raise BenchError(f"div8_states ran at {sorted(temperatures)} C, not {corner.temp:g} C")
     if done.returncode != 0:
         tail = done.stdout.strip().splitlines()[-2:]
         raise BenchError(f"div8_states failed (exit {done.returncode}): {' '.join(tail)}")
@@ -326,7 +335,7 @@ ikick tankn tankp pwl(0 0 1p 0.05 21p 0.05 22p 0)
 
 def run_oscillator(corner, folder):
     text = oscillator_deck(corner)
-    log, seconds = run_ngspice(folder, "oscillator.sp", text)
+    log, seconds = run_ngspice(folder, "oscillator.sp", text, corner.temp)
     found = values(log)
     missing = [name for name in ("f_top_ghz", "f_bottom_ghz", "ip_top_v", "ip_bottom_v") if name not in found]
     if missing:
