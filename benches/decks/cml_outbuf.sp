@@ -54,6 +54,7 @@ xwqp qp 0 cparasitic C=15f
 xwqn qn 0 cparasitic C=15f
 xdiv ip in div_p div_n vbn vcc 0 div2
 xc2c div_p div_n fbclk vbn vcc vdd 0 c2c
+xfbload fbclk 0 cap_cmim w=3.4e-6 l=3.4e-6 m=1
 xdum qp qn vbn vcc vdd 0 dummy
 xobi ip in clk_ip clk_in vbn vcc_obi 0 outbuf
 xobq qp qn clk_qp clk_qn vbn vcc 0 outbuf
