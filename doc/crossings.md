@@ -11,7 +11,7 @@ The sign-off corners move process, passives, supply and temperature together. Th
 
 ## Running
 
-You run every bench at every crossing with `make crossings`. It takes about 14 minutes, two benches at a time with one ngspice thread each (27 minutes of CPU). To run one bench at one crossing, or at a sign-off corner while you work on a block, you give the names:
+You run every bench at every crossing with `make crossings`. It takes about 14 minutes, two benches at a time with one ngspice thread each (26 minutes of CPU). To run one bench at one crossing, or at a sign-off corner while you work on a block, you give the names:
 
 ```
 python3 benches/crossings.py --bench cml_outbuf --corner fast
@@ -55,7 +55,7 @@ All figures are from the schematics, in the run of `make crossings` on this bran
 |---|---|---|---|---|
 | f_i_ghz | 2.05 | 2.05 | 2.05 | 2.05 |
 | swing_i | 0.4496 | 0.5863 | 0.4933 | 0.5431 |
-| swing_div2 | 0.3054 | 0.3392 | 0.3391 | 0.3367 |
+| swing_div2 | 0.3054 | 0.3391 | 0.3391 | 0.3367 |
 | swing_pin | 0.2935 | 0.337 | 0.3402 | 0.3329 |
 | iq_error_rise_deg | -0.001845 | 0.002767 | 0.002767 | -0.0004613 |
 | iq_error_fall_deg | 0.005535 | -0.0009225 | -0.0009225 | 0.001384 |
