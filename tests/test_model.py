@@ -51,6 +51,53 @@ def test_frequency_offset_ramps_phase(band):
     assert record.decision[0] == 0 and record.decision[-1] == 1
 
 
+def test_detector_wraps_at_half_period(band):
+    _, _, table = band
+    code = 1100
+    offset = 1e-3
+    settings = model.LoopSettings(0, 0, reference_hz=table[code] / 32 / (1 + offset))
+    record = model.simulate(settings, table, 4000, code * ONE, phase_error=1e-12)
+
+    # The phase walks about 8 ps a cycle, so the decision flips every half period
+    flips = np.flatnonzero(np.diff(record.decision)) + 1
+    spacing = np.diff(flips)
+    period = settings.reference_period * (1 + offset) / offset
+    print(f"decision flips every {spacing.mean():.1f} cycles, half a slip is {period / 2 / settings.reference_period:.1f}")
+    assert spacing.size >= 6
+    assert np.allclose(spacing, period / 2 / settings.reference_period, atol=1.5)
+
+    # Early while the wrapped fb edge lies in the half period before the flip point
+    wrapped = record.phase_error - settings.reference_period * np.round(record.phase_error / settings.reference_period)
+    assert np.array_equal(record.decision, (wrapped < 0).astype(int))
+
+
+def _step_run(table, integral, step_hz, cycles=20000):
+    kf = model.fine_gain(table, integral)
+    kp, ki = model.gains(kf)
+    shift = int(round(step_hz / 4.0e9 / kf * ONE))
+    settings = model.LoopSettings(kp, ki, sigma=0.35e-12)
+    record = model.simulate(settings, table, cycles, integral - shift)
+    slips = np.count_nonzero(np.diff(np.round(record.phase_error / settings.reference_period)))
+    error_ppm = (np.mean(table[record.fine[-2000:]]) / 4.0e9 - 1) * 1e6
+    print(f"{step_hz / 1e6:.2f} MHz step in tracking: {slips} slips, "
+          f"largest phase error {np.abs(record.phase_error).max() * 1e9:.2f} ns, {error_ppm:.1f} ppm at the end")
+    return slips, error_ppm
+
+
+def test_large_step_slips_cycles(band):
+    _, integral, table = band
+    slips, error_ppm = _step_run(table, integral, 1.0e6)
+    assert slips >= 2
+    assert error_ppm > 100
+
+
+def test_small_step_does_not_slip(band):
+    _, integral, table = band
+    slips, error_ppm = _step_run(table, integral, 0.1e6)
+    assert slips == 0
+    assert abs(error_ppm) < 1
+
+
 def test_early_run_lowers_frequency(band):
     _, integral, table = band
     settings = model.LoopSettings(kp=ONE, ki=ONE // 8)

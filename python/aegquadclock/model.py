@@ -175,7 +175,12 @@ def _kernels(jit):
                 error = -lead / previous - reference_phase[n]
             else:
                 error = -lead / current - reference_phase[n]
-            early = 1 if error + jitter[n] < offset else 0
+
+            # fb has a 50 % duty cycle, so the detector reads early only within half a
+            # reference period before its flip point and wraps beyond it
+            sampled = error + jitter[n] - offset
+            sampled -= period * np.floor(sampled / period + 0.5)
+            early = 1 if sampled < 0.0 else 0
 
             phase_error[n] = error
             decision[n] = early
