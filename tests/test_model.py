@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -253,7 +254,7 @@ endmodule
         assert logic.shape == (decisions.size, 2)
 
         # The logic's first update takes the reset value of its capture flop, a late decision
-        fine, integral = model.run_filter(decisions, model.LoopSettings(kp, ki, acquisition=bool(gear)),
+        fine, integral = model.run_filter(decisions, model.LoopSettings(kp, ki, acquisition=bool(gear), gear_kp=32, gear_ki=128),
                                           preset, previous_decision=0)
         mismatch = np.flatnonzero((logic[:, 0] != fine) | (logic[:, 1] != integral))
         assert mismatch.size == 0, f"{name}: first mismatch at cycle {mismatch[0]}"
@@ -355,3 +356,87 @@ def test_model_error_bad_input():
     for model_record, transistor_record, options in cases:
         with pytest.raises(ValueError):
             model.model_error_pct(model_record, transistor_record, **options)
+
+
+# Acquisition gear and pull-in
+
+def test_gear_ratio(band):
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    settings = model.LoopSettings(kp, ki, sigma=0.35e-12)
+    chosen = model.gear_ratio(settings, table, integral, seeds=(1,), cycles=1 << 17)
+    print(f"gear {settings.gear_kp}/8, {settings.gear_ki}/8: tracking {chosen.tracking_hz / 1e6:.2f} MHz, "
+          f"acquisition {chosen.acquisition_hz / 1e6:.2f} MHz {chosen.acquisition_peaking_db:.2f} dB, "
+          f"ratio {chosen.ratio:.2f}")
+    assert 3.6 < chosen.ratio < 4.4
+    assert chosen.acquisition_peaking_db < 1.0
+
+    # The old gear of Kp x 4 and Ki x 16 gives about six times
+    old = model.gear_ratio(replace(settings, gear_kp=32, gear_ki=128), table, integral, seeds=(1,), cycles=1 << 17)
+    print(f"Kp x 4, Ki x 16: ratio {old.ratio:.2f}, peaking {old.acquisition_peaking_db:.2f} dB")
+    assert 5.3 < old.ratio < 6.7
+    assert old.acquisition_peaking_db > 1.5
+
+
+def test_gear_factor_format():
+    settings = model.LoopSettings(1000, 100, acquisition=True, gear_kp=22, gear_ki=40)
+    assert settings.steps() == (2750, 500)
+    assert model.LoopSettings(7, 3, acquisition=True, gear_kp=9, gear_ki=9).steps() == (7, 3)
+    for factors in ((256, 40), (22, -1), (2.5, 40)):
+        with pytest.raises(ValueError):
+            model.LoopSettings(1000, 100, acquisition=True, gear_kp=factors[0], gear_ki=factors[1]).steps()
+
+
+def _pull_in_run(table, integral, residual_hz, phase, seed, pull_in=model.PullIn()):
+    kf = model.fine_gain(table, integral)
+    kp, ki = model.gains(kf)
+    settings = model.LoopSettings(kp, ki, acquisition=True, sigma=0.35e-12, seed=seed)
+    shift = int(round(residual_hz / 4.0e9 / kf * ONE))
+    return model.simulate(settings, table, 6000, integral - shift, phase_error=phase, pull_in=pull_in)
+
+
+def test_pull_in_absorbs_residual(band):
+    _, integral, table = band
+    period = 1 / model.REFERENCE_HZ
+    stages = len(model.PullIn().shifts)
+    rng = np.random.default_rng(5)
+    for number, phase in enumerate(rng.uniform(-0.49, 0.49, 8) * period):
+        residual = 1e6 if number % 2 else -1e6
+        record = _pull_in_run(table, integral, residual, phase, seed=number)
+        slips = np.count_nonzero(np.diff(np.round(record.phase_error / period)))
+        gear = np.flatnonzero(record.stage == stages)
+        assert gear.size, f"phase {phase * 1e9:.2f} ns never reached the gear"
+        decisions = record.decision[gear[0]:]
+        longest = np.diff(np.r_[-1, np.flatnonzero(np.diff(decisions)), decisions.size - 1]).max()
+        print(f"{residual / 1e6:+.0f} MHz from {phase * 1e9:+.2f} ns: gear after {gear[0] * period * 1e6:.1f} us, "
+              f"{slips} slips, longest run after {longest}")
+        assert slips == 0
+        assert gear[0] * period < 14e-6
+        assert longest < 64
+        assert np.all(np.diff(record.stage) >= 0)
+
+
+def test_pull_in_steps_on_alternation(band):
+    _, integral, table = band
+
+    # Held far from lock, no stage ends before its time limit
+    schedule = model.PullIn(stage_limit=300)
+    kf = model.fine_gain(table, integral)
+    settings = model.LoopSettings(0, 0, acquisition=True)
+    record = model.simulate(settings, table, 2000, integral, phase_error=1e-12,
+                            reference_phase=np.arange(2000) * 0.3e-12, pull_in=schedule)
+    starts = np.flatnonzero(np.diff(record.stage)) + 1
+    print(f"stage starts with the loop open and the phase walking: {starts.tolist()}")
+    assert np.array_equal(starts, 300 * np.arange(1, len(schedule.shifts) + 1))
+
+    # Alternating decisions end every stage after its window
+    kp, ki = model.gains(kf)
+    record = model.simulate(replace(settings, kp=kp, ki=ki), table, 2000, integral, pull_in=model.PullIn())
+    starts = np.flatnonzero(np.diff(record.stage)) + 1
+    print(f"stage starts from lock: {starts.tolist()}")
+    assert starts.size == len(model.PullIn().shifts)
+    assert np.all(np.diff(np.r_[0, starts]) >= 64)
+    assert starts[-1] < 64 * 12
+
+    with pytest.raises(ValueError):
+        model.simulate(settings, table, 10, integral, pull_in=model.PullIn(window=0))

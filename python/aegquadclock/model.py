@@ -1,6 +1,6 @@
 """Edge-by-edge loop model"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import NamedTuple
 
 import numpy as np
@@ -18,8 +18,10 @@ FINE_CODES = 2048
 WORD_MAX = (FINE_CODES - 1) << FRACTION_BITS
 GAIN_LIMIT = 1 << 24
 PIPELINE_DEPTH = 2
-PROPORTIONAL_GEAR = 4
-INTEGRAL_GEAR = 16
+GEAR_FRACTION_BITS = 3
+GEAR_KP = 22
+GEAR_KI = 40
+GEAR_LIMIT = 1 << 8
 
 # First-cut oscillator formula
 F_HIGH = 4.35e9
@@ -34,6 +36,8 @@ KI_KF = 3.49e-8
 # Jitter-transfer tones
 TONES_HZ = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
                      2.2, 2.4, 2.7, 3.0, 3.5, 4.0, 5.0]) * 1e6
+GEAR_TONES_HZ = np.array([0.2, 0.5, 1.0, 1.5, 1.75, 2.0, 2.25, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0,
+                          7.5, 8.0, 8.5, 9.0, 10.0, 12.0, 14.0, 16.0, 20.0, 25.0, 30.0]) * 1e6
 
 
 class LoopRecord(NamedTuple):
@@ -41,6 +45,7 @@ class LoopRecord(NamedTuple):
     decision: np.ndarray
     fine: np.ndarray
     integral: np.ndarray
+    stage: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -48,6 +53,8 @@ class LoopSettings:
     kp: int
     ki: int
     acquisition: bool = False
+    gear_kp: int = GEAR_KP
+    gear_ki: int = GEAR_KI
     sigma: float = 0.0
     offset: float = 0.0
     seed: int = 1
@@ -63,9 +70,32 @@ class LoopSettings:
         for name, gain in (("kp", self.kp), ("ki", self.ki)):
             if int(gain) != gain or not 0 <= gain < GAIN_LIMIT:
                 raise ValueError(f"{name} = {gain} is not a 24-bit unsigned count")
+        for name, factor in (("gear_kp", self.gear_kp), ("gear_ki", self.gear_ki)):
+            if int(factor) != factor or not 0 <= factor < GEAR_LIMIT:
+                raise ValueError(f"{name} = {factor} is not an 8-bit unsigned factor")
         if self.acquisition:
-            return int(self.kp) * PROPORTIONAL_GEAR, int(self.ki) * INTEGRAL_GEAR
+            return ((int(self.kp) * int(self.gear_kp)) >> GEAR_FRACTION_BITS,
+                    (int(self.ki) * int(self.gear_ki)) >> GEAR_FRACTION_BITS)
         return int(self.kp), int(self.ki)
+
+
+@dataclass(frozen=True)
+class PullIn:
+    """Gain stages ahead of the acquisition gear, as left shifts of the tracking Kp and Ki.
+
+    A stage ends once `window` decisions in a row inside it hold no run of equal
+    decisions longer than `run_limit`, or after `stage_limit` cycles. The last stage
+    is the settings' own gear.
+    """
+    shifts: tuple = ((8, 10), (7, 8), (6, 6), (5, 4), (4, 3), (3, 3))
+    window: int = 64
+    run_limit: int = 6
+    stage_limit: int = 1024
+
+    def steps(self, settings):
+        kp, ki = settings.steps()
+        stages = [(int(settings.kp) << a, int(settings.ki) << b) for a, b in self.shifts] + [(kp, ki)]
+        return np.array([s[0] for s in stages], dtype=np.int64), np.array([s[1] for s in stages], dtype=np.int64)
 
 
 # Oscillator tuning
@@ -162,10 +192,24 @@ def _kernels(jit):
             early_held = decisions[n]
 
     @jit
-    def run_loop(frequency, period, divide, kp_step, ki_step, integral, accumulator, early_held,
-                 lead, reference_phase, jitter, offset, phase_error, decision, fine_out, integral_out):
+    def detect(error, period, offset):
+        # fb has a 50 % duty cycle, so the detector reads early only within half a
+        # reference period before its flip point and wraps beyond it
+        sampled = error - offset
+        sampled -= period * np.floor(sampled / period + 0.5)
+        return 1 if sampled < 0.0 else 0
+
+    @jit
+    def run_loop(frequency, period, divide, kp_steps, ki_steps, window, run_limit, stage_limit, integral, accumulator,
+                 early_held, lead, reference_phase, jitter, offset, phase_error, decision, fine_out,
+                 integral_out, stage_out):
         fine = integral >> FRACTION_BITS
         previous = frequency[fine]
+        stage = 0
+        run = 0
+        quiet = 0
+        dwell = 0
+        last = -1
         for n in range(reference_phase.size):
             current = frequency[fine]
 
@@ -175,26 +219,35 @@ def _kernels(jit):
                 error = -lead / previous - reference_phase[n]
             else:
                 error = -lead / current - reference_phase[n]
-
-            # fb has a 50 % duty cycle, so the detector reads early only within half a
-            # reference period before its flip point and wraps beyond it
-            sampled = error + jitter[n] - offset
-            sampled -= period * np.floor(sampled / period + 0.5)
-            early = 1 if sampled < 0.0 else 0
+            early = detect(error + jitter[n], period, offset)
 
             phase_error[n] = error
             decision[n] = early
             fine_out[n] = fine
             integral_out[n] = integral
+            stage_out[n] = stage
 
             # Advance one reference period, then update the bank. early_held is the capture
             # flop, so this decision reaches the bank at the edge after next.
             lead += current * period - divide
             previous = current
-            integral, accumulator, fine = filter_step(integral, accumulator, early_held, kp_step, ki_step)
+            integral, accumulator, fine = filter_step(integral, accumulator, early_held,
+                                                      kp_steps[stage], ki_steps[stage])
+
+            # Step the gains down once a whole window of the stage holds no long run, or at
+            # its time limit. These are registers beside the filter, so they see the same
+            # captured decision and the new gains apply from the next edge.
+            run = run + 1 if early_held == last else 1
+            last = early_held
+            quiet = quiet + 1 if run <= run_limit else 0
+            dwell += 1
+            if stage < kp_steps.size - 1 and (quiet >= window or dwell >= stage_limit):
+                stage += 1
+                quiet = 0
+                dwell = 0
             early_held = early
 
-    return filter_step, run_filter, run_loop
+    return filter_step, run_filter, run_loop, detect
 
 
 _PYTHON = _kernels(lambda function: function)
@@ -243,7 +296,7 @@ def run_filter(decisions, settings, integral, accumulator=0, previous_decision=0
 # Closed loop
 
 def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
-             previous_decision=None, reference_phase=None, compiled=None):
+             previous_decision=None, reference_phase=None, pull_in=None, compiled=None):
     """Run the loop for a number of reference cycles from a preset.
 
     phase_error is fb edge 0 minus ref edge 0 in seconds (positive when fb is late).
@@ -251,6 +304,7 @@ def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
     that the starting phase error gives without jitter. reference_phase (seconds per
     cycle) moves the reference edges, positive when late. The oscillator's own edges
     are the output, so the fb phase against the ideal grid is phase_error + reference_phase.
+    With a PullIn the loop starts in its first stage and ends in the settings' gear.
     """
     table = _table(table)
     if int(cycles) != cycles or cycles < 1:
@@ -261,7 +315,14 @@ def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
     if not np.isfinite(phase_error) or abs(phase_error) >= settings.reference_period / 2:
         raise ValueError(f"phase error {phase_error} is outside half a reference period")
     integral, accumulator = _state(integral, accumulator)
-    kp_step, ki_step = settings.steps()
+    if pull_in is None:
+        kp_steps, ki_steps = (np.array([step], dtype=np.int64) for step in settings.steps())
+        window, run_limit, stage_limit = cycles + 1, 0, cycles + 1
+    else:
+        kp_steps, ki_steps = pull_in.steps(settings)
+        window, run_limit, stage_limit = int(pull_in.window), int(pull_in.run_limit), int(pull_in.stage_limit)
+        if min(window, run_limit, stage_limit) < 1:
+            raise ValueError("a pull-in needs a window, a run limit and a stage limit of at least one")
 
     if reference_phase is None:
         reference_phase = np.zeros(cycles)
@@ -277,11 +338,10 @@ def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
     # Oscillator lead at edge 0, in oscillator cycles
     lead = -(phase_error + reference_phase[0]) * table[integral >> FRACTION_BITS]
 
-    record = LoopRecord(np.empty(cycles), np.empty(cycles, dtype=np.int64),
-                        np.empty(cycles, dtype=np.int64), np.empty(cycles, dtype=np.int64))
-    _engine(compiled)[2](table, settings.reference_period, float(settings.divide), kp_step, ki_step,
-                         integral, accumulator, int(bool(previous_decision)), lead, reference_phase,
-                         jitter, float(settings.offset), *record)
+    record = LoopRecord(np.empty(cycles), *(np.empty(cycles, dtype=np.int64) for _ in range(4)))
+    _engine(compiled)[2](table, settings.reference_period, float(settings.divide), kp_steps, ki_steps,
+                         window, run_limit, stage_limit, integral, accumulator, int(bool(previous_decision)), lead,
+                         reference_phase, jitter, float(settings.offset), *record)
     return record
 
 
@@ -335,6 +395,34 @@ def bandwidth(frequencies_hz, gain):
     fraction = (-3.0 - level[lower]) / (level[upper] - level[lower])
     corner = np.exp(np.log(frequencies_hz[lower]) + fraction * np.log(frequencies_hz[upper] / frequencies_hz[lower]))
     return float(corner), float(max(level[peak], 0.0))
+
+
+def loop_bandwidth(settings, table, integral, seeds=(1, 2, 3, 4), frequencies_hz=GEAR_TONES_HZ,
+                   cycles=1 << 20, compiled=None):
+    """-3 dB frequency and peaking of the transfer averaged over detector-jitter seeds."""
+    if len(seeds) == 0:
+        raise ValueError("at least one seed is needed")
+    gains = []
+    for seed in seeds:
+        tones, gain = jitter_transfer(replace(settings, seed=seed), table, integral, frequencies_hz,
+                                      cycles=cycles, compiled=compiled)
+        gains.append(gain)
+    return bandwidth(tones, np.mean(gains, axis=0))
+
+
+class GearFigures(NamedTuple):
+    ratio: float
+    tracking_hz: float
+    tracking_peaking_db: float
+    acquisition_hz: float
+    acquisition_peaking_db: float
+
+
+def gear_ratio(settings, table, integral, **options):
+    """Acquisition bandwidth over tracking bandwidth at the settings' gains and gear factors."""
+    tracking = loop_bandwidth(replace(settings, acquisition=False), table, integral, **options)
+    acquisition = loop_bandwidth(replace(settings, acquisition=True), table, integral, **options)
+    return GearFigures(acquisition[0] / tracking[0], *tracking, *acquisition)
 
 
 # Lock and agreement
