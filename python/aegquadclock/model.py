@@ -252,6 +252,8 @@ def _kernels(jit):
 
 _PYTHON = _kernels(lambda function: function)
 _COMPILED = _kernels(numba.njit) if numba is not None else None
+filter_step = _PYTHON[0]
+detect = _PYTHON[3]
 
 
 def _engine(compiled):
