@@ -177,3 +177,25 @@ def test_bad_fit(fit):
             replace(fit, **change)
     with pytest.raises(ValueError):
         plant.Plant(fit).step(32, 0, 0)
+
+
+def test_phase_after_many_slips(fit):
+    quiet = _quiet(fit)
+    locked_hz = quiet.frequency(14, 1000) / model.DIVIDE
+    plant_ = plant.Plant(quiet, reference_hz=locked_hz, start_delay_s=0.0, fb_phase=0.3)
+
+    # A band 6 steps off slips about one fb period every 30 cycles
+    for _ in range(2000):
+        plant_.step(8, 1000, 0)
+    slipped = plant_.slips()
+
+    # Back at the locked code, fine steps of 150 LSB move fb by picoseconds a cycle, not by
+    # the whole slipped phase times the frequency change
+    errors = []
+    for cycle in range(40):
+        plant_.step(14, 1000 + 150 * (cycle % 2), 0)
+        errors.append(plant_.phase_error)
+    moves = np.abs(np.diff(errors))
+    print(f"{slipped} periods slipped, largest move afterwards {moves.max() * 1e12:.2f} ps a cycle")
+    assert abs(slipped) > 50
+    assert moves.max() < 25e-12

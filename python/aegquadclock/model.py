@@ -213,12 +213,15 @@ def _kernels(jit):
         for n in range(reference_phase.size):
             current = frequency[fine]
 
-            # Time the fb edge from the oscillator's lead at the ref grid. An edge that has
-            # already passed fell in the previous interval, so it is timed at that frequency.
-            if lead >= 0.0:
-                error = -lead / previous - reference_phase[n]
+            # Time the nearest fb edge from the oscillator's lead at the ref grid, and count
+            # whole fb periods apart. An edge that has already passed fell in the previous
+            # interval, so it is timed at that frequency.
+            turns = np.floor(lead / divide + 0.5)
+            near = lead - turns * divide
+            if near >= 0.0:
+                error = -near / previous - turns * period - reference_phase[n]
             else:
-                error = -lead / current - reference_phase[n]
+                error = -near / current - turns * period - reference_phase[n]
             early = detect(error + jitter[n], period, offset)
 
             phase_error[n] = error
