@@ -440,3 +440,33 @@ def test_pull_in_steps_on_alternation(band):
 
     with pytest.raises(ValueError):
         model.simulate(settings, table, 10, integral, pull_in=model.PullIn(window=0))
+
+
+# Calibrated loop
+
+def test_calibrated_gains(band):
+    _, integral, table = band
+    kp, ki, kf = model.calibrated_gains(table)
+    exact_kp, exact_ki = model.gains(model.fine_gain(table, integral))
+    print(f"calibration: kf {kf} counts, kp {kp} (exact {exact_kp}), ki {ki} (exact {exact_ki})")
+    assert kf == model.calibration_count(table, 512) - model.calibration_count(table, 1536)
+    assert 40 < kf < 70
+    assert kp == pytest.approx(exact_kp, rel=0.06) and ki == pytest.approx(exact_ki, rel=0.06)
+
+    # A fine bank twice as strong halves both gains
+    steep = table[1024] + 2 * (table - table[1024])
+    kp2, ki2, kf2 = model.calibrated_gains(steep)
+    assert kf2 == pytest.approx(2 * kf, abs=1)
+    assert kp2 == pytest.approx(kp / 2, rel=0.03) and ki2 == pytest.approx(ki / 2, rel=0.03)
+
+    with pytest.raises(ValueError):
+        model.calibrated_gains(table[::-1])
+
+
+def test_calibrated_transfer(band):
+    _, integral, table = band
+    figures = model.calibrated_transfer(table, model.REFERENCE_HZ, 0.35e-12, seeds=(1,), cycles=1 << 16)
+    print(f"calibrated loop: tracking {figures.tracking_hz / 1e6:.2f} MHz {figures.tracking_peaking_db:.2f} dB, "
+          f"ratio {figures.ratio:.2f}")
+    assert 1.6e6 < figures.tracking_hz < 2.4e6
+    assert figures.tracking_peaking_db < 1.0

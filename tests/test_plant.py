@@ -199,3 +199,13 @@ def test_phase_after_many_slips(fit):
     print(f"{slipped} periods slipped, largest move afterwards {moves.max() * 1e12:.2f} ps a cycle")
     assert abs(slipped) > 50
     assert moves.max() < 25e-12
+
+
+def test_calibrated_gains_match_logic_reset(fit):
+    # The logic resets kp and ki to what calibration gives on the typical band at 4.0 GHz
+    coarse, _ = model.lock_codes(4.0e9, list(fit.tables))
+    kp, ki, kf = model.calibrated_gains(fit.tables[coarse], fit.reference_hz)
+    print(f"typical band {coarse}: kf {kf}, kp {kp}, ki {ki}")
+    assert (kp, ki, kf) == (19668, 165, 58)
+    figures = plant.calibrated_transfer(fit, seeds=(1,), cycles=1 << 16)
+    assert 1.6e6 < figures.tracking_hz < 2.4e6

@@ -33,6 +33,14 @@ C_FIXED = 1.97e-12
 KP_KF = 4.15e-6
 KI_KF = 3.49e-8
 
+# Calibration as the logic does it: counts over 512 cycles at two fine codes, and the
+# kp_kf and ki_kf registers' reset values (Kp x Kf x 2^33 and Ki x Kf x 2^40)
+CALIBRATION_CYCLES = 512
+CALIBRATION_CODES = (512, 1536)
+KP_KF_WORD = 35648
+KI_KF_WORD = 38373
+WORD_LIMIT = 1 << 16
+
 # Jitter-transfer tones
 TONES_HZ = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0,
                      2.2, 2.4, 2.7, 3.0, 3.5, 4.0, 5.0]) * 1e6
@@ -162,6 +170,24 @@ def gains(kf, kp_kf=KP_KF, ki_kf=KI_KF):
     if not np.isfinite(kf) or kf <= 0:
         raise ValueError(f"fine gain {kf} is not positive")
     return int(round(kp_kf / kf * ONE)), int(round(ki_kf / kf * ONE))
+
+
+def calibration_count(table, code, reference_hz=REFERENCE_HZ, cycles=CALIBRATION_CYCLES):
+    """Count of 1 GHz cycles (8 an fb period in lock) over a gate of reference cycles."""
+    return int(round(8 * cycles * _table(table)[code] / (DIVIDE * reference_hz)))
+
+
+def calibrated_gains(table, reference_hz=REFERENCE_HZ, kp_kf_word=KP_KF_WORD, ki_kf_word=KI_KF_WORD):
+    """Kp, Ki and the count difference kf that the logic's calibration gives on one band."""
+    low, high = (calibration_count(table, code, reference_hz) for code in CALIBRATION_CODES)
+    kf = low - high
+    if kf <= 0:
+        raise ValueError(f"count difference {kf} does not fall with the fine code")
+
+    # Rounded divisions, as the logic's divider does them, saturating at the register width
+    kp = min((kp_kf_word * 32 + kf // 2) // kf, WORD_LIMIT - 1)
+    ki = min((ki_kf_word + 2 * kf) // (4 * kf), WORD_LIMIT - 1)
+    return kp, ki, kf
 
 
 # Kernels, built once in Python and once compiled
@@ -428,6 +454,15 @@ def gear_ratio(settings, table, integral, **options):
     tracking = loop_bandwidth(replace(settings, acquisition=False), table, integral, **options)
     acquisition = loop_bandwidth(replace(settings, acquisition=True), table, integral, **options)
     return GearFigures(acquisition[0] / tracking[0], *tracking, *acquisition)
+
+
+def calibrated_transfer(table, reference_hz, sigma, offset=0.0, integral=None, **options):
+    """Gear figures of the loop at the gains that calibration sets on this band."""
+    kp, ki, _ = calibrated_gains(table, reference_hz)
+    if integral is None:
+        integral = lock_integral(table, DIVIDE * reference_hz)
+    settings = LoopSettings(kp, ki, sigma=sigma, offset=offset, reference_hz=reference_hz)
+    return gear_ratio(settings, table, integral, **options)
 
 
 # Lock and agreement

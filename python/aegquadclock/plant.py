@@ -118,6 +118,14 @@ def typical_fit():
     )
 
 
+def calibrated_transfer(fit, reference_hz=None, **options):
+    """Tracking and acquisition figures of the calibrated loop on the band that locks the target."""
+    reference_hz = reference_hz or fit.reference_hz
+    coarse, integral = model.lock_codes(model.DIVIDE * reference_hz, list(fit.tables))
+    return model.calibrated_transfer(fit.tables[coarse], reference_hz, fit.detector_sigma_s,
+                                     fit.detector_offset_s, integral, **options)
+
+
 def _lag_average(tau, period):
     """Share of a lagging step still missing, averaged over one period, and its decay."""
     if tau <= 0:

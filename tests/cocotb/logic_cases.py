@@ -10,6 +10,9 @@ from aegquadclock import model, plant
 LOCK_LIMIT_US = 60.0
 COUNT_TOLERANCE = 2
 FALSE_LOCK_FRACTION = COUNT_TOLERANCE / 4096
+FALSE_LOCK_WINDOW = 256
+FALSE_LOCK_GRACE = 2 * 512 + 64
+RAMP_S = 3.6e-3
 MID_COARSE = 16
 MID_FINE = 1024
 
@@ -38,19 +41,27 @@ def in_state(name):
 
 
 class Watch:
-    """Counts locked cycles whose tank is off frequency, and lock losses."""
+    """Counts false locks and lock drops while a case runs.
+
+    A false lock is locked asserted while the tank is off frequency, or held for longer
+    than two count gates after the tank has gone off, since a 512-cycle gate must end
+    before the count can see a wrong frequency.
+    """
 
     def __init__(self, harness):
         self.harness = harness
         self.false_locks = 0
         self.drops = 0
         self.was_locked = False
+        self.wrong_locked = 0
 
     async def step(self):
         outputs = await self.harness.step()
         now = int(outputs["locked"]) == 1
-        error = self.harness.plant.frequency_error()
-        if now and np.isfinite(error) and abs(error) > FALSE_LOCK_FRACTION:
+        error = self.harness.plant.frequency_error(FALSE_LOCK_WINDOW)
+        wrong = bool(np.isfinite(error) and abs(error) > FALSE_LOCK_FRACTION)
+        self.wrong_locked = self.wrong_locked + 1 if now and wrong else 0
+        if (now and wrong and not self.was_locked) or self.wrong_locked == FALSE_LOCK_GRACE:
             self.false_locks += 1
         if self.was_locked and not now:
             self.drops += 1
@@ -134,18 +145,19 @@ async def temperature_ramp(harness, fit):
     if cycles is None:
         return False, "no lock before the ramp"
     await watch.run(1000)
+
+    # Ramp 165 K in 3.6 ms, which asks the integral for about half its slew in tracking
     start = harness.plant.cycle * harness.plant.period
-    duration = 100e-6
-    harness.plant.temperature = lambda now: 165.0 * min(max((now - start) / duration, 0.0), 1.0)
+    harness.plant.temperature = lambda now: 165.0 * min(max((now - start) / RAMP_S, 0.0), 1.0)
     coarse = int(harness.last["coarse"])
     fine_before = int(harness.last["fine"])
     changes = 0
-    for _ in range(int(duration * harness.plant.reference_hz) + 2000):
+    for _ in range(int(RAMP_S * harness.plant.reference_hz) + 2000):
         await watch.step()
         changes += int(harness.last["coarse"]) != coarse
     ok = watch.drops == 0 and changes == 0 and watch.false_locks == 0 and locked(harness)
-    return ok, (f"165 K over {duration * 1e6:.0f} us: fine {fine_before} to {int(harness.last['fine'])}, "
-                f"lock drops {watch.drops}, coarse changes {changes}")
+    return ok, (f"165 K over {RAMP_S * 1e3:.1f} ms: fine {fine_before} to {int(harness.last['fine'])}, "
+                f"lock drops {watch.drops}, cycles on another band {changes}")
 
 
 # Counter samples (R5)
@@ -267,21 +279,45 @@ async def cycle_slip(harness, fit):
         return False, "no lock before the step"
     await watch.until(in_state("track"), 5000)
     await watch.run(500)
-    before = harness.plant.slips()
-    harness.plant.frequency_offset = 2e6 / (model.DIVIDE * harness.plant.reference_hz)
-    seen = []
-    for _ in range(3000):
-        await watch.step()
-        seen.append(harness.plant.slips())
-    slipped = len(set(seen) | {before}) > 1
-    relock = await watch.until(locked, 20000) if not locked(harness) else 0
+
+    # Move the reference 5 ns late. Because the detector wraps, fb should meet it 3 ns early
+    # instead, one period away.
+    plant_ = harness.plant
+    before = plant_.phase_error
+    step_cycle = plant_.cycle
+    plant_.reference_phase = lambda cycle: 5e-9 if cycle >= step_cycle else 0.0
+    relock = await watch.until(lambda h: locked(h) and watch.drops > 0, int(LOCK_LIMIT_US * 1e-6 * fit.reference_hz))
     await watch.run(2000)
-    settled = harness.plant.slips()
+    moved = plant_.phase_error - before
+    settled = plant_.phase_error
     await watch.run(2000)
-    ok = slipped and relock is not None and harness.plant.slips() == settled and locked(harness)
-    return ok, (f"2 MHz step: {abs(max(seen + [before], key=lambda value: abs(value - before)) - before)} periods slipped, "
-                f"lock drops {watch.drops}, relock {'none' if relock is None else relock}, "
-                f"slips in the last 2000 cycles {harness.plant.slips() - settled}")
+    drift = plant_.phase_error - settled
+    slipped = abs(moved - 5e-9) > plant_.period / 2
+    ok = slipped and relock is not None and abs(drift) < 20e-12 and watch.false_locks == 0
+    shown = "never" if relock is None else f"{relock / fit.reference_hz * 1e6:.1f} us"
+    return ok, (f"5 ns reference step: fb moved {moved * 1e9:+.2f} ns ({'one period slipped' if slipped else 'no slip'}), "
+                f"lock drops {watch.drops}, relock {shown}, drift afterwards {drift * 1e12:.1f} ps")
+
+
+async def frequency_step(harness, fit):
+    cycles, watch = await start_and_lock(harness, fit, seed=72)
+    if cycles is None:
+        return False, "no lock before the step"
+    await watch.until(in_state("track"), 5000)
+    await watch.run(500)
+    harness.plant.frequency_offset = 1e6 / (model.DIVIDE * harness.plant.reference_hz)
+    first = harness.plant.slips()
+    limit = int(LOCK_LIMIT_US * 1e-6 * fit.reference_hz)
+    relock = await watch.until(lambda h: locked(h) and watch.drops > 0, limit)
+    if relock is None:
+        relock_late = await watch.until(lambda h: locked(h) and watch.drops > 0, 8 * limit)
+        late = "never" if relock_late is None else f"{(limit + relock_late) / fit.reference_hz * 1e6:.0f} us"
+    held = watch.drops == 0 and locked(harness)
+    ok = (held or relock is not None) and watch.false_locks == 0
+    shown = "held lock" if held else (f"relock {relock / fit.reference_hz * 1e6:.1f} us" if relock is not None
+                                      else f"no relock in {LOCK_LIMIT_US:.0f} us (relock {late})")
+    return ok, (f"1 MHz step in tracking: {shown}, lock drops {watch.drops}, "
+                f"periods slipped {harness.plant.slips() - first}")
 
 
 # Reset during calibration
@@ -377,6 +413,7 @@ def cases(fit):
         ("R8_phase_step", phase_step),
         ("S2_preset_residual", preset_residual),
         ("F7_cycle_slip", cycle_slip),
+        ("F7_frequency_step", frequency_step),
         ("reset_in_calibration", reset_in_calibration),
         ("registers", registers),
     ]
