@@ -32,15 +32,34 @@ def run_cases(rtl_dir, work):
         print(f"the case simulation did not run: {error}", flush=True)
         return len(names), names
 
-    # A case that never reported counts as failed
-    reported = {case["name"]: case for case in results.get("cases", [])}
-    missing = [name for name in names if name not in reported]
-    failed = [name for name in names if name in reported and not reported[name]["passed"]]
+    failed, missing, verdicts = tally(names, results.get("cases", []))
     print("summary:", flush=True)
     for name in names:
-        verdict = "missing" if name in missing else ("pass" if reported[name]["passed"] else "FAIL")
-        print(f"  {name:28s} {verdict}", flush=True)
-    return len(failed) + len(missing), missing
+        print(f"  {name:28s} {verdicts[name]}", flush=True)
+    return failed, missing
+
+
+def tally(names, reported):
+    """Failed cases, the cases that never reported, and a verdict for each name."""
+    results = {}
+    for case in reported:
+        if case.get("name") not in names or not isinstance(case.get("passed"), bool) or case["name"] in results:
+            raise ValueError(f"unexpected case result {case!r}")
+        results[case["name"]] = case["passed"]
+
+    # A case that never reported counts as failed
+    verdicts = {name: "missing" if name not in results else ("pass" if results[name] else "FAIL") for name in names}
+    missing = [name for name in names if verdicts[name] == "missing"]
+    failed = sum(verdict != "pass" for verdict in verdicts.values())
+    return failed, missing, verdicts
+
+
+def parse_unknown(text):
+    """The one count of unknown outputs that the reset testbench prints."""
+    found = UNKNOWN.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines of unknown_outputs in the reset test's output")
+    return int(found[0])
 
 
 def run_reset(rtl_dir, work, bench):
@@ -57,12 +76,14 @@ def run_reset(rtl_dir, work, bench):
         return None
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
     print(run.stdout, end="", flush=True)
-    found = UNKNOWN.findall(run.stdout)
-    if run.returncode != 0 or len(found) != 1:
-        print(f"the reset testbench ended with code {run.returncode} and {len(found)} counts of unknown outputs",
-              flush=True)
+    if run.returncode != 0:
+        print(f"the reset testbench ended with code {run.returncode}", flush=True)
         return None
-    return int(found[0])
+    try:
+        return parse_unknown(run.stdout)
+    except ValueError as error:
+        print(f"the reset testbench's output is not read: {error}", flush=True)
+        return None
 
 
 def main():

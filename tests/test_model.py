@@ -1,5 +1,6 @@
 """Loop model tests"""
 
+import os
 import shutil
 import subprocess
 from dataclasses import replace
@@ -10,7 +11,7 @@ import pytest
 
 from aegquadclock import model
 
-RTL = Path(__file__).resolve().parents[1] / "rtl" / "loop_filter.sv"
+RTL = Path(os.environ.get("AEGQUADCLOCK_RTL", Path(__file__).resolve().parents[1] / "rtl")) / "loop_filter.sv"
 ONE = model.ONE
 
 
@@ -207,14 +208,17 @@ def test_filter_matches_rtl(tmp_path):
         pytest.fail(f"{RTL} is missing")
 
     rng = np.random.default_rng(11)
+    tracking = model.LoopSettings(23042, 194)
+    acquisition = model.LoopSettings(23042, 194, acquisition=True)
+    pull_in = model.PullIn().steps(model.LoopSettings(40000, 900))
     cases = [
-        ("tracking", 23042, 194, 0, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
-        ("acquisition", 23042, 194, 1, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
-        ("runs", 40000, 900, 1, 1024 * ONE, np.repeat(rng.integers(0, 2, 60), 25)),
-        ("top", (1 << 24) - 1, (1 << 24) - 1, 1, 2040 * ONE, np.r_[np.ones(50, int), np.zeros(20, int)]),
-        ("bottom", (1 << 24) - 1, (1 << 24) - 1, 1, 9 * ONE, np.r_[np.zeros(50, int), np.ones(20, int)]),
+        ("tracking", tracking.steps(), 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("acquisition", acquisition.steps(), 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("pull-in", (int(pull_in[0][0]), int(pull_in[1][0])), 1024 * ONE, np.repeat(rng.integers(0, 2, 60), 25)),
+        ("top", ((1 << 24) - 1, (1 << 24) - 1), 2040 * ONE, np.r_[np.ones(50, int), np.zeros(20, int)]),
+        ("bottom", ((1 << 24) - 1, (1 << 24) - 1), 9 * ONE, np.r_[np.zeros(50, int), np.ones(20, int)]),
     ]
-    for name, kp, ki, gear, preset, decisions in cases:
+    for name, (kp_step, ki_step), preset, decisions in cases:
         print(f"comparing {name} over {decisions.size} cycles")
         (tmp_path / "decisions.txt").write_text("".join(f"{int(d)}\n" for d in decisions))
         bench = tmp_path / "bench.sv"
@@ -226,9 +230,10 @@ module bench;
   logic fine_end;
   logic decisions [0:{decisions.size - 1}];
   integer n;
-  loop_filter dut (.ref_clk(ref_clk), .rst_n(rst_n), .early(early), .kp(24'd{kp}), .ki(24'd{ki}),
-    .gear(1'b{gear}), .preset_load(preset_load), .preset_coarse(5'd13), .preset_integral(27'd{preset}),
-    .coarse(coarse), .fine(fine), .fine_end(fine_end));
+  logic [26:0] integral;
+  loop_filter dut (.ref_clk(ref_clk), .rst_n(rst_n), .early(early), .kp_step(24'd{kp_step}),
+    .ki_step(24'd{ki_step}), .preset_load(preset_load), .preset_coarse(5'd13), .preset_integral(27'd{preset}),
+    .coarse(coarse), .fine(fine), .fine_end(fine_end), .integral(integral));
   always #4 ref_clk = ~ref_clk;
   initial begin
     $readmemb("{tmp_path / 'decisions.txt'}", decisions);
@@ -238,7 +243,7 @@ module bench;
       @(posedge ref_clk);
       #1 preset_load = 0;
       early = decisions[n];
-      $display("%0d %0d", fine, dut.integral);
+      $display("%0d %0d", fine, integral);
     end
     $finish;
   end
@@ -254,8 +259,7 @@ endmodule
         assert logic.shape == (decisions.size, 2)
 
         # The logic's first update takes the reset value of its capture flop, a late decision
-        fine, integral = model.run_filter(decisions, model.LoopSettings(kp, ki, acquisition=bool(gear), gear_kp=32, gear_ki=128),
-                                          preset, previous_decision=0)
+        fine, integral = model.run_filter(decisions, model.LoopSettings(kp_step, ki_step), preset, previous_decision=0)
         mismatch = np.flatnonzero((logic[:, 0] != fine) | (logic[:, 1] != integral))
         assert mismatch.size == 0, f"{name}: first mismatch at cycle {mismatch[0]}"
 
