@@ -1,6 +1,8 @@
 """Plant tests"""
 
+import os
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -209,3 +211,13 @@ def test_calibrated_gains_match_logic_reset(fit):
     assert (kp, ki, kf) == (19668, 165, 58)
     figures = plant.calibrated_transfer(fit, seeds=(1,), cycles=1 << 16)
     assert 1.6e6 < figures.tracking_hz < 2.4e6
+
+
+def test_cold_start_in_icarus(fit, tmp_path):
+    rtl = Path(os.environ.get("AEGQUADCLOCK_RTL", Path(__file__).resolve().parents[1] / "rtl"))
+    if not (rtl / "pll_logic.sv").is_file():
+        pytest.fail(f"{rtl / 'pll_logic.sv'} is missing, so the cold start cannot run")
+    times = plant.cold_start(fit, [1, 2], rtl, build_dir=tmp_path)
+    print(f"cold-start lock times {times} us")
+    assert len(times) == 2
+    assert all(time is not None and 5 < time < 60 for time in times)
