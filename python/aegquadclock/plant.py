@@ -29,7 +29,7 @@ TYPICAL_SIGMA_S = 0.35e-12
 # Drift of the tank at fixed codes is taken over the whole temperature range
 DRIFT_SPAN_K = 165.0
 
-# Oscillator start after osc_pd falls, and the state flops' own window
+# Assumed start delay of the tank after osc_pd falls, and the state flops' sampling skew and window
 START_DELAY_S = 100e-9
 STATE_SKEW_S = 0.5e-9
 STATE_WINDOW_S = 20e-12
