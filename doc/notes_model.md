@@ -98,3 +98,27 @@ The model agrees with the two misses. After a loss the acquisition gear alone ne
 ## Calibrated loop
 
 `model.calibrated_gains(table, reference_hz)` repeats the logic's calibration on one band (counts over 512 cycles at fine 512 and 1536, kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4 kf) with the registers' reset values 35648 and 38373). `plant.calibrated_transfer(fit)` runs the jitter transfer of both gears at those gains on the band that locks the fit's reference. On the typical fit, calibration gives kf 58, kp 19668 and ki 165, the logic's reset values.
+
+| Calibrated loop (model, typical fit, band 14, seeds 1 to 4) | Figure |
+|---|---|
+| Tracking -3 dB bandwidth | 1.97 MHz |
+| Tracking peaking | 0.68 dB |
+| Acquisition -3 dB bandwidth | 7.82 MHz |
+| Acquisition peaking | 0.69 dB |
+| gear_ratio | 3.98 |
+
+## Design review tests
+
+The cases above cover these findings. The text in the last column is meant for the test column of the design review table.
+
+| Case | Test or run |
+|---|---|
+| R2 | The logic bench's R2_latency case measures two edges from decision to fine code, equal to the model's depth. |
+| R3 | The logic bench's cold starts at 121.9, 125 and 128.1 MHz and at six targets across one band, its last 5 % included. |
+| R4 | The logic bench's R4_temperature_ramp case ramps 165 K after lock without a lock drop or a band change. |
+| R5 | The logic bench's R5_state_samples case samples the state bits with random skew and picks of either neighbour, and holds every count within 2. |
+| R6 | The logic bench's R6_late_start, R6_band_off and R6_never_starts cases. |
+| R8 | The logic bench's R8_phase_step case applies a 20 ps step in tracking without a lock drop. |
+| S2, G1 | The model's pull-in test (`test_pull_in_absorbs_residual`) and the logic bench's S2_preset_residual case. |
+| F7 | The model's slip tests (`test_large_step_slips_cycles`, `test_small_step_does_not_slip`) and the logic bench's F7 cases. |
+| F8 | `model.gear_ratio` and its test, and the project row gear_ratio in the blocks bench. |
