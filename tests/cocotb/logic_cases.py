@@ -24,7 +24,6 @@ class Scripted:
         self.reference_hz = reference_hz
         self.decisions = decisions
         self.cycle = 0
-        self.frequencies = []
 
     def step(self, coarse, fine, osc_pd):
         early = self.decisions(self.cycle)
@@ -368,12 +367,11 @@ async def registers(harness, fit):
     if int(harness.dut.monitor_tap.value) != 0x2D or (await harness.read("monitor")) & 0x3F != 0x2D:
         misses.append("monitor tap not taken")
 
-    # Read-only registers keep their contents
-    for name in ("status", "count", "kf", "lock_cycles", "losses", "reserved"):
+    # Read-only registers keep their contents (status, count and lock_cycles move by themselves)
+    for name in ("kf", "losses", "reserved"):
         before = await harness.read(name)
         await harness.write(name, 0xFFFF ^ before)
-        after = await harness.read(name)
-        if name in ("losses", "kf", "reserved") and after != before:
+        if await harness.read(name) != before:
             misses.append(f"{name} changed on a write")
 
     # Manual codes reach the bank
