@@ -75,7 +75,11 @@ def run_reset(rtl_dir, work, bench):
         print(f"the reset testbench did not build:\n{build.stderr}", flush=True)
         return None
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
-    print(run.stdout, end="", flush=True)
+
+    # Leave out the testbench's own count, so that it is printed once as a figure
+    for line in run.stdout.splitlines():
+        if not UNKNOWN.match(line):
+            print(f"  reset test: {line}", flush=True)
     if run.returncode != 0:
         print(f"the reset testbench ended with code {run.returncode}", flush=True)
         return None
