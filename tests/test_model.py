@@ -1,7 +1,9 @@
 """Loop model tests"""
 
+import os
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ import pytest
 
 from aegquadclock import model
 
-RTL = Path(__file__).resolve().parents[1] / "rtl" / "loop_filter.sv"
+RTL = Path(os.environ.get("AEGQUADCLOCK_RTL", Path(__file__).resolve().parents[1] / "rtl")) / "loop_filter.sv"
 ONE = model.ONE
 
 
@@ -49,6 +51,53 @@ def test_frequency_offset_ramps_phase(band):
 
     # A fast oscillator pulls fb ahead, so the detector turns early
     assert record.decision[0] == 0 and record.decision[-1] == 1
+
+
+def test_detector_wraps_at_half_period(band):
+    _, _, table = band
+    code = 1100
+    offset = 1e-3
+    settings = model.LoopSettings(0, 0, reference_hz=table[code] / 32 / (1 + offset))
+    record = model.simulate(settings, table, 4000, code * ONE, phase_error=1e-12)
+
+    # The phase walks about 8 ps a cycle, so the decision flips every half period
+    flips = np.flatnonzero(np.diff(record.decision)) + 1
+    spacing = np.diff(flips)
+    period = settings.reference_period * (1 + offset) / offset
+    print(f"decision flips every {spacing.mean():.1f} cycles, half a slip is {period / 2 / settings.reference_period:.1f}")
+    assert spacing.size >= 6
+    assert np.allclose(spacing, period / 2 / settings.reference_period, atol=1.5)
+
+    # Early while the wrapped fb edge lies in the half period before the flip point
+    wrapped = record.phase_error - settings.reference_period * np.round(record.phase_error / settings.reference_period)
+    assert np.array_equal(record.decision, (wrapped < 0).astype(int))
+
+
+def _step_run(table, integral, step_hz, cycles=20000):
+    kf = model.fine_gain(table, integral)
+    kp, ki = model.gains(kf)
+    shift = int(round(step_hz / 4.0e9 / kf * ONE))
+    settings = model.LoopSettings(kp, ki, sigma=0.35e-12)
+    record = model.simulate(settings, table, cycles, integral - shift)
+    slips = np.count_nonzero(np.diff(np.round(record.phase_error / settings.reference_period)))
+    error_ppm = (np.mean(table[record.fine[-2000:]]) / 4.0e9 - 1) * 1e6
+    print(f"{step_hz / 1e6:.2f} MHz step in tracking: {slips} slips, "
+          f"largest phase error {np.abs(record.phase_error).max() * 1e9:.2f} ns, {error_ppm:.1f} ppm at the end")
+    return slips, error_ppm
+
+
+def test_large_step_slips_cycles(band):
+    _, integral, table = band
+    slips, error_ppm = _step_run(table, integral, 1.0e6)
+    assert slips >= 2
+    assert error_ppm > 100
+
+
+def test_small_step_does_not_slip(band):
+    _, integral, table = band
+    slips, error_ppm = _step_run(table, integral, 0.1e6)
+    assert slips == 0
+    assert abs(error_ppm) < 1
 
 
 def test_early_run_lowers_frequency(band):
@@ -159,14 +208,17 @@ def test_filter_matches_rtl(tmp_path):
         pytest.fail(f"{RTL} is missing")
 
     rng = np.random.default_rng(11)
+    tracking = model.LoopSettings(23042, 194)
+    acquisition = model.LoopSettings(23042, 194, acquisition=True)
+    pull_in = model.PullIn().steps(model.LoopSettings(40000, 900))
     cases = [
-        ("tracking", 23042, 194, 0, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
-        ("acquisition", 23042, 194, 1, 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
-        ("runs", 40000, 900, 1, 1024 * ONE, np.repeat(rng.integers(0, 2, 60), 25)),
-        ("top", (1 << 24) - 1, (1 << 24) - 1, 1, 2040 * ONE, np.r_[np.ones(50, int), np.zeros(20, int)]),
-        ("bottom", (1 << 24) - 1, (1 << 24) - 1, 1, 9 * ONE, np.r_[np.zeros(50, int), np.ones(20, int)]),
+        ("tracking", tracking.steps(), 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("acquisition", acquisition.steps(), 1106 * ONE + 3351, rng.integers(0, 2, 1500)),
+        ("pull-in", (int(pull_in[0][0]), int(pull_in[1][0])), 1024 * ONE, np.repeat(rng.integers(0, 2, 60), 25)),
+        ("top", ((1 << 24) - 1, (1 << 24) - 1), 2040 * ONE, np.r_[np.ones(50, int), np.zeros(20, int)]),
+        ("bottom", ((1 << 24) - 1, (1 << 24) - 1), 9 * ONE, np.r_[np.zeros(50, int), np.ones(20, int)]),
     ]
-    for name, kp, ki, gear, preset, decisions in cases:
+    for name, (kp_step, ki_step), preset, decisions in cases:
         print(f"comparing {name} over {decisions.size} cycles")
         (tmp_path / "decisions.txt").write_text("".join(f"{int(d)}\n" for d in decisions))
         bench = tmp_path / "bench.sv"
@@ -178,9 +230,10 @@ module bench;
   logic fine_end;
   logic decisions [0:{decisions.size - 1}];
   integer n;
-  loop_filter dut (.ref_clk(ref_clk), .rst_n(rst_n), .early(early), .kp(24'd{kp}), .ki(24'd{ki}),
-    .gear(1'b{gear}), .preset_load(preset_load), .preset_coarse(5'd13), .preset_integral(27'd{preset}),
-    .coarse(coarse), .fine(fine), .fine_end(fine_end));
+  logic [26:0] integral;
+  loop_filter dut (.ref_clk(ref_clk), .rst_n(rst_n), .early(early), .kp_step(24'd{kp_step}),
+    .ki_step(24'd{ki_step}), .preset_load(preset_load), .preset_coarse(5'd13), .preset_integral(27'd{preset}),
+    .coarse(coarse), .fine(fine), .fine_end(fine_end), .integral(integral));
   always #4 ref_clk = ~ref_clk;
   initial begin
     $readmemb("{tmp_path / 'decisions.txt'}", decisions);
@@ -190,7 +243,7 @@ module bench;
       @(posedge ref_clk);
       #1 preset_load = 0;
       early = decisions[n];
-      $display("%0d %0d", fine, dut.integral);
+      $display("%0d %0d", fine, integral);
     end
     $finish;
   end
@@ -206,8 +259,7 @@ endmodule
         assert logic.shape == (decisions.size, 2)
 
         # The logic's first update takes the reset value of its capture flop, a late decision
-        fine, integral = model.run_filter(decisions, model.LoopSettings(kp, ki, acquisition=bool(gear)),
-                                          preset, previous_decision=0)
+        fine, integral = model.run_filter(decisions, model.LoopSettings(kp_step, ki_step), preset, previous_decision=0)
         mismatch = np.flatnonzero((logic[:, 0] != fine) | (logic[:, 1] != integral))
         assert mismatch.size == 0, f"{name}: first mismatch at cycle {mismatch[0]}"
 
@@ -308,3 +360,117 @@ def test_model_error_bad_input():
     for model_record, transistor_record, options in cases:
         with pytest.raises(ValueError):
             model.model_error_pct(model_record, transistor_record, **options)
+
+
+# Acquisition gear and pull-in
+
+def test_gear_ratio(band):
+    _, integral, table = band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    settings = model.LoopSettings(kp, ki, sigma=0.35e-12)
+    chosen = model.gear_ratio(settings, table, integral, seeds=(1,), cycles=1 << 17)
+    print(f"gear {settings.gear_kp}/8, {settings.gear_ki}/8: tracking {chosen.tracking_hz / 1e6:.2f} MHz, "
+          f"acquisition {chosen.acquisition_hz / 1e6:.2f} MHz {chosen.acquisition_peaking_db:.2f} dB, "
+          f"ratio {chosen.ratio:.2f}")
+    assert 3.6 < chosen.ratio < 4.4
+    assert chosen.acquisition_peaking_db < 1.0
+
+    # The old gear of Kp x 4 and Ki x 16 gives about six times
+    old = model.gear_ratio(replace(settings, gear_kp=32, gear_ki=128), table, integral, seeds=(1,), cycles=1 << 17)
+    print(f"Kp x 4, Ki x 16: ratio {old.ratio:.2f}, peaking {old.acquisition_peaking_db:.2f} dB")
+    assert 5.3 < old.ratio < 6.7
+    assert old.acquisition_peaking_db > 1.5
+
+
+def test_gear_factor_format():
+    settings = model.LoopSettings(1000, 100, acquisition=True, gear_kp=22, gear_ki=40)
+    assert settings.steps() == (2750, 500)
+    assert model.LoopSettings(7, 3, acquisition=True, gear_kp=9, gear_ki=9).steps() == (7, 3)
+    for factors in ((256, 40), (22, -1), (2.5, 40)):
+        with pytest.raises(ValueError):
+            model.LoopSettings(1000, 100, acquisition=True, gear_kp=factors[0], gear_ki=factors[1]).steps()
+
+
+def _pull_in_run(table, integral, residual_hz, phase, seed, pull_in=model.PullIn()):
+    kf = model.fine_gain(table, integral)
+    kp, ki = model.gains(kf)
+    settings = model.LoopSettings(kp, ki, acquisition=True, sigma=0.35e-12, seed=seed)
+    shift = int(round(residual_hz / 4.0e9 / kf * ONE))
+    return model.simulate(settings, table, 6000, integral - shift, phase_error=phase, pull_in=pull_in)
+
+
+def test_pull_in_absorbs_residual(band):
+    _, integral, table = band
+    period = 1 / model.REFERENCE_HZ
+    stages = len(model.PullIn().shifts)
+    rng = np.random.default_rng(5)
+    for number, phase in enumerate(rng.uniform(-0.49, 0.49, 8) * period):
+        residual = 1e6 if number % 2 else -1e6
+        record = _pull_in_run(table, integral, residual, phase, seed=number)
+        slips = np.count_nonzero(np.diff(np.round(record.phase_error / period)))
+        gear = np.flatnonzero(record.stage == stages)
+        assert gear.size, f"phase {phase * 1e9:.2f} ns never reached the gear"
+        decisions = record.decision[gear[0]:]
+        longest = np.diff(np.r_[-1, np.flatnonzero(np.diff(decisions)), decisions.size - 1]).max()
+        print(f"{residual / 1e6:+.0f} MHz from {phase * 1e9:+.2f} ns: gear after {gear[0] * period * 1e6:.1f} us, "
+              f"{slips} slips, longest run after {longest}")
+        assert slips == 0
+        assert gear[0] * period < 14e-6
+        assert longest < 64
+        assert np.all(np.diff(record.stage) >= 0)
+
+
+def test_pull_in_steps_on_alternation(band):
+    _, integral, table = band
+
+    # Held far from lock, no stage ends before its time limit
+    schedule = model.PullIn(stage_limit=300)
+    kf = model.fine_gain(table, integral)
+    settings = model.LoopSettings(0, 0, acquisition=True)
+    record = model.simulate(settings, table, 2000, integral, phase_error=1e-12,
+                            reference_phase=np.arange(2000) * 0.3e-12, pull_in=schedule)
+    starts = np.flatnonzero(np.diff(record.stage)) + 1
+    print(f"stage starts with the loop open and the phase walking: {starts.tolist()}")
+    assert np.array_equal(starts, 300 * np.arange(1, len(schedule.shifts) + 1))
+
+    # Alternating decisions end every stage after its window
+    kp, ki = model.gains(kf)
+    record = model.simulate(replace(settings, kp=kp, ki=ki), table, 2000, integral, pull_in=model.PullIn())
+    starts = np.flatnonzero(np.diff(record.stage)) + 1
+    print(f"stage starts from lock: {starts.tolist()}")
+    assert starts.size == len(model.PullIn().shifts)
+    assert np.all(np.diff(np.r_[0, starts]) >= 64)
+    assert starts[-1] < 64 * 12
+
+    with pytest.raises(ValueError):
+        model.simulate(settings, table, 10, integral, pull_in=model.PullIn(window=0))
+
+
+# Calibrated loop
+
+def test_calibrated_gains(band):
+    _, integral, table = band
+    kp, ki, kf = model.calibrated_gains(table)
+    exact_kp, exact_ki = model.gains(model.fine_gain(table, integral))
+    print(f"calibration: kf {kf} counts, kp {kp} (exact {exact_kp}), ki {ki} (exact {exact_ki})")
+    assert kf == model.calibration_count(table, 512) - model.calibration_count(table, 1536)
+    assert 40 < kf < 70
+    assert kp == pytest.approx(exact_kp, rel=0.06) and ki == pytest.approx(exact_ki, rel=0.06)
+
+    # A fine bank twice as strong halves both gains
+    steep = table[1024] + 2 * (table - table[1024])
+    kp2, ki2, kf2 = model.calibrated_gains(steep)
+    assert kf2 == pytest.approx(2 * kf, abs=1)
+    assert kp2 == pytest.approx(kp / 2, rel=0.03) and ki2 == pytest.approx(ki / 2, rel=0.03)
+
+    with pytest.raises(ValueError):
+        model.calibrated_gains(table[::-1])
+
+
+def test_calibrated_transfer(band):
+    _, integral, table = band
+    figures = model.calibrated_transfer(table, model.REFERENCE_HZ, 0.35e-12, seeds=(1,), cycles=1 << 16)
+    print(f"calibrated loop: tracking {figures.tracking_hz / 1e6:.2f} MHz {figures.tracking_peaking_db:.2f} dB, "
+          f"ratio {figures.ratio:.2f}")
+    assert 1.6e6 < figures.tracking_hz < 2.4e6
+    assert figures.tracking_peaking_db < 1.0
