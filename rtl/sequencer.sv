@@ -132,6 +132,7 @@ module sequencer #(
   logic        first_update;
   logic [8:0]  dwell;
   logic        entered;
+  logic        relock;
   logic        manual_locked;
   logic        filter_owned;
 
@@ -207,7 +208,9 @@ module sequencer #(
   // The filter follows the sequencer until pull-in starts, then runs on its own.
   assign filter_owned    = current == PULL_IN || current == ACQUIRE || current == LOCK_DETECT
                            || current == TRACK || current == MANUAL;
-  assign preset_load     = !filter_owned || (current == PULL_IN && !entered);
+  // A relock after a run loss keeps the integral and goes through pull-in again, because the
+  // acquisition gear alone circles around lock for hundreds of microseconds.
+  assign preset_load     = !filter_owned || (current == PULL_IN && !entered && !relock);
   assign preset_coarse   = coarse_code;
   assign preset_integral = {fine_code, 16'd0};
 
@@ -225,6 +228,7 @@ module sequencer #(
     if (!rst_n) begin
       current           <= IDLE;
       entered           <= 1'b0;
+      relock            <= 1'b0;
       first_update      <= 1'b0;
       quiet             <= '0;
       dwell_pullin      <= '0;
@@ -439,6 +443,7 @@ module sequencer #(
                     current_next = PULL_IN;
                     stage_next   = '0;
                     entered      <= 1'b0;
+                    relock       <= 1'b0;
                     gains_write  <= 1'b1;
                     preset_fine  <= sum_negative ? 11'd1024 - quotient[10:0]
                                                  : 11'd1024 + quotient[10:0];
@@ -489,7 +494,12 @@ module sequencer #(
               gate_long    <= 1'b0;
               wait_left    <= COARSE_WAIT;
             end else if (run_loss) begin
-              dwell <= '0;
+              current_next = PULL_IN;
+              stage_next   = '0;
+              entered      <= 1'b0;
+              relock       <= 1'b1;
+              quiet        <= '0;
+              dwell_pullin <= '0;
             end else if (dwell == 9'(ACQUIRE_CYCLES - 1)) begin
               current_next = LOCK_DETECT;
               entered      <= 1'b0;
@@ -509,9 +519,12 @@ module sequencer #(
               wait_left    <= COARSE_WAIT;
               loss_event   <= current == TRACK;
             end else if (run_loss) begin
-              current_next = ACQUIRE;
+              current_next = PULL_IN;
+              stage_next   = '0;
               entered      <= 1'b0;
-              dwell        <= '0;
+              relock       <= 1'b1;
+              quiet        <= '0;
+              dwell_pullin <= '0;
               loss_event   <= current == TRACK;
             end else if (current == LOCK_DETECT && lock_met) begin
               current_next = TRACK;
