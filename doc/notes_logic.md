@@ -90,12 +90,12 @@ The lock detector runs in ACQUIRE, LOCK_DETECT, TRACK and MANUAL. Its 256-cycle 
 | Rule | Limit |
 |---|---|
 | Lock, over one 256-cycle window | 103 to 153 early decisions, no run longer than 16, and the latest 512-cycle count taken since the detector was enabled within 2 of 4096 |
-| Run loss in ACQUIRE | a run longer than 64, restarts the acquisition dwell |
-| Run loss in LOCK_DETECT and TRACK | a run longer than 512, returns to ACQUIRE |
+| Run loss in ACQUIRE | a run longer than 64, returns to PULL_IN stage 0 with the integral kept |
+| Run loss in LOCK_DETECT and TRACK | a run longer than 512, returns to PULL_IN stage 0 with the integral kept |
 | Count loss | a 512-cycle count more than 5 from 4096 (a quarter coarse step is 5.6 counts), returns to BAND_SEARCH |
 | Fine end | fine_end for 64 cycles in a row from PULL_IN on, returns to BAND_SEARCH |
 
-Only TRACK asserts locked (and MANUAL once the rule is met), so any band change deasserts it. Every loss from TRACK adds one to the losses register.
+A relock after a run loss goes through the pull-in stages again because the acquisition gear alone circles around lock for hundreds of microseconds from a phase error of nanoseconds (doc/failures/logic_relock_after_run_loss.md). Only TRACK asserts locked (and MANUAL once the rule is met), so any band change deasserts it. Every loss from TRACK adds one to the losses register.
 
 ## Registers
 

@@ -83,17 +83,17 @@ The plant also models the oscillator's start after osc_pd falls (100 ns, assumed
 
 A false lock is locked asserted while the tank's mean frequency over 256 cycles is more than 2 counts (490 ppm) off, or held for more than two count gates after the tank has gone off.
 
-| Run (typical plant, the logic as of this run) | Result |
+| Run (typical plant, `python3 benches/logic.py`, 2026-12-20) | Result |
 |---|---|
 | Cold starts (9 cases) | lock after 30.8 to 34.7 us |
 | R4 temperature ramp | fine 986 to 440, no lock drop |
 | R5 counts | within 0.7 of the exact value |
-| F7_cycle_slip | relock not reached within 60 us |
-| F7_frequency_step | relock after 213 us |
-| failed, unknown_outputs | 2, 0 |
-| Wall time | 184 s at one core |
+| F7_cycle_slip | one period slipped, relock after 22.6 us |
+| F7_frequency_step | relock after 13.6 us, no period slipped |
+| failed, unknown_outputs | 0, 0 |
+| Wall time | 168 s at one core |
 
-The model agrees with the two misses. After a loss the acquisition gear alone needs 224 us (1 MHz step) or 274 us (5 ns step) to meet the model's lock rule, while the pull-in stages need 2.1 and 4.2 us.
+Before the logic went back through pull-in after a run loss, the two F7 cases failed (no relock within 60 us, and 213 us). The model agrees: after a loss the acquisition gear alone needs 224 us (1 MHz step) or 274 us (5 ns step) to meet the model's lock rule, while the pull-in stages need 2.1 and 4.2 us.
 
 ## Calibrated loop
 
