@@ -72,3 +72,68 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Blocks cold start
      - The integral path runs during alignment, both gains are stepped down until the frequency error is within the acquisition Kp, and the 64-decision loss test is enabled only after that.
      - Pending with the sequencer. The model's cold start must show it.
+   * - F1
+     - The transistor run's held twin saw the reference at another phase. Of its 3.3 ps correction at tt, 2.9 ps was the detector's kickback on fb, so the sign test would pass a reversed loop.
+     - Lock on transistors not shown, model agreement meaningless
+     - Two closed transistor runs start from the same state in lock and differ only in a reference step of +20 or -20 ps at the same edge. Half the difference of their tank crossings is the loop's response, and the model is compared on that trace.
+     - @F1@
+   * - F2
+     - The fine bank's units shared one inner node biased through about 21 kOhm, so 3 to 4.5 % of every fine step arrived over 0.25 us.
+     - A doublet inside the loop that the model lacks
+     - @F2@
+     - @F2T@
+   * - F3
+     - The coarse switches settled in 100 to 800 ns through static 99 kOhm pull-ups, so a band-search compare could count the wrong band.
+     - Band search counts the wrong band
+     - @F3@
+     - @F3T@
+   * - F4
+     - The tuning bench loaded the tank with a stale replica of iqdiv's input, about 17 fF a side and a loss short.
+     - Every tuning row on the wrong load
+     - @F4@
+     - @F4T@
+   * - F5
+     - At slow the coarse switch's Q is about 21 and the tank swings 0.10 to 0.14 V a side, with no row holding a margin.
+     - No margin held on swing
+     - @F5@
+     - @F5T@
+   * - F6
+     - outbuf's tail saw Vce up to 1.44 V at fast, above the 1.4 V rating, and shares vbn with the oscillator.
+     - Reliability
+     - @F6@
+     - @F6T@
+   * - F7
+     - The model's detector never wrapped, so after a 1 MHz step it pulled in where the circuit slips cycles.
+     - False pull-in in the cold-start row
+     - @F7@
+     - @F7T@
+   * - F8
+     - Kp x 4 and Ki x 16 give about six times the tracking bandwidth with 2 dB of peaking, because of the loop's latency.
+     - The acquisition gear misses its ratio
+     - @F8@
+     - @F8T@
+   * - F9
+     - The lock rule could not fail once a 20 ps step settled, and the count check passed any working divider.
+     - Lock rows cannot catch a bad loop
+     - The rule is 2 ppm on the mean fb period, 3 ps from the aperture measured at the run's own time step and runs of at most 16, over the last 64 cycles. The transistor runs start in lock.
+     - @F9T@
+   * - G1
+     - A gear at four times the bandwidth cannot absorb the preset's 1 MHz within the lock budget.
+     - Blocks lock_time
+     - @G1@
+     - @G1T@
+   * - G2
+     - A held twin drifts with the integer code it holds, up to 144 fs a cycle, which hides a correction of 0.1 to 0.3 ps.
+     - Lock and model agreement not shown
+     - The held twin is replaced by the pair of closed runs with opposite steps (F1).
+     - @F1@
+   * - G3
+     - Halving the time step for deterministic jitter moves the tank by 0.1 % and unlocks the run.
+     - dj_slow cannot converge
+     - Lock codes and the fitted oscillator are taken at the step of the run that uses them.
+     - Pending with the drawn divider, with dj_slow.
+   * - G4
+     - Settling every coarse transition and fine carry on the loaded oscillator costs about a day of CPU.
+     - CI time
+     - @G4@
+     - @G4T@

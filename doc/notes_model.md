@@ -85,8 +85,8 @@ A false lock is locked asserted while the tank's mean frequency over 256 cycles 
 
 | Run (typical plant, `python3 benches/logic.py`, 2026-12-20) | Result |
 |---|---|
-| Cold starts (9 cases) | lock after 30.8 to 34.7 us |
-| R4 temperature ramp | fine 986 to 440, no lock drop |
+| Cold starts (9 cases) | lock after 31.5 to 35.8 us |
+| R4 temperature ramp | fine 987 to 439, no lock drop |
 | R5 counts | within 0.7 of the exact value |
 | F7_cycle_slip | one period slipped, relock after 22.6 us |
 | F7_frequency_step | relock after 13.6 us, no period slipped |
