@@ -1,0 +1,621 @@
+#!/usr/bin/env python3
+"""Block bench and model fit"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "python"))
+
+from aegquadclock import edges, fit, model, noise, tuning  # noqa: E402
+from aegquadclock.rawfile import read_raw  # noqa: E402
+
+STEP = 5e-12
+DETECTOR_STEP = 2e-12
+BAND_STOP = 3e-9
+BAND_START = 1.5e-9
+TAIL_EDGE = 3e-9
+TAIL_STOP = 13e-9
+TAIL_WINDOW = 2e-9
+TAIL_BAND = 16
+TAIL_CODES = (512, 1536)
+FINE_CODES = [0, 256, 512, 768, 1023, 1024, 1280, 1536, 1792, 2047]
+COARSE_STEP_TIME = 20e-9
+COARSE_STOP = 4e-6
+COARSE_MAX_STEP = 1e-9
+KICKS = 24
+KICK_START = 6e-9
+KICK_SPACING = 2.5e-9
+KICK_WIDTH = 2e-12
+KICK_CHARGE = 2e-15
+NOISE_PHASES = 8
+REFERENCE_PERIOD = 8e-9
+REFERENCE_DELAY = 4e-9
+DETECTOR_CYCLES = 16
+DECISION_ALLOWED = 2e-9
+META_OFFSETS = [1e-12, 3e-13, 1e-13, 3e-14, 1e-14]
+REFERENCE_JITTER = 0.3e-12
+TARGET_HZ = 4.0e9
+CORES = 2
+CODE_PORTS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(11)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(f"blocks: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchError(f"{name} names a missing file {settings[name]}")
+    settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    settings["work"] = Path(settings["SIGNOFF_DIR"]).resolve()
+    settings["work"].mkdir(parents=True, exist_ok=True)
+    return settings
+
+
+# Deck pieces
+
+def head(settings, title, coil=False):
+    lines = [f"* aegquadclock {title} at {settings['SIGNOFF_CORNER']}",
+             f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
+    if coil:
+        lines.append(f".include {ROOT / 'spice' / 'coil.spice'}")
+    lines += [".options method=trap", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    return "\n".join(lines)
+
+
+def code_bits(coarse, fine):
+    word = {"c": coarse, "f": fine}
+    return {port: (word[port[0]] >> int(port[1:])) & 1 for port in CODE_PORTS}
+
+
+def code_sources(settings, coarse, fine, change=None):
+    """Code levels into the code buffers, optionally changed to another word with 50 ps edges."""
+    vdd = settings["vdd"]
+    start = code_bits(coarse, fine)
+    final = code_bits(*change[1:]) if change else start
+    lines = []
+    for port in CODE_PORTS:
+        if final[port] == start[port]:
+            lines.append(f"v{port} {port}_in 0 {start[port] * vdd:g}")
+        else:
+            moment = change[0]
+            lines.append(f"v{port} {port}_in 0 pwl(0 {start[port] * vdd:g} {moment:.6g} {start[port] * vdd:g} "
+                         f"{moment + 50e-12:.6g} {final[port] * vdd:g})")
+    return "\n".join(lines)
+
+
+def oscillator(pd="0", chain=False):
+    """The dco with its coil, code buffers and bias, loaded by iqdiv, div2, the dummy and both outbufs."""
+    lines = [
+        f"xbias {pd} vbn vcc vdd 0 bias",
+        "xcodes " + " ".join(f"{port}_in" for port in CODE_PORTS) + " " + " ".join(CODE_PORTS) + " vdd 0 codebuf",
+        "xdco tankp tankn " + " ".join(CODE_PORTS) + " vbn vcc vdd 0 dco",
+        "xcoil tankp tankn vcc coil",
+        "xiqdiv tankp tankn ip in qp qn vbn vcc 0 iqdiv",
+        "xbufi ip in clk_ip clk_in vbn vcc 0 outbuf",
+        "xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf",
+        "xdummy qp qn vbn vcc vdd 0 dummy",
+        "xdiv2 ip in d2p d2n vbn vcc 0 div2",
+        *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
+    ]
+    if chain:
+        lines += ["xc2c d2p d2n fbclk vbn vcc vdd 0 c2c", "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
+                  "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"]
+    else:
+        lines.append("xc2c d2p d2n fbclk vbn vcc vdd 0 c2c")
+    return "\n".join(lines)
+
+
+def start_kick():
+    return "ikick tankn tankp pwl(0 0 1p 0.05 21p 0.05 22p 0)"
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set filetype=binary", *lines,
+                      "rusage tranpoints", ".endc", ".end"])
+
+
+def code_alters(settings, coarse, fine):
+    return [f"alter v{port} dc={level * settings['vdd']:g}" for port, level in code_bits(coarse, fine).items()]
+
+
+def static_session(settings, title, codes, stop):
+    """One deck that runs a transient for each code from its own operating point."""
+    runs = []
+    for index, (coarse, fine) in enumerate(codes):
+        runs += code_alters(settings, coarse, fine)
+        runs += [f"tran 1p {stop:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {title}_{index:02d}.raw vd",
+                 f'echo "run {index} done"']
+    return "\n".join([head(settings, title, coil=True), code_sources(settings, 0, 0), oscillator(), start_kick(),
+                      control(runs)])
+
+
+def tail_deck(settings, coarse, fine, change, name):
+    return "\n".join([
+        head(settings, name, coil=True), code_sources(settings, coarse, fine, change), oscillator(), start_kick(),
+        control([f"tran 1p {TAIL_STOP:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {name}.raw vd"]),
+    ])
+
+
+def bank_deck(settings, name):
+    """MSB coarse change and the fine step together with the oscillator powered down, long enough
+    for the bias behind both banks to settle."""
+    saves = ["v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)", "v(xdco.fx)", "v(xdco.fy)"]
+    return "\n".join([
+        head(settings, name, coil=True),
+        code_sources(settings, 15, TAIL_CODES[0], (COARSE_STEP_TIME, 16, TAIL_CODES[1])),
+        oscillator(pd="vdd"),
+        control([f"tran 1p {COARSE_STOP:.6g} 0 {COARSE_MAX_STEP:g}", f"write {name}.raw {' '.join(saves)}"]),
+    ])
+
+
+def kick_times(period):
+    return [KICK_START + k * KICK_SPACING + k * period / KICKS for k in range(KICKS)]
+
+
+def kick_deck(settings, coarse, fine, period, charge, name):
+    """Small differential charge kicks spread over the cycle; a zero charge gives the reference run."""
+    current = charge / KICK_WIDTH
+    points = ["0 0"]
+    for moment in kick_times(period):
+        points += [f"{moment:.9g} 0", f"{moment + 0.2e-12:.9g} {current:.6g}",
+                   f"{moment + KICK_WIDTH:.9g} {current:.6g}", f"{moment + KICK_WIDTH + 0.2e-12:.9g} 0"]
+    stop = kick_times(period)[-1] + KICK_SPACING
+    saves = "vd v(ip) v(in) v(d2p) v(d2n) v(fbclk) v(fb) v(tankp) v(tankn)"
+    return "\n".join([
+        head(settings, name, coil=True), code_sources(settings, coarse, fine), oscillator(chain=True), start_kick(),
+        f"ipulse tankn tankp pwl({' '.join(points)})",
+        control([f"tran 1p {stop:.9g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {name}.raw {saves}"]),
+    ])
+
+
+def reference_source():
+    return "\n".join([
+        f"vref refsource 0 pulse(0 {{vdd}} {REFERENCE_DELAY:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g}"
+        f" {REFERENCE_PERIOD:.6g})",
+        "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
+    ])
+
+
+def detector_deck(settings, leads, name):
+    """refbuf and bbpd, fb from kit buffers with one lead on the reference source for each cycle."""
+    vdd = settings["vdd"]
+    points_fb, points_fbb = ["0 0"], [f"0 {vdd:g}"]
+    for cycle, lead in enumerate(leads):
+        rise = REFERENCE_DELAY + cycle * REFERENCE_PERIOD + lead - 30e-12
+        fall = rise + REFERENCE_PERIOD / 2
+        points_fb += [f"{rise:.12g} 0", f"{rise + 60e-12:.12g} {vdd:g}", f"{fall:.12g} {vdd:g}",
+                      f"{fall + 60e-12:.12g} 0"]
+        points_fbb += [f"{rise:.12g} {vdd:g}", f"{rise + 60e-12:.12g} 0", f"{fall:.12g} 0",
+                       f"{fall + 60e-12:.12g} {vdd:g}"]
+    stop = REFERENCE_DELAY + len(leads) * REFERENCE_PERIOD
+    return "\n".join([
+        head(settings, name), reference_source(),
+        "xrefbuf ref_in ref_clk vdd 0 refbuf",
+        f"vfb fbsource 0 pwl({' '.join(points_fb)})",
+        f"vfbb fbbsource 0 pwl({' '.join(points_fbb)})",
+        "xfbdrive fb fbsource vdd 0 sg13g2_buf_1",
+        "xfbbdrive fbb fbbsource vdd 0 sg13g2_buf_1",
+        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+        "xlogic early 0 cparasitic C=5f",
+        control([f"tran 1p {stop:.9g} 0 {DETECTOR_STEP:g}",
+                 f"write {name}.raw v(ref_in) v(ref_clk) v(fb) v(xbbpd.xd) v(xbbpd.xdb) v(early)"]),
+    ])
+
+
+# Running ngspice
+
+def run_ngspice(settings, name, text):
+    work = settings["work"]
+    (work / f"{name}.sp").write_text(text + "\n")
+    started = clock.time()
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log)
+    fatal = [line.strip() for line in log.splitlines()
+             if re.search(r"\berror\b|could not|not found|singular|too small|aborted", line, re.IGNORECASE)]
+    if done.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {name}: {'; '.join(fatal[:3]) or f'exit {done.returncode}'}")
+    points = re.findall(r"Transient timepoints\s*=\s*(\d+)", log)
+    progress(f"{name}: {clock.time() - started:.0f} s, {sum(int(count) for count in points)} time points")
+    return log
+
+
+def raw(settings, name):
+    path = settings["work"] / f"{name}.raw"
+    if not path.is_file():
+        raise BenchError(f"{name}.raw was not written")
+    return read_raw(path)
+
+
+def parallel(settings, jobs):
+    """Run (name, deck) pairs on the bench's cores and return their logs in order."""
+    with ThreadPoolExecutor(max_workers=CORES) as pool:
+        futures = [pool.submit(run_ngspice, settings, name, text) for name, text in jobs]
+        return [future.result() for future in futures]
+
+
+# Oscillator
+
+def measure_oscillator(settings):
+    band_codes = [(coarse, fit.MID) for coarse in range(32)]
+    fine_codes = [(TAIL_BAND, code) for code in FINE_CODES]
+    tail_static = [(TAIL_BAND, code) for code in TAIL_CODES]
+    jobs = [("bands", static_session(settings, "bands", band_codes, BAND_STOP)),
+            ("fine", static_session(settings, "fine", fine_codes, BAND_STOP)),
+            ("tail_static", static_session(settings, "tail_static", tail_static, TAIL_STOP)),
+            ("tail", tail_deck(settings, TAIL_BAND, TAIL_CODES[0], (TAIL_EDGE, TAIL_BAND, TAIL_CODES[1]), "tail")),
+            ("banks", bank_deck(settings, "banks"))]
+    parallel(settings, jobs)
+
+    # Band and fine frequencies
+    def frequency(name, start, stop):
+        data = raw(settings, name)
+        return fit.window_frequency(data["time"], data["vd"], start, stop)
+
+    bands = fit.band_frequencies([frequency(f"bands_{index:02d}", BAND_START, BAND_STOP) for index in range(32)])
+    fine = [frequency(f"fine_{index:02d}", BAND_START, BAND_STOP) for index in range(len(FINE_CODES))]
+    curve = fit.fine_curve(FINE_CODES, fine)
+
+    # Tail of the major carry, one reference cycle after it
+    after = (TAIL_EDGE + REFERENCE_PERIOD - TAIL_WINDOW / 2, TAIL_EDGE + REFERENCE_PERIOD + TAIL_WINDOW / 2)
+    before = frequency("tail_static_00", *after)
+    settled = frequency("tail_static_01", *after)
+    stepped = frequency("tail", *after)
+    tail = fit.tail_fraction(before, stepped, settled)
+
+    # Settling of the bias behind the banks
+    data = raw(settings, "banks")
+    coarse_tau = max(fit.settling_tau(data["time"], data[node], COARSE_STEP_TIME)
+                     for node in ("v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)"))
+    tail_tau = max(fit.settling_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fx)", "v(xdco.fy)"))
+    return {"bands": bands, "fine": np.array(fine), "curve": curve, "tail_fraction": tail, "tail_tau": tail_tau,
+            "tail_step_hz": before - settled, "coarse_tau": coarse_tau}
+
+
+
+# Impulse sensitivity and the divider chain
+
+def measure_kicks(settings, coarse, fine, frequency):
+    period = 1.0 / frequency
+    parallel(settings, [("kicked", kick_deck(settings, coarse, fine, period, KICK_CHARGE, "kicked")),
+                        ("unkicked", kick_deck(settings, coarse, fine, period, 0.0, "unkicked"))])
+    kicked, unkicked = raw(settings, "kicked"), raw(settings, "unkicked")
+    crossings = [tuning.crossings(data["time"], data["vd"], "rising") for data in (kicked, unkicked)]
+    phases, isf = noise.isf_from_kicks(kick_times(period), KICK_CHARGE, *crossings, period)
+
+    # Divider delays from the tank to fb, stage by stage
+    time, vdd = unkicked["time"], settings["vdd"]
+    start = KICK_START
+    tank = crossings[1][crossings[1] > start]
+    quadrature = edges.crossings(time, unkicked["v(ip)"], 0.0, "rising", negative=unkicked["v(in)"])
+    divided = edges.crossings(time, unkicked["v(d2p)"], 0.0, "rising", negative=unkicked["v(d2n)"])
+    converted = edges.crossings(time, unkicked["v(fbclk)"], vdd / 2, "rising")
+    feedback = edges.crossings(time, unkicked["v(fb)"], vdd / 2, "rising")
+    stages = [(tank, quadrature[quadrature > start]), (quadrature, divided[divided > start]),
+              (divided, converted[converted > start]), (converted, feedback[feedback > start])]
+    delays = [fit.stage_delay(inputs, outputs) for inputs, outputs in stages]
+
+    # Bias points and slews of one cycle
+    last = crossings[1][-3]
+    points = last + np.arange(NOISE_PHASES) * period / NOISE_PHASES
+    bias = [(float(np.interp(moment, time, unkicked["v(tankp)"])), float(np.interp(moment, time, unkicked["v(tankn)"])))
+            for moment in points]
+    window = time > start
+    slews = {
+        "div2": noise.slew_at(time[window], (unkicked["v(d2p)"] - unkicked["v(d2n)"])[window], 0.0),
+        "c2c": noise.slew_at(time[window], unkicked["v(fbclk)"][window], vdd / 2),
+        "div8": noise.slew_at(time[window], unkicked["v(fb)"][window], vdd / 2),
+    }
+    levels = {"div2": float(np.mean(unkicked["v(ip)"][window])),
+              "c2c": float(np.mean(unkicked["v(d2p)"][window]))}
+    swing = float(np.max(unkicked["vd"][window]) - np.min(unkicked["vd"][window])) / 2
+    return {"phases": phases, "isf": isf, "delays": delays, "bias": bias, "bias_phases": np.arange(NOISE_PHASES) / NOISE_PHASES,
+            "slews": slews, "levels": levels, "swing": swing, "period": period}
+
+
+# Detector
+
+def decisions(settings, data, count):
+    """Decision and decision time of each cycle, from the latch's own nodes after each ref_clk edge."""
+    vdd = settings["vdd"]
+    time = data["time"]
+    ref = edges.crossings(time, data["v(ref_clk)"], vdd / 2, "rising")
+    fb = edges.crossings(time, data["v(fb)"], vdd / 2, "rising")
+    if ref.size != count or fb.size != count:
+        raise BenchError(f"the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not {count} each")
+    difference = data["v(xbbpd.xd)"] - data["v(xbbpd.xdb)"]
+    leads, chosen, delays = fb - ref, [], []
+    for edge in ref:
+        inside = (time > edge) & (time < edge + REFERENCE_PERIOD / 2)
+        resolved = np.flatnonzero(inside & (np.abs(difference) > vdd / 2))
+        if resolved.size == 0:
+            raise BenchError(f"the detector did not decide after the ref_clk edge at {edge:.4g} s")
+        index = resolved[0]
+        # xd falls when fb is high at the edge, so a negative difference is an early decision
+        chosen.append(int(difference[index] < 0))
+        delays.append(float(time[index] - edge))
+    return leads, np.array(chosen), np.array(delays), ref
+
+
+def measure_detector(settings):
+    low, high = -300e-12, 300e-12
+    for round_index in range(4):
+        name = f"aperture_{round_index}"
+        leads = np.linspace(low, high, DETECTOR_CYCLES)
+        run_ngspice(settings, name, detector_deck(settings, leads, name))
+        measured, chosen, _, _ = decisions(settings, raw(settings, name), DETECTOR_CYCLES)
+        middle, gap = fit.flip_point(measured, chosen)
+        order = np.argsort(measured)
+        index = int(np.searchsorted(measured[order], middle))
+        low, high = leads[order][index - 1], leads[order][index]
+        progress(f"{name}: flip between {measured.min() * 1e12:.3f} and {measured.max() * 1e12:.3f} ps "
+                 f"narrowed to {gap * 1e15:.2f} fs")
+    aperture = middle
+    centre = (low + high) / 2
+
+    # Decision time against the input's distance from the flip point
+    name = "metastability"
+    shifts = np.concatenate([[+value, -value] for value in META_OFFSETS])
+    run_ngspice(settings, name, detector_deck(settings, centre + shifts, name))
+    measured, chosen, delays, ref = decisions(settings, raw(settings, name), shifts.size)
+    inputs = measured - aperture
+    wrong = np.flatnonzero(np.sign(inputs) == np.where(chosen == 1, 1, -1))
+    if wrong.size:
+        raise BenchError(f"the detector decided against its input at {inputs[wrong[0]] * 1e15:.1f} fs")
+    tau, intercept = fit.regeneration(inputs, delays)
+    data = raw(settings, name)
+    source_edges = edges.crossings(data["time"], data["v(ref_in)"], settings["vdd"] / 2, "rising")
+    return {"aperture": aperture, "tau": tau, "intercept": intercept,
+            "window": fit.metastable_window(tau, intercept, DECISION_ALLOWED),
+            "refbuf_delay": float(np.mean(ref - source_edges[:ref.size])),
+            "ref_slew": noise.slew_at(data["time"], data["v(ref_clk)"], settings["vdd"] / 2),
+            "fb_slew": noise.slew_at(data["time"], data["v(fb)"], settings["vdd"] / 2)}
+
+
+# Noise at the bias points
+
+def noise_session(settings, name, body, runs, output, source):
+    """Decks that hold a block at a bias point and write its noise spectrum for each point."""
+    lines = []
+    for index, alters in enumerate(runs):
+        lines += alters + [f"noise {output} {source} dec 20 1e4 2e10", "setplot previous",
+                           f"wrdata {name}_{index:02d}.txt onoise_spectrum inoise_spectrum"]
+    run_ngspice(settings, name, "\n".join([head(settings, name, coil=True), body, control(lines)]))
+    spectra = []
+    for index in range(len(runs)):
+        path = settings["work"] / f"{name}_{index:02d}.txt"
+        if not path.is_file():
+            raise BenchError(f"{path.name} was not written")
+        table = np.loadtxt(path)
+        if table.ndim != 2 or table.shape[1] < 4 or table.shape[0] < 100:
+            raise BenchError(f"{path.name} does not hold a noise spectrum")
+        spectra.append(table)
+    return spectra
+
+
+def measure_noise(settings, coarse, fine, kicks, detector):
+    vdd = settings["vdd"]
+
+    # Oscillator: the tank held at each bias point of the cycle, noise current into the tank
+    runs = [[f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}"] for positive, negative in kicks["bias"]]
+    body = "\n".join([code_sources(settings, coarse, fine), oscillator(),
+                      "vtp holdp 0 dc {vcc} ac 1", "vtn holdn 0 dc {vcc}",
+                      "vsensep holdp tankp 0", "vsensen holdn tankn 0",
+                      "hsensep sensep 0 vsensep 1", "hsensen sensen 0 vsensen 1"])
+    spectra = noise_session(settings, "oscillator_noise", body, runs, "v(sensep,sensen)", "vtp")
+    frequencies = spectra[0][:, 0]
+    # The output is the difference of the two pins' currents, twice the differential current
+    tank = np.array([table[:, 1] / 2 for table in spectra])
+
+    # refbuf at its threshold, loaded by bbpd
+    body = "\n".join(["vin ref_in 0 dc {vdd/2} ac 1", "xrefbuf ref_in ref_clk vdd 0 refbuf",
+                      "vfb fb 0 dc {vdd/2}", "vfbb fbb 0 dc {vdd/2}", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
+    threshold = ["dc vin 0 {vdd} 0.001", f"meas dc vth find v(ref_in) when v(ref_clk)={vdd / 2:g}",
+                 "alter vin dc = $&vth", "op"]
+    refbuf = noise_session(settings, "refbuf_noise", body, [threshold], "v(ref_clk)", "vin")[0]
+
+    # bbpd at the evaluation phase with equal inputs, referred to fb
+    body = "\n".join(["vclk ref_clk 0 dc {vdd}", "vfb fb 0 dc {vdd/2} ac 1", "vfbb fbb 0 dc {vdd/2}",
+                      "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
+    bbpd = noise_session(settings, "bbpd_noise", body, [["op"]], "v(xbbpd.xd,xbbpd.xdb)", "vfb")[0]
+
+    # Dividers, each stage with its input held at its crossing
+    body = "\n".join([
+        f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
+        "xbias 0 vbn vcc vdd 0 bias", "xdiv2 ip in d2p d2n vbn vcc 0 div2",
+        f"vdp cp 0 dc {kicks['levels']['c2c']:.6g} ac 1", f"vdn cn 0 dc {kicks['levels']['c2c']:.6g}",
+        "xc2c cp cn fbclk vbn vcc vdd 0 c2c", "xload2 d2p d2n fbload vbn vcc vdd 0 c2c",
+        "vclk clk 0 dc {vdd/2} ac 1", "xdiv8 clk fb fbb s0 s1 s2 s3 vdd 0 div8",
+        "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+        "xload8 fbclk fb8 fbb8 t0 t1 t2 t3 vdd 0 div8"])
+    dividers = {
+        "div2": noise_session(settings, "div2_noise", body, [["op"]], "v(d2p,d2n)", "vip")[0],
+        "c2c": noise_session(settings, "c2c_noise", body, [["op"]], "v(fbclk)", "vdp")[0],
+        "div8": noise_session(settings, "div8_noise", body, [["op"]], "v(fb)", "vclk")[0],
+    }
+    return {"frequencies": frequencies, "tank": tank, "refbuf": refbuf, "bbpd": bbpd, "dividers": dividers}
+
+
+def edge_spectrum(table, slew, frequencies, band_limit=None, column=1, scale=1.0):
+    """Timing PSD of sampled edges from a node's noise: in band as it is, the rest folded in white."""
+    source = table[:, 0]
+    density = (table[:, column] * scale / abs(slew)) ** 2
+    if band_limit is not None:
+        density = np.where(source <= band_limit, density, 0.0)
+    nyquist = model.REFERENCE_HZ / 2
+    above = source > nyquist
+    folded = np.trapezoid(density[above], source[above]) / nyquist
+    inside = np.exp(np.interp(np.log(frequencies), np.log(source), np.log(np.maximum(density, 1e-300))))
+    inside = np.where(frequencies <= nyquist, inside, 0.0)
+    return inside + folded, float(np.sqrt(np.trapezoid(density, source)))
+
+
+# Calibrated loop
+
+def lock_table(oscillator_fit):
+    tables = [band * oscillator_fit["curve"] for band in oscillator_fit["bands"]]
+    coarse, integral = model.lock_codes(TARGET_HZ, tables)
+    return coarse, integral, tables[coarse]
+
+
+def calibrated_settings(oscillator_fit, detector, sigma, acquisition=False):
+    kf = fit.fine_gain(oscillator_fit["curve"])
+    kp, ki = model.gains(kf)
+    return model.LoopSettings(kp=kp, ki=ki, acquisition=acquisition, sigma=sigma, offset=detector["aperture"])
+
+
+def transfer(settings, table, integral, frequencies):
+    tones, gain = model.jitter_transfer(settings, table, integral, frequencies_hz=frequencies)
+    return tones, gain
+
+
+def jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, table):
+    """Phase noise of I by source and its integral, an estimate from .noise and the kicks."""
+    grid = np.geomspace(noise.BAND[0], noise.BAND[1], 60)
+    reference_hz = model.REFERENCE_HZ
+
+    # Sources at the detector, each a sampled edge
+    fb_slew = detector["fb_slew"]
+    refbuf, refbuf_rms = edge_spectrum(spectra["refbuf"], detector["ref_slew"], grid)
+    bbpd, bbpd_rms = edge_spectrum(spectra["bbpd"], 2 * fb_slew, grid, band_limit=1 / (2 * detector["tau"]), column=3)
+    divider_parts = {name: edge_spectrum(spectra["dividers"][name], kicks["slews"][name], grid)
+                     for name in ("div2", "c2c", "div8")}
+    dividers = sum(part[0] for part in divider_parts.values())
+    dividers_rms = float(np.sqrt(sum(part[1] ** 2 for part in divider_parts.values())))
+    reference = np.full(grid.size, noise.white_spectrum(REFERENCE_JITTER, reference_hz))
+
+    # Free-running oscillator from its sensitivity and the noise at its bias points
+    oscillator_free = noise.oscillator_spectrum(grid, kicks["phases"], kicks["isf"], kicks["bias_phases"],
+                                                spectra["frequencies"], spectra["tank"], 1 / kicks["period"])
+    oscillator_cycle = noise.accumulated(grid, oscillator_free, 1 / reference_hz)
+
+    # Loop gain linearised at the detector's input jitter
+    sigma = float(np.sqrt(REFERENCE_JITTER ** 2 + refbuf_rms ** 2 + bbpd_rms ** 2 + dividers_rms ** 2
+                          + oscillator_cycle ** 2))
+    loop = calibrated_settings(oscillator_fit, detector, sigma)
+    tones, gain = transfer(loop, table, integral, grid)
+    closed = np.abs(gain) ** 2
+    error = np.abs(1 - gain) ** 2
+
+    # Bang-bang loop with the detector's sigma, on the model
+    record = model.simulate(loop, table, 1 << 18, integral, phase_error=detector["aperture"])
+    modelled = noise.sampled_spectrum(record.phase_error[1 << 14:], reference_hz, grid)
+    detector_side = (reference + refbuf + bbpd + dividers) * closed
+    quantisation = np.maximum(modelled - detector_side, 0.0)
+    sources = {"reference": reference * closed, "refbuf": refbuf * closed, "bbpd": bbpd * closed,
+               "dividers": dividers * closed, "oscillator": oscillator_free * error, "bang-bang": quantisation}
+    total = sum(sources.values())
+    return {"grid": grid, "sources": sources, "total": total, "sigma": sigma,
+            "rms": {name: noise.integrate(grid, density) for name, density in sources.items()},
+            "jitter": noise.integrate(grid, total), "edges": {"refbuf": refbuf_rms, "bbpd": bbpd_rms,
+                                                              "dividers": dividers_rms, "oscillator": oscillator_cycle},
+            "loop": loop}
+
+
+def write_phase_noise(settings, budget):
+    carrier = TARGET_HZ / 2
+    path = settings["work"] / "phase_noise.csv"
+    names = list(budget["sources"])
+    lines = ["# Phase noise of I in dBc/Hz at 2 GHz, an estimate from .noise and the impulse sensitivity "
+             f"(blocks bench, {settings['SIGNOFF_CORNER']}, schematic and model)",
+             "offset_hz," + ",".join(names) + ",total"]
+    for index, offset in enumerate(budget["grid"]):
+        values = [budget["sources"][name][index] for name in names] + [budget["total"][index]]
+        levels = [10 * np.log10(max((2 * np.pi * carrier) ** 2 * value / 2, 1e-30)) for value in values]
+        lines.append(f"{offset:.6g}," + ",".join(f"{level:.2f}" for level in levels))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main():
+    settings = environment()
+    started = clock.time()
+    figures = {}
+
+    progress("oscillator bands, fine curve, fine tail and bank settling")
+    oscillator_fit = measure_oscillator(settings)
+    coarse, integral, table = lock_table(oscillator_fit)
+    band = int(coarse)
+    progress(f"bands {oscillator_fit['bands'][0] / 1e9:.4f} to {oscillator_fit['bands'][-1] / 1e9:.4f} GHz, "
+             f"lock near band {band} fine {integral / model.ONE:.1f}")
+
+    progress("impulse sensitivity, divider delays and detector")
+    with ThreadPoolExecutor(max_workers=1) as side:
+        detector_job = side.submit(measure_detector, settings)
+        kicks = measure_kicks(settings, band, fit.MID, oscillator_fit["bands"][band])
+        detector = detector_job.result()
+    progress(f"detector flips with fb {detector['aperture'] * 1e12:.2f} ps after ref_clk, "
+             f"regeneration {detector['tau'] * 1e12:.1f} ps")
+
+    progress("noise at the bias points")
+    spectra = measure_noise(settings, band, fit.MID, kicks, detector)
+    budget = jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, table)
+    path = write_phase_noise(settings, budget)
+    progress(f"phase noise written to {path.name}")
+    print("blocks: integrated jitter of I by source, 10 kHz to 62.5 MHz (estimate from .noise and the "
+          "impulse sensitivity, schematic and model):", file=sys.stderr)
+    for name, value in budget["rms"].items():
+        print(f"blocks:   {name:<12} {value * 1e12:.3f} ps rms", file=sys.stderr)
+
+    progress("calibrated jitter transfer, tracking and acquisition gears")
+    tones = np.geomspace(0.1e6, 40e6, 36)
+    sigma = budget["sigma"]
+    tracking = model.bandwidth(*transfer(calibrated_settings(oscillator_fit, detector, sigma), table, integral, tones))
+    acquisition = model.bandwidth(*transfer(calibrated_settings(oscillator_fit, detector, sigma, acquisition=True),
+                                            table, integral, tones))
+
+    figures.update({
+        "band_low_ghz": oscillator_fit["bands"][-1] / 1e9,
+        "band_high_ghz": oscillator_fit["bands"][0] / 1e9,
+        "fine_gain_ppm": fit.fine_gain(oscillator_fit["curve"]) * 1e6,
+        "fine_tail_fraction": oscillator_fit["tail_fraction"],
+        "fine_tail_tau_ns": oscillator_fit["tail_tau"] * 1e9,
+        "coarse_settle_tau_ns": oscillator_fit["coarse_tau"] * 1e9,
+        "detector_offset_ps": detector["aperture"] * 1e12,
+        "regeneration_ps": detector["tau"] * 1e12,
+        "metastable_window_fs": detector["window"] * 1e15,
+        "refbuf_delay_ps": detector["refbuf_delay"] * 1e12,
+        "divider_delay_ps": sum(kicks["delays"]) * 1e12,
+        "detector_sigma_ps": sigma * 1e12,
+        "refbuf_jitter_ps": budget["edges"]["refbuf"] * 1e12,
+        "bbpd_jitter_ps": budget["edges"]["bbpd"] * 1e12,
+        "divider_jitter_ps": budget["edges"]["dividers"] * 1e12,
+        "jitter_rms_ps": budget["jitter"] * 1e12,
+        "bandwidth_mhz": tracking[0] / 1e6,
+        "peaking_db": tracking[1],
+        "acquisition_bandwidth_mhz": acquisition[0] / 1e6,
+        "gear_ratio": acquisition[0] / tracking[0],
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"{clock.time() - started:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"blocks: failed: {error}", file=sys.stderr)
+        sys.exit(1)
