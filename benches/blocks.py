@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
+os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "python"), os.environ.get("PYTHONPATH")]))
 
 from aegquadclock import edges, fit, model, noise, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
@@ -37,13 +38,17 @@ KICK_SPACING = 2.5e-9
 KICK_WIDTH = 2e-12
 KICK_CHARGE = 2e-15
 NOISE_PHASES = 8
+BIAS_NODES = ("v(tankp)", "v(tankn)", "v(xdco.bp)", "v(xdco.bn)")
 REFERENCE_PERIOD = 8e-9
 REFERENCE_DELAY = 4e-9
 DETECTOR_CYCLES = 16
+APERTURE_ROUNDS = 3
+WARM_UP_LEAD = 300e-12
 DECISION_ALLOWED = 2e-9
-META_OFFSETS = [1e-12, 3e-13, 1e-13, 3e-14, 1e-14]
+META_OFFSETS = [3e-12, 1e-12, 3e-13, 1e-13, 3e-14, 1e-14]
 REFERENCE_JITTER = 0.3e-12
 TARGET_HZ = 4.0e9
+COLD_STARTS = 20
 CORES = 2
 CODE_PORTS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(11)]
 
@@ -180,7 +185,7 @@ def kick_deck(settings, coarse, fine, period, charge, name):
         points += [f"{moment:.9g} 0", f"{moment + 0.2e-12:.9g} {current:.6g}",
                    f"{moment + KICK_WIDTH:.9g} {current:.6g}", f"{moment + KICK_WIDTH + 0.2e-12:.9g} 0"]
     stop = kick_times(period)[-1] + KICK_SPACING
-    saves = "vd v(ip) v(in) v(d2p) v(d2n) v(fbclk) v(fb) v(tankp) v(tankn)"
+    saves = "vd v(ip) v(in) v(d2p) v(d2n) v(fbclk) v(fb) v(tankp) v(tankn) v(xdco.bp) v(xdco.bn)"
     return "\n".join([
         head(settings, name, coil=True), code_sources(settings, coarse, fine), oscillator(chain=True), start_kick(),
         f"ipulse tankn tankp pwl({' '.join(points)})",
@@ -197,8 +202,12 @@ def reference_source():
 
 
 def detector_deck(settings, leads, name):
-    """refbuf and bbpd, fb from kit buffers with one lead on the reference source for each cycle."""
+    """refbuf and bbpd, fb from kit buffers with one lead on the reference source for each cycle.
+
+    A first cycle far from the flip point is added, because the buffers and the latch start
+    from the operating point and decide that cycle differently."""
     vdd = settings["vdd"]
+    leads = [WARM_UP_LEAD, *leads]
     points_fb, points_fbb = ["0 0"], [f"0 {vdd:g}"]
     for cycle, lead in enumerate(leads):
         rise = REFERENCE_DELAY + cycle * REFERENCE_PERIOD + lead - 30e-12
@@ -287,7 +296,7 @@ def measure_oscillator(settings):
     data = raw(settings, "banks")
     coarse_tau = max(fit.settling_tau(data["time"], data[node], COARSE_STEP_TIME)
                      for node in ("v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)"))
-    tail_tau = max(fit.settling_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fx)", "v(xdco.fy)"))
+    tail_tau = max(fit.recovery_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fx)", "v(xdco.fy)"))
     return {"bands": bands, "fine": np.array(fine), "curve": curve, "tail_fraction": tail, "tail_tau": tail_tau,
             "tail_step_hz": before - settled, "coarse_tau": coarse_tau}
 
@@ -295,18 +304,16 @@ def measure_oscillator(settings):
 
 # Impulse sensitivity and the divider chain
 
-def measure_kicks(settings, coarse, fine, frequency):
-    period = 1.0 / frequency
-    parallel(settings, [("kicked", kick_deck(settings, coarse, fine, period, KICK_CHARGE, "kicked")),
-                        ("unkicked", kick_deck(settings, coarse, fine, period, 0.0, "unkicked"))])
-    kicked, unkicked = raw(settings, "kicked"), raw(settings, "unkicked")
-    crossings = [tuning.crossings(data["time"], data["vd"], "rising") for data in (kicked, unkicked)]
-    phases, isf = noise.isf_from_kicks(kick_times(period), KICK_CHARGE, *crossings, period)
+def reference_run(settings, coarse, fine, period):
+    """The oscillator without kicks: divider delays, slews and the cycle's bias points."""
+    run_ngspice(settings, "unkicked", kick_deck(settings, coarse, fine, period, 0.0, "unkicked"))
+    unkicked = raw(settings, "unkicked")
+    time, vdd = unkicked["time"], settings["vdd"]
+    crossings = tuning.crossings(time, unkicked["vd"], "rising")
 
     # Divider delays from the tank to fb, stage by stage
-    time, vdd = unkicked["time"], settings["vdd"]
     start = KICK_START
-    tank = crossings[1][crossings[1] > start]
+    tank = crossings[crossings > start]
     quadrature = edges.crossings(time, unkicked["v(ip)"], 0.0, "rising", negative=unkicked["v(in)"])
     divided = edges.crossings(time, unkicked["v(d2p)"], 0.0, "rising", negative=unkicked["v(d2n)"])
     converted = edges.crossings(time, unkicked["v(fbclk)"], vdd / 2, "rising")
@@ -316,10 +323,8 @@ def measure_kicks(settings, coarse, fine, frequency):
     delays = [fit.stage_delay(inputs, outputs) for inputs, outputs in stages]
 
     # Bias points and slews of one cycle
-    last = crossings[1][-3]
-    points = last + np.arange(NOISE_PHASES) * period / NOISE_PHASES
-    bias = [(float(np.interp(moment, time, unkicked["v(tankp)"])), float(np.interp(moment, time, unkicked["v(tankn)"])))
-            for moment in points]
+    points = crossings[-3] + np.arange(NOISE_PHASES) * period / NOISE_PHASES
+    bias = [tuple(float(np.interp(moment, time, unkicked[node])) for node in BIAS_NODES) for moment in points]
     window = time > start
     slews = {
         "div2": noise.slew_at(time[window], (unkicked["v(d2p)"] - unkicked["v(d2n)"])[window], 0.0),
@@ -328,9 +333,20 @@ def measure_kicks(settings, coarse, fine, frequency):
     }
     levels = {"div2": float(np.mean(unkicked["v(ip)"][window])),
               "c2c": float(np.mean(unkicked["v(d2p)"][window]))}
-    swing = float(np.max(unkicked["vd"][window]) - np.min(unkicked["vd"][window])) / 2
-    return {"phases": phases, "isf": isf, "delays": delays, "bias": bias, "bias_phases": np.arange(NOISE_PHASES) / NOISE_PHASES,
-            "slews": slews, "levels": levels, "swing": swing, "period": period}
+    return {"crossings": crossings, "delays": delays, "bias": bias,
+            "bias_phases": np.arange(NOISE_PHASES) / NOISE_PHASES, "slews": slews, "levels": levels,
+            "period": period}
+
+
+def reference_and_noise(settings, coarse, fine, period):
+    reference = reference_run(settings, coarse, fine, period)
+    return reference, measure_noise(settings, coarse, fine, reference)
+
+
+def measure_kicks(settings, coarse, fine, period):
+    run_ngspice(settings, "kicked", kick_deck(settings, coarse, fine, period, KICK_CHARGE, "kicked"))
+    kicked = raw(settings, "kicked")
+    return tuning.crossings(kicked["time"], kicked["vd"], "rising")
 
 
 # Detector
@@ -341,8 +357,9 @@ def decisions(settings, data, count):
     time = data["time"]
     ref = edges.crossings(time, data["v(ref_clk)"], vdd / 2, "rising")
     fb = edges.crossings(time, data["v(fb)"], vdd / 2, "rising")
-    if ref.size != count or fb.size != count:
-        raise BenchError(f"the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not {count} each")
+    if ref.size != count + 1 or fb.size != count + 1:
+        raise BenchError(f"the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not {count + 1} each")
+    ref, fb = ref[1:], fb[1:]
     difference = data["v(xbbpd.xd)"] - data["v(xbbpd.xdb)"]
     leads, chosen, delays = fb - ref, [], []
     for edge in ref:
@@ -359,7 +376,7 @@ def decisions(settings, data, count):
 
 def measure_detector(settings):
     low, high = -300e-12, 300e-12
-    for round_index in range(4):
+    for round_index in range(APERTURE_ROUNDS):
         name = f"aperture_{round_index}"
         leads = np.linspace(low, high, DETECTOR_CYCLES)
         run_ngspice(settings, name, detector_deck(settings, leads, name))
@@ -370,7 +387,6 @@ def measure_detector(settings):
         low, high = leads[order][index - 1], leads[order][index]
         progress(f"{name}: flip between {measured.min() * 1e12:.3f} and {measured.max() * 1e12:.3f} ps "
                  f"narrowed to {gap * 1e15:.2f} fs")
-    aperture = middle
     centre = (low + high) / 2
 
     # Decision time against the input's distance from the flip point
@@ -378,17 +394,13 @@ def measure_detector(settings):
     shifts = np.concatenate([[+value, -value] for value in META_OFFSETS])
     run_ngspice(settings, name, detector_deck(settings, centre + shifts, name))
     measured, chosen, delays, ref = decisions(settings, raw(settings, name), shifts.size)
-    inputs = measured - aperture
-    wrong = np.flatnonzero(np.sign(inputs) == np.where(chosen == 1, 1, -1))
-    if wrong.size:
-        raise BenchError(f"the detector decided against its input at {inputs[wrong[0]] * 1e15:.1f} fs")
-    tau, intercept = fit.regeneration(inputs, delays)
+    aperture, tau, intercept = fit.flip_and_regeneration(measured, chosen, delays)
     data = raw(settings, name)
     source_edges = edges.crossings(data["time"], data["v(ref_in)"], settings["vdd"] / 2, "rising")
     return {"aperture": aperture, "tau": tau, "intercept": intercept,
             "window": fit.metastable_window(tau, intercept, DECISION_ALLOWED),
-            "refbuf_delay": float(np.mean(ref - source_edges[:ref.size])),
-            "ref_slew": noise.slew_at(data["time"], data["v(ref_clk)"], settings["vdd"] / 2),
+            "refbuf_delay": float(np.mean(ref - source_edges[1:ref.size + 1])),
+            "input_slew": noise.slew_at(data["time"], data["v(ref_in)"], settings["vdd"] / 2),
             "fb_slew": noise.slew_at(data["time"], data["v(fb)"], settings["vdd"] / 2)}
 
 
@@ -413,16 +425,38 @@ def noise_session(settings, name, body, runs, output, source):
     return spectra
 
 
-def measure_noise(settings, coarse, fine, kicks, detector):
+def measure_noise(settings, coarse, fine, kicks):
     vdd = settings["vdd"]
 
-    # Oscillator: the tank held at each bias point of the cycle, noise current into the tank
-    runs = [[f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}"] for positive, negative in kicks["bias"]]
-    body = "\n".join([code_sources(settings, coarse, fine), oscillator(),
-                      "vtp holdp 0 dc {vcc} ac 1", "vtn holdn 0 dc {vcc}",
-                      "vsensep holdp tankp 0", "vsensen holdn tankn 0",
-                      "hsensep sensep 0 vsensep 1", "hsensen sensen 0 vsensen 1"])
+    # Find the base currents that hold the pair's bases at each bias point of the cycle
+    held = "\n".join([code_sources(settings, coarse, fine), oscillator(),
+                       "vtp holdp 0 dc {vcc} ac 1", "vtn holdn 0 dc {vcc}",
+                       "vsensep holdp tankp 0", "vsensen holdn tankn 0",
+                       "hsensep sensep 0 vsensep 1", "hsensen sensen 0 vsensen 1"])
+    forced = []
+    for positive, negative, base_p, base_n in kicks["bias"]:
+        forced += [f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}", f"alter vbasep dc={base_p:.6g}",
+                   f"alter vbasen dc={base_n:.6g}", "op", "print i(vbasep) i(vbasen)"]
+    log = run_ngspice(settings, "oscillator_bias",
+                      "\n".join([head(settings, "oscillator_bias", coil=True), held,
+                                  "vbasep xdco.bp 0 dc 0", "vbasen xdco.bn 0 dc 0", control(forced)]))
+    currents = [float(value) for value in re.findall(r"^i\(vbase[pn]\)\s*=\s*(\S+)", log, re.MULTILINE)]
+    if len(currents) != 2 * len(kicks["bias"]):
+        raise BenchError(f"oscillator_bias printed {len(currents)} base currents, {2 * len(kicks['bias'])} expected")
+
+    # Hold the tank by sources and the bases by those currents, so that the base network keeps its noise
+    runs = []
+    for index, (positive, negative, _, _) in enumerate(kicks["bias"]):
+        runs.append([f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}",
+                     f"alter ibasep dc={currents[2 * index]:.6g}", f"alter ibasen dc={currents[2 * index + 1]:.6g}",
+                     "op", "print v(xdco.bp) v(xdco.bn)"])
+    body = "\n".join([held, "ibasep xdco.bp 0 dc 0", "ibasen xdco.bn 0 dc 0"])
     spectra = noise_session(settings, "oscillator_noise", body, runs, "v(sensep,sensen)", "vtp")
+    log = (settings["work"] / "oscillator_noise.log").read_text()
+    bases = [float(value) for value in re.findall(r"^v\(xdco\.b[pn]\)\s*=\s*(\S+)", log, re.MULTILINE)]
+    wanted = [value for point in kicks["bias"] for value in point[2:]]
+    if len(bases) != len(wanted) or np.max(np.abs(np.array(bases) - wanted)) > 5e-3:
+        raise BenchError("the base currents did not hold the bases at their bias points")
     frequencies = spectra[0][:, 0]
     # The output is the difference of the two pins' currents, twice the differential current
     tank = np.array([table[:, 1] / 2 for table in spectra])
@@ -430,7 +464,7 @@ def measure_noise(settings, coarse, fine, kicks, detector):
     # refbuf at its threshold, loaded by bbpd
     body = "\n".join(["vin ref_in 0 dc {vdd/2} ac 1", "xrefbuf ref_in ref_clk vdd 0 refbuf",
                       "vfb fb 0 dc {vdd/2}", "vfbb fbb 0 dc {vdd/2}", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
-    threshold = ["dc vin 0 {vdd} 0.001", f"meas dc vth find v(ref_in) when v(ref_clk)={vdd / 2:g}",
+    threshold = [f"dc vin 0 {vdd:g} 0.001", f"meas dc vth find v(ref_in) when v(ref_clk)={vdd / 2:g}",
                  "alter vin dc = $&vth", "op"]
     refbuf = noise_session(settings, "refbuf_noise", body, [threshold], "v(ref_clk)", "vin")[0]
 
@@ -478,10 +512,9 @@ def lock_table(oscillator_fit):
     return coarse, integral, tables[coarse]
 
 
-def calibrated_settings(oscillator_fit, detector, sigma, acquisition=False):
-    kf = fit.fine_gain(oscillator_fit["curve"])
-    kp, ki = model.gains(kf)
-    return model.LoopSettings(kp=kp, ki=ki, acquisition=acquisition, sigma=sigma, offset=detector["aperture"])
+def calibrated_settings(table, detector, sigma):
+    kp, ki, _ = model.calibrated_gains(table, model.REFERENCE_HZ)
+    return model.LoopSettings(kp=kp, ki=ki, sigma=sigma, offset=detector["aperture"])
 
 
 def transfer(settings, table, integral, frequencies):
@@ -496,7 +529,10 @@ def jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, ta
 
     # Sources at the detector, each a sampled edge
     fb_slew = detector["fb_slew"]
-    refbuf, refbuf_rms = edge_spectrum(spectra["refbuf"], detector["ref_slew"], grid)
+    # Refer refbuf to its input, because its output edge is slew-limited far below its gain at threshold
+    buffer = spectra["refbuf"]
+    refbuf_band = noise.gain_bandwidth(buffer[:, 0], buffer[:, 1], buffer[:, 3])
+    refbuf, refbuf_rms = edge_spectrum(buffer, detector["input_slew"], grid, band_limit=refbuf_band, column=3)
     bbpd, bbpd_rms = edge_spectrum(spectra["bbpd"], 2 * fb_slew, grid, band_limit=1 / (2 * detector["tau"]), column=3)
     divider_parts = {name: edge_spectrum(spectra["dividers"][name], kicks["slews"][name], grid)
                      for name in ("div2", "c2c", "div8")}
@@ -512,10 +548,10 @@ def jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, ta
     # Loop gain linearised at the detector's input jitter
     sigma = float(np.sqrt(REFERENCE_JITTER ** 2 + refbuf_rms ** 2 + bbpd_rms ** 2 + dividers_rms ** 2
                           + oscillator_cycle ** 2))
-    loop = calibrated_settings(oscillator_fit, detector, sigma)
-    tones, gain = transfer(loop, table, integral, grid)
-    closed = np.abs(gain) ** 2
-    error = np.abs(1 - gain) ** 2
+    loop = calibrated_settings(table, detector, sigma)
+    tones, gain = transfer(loop, table, integral, np.geomspace(grid[0], 0.45 * reference_hz, 28))
+    closed = np.interp(np.log(grid), np.log(tones), np.abs(gain) ** 2)
+    error = np.interp(np.log(grid), np.log(tones), np.abs(1 - gain) ** 2)
 
     # Bang-bang loop with the detector's sigma, on the model
     record = model.simulate(loop, table, 1 << 18, integral, phase_error=detector["aperture"])
@@ -547,6 +583,41 @@ def write_phase_noise(settings, budget):
     return path
 
 
+
+# Cold start with the logic in Icarus
+
+def corner_fit(oscillator_fit, detector, kicks, sigma):
+    from aegquadclock import plant
+
+    return plant.CornerFit(
+        bands_hz=oscillator_fit["bands"], fine_curve=oscillator_fit["curve"],
+        fine_tail_fraction=oscillator_fit["tail_fraction"], fine_tail_tau_s=oscillator_fit["tail_tau"],
+        coarse_settle_tau_s=oscillator_fit["coarse_tau"], detector_offset_s=detector["aperture"],
+        detector_sigma_s=sigma, metastable_window_s=detector["window"],
+        divider_delay_s=float(sum(kicks["delays"])), reference_hz=model.REFERENCE_HZ)
+
+
+def cold_starts(settings, fit_for_model):
+    from aegquadclock import plant
+
+    seeds = list(range(1, COLD_STARTS + 1))
+
+    # Send the simulator's output to stderr, so that stdout carries figures alone
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        times = plant.cold_start(fit_for_model, seeds, ROOT / "rtl", build_dir=settings["work"] / "cold_start")
+    finally:
+        sys.stdout.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
+    if len(times) != len(seeds):
+        raise BenchError(f"{len(times)} cold starts came back from {len(seeds)}")
+    for seed, lock_us in zip(seeds, times):
+        progress(f"cold start {seed}: " + ("no lock within the run" if lock_us is None else f"lock after {lock_us:.1f} us"))
+    return times
+
 def main():
     settings = environment()
     started = clock.time()
@@ -559,16 +630,20 @@ def main():
     progress(f"bands {oscillator_fit['bands'][0] / 1e9:.4f} to {oscillator_fit['bands'][-1] / 1e9:.4f} GHz, "
              f"lock near band {band} fine {integral / model.ONE:.1f}")
 
-    progress("impulse sensitivity, divider delays and detector")
+    # Run the reference oscillator and its noise beside the kicked run and the detector
+    progress("impulse sensitivity, divider delays, detector and noise at the bias points")
+    period = 1.0 / oscillator_fit["bands"][band]
     with ThreadPoolExecutor(max_workers=1) as side:
-        detector_job = side.submit(measure_detector, settings)
-        kicks = measure_kicks(settings, band, fit.MID, oscillator_fit["bands"][band])
-        detector = detector_job.result()
+        reference_job = side.submit(reference_and_noise, settings, band, fit.MID, period)
+        kicked = measure_kicks(settings, band, fit.MID, period)
+        detector = measure_detector(settings)
+        kicks, spectra = reference_job.result()
+    kicks["phases"], kicks["isf"] = noise.isf_from_kicks(kick_times(period), KICK_CHARGE, kicked,
+                                                         kicks["crossings"], period)
     progress(f"detector flips with fb {detector['aperture'] * 1e12:.2f} ps after ref_clk, "
              f"regeneration {detector['tau'] * 1e12:.1f} ps")
-
-    progress("noise at the bias points")
-    spectra = measure_noise(settings, band, fit.MID, kicks, detector)
+    progress("sensitivity over the cycle (ps per fC): "
+             + " ".join(f"{value * 1e-3:.3f}" for value in kicks["isf"]))
     budget = jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, table)
     path = write_phase_noise(settings, budget)
     progress(f"phase noise written to {path.name}")
@@ -578,16 +653,28 @@ def main():
         print(f"blocks:   {name:<12} {value * 1e12:.3f} ps rms", file=sys.stderr)
 
     progress("calibrated jitter transfer, tracking and acquisition gears")
-    tones = np.geomspace(0.1e6, 40e6, 36)
     sigma = budget["sigma"]
-    tracking = model.bandwidth(*transfer(calibrated_settings(oscillator_fit, detector, sigma), table, integral, tones))
-    acquisition = model.bandwidth(*transfer(calibrated_settings(oscillator_fit, detector, sigma, acquisition=True),
-                                            table, integral, tones))
+    gears = model.calibrated_transfer(table, model.REFERENCE_HZ, sigma, offset=detector["aperture"], integral=integral)
+
+    progress("cold start of the logic in Icarus around the fitted model")
+    fit_for_model = corner_fit(oscillator_fit, detector, kicks, sigma)
+    times = cold_starts(settings, fit_for_model)
+    failed = sum(lock_us is None for lock_us in times)
+    if failed:
+        from aegquadclock import plant
+
+        # A start that never locks counts as the run's own length, so the figure is a lower bound
+        progress(f"{failed} of {len(times)} cold starts never locked; lock_time_us is a lower bound")
+        times = [plant.COLD_START_LIMIT_S * 1e6 if lock_us is None else lock_us for lock_us in times]
+    figures["lock_time_us"] = max(times)
+    figures["cold_start_failures"] = failed
 
     figures.update({
         "band_low_ghz": oscillator_fit["bands"][-1] / 1e9,
         "band_high_ghz": oscillator_fit["bands"][0] / 1e9,
         "fine_gain_ppm": fit.fine_gain(oscillator_fit["curve"]) * 1e6,
+        "kp": budget["loop"].kp,
+        "ki": budget["loop"].ki,
         "fine_tail_fraction": oscillator_fit["tail_fraction"],
         "fine_tail_tau_ns": oscillator_fit["tail_tau"] * 1e9,
         "coarse_settle_tau_ns": oscillator_fit["coarse_tau"] * 1e9,
@@ -601,10 +688,11 @@ def main():
         "bbpd_jitter_ps": budget["edges"]["bbpd"] * 1e12,
         "divider_jitter_ps": budget["edges"]["dividers"] * 1e12,
         "jitter_rms_ps": budget["jitter"] * 1e12,
-        "bandwidth_mhz": tracking[0] / 1e6,
-        "peaking_db": tracking[1],
-        "acquisition_bandwidth_mhz": acquisition[0] / 1e6,
-        "gear_ratio": acquisition[0] / tracking[0],
+        "bandwidth_mhz": gears.tracking_hz / 1e6,
+        "peaking_db": gears.tracking_peaking_db,
+        "acquisition_bandwidth_mhz": gears.acquisition_hz / 1e6,
+        "acquisition_peaking_db": gears.acquisition_peaking_db,
+        "gear_ratio": gears.ratio,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

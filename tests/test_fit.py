@@ -122,6 +122,21 @@ def test_settling_tau_refuses_a_record_that_ends_early_or_a_flat_one():
         fit.settling_tau(time, np.ones_like(time), 0.0)
 
 
+
+def test_recovery_tau_of_a_kicked_node():
+    time = np.linspace(0, 4e-6, 40001)
+    start = 20e-9
+    value = np.where(time < start, 0.78, 0.78 - 0.04 * np.exp(-(time - start) / 250e-9))
+    assert fit.recovery_tau(time, value, start) == pytest.approx(250e-9, rel=2e-3)
+    upward = 1.56 - value
+    assert fit.recovery_tau(time, upward, start) == pytest.approx(250e-9, rel=2e-3)
+    slower = np.where(time < start, 0.78, 0.78 - 0.04 * np.exp(-(time - start) / 500e-9))
+    assert fit.recovery_tau(time, slower, start) == pytest.approx(500e-9, rel=2e-3)
+    with pytest.raises(ValueError):
+        fit.recovery_tau(time, np.full(time.size, 0.78), start)
+    with pytest.raises(ValueError, match="time constants"):
+        fit.recovery_tau(time[time < 1e-6], value[time < 1e-6], start, level=0.78)
+
 # Detector
 
 def test_flip_point_between_early_and_late():
@@ -165,6 +180,28 @@ def test_regeneration_refuses_a_latch_that_speeds_up_or_a_narrow_sweep():
         fit.regeneration([0.0, 1e-13, 1e-12], [1e-10, 2e-10, 3e-10])
 
 
+
+def test_flip_and_regeneration_finds_the_flip_between_the_decisions():
+    flip = 39.83e-12
+    offsets = np.array([1e-12, 3e-13, 1e-13, 3e-14, 1e-14])
+    leads = np.concatenate([flip + offsets, flip - offsets]) + 7e-15
+    decisions = (leads < flip).astype(int)
+    times = 100e-12 - 55e-12 * np.log(np.abs(leads - flip))
+    found, tau, intercept = fit.flip_and_regeneration(leads, decisions, times)
+    assert found == pytest.approx(flip, abs=0.2e-15)
+    assert tau == pytest.approx(55e-12, rel=1e-3)
+    _, tau_double, _ = fit.flip_and_regeneration(leads, decisions, 100e-12 - 110e-12 * np.log(np.abs(leads - flip)))
+    assert tau_double == pytest.approx(2 * tau, rel=1e-3)
+
+
+def test_flip_and_regeneration_refuses_a_reversed_detector():
+    leads = np.array([-2e-12, -1e-12, 1e-12, 2e-12])
+    times = 100e-12 - 20e-12 * np.log(np.abs(leads))
+    with pytest.raises(ValueError):
+        fit.flip_and_regeneration(leads, [0, 0, 1, 1], times)
+    with pytest.raises(ValueError):
+        fit.flip_and_regeneration(leads, [1, 0, 1, 0], times)
+
 def test_metastable_window_from_the_latch_law():
     tau, intercept = 20e-12, 100e-12
     window = fit.metastable_window(tau, intercept, 500e-12)
@@ -194,3 +231,4 @@ def test_chain_delay_adds_the_stages_and_refuses_an_unsteady_one():
         fit.chain_delay([(quadrature, ragged)])
     with pytest.raises(ValueError):
         fit.chain_delay([])
+

@@ -143,3 +143,15 @@ def test_edge_jitter_and_slew():
         noise.edge_jitter(2e-3, 0.0)
     with pytest.raises(ValueError):
         noise.slew_at(time, np.zeros_like(time), 0.6)
+
+
+def test_gain_bandwidth_of_a_single_pole():
+    frequencies = np.geomspace(1e4, 2e10, 400)
+    referred = np.full(frequencies.size, 1e-8)
+    output = 30 * referred / np.sqrt(1 + (frequencies / 2e9) ** 2)
+    assert noise.gain_bandwidth(frequencies, output, referred) == pytest.approx(2e9, rel=1e-2)
+    assert noise.gain_bandwidth(frequencies, 2 * output, referred) == pytest.approx(2e9, rel=1e-2)
+    with pytest.raises(ValueError):
+        noise.gain_bandwidth(frequencies, referred * 30, referred)
+    with pytest.raises(ValueError):
+        noise.gain_bandwidth(frequencies, output, np.zeros(frequencies.size))

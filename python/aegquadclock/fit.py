@@ -117,6 +117,23 @@ def settling_tau(time, value, start, level=None):
     return float(tau)
 
 
+
+def recovery_tau(time, value, start, level=None):
+    """Time constant of a node's return to its level after a kick at start, from its largest
+    deviation to 1/e of it. The level is the record's last value unless given."""
+    time = _vector(time, "time", 4)
+    value = _vector(value, "waveform", 4)
+    if time.shape != value.shape:
+        raise ValueError("time and waveform differ in length")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s lies outside the record")
+    final = float(value[-1]) if level is None else float(level)
+    after = np.flatnonzero(time > start)
+    peak = after[np.argmax(np.abs(value[after] - final))]
+    if value[peak] == final:
+        raise ValueError("the waveform does not move after start")
+    return settling_tau(time, value, time[peak], final)
+
 # Detector
 
 def flip_point(leads, decisions):
@@ -155,6 +172,32 @@ def regeneration(inputs, decision_times):
     return float(tau), float(intercept)
 
 
+
+def flip_and_regeneration(leads, decisions, decision_times, points=400):
+    """Flip point, regeneration time constant and intercept from decisions around the flip.
+
+    The flip point is searched between the latest early and the earliest late lead for the
+    best fit of decision time against the log of the distance from it."""
+    leads = _vector(leads, "fb leads", 4)
+    decision_times = _vector(decision_times, "decision times", 4)
+    decisions = np.asarray(decisions)
+    if decisions.shape != leads.shape or decision_times.shape != leads.shape:
+        raise ValueError("one decision and one decision time are needed for each lead")
+    early, late = leads[decisions == 1], leads[decisions == 0]
+    if early.size < 2 or late.size < 2 or early.max() >= late.min():
+        raise ValueError("the decisions do not turn once from early to late as fb comes later")
+    low, high = early.max(), late.min()
+    best = None
+    for flip in np.linspace(low, high, points + 2)[1:-1]:
+        magnitude = np.log(np.abs(leads - flip))
+        coefficients = np.polyfit(magnitude, decision_times, 1)
+        error = float(np.sum((np.polyval(coefficients, magnitude) - decision_times) ** 2))
+        if best is None or error < best[0]:
+            best = (error, flip)
+    flip = best[1]
+    tau, intercept = regeneration(leads - flip, decision_times)
+    return float(flip), tau, intercept
+
 def metastable_window(tau, intercept, allowed):
     """Width of the input range, both signs, whose decision takes longer than allowed."""
     if not tau > 0 or not allowed > 0:
@@ -186,3 +229,4 @@ def chain_delay(stages):
     if not stages:
         raise ValueError("no stage given")
     return float(sum(stage_delay(inputs, outputs) for inputs, outputs in stages))
+

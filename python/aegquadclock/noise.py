@@ -172,3 +172,19 @@ def slew_at(time, value, threshold, direction="rising"):
         raise ValueError("the waveform never crosses its threshold")
     slope = np.gradient(value, time)
     return float(np.mean(np.interp(found, time, slope)))
+
+
+def gain_bandwidth(frequencies, output, referred):
+    """Frequency at which the gain from the input-referred to the output noise falls 3 dB."""
+    frequencies = _vector(frequencies, "frequencies", 2)
+    output = _vector(output, "output noise", 2)
+    referred = _vector(referred, "input-referred noise", 2)
+    if output.shape != frequencies.shape or referred.shape != frequencies.shape or np.any(referred <= 0):
+        raise ValueError("output and input-referred noise must be positive at every frequency")
+    gain = output / referred
+    below = np.flatnonzero(gain < gain[0] / np.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the gain never falls 3 dB inside the sweep")
+    index = below[0]
+    return float(np.exp(np.interp(np.log(gain[0] / np.sqrt(2)), np.log(gain[[index, index - 1]]),
+                                  np.log(frequencies[[index, index - 1]]))))
