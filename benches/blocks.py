@@ -49,6 +49,9 @@ META_OFFSETS = [3e-12, 1e-12, 3e-13, 1e-13, 3e-14, 1e-14]
 REFERENCE_JITTER = 0.3e-12
 TARGET_HZ = 4.0e9
 COLD_STARTS = 20
+MODEL_CYCLES = 1 << 19
+MODEL_SETTLE = 1 << 14
+ERROR_FIT_FRACTION = 0.1
 CORES = 2
 CODE_PORTS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(11)]
 
@@ -143,10 +146,10 @@ def code_alters(settings, coarse, fine):
     return [f"alter v{port} dc={level * settings['vdd']:g}" for port, level in code_bits(coarse, fine).items()]
 
 
-def static_session(settings, title, codes, stop):
+def static_session(settings, title, codes, stop, first=0):
     """One deck that runs a transient for each code from its own operating point."""
     runs = []
-    for index, (coarse, fine) in enumerate(codes):
+    for index, (coarse, fine) in enumerate(codes, start=first):
         runs += code_alters(settings, coarse, fine)
         runs += [f"tran 1p {stop:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {title}_{index:02d}.raw vd",
                  f'echo "run {index} done"']
@@ -256,25 +259,28 @@ def raw(settings, name):
     return read_raw(path)
 
 
-def parallel(settings, jobs):
-    """Run (name, deck) pairs on the bench's cores and return their logs in order."""
+def parallel(settings, jobs, extra=None):
+    """Run (name, deck) pairs, and one more function if given, on the bench's cores."""
     with ThreadPoolExecutor(max_workers=CORES) as pool:
+        side = pool.submit(extra) if extra else None
         futures = [pool.submit(run_ngspice, settings, name, text) for name, text in jobs]
-        return [future.result() for future in futures]
+        logs = [future.result() for future in futures]
+        return logs, side.result() if side else None
 
 
 # Oscillator
 
-def measure_oscillator(settings):
+def measure_oscillator(settings, extra=None):
     band_codes = [(coarse, fit.MID) for coarse in range(32)]
     fine_codes = [(TAIL_BAND, code) for code in FINE_CODES]
     tail_static = [(TAIL_BAND, code) for code in TAIL_CODES]
-    jobs = [("bands", static_session(settings, "bands", band_codes, BAND_STOP)),
+    jobs = [("bands_low", static_session(settings, "bands", band_codes[:16], BAND_STOP)),
+            ("bands_high", static_session(settings, "bands", band_codes[16:], BAND_STOP, first=16)),
             ("fine", static_session(settings, "fine", fine_codes, BAND_STOP)),
             ("tail_static", static_session(settings, "tail_static", tail_static, TAIL_STOP)),
             ("tail", tail_deck(settings, TAIL_BAND, TAIL_CODES[0], (TAIL_EDGE, TAIL_BAND, TAIL_CODES[1]), "tail")),
             ("banks", bank_deck(settings, "banks"))]
-    parallel(settings, jobs)
+    _, side = parallel(settings, jobs, extra)
 
     # Band and fine frequencies
     def frequency(name, start, stop):
@@ -298,7 +304,7 @@ def measure_oscillator(settings):
                      for node in ("v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)"))
     tail_tau = max(fit.recovery_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fx)", "v(xdco.fy)"))
     return {"bands": bands, "fine": np.array(fine), "curve": curve, "tail_fraction": tail, "tail_tau": tail_tau,
-            "tail_step_hz": before - settled, "coarse_tau": coarse_tau}
+            "tail_step_hz": before - settled, "coarse_tau": coarse_tau}, side
 
 
 
@@ -490,20 +496,6 @@ def measure_noise(settings, coarse, fine, kicks):
     return {"frequencies": frequencies, "tank": tank, "refbuf": refbuf, "bbpd": bbpd, "dividers": dividers}
 
 
-def edge_spectrum(table, slew, frequencies, band_limit=None, column=1, scale=1.0):
-    """Timing PSD of sampled edges from a node's noise: in band as it is, the rest folded in white."""
-    source = table[:, 0]
-    density = (table[:, column] * scale / abs(slew)) ** 2
-    if band_limit is not None:
-        density = np.where(source <= band_limit, density, 0.0)
-    nyquist = model.REFERENCE_HZ / 2
-    above = source > nyquist
-    folded = np.trapezoid(density[above], source[above]) / nyquist
-    inside = np.exp(np.interp(np.log(frequencies), np.log(source), np.log(np.maximum(density, 1e-300))))
-    inside = np.where(frequencies <= nyquist, inside, 0.0)
-    return inside + folded, float(np.sqrt(np.trapezoid(density, source)))
-
-
 # Calibrated loop
 
 def lock_table(oscillator_fit):
@@ -532,9 +524,13 @@ def jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, ta
     # Refer refbuf to its input, because its output edge is slew-limited far below its gain at threshold
     buffer = spectra["refbuf"]
     refbuf_band = noise.gain_bandwidth(buffer[:, 0], buffer[:, 1], buffer[:, 3])
-    refbuf, refbuf_rms = edge_spectrum(buffer, detector["input_slew"], grid, band_limit=refbuf_band, column=3)
-    bbpd, bbpd_rms = edge_spectrum(spectra["bbpd"], 2 * fb_slew, grid, band_limit=1 / (2 * detector["tau"]), column=3)
-    divider_parts = {name: edge_spectrum(spectra["dividers"][name], kicks["slews"][name], grid)
+    refbuf, refbuf_rms = noise.edge_spectrum(buffer[:, 0], buffer[:, 3], detector["input_slew"], grid, reference_hz,
+                                             band_limit=refbuf_band)
+    latch = spectra["bbpd"]
+    bbpd, bbpd_rms = noise.edge_spectrum(latch[:, 0], latch[:, 3], 2 * fb_slew, grid, reference_hz,
+                                         band_limit=1 / (2 * detector["tau"]))
+    divider_parts = {name: noise.edge_spectrum(spectra["dividers"][name][:, 0], spectra["dividers"][name][:, 1],
+                                               kicks["slews"][name], grid, reference_hz)
                      for name in ("div2", "c2c", "div8")}
     dividers = sum(part[0] for part in divider_parts.values())
     dividers_rms = float(np.sqrt(sum(part[1] ** 2 for part in divider_parts.values())))
@@ -553,11 +549,21 @@ def jitter_budget(oscillator_fit, detector, kicks, spectra, coarse, integral, ta
     closed = np.interp(np.log(grid), np.log(tones), np.abs(gain) ** 2)
     error = np.interp(np.log(grid), np.log(tones), np.abs(1 - gain) ** 2)
 
+    # Extend the error transfer below a tenth of the bandwidth as the type-II loop's f^4, because
+    # a tone there moves the phase error less than the detector noise does
+    try:
+        corner = ERROR_FIT_FRACTION * model.bandwidth(tones, gain)[0]
+    except ValueError as error_text:
+        raise BenchError(f"the calibrated loop has no bandwidth below {tones[-1] / 1e6:.1f} MHz: {error_text}")
+    low = grid < corner
+    error[low] = np.interp(np.log(corner), np.log(tones), np.abs(1 - gain) ** 2) * (grid[low] / corner) ** 4
+
     # Bang-bang loop with the detector's sigma, on the model
-    record = model.simulate(loop, table, 1 << 18, integral, phase_error=detector["aperture"])
-    modelled = noise.sampled_spectrum(record.phase_error[1 << 14:], reference_hz, grid)
+    record = model.simulate(loop, table, MODEL_CYCLES + MODEL_SETTLE, integral, phase_error=detector["aperture"])
+    modelled = noise.sampled_spectrum(record.phase_error[MODEL_SETTLE:], reference_hz, grid, segments=64)
     detector_side = (reference + refbuf + bbpd + dividers) * closed
-    quantisation = np.maximum(modelled - detector_side, 0.0)
+    remainder = np.maximum(modelled - detector_side, 0.0)
+    quantisation = np.convolve(np.pad(remainder, 3, mode="edge"), np.ones(7) / 7, mode="valid")
     sources = {"reference": reference * closed, "refbuf": refbuf * closed, "bbpd": bbpd * closed,
                "dividers": dividers * closed, "oscillator": oscillator_free * error, "bang-bang": quantisation}
     total = sum(sources.values())
@@ -623,20 +629,19 @@ def main():
     started = clock.time()
     figures = {}
 
-    progress("oscillator bands, fine curve, fine tail and bank settling")
-    oscillator_fit = measure_oscillator(settings)
+    progress("oscillator bands, fine curve, fine tail, bank settling and detector")
+    oscillator_fit, detector = measure_oscillator(settings, lambda: measure_detector(settings))
     coarse, integral, table = lock_table(oscillator_fit)
     band = int(coarse)
     progress(f"bands {oscillator_fit['bands'][0] / 1e9:.4f} to {oscillator_fit['bands'][-1] / 1e9:.4f} GHz, "
              f"lock near band {band} fine {integral / model.ONE:.1f}")
 
     # Run the reference oscillator and its noise beside the kicked run and the detector
-    progress("impulse sensitivity, divider delays, detector and noise at the bias points")
+    progress("impulse sensitivity, divider delays and noise at the bias points")
     period = 1.0 / oscillator_fit["bands"][band]
     with ThreadPoolExecutor(max_workers=1) as side:
         reference_job = side.submit(reference_and_noise, settings, band, fit.MID, period)
         kicked = measure_kicks(settings, band, fit.MID, period)
-        detector = measure_detector(settings)
         kicks, spectra = reference_job.result()
     kicks["phases"], kicks["isf"] = noise.isf_from_kicks(kick_times(period), KICK_CHARGE, kicked,
                                                          kicks["crossings"], period)

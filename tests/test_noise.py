@@ -155,3 +155,25 @@ def test_gain_bandwidth_of_a_single_pole():
         noise.gain_bandwidth(frequencies, referred * 30, referred)
     with pytest.raises(ValueError):
         noise.gain_bandwidth(frequencies, output, np.zeros(frequencies.size))
+
+
+def test_edge_spectrum_keeps_the_variance_when_it_folds():
+    frequencies = np.linspace(1e3, 20e9, 200001)
+    density = np.full(frequencies.size, 1e-8)
+    grid = np.geomspace(1e4, 62.5e6, 50)
+    spectrum, rms = noise.edge_spectrum(frequencies, density, 1e10, grid, 125e6)
+    expected = 1e-8 / 1e10 * np.sqrt(20e9 - 1e3)
+    assert rms == pytest.approx(expected, rel=1e-6)
+    assert noise.integrate(grid, spectrum, band=(1e4, 62.5e6)) == pytest.approx(expected, rel=1e-3)
+    _, faster = noise.edge_spectrum(frequencies, density, -2e10, grid, 125e6)
+    assert faster == pytest.approx(expected / 2, rel=1e-6)
+    _, limited = noise.edge_spectrum(frequencies, density, 1e10, grid, 125e6, band_limit=5e9)
+    assert limited == pytest.approx(1e-8 / 1e10 * np.sqrt(5e9), rel=1e-3)
+
+
+def test_edge_spectrum_refuses_a_flat_edge_or_a_short_spectrum():
+    frequencies = np.geomspace(1e3, 1e10, 50)
+    with pytest.raises(ValueError):
+        noise.edge_spectrum(frequencies, np.ones(50), 0.0, [1e6], 125e6)
+    with pytest.raises(ValueError):
+        noise.edge_spectrum(frequencies, np.ones(49), 1e10, [1e6], 125e6)

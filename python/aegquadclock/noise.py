@@ -188,3 +188,25 @@ def gain_bandwidth(frequencies, output, referred):
     index = below[0]
     return float(np.exp(np.interp(np.log(gain[0] / np.sqrt(2)), np.log(gain[[index, index - 1]]),
                                   np.log(frequencies[[index, index - 1]]))))
+
+
+def edge_spectrum(frequencies, density, slew, grid, sample_hz, band_limit=None):
+    """Timing PSD (s^2/Hz) on a grid of edges sampled at sample_hz, and their rms jitter, from a
+    node's noise density (V/sqrt(Hz)) and slew. Noise below half the sample rate stays where it
+    is, and the rest up to band_limit folds in as white."""
+    frequencies = _vector(frequencies, "frequencies", 2)
+    density = _vector(density, "density", 2)
+    grid = _vector(grid, "grid", 1)
+    if density.shape != frequencies.shape or np.any(np.diff(frequencies) <= 0) or np.any(density < 0):
+        raise ValueError("one non-negative density is needed at each rising frequency")
+    if not abs(slew) > 0 or not np.isfinite(slew):
+        raise ValueError(f"slew {slew} V/s is not usable")
+    timing = (density / abs(slew)) ** 2
+    if band_limit is not None:
+        timing = np.where(frequencies <= band_limit, timing, 0.0)
+    nyquist = sample_hz / 2
+    above = frequencies > nyquist
+    folded = np.trapezoid(timing[above], frequencies[above]) / nyquist
+    inside = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(timing, 1e-300))))
+    inside = np.where(grid <= nyquist, inside, 0.0)
+    return inside + folded, float(np.sqrt(np.trapezoid(timing, frequencies)))

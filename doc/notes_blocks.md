@@ -1,0 +1,66 @@
+# Block bench and model fit
+
+The blocks bench (`benches/blocks.py`) simulates the analog blocks at one corner, fits the loop model to them, and then runs the fitted model with the logic. Every figure it prints comes from the schematics with estimated wire loads, or from the model fitted to them, and the log names which. You run it at one corner with
+
+    signoff sim signoff/aegquadclock.toml blocks --corner tt
+
+It uses two cores. At tt it takes 582 s of wall time and 932 s of CPU, and it prints both at the end.
+
+## Oscillator
+
+The oscillator decks hold the dco with its coil, code buffers and bias, loaded by iqdiv, div2 with c2c, the dummy and both outbufs with 0.3 pF on each pin. They run at 5 ps steps with trap integration.
+
+| Figure | How it is measured | tt |
+|---|---|---|
+| Band frequencies at fine 1024 | One deck steps through the 32 coarse codes with `alter`, each transient from its own operating point, and fits the period between 1.5 and 3 ns | 4.342 to 3.678 GHz |
+| Fine curve | Band 16 at ten fine codes from 0 to 2047 (1023 and 1024 included), linear between them, shared by every band | 13.64 ppm a code between fine 512 and 1536 |
+| Fine tail fraction | Fine 512 to 1536 at 3 ns, frequency 7 to 9 ns after the step against both static codes at the same time | 4.0 % |
+| Fine tail time constant | The same step with the oscillator powered down, recovery of the shared inner node (fx, fy) | 273 ns |
+| Coarse settling time constant | Band 15 to 16 with the oscillator powered down, the slowest of the switch gate, its inverse and the inner nodes of bit 4 | 182 ns |
+
+The time constants are taken with the oscillator off because a transient of several microseconds at 5 ps steps would cost hours. The tank's swing therefore does not rectify onto the bank's nodes in these two runs.
+
+## Detector and dividers
+
+The detector decks hold refbuf and bbpd as built. The reference comes from a 100 ps source through its rppd source resistance, and fb and fbb come from kit buffers, one lead a reference cycle.
+
+| Figure | How it is measured | tt |
+|---|---|---|
+| Aperture (fb after ref_clk at the flip) | Three rounds of 16 leads narrow the flip to 0.15 ps, then 12 leads from 3 ps to 10 fs either side give the point where the decision time diverges | 39.82 ps |
+| Regeneration time constant | Decision time of the latch's own nodes against the log of the distance from the flip | 49.7 ps |
+| Metastable window | Input range whose decision takes longer than 2 ns | below 1e-27 s |
+| Divider delay (tank to fb) | Sum of the stage delays iqdiv, div2, c2c and div8 in the oscillator deck with the whole chain | 512 ps |
+
+## Jitter estimate
+
+ngspice's devices are silent in transient, so the jitter of I is an estimate from simulated sensitivities and device noise. The oscillator's impulse sensitivity comes from 24 differential charge kicks of 2 fC spread over the cycle in one transient, against the same deck without kicks. Its noise comes from .noise at eight bias points of the cycle, with the tank and the pair's bases held at their voltages of that moment. refbuf is referred to its input and divided by the slew of ref_in. bbpd is referred to fb at its evaluation phase and taken up to 1/(2 tau) of its regeneration. div2, c2c and div8 are read at their outputs against their own slews. The reference is 0.3 ps rms white. The bang-bang and delta-sigma share is what the model adds, run for 2^19 cycles with the detector's sigma, beyond the detector-side sources shaped by the loop.
+
+| Source (10 kHz to 62.5 MHz, tt) | Jitter of I, ps rms |
+|---|---|
+| Reference | 0.061 |
+| refbuf | 0.004 |
+| bbpd | 0.067 |
+| Dividers | 0.011 |
+| Oscillator, high-passed by the loop | 0.150 |
+| Bang-bang and delta-sigma (model) | 0.057 |
+| Total | 0.186 |
+
+The detector's input jitter that linearises the loop is 0.41 ps rms at tt (reference 0.3, bbpd 0.27, dividers 0.05, refbuf 0.006 ps an edge). The phase noise by source is written to phase_noise.csv in the run folder, and `doc/plots/phase_noise.py` draws it (`doc/plots/phase_noise.png`, from the tt run).
+
+## Loop figures
+
+The model takes the fit above (plant.CornerFit) and the gains that the logic's calibration divides out of the counted Kf on the lock band. The jitter transfer is taken over four detector seeds in both gears. The cold starts run the logic in Icarus under cocotb around the fitted plant, from 20 random phases and targets at band edges, and the worst is printed.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Cold start to lock, worst of 20 (lock_time_us) | 37.9 us | 60 us |
+| Tracking bandwidth (bandwidth_mhz) | 1.66 MHz | 1.4 to 2.6 MHz (stretch 1.7 to 2.3) |
+| Jitter peaking (peaking_db) | 0.72 dB | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | 3.77 | 3.6 to 4.4 |
+| Integrated jitter of I (jitter_rms_ps) | 0.186 ps | 2.0 ps (stretch 1.5) |
+
+At tt the tracking bandwidth misses the stretch row because the estimated bbpd noise raises the detector's sigma from the architecture's 0.35 ps to 0.41 ps, which lowers the bang-bang gain.
+
+## Fault
+
+`tests/faults/dco_fine_msb_weight.patch` gives the top fine bit 2048 capacitor units instead of 1024. Calibration then counts a Kf that is twice the slope the loop tracks on, scales both gains down, and the bandwidth row fails.
