@@ -479,19 +479,19 @@ def measure_noise(settings, coarse, fine, kicks):
                       "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
     bbpd = noise_session(settings, "bbpd_noise", body, [["op"]], "v(xbbpd.xd,xbbpd.xdb)", "vfb")[0]
 
-    # Dividers, each stage with its input held at its crossing
-    body = "\n".join([
-        f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
-        "xbias 0 vbn vcc vdd 0 bias", "xdiv2 ip in d2p d2n vbn vcc 0 div2",
-        f"vdp cp 0 dc {kicks['levels']['c2c']:.6g} ac 1", f"vdn cn 0 dc {kicks['levels']['c2c']:.6g}",
-        "xc2c cp cn fbclk vbn vcc vdd 0 c2c", "xload2 d2p d2n fbload vbn vcc vdd 0 c2c",
-        "vclk clk 0 dc {vdd/2} ac 1", "xdiv8 clk fb fbb s0 s1 s2 s3 vdd 0 div8",
-        "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
-        "xload8 fbclk fb8 fbb8 t0 t1 t2 t3 vdd 0 div8"])
+    # Dividers, each stage alone with its input held at its crossing and its next stage as load
+    div2 = "\n".join([f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
+                       "xbias 0 vbn vcc vdd 0 bias", "xdiv2 ip in d2p d2n vbn vcc 0 div2",
+                       "xload d2p d2n fbclk vbn vcc vdd 0 c2c"])
+    c2c = "\n".join([f"vdp d2p 0 dc {kicks['levels']['c2c']:.6g} ac 1", f"vdn d2n 0 dc {kicks['levels']['c2c']:.6g}",
+                      "xbias 0 vbn vcc vdd 0 bias", "xc2c d2p d2n fbclk vbn vcc vdd 0 c2c",
+                      "xload fbclk fb fbb s0 s1 s2 s3 vdd 0 div8"])
+    div8 = "\n".join(["vclk fbclk 0 dc {vdd/2} ac 1", "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
+                       "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
     dividers = {
-        "div2": noise_session(settings, "div2_noise", body, [["op"]], "v(d2p,d2n)", "vip")[0],
-        "c2c": noise_session(settings, "c2c_noise", body, [["op"]], "v(fbclk)", "vdp")[0],
-        "div8": noise_session(settings, "div8_noise", body, [["op"]], "v(fb)", "vclk")[0],
+        "div2": noise_session(settings, "div2_noise", div2, [[]], "v(d2p,d2n)", "vip")[0],
+        "c2c": noise_session(settings, "c2c_noise", c2c, [[]], "v(fbclk)", "vdp")[0],
+        "div8": noise_session(settings, "div8_noise", div8, [[]], "v(fb)", "vclk")[0],
     }
     return {"frequencies": frequencies, "tank": tank, "refbuf": refbuf, "bbpd": bbpd, "dividers": dividers}
 

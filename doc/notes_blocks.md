@@ -4,7 +4,7 @@ The blocks bench (`benches/blocks.py`) simulates the analog blocks at one corner
 
     signoff sim signoff/aegquadclock.toml blocks --corner tt
 
-It uses two cores. At tt it takes 582 s of wall time and 932 s of CPU, and it prints both at the end.
+It uses two cores and prints its wall and CPU time at the end (582 s and 932 s at tt, before the detector decks were moved beside the oscillator decks).
 
 ## Oscillator
 
@@ -63,4 +63,6 @@ At tt the tracking bandwidth misses the stretch row because the estimated bbpd n
 
 ## Fault
 
-`tests/faults/dco_fine_msb_weight.patch` gives the top fine bit 2048 capacitor units instead of 1024. Calibration then counts a Kf that is twice the slope the loop tracks on, scales both gains down, and the bandwidth row fails.
+`tests/faults/bbpd_latch_pair_narrow.patch` draws the latch's cross-coupled NMOS pair (m4, m5) at 0.15 um instead of 1 um. The detector still decides, but its input-referred noise rises from 22 to 103 mV rms, the detector's sigma from 0.41 to 1.29 ps, and the calibrated tracking bandwidth falls to 0.59 MHz with 1.9 dB of peaking. Those figures come from a tt run that reused the clean oscillator decks and simulated the detector and its noise again. The [[fault]] entry expects the bandwidth row to fail.
+
+A first candidate, the top fine bit at twice its weight, was dropped. The fit then puts the lock point on the bit's own carry, where the model's transfer has no 3 dB point below 55 MHz, so the bench stops with an error instead of failing a row.
