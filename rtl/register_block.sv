@@ -1,13 +1,13 @@
 // Register block
 
 // Gains are in fine LSB with 16 fractional bits. kp_kf holds Kp x Kf x 2^33 and ki_kf holds
-// Ki x Kf x 2^40, so that 4.15e-6 and 3.49e-8 keep a resolution near 3e-5. Calibration then
+// Ki x Kf x 2^40, so that 4.98e-6 and 4.188e-8 keep a resolution near 3e-5. Calibration then
 // sets kp = kp_kf x 32 / kf and ki = ki_kf / (4 kf), kf being 2^22 x Kf.
 module register_block #(
-  parameter logic [15:0] KP_RESET = 16'd19668,
-  parameter logic [15:0] KI_RESET = 16'd165,
-  parameter logic [15:0] KP_KF_RESET = 16'd35648,
-  parameter logic [15:0] KI_KF_RESET = 16'd38373,
+  parameter logic [15:0] KP_RESET = 16'd23602,
+  parameter logic [15:0] KI_RESET = 16'd198,
+  parameter logic [15:0] KP_KF_RESET = 16'd42778,
+  parameter logic [15:0] KI_KF_RESET = 16'd46048,
   parameter logic [15:0] GEAR_RESET = 16'h2816
 ) (
   input  logic        ref_clk,

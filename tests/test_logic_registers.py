@@ -4,7 +4,7 @@ import pytest
 
 from logic_sim import compile_bench, run_bench
 
-RESET = {0: 0x0001, 4: 0, 5: 19668, 6: 165, 7: 0, 8: 0, 9: 35648, 10: 38373, 11: 0x2816,
+RESET = {0: 0x0001, 4: 0, 5: 23602, 6: 198, 7: 0, 8: 0, 9: 42778, 10: 46048, 11: 0x2816,
          14: 0, 15: 0}
 PATTERN = 0xA5C0
 READ_ONLY = (7, 8, 14, 15)

@@ -208,7 +208,7 @@ def test_calibrated_gains_match_logic_reset(fit):
     coarse, _ = model.lock_codes(4.0e9, list(fit.tables))
     kp, ki, kf = model.calibrated_gains(fit.tables[coarse], fit.reference_hz)
     print(f"typical band {coarse}: kf {kf}, kp {kp}, ki {ki}")
-    assert (kp, ki, kf) == (19668, 165, 58)
+    assert (kp, ki, kf) == (23602, 198, 58)
     figures = plant.calibrated_transfer(fit, seeds=(1,), cycles=1 << 16)
     assert 1.6e6 < figures.tracking_hz < 2.4e6
 

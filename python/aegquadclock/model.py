@@ -29,16 +29,17 @@ C_COARSE = 23e-15
 C_FINE = 55e-18
 C_FIXED = 1.97e-12
 
-# Tracking gains as fractional frequency steps, set for 2.0 MHz at sigma 0.35 ps
-KP_KF = 4.15e-6
-KI_KF = 3.49e-8
+# Tracking gains as fractional frequency steps. They give 2.0 MHz at sigma 0.41 ps, the
+# detector's simulated input jitter at typical, and so 2.4 MHz at the plan's 0.35 ps.
+KP_KF = 4.98e-6
+KI_KF = 4.188e-8
 
 # Calibration as the logic does it: counts over 512 cycles at two fine codes, and the
 # kp_kf and ki_kf registers' reset values (Kp x Kf x 2^33 and Ki x Kf x 2^40)
 CALIBRATION_CYCLES = 512
 CALIBRATION_CODES = (512, 1536)
-KP_KF_WORD = 35648
-KI_KF_WORD = 38373
+KP_KF_WORD = 42778
+KI_KF_WORD = 46048
 WORD_LIMIT = 1 << 16
 
 # Jitter-transfer tones
