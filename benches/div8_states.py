@@ -30,10 +30,10 @@ def log(message):
 
 
 def flop_nodes(instance, stage, bit):
-    """Initial conditions for the slave latch of one sg13g2_dfrbp_1 (clock low, slave holding)."""
-    prefix = f"xdiv{instance}.x{stage}"
+    """Initial conditions for the slave latch of one div8 stage (clock low, slave holding)."""
+    prefix = f"xdiv{instance}"
     high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-    return [f"v({prefix}.net5)={high}", f"v({prefix}.net2)={low}", f"v({prefix}.net1)={low}"]
+    return [f"v({prefix}.sl{stage})={high}", f"v({prefix}.slb{stage})={low}"]
 
 
 def write_deck(folder, header, netlist):
@@ -46,7 +46,7 @@ def write_deck(folder, header, netlist):
              "* clock with 50 ps edges through a kit resistor into a driver like the c2c output",
              "vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})",
              "",
-             "* each counter drives a buf_1 input on fb and on fbb, a load like the detector's input gates,",
+             "* each counter drives the detector on fb and fbb, with its reference held low,",
              "* and 7 fF on each state bit for the wire and a flip-flop input of the logic"]
     for instance in range(16):
         state = [(instance >> bit) & 1 for bit in range(4)]
@@ -57,8 +57,7 @@ def write_deck(folder, header, netlist):
             f"xck{instance} clk{instance} clkin{instance} vdd 0 sg13g2_buf_2",
             f"xdiv{instance} clk{instance} fb{instance} fbb{instance} "
             f"s0_{instance} s1_{instance} s2_{instance} s3_{instance} vdd 0 div8",
-            f"xpd{instance} p{instance} fb{instance} vdd 0 sg13g2_buf_1",
-            f"xpdb{instance} pb{instance} fbb{instance} vdd 0 sg13g2_buf_1",
+            f"xpd{instance} 0 fb{instance} fbb{instance} early{instance} earlyb{instance} vdd 0 bbpd",
         ]
         for bit in range(4):
             lines.append(f"xw{instance}_{bit} s{bit}_{instance} 0 cparasitic C=7f")
@@ -110,7 +109,7 @@ def main():
     if netlist_path:
         netlist = f".include {netlist_path}"
     else:
-        cells = [ROOT / "build" / "netlist" / "div8.spice"]
+        cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("div8", "bbpd")]
         missing = [str(cell) for cell in cells if not cell.exists()]
         if missing:
             log("netlist missing (run make netlist): " + ", ".join(missing))
