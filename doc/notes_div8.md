@@ -38,5 +38,16 @@ In the oscillator deck of `benches/crossings.py`, s0 to s3 are left open. Every 
 ## Benches
 `benches/div8_states.py` now loads fb and fbb of each counter with the detector (bbpd, reference held low) in place of two buf_1 inputs. div8 no longer instantiates buf_1, and signoff supplies only the kit cells that the listed blocks use, so the div8 bench lists bbpd among its cells. The initial conditions now set the slave nodes sl and slb of each stage.
 
+## Crossings
+In the run of `python3 benches/crossings.py --bench div8_states --bench oscillator --bench cmos_c2c` on this branch, all 12 runs work and hold their rows. The oscillator rows of doc/crossings.md become:
+
+| Figure | slow_cold | fast_hot_low | ss_bcs_passives | ff_wcs_passives |
+|---|---|---|---|---|
+| loads_rating_margin_v | 0.1027 | 0.08133 | 0.02999 | 0.0726 |
+| div8_rating_margin_v | 0.1027 | 0.1372 | 0.05122 | 0.06926 |
+| rows missed | none | none | none | none |
+
+The other oscillator figures, the cmos_c2c duty cycles (within 0.1 % of the table) and div8_join_clocks (5 at every crossing) do not change. The loads margin falls at slow_cold and ff_wcs_passives because c2c, now the worst load device there, drives the lighter clock input.
+
 ## Datasheet
 The power table's div8 row stays at 0.10 mA. The README row for div8_join is unchanged.
