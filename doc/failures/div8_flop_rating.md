@@ -42,4 +42,4 @@ Every attempt below is the cmos_c2c deck at fast, schematic, through `benches/di
 | Clock inverters and state buffers reduced, s nets with their wire load | 1.315 V | slave gate of stage 0 |
 | From there, the mr inverter at 0.3/0.6, at 0.2/0.8, at minimum, and both master inverters at minimum | 1.319 to 1.321 V | mr, or the slave node sl |
 
-The last row is the committed design. The kicks on the state buffers first showed in the oscillator deck, where s0 to s3 have no load. Kit buf_1 cells there reached 1.348 V, and 1.335 V with the 2 fF wire load.
+The committed design is the row with the reduced clock inverters and state buffers. The kicks on the state buffers first showed in the oscillator deck, where s0 to s3 have no load. Kit buf_1 cells there reached 1.348 V, and 1.335 V with the 2 fF wire load.
