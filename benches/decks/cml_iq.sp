@@ -65,7 +65,7 @@ xobq qp qn clk_qp clk_qn vbn vcc_obq 0 outbuf
 
 * Converter on the feedback divider with the clock load of div8, as in the dummy, and the output pins
 xc2c div_p div_n fbclk vbn vcc_div vdd 0 c2c
-xfbload fbclk 0 cap_cmim w=3.4e-6 l=3.4e-6 m=1
+xfbload fbclk 0 cap_cmim w=2.65e-6 l=2.65e-6 m=1
 xpip clk_ip 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xpin clk_in 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 xpqp clk_qp 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
