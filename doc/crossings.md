@@ -34,7 +34,7 @@ The tuning bench is not run here, because it takes about 30 minutes a corner. It
 
 ## Results
 
-All figures are from the schematics, in the run of `make crossings` on this branch after the rating fixes to outbuf, div2, c2c and the dummy.
+All figures are from the schematics, in the run of `make crossings` of 2026-12-20 after the rating fixes to outbuf, div2, c2c and the dummy. The oscillator's div8 and loads rows are from the later run of `python3 benches/crossings.py --bench div8_states --bench oscillator --bench cmos_c2c` with div8 drawn from its own pass-gate flip-flops, in which all 12 runs work and hold their rows. The oscillator rows are from the first oscillator's banks, before the active coarse drive and the split fine inner nodes.
 
 ### oscillator (dco, codebuf)
 
@@ -44,10 +44,10 @@ All figures are from the schematics, in the run of `make crossings` on this bran
 | fmax_ghz | 4.267 | 4.571 | 4.594 | 4.261 |
 | tank_swing_v | 0.3423 | 0.5365 | 0.4307 | 0.464 |
 | rating_margin_v | 0.1242 | 0.1791 | 0.09084 | 0.1189 |
-| loads_rating_margin_v | 0.121 | 0.08133 | 0.02999 | 0.08156 |
-| div8_rating_margin_v | -0.05466 | 0.03743 | -0.1067 | -0.06958 |
+| loads_rating_margin_v | 0.1027 | 0.08133 | 0.02999 | 0.0726 |
+| div8_rating_margin_v | 0.1027 | 0.1372 | 0.05122 | 0.06926 |
 | works | yes | yes | yes | yes |
-| rows missed | div8_rating_margin_v >= 0 | none | div8_rating_margin_v >= 0 | div8_rating_margin_v >= 0 |
+| rows missed | none | none | none | none |
 
 ### cml_iq (iqdiv, div2, dummy, outbuf)
 
