@@ -97,19 +97,21 @@ Before the logic went back through pull-in after a run loss, the two F7 cases fa
 
 ## Calibrated loop
 
-`model.calibrated_gains(table, reference_hz)` repeats the logic's calibration on one band (counts over 512 cycles at fine 512 and 1536, kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4 kf) with the registers' reset values 35648 and 38373). `plant.calibrated_transfer(fit)` runs the jitter transfer of both gears at those gains on the band that locks the fit's reference. On the typical fit, calibration gives kf 58, kp 19668 and ki 165, the logic's reset values.
+`model.calibrated_gains(table, reference_hz)` repeats the logic's calibration on one band (counts over 512 cycles at fine 512 and 1536, kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4 kf) with the registers' reset values 42778 and 46048). `plant.calibrated_transfer(fit)` runs the jitter transfer of both gears at those gains on the band that locks the fit's reference. On the typical fit, calibration gives kf 58, kp 23602 and ki 198, the logic's reset values.
 
-| Calibrated loop (model, typical fit, band 14, seeds 1 to 4) | Figure |
-|---|---|
-| Tracking -3 dB bandwidth | 1.97 MHz |
-| Tracking peaking | 0.68 dB |
-| Acquisition -3 dB bandwidth | 7.82 MHz |
-| Acquisition peaking | 0.69 dB |
-| gear_ratio | 3.98 |
+The gain targets put the tracking bandwidth at 2.0 MHz at a detector input jitter of 0.41 ps, which the blocks bench estimates at tt from .noise of refbuf, bbpd and the dividers with the 0.3 ps reference. At the plan's 0.35 ps the same gains give 2.4 MHz. The first targets (Kp x Kf 4.15e-6, Ki x Kf 3.49e-8) gave 2.0 MHz at 0.35 ps, and so 1.66 MHz at tt and 1.22 MHz at slow with the estimated jitter (doc/failures/loop_bandwidth_slow_detector_noise.md).
+
+| Calibrated loop (model, typical fit, band 14, seeds 1 to 4) | sigma 0.35 ps | sigma 0.41 ps |
+|---|---|---|
+| Tracking -3 dB bandwidth | 2.43 MHz | 2.04 MHz |
+| Tracking peaking | 0.65 dB | 0.69 dB |
+| Acquisition -3 dB bandwidth | 9.84 MHz | 8.10 MHz |
+| Acquisition peaking | 0.70 dB | 0.68 dB |
+| gear_ratio | 4.04 | 3.98 |
 
 ## Design review tests
 
-The cases above cover these findings. The text in the last column is meant for the test column of the design review table.
+The cases above cover these findings of the design review.
 
 | Case | Test or run |
 |---|---|
