@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,10 +20,13 @@ from aegquadclock.rawfile import read_raw  # noqa: E402
 TARGET_HZ = 4.0e9
 REFERENCE_PERIOD = 8e-9
 PHASE_STEP = -20e-12
+REFERENCE_STEP = 20e-12
 HOLD_EDGES = 4
-HELD_FOREVER = 100000
+LOCK_CYCLES = 4
+STEP_EDGE = HOLD_EDGES + LOCK_CYCLES
+RESPONSE_CYCLES = 12
+QUIET_CYCLES = 3
 SETTLING_CYCLES = 800
-TRANSISTOR_CYCLES = 12
 MAX_STEP = 5e-12
 BEHAVIOURAL_STEP = 50e-12
 SWEEP_STOP = 20e-9
@@ -94,6 +98,21 @@ def reference(delay):
         f" {REFERENCE_PERIOD:.6g})",
         "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
     ])
+
+
+def stepped_reference(delay, edges, step_edge, step):
+    """The reference as a list of edges, every edge from step_edge on moved by step."""
+    points = ["0 0"]
+    for edge in range(edges):
+        start = delay + edge * REFERENCE_PERIOD + (step if edge >= step_edge else 0.0)
+        for when, level in ((start, "0"), (start + 100e-12, "{vdd}"), (start + REFERENCE_PERIOD / 2, "{vdd}"),
+                            (start + REFERENCE_PERIOD / 2 + 100e-12, "0")):
+            points.append(f"{when:.12g} {level}")
+    lines = [f"* Reference, 100 ps edges, moved by {step * 1e12:+.1f} ps from edge {step_edge}",
+             "vref refsource 0 pwl("]
+    lines += [f"+ {' '.join(points[index:index + 4])}" for index in range(0, len(points), 4)]
+    lines += ["+ )", "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1"]
+    return "\n".join(lines)
 
 
 def logic(vdd, coarse, integral, gains, hold, outputs):
@@ -180,7 +199,7 @@ def sweep_deck(settings, coarse, fine, name):
     ])
 
 
-def anchor_deck(settings, core, coarse, fine, name):
+def anchor_deck(settings, core, coarse, fine, stop, name):
     """The whole loop with static codes and no reference."""
     return "\n".join([
         f"* aegquadclock whole loop at coarse {coarse} fine {fine}",
@@ -191,29 +210,30 @@ def anchor_deck(settings, core, coarse, fine, name):
         "vref ref_in 0 0",
         pll_instance(),
         ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
-        control(SWEEP_STOP, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)"], f"{name}.raw"),
+        control(stop, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)", "v(fb)"], f"{name}.raw"),
     ])
 
 
-def transistor_deck(settings, core, probes, coarse, integral, gains, hold, reference_delay, stop, name):
-    """The whole loop on transistors, with the logic in d_cosim."""
+def transistor_deck(settings, core, probes, coarse, integral, gains, reference_delay, step, stop, name):
+    """The whole loop on transistors with the logic in d_cosim, every node saved."""
     vdd = float(settings["SIGNOFF_VDD"])
-    window = (stop - 4 * REFERENCE_PERIOD, stop)
+    start = reference_delay + HOLD_EDGES * REFERENCE_PERIOD
+    window = (start, reference_delay + STEP_EDGE * REFERENCE_PERIOD)
     currents = {probe: f"i(v.xpll.{probe})" for probe in probes}
     currents.update({source: f"i({source})" for source in ("vvcc", "vvdd")})
     measures = [f"meas tran avg_{name} avg {vector} from={window[0]:.6g} to={window[1]:.6g}"
                 for name, vector in currents.items()]
+    edges = STEP_EDGE + RESPONSE_CYCLES + 1
     return "\n".join([
-        f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}",
+        f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}, step {step * 1e12:+.0f} ps",
         includes(settings, ROOT / "spice" / "coil.spice", core),
         supplies(),
         output_loads(),
-        reference(reference_delay),
+        stepped_reference(reference_delay, edges, STEP_EDGE, step),
         pll_instance(),
         ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
-        logic(vdd, coarse, integral, gains, hold, "_in"),
-        control(stop, MAX_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)",
-                                 *currents.values()], f"{name}.raw", "\n".join(measures)),
+        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_in"),
+        control(stop, MAX_STEP, ["all"], f"{name}.raw", "\n".join(measures)),
     ])
 
 
@@ -249,11 +269,11 @@ def behavioural_deck(settings, coarse, integral, gains, table, fb_edge, referenc
         f".model last d_dff clk_delay={fb_edge:.6g} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
         "abridge_fb [fbd fbd_b] [fb fbb] bridge_fb",
         f".model bridge_fb dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=60p t_fall=60p",
-        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
+        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(fine)"], f"{name}.raw"),
     ])
 
 
-def aperture_deck(settings, lead, name):
+def aperture_deck(settings, lead, step, name):
     """refbuf and bbpd with fb rising `lead` seconds after the reference source's edge."""
     period = REFERENCE_PERIOD
     fb_edge = REFERENCE_DELAY + lead
@@ -267,11 +287,26 @@ def aperture_deck(settings, lead, name):
         "* fb and fbb with the divider's 60 ps edges",
         f"vfb fb 0 pulse(0 {{vdd}} {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
         f"vfbb fbb 0 pulse({{vdd}} 0 {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
-        control(REFERENCE_DELAY + period / 2 - 0.2e-9, 2e-12, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
+        control(REFERENCE_DELAY + period / 2 - 0.2e-9, step, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
     ])
 
 
 # Running ngspice
+
+def check_log(work, name, log, returncode):
+    (work / f"{name}.log").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|could not|not found|singular|too small", line, re.IGNORECASE)]
+    if returncode != 0 or fatal or not (work / f"{name}.raw").is_file():
+        detail = "; ".join(fatal[:3]) or f"exit {returncode}"
+        raise BenchError(f"ngspice failed on {name}: {detail}")
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    if not points:
+        raise BenchError(f"{name}: ngspice printed no count of time points")
+    measures = {match.group(1).lower(): float(match.group(2))
+                for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+    return measures, int(points.group(1))
+
 
 def run_ngspice(work, name, text):
     deck = work / f"{name}.sp"
@@ -279,20 +314,40 @@ def run_ngspice(work, name, text):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(log)
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|could not|not found|singular|too small", line, re.IGNORECASE)]
-    if result.returncode != 0 or fatal or not (work / f"{name}.raw").is_file():
-        detail = "; ".join(fatal[:3]) or f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed on {name}: {detail}")
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    if not points:
-        raise BenchError(f"{name}: ngspice printed no count of time points")
-    measures = {match.group(1).lower(): float(match.group(2))
-                for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
-    progress(f"{name}: {cpu:.0f} s of CPU, {points.group(1)} time points")
-    return read_raw(work / f"{name}.raw"), measures, cpu, int(points.group(1))
+    measures, points = check_log(work, name, result.stdout + result.stderr, result.returncode)
+    progress(f"{name}: {cpu:.0f} s of CPU, {points} time points")
+    return read_raw(work / f"{name}.raw"), measures, cpu, points
+
+
+def run_pair(work, decks):
+    """Run decks side by side, one ngspice process each, and read each one's own CPU time."""
+    started = {}
+    for name, text in decks.items():
+        (work / f"{name}.sp").write_text(text + "\n")
+        output = open(work / f"{name}.out", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        started[process.pid] = (name, process, output)
+    results = {}
+    failure = None
+    while started:
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in started:
+            continue
+        name, process, output = started.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.close()
+        log = (work / f"{name}.out").read_text()
+        try:
+            measures, points = check_log(work, name, log, process.returncode)
+        except BenchError as error:
+            failure = failure or error
+            continue
+        progress(f"{name}: {usage.ru_utime:.0f} s of CPU, {points} time points")
+        results[name] = (measures, usage.ru_utime, points)
+    if failure:
+        raise failure
+    return results
 
 
 def tank_frequency(time, positive, negative, start):
@@ -331,39 +386,48 @@ def sweep(settings, work):
 
 
 def anchor(settings, work, core, coarse, integral, table):
-    """Rescale the sweep's fine curve to the whole loop's frequency at the expected lock code."""
+    """Rescale the sweep's fine curve to the whole loop's frequency at the expected lock code.
+
+    The run goes past the last preset edge of the transistor runs, and its fb edges are
+    returned to place their reference.
+    """
     code = integral >> model.FRACTION_BITS
-    deck = anchor_deck(settings, core, coarse, code, "anchor")
-    data = run_ngspice(work, "anchor", deck)[0]
+    stop = REFERENCE_DELAY + (HOLD_EDGES + 0.5) * REFERENCE_PERIOD + 1e-9
+    data = run_ngspice(work, "anchor", anchor_deck(settings, core, coarse, code, stop, "anchor"))[0]
     found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], SWEEP_START)
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
              f"sweep {table[code] / 1e9:.6f} GHz")
     table = table * found / table[code]
-    return model.lock_integral(table, TARGET_HZ), table
+    fb = edges.crossings(data["time"], data["v(fb)"], float(settings["SIGNOFF_VDD"]) / 2, "rising")
+    return model.lock_integral(table, TARGET_HZ), table, fb
 
 
-def aperture(settings, work, vdd):
-    """fb edge minus ref_clk edge at which the detector's decision flips, by bisection."""
+def aperture(settings, work, vdd, step, label):
+    """fb edge minus ref_clk edge at which the detector's decision flips, and ref_clk's delay.
+
+    The search runs at the time step of the run that uses it.
+    """
 
     def decide(lead, name):
-        data = run_ngspice(work, name, aperture_deck(settings, lead, name))[0]
+        data = run_ngspice(work, name, aperture_deck(settings, lead, step, name))[0]
         ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
         fb = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rising")
         if ref.size != 1 or fb.size != 1:
             raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not one each")
         sample = np.searchsorted(data["time"], ref[0] + 2.5e-9)
-        return int(data["v(early)"][sample] > vdd / 2), float(fb[0] - ref[0])
+        return int(data["v(early)"][sample] > vdd / 2), float(fb[0] - ref[0]), float(ref[0] - REFERENCE_DELAY)
 
     early, late = -400e-12, 600e-12
-    if decide(early, "aperture_early")[0] != 1 or decide(late, "aperture_late")[0] != 0:
+    if decide(early, f"aperture_{label}_early")[0] != 1 or decide(late, f"aperture_{label}_late")[0] != 0:
         raise BenchError("the detector does not decide early and late at the ends of its search")
-    for step in range(12):
+    for number in range(12):
         middle = (early + late) / 2
-        if decide(middle, f"aperture_{step}")[0]:
+        if decide(middle, f"aperture_{label}_{number}")[0]:
             early = middle
         else:
             late = middle
-    return decide((early + late) / 2, "aperture_final")[1]
+    _, flip, delay = decide((early + late) / 2, f"aperture_{label}_final")
+    return flip, delay
 
 
 def align(record, edge, offset_zero):
@@ -371,69 +435,6 @@ def align(record, edge, offset_zero):
     offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0] - offset_zero
     shift = offset - PHASE_STEP
     return (shift + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2, offset
-
-
-# Transistor run: ten-odd cycles from the step, against a held twin
-
-def transistor_runs(settings, work, vdd, coarse, integral, table, offset_zero):
-    core, probes = probed_core(work)
-    stop = REFERENCE_DELAY + (HOLD_EDGES + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-
-    # Hold the preset codes throughout, to find the frequency, the phase and fb without correction
-    gains = model.gains(model.fine_gain(table, integral))
-    held = run_ngspice(work, "held", transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                     HELD_FOREVER, REFERENCE_DELAY, stop, "held"))[0]
-    code = integral >> model.FRACTION_BITS
-    found = tank_frequency(held["time"], held["v(xpll.tankp)"], held["v(xpll.tankn)"], stop / 2)
-    table = table * found / table[code]
-    wanted = model.lock_integral(table, TARGET_HZ)
-    record = loopbench.detector_record(held["time"], held["v(ref_clk)"], held["v(fb)"], held["v(early)"], vdd / 2)
-    if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
-        raise BenchError(f"the held run saw {record.ref_edges.size} reference edges")
-    shift, offset = align(record, HOLD_EDGES, offset_zero)
-    progress(f"held run: {found / 1e9:.6f} GHz at fine {code}, {wanted / model.ONE:.3f} wanted, "
-             f"phase {offset * 1e12:.2f} ps at the last preset edge")
-
-    # Keep the held run's code, so that both runs match up to the last preset edge
-    integral = min(max(wanted, code << model.FRACTION_BITS), ((code + 1) << model.FRACTION_BITS) - 1)
-    reference_delay = REFERENCE_DELAY + shift
-    gains = model.gains(model.fine_gain(table, integral))
-
-    # Run the same start with the loop closed
-    data, measures, cpu, steps = run_ngspice(work, "transistors",
-                                             transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                             HOLD_EDGES, reference_delay, stop, "transistors"))
-    for name in probes + ["vvcc", "vvdd"]:
-        if f"avg_{name}" not in measures:
-            raise BenchError(f"measure avg_{name} is missing from the transistor run")
-    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
-    if record.ref_edges.size != HOLD_EDGES + TRANSISTOR_CYCLES + 1:
-        raise BenchError(f"the transistor run saw {record.ref_edges.size} reference edges")
-    zero = record.ref_edges[HOLD_EDGES]
-    errors = loopbench.phase_errors(record.ref_edges[HOLD_EDGES:], record.fb_edges) - offset_zero
-
-    # Count oscillator cycles in each fb period
-    tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
-    fb = record.fb_edges[record.fb_edges > zero - REFERENCE_PERIOD / 2]
-    counts = np.array([np.count_nonzero((tank >= start) & (tank < end)) for start, end in zip(fb[:-1], fb[1:])])
-
-    # The loop's own correction: fb against the held twin's fb
-    held_fb = edges.crossings(held["time"], held["v(fb)"], vdd / 2, "rising")
-    pairs = min(fb.size, np.count_nonzero(held_fb > zero - REFERENCE_PERIOD / 2))
-    correction = fb[:pairs] - held_fb[held_fb > zero - REFERENCE_PERIOD / 2][:pairs]
-    predicted = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), table, errors.size, integral,
-                               phase_error=float(errors[0]))
-    held_model = errors[0] + np.arange(errors.size) * (DIVIDE / table[integral >> model.FRACTION_BITS] - REFERENCE_PERIOD)
-    predicted_correction = predicted.phase_error - held_model
-
-    power = -(measures["avg_vvcc"] * float(settings["SIGNOFF_VCC"]) + measures["avg_vvdd"] * vdd) * 1e3
-    currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
-    return {
-        "coarse": coarse, "integral": integral, "wanted": wanted, "table": table, "gains": gains,
-        "errors": errors, "counts": counts, "correction": correction,
-        "predicted_correction": predicted_correction[:pairs], "decisions": record,
-        "power": power, "currents": currents, "cpu": cpu, "steps": steps
-    }
 
 
 # Settling run: behavioural oscillator and dividers fitted to this corner
@@ -449,89 +450,217 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
     shift, _ = align(record, HOLD_EDGES, offset_zero)
     reference_delay += shift
     stop = reference_delay + (HOLD_EDGES + SETTLING_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
-    data, _, cpu, steps = run_ngspice(work, "settling",
-                                      behavioural_deck(settings, coarse, integral, gains, table, fb_edge,
-                                                       reference_delay, stop, "settling"))
+    data, _, cpu, points = run_ngspice(work, "settling",
+                                       behavioural_deck(settings, coarse, integral, gains, table, fb_edge,
+                                                        reference_delay, stop, "settling"))
     record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
     if record.ref_edges.size != HOLD_EDGES + 1 + SETTLING_CYCLES:
         raise BenchError(f"the settling run saw {record.ref_edges.size} reference edges")
     zero = record.ref_edges[HOLD_EDGES]
-    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:] + offset_zero,
+    loop_record = lock.Record(ref_edges=record.ref_edges[HOLD_EDGES:],
                               fb_edges=record.fb_edges[record.fb_edges > zero - REFERENCE_PERIOD / 2],
                               early_times=record.early_times, early_levels=record.early_levels, end=record.end)
-    return lock.check(loop_record), lock.check(loop_record, settle=2e-12).settling_cycles, cpu, steps, record
+    result = lock.check(loop_record, aperture=offset_zero)
+    settled = lock.check(loop_record, settle=2e-12, aperture=offset_zero).settling_cycles
+
+    # Replay the run's decisions through the filter for its final integral, and check the
+    # replay against the fine code that the logic drove
+    ref = record.ref_edges
+    decisions = loopbench.levels_at(record.early_times, record.early_levels, ref + REFERENCE_PERIOD / 2)
+    settings_loop = model.LoopSettings(kp=gains[0], ki=gains[1])
+    fine, integrals = model.run_filter(decisions[HOLD_EDGES:-1], settings_loop, integral,
+                                       previous_decision=int(decisions[HOLD_EDGES - 1]))
+    driven = np.rint(np.interp(ref[HOLD_EDGES:-1] + REFERENCE_PERIOD / 2, data["time"], data["v(fine)"]))
+    mismatches = int(np.count_nonzero(driven != fine))
+    if mismatches:
+        raise BenchError(f"the filter replay differs from the settling run's fine code in {mismatches} cycles")
+    return {"result": result, "settled": settled, "cpu": cpu, "points": points,
+            "integral": int(integrals[-1]), "fine_mean": float(np.mean(fine[-WINDOW:]))}
+
+
+# Transistor runs: one start in lock, a reference step of +20 ps in one and -20 ps in the other
+
+def place_reference(anchor_fb, ref_delay, aperture_zero, phase):
+    """Reference delay that puts fb `phase` from the aperture at the last preset edge."""
+    planned = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD + ref_delay
+    edge = anchor_fb[np.argmin(np.abs(anchor_fb - planned))]
+    if abs(edge - planned) > REFERENCE_PERIOD / 2:
+        raise BenchError("the anchor run has no fb edge near the last preset edge")
+    return edge - HOLD_EDGES * REFERENCE_PERIOD - ref_delay - aperture_zero - phase
+
+
+def pair_record(data, vdd, name):
+    for vector in ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"] + \
+            [f"v({node}_in)" for node in CODE_NODES]:
+        if vector not in data:
+            raise BenchError(f"{vector} is not in the raw file of {name}")
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    if record.ref_edges.size != STEP_EDGE + RESPONSE_CYCLES:
+        raise BenchError(f"{name} saw {record.ref_edges.size} reference edges, "
+                         f"not {STEP_EDGE + RESPONSE_CYCLES}")
+    ref = record.ref_edges
+    codes = loopbench.code_words(data["time"], [data[f"v({node}_in)"] for node in CODE_NODES],
+                                 ref[HOLD_EDGES:] + REFERENCE_PERIOD / 2, vdd)
+    tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
+    fb = record.fb_edges[record.fb_edges > ref[HOLD_EDGES] - REFERENCE_PERIOD / 2]
+    return {"record": record, "codes": codes, "tank": tank,
+            "counts": loopbench.cycle_counts(tank, fb)}
+
+
+def ratings_margin(deck, data, start):
+    """Least margin below its rating of any device under xpll, or None when the rating check is missing."""
+    try:
+        from aegquadclock import ratings
+    except ImportError as error:
+        progress(f"the device rating check is missing: {error}")
+        return None
+    margin = ratings.worst_margin(ratings.read_deck(deck), data, start, within="xpll")
+    progress(f"{deck.stem}: least rating margin {margin.margin_v:.3f} V at {margin.device} {margin.pair}, "
+             f"{margin.volts:.3f} V against {margin.rating_v:.2f} V")
+    return margin.margin_v
+
+
+def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, ref_delay, anchor_fb, phase):
+    core, probes = probed_core(work)
+    gains = model.gains(model.fine_gain(table, integral))
+    reference_delay = place_reference(anchor_fb, ref_delay, aperture_zero, phase)
+    stop = reference_delay + (STEP_EDGE + RESPONSE_CYCLES - 0.5) * REFERENCE_PERIOD + 0.5e-9
+    names = {"plus": REFERENCE_STEP, "minus": -REFERENCE_STEP}
+    decks = {f"transistors_{label}": transistor_deck(settings, core, probes, coarse, integral, gains,
+                                                     reference_delay, step, stop, f"transistors_{label}")
+             for label, step in names.items()}
+    progress(f"transistor runs from fine {integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns, "
+             f"step at edge {STEP_EDGE}, two ngspice processes")
+    results = run_pair(work, decks)
+
+    # Read both runs
+    runs, margins = {}, []
+    for label in names:
+        name = f"transistors_{label}"
+        data = read_raw(work / f"{name}.raw")
+        runs[label] = pair_record(data, vdd, name)
+        margins.append(ratings_margin(work / f"{name}.sp", data, reference_delay + HOLD_EDGES * REFERENCE_PERIOD))
+        del data
+    measures = results["transistors_minus"][0]
+    for name in probes + ["vvcc", "vvdd"]:
+        if f"avg_{name}" not in measures:
+            raise BenchError(f"measure avg_{name} is missing from the transistor run")
+
+    # The runs must hold the same codes until the step
+    parted = loopbench.first_difference(runs["plus"]["codes"], runs["minus"]["codes"])
+    codes_same = int(parted >= STEP_EDGE - HOLD_EDGES)
+
+    # Phase at the start and the response to the step
+    minus, plus = runs["minus"]["record"], runs["plus"]["record"]
+    start_errors = loopbench.phase_errors(minus.ref_edges[HOLD_EDGES:STEP_EDGE], minus.fb_edges) - aperture_zero
+    grid = (plus.ref_edges + minus.ref_edges) / 2
+    response = loopbench.tank_response(runs["plus"]["tank"], runs["minus"]["tank"], grid[STEP_EDGE:])
+    modelled = loopbench.model_response(model.LoopSettings(kp=gains[0], ki=gains[1]), table,
+                                        LOCK_CYCLES + RESPONSE_CYCLES, integral, float(start_errors[0]),
+                                        LOCK_CYCLES, REFERENCE_STEP)[LOCK_CYCLES:]
+    counts = np.concatenate([runs["plus"]["counts"], runs["minus"]["counts"]])
+    power = -(measures["avg_vvcc"] * float(settings["SIGNOFF_VCC"]) + measures["avg_vvdd"] * vdd) * 1e3
+    currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
+    return {
+        "gains": gains, "start_errors": start_errors, "response": response, "modelled": modelled,
+        "counts": counts, "codes_same": codes_same, "parted": parted, "power": power, "currents": currents,
+        "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
+        "points": max(result[2] for result in results.values()),
+    }
 
 
 def main():
+    began = time.monotonic()
     settings = environment()
     work = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
 
     # Build the logic for d_cosim
-    subprocess.run(["iverilog", "-g2012", "-o", str(work / "loop_cosim.vvp"),
-                    str(ROOT / "rtl" / "loop_cosim.sv"), str(ROOT / "rtl" / "loop_filter.sv")], check=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(work / "loop_cosim.vvp"), *sources],
+                   check=True)
 
-    # Find the lock codes
+    # Find the lock codes and the detector's aperture at both time steps
     progress("sweeping the oscillator for the lock codes")
     coarse, integral, table = sweep(settings, work)
-    integral, table = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
+    aperture_zero, ref_delay = aperture(settings, work, vdd, MAX_STEP, "transistor")
+    progress(f"detector flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at {MAX_STEP * 1e12:.0f} ps steps")
+    aperture_settling, _ = aperture(settings, work, vdd, BEHAVIOURAL_STEP, "settling")
+    progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
+             f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps")
+    integral, table, anchor_fb = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}")
 
-    # Transistors from the step
-    progress("transistor run from the phase step")
-    offset_zero = aperture(settings, work, vdd)
-    progress(f"detector flips with fb {offset_zero * 1e12:.2f} ps after ref_clk")
-    run = transistor_runs(settings, work, vdd, coarse, integral, table, offset_zero)
-    counts_right = int(run["counts"].size > 0 and np.all(run["counts"] == DIVIDE))
-    direction = -np.sign(run["errors"][0])
-    sign_right = int(direction * run["correction"][-1] > 0
-                     and np.sign(run["predicted_correction"][-1]) == np.sign(run["correction"][-1]))
-
-    # Settling on the fitted behavioural oscillator and dividers
+    # Settle from a 20 ps step on the fitted behavioural oscillator and dividers
     progress("settling run")
-    gains = model.gains(model.fine_gain(run["table"], run["wanted"]))
-    result, settled, cpu, steps, record = settling_run(settings, work, vdd, run["coarse"], run["wanted"],
-                                                       run["table"], gains, offset_zero)
+    gains = model.gains(model.fine_gain(table, integral))
+    settling = settling_run(settings, work, vdd, coarse, integral, table, gains, aperture_settling)
+    result = settling["result"]
     errors = result.phase_errors
-    modelled = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), run["table"], errors.size,
-                              run["wanted"], phase_error=float(errors[0]))
-    settling_error_pct = model.model_error_pct(modelled.phase_error, errors, cycles=min(errors.size, settled + WINDOW))
-    error_pct = model.model_error_pct(run["predicted_correction"], run["correction"])
+    modelled = model.simulate(model.LoopSettings(kp=gains[0], ki=gains[1]), table, errors.size,
+                              integral, phase_error=float(errors[0]))
+    settling_error_pct = model.model_error_pct(modelled.phase_error, errors,
+                                               cycles=min(errors.size, settling["settled"] + WINDOW))
+    progress(f"settling run: step {errors[0] * 1e12:.2f} ps, settled after {settling['settled']} cycles, "
+             f"longest run {result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, "
+             f"period {result.period_error_ppm:.3f} ppm, locked {int(result.locked)}")
+    progress(f"settling run ends at integral {settling['integral'] / model.ONE:.4f}, "
+             f"phase {errors[-1] * 1e12:.2f} ps")
 
-    progress(f"settling run: step {errors[0] * 1e12:.2f} ps, settled after {settled} cycles, longest run "
-             f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, locked {int(result.locked)}")
-    progress(f"transistor run: counts {sorted(set(run['counts'].tolist()))}, correction "
-             f"{run['correction'][-1] * 1e12:.3f} ps against {run['predicted_correction'][-1] * 1e12:.3f} ps modelled")
+    # Two transistor runs from the settling run's end, stepped apart at one edge
+    pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, ref_delay,
+                           anchor_fb, float(errors[-1]))
+    counts_right = int(pair["counts"].size > 0 and np.all(pair["counts"] == DIVIDE))
+    response_right = int(loopbench.sign_right(pair["response"], QUIET_CYCLES))
+    error_pct = model.model_error_pct(pair["modelled"], pair["response"])
+    progress(f"transistor runs: start phase {pair['start_errors'][0] * 1e12:.2f} ps, codes parted after "
+             f"{pair['parted']} cycles, counts {sorted(set(pair['counts'].tolist()))}")
+    progress("response to the step, transistors against the model (ps): " + ", ".join(
+        f"{measured * 1e12:.3f}/{predicted * 1e12:.3f}" for measured, predicted in zip(pair["response"],
+                                                                                    pair["modelled"])))
+    progress(f"power from vcc and vdd {pair['power']:.2f} mW, the logic in d_cosim not included")
+    wall = time.monotonic() - began
+    progress(f"corner done in {wall:.0f} s of wall time")
+
     figures = {
-        "locked": int(result.locked and counts_right and sign_right),
+        "locked": int(result.locked and counts_right and response_right and pair["codes_same"]),
         "settling_locked": int(result.locked),
         "transistor_count_right": counts_right,
-        "transistor_sign_right": sign_right,
-        "transistor_correction_ps": run["correction"][-1] * 1e12,
-        "model_correction_ps": run["predicted_correction"][-1] * 1e12,
-        "transistor_step_ps": run["errors"][0] * 1e12,
+        "transistor_sign_right": response_right,
+        "transistor_codes_same": pair["codes_same"],
+        "transistor_response_ps": pair["response"][-1] * 1e12,
+        "model_response_ps": pair["modelled"][-1] * 1e12,
+        "transistor_start_phase_ps": pair["start_errors"][0] * 1e12,
+        "transistor_worst_start_phase_ps": float(np.max(np.abs(pair["start_errors"]))) * 1e12,
         "model_error_pct": error_pct,
-        "detector_offset_ps": offset_zero * 1e12,
+        "detector_offset_ps": aperture_zero * 1e12,
+        "settling_detector_offset_ps": aperture_settling * 1e12,
         "model_error_settling_pct": settling_error_pct,
-        "power_mw": run["power"],
-        "transistor_time_s": run["cpu"],
-        "transistor_steps": run["steps"],
-        "settling_time_s": cpu,
-        "settling_steps": steps,
+        "power_mw": pair["power"],
+        "transistor_cpu_s": pair["cpu"],
+        "transistor_points": pair["points"],
+        "settling_cpu_s": settling["cpu"],
+        "settling_points": settling["points"],
+        "wall_time_s": wall,
         "settling_step_ps": errors[0] * 1e12,
-        "settling_cycles": settled,
+        "settling_cycles": settling["settled"],
         "longest_run": result.longest_run,
         "max_phase_error_ps": result.max_phase_error * 1e12,
         "period_error_ppm": result.period_error_ppm,
-        "lock_coarse": run["coarse"],
-        "lock_fine": run["wanted"] / model.ONE,
-        "transistor_fine": run["integral"] / model.ONE,
-        "fine_gain_khz": model.fine_gain(run["table"], run["wanted"]) * TARGET_HZ / 1e3,
+        "lock_coarse": coarse,
+        "lock_fine": settling["integral"] / model.ONE,
+        "fine_gain_khz": model.fine_gain(table, settling["integral"]) * TARGET_HZ / 1e3,
     }
-    for name, value in run["currents"].items():
+    if pair["margin"] is not None:
+        figures["ip_rating_margin_v"] = pair["margin"]
+    for name, value in pair["currents"].items():
         figures[f"current_{name}_ma"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # A missing rating check fails the bench after the other figures are printed
+    if pair["margin"] is None:
+        raise BenchError("ip_rating_margin_v was not measured")
     return 0
 
 

@@ -45,14 +45,51 @@ def write_vcd(path, record, unit="fs", scale=1e-15, names=("ref_d", "fb", "early
     return path
 
 
+APERTURE = 45e-12
+LIMIT_CYCLE = np.tile([0.9e-12, 0.3e-12, -0.3e-12, -0.9e-12, -0.3e-12, 0.3e-12], CYCLES)[:CYCLES]
+
+
 def test_locked_record():
-    dither = np.where(np.arange(CYCLES) % 2, 0.2e-12, -0.2e-12)
-    result = check(synthetic(phases=dither))
+    result = check(synthetic(phases=APERTURE + LIMIT_CYCLE), aperture=APERTURE)
     print(result.report())
     assert result.locked
-    assert abs(result.period_error_ppm) < 1
+    assert abs(result.period_error_ppm) < 0.5
     assert result.longest_run == 3
-    assert result.max_phase_error == pytest.approx(0.2e-12, rel=1e-6)
+    assert result.max_phase_error == pytest.approx(0.9e-12, rel=1e-6)
+
+
+def test_aperture_is_taken_off():
+    record = synthetic(phases=APERTURE + LIMIT_CYCLE)
+    assert not check(record).locked
+    assert check(record, aperture=APERTURE).phase_errors[-1] == pytest.approx(LIMIT_CYCLE[-1], abs=1e-18)
+
+
+@pytest.mark.parametrize("error, locked", [(3.1e-12, False), (-3.1e-12, False), (2.9e-12, True)])
+def test_phase_window_of_3_ps(error, locked):
+    phases = APERTURE + LIMIT_CYCLE
+    phases[-10] = APERTURE + error
+    result = check(synthetic(phases=phases), aperture=APERTURE)
+    print(result.report())
+    assert result.max_phase_error == pytest.approx(abs(error), rel=1e-6)
+    assert result.locked == locked
+
+
+@pytest.mark.parametrize("offset_ppm, locked", [(2.5, False), (-2.5, False), (1.5, True)])
+def test_period_within_2_ppm(offset_ppm, locked):
+    # Centre the drift on the aperture so the phase stays inside 3 ps
+    drift = (np.arange(CYCLES) - (CYCLES - 32)) * offset_ppm * 1e-6 * PERIOD
+    result = check(synthetic(phases=APERTURE + drift + LIMIT_CYCLE / 3), aperture=APERTURE)
+    print(result.report())
+    assert result.max_phase_error < 3e-12
+    assert result.period_error_ppm == pytest.approx(offset_ppm, abs=0.1)
+    assert result.locked == locked
+
+
+def test_limit_cycle_is_not_a_period_error():
+    # A limit cycle that ends at its peak must not read as a frequency error
+    phases = APERTURE + np.where(np.arange(CYCLES) % 2, 1.4e-12, -1.4e-12)
+    result = check(synthetic(phases=phases), aperture=APERTURE)
+    assert abs(result.period_error_ppm) < 0.2 and result.locked
 
 
 @pytest.mark.parametrize("offset_ppm", [500, 10000])
@@ -66,7 +103,7 @@ def test_slipping_record(offset_ppm):
 def test_fast_record_has_negative_error():
     result = check(synthetic(fb_scale=1 - 50e-6))
     assert result.period_error_ppm == pytest.approx(-50, abs=1)
-    assert result.max_phase_error > 20e-12 and not result.locked
+    assert result.max_phase_error > 3e-12 and not result.locked
 
 
 @pytest.mark.parametrize("length, locked", [(16, True), (17, False)])
@@ -74,7 +111,7 @@ def test_run_of_equal_decisions(length, locked):
     decisions = np.tile([1, 0], CYCLES // 2)
     decisions[-40:-40 + length] = 1
     decisions[-40 + length] = 0
-    result = check(synthetic(decisions=decisions))
+    result = check(synthetic(phases=APERTURE + LIMIT_CYCLE, decisions=decisions), aperture=APERTURE)
     print(result.report())
     assert result.longest_run == length
     assert result.locked == locked
@@ -86,20 +123,11 @@ def test_longest_run_in_either_order(order):
     assert runs(decisions).max() == 17
 
 
-@pytest.mark.parametrize("error, locked", [(21e-12, False), (-21e-12, False), (19e-12, True)])
-def test_phase_error_limit(error, locked):
-    phases = np.zeros(CYCLES)
-    phases[-10] = error
-    result = check(synthetic(phases=phases))
-    assert result.max_phase_error == pytest.approx(abs(error), rel=1e-6)
-    assert result.locked == locked
-
-
-@pytest.mark.parametrize("first, second", [(21e-12, -15e-12), (-21e-12, 15e-12), (-15e-12, 21e-12)])
+@pytest.mark.parametrize("first, second", [(3.5e-12, -2.5e-12), (-3.5e-12, 2.5e-12), (-2.5e-12, 3.5e-12)])
 def test_worst_phase_either_order(first, second):
     phases = np.zeros(CYCLES)
     phases[-30], phases[-20] = first, second
-    assert check(synthetic(phases=phases)).max_phase_error == pytest.approx(21e-12, rel=1e-6)
+    assert check(synthetic(phases=phases)).max_phase_error == pytest.approx(3.5e-12, rel=1e-6)
 
 
 def test_phase_sign_is_fb_minus_ref():
@@ -114,17 +142,17 @@ def test_settling_counts_cycles_outside_one_ps():
 
 
 def test_vcd_round_trip(tmp_path, capsys):
-    record = synthetic(phases=np.full(CYCLES, 3e-12))
+    record = synthetic(phases=np.full(CYCLES, 2e-12))
     for unit, scale in [("fs", 1e-15), ("ps", 1e-12)]:
         path = write_vcd(tmp_path / f"loop_{unit}.vcd", record, unit, scale)
         read = read_vcd(path)
         assert len(read.ref_edges) == CYCLES and len(read.fb_edges) == CYCLES
-        assert np.allclose(read.fb_edges - read.ref_edges, 3e-12, atol=scale)
+        assert np.allclose(read.fb_edges - read.ref_edges, 2e-12, atol=scale)
         result = check(read)
         assert result.locked and result.longest_run == 3
     assert main([str(path)]) == 0
     output = capsys.readouterr().out
-    assert "locked = 1" in output and "max_phase_error_ps = 3.000" in output
+    assert "locked = 1" in output and "max_phase_error_ps = 2.000" in output
 
 
 def test_missing_file_raises(tmp_path):
@@ -164,3 +192,21 @@ def test_empty_and_truncated_inputs_raise(tmp_path):
     short.ref_edges, short.fb_edges = short.ref_edges[:40], short.fb_edges[:40]
     with pytest.raises(ValueError, match="too short"):
         check(short)
+
+
+@pytest.mark.parametrize("field", ["ref_edges", "fb_edges", "early_times"])
+def test_garbled_record_raises(field):
+    record = synthetic(phases=APERTURE + LIMIT_CYCLE)
+    values = getattr(record, field).copy()
+    values[len(values) // 2] = np.nan
+    setattr(record, field, values)
+    with pytest.raises(ValueError):
+        check(record, aperture=APERTURE)
+
+
+def test_unknown_decision_level_raises():
+    record = synthetic(phases=APERTURE + LIMIT_CYCLE)
+    record.early_levels = record.early_levels.copy()
+    record.early_levels[-20] = 2
+    with pytest.raises(ValueError, match="0 or 1"):
+        check(record, aperture=APERTURE)

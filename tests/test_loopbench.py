@@ -80,3 +80,127 @@ def test_fine_table_rejects_rising_or_missing():
         loopbench.fine_table([0, 1024], [4.1e9, 4.0e9])
     with pytest.raises(ValueError):
         loopbench.fine_table([0, 1024, 2047], [4.1e9, float("nan"), 3.9e9])
+
+
+# Transistor pair
+
+def test_levels_at_holds_each_level():
+    times = np.array([0.0, 1e-9, 3e-9])
+    levels = np.array([0, 1, 0])
+    assert list(loopbench.levels_at(times, levels, [0.5e-9, 1e-9, 2.9e-9, 5e-9])) == [0, 1, 1, 0]
+    with pytest.raises(ValueError):
+        loopbench.levels_at(times, levels, [-1e-9])
+
+
+def code_lines(words, width, high=1.2, step=1e-9):
+    # Lines of a binary word held for a step each, most significant first
+    time = np.arange(len(words) * 100) * step / 100
+    held = np.repeat(words, 100)
+    return time, [high * ((held >> bit) & 1).astype(float) for bit in range(width - 1, -1, -1)]
+
+
+def test_code_words_read_back_in_order():
+    words = [0b1011000110100101, 0b0000000000000001, 0b1000000000000000, 40000]
+    time, lines = code_lines(words, 16)
+    read = loopbench.code_words(time, lines, np.arange(4) * 1e-9 + 0.5e-9, 1.2)
+    assert list(read) == words
+    # reversed lines must read another word
+    assert list(loopbench.code_words(time, lines[::-1], [0.5e-9], 1.2)) != [words[0]]
+
+
+def test_code_words_reject_a_line_between_levels():
+    time, lines = code_lines([5, 6], 3)
+    lines[1] = lines[1] * 0.5
+    with pytest.raises(ValueError, match="between"):
+        loopbench.code_words(time, lines, [0.5e-9, 1.5e-9], 1.2)
+
+
+def test_code_words_reject_missing_or_garbled_lines():
+    time, lines = code_lines([5, 6], 3)
+    with pytest.raises(ValueError):
+        loopbench.code_words(time, [], [0.5e-9], 1.2)
+    with pytest.raises(ValueError):
+        loopbench.code_words(time, [lines[0][:-5]], [0.5e-9], 1.2)
+    lines[2][30] = np.nan
+    with pytest.raises(ValueError):
+        loopbench.code_words(time, lines, [0.5e-9], 1.2)
+    with pytest.raises(ValueError):
+        loopbench.code_words(time, lines[:2], [3e-9], 1.2)
+
+
+def test_first_difference():
+    assert loopbench.first_difference([1, 2, 3, 4], [1, 2, 5, 4]) == 2
+    assert loopbench.first_difference([1, 2, 3], [1, 2, 3]) == 3
+    with pytest.raises(ValueError):
+        loopbench.first_difference([1, 2, 3], [1, 2])
+
+
+TANK_PERIOD = 250e-12
+
+
+def test_cycle_counts_of_32():
+    tank = np.arange(32 * 10) * TANK_PERIOD + 3e-12
+    fb = np.arange(10) * 32 * TANK_PERIOD
+    assert list(loopbench.cycle_counts(tank, fb)) == [32] * 9
+    short = np.delete(tank, 100)
+    assert sorted(set(loopbench.cycle_counts(short, fb).tolist())) == [31, 32]
+    with pytest.raises(ValueError):
+        loopbench.cycle_counts(tank, fb[:1])
+
+
+@pytest.mark.parametrize("shift", [0.4e-12, -0.25e-12])
+def test_tank_response_is_half_the_difference(shift):
+    minus = np.arange(400) * TANK_PERIOD
+    plus = minus + 2 * shift * (minus > 20e-9)
+    grid = np.arange(1, 12) * 8e-9 + 3e-12
+    response = loopbench.tank_response(plus, minus, grid)
+    expected = np.where(grid > 20e-9, shift, 0.0)
+    assert np.allclose(response, expected, atol=1e-18)
+    assert np.allclose(loopbench.tank_response(minus, plus, grid), -expected, atol=1e-18)
+
+
+def test_tank_response_fails_when_runs_lose_count():
+    minus = np.arange(400) * TANK_PERIOD
+    grid = np.arange(1, 12) * 8e-9
+    with pytest.raises(ValueError, match="pair"):
+        loopbench.tank_response(minus + TANK_PERIOD * (minus > 20e-9), minus, grid)
+    with pytest.raises(ValueError):
+        loopbench.tank_response(minus[:100], minus, grid)
+    with pytest.raises(ValueError):
+        loopbench.tank_response(minus, minus, grid + 1e-6)
+
+
+def test_sign_test_passes_a_right_response_only():
+    right = np.array([0.0, 2e-15, -3e-15, 30e-15, 90e-15, 160e-15, 240e-15])
+    assert loopbench.sign_right(right, 3)
+    assert not loopbench.sign_right(-right, 3)
+    # a stuck code leaves only noise
+    assert not loopbench.sign_right(np.array([0, 2e-15, -3e-15, 4e-15, -5e-15, 6e-15, 8e-15]), 3)
+    # a difference before the codes part raises the bar
+    assert not loopbench.sign_right(np.array([0, 0, 100e-15, 150e-15, 200e-15, 250e-15, 280e-15]), 3)
+    with pytest.raises(ValueError):
+        loopbench.sign_right(right, 0)
+    with pytest.raises(ValueError):
+        loopbench.sign_right(np.array([0, 0, np.nan, 1e-12]), 2)
+
+
+def model_setup():
+    table = model.fine_table(13)
+    integral = model.lock_integral(table, 4e9)
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    return table, integral, kp, ki
+
+
+def test_model_response_follows_the_step():
+    table, integral, kp, ki = model_setup()
+    settings = model.LoopSettings(kp=kp, ki=ki)
+    response = loopbench.model_response(settings, table, 16, integral, 0.5e-12, 4)
+    print(response * 1e12)
+    assert np.all(response[:7] == 0)
+    assert np.all(np.diff(response[7:]) > 0)
+    # about Kp x Kf x 8 ns a cycle once the decisions settle, so 0.1 to 0.5 ps after 12 cycles
+    assert 0.1e-12 < response[-1] < 0.5e-12
+    doubled = loopbench.model_response(model.LoopSettings(kp=2 * kp, ki=ki), table, 16, integral, 0.5e-12, 4)
+    assert doubled[-1] / response[-1] == pytest.approx(2, rel=0.15)
+    with pytest.raises(ValueError):
+        loopbench.model_response(settings, table, 16, integral, 0.5e-12, 16)

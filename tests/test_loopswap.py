@@ -47,10 +47,11 @@ def loop_record(initial, lock_point, decay=10.0):
 
 @pytest.mark.parametrize("initial, lock_point", [(20e-12, 5e-12), (-20e-12, -3e-12)])
 def test_phase_step_lock_point_and_settling(initial, lock_point):
+    # Put the aperture 1 ps before the lock point
     data, phase = loop_record(initial, lock_point)
-    figures, _ = loopswap.loop_figures(data, 1.2)
-    assert figures["phase_step_ps"] == pytest.approx(initial * 1e12, abs=0.01)
-    assert figures["lock_point_ps"] == pytest.approx(lock_point * 1e12, abs=0.01)
+    figures, _ = loopswap.loop_figures(data, 1.2, aperture=lock_point - 1e-12)
+    assert figures["phase_step_ps"] == pytest.approx((initial - lock_point) * 1e12 + 1, abs=0.01)
+    assert figures["lock_point_ps"] == pytest.approx(1.0, abs=0.01)
     expected = int(np.flatnonzero(np.abs(phase - lock_point) > 1e-12)[-1] + 1)
     assert abs(figures["settling_cycles"] - expected) <= 1
     assert figures["locked"] == 1

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 WINDOW = 64
-PERIOD_LIMIT_PPM = 100.0
+PERIOD_LIMIT_PPM = 2.0
 RUN_LIMIT = 16
-PHASE_LIMIT = 20e-12
+PHASE_LIMIT = 3e-12
 
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
@@ -132,14 +132,26 @@ def runs(decisions):
     return np.diff(bounds)
 
 
-def check(record, window=WINDOW, settle=1e-12):
-    """Apply the lock rule to the last `window` reference cycles."""
+def check(record, window=WINDOW, settle=1e-12, aperture=0.0):
+    """Apply the lock rule to the last `window` reference cycles.
+
+    aperture is the fb delay after ref at which the detector flips, and every phase
+    error is taken from it.
+    """
     ref = np.asarray(record.ref_edges, dtype=float)
     fb = np.asarray(record.fb_edges, dtype=float)
     if len(ref) < window + 2 or len(fb) < window + 2:
         raise ValueError(f"record too short: {len(ref)} ref and {len(fb)} fb edges")
-    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+    for name, values in (("ref", ref), ("fb", fb), ("early", record.early_times)):
+        if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+            raise ValueError(f"{name} times hold NaN or infinite values")
+    if not np.isfinite(aperture) or not np.isfinite(record.end):
+        raise ValueError("aperture and end must be finite")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0) or np.any(np.diff(record.early_times) < 0):
         raise ValueError("edge times are not increasing")
+    levels = np.asarray(record.early_levels)
+    if levels.shape != np.shape(record.early_times) or not np.all((levels == 0) | (levels == 1)):
+        raise ValueError("detector levels must be 0 or 1, one for each change")
     period = float(np.median(np.diff(ref)))
 
     # Decide each ref edge from the detector's level half a period later
@@ -151,22 +163,25 @@ def check(record, window=WINDOW, settle=1e-12):
     if len(record.early_times) == 0 or record.early_times[0] > sample_times[0]:
         raise ValueError("detector output starts after the first reference edge")
     index = np.searchsorted(record.early_times, sample_times, side="right") - 1
-    decisions = np.asarray(record.early_levels)[index]
+    decisions = levels[index]
 
     # Pair each ref edge with the nearest fb edge
     nearest = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1)
     before, after = fb[nearest - 1], fb[nearest]
     paired = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
-    phase = paired - ref
+    phase = paired - ref - aperture
 
-    # Judge the last window
+    # Take the mean periods as the slopes of straight lines through the edges. The end
+    # points alone would read a limit cycle of 2 ps as several ppm over 64 cycles.
     last_ref = ref[-window - 1:]
     last_fb = fb[(fb >= last_ref[0] - period / 2) & (fb <= last_ref[-1] + period / 2)]
     if len(last_fb) < 2:
         raise ValueError("no fb edges in the last window")
-    fb_period = (last_fb[-1] - last_fb[0]) / (len(last_fb) - 1)
-    ref_period = (last_ref[-1] - last_ref[0]) / window
+    fb_period = np.polyfit(np.arange(len(last_fb)), last_fb - last_fb[0], 1)[0]
+    ref_period = np.polyfit(np.arange(len(last_ref)), last_ref - last_ref[0], 1)[0]
     period_error = (fb_period / ref_period - 1) * 1e6
+
+    # Judge the last window
     longest = int(runs(decisions[-window:]).max())
     worst = float(np.max(np.abs(phase[-window:])))
     locked = abs(period_error) <= PERIOD_LIMIT_PPM and longest <= RUN_LIMIT and worst <= PHASE_LIMIT
@@ -184,13 +199,15 @@ def main(argv=None):
     parser.add_argument("--ref", default="ref_d")
     parser.add_argument("--fb", default="fb")
     parser.add_argument("--early", default="early_d")
+    parser.add_argument("--aperture-ps", type=float, default=0.0,
+                        help="fb delay after ref at which the detector flips")
     parser.add_argument("--trace", help="write cycle, phase error (ps) and decision to this file")
     args = parser.parse_args(argv)
 
     print(f"reading {args.vcd}")
     record = read_vcd(args.vcd, args.ref, args.fb, args.early)
     print(f"{len(record.ref_edges)} ref edges, {len(record.fb_edges)} fb edges")
-    result = check(record)
+    result = check(record, aperture=args.aperture_ps * 1e-12)
     if args.trace:
         cycles = np.arange(len(result.phase_errors))
         np.savetxt(args.trace, np.column_stack([cycles, result.phase_errors * 1e12,

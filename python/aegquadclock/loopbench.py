@@ -67,3 +67,103 @@ def fine_table(codes, frequencies):
     if np.any(np.diff(table) >= 0):
         raise ValueError("the fitted fine curve is not monotonic over the bank")
     return table
+
+
+def levels_at(times, levels, when):
+    """Level of a record of changes at each of the times in `when`."""
+    times = np.asarray(times, dtype=float)
+    levels = np.asarray(levels)
+    when = np.asarray(when, dtype=float)
+    if times.size == 0 or times.shape != levels.shape:
+        raise ValueError("a record of changes needs one level for each change")
+    if np.any(when < times[0]):
+        raise ValueError("a sample falls before the record starts")
+    return levels[np.searchsorted(times, when, side="right") - 1]
+
+
+def code_words(time, bits, when, high):
+    """Binary words from code lines sampled at the times in `when`, most significant line first.
+
+    A sample between 20 and 80 % of `high` is neither level and fails.
+    """
+    time = np.asarray(time, dtype=float)
+    when = np.asarray(when, dtype=float)
+    if len(bits) == 0:
+        raise ValueError("no code lines given")
+    if when.size == 0 or np.any(when < time[0]) or np.any(when > time[-1]):
+        raise ValueError("a code sample falls outside the record")
+    words = np.zeros(when.size, dtype=np.int64)
+    for line in bits:
+        line = np.asarray(line, dtype=float)
+        if line.shape != time.shape or not np.all(np.isfinite(line)):
+            raise ValueError("a code line is missing samples or holds NaN")
+        level = np.interp(when, time, line) / high
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise ValueError("a code line is between its levels at a sample")
+        words = 2 * words + (level >= 0.5)
+    return words
+
+
+def first_difference(first, second):
+    """Index of the first entry at which two equal-length records differ, or their length."""
+    first, second = np.asarray(first), np.asarray(second)
+    if first.shape != second.shape or first.ndim != 1:
+        raise ValueError("the records differ in length")
+    differ = np.flatnonzero(first != second)
+    return int(differ[0]) if differ.size else int(first.size)
+
+
+def cycle_counts(tank, fb):
+    """Rising tank crossings in each fb period."""
+    tank, fb = np.asarray(tank, dtype=float), np.asarray(fb, dtype=float)
+    if fb.size < 2:
+        raise ValueError("fewer than two fb edges")
+    return np.array([np.count_nonzero((tank >= start) & (tank < end)) for start, end in zip(fb[:-1], fb[1:])])
+
+
+def tank_response(plus, minus, grid):
+    """Half the difference of two runs' tank crossings at the crossing nearest each grid time.
+
+    The runs must share their crossings up to the step, so the same index names the same
+    cycle in both. A difference of a quarter period or more means they have lost count.
+    """
+    plus, minus, grid = (np.asarray(values, dtype=float) for values in (plus, minus, grid))
+    if plus.size < 2 or minus.size < 2 or grid.size == 0:
+        raise ValueError("too few tank crossings or grid times")
+    if grid[0] < minus[0] or grid[-1] > minus[-1]:
+        raise ValueError("a grid time lies outside the tank record")
+    index = np.clip(np.searchsorted(minus, grid), 1, minus.size - 1)
+    index = np.where(np.abs(minus[index - 1] - grid) <= np.abs(minus[index] - grid), index - 1, index)
+    if index[-1] >= plus.size:
+        raise ValueError("the two runs hold different numbers of tank crossings")
+    difference = plus[index] - minus[index]
+    if np.any(np.abs(difference) >= np.median(np.diff(minus)) / 4):
+        raise ValueError("the two runs' tank crossings no longer pair")
+    return difference / 2
+
+
+def sign_right(response, quiet, floor=10e-15, margin=3.0):
+    """True when a step response ends positive and clear of its difference before the codes part.
+
+    The first `quiet` samples come before a code change can reach the tank, so they hold only
+    the step's kickback and numerical noise.
+    """
+    response = np.asarray(response, dtype=float)
+    if not 0 < quiet < response.size or not np.all(np.isfinite(response)):
+        raise ValueError("the response must hold finite samples after its quiet part")
+    noise = max(float(np.max(np.abs(response[:quiet]))), floor)
+    return bool(response[-1] > margin * noise)
+
+
+def model_response(settings, table, cycles, integral, phase_error, step_cycle, step=20e-12):
+    """Half the difference of the model's fb phase after reference steps of +step and -step."""
+    if not 0 <= step_cycle < cycles:
+        raise ValueError(f"step cycle {step_cycle} is outside {cycles} cycles")
+    phases = []
+    for sign in (1, -1):
+        reference = np.zeros(cycles)
+        reference[step_cycle:] = sign * step
+        record = model.simulate(settings, table, cycles, integral, phase_error=phase_error,
+                                reference_phase=reference)
+        phases.append(record.phase_error + reference)
+    return (phases[0] - phases[1]) / 2

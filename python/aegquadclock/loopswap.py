@@ -53,13 +53,13 @@ def settling(phase, lock_point, tolerance=SETTLE):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def loop_figures(data, vdd, ref="v(ref_clk)", fb="v(fb)", early="v(early)", window=lock.WINDOW):
-    """Lock figures from the detector's pins, with fb - ref_clk as the phase error."""
+def loop_figures(data, vdd, ref="v(ref_clk)", fb="v(fb)", early="v(early)", window=lock.WINDOW, aperture=0.0):
+    """Lock figures from the detector's pins, with fb - ref_clk less the aperture as the phase error."""
     for name in ("time", ref, fb, early):
         if name not in data:
             raise ValueError(f"{name} is not in the record")
     record = loopbench.detector_record(data["time"], data[ref], data[fb], data[early], vdd / 2)
-    result = lock.check(record, window=window)
+    result = lock.check(record, window=window, aperture=aperture)
     phase = result.phase_errors
     lock_point = float(np.mean(phase[-window:]))
     return {
@@ -80,12 +80,14 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("log")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--aperture-ps", type=float, default=0.0,
+                        help="fb delay after ref_clk at which the detector flips")
     parser.add_argument("--trace", help="write cycle, phase error (ps) and decision to this file")
     args = parser.parse_args(argv)
 
     print(f"reading {args.raw}", file=sys.stderr)
     data = read_raw(args.raw)
-    figures, result = loop_figures(data, args.vdd)
+    figures, result = loop_figures(data, args.vdd, aperture=args.aperture_ps * 1e-12)
     print(f"reading {args.log}", file=sys.stderr)
     figures.update(cost(Path(args.log).read_text(), float(data["time"][-1])))
     if args.trace:
