@@ -210,7 +210,7 @@ def anchor_deck(settings, core, coarse, fine, stop, name):
         "vref ref_in 0 0",
         pll_instance(),
         ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
-        control(stop, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)", "v(fb)"], f"{name}.raw"),
+        control(stop, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)", "v(fb)", "v(xpll.fbb)"], f"{name}.raw"),
     ])
 
 
@@ -269,7 +269,7 @@ def behavioural_deck(settings, coarse, integral, gains, table, fb_edge, referenc
         f".model last d_dff clk_delay={fb_edge:.6g} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
         "abridge_fb [fbd fbd_b] [fb fbb] bridge_fb",
         f".model bridge_fb dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=60p t_fall=60p",
-        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(early)", "v(fine)"], f"{name}.raw"),
+        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)", "v(fine)"], f"{name}.raw"),
     ])
 
 
@@ -287,8 +287,34 @@ def aperture_deck(settings, lead, step, name):
         "* fb and fbb with the divider's 60 ps edges",
         f"vfb fb 0 pulse(0 {{vdd}} {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
         f"vfbb fbb 0 pulse({{vdd}} 0 {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
-        control(REFERENCE_DELAY + period / 2 - 0.2e-9, step, ["v(ref_clk)", "v(fb)", "v(early)"], f"{name}.raw"),
+        control(REFERENCE_DELAY + period / 2 - 0.2e-9, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"],
+                f"{name}.raw"),
     ])
+
+
+def divider_aperture_deck(settings, delay, step, stop, name):
+    """refbuf and bbpd behind div8, clocked at 1 GHz, with one reference edge at `delay`.
+
+    div8's fbb leads its fb by some 30 ps and the detector's kickback moves fb, so the
+    flip point of the loop's own detector is taken here, not with ideal fb and fbb.
+    """
+    lines = [
+        f"* aegquadclock detector aperture behind div8, reference edge at {delay * 1e9:.6f} ns",
+        includes(settings),
+        supplies(),
+        "* 1 GHz divider clock, 40 ps edges through its source resistance",
+        "vclock clocksource 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)",
+        "xrclock clocksource fbclk 0 rppd w=5u l=0.9u b=0 m=1",
+        "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
+        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+        "xrefbuf ref_in ref_clk vdd 0 refbuf",
+    ]
+    if delay is None:
+        lines.append("vref ref_in 0 0")
+    else:
+        lines.append(reference(delay))
+    lines.append(control(stop, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"], f"{name}.raw"))
+    return "\n".join(lines)
 
 
 # Running ngspice
@@ -398,8 +424,7 @@ def anchor(settings, work, core, coarse, integral, table):
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
              f"sweep {table[code] / 1e9:.6f} GHz")
     table = table * found / table[code]
-    fb = edges.crossings(data["time"], data["v(fb)"], float(settings["SIGNOFF_VDD"]) / 2, "rising")
-    return model.lock_integral(table, TARGET_HZ), table, fb
+    return model.lock_integral(table, TARGET_HZ), table, differential_edges(data, "v(fb)", "v(xpll.fbb)")
 
 
 def aperture(settings, work, vdd, step, label):
@@ -411,7 +436,7 @@ def aperture(settings, work, vdd, step, label):
     def decide(lead, name):
         data = run_ngspice(work, name, aperture_deck(settings, lead, step, name))[0]
         ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
-        fb = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rising")
+        fb = differential_edges(data, "v(fb)", "v(fbb)")
         if ref.size != 1 or fb.size != 1:
             raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk and {fb.size} fb edges, not one each")
         sample = np.searchsorted(data["time"], ref[0] + 2.5e-9)
@@ -430,6 +455,46 @@ def aperture(settings, work, vdd, step, label):
     return flip, delay
 
 
+def divider_aperture(settings, work, vdd, step, ref_delay):
+    """Flip point of fb - ref_clk behind div8, and the kickback's shift of fb at that point.
+
+    fb is timed at the crossing of fb - fbb, as the detector sees it.
+    """
+    stop = 20e-9
+    free = run_ngspice(work, "aperture_divider_free", divider_aperture_deck(settings, None, step, stop,
+                                                                            "aperture_divider_free"))[0]
+    fb_free = differential_edges(free, "v(fb)", "v(fbb)")
+    target = fb_free[np.argmin(np.abs(fb_free - 12e-9))]
+
+    def decide(lead, name):
+        delay = target - ref_delay - lead
+        data = run_ngspice(work, name, divider_aperture_deck(settings, delay, step, delay + 3e-9, name))[0]
+        ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
+        fb = differential_edges(data, "v(fb)", "v(fbb)")
+        if ref.size != 1:
+            raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk edges, not one")
+        nearest = fb[np.argmin(np.abs(fb - ref[0]))]
+        sample = np.searchsorted(data["time"], ref[0] + 2.5e-9)
+        return (int(data["v(early)"][sample] > vdd / 2), float(nearest - ref[0]), float(nearest - target),
+                float(ref[0] - delay))
+
+    early, late = -400e-12, 600e-12
+    if decide(early, "aperture_divider_early")[0] != 1 or decide(late, "aperture_divider_late")[0] != 0:
+        raise BenchError("the detector behind div8 does not decide early and late at the ends of its search")
+    for number in range(12):
+        middle = (early + late) / 2
+        if decide(middle, f"aperture_divider_{number}")[0]:
+            early = middle
+        else:
+            late = middle
+    _, flip, kickback, delay = decide((early + late) / 2, "aperture_divider_final")
+    return flip, kickback, delay
+
+
+def differential_edges(data, positive, negative):
+    return edges.crossings(data["time"], data[positive] - data[negative], 0.0, "rising")
+
+
 def align(record, edge, offset_zero):
     """Shift of the reference that puts fb PHASE_STEP from the detector's flip point at a ref edge."""
     offset = loopbench.phase_errors([record.ref_edges[edge]], record.fb_edges)[0] - offset_zero
@@ -446,14 +511,16 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
     data = run_ngspice(work, "settling_align",
                        behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay,
                                         edge_zero + 2e-9, "settling_align"))[0]
-    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
+                                       fbb=data["v(fbb)"])
     shift, _ = align(record, HOLD_EDGES, offset_zero)
     reference_delay += shift
     stop = reference_delay + (HOLD_EDGES + SETTLING_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
     data, _, cpu, points = run_ngspice(work, "settling",
                                        behavioural_deck(settings, coarse, integral, gains, table, fb_edge,
                                                         reference_delay, stop, "settling"))
-    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
+                                       fbb=data["v(fbb)"])
     if record.ref_edges.size != HOLD_EDGES + 1 + SETTLING_CYCLES:
         raise BenchError(f"the settling run saw {record.ref_edges.size} reference edges")
     zero = record.ref_edges[HOLD_EDGES]
@@ -480,21 +547,26 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
 
 # Transistor runs: one start in lock, a reference step of +20 ps in one and -20 ps in the other
 
-def place_reference(anchor_fb, ref_delay, aperture_zero, phase):
-    """Reference delay that puts fb `phase` from the aperture at the last preset edge."""
+def place_reference(anchor_fb, ref_delay, aperture_zero, kickback, phase):
+    """Reference delay that puts fb `phase` from the aperture at the last preset edge.
+
+    The anchor run has no reference, so the detector's kickback at the flip point is added
+    to its fb edges.
+    """
     planned = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD + ref_delay
     edge = anchor_fb[np.argmin(np.abs(anchor_fb - planned))]
     if abs(edge - planned) > REFERENCE_PERIOD / 2:
         raise BenchError("the anchor run has no fb edge near the last preset edge")
-    return edge - HOLD_EDGES * REFERENCE_PERIOD - ref_delay - aperture_zero - phase
+    return edge + kickback - HOLD_EDGES * REFERENCE_PERIOD - ref_delay - aperture_zero - phase
 
 
 def pair_record(data, vdd, name):
-    for vector in ["v(ref_clk)", "v(fb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"] + \
+    for vector in ["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"] + \
             [f"v({node}_in)" for node in CODE_NODES]:
         if vector not in data:
             raise BenchError(f"{vector} is not in the raw file of {name}")
-    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2)
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
+                                       fbb=data["v(xpll.fbb)"])
     if record.ref_edges.size != STEP_EDGE + RESPONSE_CYCLES:
         raise BenchError(f"{name} saw {record.ref_edges.size} reference edges, "
                          f"not {STEP_EDGE + RESPONSE_CYCLES}")
@@ -520,10 +592,11 @@ def ratings_margin(deck, data, start):
     return margin.margin_v
 
 
-def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, ref_delay, anchor_fb, phase):
+def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor_fb,
+                    phase):
     core, probes = probed_core(work)
     gains = model.gains(model.fine_gain(table, integral))
-    reference_delay = place_reference(anchor_fb, ref_delay, aperture_zero, phase)
+    reference_delay = place_reference(anchor_fb, ref_delay, aperture_zero, kickback, phase)
     stop = reference_delay + (STEP_EDGE + RESPONSE_CYCLES - 0.5) * REFERENCE_PERIOD + 0.5e-9
     names = {"plus": REFERENCE_STEP, "minus": -REFERENCE_STEP}
     decks = {f"transistors_{label}": transistor_deck(settings, core, probes, coarse, integral, gains,
@@ -546,9 +619,10 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         if f"avg_{name}" not in measures:
             raise BenchError(f"measure avg_{name} is missing from the transistor run")
 
-    # The runs must hold the same codes until the step
+    # The runs must hold the same codes until the step, and part toward it after
     parted = loopbench.first_difference(runs["plus"]["codes"], runs["minus"]["codes"])
     codes_same = int(parted >= STEP_EDGE - HOLD_EDGES)
+    codes_toward = int(loopbench.codes_toward_step(runs["plus"]["codes"], runs["minus"]["codes"]))
 
     # Phase at the start and the response to the step
     minus, plus = runs["minus"]["record"], runs["plus"]["record"]
@@ -563,7 +637,7 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
     currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
     return {
         "gains": gains, "start_errors": start_errors, "response": response, "modelled": modelled,
-        "counts": counts, "codes_same": codes_same, "parted": parted, "power": power, "currents": currents,
+        "counts": counts, "codes_same": codes_same, "codes_toward": codes_toward, "parted": parted, "power": power, "currents": currents,
         "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
         "points": max(result[2] for result in results.values()),
     }
@@ -583,11 +657,12 @@ def main():
     # Find the lock codes and the detector's aperture at both time steps
     progress("sweeping the oscillator for the lock codes")
     coarse, integral, table = sweep(settings, work)
-    aperture_zero, ref_delay = aperture(settings, work, vdd, MAX_STEP, "transistor")
-    progress(f"detector flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at {MAX_STEP * 1e12:.0f} ps steps")
-    aperture_settling, _ = aperture(settings, work, vdd, BEHAVIOURAL_STEP, "settling")
+    aperture_settling, settling_delay = aperture(settings, work, vdd, BEHAVIOURAL_STEP, "settling")
     progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
              f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps")
+    aperture_zero, kickback, ref_delay = divider_aperture(settings, work, vdd, MAX_STEP, settling_delay)
+    progress(f"detector behind div8 flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at "
+             f"{MAX_STEP * 1e12:.0f} ps steps, kickback {kickback * 1e12:.2f} ps on fb")
     integral, table, anchor_fb = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}")
 
@@ -608,10 +683,10 @@ def main():
              f"phase {errors[-1] * 1e12:.2f} ps")
 
     # Two transistor runs from the settling run's end, stepped apart at one edge
-    pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, ref_delay,
-                           anchor_fb, float(errors[-1]))
+    pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, kickback,
+                           ref_delay, anchor_fb, float(errors[-1]))
     counts_right = int(pair["counts"].size > 0 and np.all(pair["counts"] == DIVIDE))
-    response_right = int(loopbench.sign_right(pair["response"], QUIET_CYCLES))
+    response_right = int(pair["codes_toward"] and loopbench.sign_right(pair["response"], QUIET_CYCLES))
     error_pct = model.model_error_pct(pair["modelled"], pair["response"])
     progress(f"transistor runs: start phase {pair['start_errors'][0] * 1e12:.2f} ps, codes parted after "
              f"{pair['parted']} cycles, counts {sorted(set(pair['counts'].tolist()))}")
@@ -628,12 +703,14 @@ def main():
         "transistor_count_right": counts_right,
         "transistor_sign_right": response_right,
         "transistor_codes_same": pair["codes_same"],
+        "transistor_codes_toward_step": pair["codes_toward"],
         "transistor_response_ps": pair["response"][-1] * 1e12,
         "model_response_ps": pair["modelled"][-1] * 1e12,
         "transistor_start_phase_ps": pair["start_errors"][0] * 1e12,
         "transistor_worst_start_phase_ps": float(np.max(np.abs(pair["start_errors"]))) * 1e12,
         "model_error_pct": error_pct,
         "detector_offset_ps": aperture_zero * 1e12,
+        "detector_kickback_ps": kickback * 1e12,
         "settling_detector_offset_ps": aperture_settling * 1e12,
         "model_error_settling_pct": settling_error_pct,
         "power_mw": pair["power"],

@@ -204,3 +204,14 @@ def test_model_response_follows_the_step():
     assert doubled[-1] / response[-1] == pytest.approx(2, rel=0.15)
     with pytest.raises(ValueError):
         loopbench.model_response(settings, table, 16, integral, 0.5e-12, 16)
+
+
+def test_codes_part_toward_a_slower_tank():
+    minus = np.array([1027, 1028, 1027, 1028, 1027, 1027, 1026, 1026])
+    plus = np.array([1027, 1028, 1027, 1028, 1028, 1029, 1028, 1029])
+    assert loopbench.codes_toward_step(plus, minus)
+    assert not loopbench.codes_toward_step(minus, plus)
+    # codes that never part are stuck and fail
+    assert not loopbench.codes_toward_step(minus, minus.copy())
+    with pytest.raises(ValueError):
+        loopbench.codes_toward_step(plus[:-1], minus)

@@ -5,14 +5,18 @@ import numpy as np
 from . import edges, lock, model
 
 
-def detector_record(time, ref_clk, fb, early, threshold, start=0.0):
+def detector_record(time, ref_clk, fb, early, threshold, start=0.0, fbb=None):
     """Rising edges of ref_clk and fb and the detector's level changes after start.
 
     The detector output is read as a level at threshold, so each change is a
-    crossing of early in either direction.
+    crossing of early in either direction. With fbb given, fb is timed where fb - fbb
+    rises through zero.
     """
     ref_edges = edges.crossings(time, ref_clk, threshold, "rising")
-    fb_edges = edges.crossings(time, fb, threshold, "rising")
+    if fbb is None:
+        fb_edges = edges.crossings(time, fb, threshold, "rising")
+    else:
+        fb_edges = edges.crossings(time, np.asarray(fb) - np.asarray(fbb), 0.0, "rising")
     rising = edges.crossings(time, early, threshold, "rising")
     falling = edges.crossings(time, early, threshold, "falling")
     changes = np.concatenate(([start], rising, falling))
@@ -111,6 +115,19 @@ def first_difference(first, second):
         raise ValueError("the records differ in length")
     differ = np.flatnonzero(first != second)
     return int(differ[0]) if differ.size else int(first.size)
+
+
+def codes_toward_step(plus, minus):
+    """True when the codes of the run stepped later part from the other's toward a slower tank.
+
+    A higher fine code adds capacitance, so after a later reference the plus run's codes
+    must lie above the minus run's on average from the cycle at which they part.
+    """
+    plus, minus = np.asarray(plus, dtype=np.int64), np.asarray(minus, dtype=np.int64)
+    parted = first_difference(plus, minus)
+    if parted == plus.size:
+        return False
+    return bool(np.mean(plus[parted:] - minus[parted:]) > 0)
 
 
 def cycle_counts(tank, fb):
