@@ -298,8 +298,9 @@ def divider_aperture_deck(settings, delay, step, stop, name):
     div8's fbb leads its fb by some 30 ps and the detector's kickback moves fb, so the
     flip point of the loop's own detector is taken here, not with ideal fb and fbb.
     """
+    placement = "no reference" if delay is None else f"reference edge at {delay * 1e9:.6f} ns"
     lines = [
-        f"* aegquadclock detector aperture behind div8, reference edge at {delay * 1e9:.6f} ns",
+        f"* aegquadclock detector aperture behind div8, {placement}",
         includes(settings),
         supplies(),
         "* 1 GHz divider clock, 40 ps edges through its source resistance",
