@@ -425,7 +425,7 @@ def anchor(settings, work, core, coarse, integral, table):
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
              f"sweep {table[code] / 1e9:.6f} GHz")
     table = table * found / table[code]
-    return model.lock_integral(table, TARGET_HZ), table, differential_edges(data, "v(fb)", "v(xpll.fbb)")
+    return model.lock_integral(table, TARGET_HZ), table, (differential_edges(data, "v(fb)", "v(xpll.fbb)"), found)
 
 
 def aperture(settings, work, vdd, step, label):
@@ -548,14 +548,16 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
 
 # Transistor runs: one start in lock, a reference step of +20 ps in one and -20 ps in the other
 
-def place_reference(anchor_fb, ref_delay, aperture_zero, kickback, phase):
+def place_reference(anchor, preset_hz, ref_delay, aperture_zero, kickback, phase):
     """Reference delay that puts fb `phase` from the aperture at the last preset edge.
 
     The anchor run has no reference, so the detector's kickback at the flip point is added
-    to its fb edges.
+    to its fb edges. It also ran at the sweep's code, so its edges are scaled to the preset's
+    frequency from the start of the run.
     """
+    anchor_fb, anchor_hz = anchor
     planned = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD + ref_delay
-    edge = anchor_fb[np.argmin(np.abs(anchor_fb - planned))]
+    edge = anchor_fb[np.argmin(np.abs(anchor_fb - planned))] * anchor_hz / preset_hz
     if abs(edge - planned) > REFERENCE_PERIOD / 2:
         raise BenchError("the anchor run has no fb edge near the last preset edge")
     return edge + kickback - HOLD_EDGES * REFERENCE_PERIOD - ref_delay - aperture_zero - phase
@@ -593,11 +595,12 @@ def ratings_margin(deck, data, start):
     return margin.margin_v
 
 
-def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor_fb,
+def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor,
                     phase):
     core, probes = probed_core(work)
     gains = model.gains(model.fine_gain(table, integral))
-    reference_delay = place_reference(anchor_fb, ref_delay, aperture_zero, kickback, phase)
+    preset_hz = table[integral >> model.FRACTION_BITS]
+    reference_delay = place_reference(anchor, preset_hz, ref_delay, aperture_zero, kickback, phase)
     stop = reference_delay + (STEP_EDGE + RESPONSE_CYCLES - 0.5) * REFERENCE_PERIOD + 0.5e-9
     names = {"plus": REFERENCE_STEP, "minus": -REFERENCE_STEP}
     decks = {f"transistors_{label}": transistor_deck(settings, core, probes, coarse, integral, gains,
@@ -664,7 +667,7 @@ def main():
     aperture_zero, kickback, ref_delay = divider_aperture(settings, work, vdd, MAX_STEP, settling_delay)
     progress(f"detector behind div8 flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at "
              f"{MAX_STEP * 1e12:.0f} ps steps, kickback {kickback * 1e12:.2f} ps on fb")
-    integral, table, anchor_fb = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
+    integral, table, anchor_edges = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}")
 
     # Settle from a 20 ps step on the fitted behavioural oscillator and dividers
@@ -685,7 +688,7 @@ def main():
 
     # Two transistor runs from the settling run's end, stepped apart at one edge
     pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, kickback,
-                           ref_delay, anchor_fb, float(errors[-1]))
+                           ref_delay, anchor_edges, float(errors[-1]))
     counts_right = int(pair["counts"].size > 0 and np.all(pair["counts"] == DIVIDE))
     response_right = int(pair["codes_toward"] and loopbench.sign_right(pair["response"], QUIET_CYCLES))
     error_pct = model.model_error_pct(pair["modelled"], pair["response"])

@@ -1,28 +1,60 @@
 # Closing the loop, block by block
 
-The loop was first closed on behavioural blocks and the transistor blocks were then brought in. This page keeps the record of each step at the typical corner (tt, 25 C, 1.2 and 2.5 V) from a 20 ps phase step in tracking gear, with Kp 23042 and Ki 194 (Kp x Kf = 4.15e-6).
+The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.15e-6, Ki x Kf = 3.49e-8).
 
 ## Steps
 
-| Step | Transistors | Locked | Settling | CPU | Run |
-|---|---|---|---|---|---|
-| 0 | none: d_osc oscillator, d_dff dividers and detector | yes | 583 cycles to within 1 ps | 10 s for 6 us | `benches/decks/loop_behavioural.sp` |
-| 1 | refbuf and bbpd, with the oscillator and divide-by-32 behavioural and fitted to the corner's sweep | yes | limit cycle of 2.3 ps, longest run 9 | 221 s, 188,881 time points for 6.5 us | the settling run of `benches/loop.py` |
-| 2 | every block, from the same step, 12 reference cycles | count of 32 in every fb period, correction of the right sign | 0.21 ps of correction against 0.33 ps in the model | 548 s, 27,852 time points for 138 ns | the transistor run of `benches/loop.py` |
+| Step | Transistors | Result at tt | Run |
+|---|---|---|---|
+| 0 | none: d_osc oscillator, d_dff dividers and detector | locked, 583 cycles to within 1 ps | `benches/decks/loop_behavioural.sp` |
+| 1 | refbuf and bbpd, with the oscillator and divide-by-32 behavioural and fitted to the corner | locked | settling run of the loop bench |
+| 2 | every block, two closed runs stepped +20 and -20 ps apart | see below | transistor runs of the loop bench |
 
-## Cost of the whole transistor loop
+## How the bench runs a corner
 
-One time step of the whole loop costs about 20 ms of CPU at tt, measured on a 6 ns run of the loop deck (1,254 time points in 24.7 s, 3.8 Newton iterations a point) and again on the 138 ns held run (27,852 points in 548 s). KLU gave no gain (24.3 s against 24.7 s). The PSP transistors of the CMOS blocks, the code buffers and the fine bank dominate, and the CML dividers alone cost about 2 ms a point.
+1. The oscillator with its loads is swept at 5 ps steps. The band nearest 4.0 GHz at fine 1024 is found by bisection, and a quadratic through fine 512, 1024 and 1536 gives the fine curve.
+2. The detector's flip point is found by bisection twice. For the settling run it is taken with ideal complementary fb and fbb at that run's 50 ps step. For the transistor runs it is taken on refbuf and bbpd behind the real div8 at 5 ps steps, because div8's fbb leads its fb by about 32 ps. Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
+3. The whole loop runs with static codes up to the last preset edge (the anchor run). Its frequency rescales the fine curve, and its fb edges, shifted by the detector's kickback at the flip point, place the transistor runs' reference.
+4. The settling run starts 20 ps from the flip point and runs 800 reference cycles. It is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs.
+5. The two transistor runs start from the settling run's integral, with the preset held for 4 reference edges, then run closed for 4 cycles. At edge 8 one takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. They run side by side as two ngspice processes with one thread each, and every node is saved.
+6. The model runs the same start twice, with the same two steps at the same cycle.
 
-Tracking from a 20 ps step needs about 650 reference cycles in the model, so a whole settling run at 50 steps an oscillator cycle is about 1.3 million time points, or some 7 hours a corner. The loop bench therefore uses the specification's two-run form at every corner:
+### Lock rule
 
-- The settling run has the oscillator and the divide-by-32 behavioural, fitted to the corner. Its fine curve comes from the run's own transistor sweep, scaled to the whole loop's frequency from the held run. refbuf, bbpd and the logic are as built. It runs 800 reference cycles and is judged by the lock rule.
-- The transistor run has every block as transistors and starts 20 ps from the detector's aperture with the codes near lock. It runs 12 reference cycles after the last preset edge, next to a held twin in which the codes never change. It must show 32 oscillator cycles in every fb period, and fb must move against the held twin in the direction that reduces the error.
+The settling run is locked when, over its last 64 reference cycles:
 
-`locked` is 1 only when both runs pass, and every figure of the bench names its run in its name (`settling_*`, `transistor_*`).
+| Condition | Limit |
+|---|---|
+| Mean fb period against the reference's | within 2 ppm |
+| Longest run of equal decisions | at most 16 |
+| Phase error from the flip point, every cycle | within 3 ps |
+
+The mean period is the slope of a straight line through the edges. The first and last edges alone would read the limit cycle as a frequency error of several ppm.
+
+### Transistor runs
+
+The two runs must hold the same codes (the inputs of pll_core, saved in the raw file) in every cycle before the step. Half the difference of their tank zero crossings, taken at the crossing nearest each reference edge, is the loop's response to the step. The delta-sigma dither that both runs share cancels in it, and no held code drifts against the loop.
+
+`locked` is 1 when all of these hold:
+
+- the settling run meets the lock rule,
+- every fb period of both transistor runs holds 32 tank cycles,
+- both runs hold the same codes until the step,
+- the codes part after the step, with the run stepped later holding the higher fine codes on average,
+- the response ends positive (the tank moves toward each step) and at least three times larger than any difference in the first 3 cycles, before a code change can reach the tank (at least 10 fs).
+
+model_error_pct is the RMS difference between the transistors' and the model's response over the 12 cycles from the step, as a percentage of the transistors' RMS. power_mw is the mean power from vcc and vdd over the 4 locked cycles before the step. The logic runs in d_cosim and is not in it. ip_rating_margin_v is the least margin of any device under xpll below its rating, in both runs from the last preset edge on.
+
+## Results
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+
+## Cost
 
 ## What the steps found
 
-- The detector decides at an aperture 32 to 58 ps after the ref_clk crossing, so the lock point lies there. The phase step and the lock rule are now taken from the aperture, which the bench measures at each corner.
+- The detector decides at an aperture after the ref_clk crossing, so the lock point lies there. Every phase error is taken from the flip point that the bench measures at each corner.
 - d_cosim gives code 0 at the operating point, and the banks then settled for tens of nanoseconds. A source in series with each code bridge holds the preset level at the operating point.
-- The transistor correction over 12 cycles is smaller than the model's. The cause is not found yet.
+- A held twin of the transistor run saw the reference at another placement, so most of its "correction" was the detector's kickback on fb. Even with the same placement it drifts with the integer code it holds. The two runs stepped +20 and -20 ps apart replace it.
+- The first pair of runs at tt never parted. The flip point taken with ideal fb and fbb lay about 20 ps before the loop's own, so the detector said early in every cycle of both runs. The tank still moved 0.058 ps with the right sign from the reference step's own coupling, which the sign test of that version passed. The flip point is now taken behind div8, and the sign test needs the codes to part toward the step.
