@@ -543,7 +543,7 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
     if mismatches:
         raise BenchError(f"the filter replay differs from the settling run's fine code in {mismatches} cycles")
     return {"result": result, "settled": settled, "cpu": cpu, "points": points,
-            "integral": int(integrals[-1]), "fine_mean": float(np.mean(fine[-WINDOW:]))}
+            "integral": int(integrals[-1])}
 
 
 # Transistor runs: one start in lock, a reference step of +20 ps in one and -20 ps in the other
