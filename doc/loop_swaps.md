@@ -47,10 +47,46 @@ model_error_pct is the RMS difference between the transistors' and the model's r
 
 ## Results
 
+Figures are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on the schematics with estimated wire loads.
+
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
+| locked | 1 | SLOW_LOCKED | FAST_LOCKED | settling run and both transistor runs |
+| Detector flip point, ideal fb and fbb, 50 ps steps | 41.1 ps | SLOW_AP50 | FAST_AP50 | detector bisection |
+| Detector flip point behind div8, 5 ps steps | 65.4 ps | SLOW_AP5 | FAST_AP5 | detector bisection |
+| Settling: longest run, worst phase, period error | 8, 0.75 ps, 0.13 ppm | SLOW_SETTLE | FAST_SETTLE | settling run |
+| Start phase of the transistor runs (target) | -0.44 ps (-0.51 ps) | SLOW_START | FAST_START | transistor runs |
+| Response after 12 cycles, transistors and model | 0.301 ps, 0.278 ps | SLOW_RESPONSE | FAST_RESPONSE | transistor runs, model |
+| model_error_pct | 12.3 % | SLOW_ERROR | FAST_ERROR | transistor runs against the model |
+| power_mw (logic not included) | 40.02 mW | SLOW_POWER | FAST_POWER | transistor runs |
+| ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | SLOW_RATING | FAST_RATING | both transistor runs |
+
+The same bench on a copy of the project with `tests/faults/reversed_sign.patch` applied gave locked = 0 at tt. Both runs held the same codes until the step, and then the run stepped later took the lower fine codes. The response after 12 cycles was -0.206 ps against 0.278 ps in the model (model_error_pct 236 %), so the sign test failed and lock_tt with it.
 
 ## Cost
+
+Each corner runs on at most two cores, and only the two transistor runs run side by side. At tt the bench took 1175 s of wall time on a shared machine:
+
+| Run | CPU | Time points |
+|---|---|---|
+| Oscillator sweep, 9 runs of 20 ns | about 17 s each | 4010 each |
+| Detector bisection, ideal fb and fbb, 15 runs | about 1 s each | 225 each |
+| Detector bisection behind div8, 16 runs | 11 to 15 s each | about 3090 each |
+| Anchor, whole loop with static codes, 41 ns | 137 s | 8610 |
+| Settling run, 804 reference cycles | 165 s | 188,557 |
+| Transistor runs, 163 ns each | 450 s and 458 s | 32,226 and 32,250 |
+
+One time step of the whole transistor loop costs about 14 ms of CPU with every node saved.
+
+## Runs at tt
+
+| Run | What changed | Result |
+|---|---|---|
+| 1 | Two closed transistor runs replace the held twin, flip point from ideal fb and fbb | codes never parted, the detector said early in every cycle of both runs, the sign test passed on 0.058 ps of coupling |
+| 2 | Flip point taken behind div8, fb timed at fb - fbb, sign test needs the codes to part | stopped by a bench error in the new detector deck |
+| 3 | Run 2 with the deck mended | locked, model_error_pct 11.9 %, but the runs started 6.7 ps early of the flip point |
+| 4 | Anchor's fb edges scaled to the preset's frequency | locked, model_error_pct 12.3 %, start 0.44 ps early |
+| fault | Run 4's code with the reversed-sign patch | locked = 0, response -0.206 ps |
 
 ## What the steps found
 
@@ -58,3 +94,4 @@ model_error_pct is the RMS difference between the transistors' and the model's r
 - d_cosim gives code 0 at the operating point, and the banks then settled for tens of nanoseconds. A source in series with each code bridge holds the preset level at the operating point.
 - A held twin of the transistor run saw the reference at another placement, so most of its "correction" was the detector's kickback on fb. Even with the same placement it drifts with the integer code it holds. The two runs stepped +20 and -20 ps apart replace it.
 - The first pair of runs at tt never parted. The flip point taken with ideal fb and fbb lay about 20 ps before the loop's own, so the detector said early in every cycle of both runs. The tank still moved 0.058 ps with the right sign from the reference step's own coupling, which the sign test of that version passed. The flip point is now taken behind div8, and the sign test needs the codes to part toward the step.
+- The anchor run holds the sweep's lock code, 13 LSB from the settling run's at tt, so fb edges placed from it started the transistor runs 6.7 ps early. Its edges are now scaled to the preset code's frequency.
