@@ -2,6 +2,8 @@
 
 The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.15e-6, Ki x Kf = 3.49e-8).
 
+You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt` (`make loop` does this at tt). The bench prints its progress, the CPU time and time points of every ngspice run and the wall time of the corner on stderr, and its figures on stdout.
+
 ## Steps
 
 | Step | Transistors | Result at tt | Run |
@@ -14,7 +16,7 @@ The loop was first closed on behavioural blocks, and the transistor blocks were 
 
 1. The oscillator with its loads is swept at 5 ps steps. The band nearest 4.0 GHz at fine 1024 is found by bisection, and a quadratic through fine 512, 1024 and 1536 gives the fine curve.
 2. The detector's flip point is found by bisection twice. For the settling run it is taken with ideal complementary fb and fbb at that run's 50 ps step. For the transistor runs it is taken on refbuf and bbpd behind the real div8 at 5 ps steps, because div8's fbb leads its fb by about 32 ps. Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
-3. The whole loop runs with static codes up to the last preset edge (the anchor run). Its frequency rescales the fine curve, and its fb edges, shifted by the detector's kickback at the flip point, place the transistor runs' reference.
+3. The whole loop runs with static codes up to the last preset edge (the anchor run). Its frequency rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
 4. The settling run starts 20 ps from the flip point and runs 800 reference cycles. It is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs.
 5. The two transistor runs start from the settling run's integral, with the preset held for 4 reference edges, then run closed for 4 cycles. At edge 8 one takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. They run side by side as two ngspice processes with one thread each, and every node is saved.
 6. The model runs the same start twice, with the same two steps at the same cycle.
@@ -51,21 +53,21 @@ Figures are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| locked | 1 | SLOW_LOCKED | FAST_LOCKED | settling run and both transistor runs |
-| Detector flip point, ideal fb and fbb, 50 ps steps | 41.1 ps | SLOW_AP50 | FAST_AP50 | detector bisection |
-| Detector flip point behind div8, 5 ps steps | 65.4 ps | SLOW_AP5 | FAST_AP5 | detector bisection |
-| Settling: longest run, worst phase, period error | 8, 0.75 ps, 0.13 ppm | SLOW_SETTLE | FAST_SETTLE | settling run |
-| Start phase of the transistor runs (target) | -0.44 ps (-0.51 ps) | SLOW_START | FAST_START | transistor runs |
-| Response after 12 cycles, transistors and model | 0.301 ps, 0.278 ps | SLOW_RESPONSE | FAST_RESPONSE | transistor runs, model |
-| model_error_pct | 12.3 % | SLOW_ERROR | FAST_ERROR | transistor runs against the model |
-| power_mw (logic not included) | 40.02 mW | SLOW_POWER | FAST_POWER | transistor runs |
-| ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | SLOW_RATING | FAST_RATING | both transistor runs |
+| locked | 1 | 1 | FAST_LOCKED | settling run and both transistor runs |
+| Detector flip point, ideal fb and fbb, 50 ps steps | 41.1 ps | 54.6 ps | FAST_AP50 | detector bisection |
+| Detector flip point behind div8, 5 ps steps | 65.4 ps | 90.9 ps | FAST_AP5 | detector bisection |
+| Settling: longest run, worst phase, period error | 8, 0.75 ps, 0.13 ppm | 5, 0.77 ps, -0.01 ppm | FAST_SETTLE | settling run |
+| Start phase of the transistor runs (target) | -0.44 ps (-0.51 ps) | 0.59 ps (0.34 ps) | FAST_START | transistor runs |
+| Response after 12 cycles, transistors and model | 0.301 ps, 0.278 ps | 0.340 ps, 0.308 ps | FAST_RESPONSE | transistor runs, model |
+| model_error_pct | 12.3 % | 10.6 % | FAST_ERROR | transistor runs against the model |
+| power_mw (logic not included) | 40.02 mW | 33.23 mW | FAST_POWER | transistor runs |
+| ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | -0.112 V (xpll.xc2c.xq3, Vce 1.512 V) | FAST_RATING | both transistor runs |
 
 The same bench on a copy of the project with `tests/faults/reversed_sign.patch` applied gave locked = 0 at tt. Both runs held the same codes until the step, and then the run stepped later took the lower fine codes. The response after 12 cycles was -0.206 ps against 0.278 ps in the model (model_error_pct 236 %), so the sign test failed and lock_tt with it.
 
 ## Cost
 
-Each corner runs on at most two cores, and only the two transistor runs run side by side. At tt the bench took 1175 s of wall time on a shared machine:
+Each corner runs on at most two cores, and only the two transistor runs run side by side. The bench took 1175 s of wall time at tt and 1011 s at slow FAST_WALL on a shared machine. The runs at tt were:
 
 | Run | CPU | Time points |
 |---|---|---|
