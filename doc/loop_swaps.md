@@ -53,21 +53,21 @@ Figures are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| locked | 1 | 1 | FAST_LOCKED | settling run and both transistor runs |
-| Detector flip point, ideal fb and fbb, 50 ps steps | 41.1 ps | 54.6 ps | FAST_AP50 | detector bisection |
-| Detector flip point behind div8, 5 ps steps | 65.4 ps | 90.9 ps | FAST_AP5 | detector bisection |
-| Settling: longest run, worst phase, period error | 8, 0.75 ps, 0.13 ppm | 5, 0.77 ps, -0.01 ppm | FAST_SETTLE | settling run |
-| Start phase of the transistor runs (target) | -0.44 ps (-0.51 ps) | 0.59 ps (0.34 ps) | FAST_START | transistor runs |
-| Response after 12 cycles, transistors and model | 0.301 ps, 0.278 ps | 0.340 ps, 0.308 ps | FAST_RESPONSE | transistor runs, model |
-| model_error_pct | 12.3 % | 10.6 % | FAST_ERROR | transistor runs against the model |
-| power_mw (logic not included) | 40.02 mW | 33.23 mW | FAST_POWER | transistor runs |
-| ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | -0.112 V (xpll.xc2c.xq3, Vce 1.512 V) | FAST_RATING | both transistor runs |
+| locked | 1 | 1 | 1 | settling run and both transistor runs |
+| Detector flip point, ideal fb and fbb, 50 ps steps | 41.1 ps | 54.6 ps | 31.8 ps | detector bisection |
+| Detector flip point behind div8, 5 ps steps | 65.4 ps | 90.9 ps | 46.7 ps | detector bisection |
+| Settling: longest run, worst phase, period error | 8, 0.75 ps, 0.13 ppm | 5, 0.77 ps, -0.01 ppm | 6, 1.42 ps, 0.01 ppm | settling run |
+| Start phase of the transistor runs (target) | -0.44 ps (-0.51 ps) | 0.59 ps (0.34 ps) | -3.76 ps (-1.24 ps) | transistor runs |
+| Response after 12 cycles, transistors and model | 0.301 ps, 0.278 ps | 0.340 ps, 0.308 ps | 0.299 ps, 0.299 ps | transistor runs, model |
+| model_error_pct | 12.3 % | 10.6 % | 11.5 % | transistor runs against the model |
+| power_mw (logic not included) | 40.02 mW | 33.23 mW | 48.82 mW | transistor runs |
+| ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | -0.112 V (xpll.xc2c.xq3, Vce 1.512 V) | -0.223 V (xpll.xc2c.xq3, Vce 1.623 V) | both transistor runs |
 
 The same bench on a copy of the project with `tests/faults/reversed_sign.patch` applied gave locked = 0 at tt. Both runs held the same codes until the step, and then the run stepped later took the lower fine codes. The response after 12 cycles was -0.206 ps against 0.278 ps in the model (model_error_pct 236 %), so the sign test failed and lock_tt with it.
 
 ## Cost
 
-Each corner runs on at most two cores, and only the two transistor runs run side by side. The bench took 1175 s of wall time at tt and 1011 s at slow FAST_WALL on a shared machine. The runs at tt were:
+Each corner runs on at most two cores, and only the two transistor runs run side by side. The bench took 1175 s of wall time at tt, 1011 s at slow and 1146 s at fast on a shared machine. The runs at tt were:
 
 | Run | CPU | Time points |
 |---|---|---|
@@ -77,6 +77,8 @@ Each corner runs on at most two cores, and only the two transistor runs run side
 | Anchor, whole loop with static codes, 41 ns | 137 s | 8610 |
 | Settling run, 804 reference cycles | 165 s | 188,557 |
 | Transistor runs, 163 ns each | 450 s and 458 s | 32,226 and 32,250 |
+
+At fast the two transistor runs took 492 s and 503 s of CPU for about 35,000 time points each.
 
 One time step of the whole transistor loop costs about 14 ms of CPU with every node saved.
 
@@ -97,3 +99,4 @@ One time step of the whole transistor loop costs about 14 ms of CPU with every n
 - A held twin of the transistor run saw the reference at another placement, so most of its "correction" was the detector's kickback on fb. Even with the same placement it drifts with the integer code it holds. The two runs stepped +20 and -20 ps apart replace it.
 - The first pair of runs at tt never parted. The flip point taken with ideal fb and fbb lay about 20 ps before the loop's own, so the detector said early in every cycle of both runs. The tank still moved 0.058 ps with the right sign from the reference step's own coupling, which the sign test of that version passed. The flip point is now taken behind div8, and the sign test needs the codes to part toward the step.
 - The anchor run holds the sweep's lock code, 13 LSB from the settling run's at tt, so fb edges placed from it started the transistor runs 6.7 ps early. Its edges are now scaled to the preset code's frequency.
+- At fast the runs started 3.8 ps early of the flip point against the settling run's -1.2 ps, and the phase before the step reached 5.3 ps. The placement from the anchor run is good to a few picoseconds only, because the reference's own coupling into fb is not in it. The response is taken on the difference of the two runs, so this start error moves it little, but the runs are not within the 3 ps lock window before the step at every corner.
