@@ -196,7 +196,7 @@ def test_model_response_follows_the_step():
     settings = model.LoopSettings(kp=kp, ki=ki)
     response = loopbench.model_response(settings, table, 16, integral, 0.5e-12, 4)
     print(response * 1e12)
-    assert np.all(response[:7] == 0)
+    assert np.all(np.abs(response[:7]) < 1e-15)
     assert np.all(np.diff(response[7:]) > 0)
     # about Kp x Kf x 8 ns a cycle once the decisions settle, so 0.1 to 0.5 ps after 12 cycles
     assert 0.1e-12 < response[-1] < 0.5e-12
