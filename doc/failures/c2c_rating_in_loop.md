@@ -7,4 +7,4 @@ The device rating check over the loop's transistor runs at tt (both runs of the 
 xq3 is the tail current source of the converter's input pair. Its collector (the pair's common emitter node) sits about 1.55 V above its emitter, because the pair's inputs come straight from div2's outputs near the 2.5 V supply. The cause was not analysed further here.
 
 ## Fix
-Not done. A series resistance in the tail's collector, as in the oscillator and outbuf, or a lower common mode at the pair's inputs, would bring it under the rating. The ip_rating_margin row stays unmet until then.
+The converter now has a 4 kOhm rppd in its tail's collector, as the oscillator and outbuf have (doc/failures/div2_c2c_sink_rating.md), which holds xq3 at 1.20 V at fast in the cmos_c2c deck. The runs above were made on the converter before that resistor. The ip_rating_margin row is judged again at every corner in the loop bench.
