@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -21,37 +21,37 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The bandwidth formula gives the crossover. With the loop's latency the -3 dB point of the jitter transfer lies 25 to 60 % above it, beyond the 2.6 MHz limit.
      - Blocks the bandwidth row
      - The detector-to-bank pipeline has a fixed depth of two reference cycles, which the model copies. Kp and Ki are set from the sampled model with that latency, at damping near 1.5.
-     - The bandwidth and peaking rows (model, pending). ``tests/test_loop_filter.py`` checks the depth of two cycles in the logic.
+     - The bandwidth and peaking rows (blocks bench, every corner), the logic bench's R2_latency case, and ``tests/test_loop_filter.py``.
    * - R3
      - Five compares leave the target up to 1.17 coarse steps from mid-scale, beyond a 10-bit fine bank's reach.
      - Blocks cold start
      - A sixth compare at M = 512 keeps the nearer band, the fine code is preset from the counts, and the fine bank has 11 bits.
-     - The tuning bench prints ``headroom_steps``. The cold-start sweep over targets is pending with the sequencer.
+     - The tuning bench prints ``headroom_steps``. The logic bench's cold starts at 121.9, 125 and 128.1 MHz and at six targets across one band, its last 5 % included.
    * - R4
      - The coil alone moves the tank by 1.2 coarse steps from -40 to 125 C at a fixed code, and a band hop in lock slips cycles.
      - Blocks holding lock in use
      - The 11-bit fine bank covers the residual and the whole drift each way, so no band change happens in lock.
-     - The tuning bench prints ``drift_steps`` beside ``headroom_steps``. The temperature ramp in the model is pending.
+     - The tuning bench prints ``drift_steps`` beside ``headroom_steps``. The logic bench's R4_temperature_ramp case ramps 165 K after lock without a lock drop or a band change.
    * - R5
      - A counter in the fb domain and the Johnson state change on different fb edges, so a sample can read a count eight low.
      - Blocks the bandwidth row on some starts
      - No counter in the fb domain. The logic samples the four state bits each reference cycle and adds the wrapped phase advance.
-     - Pending with the counter logic.
+     - tests/test_logic_counter.py, and the logic bench's R5_state_samples case (every count within 2 with random skew and metastable picks).
    * - R6
      - A late oscillator start gives a band-search result 5.7 % fast, and the loop then slips with balanced decisions while locked is asserted.
      - False lock, or no lock until reset
      - The start is held until a count lies within 25 % of its target. Lock needs a 512-cycle count within 2, and a count off by a quarter step returns to band search.
-     - Pending with the sequencer and the logic bench.
+     - The logic bench's R6_late_start, R6_band_off and R6_never_starts cases, and tests/test_logic_sequence.py.
    * - R7
      - Acquisition from a random fb phase takes 95 to 566 us.
      - Blocks lock_time
      - The fine code is preset from the counts and the phase is pulled in by the proportional path at a large step before the gear starts.
-     - The model's cold start over 20 random phases and targets (pending).
+     - The blocks bench's cold start over 20 random phases and targets at every corner (lock_time).
    * - R8
      - A 20 ps phase step in tracking gives runs of about 190 decisions, and a loss-of-lock limit of 64 drops locked.
      - Costs margin
      - The run limit is 512 in tracking and 64 in acquisition.
-     - The loop bench applies a 20 ps phase step in tracking gear. The logic bench case is pending.
+     - The logic bench's R8_phase_step case, and the loop bench's 20 ps steps in tracking.
    * - R9
      - The whole transistor loop from preset codes through lock may take 42 to 84 minutes a corner.
      - Costs the CI target
@@ -71,62 +71,62 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The frequency preset leaves up to 1 MHz. Alignment by the proportional path alone leaves it in the integral, and the acquisition Kp of 64 kHz needs some 500 equal decisions to absorb it. The 64-decision loss test then restarts acquisition.
      - Blocks cold start
      - The integral path runs during alignment, both gains are stepped down until the frequency error is within the acquisition Kp, and the 64-decision loss test is enabled only after that.
-     - Pending with the sequencer. The model's cold start must show it.
+     - The logic bench's S2_preset_residual case and the model's test_pull_in_absorbs_residual.
    * - F1
      - The transistor run's held twin saw the reference at another phase. Of its 3.3 ps correction at tt, 2.9 ps was the detector's kickback on fb, so the sign test would pass a reversed loop.
      - Lock on transistors not shown, model agreement meaningless
      - Two closed transistor runs start from the same state in lock and differ only in a reference step of +20 or -20 ps at the same edge. Half the difference of their tank crossings is the loop's response, and the model is compared on that trace.
-     - @F1@
+     - The loop bench's two transistor runs at every corner (locked, model_error_pct 10.6 to 12.3 %), and tests/faults/reversed_sign.patch, which must fail lock_tt (locked 0, response -0.206 ps against +0.278 ps at tt).
    * - F2
      - The fine bank's units shared one inner node biased through about 21 kOhm, so 3 to 4.5 % of every fine step arrived over 0.25 us.
      - A doublet inside the loop that the model lacks
-     - @F2@
-     - @F2T@
+     - The dithered bits f0 to f2 and the static bits f3 to f10 have separate inner nodes, the low node returns to the high one through 10 kOhm, the coupling cmim is about 30 times the minimum MOS capacitor, and fvb sits at 0.71 vdd on the flat part of C(V). The size comment now says that the MOS capacitor sets the LSB.
+     - Project row fine_tail_pct (tuning bench, fine-bank transient). It is 0.77 % at tt and 1.05 % at slow and -40 C, so it stays pending after twelve recorded attempts (doc/failures/dco_fine_tail.md).
    * - F3
      - The coarse switches settled in 100 to 800 ns through static 99 kOhm pull-ups, so a band-search compare could count the wrong band.
      - Band search counts the wrong band
-     - @F3@
-     - @F3T@
+     - Every coarse bit has a vdd inverter, a thick-oxide level shifter to vcc and thick-oxide inverters on the switch gates and on the inner-node feed. No static pull-up is left. The sequencer waits 32 reference cycles (256 ns) after every coarse change.
+     - Project row coarse_settle_ns (tuning bench, MSB transition against a twin run): 18.8 to 22.8 ns at tt and slow. The logic bench's cold starts run with the wait.
    * - F4
      - The tuning bench loaded the tank with a stale replica of iqdiv's input, about 17 fF a side and a loss short.
      - Every tuning row on the wrong load
-     - @F4@
-     - @F4T@
+     - The tuning bench loads the tank with the real iqdiv, both outbufs with 0.3 pF on each pin, the dummy and div2 with c2c and div8.
+     - Every tuning row, measured again at every corner and both temperature ends.
    * - F5
      - At slow the coarse switch's Q is about 21 and the tank swings 0.10 to 0.14 V a side, with no row holding a margin.
      - No margin held on swing
-     - @F5@
-     - @F5T@
+     - The tail steps of c3 and c4 grew from 5 and 10 to 8 and 15 units, so the lowest band runs at 5.3 mA.
+     - Project row tank_swing_v: 0.369 V at slow and -40 C, the least at tt and slow.
    * - F6
      - outbuf's tail saw Vce up to 1.44 V at fast, above the 1.4 V rating, and shares vbn with the oscillator.
      - Reliability
-     - @F6@
-     - @F6T@
+     - outbuf has a 64 ohm rppd in its tail's collector (1.445 V to 1.258 V at fast). div2's follower sinks and c2c's tail had the same fault and carry 4 kOhm each.
+     - Project row ip_rating_margin (loop bench, every device of the IP in the transistor runs, every corner), and benches/crossings.py at the four crossings.
    * - F7
      - The model's detector never wrapped, so after a 1 MHz step it pulled in where the circuit slips cycles.
      - False pull-in in the cold-start row
-     - @F7@
-     - @F7T@
+     - The model's detector wraps at half a reference period, as fb's 50 % duty cycle makes the circuit's do.
+     - tests/test_model.py shows a 1 MHz step slipping four periods and a 0.1 MHz step slipping none. The logic bench's F7 cases slip a period and relock.
    * - F8
      - Kp x 4 and Ki x 16 give about six times the tracking bandwidth with 2 dB of peaking, because of the loop's latency.
      - The acquisition gear misses its ratio
-     - @F8@
-     - @F8T@
+     - The acquisition factors are chosen with the sampled model, Kp x 2.75 and Ki x 5.0, which give 3.99 times the tracking bandwidth at 0.35 ps. They sit in the gear register.
+     - Project row gear_ratio (blocks bench, every corner), and model.gear_ratio with its test.
    * - F9
      - The lock rule could not fail once a 20 ps step settled, and the count check passed any working divider.
      - Lock rows cannot catch a bad loop
      - The rule is 2 ppm on the mean fb period, 3 ps from the aperture measured at the run's own time step and runs of at most 16, over the last 64 cycles. The transistor runs start in lock.
-     - @F9T@
+     - The loop bench at every corner, tests/test_lock.py with a case for each way to fail, and the reversed-sign fault.
    * - G1
      - A gear at four times the bandwidth cannot absorb the preset's 1 MHz within the lock budget.
      - Blocks lock_time
-     - @G1@
-     - @G1T@
+     - Six pull-in stages from Kp << 8 and Ki << 10 down to Kp << 3 and Ki << 3 run ahead of the gear, each ending after 64 quiet decisions or 1024 cycles, and the 64-decision loss test starts after them. A run loss later goes back through them.
+     - The logic bench's S2_preset_residual and cold-start cases, and the cold-start row lock_time (blocks bench, 36 to 38 us at every corner).
    * - G2
      - A held twin drifts with the integer code it holds, up to 144 fs a cycle, which hides a correction of 0.1 to 0.3 ps.
      - Lock and model agreement not shown
      - The held twin is replaced by the pair of closed runs with opposite steps (F1).
-     - @F1@
+     - The loop bench's two transistor runs at every corner (locked, model_error_pct 10.6 to 12.3 %), and tests/faults/reversed_sign.patch, which must fail lock_tt (locked 0, response -0.206 ps against +0.278 ps at tt).
    * - G3
      - Halving the time step for deterministic jitter moves the tank by 0.1 % and unlocks the run.
      - dj_slow cannot converge
@@ -135,5 +135,20 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - G4
      - Settling every coarse transition and fine carry on the loaded oscillator costs about a day of CPU.
      - CI time
-     - @G4@
-     - @G4T@
+     - The fine tail comes from a fine-bank transient. Only the MSB coarse transition and the 1023 to 1024 carry settle on the loaded oscillator in CI, each against a twin run.
+     - Project rows coarse_settle_ns and fine_tail_pct in CI. `make settling-sweep` runs every transition and carry, and has not been run yet (about 5 hours a corner).
+   * - F10
+     - The dummy was a hand copy of div2, so a change to div2 would not reach the load on Q.
+     - Q's load drifts from I's
+     - The dummy is an instance of div2 with an instance of c2c on its outputs, the converter loaded by the clock input of div8.
+     - The cml_iq deck (I/Q error 0.003 degree at tt) and the crossings.
+   * - F11
+     - Every ngspice log with the kit's HBTs prints "The temperature limiting function received NaN."
+     - None found
+     - The message comes from the temperature limiter of the self-heating HBT model (selft=1), once per run from the operating point. Supplying the operating point removes it and leaves every figure unchanged.
+     - doc/failures/hbt_temperature_nan.md, with benches/decks/hbt_selfheat_nan.sp.
+   * - F12
+     - The kit's flip-flops in div8 pushed a floating stack node 0.22 V past the rails, 1.497 V across a thin-oxide device at fast.
+     - Reliability
+     - div8 is drawn from pass-gate flip-flops whose every storage node is held by an inverter output.
+     - benches/div8_rating.py at every corner and crossing (1.315 V at fast, a margin of 5 mV), the div8 bench, and the loop bench's ip_rating_margin.

@@ -1,8 +1,8 @@
 # aegquadclock datasheet
 
-aegquadclock multiplies a 125 MHz reference by 32 in an npn13G2 LC oscillator and divides the 4.0 GHz tank by two in CML, which gives 2.0 GHz I and Q clocks on four 0.3 pF pins. The loop is an integer-N bang-bang digital PLL. A sense-amplifier flip-flop compares the divided clock with the reference, and a proportional-integral filter in SystemVerilog moves an 11-bit MOS-capacitor fine bank through a first-order delta-sigma modulator. A 5-bit cap_cmim bank sets the band.
+aegquadclock multiplies a 125 MHz reference by 32 in an npn13G2 LC oscillator and divides the 4.0 GHz tank by two in CML, which gives 2.0 GHz I and Q clocks on four 0.3 pF pins. The loop is an integer-N bang-bang digital PLL. A sense-amplifier flip-flop compares the divided clock with the reference, and the logic (pll_logic, SystemVerilog at the reference clock) moves an 11-bit MOS-capacitor fine bank through a first-order delta-sigma modulator and sets the 5-bit cap_cmim coarse bank. The logic starts the oscillator, finds the band, measures the fine bank's gain, rescales its own loop gains from it, and pulls the loop into lock without help.
 
-Every figure below is from the schematics, simulated with the kit's junction areas and estimated wire loads (cparasitic). Nothing is drawn or extracted yet. The run that made each figure is named beside it.
+Every circuit figure below is from the schematics, simulated with the kit's junction areas and estimated wire loads (cparasitic). Nothing is drawn or extracted yet. Loop dynamics, cold start and jitter are model figures, and jitter is an estimate from simulated sensitivities and device noise. The run that made each figure is named beside it. "signoff sim" names a run of one bench at one corner, `signoff sim signoff/aegquadclock.toml BENCH --corner CORNER`, on 2026-12-20.
 
 ## Operating conditions
 
@@ -11,88 +11,156 @@ Every figure below is from the schematics, simulated with the kit's junction are
 | vcc (HBT and CML blocks) | 2.5 V within 5 % |
 | vdd (CMOS blocks and logic) | 1.2 V within 5 % |
 | Junction temperature | -40 to 125 C |
-| Reference | 121.9 to 128.1 MHz CMOS |
+| Reference | 121.9 to 128.1 MHz CMOS, taken as 0.3 ps rms white jitter |
 | Oscillator | 3.90 to 4.10 GHz, 32 times the reference |
 | Output load | 0.3 pF on each of clk_ip, clk_in, clk_qp, clk_qn |
 
-The corners are tt (typical models, 1.2 and 2.5 V, 25 C), slow (ss, wcs resistors, capacitors and HBTs, 1.14 and 2.375 V, 125 C) and fast (ff, bcs, 1.26 and 2.625 V, -40 C).
+The corners are tt (typical models, 1.2 and 2.5 V, 25 C), slow (ss, wcs resistors, capacitors and HBTs, 1.14 and 2.375 V, 125 C) and fast (ff, bcs, 1.26 and 2.625 V, -40 C). The tuning rows are also taken at both temperature ends of each corner.
 
 ## Ports
 
-| Port | Direction | Description |
+The analog blocks are joined in `pll_core` (`spice/pll_core.spice`) and the logic is `pll_logic` (`rtl/pll_logic.sv`). The IP's top level joins the two: early, fb's state bits, the codes and pd pass between them.
+
+| Port | Direction | Block | Description |
+|---|---|---|---|
+| vcc, vdd, gnd | supply | both | 2.5 V and 1.2 V |
+| ref_in | input | pll_core | 125 MHz CMOS reference (ref_clk clocks the logic) |
+| rst_n | input | pll_logic | asynchronous reset, released on the second ref_clk edge |
+| clk_ip, clk_in, clk_qp, clk_qn | output | pll_core | 2 GHz CML I and Q |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | register bus | pll_logic | synchronous to ref_clk, read combinational |
+| locked | output | pll_logic | lock status |
+| early, s0 to s3 | pll_core to pll_logic | | detector decision (1 when fb leads), div8's state bits |
+| c0_in to c4_in, f0_in to f10_in, pd | pll_logic to pll_core | | coarse and fine codes, bias power-down (osc_pd) |
+
+## Start-up sequence
+
+After reset the logic runs the sequence below on its own. You can follow it in status[7:4] and read the lock time in register 13. Cycle counts are reference cycles (8 ns). The logic's page, `doc/logic.md`, gives each step in full.
+
+| Step | What it does | Time at typical |
 |---|---|---|
-| vcc, vdd, gnd | supply | 2.5 V and 1.2 V |
-| ref_in | input | 125 MHz CMOS reference |
-| clk_ip, clk_in, clk_qp, clk_qn | output | 2 GHz CML I and Q |
-| c0_in to c4_in, f0_in to f10_in | input | coarse and fine codes from the logic, 1.2 V CMOS |
-| early | output | detector decision to the logic (1 when fb leads the reference) |
-| s0 to s3, fb | output | div8 state bits and feedback clock, to the logic |
-| pd | input | bias power-down, 1 = off |
+| Oscillator start | releases pd, counts 128-cycle gates at both ends of the range until two lie within 25 % of the target and apart, retried up to 16 gates, else osc_fail and cal_fail | 2.9 us |
+| Band search | five binary compares over coarse at M = 128, then one M = 512 count to keep the nearer of the found band and the next, 32 cycles of wait after every coarse change | 11.0 us |
+| Calibration and preset | counts at fine 512 and 1536 with M = 512, kf = their difference, kp and ki divided out of kf, fine preset from the counts | 9.2 us |
+| Pull-in | six stages from Kp << 8 and Ki << 10 down to Kp << 3 and Ki << 3, each ending after 64 quiet decisions or 1024 cycles | 3.8 to 9.0 us |
+| Acquisition | 384 cycles at the acquisition gear (Kp x 2.75, Ki x 5.0) with the 64-decision loss test | 3.1 us |
+| Lock detection | tracking gear until 256 cycles balance within 40/60 with no run over 16 and a 512-cycle count within 2 | 2.1 us |
 
-These are the ports of `pll_core` (`spice/pll_core.spice`). The register bus and `locked` come with the sequencer.
+The times are from `tests/cases/logic_plant_tb.sv`. A calibration that cannot succeed sets cal_fail and leaves the codes at coarse 16 and fine 1024. A run of more than 512 equal decisions in tracking, or 64 in acquisition, sends the loop back through pull-in with the integral kept. A 512-cycle count more than 5 off its target, or the fine code at an end for 64 cycles, sends it back to band search. Locked is asserted only in tracking, so any band change deasserts it.
 
-## Oscillator tuning
+| Cold start to lock, worst of 20 random phases and targets at the band edges (lock_time_us, model with the logic in Icarus) | tt | slow | fast |
+|---|---|---|---|
+| Blocks bench, signoff sim | 37.9 us | 38.0 us | 36.3 us |
 
-| Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) |
-|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 3.644 | 4.427 | 4.28 | 5.28 | 76.7 | 0.111 | 1.42 | 0.62 |
-| tt, 125 C | 3.617 | 4.395 | 4.13 | 5.15 | 75.7 | 0.119 | 1.40 | 0.57 |
-| slow, -40 C | 3.506 | 4.266 | 3.25 | 4.25 | 62.0 | 0.114 | 1.35 | 0.17 |
-| slow, 125 C | 3.478 | 4.233 | 3.19 | 4.24 | 61.8 | 0.179 | 1.35 | 0.16 |
-| fast, -40 C | 3.803 | 4.608 | 5.42 | 6.41 | 94.5 | 0.058 | 1.50 | 1.10 |
-| fast, 125 C | 3.777 | 4.579 | 5.18 | 6.22 | 92.3 | 0.059 | 1.48 | 1.03 |
+The logic bench (`benches/logic.py`, the logic in Icarus under cocotb around the typical model plant) locks from cold in 31.5 to 35.8 us at references of 121.9, 125 and 128.1 MHz and at six targets across one band. All 21 of its cases pass and the reset test finds no unknown output (run of 2026-12-20). `doc/model.md` lists the cases.
 
-The tuning bench (`benches/tuning.py`) runs the oscillator with its coil, code buffers and a replica of the quadrature divider's input. Overlap is taken at every coarse transition, and the fine step at every kind of carry in the highest band, where a step in the wrong direction fails the bench. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The rating margin at fast is set by vdd across the thin-oxide fine-bank devices. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
+## Registers
 
-## Closed loop
+Writes take effect at the ref_clk edge with reg_we high, except in the two edges after reset is released.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | control | RW | 0x0001 | [0] run, [1] manual, [2] restart (reads 0), [3] monitor_enable |
+| 1 | status | RO | | [0] locked, [1] cal_fail, [2] fine_end, [3] osc_fail, [7:4] sequencer state, [9:8] gear (0 tracking, 1 acquisition, 2 pull-in) |
+| 2 | coarse | RW | | read: coarse code. Write in manual: loads coarse |
+| 3 | fine | RW | | read: fine code. Write in manual: loads the integral from [10:0] and register 4 |
+| 4 | fraction | RW | 0 | fractional part of a manual integral |
+| 5 | kp | RW | 23602 | tracking Kp in fine LSB with 16 fractional bits, written by calibration |
+| 6 | ki | RW | 198 | tracking Ki, same format |
+| 7 | count | RO | 0 | last 512-cycle count (frequency monitor, target 4096) |
+| 8 | kf | RO | 0 | count at fine 512 less count at fine 1536, M = 512 |
+| 9 | kp_kf | RW | 42778 | target Kp x Kf x 2^33 (4.98e-6) |
+| 10 | ki_kf | RW | 46048 | target Ki x Kf x 2^40 (4.188e-8) |
+| 11 | gear | RW | 0x2816 | acquisition factors, [7:0] Kp and [15:8] Ki, 3 fractional bits |
+| 12 | monitor | RW | 32 | [5:0] tap, [8] comparator result (RO) |
+| 13 | lock_cycles | RO | 0 | reference cycles from reset release to the first lock |
+| 14 | losses | RO | 0 | loss-of-lock events |
+| 15 | reserved | RO | 0 | |
+
+In manual mode (control[1]) the sequencer is bypassed, the filter tracks with the kp and ki registers, and writes to coarse and fine load the filter. The loop bench runs the logic this way.
+
+## Loop dynamics
+
+Calibration divides kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4 kf), so Kp x Kf and Ki x Kf hold at every corner. The targets give 2.0 MHz at the detector input jitter that the blocks bench estimates at tt (0.41 ps rms, with the 0.3 ps reference). The acquisition gear's factors were chosen with the sampled model for four times the tracking bandwidth, because the loop's latency of two reference cycles makes Kp x 4 and Ki x 16 six times as wide.
+
+| Figure (model fitted to each corner's block benches) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Tracking bandwidth (bandwidth_mhz) | see below | 1.47 MHz | see below | 1.4 to 2.6 MHz |
+| Jitter peaking (peaking_db) | see below | 0.77 dB | see below | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | see below | 3.64 | see below | 3.6 to 4.4 |
+| Detector input jitter, estimate | 0.41 ps | 0.56 ps | 0.34 ps | |
+
+The slow column is from the blocks bench (signoff sim at slow) with the present gain targets. At the first targets (Kp x Kf 4.15e-6) the same bench gave 1.66 MHz, 0.72 dB and 3.77 at tt and 2.04 MHz, 0.69 dB and 4.00 at fast (signoff sim), and 1.22 MHz at slow, and the targets were raised by 20 % to centre them. The bbpd's own noise sets most of the spread of the detector's jitter, so the margin at slow is thin. `doc/blocks.md` describes the fit.
+
+## Jitter
+
+ngspice's devices are silent in transient, so the jitter of I is an estimate. The oscillator's impulse sensitivity comes from 24 small charge kicks in one transient, its noise from .noise at eight bias points of the cycle, and refbuf, bbpd and the dividers from .noise. The reference is 0.3 ps rms white, and the bang-bang and delta-sigma share comes from the model.
+
+| Integrated jitter of I, 10 kHz to 62.5 MHz (ps rms, estimate) | tt | slow | fast |
+|---|---|---|---|
+| Reference | 0.061 | 0.053 | 0.067 |
+| refbuf | 0.004 | 0.005 | 0.004 |
+| bbpd | 0.067 | 0.101 | 0.044 |
+| Dividers | 0.011 | 0.015 | 0.007 |
+| Oscillator, high-passed by the loop | 0.149 | 0.316 | 0.081 |
+| Bang-bang and delta-sigma (model) | 0.067 | 0.068 | 0.072 |
+| Total (jitter_rms_ps) | 0.187 | 0.343 | 0.135 |
+
+These figures are from the blocks bench (signoff sim at each corner) at the first gain targets. The limit of 2.0 ps applies at tt. `doc/plots/phase_noise.png` shows the phase noise by source at tt (its generator is `doc/plots/phase_noise.py`).
+
+![Phase noise of I by source at tt](plots/phase_noise.png)
+
+## Closed loop on transistors
+
+The whole transistor loop cannot settle from a phase step in CI time (one time step costs about 20 ms of CPU, `doc/loop_swaps.md`), so the loop bench uses the specification's two-run form. The settling run has a behavioural oscillator and divide-by-32 fitted to the corner, with refbuf, bbpd and the logic as built, and runs 800 reference cycles from a 20 ps step. It is locked when over its last 64 cycles the mean fb period lies within 2 ppm of the reference's, no run of equal decisions is longer than 16, and the phase error from the detector's flip point stays within 3 ps. Two closed transistor runs then start from the settling run's end in lock and differ only in a reference step of +20 or -20 ps at the same edge. Half the difference of their tank crossings is the loop's response, and the model is compared on the same difference.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Locked | 1 | 1 | 1 | both runs |
-| Detector aperture (fb after ref_clk at the flip) | 42.5 ps | 57.9 ps | 31.6 ps | detector bisection |
-| Settling: longest run in the last 64 cycles | 8 | 7 | 7 | settling run |
-| Settling: worst phase error in the last 64 cycles | 2.20 ps | 3.23 ps | 1.27 ps | settling run |
-| Settling: fb period error | 0.35 ppm | 0.16 ppm | 0.04 ppm | settling run |
-| Oscillator cycles in every fb period | 32 | 32 | 32 | transistor run |
-| Correction against the held twin after 12 cycles | 3.3 ps | 4.2 ps | 1.9 ps | transistor run |
-| Model's correction | 0.33 ps | 0.31 ps | 1.67 ps | model |
-| Model agreement over the 12 cycles | 95.8 % | 96.8 % | 65.2 % | transistor run against the model |
-| CPU of the transistor run | 624 s | 593 s | 801 s | transistor run |
+| Locked | 1 | 1 | 1 | settling run and both transistor runs |
+| Detector flip point behind div8 | 65.4 ps | 90.9 ps | 46.7 ps | detector bisection at 5 ps steps |
+| Settling: longest run in the last 64 cycles | 8 | 5 | 6 | settling run |
+| Settling: worst phase error in the last 64 cycles | 0.75 ps | 0.77 ps | 1.42 ps | settling run |
+| Settling: mean fb period error | 0.13 ppm | -0.01 ppm | 0.01 ppm | settling run |
+| Tank cycles in every fb period | 32 | 32 | 32 | both transistor runs |
+| Response to the 20 ps step after 12 cycles | 0.301 ps | 0.340 ps | 0.299 ps | transistor runs |
+| Model's response | 0.278 ps | 0.308 ps | 0.299 ps | model, same start and steps |
+| Model agreement (model_error_pct) | 12.3 % | 10.6 % | 11.5 % | transistor runs against the model |
+| Wall time of the bench on 2 cores | 1175 s | 1011 s | 1146 s | |
 
-The loop bench (`benches/loop.py`) uses the specification's two-run form, described in `doc/loop_swaps.md`. The settling run has a behavioural oscillator and divide-by-32 fitted to the corner and runs 800 reference cycles from a 20 ps step. The transistor run has every block as transistors and runs 12 reference cycles from the same step. The correction against the held twin still holds the detector's kickback, because the twin sees the reference at another phase, so it is not yet a measure of the loop gain. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
+These figures are from the loop bench (signoff sim at each corner) at the first gain targets, before the collector resistors of c2c and div2 and before div8 was redrawn. With the loop's sign reversed (tests/faults/reversed_sign.patch) the codes part the wrong way, the response is -0.206 ps against +0.278 ps, and locked is 0.
 
 ## Power
 
 | Block | vcc mA | vdd mA |
 |---|---|---|
 | dco, at its own pins | 0.33 | 0.03 |
-| dco core through the coil's centre tap | about 3.4 (total less the probed blocks) | |
+| dco core through the coil's centre tap | about 3.4 | |
 | iqdiv | 3.71 | |
 | outbuf, each | 2.81 | |
 | div2 | 1.20 | |
-| dummy | 1.20 | |
+| dummy | 1.30 | 0.16 |
 | c2c | 0.10 | 0.11 |
 | div8 | | 0.10 |
 | bias | 0.28 | |
 | refbuf, bbpd, code buffers | | 0.02 |
 
-The total at tt is 40.0 mW in the transistor run of the loop bench, with 0.3 pF on every output pin. The logic is not in this figure; its budget is 1 mW. At slow the total is 33.2 mW and at fast 48.8 mW. Figures are from the signoff run of the clean clone by .ci/run, 2026-12-20.
+The total is 40.0 mW at tt, 33.2 mW at slow and 48.8 mW at fast, from the loop bench's transistor runs (signoff sim) with 0.3 pF on every output pin. The logic is not in these figures. It has 783 flip-flops, and its power is not measured yet. The dummy's row adds the converter it now carries (about 0.45 mW, cml_iq deck at tt).
 
-## Loop filter
+## Ratings
 
-The filter runs on ref_clk. The decision made at reference edge n is captured at edge n+1 and reaches the fine code at edge n+2. The loop model copies this depth exactly.
+No device on the tank exceeds its rated voltage (the tuning bench's rating_margin_v). The loop bench checks every device of the IP in its transistor runs (ip_rating_margin_v) against the process specification's ratings: npn13G2 Vce 1.4 V, Vcb 3.8 V and reverse Vbe 1.0 V, thin-oxide MOS 1.32 V and thick-oxide MOS 3.63 V on every terminal pair, cap_cmim 15 V. outbuf, div2 and c2c carry collector resistors in their current sinks to hold Vce under 1.4 V at fast, and div8 is drawn from pass-gate flip-flops with no floating stack node, because the kit's flip-flops pushed an inner node 0.22 V past the rails. div8's margin at fast is only 2 to 5 mV (`benches/div8_rating.py`).
 
-| Setting | Value |
-|---|---|
-| Kp, Ki format | unsigned, 16 fractional bits, in fine LSB |
-| Tracking Kp x Kf | 4.15e-6 (16.6 kHz at 4 GHz) |
-| Tracking Ki x Kf | 3.49e-8 |
-| Acquisition gear | Kp x 4, Ki x 16 |
-| Integral | 11 integer and 16 fractional bits, clamped to 0 to 2047 |
-| Modulator | first order on the 16 fractional bits |
+## Corner crossings
 
-Kp and Ki are set from the measured fine gain Kf, so that Kp x Kf and Ki x Kf stay fixed. With these gains the model gives a tracking bandwidth of 2.0 MHz and 0.77 dB of peaking at a detector input jitter of 0.35 ps rms (`model.jitter_transfer`, 20 tones, seeds 1 to 4). These are model figures, and calibration, which sets them on the chip, comes with the sequencer.
+Every block's shortest bench was also run at slow and cold, fast and hot at low supply, and with the passives against the transistors (`make crossings`, outside CI). Every block works at every crossing and holds its rows. `doc/crossings.md` gives the tables.
 
-## Start-up sequence
+## Bench cost
 
-The sequencer is not built yet. It will run reset, oscillator start, band search, fine-gain calibration, frequency preset, phase alignment, acquisition and tracking. The frequency preset can leave up to 1 MHz, which the acquisition Kp of 64 kHz cannot absorb quickly, so the integral path must run during phase alignment. Both gains are then stepped down until the frequency error lies within the acquisition Kp, and the loss-of-lock test of 64 equal decisions is enabled only after that. The model's cold start must show this case.
+| Bench | Runs in CI | CPU and wall time |
+|---|---|---|
+| tuning | every corner, both temperature ends | 17 to 20 min of one core a run at tt and slow |
+| loop | every corner | 17 to 20 min wall on 2 cores a corner |
+| blocks | every corner | 8 to 10 min wall on 2 cores a corner (814 s of CPU at tt) |
+| div8 | every corner | under 2 min |
+| logic | once | 168 s of one core |
+
+These are from the signoff sim runs named above.

@@ -1,6 +1,6 @@
 # Closing the loop, block by block
 
-The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.15e-6, Ki x Kf = 3.49e-8).
+The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.98e-6, Ki x Kf = 4.188e-8; the figures below were taken at the earlier 4.15e-6 and 3.49e-8).
 
 You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt` (`make loop` does this at tt). The bench prints its progress, the CPU time and time points of every ngspice run and the wall time of the corner on stderr, and its figures on stdout.
 
