@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic python test loop signoff clean
+.PHONY: all netlist logic python test loop settling-sweep signoff clean
 
 all: netlist logic python
 
@@ -45,6 +45,11 @@ test:
 # Run the closed loop at typical
 loop: netlist logic
 	signoff sim signoff/aegquadclock.toml loop --corner tt
+
+# Settle every coarse transition and fine carry on the loaded oscillator (hours a corner, not in CI)
+CORNER ?= tt
+settling-sweep: netlist
+	TUNING_SWEEP=1 signoff sim signoff/aegquadclock.toml tuning --corner $(CORNER)
 
 # Run the whole sign-off
 signoff: all

@@ -23,7 +23,8 @@ COIL = (ROOT / "spice" / "coil.spice").resolve()
 STEP = 5e-12
 STOP = 2.2e-9
 EDGE_STOP = 2.0e-9
-CORNER_STOP = 3e-9
+CORNER_STOP = 4e-9
+SWING_START = 2.5e-9
 FIT_START = 0.8e-9
 DRIFT_STOP = 3.5e-9
 DRIFT_START = 1.2e-9
@@ -37,6 +38,18 @@ DRIFT_TARGETS = (3.90e9, 4.00e9, 4.10e9)
 MID = 1024
 BAND_RESIDUAL = 0.6
 REPEAT_LIMIT_HZ = 1e3
+CHANGE_AT = 2.0e-9
+COARSE_WATCH = 40e-9
+COARSE_LIMIT = 0.05
+CARRY_WATCH = 10.5e-9
+REFERENCE_CYCLE = 8e-9
+BANK_COARSE = 16
+BANK_START = 3e-9
+BANK_WATCH = 11e-9
+PIN_LOAD = "cap_cmim w=14.1u l=14.1u m=1"
+MSB_TRANSITION = (16, 15)
+CARRY_CASES = {"major carry": (1023, 1024), "one LSB": (1024, 1025)}
+IQDIV_OUTPUTS = ["ip", "in", "qp", "qn"]
 
 NPN_VCE, NPN_VCB, NPN_VEB = 1.4, 3.8, 1.0
 THIN_OXIDE, THICK_OXIDE, MIM = 1.32, 3.63, 15.0
@@ -54,6 +67,7 @@ class Run(NamedTuple):
     kick: float
     stop: float = STOP
     rated: bool = False
+    then: tuple = None
 
 
 def progress(message):
@@ -93,10 +107,27 @@ def stdcell_include(netlist):
 
 def rating_probes():
     nodes = ["outp", "outn", "vbn", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.te3", "xdco.te4",
-             "xdco.fx", "xdco.fy", "xdco.bp", "xdco.bn"]
+             "xdco.fxh", "xdco.fyh", "xdco.bp", "xdco.bn"] + IQDIV_OUTPUTS
+    if tuning.FINE_LOW_BITS:
+        nodes += ["xdco.fxl", "xdco.fyl"]
     nodes += [f"xdco.{name}{k}" for k in range(5) for name in ("ca", "cb", "cg")]
     nodes += [f"f{k}" for k in range(tuning.FINE_BITS)] + [f"xdco.fl{k}" for k in range(tuning.FINE_BITS)]
     return [f"v({node})" for node in nodes] + ["i(vscc)", "i(vsdd)"]
+
+
+def pin_loads():
+    return "\n".join(f"xload_{pin} {pin} 0 {PIN_LOAD}" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+
+
+def code_levels(vdd, run):
+    """PWL levels on every code input, stepping to run.then at CHANGE_AT when given."""
+    before = run.coarse | run.fine << 5
+    after = before if run.then is None else run.then[0] | run.then[1] << 5
+    lines = []
+    for bit, port in enumerate(CODE_PORTS):
+        first, second = (vdd if code >> bit & 1 else 0 for code in (before, after))
+        lines.append(f"alter @v{port}[pwl] = [ 0 {first:g} {CHANGE_AT:.4g} {first:g} {CHANGE_AT + 50e-12:.4g} {second:g} ]")
+    return lines
 
 
 def deck(config, runs, temperature=None, guesses=None):
@@ -106,7 +137,7 @@ def deck(config, runs, temperature=None, guesses=None):
     nodeset = ""
     if guesses:
         nodeset = ".nodeset " + " ".join(f"{name}={value:.5g}" for name, value in guesses.items() if name.startswith("v("))
-    code_sources = "\n".join(f"v{port} {port}_in 0 0" for port in CODE_PORTS)
+    code_sources = "\n".join(f"v{port} {port}_in 0 pwl(0 0 1 0)" for port in CODE_PORTS)
     inputs = " ".join(f"{port}_in" for port in CODE_PORTS)
     outputs = " ".join(CODE_PORTS)
     control = ["set num_threads=1", "set filetype=binary", "op",
@@ -114,8 +145,7 @@ def deck(config, runs, temperature=None, guesses=None):
                "print i(vscc) i(vsdd)",
                "print @q.xdco.xq3.qnpn13g2[ic] @q.xdco.xqt3.qnpn13g2[ic] @q.xdco.xqt4.qnpn13g2[ic]"]
     for index, run in enumerate(runs):
-        code = run.coarse | run.fine << 5
-        control += [f"alter v{port} dc={config['vdd'] if code >> bit & 1 else 0}" for bit, port in enumerate(CODE_PORTS)]
+        control += code_levels(config["vdd"], run)
         control.append(f"alter @ikick[pwl] = [ 0 0 1e-12 {run.kick:.5g} 2.1e-11 {run.kick:.5g} 2.2e-11 0 ]")
         probes = " ".join(rating_probes()) if run.rated else ""
         control += [f"tran {STEP:g} {run.stop:g} 0 {STEP:g}", "let vd = v(outp) - v(outn)",
@@ -135,12 +165,8 @@ vdd vdd 0 {{vdd}}
 vscc vcc vccd 0
 vsdd vdd vddd 0
 
-* tail bias fixture: ten diode-connected unit tails fed at 1 mA, so the base current of 45 units
-* and the followers costs a few percent of the mirrored current even at hbt_wcs and 125 C
-xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=10
-xrbias ebias 0 0 rppd w=1u l=7u b=0 m=10
-xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=10
-xcbias vbn 0 cap_cmim w=20u l=20u m=1
+* bias
+xbias 0 vbn vcc vdd 0 bias
 
 * code levels into the kit buffers
 {code_sources}
@@ -150,15 +176,15 @@ xcodes {inputs} {outputs} vdd 0 codebuf
 xdco outp outn {outputs} vbn vccd vddd 0 dco
 xcoil outp outn vccd coil
 
-* iqdiv input replica: a 400 uA emitter follower a side, its clock-pair load and the tank wire
-xfp vcc outp efp 0 npn13G2 Nx=1
-xfn vcc outn efn 0 npn13G2 Nx=1
-xrp efp 0 0 rppd w=0.5u l=8u b=0 m=1
-xrn efn 0 0 rppd w=0.5u l=8u b=0 m=1
-xlp efp 0 cparasitic C=30f
-xln efn 0 cparasitic C=30f
-xwp outp 0 cparasitic C=20f
-xwn outn 0 cparasitic C=20f
+* quadrature divider and its loads
+xiqdiv outp outn ip in qp qn vbn vcc 0 iqdiv
+xbufi ip in clk_ip clk_in vbn vcc 0 outbuf
+xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf
+xdummy qp qn vbn vcc vdd 0 dummy
+xdiv2 ip in d2p d2n vbn vcc 0 div2
+xc2c d2p d2n fbclk vbn vcc vdd 0 c2c
+xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8
+{pin_loads()}
 
 * start-up kick: a 21 ps charge pulse sets the tank near its own swing without moving the operating point
 ikick outn outp pwl(0 0 1p 0.05 21p 0.05 22p 0)
@@ -176,8 +202,24 @@ def simulate(config, name, runs, temperature=None, guesses=None):
     work = config["work"]
     for old in work.glob("run*.raw"):
         old.unlink()
+    log, cpu = ngspice(config, name, deck(config, runs, temperature, guesses), temperature)
+    results = []
+    for index in range(len(runs)):
+        raw = work / f"run{index:03d}.raw"
+        if not raw.is_file():
+            raise BenchError(f"{name}: run {index} wrote no waveform")
+        data = read_raw(raw)
+        if data["time"][-1] < runs[index].stop * (1 - 1e-6):
+            raise BenchError(f"{name}: run {index} stopped at {data['time'][-1]:.4g} s")
+        raw.rename(work / f"{name}_{index:03d}.raw")
+        results.append(data)
+    return results, cpu, operating_point(log)
+
+
+def ngspice(config, name, text, temperature=None):
+    work = config["work"]
     path = work / f"{name}.sp"
-    path.write_text(deck(config, runs, temperature, guesses))
+    path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     # Line-buffer stdout so that notes on stderr cannot land inside a printed number
     command = ["stdbuf", "-oL", "ngspice", "-b", path.name] if shutil.which("stdbuf") else ["ngspice", "-b", path.name]
@@ -194,17 +236,7 @@ def simulate(config, name, runs, temperature=None, guesses=None):
     wanted = config["temp"] if temperature is None else temperature
     if not temps or any(abs(value - wanted) > 0.01 for value in temps):
         raise BenchError(f"{name} ran at {sorted(temps)} C, not {wanted:g} C")
-    results = []
-    for index in range(len(runs)):
-        raw = work / f"run{index:03d}.raw"
-        if not raw.is_file():
-            raise BenchError(f"{name}: run {index} wrote no waveform")
-        data = read_raw(raw)
-        if data["time"][-1] < runs[index].stop * (1 - 1e-6):
-            raise BenchError(f"{name}: run {index} stopped at {data['time'][-1]:.4g} s")
-        raw.rename(work / f"{name}_{index:03d}.raw")
-        results.append(data)
-    return results, cpu, operating_point(log)
+    return log, cpu
 
 
 def operating_point(log):
@@ -229,6 +261,25 @@ def amplitude(data):
     return float(np.max(np.abs(settled(data, "vd", data["time"][-1] - 1e-9))))
 
 
+def coarse_settling(moved, twin, before, after):
+    """Time from the change until the tank stays within COARSE_LIMIT of a step of its twin."""
+    centres, frequencies = tuning.frequency_trace(moved["time"], moved["vd"], start=FIT_START)
+    twin_centres, held = tuning.frequency_trace(twin["time"], twin["vd"], start=FIT_START)
+    if twin_centres.shape != centres.shape:
+        raise BenchError("a settling run and its twin cover different times")
+    return tuning.settling_time(centres, frequencies, CHANGE_AT, held, COARSE_LIMIT * abs(after - before))
+
+
+def carry_late(moved, twin, before, after):
+    """Frequency left to come one reference cycle after a fine change, against its twin."""
+    start = CHANGE_AT + REFERENCE_CYCLE
+    found = []
+    for data in (moved, twin):
+        keep = (data["time"] >= start) & (data["time"] <= start + 2e-9)
+        found.append(tuning.frequency(data["time"][keep], data["vd"][keep], minimum=4))
+    return found[0] - found[1], before - after
+
+
 class Kicker:
     """Start-up kick for a code, from the swing and frequency at the four corner codes.
 
@@ -247,9 +298,83 @@ class Kicker:
     def frequency(self, coarse, fine):
         return self._blend(coarse, fine, 0)
 
+    def amplitude(self, coarse, fine):
+        return self._blend(coarse, fine, 1)
+
     def __call__(self, coarse, fine):
         omega = 2 * np.pi * self.frequency(coarse, fine)
-        return self._blend(coarse, fine, 1) / (omega ** 2 * COIL_HENRY * PULSE)
+        return self.amplitude(coarse, fine) / (omega ** 2 * COIL_HENRY * PULSE)
+
+
+# Fine-bank transient
+
+BANK_SETS = {"moved": 0, "after": 1, "before": 2}
+
+
+def bank_deck(config, before, after, frequency, amplitude):
+    """Three oscillators driven from one source at the tank's frequency and swing.
+
+    They differ only in the fine code: one steps from before to after, the
+    others hold each code, so their current differences isolate the bank."""
+    vdd = config["vdd"]
+    blocks = []
+    for name, index in BANK_SETS.items():
+        first = before if name in ("moved", "before") else after
+        second = before if name == "before" else after
+        ports = []
+        for bit, port in enumerate(CODE_PORTS):
+            code = (BANK_COARSE | first << 5, BANK_COARSE | second << 5)
+            a, b = (vdd if value >> bit & 1 else 0 for value in code)
+            blocks.append(f"v{port}_{name} {port}_{name}_in 0 pwl(0 {a:g} {BANK_START:.4g} {a:g} "
+                          f"{BANK_START + 50e-12:.4g} {b:g})")
+            ports.append(f"{port}_{name}")
+        inputs = " ".join(f"{port}_in" for port in ports)
+        blocks.append(f"xcodes{index} {inputs} {' '.join(ports)} vdd 0 codebuf")
+        blocks.append(f"vsp{index} drivep p{index} 0\nvsn{index} driven n{index} 0")
+        blocks.append(f"xdco{index} p{index} n{index} {' '.join(ports)} vbn vcc vdd 0 dco")
+    saved = " ".join(f"i(vsp{index}) i(vsn{index})" for index in BANK_SETS.values())
+    stop = BANK_START + BANK_WATCH
+    return f"""* fine bank transient at {config['corner']}
+.include "{config['SIGNOFF_HEADER']}"
+.include "{config['SIGNOFF_NETLIST']}"
+{stdcell_include(config['SIGNOFF_NETLIST'])}
+.options method=trap reltol=1e-5
+
+* supplies and bias
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+xbias 0 vbn vcc vdd 0 bias
+
+* tank drive at the settled swing through 5 Ohm a side
+vdp sourcep 0 sin({{vcc}} {amplitude / 2:.5g} {frequency:.6g} 0 0 0)
+vdn sourcen 0 sin({{vcc}} {-amplitude / 2:.5g} {frequency:.6g} 0 0 0)
+xrdp sourcep drivep 0 rppd w=50u l=1u b=0 m=1
+xrdn sourcen driven 0 rppd w=50u l=1u b=0 m=1
+
+{chr(10).join(blocks)}
+
+.control
+set num_threads=1
+set filetype=binary
+tran {STEP:g} {stop:g} 0 {STEP:g}
+write bank.raw v(drivep) v(driven) {saved}
+rusage time
+.endc
+.end
+"""
+
+
+def bank_late_share(data, frequency):
+    voltage = data["v(drivep)"] - data["v(driven)"]
+    currents = {name: 0.5 * (data[f"i(vsp{index})"] - data[f"i(vsn{index})"]) for name, index in BANK_SETS.items()}
+    starts, admittance = tuning.cycle_admittance(data["time"], voltage, currents, frequency,
+                                                 BANK_START - 2e-9, BANK_START + BANK_WATCH - 0.5e-9)
+    capacitance = {name: value.imag / (2 * np.pi * frequency) for name, value in admittance.items()}
+    share = tuning.late_share(starts, capacitance["moved"], capacitance["after"], capacitance["before"],
+                              BANK_START, REFERENCE_CYCLE)
+    keep = (starts >= BANK_START + REFERENCE_CYCLE) & (starts < BANK_START + REFERENCE_CYCLE + 2e-9)
+    step = float(np.mean(capacitance["after"][keep] - capacitance["before"][keep]))
+    return share, step
 
 
 # Ratings of every device on the tank
@@ -281,7 +406,8 @@ def stresses(data):
     supply = node["vddd"]
     for k in range(tuning.FINE_BITS):
         line, driven = node[f"xdco.fl{k}"], node[f"f{k}"]
-        for side, inner in (("p", node["xdco.fx"]), ("n", node["xdco.fy"])):
+        level = "l" if k < tuning.FINE_LOW_BITS else "h"
+        for side, inner in (("p", node[f"xdco.fx{level}"]), ("n", node[f"xdco.fy{level}"])):
             both(f"fine capacitor {k}{side} gate-channel", inner, line, THIN_OXIDE)
             both(f"fine capacitor {k}{side} gate-body", inner, zero, THIN_OXIDE)
         both(f"fine capacitor {k} channel-body", line, zero, THIN_OXIDE)
@@ -289,18 +415,49 @@ def stresses(data):
         both(f"fine driver {k} n gate-source", driven, zero, THIN_OXIDE)
         both(f"fine driver {k} p gate-source", supply, driven, THIN_OXIDE)
         both(f"fine driver {k} p drain-source", supply, line, THIN_OXIDE)
-    both("fine cmim p", node["outp"], node["xdco.fx"], MIM)
-    both("fine cmim n", node["outn"], node["xdco.fy"], MIM)
+    both("fine cmim p", node["outp"], node["xdco.fxh"], MIM)
+    both("fine cmim n", node["outn"], node["xdco.fyh"], MIM)
     both("fixed cmim", node["outp"], node["outn"], MIM)
     both("base cmim p", node["outn"], node["xdco.bp"], MIM)
     both("base cmim n", node["outp"], node["xdco.bn"], MIM)
     return items
 
 
+# Full settling sweep, outside CI
+
+def sweep(run_deck, kick, point):
+    """Every coarse transition at fine mid-scale and every fine carry in band 0, on the loaded oscillator."""
+    transitions = [(coarse, coarse + 1) for coarse in range(tuning.COARSE_CODES - 1)]
+    statics = [Run(coarse, MID, kick(coarse, MID)) for coarse in range(tuning.COARSE_CODES)]
+    statics += [Run(0, fine, kick(0, fine)) for fine in sorted({code for pair in tuning.carry_codes() for code in pair})]
+    results, _ = run_deck("sweep_static", statics, guesses=point)
+    static = {(run.coarse, run.fine): frequency(data) for run, data in zip(statics, results)}
+    worst_coarse = worst_carry = 0.0
+    for first, second in transitions:
+        for pair in ((first, second), (second, first)):
+            runs = [Run(pair[0], MID, kick(pair[0], MID), CHANGE_AT + COARSE_WATCH, then=(pair[1], MID)),
+                    Run(pair[1], MID, kick(pair[0], MID), CHANGE_AT + COARSE_WATCH, then=(pair[1], MID))]
+            data, _ = run_deck(f"sweep_coarse_{pair[0]}_{pair[1]}", runs, guesses=point)
+            value = coarse_settling(*data, static[pair[0], MID], static[pair[1], MID])
+            worst_coarse = max(worst_coarse, value)
+            print(f"sweep: coarse {pair[0]} -> {pair[1]}: {static[pair[0], MID] / 1e9:.5f} -> "
+                  f"{static[pair[1], MID] / 1e9:.5f} GHz, settled after {value * 1e9:.1f} ns", flush=True)
+    for low, high in tuning.carry_codes():
+        runs = [Run(0, low, kick(0, low), CHANGE_AT + CARRY_WATCH, then=(0, high)),
+                Run(0, high, kick(0, low), CHANGE_AT + CARRY_WATCH, then=(0, high))]
+        data, _ = run_deck(f"sweep_fine_{high}", runs, guesses=point)
+        late, step = carry_late(*data, static[0, low], static[0, high])
+        worst_carry = max(worst_carry, abs(late / step))
+        print(f"sweep: fine {low} -> {high}: step {step / 1e3:.2f} kHz, {late / 1e3:+.2f} kHz still to come "
+              f"after one reference cycle", flush=True)
+    print(f"sweep_coarse_settle_ns = {worst_coarse * 1e9:.6g}")
+    print(f"sweep_carry_late_pct = {worst_carry * 100:.6g}")
+
+
 # Figures
 
 def main():
-    started = time.process_time()
+    started, wall = time.process_time(), time.time()
     config = settings()
     progress(f"corner {config['corner']}, {config['temp']:g} C, vdd {config['vdd']:g} V")
     cpu = simulated = 0.0
@@ -319,6 +476,10 @@ def main():
     corners = {code: (frequency(data), amplitude(data)) for code, data in zip(RATED_CODES, corner_results)}
     kick = Kicker(corners)
     margin, weakest = min(tuning.rating_margin(stresses(data)) for data in corner_results)
+    if os.environ.get("TUNING_SWEEP"):
+        sweep(run_deck, kick, point)
+        progress(f"ngspice {cpu:.1f} s CPU for {simulated * 1e9:.0f} ns, {time.time() - wall:.0f} s wall in all")
+        return
 
     # Band edges, fine carries in the top band, a repeated code and the drift codes
     carries = sorted({code for pair in tuning.carry_codes() for code in pair})
@@ -329,16 +490,19 @@ def main():
             drift_codes.append((band, MID))
     runs = [Run(coarse, fine, kick(coarse, fine), EDGE_STOP) for coarse in range(tuning.COARSE_CODES) for fine in (0, FULL)]
     runs += [Run(0, fine, kick(0, fine)) for fine in carries] + [Run(0, 1023, kick(0, 1023))]
+    runs += [Run(coarse, MID, kick(coarse, MID)) for coarse in sorted(MSB_TRANSITION)]
     runs += [Run(coarse, fine, kick(coarse, fine), DRIFT_STOP) for coarse, fine in drift_codes]
     results, _ = run_deck("bands", runs, guesses=point)
 
     # Edges, carries and the repeat each come from runs of one length only
-    edge, fine_curve = {}, {}
+    edge, fine_curve, static = {}, {}, {}
     for run, data in zip(runs, results):
         if run.stop == EDGE_STOP:
             edge[run.coarse, run.fine] = frequency(data)
         elif run.stop == STOP:
-            fine_curve.setdefault(run.fine, []).append(frequency(data))
+            static.setdefault((run.coarse, run.fine), frequency(data))
+            if run.coarse == 0:
+                fine_curve.setdefault(run.fine, []).append(frequency(data))
     repeat = fine_curve[1023][1] - fine_curve[1023][0]
     if abs(repeat) > REPEAT_LIMIT_HZ:
         raise BenchError(f"the same code measured twice differs by {repeat:.4g} Hz")
@@ -365,6 +529,43 @@ def main():
     drift = tuning.drift_steps(ends[ENDS[0]], ends[ENDS[1]], [local[coarse] for coarse, _ in drift_codes])
     headroom = bands.fine_span_steps / 2 - BAND_RESIDUAL - drift
 
+    # Swing at iqdiv's outputs in the highest and the lowest band
+    waves = {f"{pin} at {code}": settled(data, f"v({pin})", SWING_START)
+             for code, data in zip(RATED_CODES, corner_results) for pin in IQDIV_OUTPUTS}
+    iq_swing, iq_weakest = tuning.least_swing(waves)
+    tank_swing = {code: min(float(np.ptp(settled(data, f"v({side})", SWING_START))) for side in ("outp", "outn"))
+                  for code, data in zip(RATED_CODES, corner_results)}
+
+    # MSB coarse transition and the major fine carry on the loaded oscillator, each beside a twin
+    # that holds the new code from the start, because the loaded tank still drifts by some 100 ppm
+    # over the first 10 ns
+    first, second = MSB_TRANSITION
+    watched = [Run(first, MID, kick(first, MID), CHANGE_AT + COARSE_WATCH, then=(second, MID)),
+               Run(second, MID, kick(first, MID), CHANGE_AT + COARSE_WATCH, then=(second, MID)),
+               Run(0, 1023, kick(0, 1023), CHANGE_AT + CARRY_WATCH, then=(0, 1024)),
+               Run(0, 1024, kick(0, 1023), CHANGE_AT + CARRY_WATCH, then=(0, 1024))]
+    watch_results, _ = run_deck("settle", watched, guesses=point)
+    coarse_settle = coarse_settling(*watch_results[:2], static[first, MID], static[second, MID])
+    carry_error = carry_late(*watch_results[2:], static[0, 1023], static[0, 1024])
+
+    # Fine tail from the bank alone, driven at the tank's own swing
+    drive = (kick.frequency(BANK_COARSE, MID), kick.amplitude(BANK_COARSE, MID))
+    tails = {}
+    for case, (before, after) in CARRY_CASES.items():
+        progress(f"bank transient, {case} {before} -> {after}, {drive[0] / 1e9:.4f} GHz, {drive[1]:.3f} V")
+        log, spent = ngspice(config, f"bank_{before}_{after}", bank_deck(config, before, after, *drive))
+        cpu += spent
+        simulated += BANK_START + BANK_WATCH
+        raw = config["work"] / "bank.raw"
+        if not raw.is_file():
+            raise BenchError(f"bank transient {before} -> {after} wrote no waveform")
+        data = read_raw(raw)
+        raw.rename(config["work"] / f"bank_{before}_{after}.raw")
+        if data["time"][-1] < (BANK_START + BANK_WATCH) * (1 - 1e-6):
+            raise BenchError(f"bank transient {before} -> {after} stopped at {data['time'][-1]:.4g} s")
+        tails[case] = bank_late_share(data, drive[0])
+    fine_tail = max(abs(share) for share, _ in tails.values()) * 100
+
     # Report
     near = int(np.argmin(np.abs(np.array(top) - 4.0e9)))
     current = {code: float(np.mean(settled(data, "i(vscc)"))) for code, data in zip(RATED_CODES, corner_results)}
@@ -381,8 +582,16 @@ def main():
         progress("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in point.items()))
     progress(f"drift codes {drift_codes}: " + ", ".join(f"{a / 1e9:.5f} / {b / 1e9:.5f} GHz"
                                                        for a, b in zip(ends[ENDS[0]], ends[ENDS[1]])))
+    progress(f"least swing at iqdiv's outputs: {iq_swing:.3f} V ({iq_weakest}); tank swing a side: "
+             + ", ".join(f"{code} {value:.3f} V" for code, value in tank_swing.items()))
+    progress(f"coarse {first} -> {second}: {static[first, MID] / 1e9:.5f} -> {static[second, MID] / 1e9:.5f} GHz, "
+             f"within {COARSE_LIMIT} step of its twin after {coarse_settle * 1e9:.1f} ns")
+    progress(f"fine carry 1023 -> 1024 on the loaded oscillator: {carry_error[0] / 1e3:+.2f} kHz from its twin "
+             f"8 to 10 ns after the change, a step of {carry_error[1] / 1e3:.2f} kHz")
+    for case, (share, step) in tails.items():
+        progress(f"bank transient, {case}: {share * 100:+.3f} % of a {step * 1e18:.2f} aF step after one reference cycle")
     progress(f"ngspice {cpu:.1f} s CPU for {simulated * 1e9:.0f} ns, {cpu / (simulated * 1e9):.3f} s per ns; "
-             f"bench {time.process_time() - started + cpu:.1f} s CPU in all")
+             f"bench {time.process_time() - started + cpu:.1f} s CPU and {time.time() - wall:.0f} s wall in all")
 
     figures = {
         "fmin_ghz": min(bottom) / 1e9,
@@ -393,6 +602,9 @@ def main():
         "rating_margin_v": margin,
         "drift_steps": drift,
         "headroom_steps": headroom,
+        "fine_tail_pct": fine_tail,
+        "coarse_settle_ns": coarse_settle * 1e9,
+        "tank_swing_v": iq_swing,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

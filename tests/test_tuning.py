@@ -266,3 +266,170 @@ def test_drift_rejects_mismatched_input():
         tuning.drift_steps([4e9], [4e9, 3.9e9], [2e7])
     with pytest.raises(ValueError):
         tuning.drift_steps([4e9], [np.nan], [2e7])
+
+
+# Admittance over drive cycles
+
+def driven_load(capacitance=50e-15, conductance=0.0, cycles=30, amplitude=0.3):
+    time = np.arange(0.0, cycles / FREQUENCY + STEP / 2, STEP / 4)
+    omega = 2 * np.pi * FREQUENCY
+    voltage = amplitude * np.sin(omega * time)
+    current = capacitance * amplitude * omega * np.cos(omega * time) + conductance * voltage
+    return time, voltage, current
+
+
+@pytest.mark.parametrize("capacitance", [20e-15, 50e-15, 100e-15])
+def test_admittance_of_a_capacitor(capacitance):
+    print(f"admittance of {capacitance * 1e15:g} fF")
+    time, voltage, current = driven_load(capacitance)
+    starts, found = tuning.cycle_admittance(time, voltage, {"load": current}, FREQUENCY, 1e-9, 5e-9)
+    assert starts.size == 16
+    assert np.allclose(found["load"].imag / (2 * np.pi * FREQUENCY), capacitance, rtol=1e-3)
+    assert np.all(np.abs(found["load"].real) < 1e-3 * abs(found["load"].imag))
+
+
+def test_admittance_separates_loss_and_sign():
+    print("a conductance is real, a reversed current is a negative capacitance")
+    time, voltage, current = driven_load(50e-15, conductance=2e-3)
+    _, found = tuning.cycle_admittance(time, voltage, {"load": current, "reversed": -current}, FREQUENCY, 1e-9, 3e-9)
+    assert np.allclose(found["load"].real, 2e-3, rtol=1e-3)
+    assert np.all(found["reversed"].imag < 0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (1e-9, 9e-9), (2e-9, 2.1e-9)])
+def test_admittance_outside_the_waveform_raises(start, stop):
+    time, voltage, current = driven_load()
+    with pytest.raises(ValueError):
+        tuning.cycle_admittance(time, voltage, {"load": current}, FREQUENCY, start, stop)
+
+
+def test_admittance_without_drive_or_currents_raises():
+    time, voltage, current = driven_load()
+    with pytest.raises(ValueError):
+        tuning.cycle_admittance(time, np.ones_like(time), {"load": current}, FREQUENCY, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        tuning.cycle_admittance(time, voltage, {}, FREQUENCY, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        tuning.cycle_admittance(time, voltage, {"load": current[:-1]}, FREQUENCY, 1e-9, 3e-9)
+
+
+# Late share of a step
+
+def step_traces(late=0.01, tau=None, step=50e-18, base=2e-12):
+    starts = np.arange(0.0, 20e-9, 0.25e-9)
+    initial = np.full(starts.size, base)
+    final = initial + step
+    switched = np.where(starts < 3e-9, initial, final - late * step)
+    if tau is not None:
+        switched = np.where(starts < 3e-9, initial, final - step * np.exp(-(starts - 3e-9) / tau))
+    return starts, switched, final, initial
+
+
+@pytest.mark.parametrize("late", [0.005, 0.01, 0.02, -0.01])
+def test_late_share_of_a_held_offset(late):
+    print(f"a step that keeps {late:.1%} for later")
+    starts, switched, final, initial = step_traces(late)
+    assert tuning.late_share(starts, switched, final, initial, 3e-9) == pytest.approx(late, rel=1e-9)
+
+
+def test_late_share_of_an_exponential():
+    print("an exponential step with a 2 ns time constant, read 8 to 10 ns after")
+    starts, switched, final, initial = step_traces(tau=2e-9)
+    expected = np.mean(np.exp(-np.arange(8e-9, 10e-9 - 1e-12, 0.25e-9) / 2e-9))
+    assert tuning.late_share(starts, switched, final, initial, 3e-9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_late_share_does_not_depend_on_the_direction_of_the_step():
+    starts, switched, final, initial = step_traces(0.01, step=-50e-18)
+    assert tuning.late_share(starts, switched, final, initial, 3e-9) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_late_share_rejects_a_missing_step_or_window():
+    starts, switched, final, initial = step_traces()
+    with pytest.raises(ValueError):
+        tuning.late_share(starts, switched, initial, initial, 3e-9)
+    with pytest.raises(ValueError):
+        tuning.late_share(starts, switched, final, initial, 15e-9)
+    with pytest.raises(ValueError):
+        tuning.late_share(starts, switched[:-1], final, initial, 3e-9)
+    garbled = switched.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        tuning.late_share(starts, garbled, final, initial, 3e-9)
+
+
+# Frequency settling
+
+def settling_oscillator(tau, first=4.00e9, second=3.98e9, change=2e-9, stop=80e-9):
+    time = np.arange(0.0, stop, STEP)
+    since = np.clip(time - change, 0.0, None)
+    instant = np.where(time < change, first, second + (first - second) * np.exp(-since / tau))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (instant[1:] + instant[:-1]) * STEP)])
+    return time, np.sin(phase)
+
+
+@pytest.mark.parametrize("tau", [5e-9, 10e-9])
+def test_settling_time_of_an_exponential(tau):
+    print(f"20 MHz step settling with tau {tau * 1e9:g} ns to within 1 MHz")
+    time, value = settling_oscillator(tau)
+    centres, frequencies = tuning.frequency_trace(time, value)
+    found = tuning.settling_time(centres, frequencies, 2e-9, 3.98e9, 1e6)
+    expected = tau * np.log(20.0)
+    assert expected - 0.5e-9 < found < expected + 1.5e-9
+
+
+def test_frequency_trace_follows_a_steady_tone():
+    time, value = settling_oscillator(1e-12, stop=10e-9)
+    centres, frequencies = tuning.frequency_trace(time, value, start=3e-9)
+    assert centres[0] == pytest.approx(3.5e-9)
+    assert np.allclose(frequencies, 3.98e9, rtol=1e-5)
+
+
+def test_settling_time_against_a_drifting_twin():
+    print("a drift of 2 MHz over the run, common to both runs, cancels against the twin")
+    time, value = settling_oscillator(10e-9)
+    _, twin = settling_oscillator(1e-15, first=3.98e9, second=3.98e9)
+    centres, moved = tuning.frequency_trace(time, value)
+    _, held = tuning.frequency_trace(time, twin)
+    drift = 2e6 * centres / time[-1]
+    found = tuning.settling_time(centres, moved + drift, 2e-9, held + drift, 1e6)
+    assert 10e-9 * np.log(20.0) - 0.5e-9 < found < 10e-9 * np.log(20.0) + 1.5e-9
+    with pytest.raises(ValueError):
+        tuning.settling_time(centres, moved + drift, 2e-9, 3.98e9, 1e6)
+
+
+def test_settling_time_rejects_a_trace_that_ends_outside():
+    time, value = settling_oscillator(40e-9)
+    centres, frequencies = tuning.frequency_trace(time, value)
+    with pytest.raises(ValueError):
+        tuning.settling_time(centres, frequencies, 2e-9, 3.98e9, 1e6)
+
+
+def test_settling_time_rejects_garbled_input():
+    centres = np.arange(10) * 1e-9
+    with pytest.raises(ValueError):
+        tuning.settling_time(centres, np.full(9, 4e9), 0.0, 4e9, 1e6)
+    with pytest.raises(ValueError):
+        tuning.settling_time(centres, np.full(10, np.nan), 0.0, 4e9, 1e6)
+    with pytest.raises(ValueError):
+        tuning.settling_time(centres, np.full(10, 4e9), 20e-9, 4e9, 1e6)
+
+
+# Swing
+
+@pytest.mark.parametrize("order", [("ip", "qn"), ("qn", "ip")])
+def test_least_swing_picks_the_smallest_in_either_order(order):
+    time = np.linspace(0, 1e-9, 500)
+    waves = {"ip": 0.25 * np.sin(2 * np.pi * 2e9 * time), "qn": 0.15 * np.sin(2 * np.pi * 2e9 * time) + 2.0}
+    swing, name = tuning.least_swing({key: waves[key] for key in order})
+    assert name == "qn"
+    assert swing == pytest.approx(0.30, rel=1e-3)
+
+
+def test_least_swing_rejects_missing_or_garbled_waves():
+    with pytest.raises(ValueError):
+        tuning.least_swing({})
+    with pytest.raises(ValueError):
+        tuning.least_swing({"ip": np.array([1.0, np.nan])})
+    with pytest.raises(ValueError):
+        tuning.least_swing({"ip": np.array([])})

@@ -6,6 +6,7 @@ import numpy as np
 
 FINE_BITS = 11
 COARSE_CODES = 32
+FINE_LOW_BITS = 3
 
 
 class PeriodFit(NamedTuple):
@@ -194,3 +195,116 @@ def drift_steps(cold, hot, steps):
     hot = _frequencies(hot, "frequencies at the other end", cold.size)
     steps = _frequencies(steps, "local coarse steps", cold.size)
     return float(np.max(np.abs(hot - cold) / steps))
+
+
+# Settling after a code change
+
+def cycle_admittance(time, voltage, currents, frequency, start, stop, points=200):
+    """Admittance at the drive frequency, one value per drive cycle from start to stop.
+
+    voltage is the drive across the load and currents maps a name to the
+    current into each load in the same sense. Returns the cycle start times
+    and {name: complex admittance}."""
+    time, voltage = _waveform(time, voltage)
+    if not frequency > 0:
+        raise ValueError(f"drive frequency {frequency} is not positive")
+    if not currents:
+        raise ValueError("no load currents given")
+    period = 1.0 / frequency
+    if start < time[0] or stop > time[-1] or stop - start < period:
+        raise ValueError(f"cycles from {start:g} to {stop:g} s lie outside the waveform or hold no cycle")
+    starts = start + period * np.arange(int(np.floor((stop - start) / period + 1e-9)))
+    offsets = np.arange(points) * (period / points)
+    grid = starts[:, None] + offsets[None, :]
+    rotation = np.exp(-2j * np.pi * frequency * grid)
+    drive = np.mean(np.interp(grid, time, voltage) * rotation, axis=1)
+    if np.any(np.abs(drive) < 1e-6 * np.max(np.abs(voltage))):
+        raise ValueError("the drive has no component at the drive frequency")
+    result = {}
+    for name, current in currents.items():
+        _, current = _waveform(time, current)
+        result[name] = np.mean(np.interp(grid, time, current) * rotation, axis=1) / drive
+    return starts, result
+
+
+def late_share(starts, switched, final, initial, change_at, delay=8e-9, window=2e-9):
+    """Share of a step still to come `delay` after the change, from three capacitance traces.
+
+    switched changes code at change_at, final and initial hold the codes
+    after and before it. The share is averaged over the cycles that start
+    within `window` after change_at + delay."""
+    starts = np.asarray(starts, dtype=float)
+    traces = [np.asarray(trace, dtype=float) for trace in (switched, final, initial)]
+    if any(trace.shape != starts.shape for trace in traces) or starts.size == 0:
+        raise ValueError("capacitance traces must match the cycle times")
+    if not all(np.all(np.isfinite(trace)) for trace in traces):
+        raise ValueError("a capacitance trace holds NaN or infinite values")
+    switched, final, initial = traces
+    keep = (starts >= change_at + delay) & (starts < change_at + delay + window)
+    if not np.any(keep):
+        raise ValueError(f"no cycle starts between {change_at + delay:g} and {change_at + delay + window:g} s")
+    step = np.mean(final[keep] - initial[keep])
+    noise = np.max(np.abs(final - initial)) * 1e-9
+    if not abs(step) > noise:
+        raise ValueError("the two static codes give the same capacitance")
+    return float(np.mean(final[keep] - switched[keep]) / step)
+
+
+def frequency_trace(time, value, window=1e-9, hop=0.5e-9, start=0.0):
+    """Frequency from period fits over sliding windows; returns window centres and frequencies."""
+    time, value = _waveform(time, value)
+    if not 0 < hop <= window:
+        raise ValueError(f"hop {hop:g} s must be positive and at most the window {window:g} s")
+    centres, frequencies = [], []
+    begin = max(start, time[0])
+    while begin + window <= time[-1] + 1e-15:
+        keep = (time >= begin) & (time <= begin + window)
+        frequencies.append(frequency(time[keep], value[keep], minimum=3))
+        centres.append(begin + window / 2)
+        begin += hop
+    if not centres:
+        raise ValueError(f"the waveform is shorter than one window of {window:g} s")
+    return np.array(centres), np.array(frequencies)
+
+
+def settling_time(centres, frequencies, change_at, final, tolerance, window=1e-9):
+    """Time from the change until the trace stays within tolerance of its final frequency.
+
+    final is one frequency or, window by window, the trace of a twin run that
+    holds the new code from the start. The figure runs to the end of the first
+    window that stays within tolerance from then on. A trace that never
+    settles, or ends outside, raises."""
+    centres = np.asarray(centres, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    final = np.broadcast_to(np.asarray(final, dtype=float), frequencies.shape) if np.ndim(final) == 0 \
+        else np.asarray(final, dtype=float)
+    if centres.shape != frequencies.shape or final.shape != frequencies.shape or centres.size == 0:
+        raise ValueError("window centres, frequencies and final frequencies must be matching vectors")
+    if not (np.all(np.isfinite(frequencies)) and np.all(final > 0)) or not tolerance > 0:
+        raise ValueError("frequencies, final frequencies and tolerance must be positive numbers")
+    after = centres - window / 2 >= change_at
+    if not np.any(after):
+        raise ValueError("no window starts after the change")
+    error = np.abs(frequencies[after] - final[after])
+    if error[-1] > tolerance:
+        raise ValueError(f"the trace ends {error[-1]:.4g} Hz from its final frequency, beyond {tolerance:.4g} Hz")
+    outside = np.nonzero(error > tolerance)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first == error.size - 1 and outside.size:
+        raise ValueError("the trace settles only in its last window")
+    return float(centres[after][first] + window / 2 - change_at)
+
+
+def least_swing(waveforms):
+    """Least peak-to-peak swing among named waveforms; returns (swing, name)."""
+    worst = None
+    for name, waveform in waveforms.items():
+        waveform = np.asarray(waveform, dtype=float)
+        if waveform.size < 2 or not np.all(np.isfinite(waveform)):
+            raise ValueError(f"{name}: waveform is empty or not finite")
+        swing = float(np.max(waveform) - np.min(waveform))
+        if worst is None or swing < worst[0]:
+            worst = (swing, name)
+    if worst is None:
+        raise ValueError("no waveforms given")
+    return worst

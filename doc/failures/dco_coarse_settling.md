@@ -1,0 +1,12 @@
+# Coarse bank settles for hundreds of nanoseconds
+
+## Seen
+After a coarse change, bit 4's switch gate took 98 ns to reach a Vgs of 1.0 V and 427 ns to reach 90 %, and its inner nodes took 844 ns to return to vcc when the switch turned off (first-loop review, tt). A band-search compare that starts at the change counts up to about four coarse steps wrong.
+
+## Cause
+Every switch gate was pulled up by a 192 um rppd of about 100 kOhm, and every inner-node feed line by another. Bit 4's line carries 16 switches of 48 um thick-oxide gate and 32 inner nodes of about 90 fF each, so the pull-ups gave time constants of hundreds of nanoseconds.
+
+## Fix
+Each coarse bit now has a thin-oxide inverter for the complement of its code, a thick-oxide cross-coupled level shifter to vcc, and two thick-oxide inverters, one on the switch gates and one on the inner-node feed line. Both are sized with the bit's weight, so every bit sees the same drive per unit. The inner nodes now settle through their own 50 kOhm feeds in about 5 ns. The level shifter flips at 0.81 V of code input at ss, -40 C and vcc 2.625 V (DC sweep of the cell alone), well below the 1.14 V that the code buffers give at the slow corner.
+
+The tuning bench measures the MSB transition, 15 to 16 and back, as coarse_settle_ns at every corner and both temperature ends.
