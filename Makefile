@@ -46,10 +46,22 @@ test:
 loop: netlist logic
 	signoff sim signoff/aegquadclock.toml loop --corner tt
 
-# Settle every coarse transition and fine carry on the loaded oscillator (hours a corner, not in CI)
-CORNER ?= tt
-settling-sweep: netlist
-	TUNING_SWEEP=1 signoff sim signoff/aegquadclock.toml tuning --corner $(CORNER)
+# Settle every coarse transition and fine carry on the loaded oscillator, outside CI
+# It takes hours, beyond the bench's 30 minutes, so it runs the bench script directly on the header
+# and netlists of a finished tuning run (signoff sim signoff/aegquadclock.toml tuning --corner tt)
+SWEEP_RUN ?= build/signoff/aegquadclock.sim.tuning/spec/tuning/tt_temp_125
+SWEEP_DIR = build/sweep/$(notdir $(SWEEP_RUN))
+settling-sweep: SHELL := /bin/bash
+settling-sweep: .SHELLFLAGS := -o pipefail -c
+settling-sweep:
+	@test -f $(SWEEP_RUN)/header.spice || { echo "no finished tuning run in $(SWEEP_RUN)"; exit 1; }
+	@mkdir -p $(SWEEP_DIR)
+	TUNING_SWEEP=1 SIGNOFF_HEADER=$(abspath $(SWEEP_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(SWEEP_RUN))/cells.spice \
+	  SIGNOFF_DIR=$(SWEEP_DIR) SIGNOFF_CORNER=$(notdir $(SWEEP_RUN)) \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SWEEP_RUN)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(SWEEP_RUN)/header.spice) \
+	  SPICE_USERINIT_DIR=$(abspath $(SWEEP_RUN)/../../../spice) \
+	  $(PYTHON) benches/tuning.py 2>&1 | tee $(SWEEP_DIR).log
 
 # Run the whole sign-off
 signoff: all

@@ -54,6 +54,13 @@ IQDIV_OUTPUTS = ["ip", "in", "qp", "qn"]
 NPN_VCE, NPN_VCB, NPN_VEB = 1.4, 3.8, 1.0
 THIN_OXIDE, THICK_OXIDE, MIM = 1.32, 3.63, 15.0
 
+BIAS_FIXTURE = """* tail bias fixture: twenty diode-connected unit tails fed at 2 mA, so the base current of
+* the 170 unit tails on vbn costs a few percent even at hbt_wcs and 125 C
+xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=20
+xrbias ebias 0 0 rppd w=1u l=7u b=0 m=20
+xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=20
+xcbias vbn 0 cap_cmim w=20u l=20u m=2"""
+
 CODE_PORTS = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(tuning.FINE_BITS)]
 
 
@@ -165,8 +172,7 @@ vdd vdd 0 {{vdd}}
 vscc vcc vccd 0
 vsdd vdd vddd 0
 
-* bias
-xbias 0 vbn vcc vdd 0 bias
+{BIAS_FIXTURE}
 
 * code levels into the kit buffers
 {code_sources}
@@ -340,10 +346,11 @@ def bank_deck(config, before, after, frequency, amplitude):
 {stdcell_include(config['SIGNOFF_NETLIST'])}
 .options method=trap reltol=1e-5
 
-* supplies and bias
+* supplies
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
-xbias 0 vbn vcc vdd 0 bias
+
+{BIAS_FIXTURE}
 
 * tank drive at the settled swing through 5 Ohm a side
 vdp sourcep 0 sin({{vcc}} {amplitude / 2:.5g} {frequency:.6g} 0 0 0)

@@ -1,0 +1,29 @@
+# Oscillator banks and tuning bench
+
+## Coarse bank
+
+Each coarse bit switches 2^k units of two 6.2 x 6.2 um cap_cmim with a 48 um thick-oxide nmos between them. The code from the buffers is inverted at vdd, level-shifted to vcc by a thick-oxide cross-coupled pair, and then drives two thick-oxide inverters sized with the bit: one on the switch gates and one on the line that biases the inner nodes through 50 kOhm a unit. An inner node is held at 0 V while its switch is on and at vcc while it is off. Nothing in the bank is pulled up by a static resistor, so the tank reaches its new frequency within tens of nanoseconds.
+
+The tail has 30 unit tails (3 mA) in every band, 8 more with c3 and 15 more with c4, so the lowest band runs at 5.3 mA and holds its swing at slow and 125 C.
+
+## Fine bank
+
+Each fine unit is a minimum lv nmos capacitor (0.15 x 0.13 um) behind a 2.6 x 4.0 um cap_cmim on each side, with the channel driven by the bit's own inverter. Bits f0 to f2 share one inner node and f3 to f10 another. The high node is biased from fvb (0.71 vdd) through about 20 kOhm, and the low node is fed from the high node through 10 kOhm, so the charge of a carry nets out within about 2 ns. The coupling capacitor is about 30 times the MOS capacitor: the MOS capacitor sets the LSB, and one unit's charge moves the inner node too little to matter.
+
+## Tuning bench
+
+`benches/tuning.py` runs the oscillator with its coil, code buffers and its real load: iqdiv, both outbufs with 0.3 pF on each output pin, the dummy on Q, and div2 with c2c and div8. vbn comes from a fixture of twenty diode-connected unit tails fed at 2 mA. The bench measures, at one corner and temperature:
+
+| Figure | How it is measured |
+|---|---|
+| fmin_ghz, fmax_ghz, overlap_steps, fine_span_steps | band edges at fine 0 and 2047 for every coarse code, 2 ns runs |
+| fine_step_khz | every carry in band 0 |
+| rating_margin_v | every device on the tank over the corner runs |
+| drift_steps, headroom_steps | three codes near 3.9, 4.0 and 4.1 GHz at -40 and 125 C |
+| tank_swing_v | least peak-to-peak swing of ip, in, qp and qn over the last 1.5 ns, in the highest and the lowest band (both fine ends) |
+| coarse_settle_ns | coarse 16 to 15 at fine 1024, against a twin run that holds coarse 15 from the start |
+| fine_tail_pct | fine-bank transient, 1023 to 1024 and 1024 to 1025 |
+
+The settling runs change the code 2 ns after the start. Their twins differ only in holding the new code from the start, because the loaded tank still drifts by about 150 ppm over its first 10 ns. The fine tail comes from a separate deck in which three oscillators at coarse 16 are driven from one source at the tank's own frequency and swing. One steps its fine code 3 ns after the start and the other two hold the old and the new code. The capacitance of each is taken cycle by cycle from the drive current, and the share of the step still to come is averaged from 8 to 10 ns after the change. The fine carry 1023 to 1024 is also run on the loaded oscillator, where the frequency error 8 ns after the change is printed beside its twin. That figure resolves only about 3 kHz, so it is a cross-check and not the row.
+
+`make settling-sweep CORNER=tt` runs every coarse transition both ways and every fine carry on the loaded oscillator, each beside its twin. It takes hours a corner and is not part of CI.
