@@ -20,7 +20,9 @@ from aegquadclock import tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 
 COIL = (ROOT / "spice" / "coil.spice").resolve()
-STEP = 5e-12
+# Run a whole corner at a finer step with TUNING_STEP (seconds): the fast corner at 125 C stops on
+# "Timestep too small" at 5 ps once div2 and the dummy load the tank, and passes at 2.5 ps
+STEP = float(os.environ.get("TUNING_STEP", "5e-12"))
 STOP = 2.2e-9
 EDGE_STOP = 2.0e-9
 CORNER_STOP = 4e-9
@@ -466,7 +468,7 @@ def sweep(run_deck, kick, point):
 def main():
     started, wall = time.process_time(), time.time()
     config = settings()
-    progress(f"corner {config['corner']}, {config['temp']:g} C, vdd {config['vdd']:g} V")
+    progress(f"corner {config['corner']}, {config['temp']:g} C, vdd {config['vdd']:g} V, time step {STEP * 1e12:g} ps")
     cpu = simulated = 0.0
 
     def run_deck(name, runs, temperature=None, guesses=None):
