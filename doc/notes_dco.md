@@ -27,3 +27,16 @@ Each fine unit is a minimum lv nmos capacitor (0.15 x 0.13 um) behind a 2.6 x 4.
 The settling runs change the code 2 ns after the start. Their twins differ only in holding the new code from the start, because the loaded tank still drifts by about 150 ppm over its first 10 ns. The fine tail comes from a separate deck in which three oscillators at coarse 16 are driven from one source at the tank's own frequency and swing. One steps its fine code 3 ns after the start and the other two hold the old and the new code. The capacitance of each is taken cycle by cycle from the drive current, and the share of the step still to come is averaged from 8 to 10 ns after the change. The fine carry 1023 to 1024 is also run on the loaded oscillator, where the frequency error 8 ns after the change is printed beside its twin. That figure resolves only about 3 kHz, so it is a cross-check and not the row.
 
 `make settling-sweep CORNER=tt` runs every coarse transition both ways and every fine carry on the loaded oscillator, each beside its twin. It takes hours a corner and is not part of CI.
+
+## Results
+
+The figures below come from the tuning bench on the schematics (`signoff sim signoff/aegquadclock.toml tuning --corner tt`, and slow), one core a run. The fast corner gives no figures at the default 5 ps step (see the note on the fast corner's time step).
+
+| Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V | CPU / wall min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 3.663 | 4.459 | 4.26 | 5.25 | 86.1 | 0.087 | 1.55 | 0.47 | 0.77 | 18.8 | 0.396 | 18.5 / 18.6 |
+| tt, 125 C | 3.634 | 4.424 | 4.12 | 5.12 | 84.2 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.610 | 19.0 / 19.1 |
+| slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.6 | 0.089 | 1.43 | 0.12 | 1.05 | 21.8 | 0.369 | 20.1 / 20.2 |
+| slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 | 17.2 / 17.2 |
+
+The fine tail is set by the major carry everywhere. One LSB leaves 0.43 to 0.49 % after one reference cycle. The loaded oscillator's own carry, 1023 to 1024, read between -17 and +15 kHz from its twin 8 to 10 ns after the change, against steps of 63 to 96 kHz. That reading is far above the bank transient's figure, and its cause (a real amplitude transient of the loaded tank, or the 2 ns fit on a waveform that is still changing shape) is not yet known.

@@ -15,3 +15,5 @@ The tail steps are now 8 and 15 unit tails (0.8 and 1.5 mA), with their emitter 
 | 2 | tail steps 8 and 15 units | 0.230 V | 0.250 V | 0.501 V |
 
 The figures are the least peak-to-peak swing of the two tank nodes over the last 1.5 ns of the tuning bench's corner runs (schematic). iqdiv's outputs swing 0.55 V at 125 C and 0.36 V at -40 C in both attempts, so the divider's own cold swing, not the tank, sets the least margin of tank_swing_v.
+
+In the final tuning runs (schematic) tank_swing_v is 0.369 V at slow and -40 C, 0.561 V at slow and 125 C, 0.396 V at tt and -40 C and 0.610 V at tt and 125 C.
