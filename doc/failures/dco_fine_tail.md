@@ -24,10 +24,11 @@ Every figure below is the share of the step still to come 8 ns after the change,
 | 10 | as 9 with one shared inner node | 2.3 % | 0.84 % |
 | 11 | coupling cmim five times, MOS capacitor at 0.15 um | 0.62 % | |
 | 12 | as 11 with the low bits' coupling cmim at 2.6 x 7.6 um | | 0.43 % |
+| 13 | as 12 with fvb at 0.74 vdd, bank transient at slow and -40 C | 0.91 % | |
 
 The follower of attempts 1 to 3 holds the node well below 100 MHz, but its base parasitics make it lossy at 4 GHz: an AC run at tt showed it costing about 4.7 mS a side on the tank, half again the coil's own loss, so it was dropped. Attempt 8 lowered the share further but added 1.6 pF a side of fixed tank capacitance, far beyond what the fixed capacitor can give back. Attempt 7 raised the LSB by 10 %, which the fine step limit cannot afford at the fast corner, so attempt 11 takes the minimum MOS width with the larger coupling capacitor. Attempt 12 evens out the low bits' weight (see the note on the low node's weight). In the tuning bench, attempt 11 gave 0.76 % for the major carry and 0.52 % for one LSB at slow and -40 C, and 0.59 % and 0.45 % at tt and -40 C.
 
 ## Fix
 The coupling cmim is now 2.6 x 4.0 um a unit, about 30 times the MOS capacitor, so a unit's charge moves the inner node five times less. The MOS capacitors are at the minimum width of 0.15 um, which keeps the LSB under its first-loop value. fvb sits at 0.71 vdd, where the inverted state is past the steep part of its C(V) curve while the gate still stays under 1.32 V at the fast corner. The dithered low bits (f0 to f2) have their own inner node, returned to the high bits' node through 10 kOhm in about 2 ns, so a carry's charge nets out there. A separate node alone does not help: with one shared node (attempt 10) the major carry did worse than with two.
 
-The tuning bench measures the share at every corner and both temperature ends as fine_tail_pct, for the major carry and for one LSB. With attempt 12 it reads 0.77 % and 0.78 % at tt (-40 and 125 C), 1.05 % at slow and -40 C and 1.00 % at slow and 125 C, always from the major carry (schematic). The row is not yet met at slow. Raising fvb further would flatten the inverted state more, but the gate then comes within a few tens of millivolts of 1.32 V at the fast corner, which the bench cannot yet simulate.
+The tuning bench measures the share at every corner and both temperature ends as fine_tail_pct, for the major carry and for one LSB. With attempt 12 it reads 0.77 % and 0.78 % at tt (-40 and 125 C), 1.05 % at slow and -40 C and 1.00 % at slow and 125 C, always from the major carry (schematic). The row is not yet met at slow. Attempt 13 shows that raising fvb to 0.74 vdd would bring the slow corner to 0.91 % (against 1.05 % for attempt 12 in the same deck and corner), but the gate then comes within a few tens of millivolts of 1.32 V at the fast corner, which the bench cannot yet simulate at its CI step, so it is not taken.
