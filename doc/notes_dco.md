@@ -38,5 +38,8 @@ The figures below come from the tuning bench on the schematics (`signoff sim sig
 | tt, 125 C | 3.634 | 4.424 | 4.12 | 5.12 | 84.2 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.610 | 19.0 / 19.1 |
 | slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.6 | 0.089 | 1.43 | 0.12 | 1.05 | 21.8 | 0.369 | 20.1 / 20.2 |
 | slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 | 17.2 / 17.2 |
+| fast, -40 C, 2.5 ps | 3.826 | 4.649 | 4.85 | 6.05 | 106.9 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.414 | 33.3 / 33.4 |
+
+The fast row was run outside signoff at a 2.5 ps step (TUNING_STEP), on the header of the failed fast run, so its frequencies are comparable only with each other. It breaks two limits. The largest fine step is 106.9 kHz, because the larger coupling cmim raised the LSB more than the minimum MOS width took back. The rating margin is -6 mV, on the gate-body pair of a fine capacitor, because fvb at 0.71 vdd plus the fast corner's swing reaches 1.33 V.
 
 The fine tail is set by the major carry everywhere. One LSB leaves 0.43 to 0.49 % after one reference cycle. The loaded oscillator's own carry, 1023 to 1024, read between -17 and +15 kHz from its twin 8 to 10 ns after the change, against steps of 63 to 96 kHz. That reading is far above the bank transient's figure, and its cause (a real amplitude transient of the loaded tank, or the 2 ns fit on a waveform that is still changing shape) is not yet known.
