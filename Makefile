@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic python test loop crossings signoff clean
+.PHONY: all netlist logic python test loop crossings settling-sweep signoff clean
 
 all: netlist logic python
 
@@ -59,6 +59,23 @@ loop: netlist logic
 # Run each block's shortest bench at the corner crossings, outside CI
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# Settle every coarse transition and fine carry on the loaded oscillator, outside CI
+# It takes hours, beyond the bench's 30 minutes, so it runs the bench script directly on the header
+# and netlists of a finished tuning run (signoff sim signoff/aegquadclock.toml tuning --corner tt)
+SWEEP_RUN ?= build/signoff/aegquadclock.sim.tuning/spec/tuning/tt_temp_125
+SWEEP_DIR = build/sweep/$(notdir $(SWEEP_RUN))
+settling-sweep: SHELL := /bin/bash
+settling-sweep: .SHELLFLAGS := -o pipefail -c
+settling-sweep:
+	@test -f $(SWEEP_RUN)/header.spice || { echo "no finished tuning run in $(SWEEP_RUN)"; exit 1; }
+	@mkdir -p $(SWEEP_DIR)
+	TUNING_SWEEP=1 SIGNOFF_HEADER=$(abspath $(SWEEP_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(SWEEP_RUN))/cells.spice \
+	  SIGNOFF_DIR=$(SWEEP_DIR) SIGNOFF_CORNER=$(notdir $(SWEEP_RUN)) \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SWEEP_RUN)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(SWEEP_RUN)/header.spice) \
+	  SPICE_USERINIT_DIR=$(abspath $(SWEEP_RUN)/../../../spice) \
+	  $(PYTHON) benches/tuning.py 2>&1 | tee $(SWEEP_DIR).log
 
 # Run the whole sign-off
 signoff: all
