@@ -30,7 +30,7 @@ TAIL_BAND = 16
 TAIL_CODES = (512, 1536)
 FINE_CODES = [0, 256, 512, 768, 1023, 1024, 1280, 1536, 1792, 2047]
 COARSE_STEP_TIME = 20e-9
-COARSE_STOP = 4e-6
+COARSE_STOP = 8e-6
 COARSE_MAX_STEP = 1e-9
 KICKS = 24
 KICK_START = 6e-9
@@ -167,7 +167,7 @@ def tail_deck(settings, coarse, fine, change, name):
 def bank_deck(settings, name):
     """MSB coarse change and the fine step together with the oscillator powered down, long enough
     for the bias behind both banks to settle."""
-    saves = ["v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)", "v(xdco.fx)", "v(xdco.fy)"]
+    saves = ["v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)", "v(xdco.fxh)", "v(xdco.fyh)", "v(xdco.fxl)", "v(xdco.fyl)"]
     return "\n".join([
         head(settings, name, coil=True),
         code_sources(settings, 15, TAIL_CODES[0], (COARSE_STEP_TIME, 16, TAIL_CODES[1])),
@@ -302,7 +302,7 @@ def measure_oscillator(settings, extra=None):
     data = raw(settings, "banks")
     coarse_tau = max(fit.settling_tau(data["time"], data[node], COARSE_STEP_TIME)
                      for node in ("v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)"))
-    tail_tau = max(fit.recovery_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fx)", "v(xdco.fy)"))
+    tail_tau = max(fit.recovery_tau(data["time"], data[node], COARSE_STEP_TIME) for node in ("v(xdco.fxh)", "v(xdco.fyh)", "v(xdco.fxl)", "v(xdco.fyl)"))
     return {"bands": bands, "fine": np.array(fine), "curve": curve, "tail_fraction": tail, "tail_tau": tail_tau,
             "tail_step_hz": before - settled, "coarse_tau": coarse_tau}, side
 
