@@ -1,4 +1,4 @@
-# Notes for the datasheet and design review: div8 flip-flops
+# div8
 
 ## Design
 div8 keeps its ports, its count and its correction (D2 = Q1 or (Q0 and Q2)), but its four flip-flops and the correction gate are now drawn in the schematic from pass gates and inverters, with no series stack. A shared driver makes the two clock phases ckp and ckn, which cross near mid-supply. Each stage is a master-slave flip-flop whose slave takes both polarities from the master, so fb and fbb are each one pass gate and one inverter from the clock. The state bits s0 to s3 come from minimum inverter pairs. `doc/failures/div8_flop_rating.md` gives the cause and the attempts.
@@ -28,18 +28,14 @@ The clock to fb delay rises by 53 ps at tt, which is a fixed phase offset for th
 
 The project row div8_join holds at tt, slow and fast with 5 clocks (`signoff sim signoff/aegquadclock.toml div8`, schematic).
 
-## Changes for other blocks
-The clock input of div8 fell from about 21 fF to 11 fF. The dummy's converter carries 17 fF for div8's clock pins, and cml_iq.sp and cml_sensitivity.sp place the same load (xfbload). Both should follow the new value so that Q still sees the load of I.
-
-With the lighter load, c2c's own output rings higher. In the oscillator deck at fast its worst device (xc2c.xm12) goes from 1.306 V to 1.317 V, and the clock that div8 receives reaches 1.314 V. div8's margin at fast (5 mV in cmos_c2c, 3 mV in the oscillator deck, 2 mV with 2 ps steps) is set by that clock and by kicks of the same size on div8's own nodes. A heavier input stage in div8 was tried. It gave c2c 8 to 11 mV more margin and div8 8 mV less, so the overshoot of c2c's output is better limited in c2c.
-
-In the oscillator deck of `benches/crossings.py`, s0 to s3 are left open. Every other bench loads them. An open state buffer output kicks furthest, so a load like the logic's inputs would make the deck closer to the chip.
+## Loads
+The clock input of div8 fell from about 21 fF to 11 fF, and the dummy's converter and the feedback load in cml_iq.sp and cml_sensitivity.sp now carry 11 fF so that Q still sees the load of I. With the lighter load, c2c's own output rings higher. In the oscillator deck at fast its worst device (xc2c.xm12) goes from 1.306 V to 1.317 V, and the clock that div8 receives reaches 1.314 V. div8's margin at fast (5 mV in cmos_c2c, 3 mV in the oscillator deck, 2 mV with 2 ps steps) is set by that clock. A heavier input stage in div8 gave c2c 8 to 11 mV more margin and div8 8 mV less, so the overshoot is better limited in c2c itself.
 
 ## Benches
 `benches/div8_states.py` now loads fb and fbb of each counter with the detector (bbpd, reference held low) in place of two buf_1 inputs. div8 no longer instantiates buf_1, and signoff supplies only the kit cells that the listed blocks use, so the div8 bench lists bbpd among its cells. The initial conditions now set the slave nodes sl and slb of each stage.
 
 ## Crossings
-In the run of `python3 benches/crossings.py --bench div8_states --bench oscillator --bench cmos_c2c` on this branch, all 12 runs work and hold their rows. The oscillator rows of doc/crossings.md become:
+In the run of `python3 benches/crossings.py --bench div8_states --bench oscillator --bench cmos_c2c` with the redrawn div8, all 12 runs work and hold their rows. doc/crossings.md carries the oscillator rows below.
 
 | Figure | slow_cold | fast_hot_low | ss_bcs_passives | ff_wcs_passives |
 |---|---|---|---|---|

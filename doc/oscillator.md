@@ -30,7 +30,7 @@ The settling runs change the code 2 ns after the start. Their twins differ only 
 
 ## Results
 
-The figures below come from the tuning bench on the schematics (`signoff sim signoff/aegquadclock.toml tuning --corner tt`, and slow), one core a run. The fast corner gives no figures at the default 5 ps step (see the note on the fast corner's time step).
+The figures below come from the tuning bench on the schematics (`signoff sim signoff/aegquadclock.toml tuning --corner tt`, and slow, on 2026-12-20), one core a run. At 5 ps steps the fast corner stops at 125 C, so the bench runs every run of the fast corner at 2.5 ps (doc/failures/tuning_fast_hot_timestep.md).
 
 | Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V | CPU / wall min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,6 +40,6 @@ The figures below come from the tuning bench on the schematics (`signoff sim sig
 | slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 | 17.2 / 17.2 |
 | fast, -40 C, 2.5 ps | 3.826 | 4.649 | 4.85 | 6.05 | 106.9 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.414 | 33.3 / 33.4 |
 
-The fast row was run outside signoff at a 2.5 ps step (TUNING_STEP), on the header of the failed fast run, so its frequencies are comparable only with each other. It breaks two limits. The largest fine step is 106.9 kHz, because the larger coupling cmim raised the LSB more than the minimum MOS width took back. The rating margin is -6 mV, on the gate-body pair of a fine capacitor, because fvb at 0.71 vdd plus the fast corner's swing reaches 1.33 V.
+The fast row was run outside signoff at a 2.5 ps step (TUNING_STEP), on the header of a fast run, before the bench took that step for the fast corner itself. Its frequencies are comparable only with each other. It breaks two limits. The largest fine step is 106.9 kHz, because the larger coupling cmim raised the LSB more than the minimum MOS width took back. The rating margin is -6 mV, on the gate-body pair of a fine capacitor, because fvb at 0.71 vdd plus the fast corner's swing reaches 1.33 V.
 
 The fine tail is set by the major carry everywhere. One LSB leaves 0.43 to 0.49 % after one reference cycle. The loaded oscillator's own carry, 1023 to 1024, read between -17 and +15 kHz from its twin 8 to 10 ns after the change, against steps of 63 to 96 kHz. That reading is far above the bank transient's figure, and its cause (a real amplitude transient of the loaded tank, or the 2 ns fit on a waveform that is still changing shape) is not yet known.
