@@ -78,18 +78,32 @@ Writes take effect at the ref_clk edge with reg_we high, except in the two edges
 
 In manual mode (control[1]) the sequencer is bypassed, the filter tracks with the kp and ki registers, and writes to coarse and fine load the filter. The loop bench runs the logic this way.
 
+## Oscillator tuning
+
+The coarse bank switches 2^k units of cap_cmim through thick-oxide switches whose gates and inner nodes are driven actively from vcc. The fine bank has 11 bits of minimum lv nmos capacitors behind cap_cmim, with separate inner nodes for the dithered bits f0 to f2 and the static bits f3 to f10. `doc/oscillator.md` describes both banks and the tuning bench.
+
+| Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 3.663 | 4.459 | 4.26 | 5.25 | 86.1 | 0.087 | 1.55 | 0.47 | 0.77 | 18.8 | 0.396 |
+| tt, 125 C | 3.634 | 4.424 | 4.12 | 5.12 | 84.2 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.610 |
+| slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.6 | 0.089 | 1.43 | 0.12 | 1.05 | 21.8 | 0.369 |
+| slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 |
+| fast, -40 C | 3.826 | 4.649 | 4.85 | 6.05 | 106.9 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.414 |
+
+The tuning bench (signoff sim at tt and slow; the fast row at 2.5 ps steps, run by hand on a fast header) loads the tank with the real iqdiv, both outbufs with 0.3 pF on each pin, the dummy, and div2 with c2c and div8. Overlap is taken at every coarse transition and the fine step at every kind of carry. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The fine tail is the share of a step still to come one reference cycle after the change, from a fine-bank transient, and coarse settling is the time until the tank stays within 0.05 step after the MSB transition. Three figures miss their limits: the fine tail at slow, and the fine step and the rating margin at fast. The larger coupling capacitor that holds the tail raised the fine step, and fvb at 0.71 vdd with the fast corner's swing puts 1.33 V on a fine capacitor's gate, so the three pull against each other (`doc/failures/dco_fine_tail.md`).
+
 ## Loop dynamics
 
 Calibration divides kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4 kf), so Kp x Kf and Ki x Kf hold at every corner. The targets give 2.0 MHz at the detector input jitter that the blocks bench estimates at tt (0.41 ps rms, with the 0.3 ps reference). The acquisition gear's factors were chosen with the sampled model for four times the tracking bandwidth, because the loop's latency of two reference cycles makes Kp x 4 and Ki x 16 six times as wide.
 
 | Figure (model fitted to each corner's block benches) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Tracking bandwidth (bandwidth_mhz) | see below | 1.47 MHz | see below | 1.4 to 2.6 MHz |
-| Jitter peaking (peaking_db) | see below | 0.77 dB | see below | 1.0 dB |
-| Acquisition over tracking bandwidth (gear_ratio) | see below | 3.64 | see below | 3.6 to 4.4 |
+| Tracking bandwidth (bandwidth_mhz) | 2.02 MHz | 1.47 MHz | see below | 1.4 to 2.6 MHz |
+| Jitter peaking (peaking_db) | 0.70 dB | 0.77 dB | see below | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | 3.99 | 3.64 | see below | 3.6 to 4.4 |
 | Detector input jitter, estimate | 0.41 ps | 0.56 ps | 0.34 ps | |
 
-The slow column is from the blocks bench (signoff sim at slow) with the present gain targets. At the first targets (Kp x Kf 4.15e-6) the same bench gave 1.66 MHz, 0.72 dB and 3.77 at tt and 2.04 MHz, 0.69 dB and 4.00 at fast (signoff sim), and 1.22 MHz at slow, and the targets were raised by 20 % to centre them. The bbpd's own noise sets most of the spread of the detector's jitter, so the margin at slow is thin. `doc/blocks.md` describes the fit.
+The tt column is from the blocks bench (signoff sim at tt) with the present gain targets and the oscillator's present banks, and the slow column with the present targets and the first banks. At the first targets (Kp x Kf 4.15e-6) the same bench gave 1.66 MHz, 0.72 dB and 3.77 at tt and 2.04 MHz, 0.69 dB and 4.00 at fast (signoff sim), and 1.22 MHz at slow, and the targets were raised by 20 % to centre them. The bbpd's own noise sets most of the spread of the detector's jitter, so the margin at slow is thin. `doc/blocks.md` describes the fit.
 
 ## Jitter
 
