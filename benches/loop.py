@@ -314,6 +314,10 @@ def divider_aperture_deck(settings, delay, step, stop, name):
         lines.append("vref ref_in 0 0")
     else:
         lines.append(reference(delay))
+
+    # Start div8 in state 0000 with its slaves holding. Its latches are symmetric, so an operating
+    # point left to itself can settle in another state in each run and move fb by whole nanoseconds.
+    lines.append(".ic " + " ".join(f"v(xdiv8.sl{stage})=0 v(xdiv8.slb{stage})={{vdd}}" for stage in range(4)))
     lines.append(control(stop, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"], f"{name}.raw"))
     return "\n".join(lines)
 
@@ -322,8 +326,10 @@ def divider_aperture_deck(settings, delay, step, stop, name):
 
 def check_log(work, name, log, returncode):
     (work / f"{name}.log").write_text(log)
+    # A singular matrix that gmin stepping then clears is only a warning; anything else stops the bench
     fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|could not|not found|singular|too small", line, re.IGNORECASE)]
+             if re.search(r"\berror\b|could not|not found|too small|aborted|convergence failed|iteration limit",
+                          line, re.IGNORECASE)]
     if returncode != 0 or fatal or not (work / f"{name}.raw").is_file():
         detail = "; ".join(fatal[:3]) or f"exit {returncode}"
         raise BenchError(f"ngspice failed on {name}: {detail}")
