@@ -199,6 +199,15 @@ def sweep_deck(settings, coarse, fine, name):
     ])
 
 
+def divider_start(instance):
+    """Initial conditions that start div8 in state 0000 with its slaves holding.
+
+    div8's latches are symmetric, so an operating point left to itself can settle in another
+    state in each run and move fb by whole nanoseconds between runs that must match.
+    """
+    return " ".join(f"v({instance}.sl{stage})=0 v({instance}.slb{stage})={{vdd}}" for stage in range(4))
+
+
 def anchor_deck(settings, core, coarse, fine, stop, name):
     """The whole loop with static codes and no reference."""
     return "\n".join([
@@ -209,7 +218,7 @@ def anchor_deck(settings, core, coarse, fine, stop, name):
         output_loads(),
         "vref ref_in 0 0",
         pll_instance(),
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
+        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
         control(stop, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)", "v(fb)", "v(xpll.fbb)"], f"{name}.raw"),
     ])
 
@@ -231,7 +240,7 @@ def transistor_deck(settings, core, probes, coarse, integral, gains, reference_d
         output_loads(),
         stepped_reference(reference_delay, edges, STEP_EDGE, step),
         pll_instance(),
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05}",
+        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
         logic(vdd, coarse, integral, gains, HOLD_EDGES, "_in"),
         control(stop, MAX_STEP, ["all"], f"{name}.raw", "\n".join(measures)),
     ])
@@ -315,9 +324,7 @@ def divider_aperture_deck(settings, delay, step, stop, name):
     else:
         lines.append(reference(delay))
 
-    # Start div8 in state 0000 with its slaves holding. Its latches are symmetric, so an operating
-    # point left to itself can settle in another state in each run and move fb by whole nanoseconds.
-    lines.append(".ic " + " ".join(f"v(xdiv8.sl{stage})=0 v(xdiv8.slb{stage})={{vdd}}" for stage in range(4)))
+    lines.append(".ic " + divider_start("xdiv8"))
     lines.append(control(stop, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"], f"{name}.raw"))
     return "\n".join(lines)
 
