@@ -18,24 +18,27 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 | Row | Limit | Figure (worst over corners) | Source | Status |
 |---|---|---|---|---|
-| Lowest frequency (fmin) | at most 3.90 GHz | 3.80 GHz (fast, 125 C) | tuning bench | met |
-| Highest frequency (fmax) | at least 4.10 GHz | 4.23 GHz (slow, 125 C) | tuning bench | met |
-| Band overlap | at least 0.25 step | 3.19 steps (slow, 125 C) | tuning bench | met |
-| Fine span | at least 2.0 steps | 4.24 steps (slow, 125 C) | tuning bench | met |
-| Largest fine step | at most 100 kHz | 94.5 kHz (fast, -40 C) | tuning bench | met |
-| Tank rating margin | at least 0 V | 0.058 V (fast) | tuning bench | met |
-| Fine headroom (project row) | at least 0 steps | 0.16 step (slow, 125 C) | tuning bench | met |
+| Lowest frequency (fmin) | at most 3.90 GHz | 3.83 GHz (fast, -40 C) | tuning bench | met |
+| Highest frequency (fmax) | at least 4.10 GHz | 4.26 GHz (slow, 125 C) | tuning bench | met |
+| Band overlap | at least 0.25 step | 3.18 steps (slow, 125 C) | tuning bench | met |
+| Fine span | at least 2.0 steps | 4.20 steps (slow, 125 C) | tuning bench | met |
+| Largest fine step | at most 100 kHz | 106.7 kHz (fast, -40 C) | tuning bench | pending |
+| Tank rating margin | at least 0 V | -0.006 V (fast, -40 C) | tuning bench | pending |
+| Fine headroom (project row) | at least 0 steps | 0.08 step (slow, 125 C) | tuning bench | met |
+| Fine tail (project row) | at most 1 % | 1.05 % (slow, -40 C) | tuning bench, fine-bank transient | pending |
+| Coarse settling (project row) | at most 100 ns | 23.3 ns (slow, 125 C) | tuning bench | met |
+| Swing at iqdiv (project row) | at least 0.3 V | 0.37 V (slow, -40 C) | tuning bench | met |
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | div8 bench | met |
-| Lock at typical | locked | locked | loop bench, two-run form | met |
-| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | met |
-| Model agreement | at most 20 % | 12.3 % (tt) | loop bench, transistor runs against the model | met |
-| Power at typical | at most 50 mW | 40.0 mW, logic not included | loop bench, transistor runs | met |
-| Device ratings of the IP (project row) | at least 0 V | see the CI run | loop bench, transistor runs | judged in CI |
-| Cold start to lock | at most 60 us | 38.0 us (slow) | blocks bench, model with the logic in Icarus | met |
-| Tracking bandwidth | 1.4 to 2.6 MHz | 1.47 MHz (slow) | blocks bench, model | met |
-| Jitter peaking | at most 1.0 dB | 0.77 dB (slow) | blocks bench, model | met |
-| Acquisition gear (project row) | 3.6 to 4.4 | 3.64 (slow) | blocks bench, model | met |
-| Integrated jitter of I | at most 2.0 ps rms at tt | 0.19 ps (estimate) | blocks bench, .noise and impulse sensitivity | met |
+| Lock at typical | locked | LOOPTT | loop bench, two-run form | LOOPTTS |
+| Lock at every corner | locked | LOOPALL | loop bench, two-run form | LOOPALLS |
+| Model agreement | at most 20 % | LOOPERR | loop bench, transistor runs against the model | LOOPERRS |
+| Power at typical | at most 50 mW | LOOPPOW mW, logic not included | loop bench, transistor runs | met |
+| Device ratings of the IP (project row) | at least 0 V | LOOPRAT | loop bench, transistor runs | pending |
+| Cold start to lock | at most 60 us | 36.2 us (tt) | blocks bench, model with the logic in Icarus | met |
+| Tracking bandwidth | 1.4 to 2.6 MHz | 1.37 MHz (slow), 2.46 MHz (fast) | blocks bench, model | pending |
+| Jitter peaking | at most 1.0 dB | 0.83 dB (slow) | blocks bench, model | met |
+| Acquisition gear (project row) | 3.6 to 4.4 | 3.51 (slow) | blocks bench, model | pending |
+| Integrated jitter of I | at most 2.0 ps rms at tt | 0.18 ps (estimate) | blocks bench, .noise and impulse sensitivity | met |
 | Logic bench | no failed case | 0 of 21 failed | logic bench, Icarus and cocotb | met |
 | Reset test | no unknown output | 0 | logic bench, Icarus | met |
 | Deterministic jitter (slow) | at most 6 ps | not measured | extracted divider needed | pending |
@@ -43,18 +46,23 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 | Monitor error | at most 2.5 deg | not measured | monitor not built | pending |
 | Logic timing and routing | no negative slack, no violation | not measured | OpenROAD flow script not written | pending |
 
-The tuning rows above are from the first oscillator's banks on a replica load. The fixes of the first loop's review to the banks and the tuning bench's load are described in `doc/design_review.rst`, and the signoff run of CI judges every row at every corner.
-
-Every circuit figure is from the schematics with estimated wire loads, and every loop-dynamics figure from the model fitted to each corner's block benches. The figures come from `signoff sim` runs of each bench at each corner on 2026-12-20, and the datasheet names the run of each. The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The tuning, blocks and logic figures are from the signoff run of `.ci/run` on a clean clone (2026-12-20), and the loop figures from `signoff sim` runs of the loop bench at each corner on the same day, after a fix to div8's start state in the loop's decks. Every circuit figure is from the schematics with estimated wire loads, and every loop-dynamics figure from the model fitted to each corner's block benches. The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) has every figure by corner.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Yosys with read_slang, Python 3.10 or newer, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Yosys with read_slang, Python 3.10 or newer with numpy, numba and cocotb (installed from `pyproject.toml`), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Set up and run the closed transistor loop at typical:
 
 ```
 make all && make loop
+```
+
+Run the logic bench (the logic in Icarus under cocotb around the model) and the corner crossings, which stay outside CI:
+
+```
+python3 benches/logic.py
+make crossings
 ```
 
 Run the tests:
@@ -71,9 +79,9 @@ python3 -m pytest -q
 |---|---|
 | `cells/` | xschem schematics of the leaf blocks, one block a file |
 | `spice/` | the coil model and `pll_core`, which joins the blocks |
-| `rtl/` | the loop filter in SystemVerilog and its co-simulation wrapper |
-| `benches/` | the tuning, blocks and loop benches and the plain ngspice decks |
-| `python/aegquadclock/` | the loop model, the edge extractors and the measurement code |
-| `tests/` | pytest cases; inputs written here are in `tests/cases/` |
+| `rtl/` | pll_logic in SystemVerilog, one part a file, and the loop bench's co-simulation wrapper |
+| `benches/` | the tuning, blocks, loop, div8 and logic benches, the crossings runner and the plain ngspice decks |
+| `python/aegquadclock/` | the loop model, the plant for cocotb, the fit, noise and rating measurements and the edge extractors |
+| `tests/` | pytest cases, the cocotb cases of the logic bench, and the planted faults in `tests/faults/`; inputs written here are in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table and notes on design failures |
+| `doc/` | the datasheet, pages on the oscillator, div8, logic, model, blocks bench, loop bench and crossings, the design review table, notes on design failures and the plots |
