@@ -29,11 +29,11 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 | Coarse settling (project row) | at most 100 ns | 23.3 ns (slow, 125 C) | tuning bench | met |
 | Swing at iqdiv (project row) | at least 0.3 V | 0.37 V (slow, -40 C) | tuning bench | met |
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | div8 bench | met |
-| Lock at typical | locked | LOOPTT | loop bench, two-run form | LOOPTTS |
-| Lock at every corner | locked | LOOPALL | loop bench, two-run form | LOOPALLS |
-| Model agreement | at most 20 % | LOOPERR | loop bench, transistor runs against the model | LOOPERRS |
-| Power at typical | at most 50 mW | LOOPPOW mW, logic not included | loop bench, transistor runs | met |
-| Device ratings of the IP (project row) | at least 0 V | LOOPRAT | loop bench, transistor runs | pending |
+| Lock at typical | locked | locked | loop bench, two-run form | met |
+| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | met |
+| Model agreement | at most 20 % | 20.8 % (fast), 11.5 % (tt), 14.3 % (slow) | loop bench, transistor runs against the model | pending |
+| Power at typical | at most 50 mW | 40.7 mW, logic not included | loop bench, transistor runs | met |
+| Device ratings of the IP (project row) | at least 0 V | -0.18 V (fast), bbpd's kit latch | loop bench, transistor runs | pending |
 | Cold start to lock | at most 60 us | 36.2 us (tt) | blocks bench, model with the logic in Icarus | met |
 | Tracking bandwidth | 1.4 to 2.6 MHz | 1.37 MHz (slow), 2.46 MHz (fast) | blocks bench, model | pending |
 | Jitter peaking | at most 1.0 dB | 0.83 dB (slow) | blocks bench, model | met |

@@ -49,7 +49,7 @@ The times are from `tests/cases/logic_plant_tb.sv`. A calibration that cannot su
 
 | Cold start to lock, worst of 20 random phases and targets at the band edges (lock_time_us, model with the logic in Icarus) | tt | slow | fast |
 |---|---|---|---|
-| Blocks bench, signoff sim | 37.9 us | 38.0 us | 36.3 us |
+| Blocks bench, signoff run of .ci/run | 36.2 us | 35.7 us | 35.8 us |
 
 The logic bench (`benches/logic.py`, the logic in Icarus under cocotb around the typical model plant) locks from cold in 31.5 to 35.8 us at references of 121.9, 125 and 128.1 MHz and at six targets across one band. All 21 of its cases pass and the reset test finds no unknown output (run of 2026-12-20). `doc/model.md` lists the cases.
 
@@ -84,13 +84,14 @@ The coarse bank switches 2^k units of cap_cmim through thick-oxide switches whos
 
 | Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 3.663 | 4.459 | 4.26 | 5.25 | 86.1 | 0.087 | 1.55 | 0.47 | 0.77 | 18.8 | 0.396 |
-| tt, 125 C | 3.634 | 4.424 | 4.12 | 5.12 | 84.2 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.610 |
-| slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.6 | 0.089 | 1.43 | 0.12 | 1.05 | 21.8 | 0.369 |
-| slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 |
-| fast, -40 C | 3.826 | 4.649 | 4.85 | 6.05 | 106.9 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.414 |
+| tt, -40 C | 3.663 | 4.459 | 4.25 | 5.26 | 86.1 | 0.087 | 1.55 | 0.48 | 0.77 | 18.8 | 0.396 |
+| tt, 125 C | 3.634 | 4.425 | 4.12 | 5.12 | 84.1 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.608 |
+| slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.4 | 0.089 | 1.42 | 0.13 | 1.05 | 21.8 | 0.370 |
+| slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 69.0 | 0.158 | 1.43 | 0.08 | 1.00 | 23.3 | 0.560 |
+| fast, -40 C | 3.826 | 4.649 | 4.86 | 6.06 | 106.7 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.413 |
+| fast, 125 C | 3.799 | 4.618 | 5.23 | 6.24 | 102.8 | 0.059 | 1.61 | 0.91 | 0.72 | 17.8 | 0.650 |
 
-The tuning bench (signoff sim at tt and slow; the fast row at 2.5 ps steps, run by hand on a fast header) loads the tank with the real iqdiv, both outbufs with 0.3 pF on each pin, the dummy, and div2 with c2c and div8. Overlap is taken at every coarse transition and the fine step at every kind of carry. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The fine tail is the share of a step still to come one reference cycle after the change, from a fine-bank transient, and coarse settling is the time until the tank stays within 0.05 step after the MSB transition. Three figures miss their limits: the fine tail at slow, and the fine step and the rating margin at fast. The larger coupling capacitor that holds the tail raised the fine step, and fvb at 0.71 vdd with the fast corner's swing puts 1.33 V on a fine capacitor's gate, so the three pull against each other (`doc/failures/dco_fine_tail.md`).
+The tuning bench (in the signoff run of .ci/run on a clean clone, 2026-12-20; the fast corner at 2.5 ps steps, because at 5 ps ngspice stops at 125 C) loads the tank with the real iqdiv, both outbufs with 0.3 pF on each pin, the dummy, and div2 with c2c and div8. Overlap is taken at every coarse transition and the fine step at every kind of carry. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The fine tail is the share of a step still to come one reference cycle after the change, from a fine-bank transient, and coarse settling is the time until the tank stays within 0.05 step after the MSB transition. Three figures miss their limits: the fine tail at slow and -40 C, the fine step at fast, and the rating margin at fast and -40 C. The larger coupling capacitor that holds the tail raised the fine step, and fvb at 0.71 vdd with the fast corner's swing puts 1.33 V on a fine capacitor's gate, so the three pull against each other (`doc/failures/dco_fine_tail.md`).
 
 ## Loop dynamics
 
@@ -98,12 +99,12 @@ Calibration divides kp = (kp_kf x 32 + kf / 2) / kf and ki = (ki_kf + 2 kf) / (4
 
 | Figure (model fitted to each corner's block benches) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Tracking bandwidth (bandwidth_mhz) | 2.02 MHz | 1.47 MHz | see below | 1.4 to 2.6 MHz |
-| Jitter peaking (peaking_db) | 0.70 dB | 0.77 dB | see below | 1.0 dB |
-| Acquisition over tracking bandwidth (gear_ratio) | 3.99 | 3.64 | see below | 3.6 to 4.4 |
-| Detector input jitter, estimate | 0.41 ps | 0.56 ps | 0.34 ps | |
+| Tracking bandwidth (bandwidth_mhz) | 2.02 MHz | 1.37 MHz | 2.46 MHz | 1.4 to 2.6 MHz |
+| Jitter peaking (peaking_db) | 0.70 dB | 0.83 dB | 0.65 dB | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | 3.99 | 3.51 | 4.01 | 3.6 to 4.4 |
+| Detector input jitter, estimate | 0.42 ps | 0.59 ps | 0.34 ps | |
 
-The tt column is from the blocks bench (signoff sim at tt) with the present gain targets and the oscillator's present banks, and the slow column with the present targets and the first banks. At the first targets (Kp x Kf 4.15e-6) the same bench gave 1.66 MHz, 0.72 dB and 3.77 at tt and 2.04 MHz, 0.69 dB and 4.00 at fast (signoff sim), and 1.22 MHz at slow, and the targets were raised by 20 % to centre them. The bbpd's own noise sets most of the spread of the detector's jitter, so the margin at slow is thin. `doc/blocks.md` describes the fit.
+These are from the blocks bench in the signoff run of .ci/run (2026-12-20). The bandwidth and the gear ratio miss their limits at slow, where bbpd's estimated noise (0.46 ps an edge) and the oscillator's raise the detector's input jitter. Three attempts on the gain targets are recorded in `doc/failures/loop_bandwidth_slow_detector_noise.md`: the first targets gave 1.22 MHz at slow and 1.66 MHz at tt, and 20 % higher targets gave 1.47 MHz at slow with the first banks and 1.37 MHz with the present ones. `doc/blocks.md` describes the fit.
 
 ## Jitter
 
@@ -111,15 +112,15 @@ ngspice's devices are silent in transient, so the jitter of I is an estimate. Th
 
 | Integrated jitter of I, 10 kHz to 62.5 MHz (ps rms, estimate) | tt | slow | fast |
 |---|---|---|---|
-| Reference | 0.061 | 0.053 | 0.067 |
+| Reference | 0.067 | 0.056 | 0.073 |
 | refbuf | 0.004 | 0.005 | 0.004 |
-| bbpd | 0.067 | 0.101 | 0.044 |
-| Dividers | 0.011 | 0.015 | 0.007 |
-| Oscillator, high-passed by the loop | 0.149 | 0.316 | 0.081 |
-| Bang-bang and delta-sigma (model) | 0.067 | 0.068 | 0.072 |
-| Total (jitter_rms_ps) | 0.187 | 0.343 | 0.135 |
+| bbpd | 0.071 | 0.105 | 0.046 |
+| Dividers | 0.017 | 0.021 | 0.010 |
+| Oscillator, high-passed by the loop | 0.133 | 1.037 | 0.065 |
+| Bang-bang and delta-sigma (model) | 0.076 | 0.085 | 0.076 |
+| Total (jitter_rms_ps) | 0.182 | 1.047 | 0.133 |
 
-These figures are from the blocks bench (signoff sim at each corner) at the first gain targets. The limit of 2.0 ps applies at tt. `doc/plots/phase_noise.png` shows the phase noise by source at tt (its generator is `doc/plots/phase_noise.py`).
+These figures are from the blocks bench in the signoff run of .ci/run (2026-12-20). The limit of 2.0 ps applies at tt. The oscillator's share at slow rose from 0.32 to 1.04 ps with the present banks, and its cause is not yet found. The plot was drawn from a tt run with the first banks. `doc/plots/phase_noise.png` shows the phase noise by source at tt (its generator is `doc/plots/phase_noise.py`).
 
 ![Phase noise of I by source at tt](plots/phase_noise.png)
 
@@ -130,17 +131,18 @@ The whole transistor loop cannot settle from a phase step in CI time (one time s
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | Locked | 1 | 1 | 1 | settling run and both transistor runs |
-| Detector flip point behind div8 | 65.4 ps | 90.9 ps | 46.7 ps | detector bisection at 5 ps steps |
-| Settling: longest run in the last 64 cycles | 8 | 5 | 6 | settling run |
-| Settling: worst phase error in the last 64 cycles | 0.75 ps | 0.77 ps | 1.42 ps | settling run |
-| Settling: mean fb period error | 0.13 ppm | -0.01 ppm | 0.01 ppm | settling run |
+| Detector flip point behind div8 | 47.4 ps | 71.6 ps | 33.5 ps | detector bisection at 5 ps steps |
+| Settling: longest run in the last 64 cycles | 8 | 5 | 7 | settling run |
+| Settling: worst phase error in the last 64 cycles | 0.72 ps | 0.77 ps | 1.48 ps | settling run |
+| Settling: mean fb period error | 0.06 ppm | -0.01 ppm | 0.10 ppm | settling run |
 | Tank cycles in every fb period | 32 | 32 | 32 | both transistor runs |
-| Response to the 20 ps step after 12 cycles | 0.301 ps | 0.340 ps | 0.299 ps | transistor runs |
-| Model's response | 0.278 ps | 0.308 ps | 0.299 ps | model, same start and steps |
-| Model agreement (model_error_pct) | 12.3 % | 10.6 % | 11.5 % | transistor runs against the model |
-| Wall time of the bench on 2 cores | 1175 s | 1011 s | 1146 s | |
+| Response to the 20 ps step after 12 cycles | 0.367 ps | 0.369 ps | 0.417 ps | transistor runs |
+| Model's response | 0.385 ps | 0.351 ps | 0.353 ps | model, same start and steps |
+| Model agreement (model_error_pct) | 11.5 % | 14.3 % | 20.8 % | transistor runs against the model |
+| Least rating margin of any device of the IP | -0.098 V | -0.010 V | -0.182 V | both transistor runs, in bbpd's kit latch |
+| Wall time of the bench on 2 cores | 929 s | 951 s | 1044 s | |
 
-These figures are from the loop bench (signoff sim at each corner) at the first gain targets, before the collector resistors of c2c and div2 and before div8 was redrawn. With the loop's sign reversed (tests/faults/reversed_sign.patch) the codes part the wrong way, the response is -0.206 ps against +0.278 ps, and locked is 0.
+These figures are from the loop bench (`signoff sim` at each corner, 2026-12-20, schematics) with the present banks, gain targets and div8. The model agreement misses its limit at fast, where the transistors' response is 18 % larger than the model's. With the first banks it was 11.5 % there. With the loop's sign reversed (tests/faults/reversed_sign.patch) the codes part the wrong way, and in the run with the first banks the response was -0.206 ps against +0.278 ps and locked 0.
 
 ## Power
 
@@ -157,7 +159,7 @@ These figures are from the loop bench (signoff sim at each corner) at the first 
 | bias | 0.28 | |
 | refbuf, bbpd, code buffers | | 0.02 |
 
-The total is 40.0 mW at tt, 33.2 mW at slow and 48.8 mW at fast, from the loop bench's transistor runs (signoff sim) with 0.3 pF on every output pin. The logic is not in these figures. It has 783 flip-flops, and its power is not measured yet. The dummy's row adds the converter it now carries (about 0.45 mW, cml_iq deck at tt).
+The total is 40.7 mW at tt, 34.7 mW at slow and 52.2 mW at fast, from the loop bench's transistor runs (signoff sim, 2026-12-20) with 0.3 pF on every output pin. The limit of 50 mW applies at tt. The block currents in the table are from the run with the first banks, whose lowest band drew less tail current. The logic is not in these figures. It has 783 flip-flops, and its power is not measured yet. The dummy's row adds the converter it now carries (about 0.45 mW, cml_iq deck at tt).
 
 ## Ratings
 
@@ -169,12 +171,12 @@ Every block's shortest bench was also run at slow and cold, fast and hot at low 
 
 ## Bench cost
 
-| Bench | Runs in CI | CPU and wall time |
+| Bench | Runs in CI | CPU and wall time a run |
 |---|---|---|
-| tuning | every corner, both temperature ends | 17 to 20 min of one core a run at tt and slow |
-| loop | every corner | 17 to 20 min wall on 2 cores a corner |
-| blocks | every corner | 8 to 10 min wall on 2 cores a corner (814 s of CPU at tt) |
+| tuning | every corner, both temperature ends | 21 to 24 min of CPU at tt and slow, 31 to 33 min at fast (2.5 ps steps), 24 to 38 min wall |
+| loop | every corner | 17 to 20 min wall on 2 cores |
+| blocks | every corner | 17 to 20 min of CPU, 12 to 15 min wall on 2 cores |
 | div8 | every corner | under 2 min |
 | logic | once | 168 s of one core |
 
-These are from the signoff sim runs named above.
+The tuning and blocks times are from the signoff run of .ci/run on a clean clone (2026-12-20), with every bench of every corner sharing 8 cores, and the others from the signoff sim runs named above.
