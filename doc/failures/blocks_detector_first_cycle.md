@@ -7,4 +7,4 @@ The aperture search of the blocks bench stopped at its third round with decision
 The kit buffers that drive fb and fbb and the latch start from the operating point, so the first reference cycle sees other edges and another latch history than every later one.
 
 ## Fix
-Each detector deck now starts with one cycle at a lead of 300 ps, which is dropped. The flip point is then taken from the metastability deck itself, as the lead where the decision time diverges, between the latest early and the earliest late lead.
+Each detector deck now starts with one cycle with fb 300 ps ahead, which is dropped. The flip point is then taken from the metastability deck itself, as the fb offset where the decision time diverges, between the latest early and the earliest late offset.
