@@ -142,7 +142,7 @@ The whole transistor loop cannot settle from a phase step in CI time (one time s
 | Least rating margin of any device of the IP | -0.098 V | -0.010 V | -0.182 V | both transistor runs, in bbpd's kit latch |
 | Wall time of the bench on 2 cores | 929 s | 951 s | 1044 s | |
 
-These figures are from the loop bench (`signoff sim` at each corner, 2026-12-20, schematics) with the present banks, gain targets and div8. The model agreement misses its limit at fast, where the transistors' response is 18 % larger than the model's. With the first banks it was 11.5 % there. With the loop's sign reversed (tests/faults/reversed_sign.patch) the codes part the wrong way, and in the run with the first banks the response was -0.206 ps against +0.278 ps and locked 0.
+These figures are from the loop bench (`signoff sim` at each corner, 2026-12-20, schematics) with the present banks, gain targets and div8. The model agreement misses its limit at fast, where the transistors' response is 18 % larger than the model's. With the first banks it was 11.5 % there. With the loop's sign reversed (tests/faults/reversed_sign.patch, signoff sim at tt on a patched copy, 2026-12-20) the codes part the wrong way, the response is -0.414 ps against the model's +0.385 ps, and locked is 0.
 
 ## Power
 
