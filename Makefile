@@ -10,9 +10,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic flow python layout test loop crossings settling-sweep signoff clean
+.PHONY: all netlist logic flow python layout extracted test loop crossings settling-sweep loop-halving plots signoff clean
 
-all: netlist logic python layout
+all: netlist logic python layout extracted
 
 # Netlist the xschem leaves
 netlist: $(NETLISTS)
@@ -25,8 +25,20 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* misses symbols"; rm -f $@; exit 1; }
 
 # Draw the quadrature divider, and netlist its blocks for LVS without their estimated wire loads,
-# which the extraction replaces
-layout: build/gds/quadrature_divider.gds build/drawn/iqdiv.spice build/drawn/div2.spice
+# which the extraction replaces. The benches simulate Magic's extraction with its couplings under 0.1 fF
+# grounded (python/aegquadclock/extraction.py).
+# The layout fault rebuilds with `make layout` alone, so the extraction, which refuses a layout that fails
+# LVS, is its own target.
+DRAWN := build/gds/quadrature_divider.gds build/drawn/iqdiv.spice build/drawn/div2.spice build/netlist/quadrature_divider.spice
+layout: $(DRAWN)
+
+extracted: build/extracted/quadrature_divider_reduced.spice
+
+build/extracted/quadrature_divider.spice: $(DRAWN) signoff/quadrature_divider.toml
+	signoff extract signoff/quadrature_divider.toml quadrature_divider
+
+build/extracted/quadrature_divider_reduced.spice: build/extracted/quadrature_divider.spice python/aegquadclock/extraction.py
+	PYTHONPATH=python $(PYTHON) -m aegquadclock.extraction $< $@
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
@@ -96,6 +108,32 @@ settling-sweep:
 	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(SWEEP_RUN)/header.spice) \
 	  SPICE_USERINIT_DIR=$(abspath $(SWEEP_RUN)/../../../spice) \
 	  $(PYTHON) benches/tuning.py 2>&1 | tee $(SWEEP_DIR).log
+
+# Run the loop bench at slow at each time step of the halving study, side by side, outside CI
+# Each run takes hours, beyond the bench's time-out, so the bench script runs directly on the header
+# and netlists of a loop run at slow (signoff sim signoff/aegquadclock.toml loop --corner slow)
+HALVING_RUN ?= build/signoff/aegquadclock.sim.loop/spec/loop/slow
+HALVING_STEPS ?= 5e-12 2.5e-12
+loop-halving:
+	@test -f $(HALVING_RUN)/header.spice || { echo "no loop run at slow in $(HALVING_RUN)"; exit 1; }
+	@mkdir -p build/halving
+	for step in $(HALVING_STEPS); do \
+	  mkdir -p build/halving/$$step; \
+	  LOOP_STEP=$$step LOOP_JITTER=1 SIGNOFF_HEADER=$(abspath $(HALVING_RUN))/header.spice \
+	    SIGNOFF_NETLIST=$(abspath $(HALVING_RUN))/cells.spice SIGNOFF_DIR=build/halving/$$step SIGNOFF_CORNER=slow \
+	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(HALVING_RUN)/header.spice) \
+	    SIGNOFF_VCC=$$(sed -n 's/^\.param vcc=//p' $(HALVING_RUN)/header.spice) \
+	    SPICE_USERINIT_DIR=$(abspath $(HALVING_RUN)/../../../spice) \
+	    $(PYTHON) benches/loop.py > build/halving/$$step.log 2>&1 & \
+	done; \
+	wait
+	PYTHONPATH=python $(PYTHON) -m aegquadclock.halving $(addprefix build/halving/,$(addsuffix .log,$(HALVING_STEPS)))
+
+# Draw the datasheet's plots from the logs of a finished signoff run
+PLOT_RUNS ?= build/signoff/aegquadclock/spec
+PLOTS ?= tuning,lock,phase_noise
+plots:
+	$(PYTHON) doc/plots/plots.py --runs $(PLOT_RUNS) --only $(PLOTS)
 
 # Run the whole sign-off
 signoff: all

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path.cwd()
+DIV2_SCHEMATIC = ROOT / "build" / "netlist" / "div2.spice"
 sys.path.insert(0, str(ROOT / "python"))
 os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "python"), os.environ.get("PYTHONPATH")]))
 
@@ -118,17 +119,17 @@ def code_sources(settings, coarse, fine, change=None):
 
 
 def oscillator(pd="0", chain=False):
-    """The dco with its coil, code buffers and bias, loaded by iqdiv, div2, the dummy and both outbufs."""
+    """The dco with its coil, code buffers and bias, loaded by the drawn divider, the dummy converter and both outbufs."""
     lines = [
         f"xbias {pd} vbn vcc vdd 0 bias",
         "xcodes " + " ".join(f"{port}_in" for port in CODE_PORTS) + " " + " ".join(CODE_PORTS) + " vdd 0 codebuf",
         "xdco tankp tankn " + " ".join(CODE_PORTS) + " vbn vcc vdd 0 dco",
         "xcoil tankp tankn vcc coil",
-        "xiqdiv tankp tankn ip in qp qn vbn vcc 0 iqdiv",
+        "xdivider tankp tankn ip in qp qn d2p d2n dummy_p dummy_n vbn vcc 0 quadrature_divider",
         "xbufi ip in clk_ip clk_in vbn vcc 0 outbuf",
         "xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf",
-        "xdummy qp qn vbn vcc vdd 0 dummy",
-        "xdiv2 ip in d2p d2n vbn vcc 0 div2",
+        "xc2cq dummy_p dummy_n dummy_out vbn vcc vdd 0 c2c",
+        "xdummy_load dummy_out 0 cap_cmim w=2.65u l=2.65u m=1",
         *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
     ]
     if chain:
@@ -600,9 +601,12 @@ def measure_noise(settings, cores, coarse, fine, kicks):
                                  "vbasep xdco.bp 0 dc 0", "vbasen xdco.bn 0 dc 0", control(forced)])
     bias_names = list(decks)
 
-    # Dividers, each stage alone with its input held at its crossing and its next stage as load
+    # Dividers, each stage alone with its input held at its crossing and its next stage as load. div2 is
+    # taken from its schematic, because the drawn divider's extraction holds it only inside the cell.
     raws = {}
-    div2 = "\n".join([f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
+    if not DIV2_SCHEMATIC.is_file():
+        raise BenchError(f"div2's schematic netlist {DIV2_SCHEMATIC} is missing")
+    div2 = "\n".join([f'.include "{DIV2_SCHEMATIC}"', f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
                       "xbias 0 vbn vcc vdd 0 bias", "xdiv2 ip in d2p d2n vbn vcc 0 div2",
                       "xload d2p d2n fbclk vbn vcc vdd 0 c2c"])
     # Hold every node through 1 GOhm: at its crossing c2c clocks div8 at mid-rail, and at fast the

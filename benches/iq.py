@@ -20,8 +20,8 @@ from aegquadclock.spicerun import BenchError  # noqa: E402
 COIL = (ROOT / "spice" / "coil.spice").resolve()
 
 # Lock band, fine code and fine gain of the loop bench at each corner, all taken at 5 ps steps
-LOCK_CODES = {"tt": (15, 1075), "slow": (8, 822), "fast": (24, 1078)}
-FINE_GAIN_HZ = {"tt": 55.05e3, "slow": 50.19e3, "fast": 58.89e3}
+LOCK_CODES = {"tt": (15, 1058), "slow": (8, 819), "fast": (24, 1051)}
+FINE_GAIN_HZ = {"tt": 55.13e3, "slow": 50.30e3, "fast": 58.95e3}
 FINE_TOP = 2 ** tuning.FINE_BITS - 1
 TARGET_HZ = 4.0e9
 # Settled differential peak of the tank at each corner's lock codes, which sizes the start-up kick
@@ -105,16 +105,7 @@ xcodes {inputs} {outputs} vdd 0 codebuf
 * start-up kick, a 21 ps charge pulse that sets the tank near its settled swing
 ikick outn outp pwl(0 0 1p {config['kick']:.4g} 21p {config['kick']:.4g} 22p 0)
 
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(SAVED)}
-tran {STEP:g} {STOP:g} 0 {STEP:g}
-write iq.raw {' '.join(SAVED)}
-rusage trantime tranpoints
-.endc
-.end
-"""
+{spicerun.transient_control(STEP, STOP, SAVED, "iq.raw")}"""
 
 
 # Measurement

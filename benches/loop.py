@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop bench"""
 
+import os
 import re
 import subprocess
 import sys
@@ -13,7 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import edges, johnson, lock, loopbench, model, spicerun, tuning  # noqa: E402
+from aegquadclock import edges, jitter, johnson, lock, loopbench, model, spicerun, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
@@ -27,7 +28,14 @@ STEP_EDGE = HOLD_EDGES + LOCK_CYCLES
 RESPONSE_CYCLES = 12
 QUIET_CYCLES = 3
 SETTLING_CYCLES = 800
-MAX_STEP = 5e-12
+# The step of every transistor run: 5 ps, and 2.5 ps at fast, where at 5 ps the two runs of the pair took
+# different numbers of time points after the step and trap's frequency error, which depends on the step,
+# moved their tanks apart by 0.04 ps before the codes acted (doc/failures/loop_model_agreement_fast.md).
+# LOOP_STEP (seconds) sets it by hand, for the halving study. The sweep, the anchor and the detector's flip
+# point take it too, because trap reads the tank low by (2 pi / N)^2 / 12 at N steps a cycle and codes found
+# at one step walk off lock at another.
+CORNER_STEPS = {"fast": 2.5e-12}
+MAX_STEP = float(os.environ.get("LOOP_STEP") or CORNER_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), 5e-12))
 BEHAVIOURAL_STEP = 50e-12
 # Sweep 20 ns and fit from 6 ns. A fit from 5 to 12 ns moved the fine gain by 0.003 % at tt,
 # which changed Kp by one and with it the settling run's path.
@@ -40,7 +48,12 @@ DIVIDER_FREE_STOP = 8e-9
 REFERENCE_DELAY = 6e-9
 WINDOW = lock.WINDOW
 DIVIDE = 32
+JITTER_CYCLES = 64
+JITTER_CORNERS = ("slow",)
+I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
+JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
+                 "v(clk_in)"] + [f"v({node}_in)" for node in CODE_NODES])
 
 
 def progress(message):
@@ -175,7 +188,7 @@ def output_loads():
 
 
 def sweep_deck(settings, coarse, fine, name):
-    """The oscillator with its coil, code buffers, bias and the quadrature divider it drives."""
+    """The oscillator with its coil, code buffers, bias, the quadrature divider and its loads short of div8."""
     return "\n".join([
         f"* aegquadclock oscillator at coarse {coarse} fine {fine}",
         includes(settings, ROOT / "spice" / "coil.spice"),
@@ -186,8 +199,12 @@ def sweep_deck(settings, coarse, fine, name):
         "+ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf",
         "xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco",
         "xcoil tankp tankn vcc coil",
-        "xiqdiv tankp tankn ip in qp qn vbn vcc 0 iqdiv",
-        *[f"xwire_{node} {node} 0 cparasitic C=40f" for node in ("ip", "in", "qp", "qn")],
+        "xdivider tankp tankn ip in qp qn d2_p d2_n dummy_p dummy_n vbn vcc 0 quadrature_divider",
+        "xbufi ip in clk_ip clk_in vbn vcc 0 outbuf",
+        "xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf",
+        output_loads(),
+        *[f"xc2c_{side} {side}_p {side}_n {side}_out vbn vcc vdd 0 c2c\nxload_{side} {side}_out 0 cap_cmim w=2.65u l=2.65u m=1"
+          for side in ("d2", "dummy")],
         ".ic v(tankp)={vcc+0.05} v(tankn)={vcc-0.05}",
         control(SWEEP_STOP, MAX_STEP, ["v(tankp)", "v(tankn)"], f"{name}.raw"),
     ])
@@ -342,7 +359,7 @@ def finished(run):
     """Measures of a finished run, which must have counted its time points."""
     if not run.points:
         raise BenchError(f"{run.name}: ngspice printed no count of time points")
-    progress(f"{run.name}: {run.cpu:.0f} s of CPU, {run.points} time points")
+    progress(f"{run.name}: {run.cpu:.0f} s of CPU, {run.wall:.0f} s of wall time, {run.points} time points")
     return measures(run.log)
 
 
@@ -352,9 +369,9 @@ def run_ngspice(work, name, text):
 
 
 def run_side_by_side(work, decks):
-    """Run decks at once, one ngspice process each; {name: (measures, CPU, time points)}."""
+    """Run decks at once, one ngspice process each; {name: (measures, CPU, time points, wall)}."""
     runs = spicerun.run_many(work, decks, len(decks), raws={name: [f"{name}.raw"] for name in decks})
-    return {name: (finished(run), run.cpu, run.points) for name, run in runs.items()}
+    return {name: (finished(run), run.cpu, run.points, run.wall) for name, run in runs.items()}
 
 
 def tank_frequency(time, positive, negative, start):
@@ -585,9 +602,12 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
     decks = {f"transistors_{label}": transistor_deck(settings, core, probes, coarse, integral, gains,
                                                      reference_delay, step, stop, f"transistors_{label}")
              for label, step in names.items()}
+    decks = {**jitter_decks(settings, core, coarse, integral, gains, reference_delay), **decks}
     progress(f"transistor runs from fine {integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns, "
-             f"step at edge {STEP_EDGE}, two ngspice processes")
+             f"step at edge {STEP_EDGE}, {len(decks)} ngspice processes at {MAX_STEP * 1e12:g} ps steps")
     results = run_side_by_side(work, decks)
+    jitter_found = jitter_figures(work, vdd, results, aperture_zero)
+    results = {name: results[name] for name in ("transistors_plus", "transistors_minus")}
 
     # Read both runs
     runs, margins = {}, []
@@ -622,8 +642,98 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         "gains": gains, "start_errors": start_errors, "response": response, "modelled": modelled,
         "counts": counts, "codes_same": codes_same, "codes_toward": codes_toward, "parted": parted, "power": power, "currents": currents,
         "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
-        "points": max(result[2] for result in results.values()),
+        "points": max(result[2] for result in results.values()), "jitter": jitter_found,
     }
+
+
+# Deterministic jitter: a third run from the same start in lock, with no reference step
+
+def jitter_wanted():
+    """Whether to make the jitter run: at slow, and only when LOOP_JITTER is 1.
+
+    The run costs about 75 minutes of CPU at 5 ps steps with the drawn divider, which would put
+    the loop bench at slow past its time-out in CI, so it is left to the halving study for now.
+    """
+    return os.environ.get("SIGNOFF_CORNER", "") in JITTER_CORNERS and os.environ.get("LOOP_JITTER") == "1"
+
+
+def jitter_deck(settings, core, coarse, integral, gains, reference_delay, name):
+    """The pair's loop and start, held in lock for JITTER_CYCLES decided cycles after the hold."""
+    vdd = float(settings["SIGNOFF_VDD"])
+    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
+    stop = reference_delay + (edges_run - 0.5) * REFERENCE_PERIOD + 0.5e-9
+    return "\n".join([
+        f"* aegquadclock loop on transistors in lock from coarse {coarse} integral {integral}, no reference step",
+        includes(settings, ROOT / "spice" / "coil.spice", core),
+        supplies(),
+        output_loads(),
+        stepped_reference(reference_delay, edges_run, edges_run, 0.0),
+        pll_instance(),
+        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
+        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_in"),
+        control(stop, MAX_STEP, JITTER_SAVES, f"{name}.raw"),
+    ])
+
+
+def jitter_decks(settings, core, coarse, integral, gains, reference_delay):
+    """The jitter run's deck at the corners that judge it, else none."""
+    if not jitter_wanted():
+        return {}
+    return {"transistors_lock": jitter_deck(settings, core, coarse, integral, gains, reference_delay,
+                                            "transistors_lock")}
+
+
+def jitter_figures(work, vdd, results, aperture_zero):
+    """dj_pp_ps and the lock of the jitter run, judged over its last JITTER_CYCLES cycles."""
+    if "transistors_lock" not in results:
+        return {}
+    _, cpu, points, wall = results["transistors_lock"]
+    data = read_raw(work / "transistors_lock.raw")
+    for vector in JITTER_SAVES:
+        if vector not in data:
+            raise BenchError(f"{vector} is not in the raw file of transistors_lock")
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
+                                       fbb=data["v(xpll.fbb)"])
+    if record.ref_edges.size != HOLD_EDGES + JITTER_CYCLES + 2:
+        raise BenchError(f"transistors_lock saw {record.ref_edges.size} reference edges, "
+                         f"not {HOLD_EDGES + JITTER_CYCLES + 2}")
+
+    # Lock over the last JITTER_CYCLES decided cycles
+    ref = record.ref_edges
+    after_hold = record.fb_edges[record.fb_edges > ref[HOLD_EDGES] - REFERENCE_PERIOD / 2]
+    closed = lock.Record(ref_edges=ref[HOLD_EDGES:], fb_edges=after_hold,
+                         early_times=record.early_times, early_levels=record.early_levels, end=record.end)
+    result = lock.check(closed, window=JITTER_CYCLES, aperture=aperture_zero)
+    tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
+    window_start = ref[-JITTER_CYCLES - 1]
+    fb = closed.fb_edges[closed.fb_edges > window_start - REFERENCE_PERIOD / 2]
+    counts = loopbench.cycle_counts(tank, fb)
+    codes = loopbench.code_words(data["time"], [data[f"v({node}_in)"] for node in CODE_NODES],
+                                 ref[-JITTER_CYCLES - 1:-1] + REFERENCE_PERIOD / 2, vdd)
+    fine = codes % model.FINE_CODES
+
+    # TIE of I over the same cycles
+    try:
+        found = jitter.clock_jitter(data["time"], data["v(clk_ip)"], data["v(clk_in)"], window_start,
+                                    I_PER_REFERENCE * JITTER_CYCLES)
+    except ValueError as error:
+        raise BenchError(f"transistors_lock: {error}") from None
+    locked = int(result.locked and counts.size > 0 and np.all(counts == DIVIDE))
+    progress(f"jitter run: locked {locked}, period {result.period_error_ppm:.3f} ppm, longest run "
+             f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, counts "
+             f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}")
+    progress(f"jitter run: TIE of I {found.peak_to_peak * 1e12:.3f} ps peak to peak over {found.edges.size} "
+             f"crossings, period {found.period * 1e12:.4f} ps, {cpu:.0f} s of CPU, {wall:.0f} s of wall time")
+    figures = {"dj_locked": locked, "dj_max_phase_error_ps": result.max_phase_error * 1e12,
+               "dj_longest_run": result.longest_run, "dj_fine_low": int(fine.min()), "dj_fine_high": int(fine.max()),
+               "dj_cpu_s": cpu, "dj_wall_s": wall, "dj_points": points}
+
+    # A run out of lock gives no dj_pp_ps, so the row reads as not measured
+    if locked:
+        figures["dj_pp_ps"] = found.peak_to_peak * 1e12
+    else:
+        progress("the jitter run is not in lock, so dj_pp_ps is not given")
+    return figures
 
 
 def lock_codes(settings, work):
@@ -649,7 +759,7 @@ def flip_points(settings, work, vdd):
     began = time.monotonic()
     aperture_zero, kickback, ref_delay = divider_aperture(settings, work, vdd, MAX_STEP, settling_delay)
     progress(f"detector behind div8 flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at "
-             f"{MAX_STEP * 1e12:.0f} ps steps, kickback {kickback * 1e12:.2f} ps on fb, found in {since(began)}")
+             f"{MAX_STEP * 1e12:g} ps steps, kickback {kickback * 1e12:.2f} ps on fb, found in {since(began)}")
     return aperture_settling, aperture_zero, kickback, ref_delay
 
 
@@ -747,6 +857,8 @@ def main():
         "lock_fine": settling["integral"] / model.ONE,
         "fine_gain_khz": model.fine_gain(table, settling["integral"]) * TARGET_HZ / 1e3,
     }
+    figures["time_step_ps"] = MAX_STEP * 1e12
+    figures.update(pair["jitter"])
     if pair["margin"] is not None:
         figures["ip_rating_margin_v"] = pair["margin"]
     for name, value in pair["currents"].items():

@@ -614,6 +614,10 @@ def main():
     progress(f"band {near} at fine 0: {top[near] / 1e9:.4f} GHz, coarse step {bands_found.steps[near] / 1e6:.2f} MHz, "
              f"mean fine LSB {(top[near] - bottom[near]) / FULL / 1e3:.2f} kHz")
     progress("fine carries in band 0 (kHz): " + " ".join(f"{step / 1e3:.1f}" for step in steps))
+    progress(f"bands at fine 0 and {FULL} (GHz): "
+             + ", ".join(f"{coarse} {top[coarse] / 1e9:.7f} {bottom[coarse] / 1e9:.7f}" for coarse in range(len(top)))
+             + "; band 0 over fine (GHz): "
+             + ", ".join(f"{code} {fine_curve[code][0] / 1e9:.7f}" for code in sorted(fine_curve)))
     progress(f"repeated code differs by {repeat:.3g} Hz")
     progress(f"least overlap at transition {int(np.argmin(bands_found.overlaps))}, "
              f"least span in band {int(np.argmin(bands_found.spans))}")

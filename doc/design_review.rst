@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The transistor run's held twin saw the reference at another phase. Of its 3.3 ps correction at tt, 2.9 ps was the detector's kickback on fb, so the sign test would pass a reversed loop.
      - Lock on transistors not shown, model agreement meaningless
      - Two closed transistor runs start from the same state in lock and differ only in a reference step of +20 or -20 ps at the same edge. Half the difference of their tank crossings is the loop's response, and the model is compared on that trace.
-     - The loop bench's two transistor runs at every corner (locked at tt, slow and fast; model_error_pct 11.5 % at tt, 17.1 % at slow and 20.8 % at fast, which stays pending), and tests/faults/reversed_sign.patch, which must fail lock_tt. The settling run takes the detector's wiring from pll_core, so with the fault it misses lock (worst phase 158.4 ps, -37 ppm and a run of 64 equal decisions over its last 64 cycles at tt, locked 0, signoff sim of a patched copy, 2026-12-20) and the bench stops before the transistor runs.
+     - The loop bench's two transistor runs at every corner (locked at tt, slow and fast; model_error_pct 12.8 % at tt and 13.5 % at slow in the clean-clone CI of f6847f1, and 16.2 % at fast at 2.5 ps, where the 5 ps step of that CI moved the two runs' tanks apart before the codes acted and failed the sign test; ``doc/failures/loop_model_agreement_fast.md``), and tests/faults/reversed_sign.patch, which must fail lock_tt. The settling run takes the detector's wiring from pll_core, so with the fault it misses lock (worst phase 158.4 ps, -37 ppm and a run of 64 equal decisions over its last 64 cycles at tt, locked 0, signoff sim of a patched copy, 2026-12-20) and the bench stops before the transistor runs.
    * - F2
      - The fine bank's units shared one inner node biased through about 21 kOhm, so 3 to 4.5 % of every fine step arrived over 0.25 us.
      - A doublet inside the loop that the model lacks
@@ -126,12 +126,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A held twin drifts with the integer code it holds, up to 144 fs a cycle, which hides a correction of 0.1 to 0.3 ps.
      - Lock and model agreement not shown
      - The held twin is replaced by the pair of closed runs with opposite steps (F1).
-     - The loop bench's two transistor runs at every corner (locked at tt, slow and fast; model_error_pct 11.5 % at tt, 17.1 % at slow and 20.8 % at fast, which stays pending), and tests/faults/reversed_sign.patch, which must fail lock_tt. The settling run takes the detector's wiring from pll_core, so with the fault it misses lock (worst phase 158.4 ps, -37 ppm and a run of 64 equal decisions over its last 64 cycles at tt, locked 0, signoff sim of a patched copy, 2026-12-20) and the bench stops before the transistor runs.
+     - The loop bench's two transistor runs at every corner (locked at tt, slow and fast; model_error_pct 12.8 % at tt and 13.5 % at slow in the clean-clone CI of f6847f1, and 16.2 % at fast at 2.5 ps, where the 5 ps step of that CI moved the two runs' tanks apart before the codes acted and failed the sign test; ``doc/failures/loop_model_agreement_fast.md``), and tests/faults/reversed_sign.patch, which must fail lock_tt. The settling run takes the detector's wiring from pll_core, so with the fault it misses lock (worst phase 158.4 ps, -37 ppm and a run of 64 equal decisions over its last 64 cycles at tt, locked 0, signoff sim of a patched copy, 2026-12-20) and the bench stops before the transistor runs.
    * - G3
      - Halving the time step for deterministic jitter moves the tank by 0.1 % and unlocks the run.
      - dj_slow cannot converge
-     - Lock codes and the fitted oscillator are taken at the step of the run that uses them.
-     - Pending with the drawn divider, with dj_slow.
+     - Lock codes and the fitted oscillator are taken at the step of the run that uses them. LOOP_STEP sets the step of the loop bench's sweep, anchor, detector search and transistor runs, and ``make loop-halving`` runs the bench at slow at 5 ps and 2.5 ps with the jitter run. The bench runs at 2.5 ps at fast and 5 ps elsewhere: at fast and 5 ps the pair's two runs took 47 time points apart after the step, and trap's step-dependent frequency error moved their tanks apart by 0.04 ps before the codes acted.
+     - Pending as loop_halving and dj_slow. At slow with the drawn divider's extraction (signoff sim with LOOP_STEP, 2026-12-21), the 5 ps run took band 8 and fine 819.3, locked, and gave a response of 0.398 ps (model 0.352 ps) and model_error_pct 11.25 %. Its jitter run missed the lock rule (64 equal decisions, 2.97 ppm), because the tank drifts by about -0.37 ppm a cycle at a fixed code, so it gave no dj_pp_ps (TIE of I 1.43 ps peak to peak out of lock; ``doc/failures/loop_jitter_run_drift.md``). The 2.5 ps run took band 8 and fine 897.6, locked, and gave 0.397 ps (0.3 % from 5 ps) and model_error_pct 18.4 % (63 % from 5 ps); its jitter run missed lock too (1.52 ps of TIE out of lock). The step halving is not shown to move every figure under 10 %.
    * - G4
      - Settling every coarse transition and fine carry on the loaded oscillator costs about a day of CPU.
      - CI time

@@ -37,5 +37,11 @@ export FASTROUTE_TCL = $(LOGIC_ROOT)/flow/fastroute.tcl
 # Fill without decap cells, which break detailed routing here
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Metal density fill to the kit's filler rules, over the core and then the margin. The platform's
+# own rules keep 1 um from every wire and leave Metal1 to Metal4 below the 35 % density minimum.
+export USE_FILL = 1
+override export FILL_CONFIG = $(LOGIC_ROOT)/flow/fill.json
+export POST_DENSITY_FILL_TCL = $(LOGIC_ROOT)/flow/margin_fill.tcl
+
 # Slack of each corner after extraction
 export POST_FINAL_REPORT_TCL = $(LOGIC_ROOT)/flow/corner_report.tcl

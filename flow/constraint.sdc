@@ -26,9 +26,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports ref_clk]
 set_load 0.005 [all_outputs]
 
 set analog_inputs [get_ports {early}]
-set asynchronous_inputs [get_ports {div_state[*] monitor_result rst_n}]
+set asynchronous_inputs [get_ports {div_state[*] mon_decision rst_n}]
 set bus_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set code_outputs [get_ports {coarse[*] fine[*] osc_pd monitor_enable monitor_tap[*] locked}]
+set code_outputs [get_ports {coarse[*] fine[*] osc_pd mon_en mon_tap[*] locked}]
 set bus_outputs [get_ports {reg_rdata[*]}]
 
 # Detector decision
@@ -43,7 +43,7 @@ set_input_delay -clock ref_clk -min 0.1 $analog_inputs
 # by bounding each to 0.5 ns. The hold checks of these crossings are false.
 set_input_delay -clock ref_clk 0 $asynchronous_inputs
 set_max_delay 0.5 -ignore_clock_latency -from [get_ports {div_state[*]}]
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports {monitor_result rst_n}]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports {mon_decision rst_n}]
 set_false_path -hold -from $asynchronous_inputs
 
 # Register bus

@@ -127,7 +127,7 @@ module loop_cosim #(
     .ref_clk(logic_clock), .rst_n(logic_rst_n), .early,
     .div_state(4'b0000),
     .osc_pd(), .coarse, .fine,
-    .monitor_enable(), .monitor_tap(), .monitor_result(1'b0),
+    .mon_en(), .mon_tap(), .mon_decision(1'b0),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata(),
     .locked()
   );

@@ -8,9 +8,9 @@ module pll_logic (
   output logic        osc_pd,
   output logic [4:0]  coarse,
   output logic [10:0] fine,
-  output logic        monitor_enable,
-  output logic [5:0]  monitor_tap,
-  input  logic        monitor_result,
+  output logic        mon_en,
+  output logic [5:0]  mon_tap,
+  input  logic        mon_decision,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
@@ -22,7 +22,11 @@ module pll_logic (
 
   logic        rst_n_sync;
   logic        decision;
-  logic [1:0]  result_sync;
+  logic [1:0]  mon_sync;
+  logic        mon_start;
+  logic [7:0]  mon_settle;
+  logic [5:0]  mon_code;
+  logic        mon_done;
   logic [3:0]  advance;
   logic [9:0]  run_now;
 
@@ -60,11 +64,11 @@ module pll_logic (
   // Capture the decision and the monitor's comparator
   always_ff @(posedge ref_clk or negedge rst_n_sync) begin
     if (!rst_n_sync) begin
-      decision    <= 1'b0;
-      result_sync <= '0;
+      decision <= 1'b0;
+      mon_sync <= '0;
     end else begin
-      decision    <= early;
-      result_sync <= {result_sync[0], monitor_result};
+      decision <= early;
+      mon_sync <= {mon_sync[0], mon_decision};
     end
   end
 
@@ -137,13 +141,20 @@ module pll_logic (
     .locked, .cal_fail, .fine_end, .osc_fail, .state, .gear,
     .coarse, .fine,
     .count_done(monitor_done), .count(monitor_count), .kf,
-    .monitor_result(result_sync[1]),
+    .monitor_busy(mon_en), .monitor_done(mon_done), .monitor_tap(mon_tap),
+    .monitor_code(mon_code), .monitor_decision(mon_sync[1]),
     .gains_write, .kp_calibrated, .ki_calibrated,
     .lock_event, .loss_event,
-    .run, .manual, .restart, .monitor_enable,
+    .run, .manual, .restart,
+    .monitor_start(mon_start), .monitor_settle(mon_settle),
     .coarse_write, .fine_write, .fraction,
-    .kp, .ki, .kp_kf, .ki_kf, .gear_factors,
-    .monitor_tap
+    .kp, .ki, .kp_kf, .ki_kf, .gear_factors
+  );
+
+  monitor_search quadrature (
+    .ref_clk, .rst_n(rst_n_sync),
+    .start(mon_start), .settle_cycles(mon_settle), .decision(mon_sync[1]),
+    .enable(mon_en), .tap(mon_tap), .result(mon_code), .done(mon_done)
   );
 
 endmodule

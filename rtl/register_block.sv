@@ -28,7 +28,11 @@ module register_block #(
   input  logic        count_done,
   input  logic [12:0] count,
   input  logic [12:0] kf,
-  input  logic        monitor_result,
+  input  logic        monitor_busy,
+  input  logic        monitor_done,
+  input  logic [5:0]  monitor_tap,
+  input  logic [5:0]  monitor_code,
+  input  logic        monitor_decision,
   input  logic        gains_write,
   input  logic [15:0] kp_calibrated,
   input  logic [15:0] ki_calibrated,
@@ -38,7 +42,8 @@ module register_block #(
   output logic        run,
   output logic        manual,
   output logic        restart,
-  output logic        monitor_enable,
+  output logic        monitor_start,
+  output logic [7:0]  monitor_settle,
   output logic        coarse_write,
   output logic        fine_write,
   output logic [15:0] fraction,
@@ -46,25 +51,25 @@ module register_block #(
   output logic [15:0] ki,
   output logic [15:0] kp_kf,
   output logic [15:0] ki_kf,
-  output logic [15:0] gear_factors,
-  output logic [5:0]  monitor_tap
+  output logic [15:0] gear_factors
 );
 
-  localparam logic [3:0] CONTROL     = 4'd0;
-  localparam logic [3:0] STATUS      = 4'd1;
-  localparam logic [3:0] COARSE      = 4'd2;
-  localparam logic [3:0] FINE        = 4'd3;
-  localparam logic [3:0] FRACTION    = 4'd4;
-  localparam logic [3:0] KP          = 4'd5;
-  localparam logic [3:0] KI          = 4'd6;
-  localparam logic [3:0] COUNT       = 4'd7;
-  localparam logic [3:0] KF          = 4'd8;
-  localparam logic [3:0] KP_KF       = 4'd9;
-  localparam logic [3:0] KI_KF       = 4'd10;
-  localparam logic [3:0] GEAR        = 4'd11;
-  localparam logic [3:0] MONITOR     = 4'd12;
-  localparam logic [3:0] LOCK_CYCLES = 4'd13;
-  localparam logic [3:0] LOSSES      = 4'd14;
+  localparam logic [3:0] CONTROL      = 4'd0;
+  localparam logic [3:0] STATUS       = 4'd1;
+  localparam logic [3:0] COARSE       = 4'd2;
+  localparam logic [3:0] FINE         = 4'd3;
+  localparam logic [3:0] FRACTION     = 4'd4;
+  localparam logic [3:0] KP           = 4'd5;
+  localparam logic [3:0] KI           = 4'd6;
+  localparam logic [3:0] COUNT        = 4'd7;
+  localparam logic [3:0] KF           = 4'd8;
+  localparam logic [3:0] KP_KF        = 4'd9;
+  localparam logic [3:0] KI_KF        = 4'd10;
+  localparam logic [3:0] GEAR         = 4'd11;
+  localparam logic [3:0] MONITOR      = 4'd12;
+  localparam logic [3:0] LOCK_CYCLES  = 4'd13;
+  localparam logic [3:0] LOSSES       = 4'd14;
+  localparam logic [3:0] MONITOR_CODE = 4'd15;
 
   logic [12:0] count_q;
   logic [15:0] lock_cycles;
@@ -76,6 +81,7 @@ module register_block #(
 
   assign coarse_write = reg_we && reg_addr == COARSE && manual;
   assign fine_write   = reg_we && reg_addr == FINE && manual;
+  assign monitor_start = reg_we && reg_addr == MONITOR && reg_wdata[15];
 
   // Write the registers
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -83,14 +89,15 @@ module register_block #(
       run            <= 1'b1;
       manual         <= 1'b0;
       restart        <= 1'b0;
-      monitor_enable <= 1'b0;
+      // The monitor's low-pass sits near 5 MHz (32 ns). 64 cycles is 512 ns, which settles a
+      // pole as low as 2.5 MHz from a full swing to within a tenth of a tap.
+      monitor_settle <= 8'd64;
       fraction       <= '0;
       kp             <= KP_RESET;
       ki             <= KI_RESET;
       kp_kf          <= KP_KF_RESET;
       ki_kf          <= KI_KF_RESET;
       gear_factors   <= GEAR_RESET;
-      monitor_tap    <= 6'd32;
     end else begin
       restart <= 1'b0;
       if (gains_write && !manual) begin
@@ -103,7 +110,6 @@ module register_block #(
             run            <= reg_wdata[0];
             manual         <= reg_wdata[1];
             restart        <= reg_wdata[2];
-            monitor_enable <= reg_wdata[3];
           end
           FRACTION: fraction <= reg_wdata;
           KP:       if (!gains_write || manual) kp <= reg_wdata;
@@ -111,7 +117,7 @@ module register_block #(
           KP_KF:    kp_kf <= reg_wdata;
           KI_KF:    ki_kf <= reg_wdata;
           GEAR:     gear_factors <= reg_wdata;
-          MONITOR:  monitor_tap <= reg_wdata[5:0];
+          MONITOR:  monitor_settle <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -140,22 +146,23 @@ module register_block #(
   // Decode the read address
   always_comb begin
     case (reg_addr)
-      CONTROL:     reg_rdata = {12'd0, monitor_enable, 1'b0, manual, run};
-      STATUS:      reg_rdata = {6'd0, gear, state, osc_fail, fine_end, cal_fail, locked};
-      COARSE:      reg_rdata = {11'd0, coarse};
-      FINE:        reg_rdata = {5'd0, fine};
-      FRACTION:    reg_rdata = fraction;
-      KP:          reg_rdata = kp;
-      KI:          reg_rdata = ki;
-      COUNT:       reg_rdata = {3'd0, count_q};
-      KF:          reg_rdata = kf_word;
-      KP_KF:       reg_rdata = kp_kf;
-      KI_KF:       reg_rdata = ki_kf;
-      GEAR:        reg_rdata = gear_factors;
-      MONITOR:     reg_rdata = {7'd0, monitor_result, 2'd0, monitor_tap};
-      LOCK_CYCLES: reg_rdata = lock_cycles;
-      LOSSES:      reg_rdata = losses;
-      default:     reg_rdata = 16'd0;
+      CONTROL:      reg_rdata = {14'd0, manual, run};
+      STATUS:       reg_rdata = {6'd0, gear, state, osc_fail, fine_end, cal_fail, locked};
+      COARSE:       reg_rdata = {11'd0, coarse};
+      FINE:         reg_rdata = {5'd0, fine};
+      FRACTION:     reg_rdata = fraction;
+      KP:           reg_rdata = kp;
+      KI:           reg_rdata = ki;
+      COUNT:        reg_rdata = {3'd0, count_q};
+      KF:           reg_rdata = kf_word;
+      KP_KF:        reg_rdata = kp_kf;
+      KI_KF:        reg_rdata = ki_kf;
+      GEAR:         reg_rdata = gear_factors;
+      MONITOR:      reg_rdata = {monitor_busy, monitor_done, 6'd0, monitor_settle};
+      LOCK_CYCLES:  reg_rdata = lock_cycles;
+      LOSSES:       reg_rdata = losses;
+      MONITOR_CODE: reg_rdata = {monitor_decision, 1'b0, monitor_tap, 2'd0, monitor_code};
+      default:      reg_rdata = 16'd0;
     endcase
   end
 

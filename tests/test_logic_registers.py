@@ -5,9 +5,10 @@ import pytest
 from logic_sim import compile_bench, run_bench
 
 RESET = {0: 0x0001, 4: 0, 5: 23602, 6: 198, 7: 0, 8: 0, 9: 42778, 10: 46048, 11: 0x2816,
-         14: 0, 15: 0}
+         12: 64, 14: 0, 15: 32 << 8}
 PATTERN = 0xA5C0
-READ_ONLY = (7, 8, 14, 15)
+READ_ONLY = (7, 8, 14)
+TABLES = ("reset", "written", "cleared", "searched")
 
 
 @pytest.fixture(scope="module")
@@ -16,12 +17,12 @@ def dumps(tmp_path_factory):
     tables = {}
     for line in lines:
         parts = line.split()
-        if len(parts) == 3 and parts[0] in ("reset", "written", "cleared"):
+        if len(parts) == 3 and parts[0] in TABLES:
             assert parts[1].isdigit() and parts[2].isdigit(), f"garbled line {line!r}"
             tables.setdefault(parts[0], {})[int(parts[1])] = int(parts[2])
         elif len(parts) == 6 and parts[1] == "pins":
             tables.setdefault(parts[0] + "_pins", [int(part) for part in parts[2:]])
-    for name in ("reset", "written", "cleared"):
+    for name in TABLES:
         assert len(tables.get(name, {})) == 16, f"{name} dump is incomplete"
     return tables
 
@@ -31,18 +32,19 @@ def test_reset_values(dumps):
     print(f"reset values {reset}")
     for address, value in RESET.items():
         assert reset[address] == value, address
-    assert reset[12] & 63 == 32
-    assert dumps["reset_pins"][0] == 0 and dumps["reset_pins"][2] == 32
+    assert dumps["reset_pins"][0] == 0 and dumps["reset_pins"][1:3] == [0, 32]
 
 
 def test_written_values_read_back(dumps):
     written = dumps["written"]
-    assert written[0] == 0x000A and (written[1] >> 4) & 15 == 11
+    assert written[0] == 0x0002 and (written[1] >> 4) & 15 == 11
     assert written[2] == (PATTERN + 2) & 31
     for address in (4, 5, 6, 9, 10, 11):
         assert written[address] == PATTERN + address, address
-    assert written[12] == ((PATTERN + 12) & 63) | 256
-    assert dumps["written_pins"][1:3] == [1, (PATTERN + 12) & 63]
+    # The monitor's write sets its start bit, so a search is running with the first trial tap
+    assert written[12] == 0x8000 | ((PATTERN + 12) & 255)
+    assert dumps["written_pins"][1:3] == [1, 32]
+    assert written[15] & 0x3F3F == 32 << 8
 
 
 def test_read_only_addresses_ignore_writes(dumps):
@@ -59,4 +61,13 @@ def test_manual_fine_write_loads_the_filter(dumps):
 
 
 def test_cleared_control_bits(dumps):
-    assert dumps["cleared"][0] == 0x0002 and dumps["cleared_pins"][1] == 0
+    assert dumps["cleared"][0] == 0x0002
+
+
+def test_monitor_search_ends_with_its_code(dumps):
+    searched = dumps["searched"]
+    print(f"monitor 0x{searched[12]:04x}, code word 0x{searched[15]:04x}, pins {dumps['searched_pins']}")
+    # The comparator is held at 1, so every trial bit is kept
+    assert searched[12] == 0x4000 | ((PATTERN + 12) & 255)
+    assert searched[15] == 0x8000 | 63 << 8 | 63
+    assert dumps["searched_pins"][1:3] == [0, 63]

@@ -105,3 +105,14 @@ def test_environment_reads_numbers_and_fails_on_gaps(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(spicerun.BenchError, match="lacks SIGNOFF_CORNER"):
         spicerun.environment(["SIGNOFF_CORNER"])
+
+from aegquadclock import spicerun
+
+
+def test_control_block_saves_and_writes_the_same_vectors():
+    block = spicerun.transient_control(5e-12, 11.5e-9, ["v(ip)", "v(qn)"], "iq.raw").splitlines()
+    assert block[:3] == [".control", "set num_threads=1", "set filetype=binary"]
+    assert block[3] == "save v(ip) v(qn)"
+    assert block[4] == "tran 5e-12 1.15e-08 0 5e-12"
+    assert block[5] == "write iq.raw v(ip) v(qn)"
+    assert block[-2:] == [".endc", ".end"]

@@ -37,11 +37,12 @@ xdco outp outn {codes} vbn {vcc} {vdd} 0 dco
 xcoil outp outn {vcc} coil
 
 * quadrature divider and its loads
-xiqdiv outp outn ip in qp qn vbn vcc 0 iqdiv
+xdivider outp outn ip in qp qn d2p d2n dummy_p dummy_n vbn vcc 0 quadrature_divider
 xbufi ip in clk_ip clk_in vbn vcc 0 outbuf
 xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf
-xdummy qp qn vbn vcc vdd 0 dummy
-xdiv2 ip in d2p d2n vbn vcc 0 div2
+* dummy converter, so Q's divider sees the load of I's, with about div8's 11 fF on its output
+xc2cq dummy_p dummy_n dummy_out vbn vcc vdd 0 c2c
+xdummy_load dummy_out 0 cap_cmim w=2.65u l=2.65u m=1
 xc2c d2p d2n fbclk vbn vcc vdd 0 c2c
 xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8
 {pin_loads()}"""

@@ -294,11 +294,12 @@ class Plant:
 
 REGISTERS = {"control": 0, "status": 1, "coarse": 2, "fine": 3, "fraction": 4, "kp": 5, "ki": 6, "count": 7,
              "kf": 8, "kp_kf": 9, "ki_kf": 10, "gear": 11, "monitor": 12, "lock_cycles": 13, "losses": 14,
-             "reserved": 15}
+             "monitor_code": 15}
 SEQUENCER_STATES = {"idle": 0, "osc_start": 1, "band_search": 2, "band_select": 3, "calibrate": 4, "compute": 5,
                     "pull_in": 6, "acquire": 7, "lock_detect": 8, "track": 9, "fail": 10, "manual": 11}
 LOGIC_SOURCES = ("reset_sync", "state_counter", "count_gate", "run_length", "decision_window", "lock_detector",
-                 "divider", "gain_stage", "sequencer", "loop_filter", "register_block", "pll_logic")
+                 "divider", "gain_stage", "sequencer", "loop_filter", "register_block", "monitor_search",
+                 "pll_logic")
 DECISION_DELAY_NS = 2
 RESET_RELEASE_CYCLES = 3
 
@@ -324,7 +325,7 @@ class Harness:
         dut = self.dut
         period_ps = int(round(1e12 / self.plant.reference_hz))
         cocotb.start_soon(Clock(dut.ref_clk, period_ps, unit="ps").start())
-        for name, value in (("early", 0), ("div_state", 0), ("monitor_result", 0), ("reg_addr", self.read_address),
+        for name, value in (("early", 0), ("div_state", 0), ("mon_decision", 0), ("reg_addr", self.read_address),
                             ("reg_wdata", 0), ("reg_we", 0), ("rst_n", 0)):
             getattr(dut, name).value = value
         await self.reset(self.plant, reset_cycles)
@@ -350,7 +351,8 @@ class Harness:
 
         await RisingEdge(self.dut.ref_clk)
         await ReadOnly()
-        self.last = {name: getattr(self.dut, name).value for name in ("coarse", "fine", "osc_pd", "locked", "reg_rdata")}
+        self.last = {name: getattr(self.dut, name).value for name in ("coarse", "fine", "osc_pd", "locked", "reg_rdata",
+                                                                   "mon_en", "mon_tap")}
 
         # Keep the status and the sequencer's steps while the status register is on the bus
         if self.bus_address == REGISTERS["status"] and self.last["reg_rdata"].is_resolvable:
@@ -370,6 +372,11 @@ class Harness:
         early, state = self.plant.step(int(outputs["coarse"]), int(outputs["fine"]), int(outputs["osc_pd"]))
         dut.early.value = early
         dut.div_state.value = state
+
+        # Drive the monitor's comparator where the plant models one
+        comparator = getattr(self.plant, "comparator", None)
+        if comparator is not None:
+            dut.mon_decision.value = comparator(int(outputs["mon_en"]), int(outputs["mon_tap"]))
 
         # Present the next register access for the coming edge
         if self.writes:

@@ -55,6 +55,21 @@ def environment(names, numbers=()):
     return settings
 
 
+def transient_control(step, stop, saved, raw):
+    """The closing .control block of a single-threaded transient that writes the saved vectors to a binary raw."""
+    vectors = " ".join(saved)
+    return f""".control
+set num_threads=1
+set filetype=binary
+save {vectors}
+tran {step:g} {stop:g} 0 {step:g}
+write {raw} {vectors}
+rusage trantime tranpoints
+.endc
+.end
+"""
+
+
 def print_figures(figures):
     """Print each figure as "name = value"; a figure that is not a finite number fails the bench first."""
     for name, value in figures.items():

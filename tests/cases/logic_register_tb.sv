@@ -10,9 +10,9 @@ module logic_register_tb;
   logic        osc_pd;
   logic [4:0]  coarse;
   logic [10:0] fine;
-  logic        monitor_enable;
-  logic [5:0]  monitor_tap;
-  logic        monitor_result = 1'b1;
+  logic        mon_en;
+  logic [5:0]  mon_tap;
+  logic        mon_decision = 1'b1;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -39,7 +39,7 @@ module logic_register_tb;
       reg_addr = address[3:0];
       #0.1 $display("%s %0d %0d", label, address, reg_rdata);
     end
-    $display("%s pins %0d %0d %0d %0d", label, osc_pd, monitor_enable, monitor_tap, coarse);
+    $display("%s pins %0d %0d %0d %0d", label, osc_pd, mon_en, mon_tap, coarse);
   endtask
 
   // Read the reset values, then write every address with a pattern in manual mode
@@ -58,6 +58,8 @@ module logic_register_tb;
     write(0, 16'h0002);
     repeat (3) @(posedge ref_clk);
     dump("cleared");
+    repeat (1300) @(posedge ref_clk);
+    dump("searched");
     $finish;
   end
 

@@ -1,11 +1,12 @@
 """Self-checking cases of the logic around the plant"""
 
+import math
 import time
 
 import cocotb
 import numpy as np
 
-from aegquadclock import model, plant
+from aegquadclock import johnson, model, plant
 
 LOCK_LIMIT_US = 60.0
 COUNT_TOLERANCE = 2
@@ -15,6 +16,14 @@ FALSE_LOCK_GRACE = 2 * 512 + 64
 RAMP_S = 3.6e-3
 MID_COARSE = 16
 MID_FINE = 1024
+MONITOR_STEP_DEG = 0.5
+MONITOR_REST_DEG = -90.0
+MONITOR_POLE_HZ = 5e6
+MONITOR_SLOW_POLE_HZ = 2.5e6
+MONITOR_SETTLE_RESET = 64
+MONITOR_SEARCH_CYCLES = 6 * (MONITOR_SETTLE_RESET + 4)
+MONITOR_SEARCH_LIMIT = 2 * MONITOR_SEARCH_CYCLES
+COUNT_GATE_CYCLES = 512
 
 
 class Scripted:
@@ -352,8 +361,10 @@ async def registers(harness, fit):
     gear = await harness.read("gear")
     if gear != (model.GEAR_KI << 8 | model.GEAR_KP):
         misses.append(f"gear reset 0x{gear:04x}, model 0x{model.GEAR_KI << 8 | model.GEAR_KP:04x}")
-    if await harness.read("reserved") != 0:
-        misses.append("reserved reads non-zero")
+    if await harness.read("monitor") != MONITOR_SETTLE_RESET:
+        misses.append("monitor settling time is not 64 at reset")
+    if await harness.read("monitor_code") != 32 << 8:
+        misses.append("monitor tap is not 32, or a code is set, at reset")
     if (await harness.read("control")) & 1 != 1:
         misses.append("run is not set at reset")
 
@@ -364,11 +375,11 @@ async def registers(harness, fit):
         if back != value:
             misses.append(f"{name} wrote 0x{value:04x}, read 0x{back:04x}")
     await harness.write("monitor", 0x2D)
-    if int(harness.dut.monitor_tap.value) != 0x2D or (await harness.read("monitor")) & 0x3F != 0x2D:
-        misses.append("monitor tap not taken")
+    if await harness.read("monitor") != 0x2D or int(harness.last["mon_en"]) != 0:
+        misses.append("monitor settling time not taken, or a search started without its bit")
 
     # Read-only registers keep their contents (status, count and lock_cycles move by themselves)
-    for name in ("kf", "losses", "reserved"):
+    for name in ("kf", "losses", "monitor_code"):
         before = await harness.read(name)
         await harness.write(name, 0xFFFF ^ before)
         if await harness.read(name) != before:
@@ -396,6 +407,138 @@ async def registers(harness, fit):
     return not misses, "; ".join(misses) or "every register as mapped"
 
 
+# Quadrature monitor
+
+class MonitorComparator:
+    """The monitor's low-pass and clocked comparator around a fixed Q skew.
+
+    The filtered XOR is kept in degrees of skew. It rests at -90 (the XOR output held low) while
+    the monitor is off, and follows a single pole once it is enabled. The comparator decides 1
+    when the filtered skew is at or above the tap's threshold, (tap - 32) x 0.5 degrees.
+    """
+
+    def __init__(self, skew_deg, reference_hz, pole_hz=MONITOR_POLE_HZ):
+        self.skew_deg = skew_deg
+        self.reference_hz = reference_hz
+        self.decay = math.exp(-2 * math.pi * pole_hz / reference_hz)
+        self.level = MONITOR_REST_DEG
+        self.cycle = 0
+
+    def step(self, coarse, fine, osc_pd):
+        self.cycle += 1
+        return 0, 0
+
+    def comparator(self, enabled, tap):
+        if not enabled:
+            self.level = MONITOR_REST_DEG
+            return 0
+        self.level = self.skew_deg + (self.level - self.skew_deg) * self.decay
+        return int(self.level >= (tap - 32) * MONITOR_STEP_DEG)
+
+
+def monitor_expected(skew_deg):
+    """The code that a comparator with thresholds on every tap gives for a skew."""
+    return min(max(math.floor(skew_deg / MONITOR_STEP_DEG) + 32, 0), 63)
+
+
+async def monitor_search(harness, limit=MONITOR_SEARCH_LIMIT):
+    """Start a search, wait for done; return (code, cycles, mon_en after done, tap after done)."""
+    await harness.write("monitor", 0x8000 | MONITOR_SETTLE_RESET)
+    taken = None
+    for count in range(limit):
+        await harness.step()
+        if int(harness.last["mon_en"]) == 0:
+            taken = count + 1
+            break
+    state = await harness.read("monitor")
+    word = await harness.read("monitor_code")
+    if taken is None or not state & 0x4000 or state & 0x8000:
+        return None, taken, int(harness.last["mon_en"]), (word >> 8) & 63
+    return word & 63, taken, int(harness.last["mon_en"]), (word >> 8) & 63
+
+
+def monitor_skew_case(skews, pole_hz=MONITOR_POLE_HZ):
+    async def case(harness, fit):
+        misses = []
+        shown = []
+        for skew in skews:
+            await harness.reset(MonitorComparator(skew, fit.reference_hz, pole_hz))
+            code, taken, enabled, tap = await monitor_search(harness)
+            expected = monitor_expected(skew)
+            shown.append(f"{skew:+.2f} deg: {code} ({expected})")
+            if code != expected or enabled != 0 or tap != expected:
+                misses.append(f"{skew:+.2f} deg gave code {code} and tap {tap} against {expected}, mon_en {enabled}")
+            if taken is not None and taken > MONITOR_SEARCH_CYCLES:
+                misses.append(f"{skew:+.2f} deg took {taken} cycles")
+        return not misses, "; ".join(misses) or f"codes {', '.join(shown)}, pole {pole_hz / 1e6:.1f} MHz"
+    return case
+
+
+async def monitor_reset(harness, fit):
+    skew = 6.3
+    comparator = MonitorComparator(skew, fit.reference_hz)
+    await harness.reset(comparator)
+    await harness.write("monitor", 0x8000 | MONITOR_SETTLE_RESET)
+    for _ in range(MONITOR_SEARCH_CYCLES // 2):
+        await harness.step()
+    midway = int(harness.last["mon_en"])
+
+    # Reset in the middle of the search, and check the monitor is off and cleared
+    harness.dut.rst_n.value = 0
+    for _ in range(3):
+        outputs = await harness.step()
+    unknown = [name for name, value in outputs.items() if not value.is_resolvable]
+    held = (int(outputs["mon_en"]), int(outputs["mon_tap"])) if not unknown else None
+    harness.dut.rst_n.value = 1
+    for _ in range(plant.RESET_RELEASE_CYCLES):
+        await harness.step()
+    state = await harness.read("monitor")
+    word = await harness.read("monitor_code")
+
+    # A new search after the reset still finds the skew
+    comparator.skew_deg = -skew
+    code, _, enabled, _ = await monitor_search(harness)
+    expected = monitor_expected(-skew)
+    ok = (midway == 1 and not unknown and held == (0, 32) and state == MONITOR_SETTLE_RESET
+          and word & 0x3F3F == 32 << 8 and code == expected and enabled == 0)
+    return ok, (f"mon_en {midway} midway, in reset mon_en and tap {held}, unknown {unknown or 'none'}, "
+                f"after release monitor 0x{state:04x} and code word 0x{word:04x}, "
+                f"next search {code} against {expected}")
+
+
+class FixedOscillator:
+    """div8's Johnson states from an oscillator at a fixed frequency, sampled on every reference edge."""
+
+    def __init__(self, oscillator_hz, reference_hz):
+        self.oscillator_hz = oscillator_hz
+        self.reference_hz = reference_hz
+        self.sequence = johnson.count_sequence()
+        self.cycle = 0
+
+    def step(self, coarse, fine, osc_pd):
+        # The counter's states move once for every four tank cycles
+        position = self.cycle * self.oscillator_hz / (plant.CYCLES_PER_STATE * self.reference_hz) + 0.37
+        state = self.sequence[int(position) % plant.STATE_STEPS]
+        self.cycle += 1
+        return 0, sum(bit << index for index, bit in enumerate(state))
+
+
+def frequency_monitor_case(oscillator_hz, reference_hz):
+    async def case(harness, fit):
+        await harness.reset(FixedOscillator(oscillator_hz, reference_hz))
+        expected = COUNT_GATE_CYCLES * oscillator_hz / (plant.CYCLES_PER_STATE * reference_hz)
+        counts = []
+        for _ in range(4):
+            for _ in range(COUNT_GATE_CYCLES + 8):
+                await harness.step()
+            counts.append(await harness.read("count"))
+        shown = [count * reference_hz / COUNT_GATE_CYCLES * plant.CYCLES_PER_STATE / 1e9 for count in counts]
+        ok = all(abs(count - expected) <= 1 for count in counts)
+        return ok, (f"{oscillator_hz / 1e9:.4f} GHz at {reference_hz / 1e6:.1f} MHz: counts {counts} against "
+                    f"{expected:.1f}, read as {', '.join(f'{value:.4f}' for value in shown)} GHz")
+    return case
+
+
 def cases(fit):
     listed = [(f"cold_start_{reference / 1e6:.1f}MHz", cold_start_case(reference, seed))
               for seed, reference in enumerate(plant.REFERENCES_HZ, start=1)]
@@ -414,6 +557,13 @@ def cases(fit):
         ("F7_frequency_step", frequency_step),
         ("reset_in_calibration", reset_in_calibration),
         ("registers", registers),
+        ("monitor_negative_skew", monitor_skew_case((-0.2, -3.1, -7.9))),
+        ("monitor_positive_skew", monitor_skew_case((0.1, 3.7, 8.05))),
+        ("monitor_range_ends", monitor_skew_case((-16.0, -15.8, 15.6, -20.0, 20.0))),
+        ("monitor_slow_pole", monitor_skew_case((-7.45, 7.55), pole_hz=MONITOR_SLOW_POLE_HZ)),
+        ("monitor_reset_in_search", monitor_reset),
+        ("frequency_monitor_3.9GHz", frequency_monitor_case(3.9e9, 125.0e6)),
+        ("frequency_monitor_4.1GHz", frequency_monitor_case(4.1e9, 121.9e6)),
     ]
     return listed
 

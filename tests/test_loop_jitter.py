@@ -1,0 +1,146 @@
+"""Tests of the loop bench's jitter run"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aegquadclock import jitter
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+VDD = 1.2
+DELAY = 3.4e-9
+APERTURE = 70e-12
+STEP = 10e-12
+AMPLITUDE = 1.5e-12
+
+
+def load_bench(monkeypatch, corner="slow", step=None, wanted="1"):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("LOOP_JITTER", wanted)
+    if step is None:
+        monkeypatch.delenv("LOOP_STEP", raising=False)
+    else:
+        monkeypatch.setenv("LOOP_STEP", step)
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tie_of(time):
+    """The TIE given to I, 3 ps peak to peak over 33 cycles of I, so 1023 cycles span whole swings."""
+    return AMPLITUDE * np.sin(2 * np.pi * time / 16.5e-9)
+
+
+def lock_run(bench, alternate=True):
+    """Vectors of a run in lock: fb at the detector's flip point, 32 tank cycles to fb, I carrying tie_of."""
+    period = bench.REFERENCE_PERIOD
+    count = bench.HOLD_EDGES + bench.JITTER_CYCLES + 2
+    stop = DELAY + (count - 0.5) * period + 0.5e-9
+    time = np.arange(0.0, stop, STEP)
+    data = {"time": time}
+    data["v(ref_clk)"] = VDD / 2 * (1 + np.sin(2 * np.pi * (time - DELAY) / period))
+    feedback = np.sin(2 * np.pi * (time - DELAY - APERTURE) / period)
+    data["v(fb)"], data["v(xpll.fbb)"] = VDD / 2 * (1 + feedback), VDD / 2 * (1 - feedback)
+    cycle = np.floor((time - DELAY - 1e-9) / period)
+    data["v(early)"] = VDD * (cycle % 2 if alternate else np.ones_like(time))
+    tank = 0.5 * np.sin(2 * np.pi * 32 * (time - DELAY - APERTURE - 60e-12) / period)
+    data["v(xpll.tankp)"], data["v(xpll.tankn)"] = 2.5 + tank, 2.5 - tank
+    clock = 0.15 * np.sin(2 * np.pi * (time - 20e-12 - tie_of(time)) / (period / 16))
+    data["v(clk_ip)"], data["v(clk_in)"] = 1.8 + clock, 1.8 - clock
+    word = {"c": 8, "f": 821}
+    for node in bench.CODE_NODES:
+        data[f"v({node}_in)"] = np.full(time.size, VDD * ((word[node[0]] >> int(node[1:])) & 1))
+    return data
+
+
+def expected_pp(bench, data):
+    """Peak-to-peak TIE of the known crossings over the bench's window, on the same mean-period grid."""
+    period = bench.REFERENCE_PERIOD / 16
+    start = DELAY + (bench.HOLD_EDGES + 1) * bench.REFERENCE_PERIOD
+    edges = []
+    for number in range(int(start / period) - 2, int(start / period) + 1100):
+        guess = 20e-12 + number * period
+        for _ in range(5):
+            guess = 20e-12 + number * period + tie_of(guess)
+        if guess >= start:
+            edges.append(guess)
+    tie, _ = jitter.grid_error(np.array(edges[:bench.I_PER_REFERENCE * bench.JITTER_CYCLES]))
+    return float(np.ptp(tie))
+
+
+def figures_of(bench, monkeypatch, data):
+    monkeypatch.setattr(bench, "read_raw", lambda path: data)
+    results = {"transistors_lock": ({}, 100.0, 1000, 50.0)}
+    return bench.jitter_figures(Path("."), VDD, results, APERTURE)
+
+
+def test_jitter_run_reads_the_known_tie_of_i(monkeypatch):
+    bench = load_bench(monkeypatch)
+    data = lock_run(bench)
+    found = figures_of(bench, monkeypatch, data)
+    known = expected_pp(bench, data)
+    print(f"dj_pp_ps {found['dj_pp_ps']:.4f} against {known * 1e12:.4f} ps")
+    assert found["dj_locked"] == 1
+    assert found["dj_fine_low"] == found["dj_fine_high"] == 821
+    assert found["dj_pp_ps"] == pytest.approx(known * 1e12, rel=0.01)
+    assert found["dj_pp_ps"] == pytest.approx(2 * AMPLITUDE * 1e12, rel=0.02)
+
+
+def test_jitter_run_out_of_lock_gives_no_figure(monkeypatch):
+    bench = load_bench(monkeypatch)
+    found = figures_of(bench, monkeypatch, lock_run(bench, alternate=False))
+    assert found["dj_locked"] == 0
+    assert "dj_pp_ps" not in found
+
+
+@pytest.mark.parametrize("vector", ["v(clk_in)", "v(clk_ip)", "v(f3_in)", "v(early)"])
+def test_jitter_run_missing_a_vector_fails(monkeypatch, vector):
+    bench = load_bench(monkeypatch)
+    data = lock_run(bench)
+    del data[vector]
+    with pytest.raises(bench.BenchError, match="not in the raw file"):
+        figures_of(bench, monkeypatch, data)
+
+
+def test_jitter_run_cut_short_fails(monkeypatch):
+    bench = load_bench(monkeypatch)
+    data = lock_run(bench)
+    keep = data["time"] < data["time"][-1] - 40e-9
+    with pytest.raises(bench.BenchError, match="reference edges"):
+        figures_of(bench, monkeypatch, {name: values[keep] for name, values in data.items()})
+
+
+def test_jitter_run_only_at_slow_when_asked(monkeypatch):
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    bench = load_bench(monkeypatch, corner="tt")
+    assert bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY) == {}
+    bench = load_bench(monkeypatch, corner="slow", wanted="0")
+    assert bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY) == {}
+    bench = load_bench(monkeypatch, corner="slow")
+    decks = bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY)
+    deck = decks["transistors_lock"]
+    assert "no reference step" in deck and "moved by +0.0 ps" in deck
+    assert f'"+hold={bench.HOLD_EDGES}"' in deck
+    assert "tran 1p 5.599e-07 0 5e-12" in deck
+
+
+def test_loop_step_comes_from_the_environment(monkeypatch):
+    bench = load_bench(monkeypatch, step="2.5e-12")
+    assert bench.MAX_STEP == 2.5e-12
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    deck = bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY)["transistors_lock"]
+    assert "tran 1p 5.599e-07 0 2.5e-12" in deck
+    with pytest.raises(ValueError):
+        load_bench(monkeypatch, step="fast")
+
+
+def test_the_step_is_5_ps_and_2_5_ps_at_fast(monkeypatch):
+    assert load_bench(monkeypatch, corner="tt").MAX_STEP == 5e-12
+    assert load_bench(monkeypatch, corner="slow").MAX_STEP == 5e-12
+    assert load_bench(monkeypatch, corner="fast").MAX_STEP == 2.5e-12
+    # LOOP_STEP wins at every corner
+    assert load_bench(monkeypatch, corner="fast", step="5e-12").MAX_STEP == 5e-12
+    assert load_bench(monkeypatch, corner="tt", step="2.5e-12").MAX_STEP == 2.5e-12

@@ -16,41 +16,50 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-| Row | Limit | Figure (worst over corners) | Source | Status |
-|---|---|---|---|---|
-| Lowest frequency (fmin) | at most 3.90 GHz | 3.83 GHz (fast, -40 C) | tuning bench | met |
-| Highest frequency (fmax) | at least 4.10 GHz | 4.26 GHz (slow, 125 C) | tuning bench | met |
-| Band overlap | at least 0.25 step | 3.18 steps (slow, 125 C) | tuning bench | met |
-| Fine span | at least 2.0 steps | 4.20 steps (slow, 125 C) | tuning bench | met |
-| Largest fine step | at most 100 kHz | 106.6 kHz (fast, -40 C) | tuning bench | pending |
-| Tank rating margin | at least 0 V | -0.006 V (fast, -40 C) | tuning bench | pending |
-| Fine headroom (project row) | at least 0 steps | 0.08 step (slow, 125 C) | tuning bench | met |
-| Fine tail (project row) | at most 1 % | 1.05 % (slow, -40 C) | tuning bench, fine-bank transient | pending |
-| Coarse settling (project row) | at most 100 ns | 23.3 ns (slow, 125 C) | tuning bench | met |
-| Swing at iqdiv (project row) | at least 0.3 V | 0.37 V (slow, -40 C) | tuning bench | met |
-| div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | div8 bench | met |
-| Lock at typical | locked | locked | loop bench, two-run form | met |
-| Lock at every corner | locked | locked at tt, slow and fast | loop bench, two-run form | met |
-| Model agreement | at most 20 % | 20.8 % (fast), 11.5 % (tt), 17.1 % (slow) | loop bench, transistor runs against the model | pending |
-| Power at typical | at most 50 mW | 40.7 mW, logic not included | loop bench, transistor runs | met |
-| Device ratings of the IP (project row) | at least 0 V | -0.18 V (fast), bbpd's kit NOR latch | loop bench, transistor runs | pending |
-| Cold start to lock | at most 60 us | 36.2 us (tt) | blocks bench, model with the logic in Icarus | met |
-| Tracking bandwidth | 1.4 to 2.6 MHz | 1.37 MHz (slow), 2.46 MHz (fast) | blocks bench, model | pending |
-| Jitter peaking | at most 1.0 dB | 0.83 dB (slow) | blocks bench, model | met |
-| Acquisition gear (project row) | 3.6 to 4.4 | 3.51 (slow) | blocks bench, model | pending |
-| Integrated jitter of I | at most 2.0 ps rms at tt | 0.18 ps (estimate) | blocks bench, .noise and impulse sensitivity | met |
-| Logic bench | no failed case | 0 of 21 failed | logic bench, Icarus and cocotb | met |
-| Reset test | no unknown output | 0 | logic bench, Icarus | met |
-| Deterministic jitter (slow) | at most 6 ps | not measured | extracted divider needed | pending |
-| I/Q error and duty cycle | 2.0 deg, 48 to 52 % | 2.92 deg (slow), 1.44 deg (tt), duty 49.82 to 50.19 % | iq bench on the schematics, ten mismatch samples a corner; the drawn divider is needed | pending |
-| Monitor error | at most 2.5 deg | not measured | monitor not built | pending |
-| Logic timing and routing | no negative slack, no violation | setup 0.059 ns (slow), hold 0.119 ns (fast), 13 density DRC items without fill | flow bench, stock OpenROAD flow, routed and extracted | pending |
+The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner and the run behind it. The margin is to the limit at the worst corner, and a negative margin is a miss. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Most figures are from the clean-clone CI of commit f6847f1, and the closed loop's figures at fast are from the loop bench's run at 2.5 ps on the same commit. The I/Q figures are from earlier iq runs on the extraction. The other blocks are simulated from their schematics with estimated wire loads.
 
-The tuning figures are from the tuning runs of a clean-clone `.ci/run` (2026-12-20, every tuning run completed, the fast corner at 4.5 ps steps), the blocks and logic figures from the signoff run of `.ci/run` on a clean clone of an earlier commit and from `signoff sim` runs at tt and slow on the same day, and the loop figures from `signoff sim` runs of the loop bench at each corner, which the later changes to the bench did not move at tt. Every circuit figure is from the schematics with estimated wire loads, and every loop-dynamics figure from the model fitted to each corner's block benches. The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) has every figure by corner.
+| Row | Limit | Worst figure | Margin | Source and run | Status |
+|---|---|---|---|---|---|
+| Lowest frequency (range_low) | at most 3.90 GHz | 3.823 GHz (fast, -40 C) | 0.077 GHz | extracted divider, tuning bench in the clean-clone CI of f6847f1, 2026-12-21 | met |
+| Highest frequency (range_high) | at least 4.10 GHz | 4.259 GHz (slow, 125 C) | 0.159 GHz | the same | met |
+| Band overlap (band_overlap) | at least 0.25 step | 3.17 steps (slow, 125 C) | 2.92 steps | the same | met |
+| Fine span (fine_span) | at least 2.0 steps | 4.20 steps (slow, 125 C) | 2.20 steps | the same | met |
+| Largest fine step (fine_step) | at most 100 kHz | 106.5 kHz (fast, -40 C) | -6.5 kHz | the same | pending |
+| Tank rating margin (tank_rating) | at least 0 V | -0.006 V (fast, -40 C) | -0.006 V | the same | pending |
+| Fine headroom (project row) | at least 0 steps | 0.10 step (slow, 125 C) | 0.10 step | the same | met |
+| Fine tail (project row) | at most 1 % | 1.054 % (slow, -40 C) | -0.054 % | the same, fine-bank transient | pending |
+| Coarse settling (project row) | at most 100 ns | 23.3 ns (slow, 125 C) | 76.7 ns | the same | met |
+| Swing at iqdiv (project row) | at least 0.3 V | 0.371 V (slow, -40 C) | 0.071 V | the same | met |
+| div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | 0 | schematics, div8 bench at each corner in the same CI | met |
+| Lock at typical (lock_tt) | locked | locked | | extracted divider, loop bench in the two-run form at tt in the clean-clone CI of c73c3fa, 2026-12-21 | met |
+| Lock at every corner (lock_corners) | locked | locked at tt, slow and fast | | the same CI, at 2.5 ps at fast | met |
+| Model agreement (model_agreement) | at most 20 % | 18.3 % (tt) | 1.7 % | loop bench in the clean-clone CI of c73c3fa, 6.8 % at slow and 16.2 % at fast | met |
+| Device ratings of the IP (project row) | at least 0 V | -0.182 V (fast), bbpd's kit NOR latch | -0.182 V | the same runs | pending |
+| Deterministic jitter at slow (dj_slow) | at most 6 ps | not measured | | the loop bench's 64-cycle jitter run at slow (outside CI, 75 min of CPU) missed the lock rule as the tank drifts at a fixed code; 1.43 ps of I's TIE out of lock, not a figure | pending |
+| Power at typical (power) | at most 50 mW | 40.7 mW, logic not included | 9.3 mW | extracted divider, loop bench's transistor runs at tt in the same CI | met |
+| Power of the logic (project row) | at most 1 mW | 10.65 mW with inputs held | -9.65 mW | OpenSTA on the routed and extracted logic, 2026-12-21 | pending |
+| Cold start to lock (lock_time) | at most 60 us | 37.3 us (fast) | 22.7 us | model with the logic in Icarus, fitted on the extracted divider, blocks bench in the same CI | met |
+| Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 1.34 MHz (slow), 2.49 MHz (fast) | -0.06 MHz | model, the same blocks runs | pending |
+| Bandwidth within 15 % (stretch) | 1.7 to 2.3 MHz | 1.34 MHz (slow) | -0.36 MHz | model, the same blocks runs | printed, gates nothing |
+| Jitter peaking (peaking) | at most 1.0 dB | 0.83 dB (slow) | 0.17 dB | model, the same blocks runs | met |
+| Acquisition gear (project row) | 3.6 to 4.4 | 3.49 (slow) | -0.11 | model, the same blocks runs | pending |
+| Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.181 ps (estimate) | 1.819 ps | .noise and impulse sensitivity on the extracted divider with the model, the same blocks run at tt | met |
+| Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.181 ps (estimate) | 1.319 ps | the same | met, gates nothing |
+| I-to-Q error (iq_error) | at most 2.0 deg | 1.958 deg (slow, sample 9) | 0.042 deg | extracted divider, iq bench over ten samples at each corner, clean-clone CI of c73c3fa, 2026-12-21 | met |
+| Duty cycle (duty_low, duty_high) | 48 to 52 % | 49.878 % (slow) to 50.046 % (fast) | 1.878 % | the same | met |
+| Monitor error (monitor) | at most 2.5 deg | 3.218 deg (slow) | -0.718 deg | schematic monitor on the extracted divider, monitor bench at each corner in the same CI | pending at slow, met at tt (1.130) and fast (1.329) |
+| Monitor in pll_core (project row) | built | not joined | | the whole cell's operating point does not converge | pending |
+| Logic bench (logic_bench) | no failed case | 0 of 28 failed | | logic bench, Icarus and cocotb, 2026-12-21 | met |
+| Reset test (logic_reset) | no unknown output | 0 | | logic bench, Icarus | met |
+| Setup slack of the routed logic (flow_setup) | at least 0 ns | 0.149 ns (slow) | 0.149 ns | flow bench, stock OpenROAD flow with metal and Activ fill, routed and extracted, 2026-12-21 | met |
+| Hold slack of the routed logic (flow_hold) | at least 0 ns | 0.117 ns (fast) | 0.117 ns | the same | met |
+| Routing and DRC violations (flow_violations) | none | 0 | | the same | met |
+
+On the schematic divider the iq bench gave 1.44, 2.92 and 0.54 degrees at tt, slow and fast and duty cycles of 49.82 to 50.19 %, and the loop bench gave a model agreement of 11.5 % at tt and 20.8 % at fast (signoff sim, 2026-12-20 and 2026-12-21). The datasheet keeps these as records. The loop bench runs at 2.5 ps at fast, because at 5 ps the pair's tanks drew apart before the codes acted and the CI's run at fast failed its sign test (`doc/failures/loop_model_agreement_fast.md`). tt and slow stay at 5 ps. The halving study of the time step is pending, because at slow halving it moved the model agreement from 11.25 % to 18.4 %. The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints. `make plots` draws the datasheet's plots from the logs of a signoff run (`doc/plots/README.md`). `doc/open_rows.md` lists every open row with its best figure and the attempts on record, and no release run (`signoff run signoff/aegquadclock.toml --release`) has been made.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and KLayout, Python 3.10 or newer with numpy, numba and cocotb (installed from `pyproject.toml`), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and KLayout, Python 3.10 or newer with numpy, numba and cocotb, and matplotlib for the tests and plots (installed from `pyproject.toml`), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Set up and run the closed transistor loop at typical:
 
@@ -63,6 +72,12 @@ Run the logic bench (the logic in Icarus under cocotb around the model) and the 
 ```
 python3 benches/logic.py
 make crossings
+```
+
+Draw the datasheet's plots from the logs of a finished `signoff run`:
+
+```
+make plots
 ```
 
 Run the tests:
@@ -81,8 +96,8 @@ python3 -m pytest -q
 | `layout/` | the script that draws the quadrature divider (iqdiv with the feedback and dummy div2) as a GDS, described in `doc/layout.md` |
 | `spice/` | the coil model and `pll_core`, which joins the blocks |
 | `rtl/` | pll_logic in SystemVerilog, one part a file, and the loop bench's co-simulation wrapper |
-| `benches/` | the tuning, blocks, loop, div8 and logic benches, the crossings runner and the plain ngspice decks |
+| `benches/` | the tuning, blocks, loop, iq, monitor, div8, flow and logic benches, the drawn divider's quadrature bench, the crossings runner and the plain ngspice decks |
 | `python/aegquadclock/` | the loop model, the plant for cocotb, the fit, noise and rating measurements and the edge extractors |
 | `tests/` | pytest cases, the cocotb cases of the logic bench, and the planted faults in `tests/faults/`; inputs written here are in `tests/cases/` |
 | `signoff/` | the sign-off configurations (the models configuration and the drawn divider's analog one), the locked limits and the pending list |
-| `doc/` | the datasheet, pages on the oscillator, div8, logic, model, blocks bench, loop bench and crossings, the design review table, notes on design failures and the plots |
+| `doc/` | the datasheet, pages on the oscillator, div8, logic, model, blocks bench, loop bench, iq bench, monitor, layout, flow and crossings, the design review table, notes on design failures and the plots |

@@ -53,7 +53,7 @@ ngspice's devices are silent in transient, so the jitter of I is an estimate fro
 | refbuf | 0.006 | 0.007 | 0.005 |
 | Total with the reference and the oscillator (sigma) | 0.41 | 0.56 | 0.34 |
 
-The phase noise by source is written to phase_noise.csv in the run folder. `doc/plots/phase_noise.csv` is that file from the tt run, and `doc/plots/phase_noise.py` draws it into `doc/plots/phase_noise.png`.
+The phase noise by source is written to phase_noise.csv in the run folder. `doc/plots/plots.py` reads it from the tt run folder, beside the log, and draws `doc/plots/phase_noise.png`.
 
 ## Loop figures
 

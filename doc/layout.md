@@ -98,6 +98,12 @@ The figures below are Magic's wiring capacitance of each net to every other net 
 
 The schematics estimate 8 fF on each I and Q line, 6 fF on each div2 output and 4 fF on each clock input. I and Q carry about twice the estimate, because each line runs from its load to the far cross-coupled base and out to its div2 follower. The 4 fF difference between div_p and div_n is the same on the dummy, so Q still sees the load of I.
 
+## Use in the models configuration
+
+Since commit c771ae3 the models configuration simulates this extraction in place of the schematics of iqdiv, div2 and the dummy's div2, in pll_core and in every bench, through the configuration's cell entry. The dummy's converter stays a schematic outside the cell. The iq bench runs the specification's I/Q rows on it over ten mismatch samples a corner, and they are met at tt, slow and fast (worst 1.070, 1.951 and 0.415 degrees, `doc/iq.md`).
+
+The drawn wiring lowers the tank against the schematics' estimated loads. In the loop bench the lock code moved from fine 1075 to 1057.5 at tt and from 1078 to 1051 at fast, in the same band. At equal codes the tank runs about 0.96 MHz (240 ppm) lower at tt and 1.6 MHz (400 ppm) lower at fast (`signoff sim` of the loop bench, 2026-12-20 on the schematics and 2026-12-21 on the extraction).
+
 ## Running it
 
 Build the GDS and the LVS netlists, then run the configuration from the project's root:
@@ -107,11 +113,10 @@ make netlist layout
 signoff run signoff/quadrature_divider.toml
 ```
 
-`make layout` writes build/gds/quadrature_divider.gds, and build/drawn/iqdiv.spice and build/drawn/div2.spice, which are the blocks' netlists without their estimated wire loads. You get the extracted netlist, build/extracted/quadrature_divider.spice, in a few seconds with `signoff extract signoff/quadrature_divider.toml`. To print the wiring of some nets, run `PYTHONPATH=python python3 -m aegquadclock.wiring build/extracted/quadrature_divider.spice ip in qp qn`. `$PYTHON_EXE doc/plots/layout.py` draws the picture above from the GDS.
+`make layout` writes build/gds/quadrature_divider.gds, and build/drawn/iqdiv.spice and build/drawn/div2.spice, which are the blocks' netlists without their estimated wire loads. `make extracted` writes Magic's extracted netlist, build/extracted/quadrature_divider.spice (`signoff extract signoff/quadrature_divider.toml`, a few seconds), and the netlist that the benches simulate, build/extracted/quadrature_divider_reduced.spice, in which each coupling under 0.1 fF is the same capacitance from both its nets to ground (`python/aegquadclock/extraction.py`, `doc/failures/extraction_solver_cost.md`). The drawn divider's own configuration judges Magic's netlist as it is. To print the wiring of some nets, run `PYTHONPATH=python python3 -m aegquadclock.wiring build/extracted/quadrature_divider.spice ip in qp qn`. `$PYTHON_EXE doc/plots/layout.py` draws the picture above from the GDS.
 
 ## Open points
 
-- The models configuration still simulates the schematics of iqdiv, div2 and the dummy. The drawn cell does not yet replace them there or in pll_core.
-- The specification's I/Q rows over mismatch samples have not been run on the extracted cell. The rows above are at nominal matching.
+- The quadrature monitor is not yet in pll_core, so the cell's I and Q carry its load only in the monitor bench (`doc/monitor.md`).
 - The extraction gives capacitance only, so wire resistance is not in the figures.
 - Current density is not checked by any tool. The table above is the design's own sizing.

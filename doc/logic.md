@@ -1,6 +1,6 @@
 # Logic
 
-pll_logic runs on ref_clk and turns the detector's decisions and div8's state bits into the oscillator's coarse and fine codes. A sequencer starts the oscillator, finds the band, measures the fine bank's gain and presets the fine code, then hands the codes to the PI filter, which pulls in, acquires and tracks. A lock detector raises locked and sends the loop back to acquisition or band search when lock is lost. Every setting and result is in a 16-register bus that is written and read at ref_clk. The top module is rtl/pll_logic.sv, and each part is a file of its own in rtl/.
+pll_logic runs on ref_clk and turns the detector's decisions and div8's state bits into the oscillator's coarse and fine codes. A sequencer starts the oscillator, finds the band, measures the fine bank's gain and presets the fine code, then hands the codes to the PI filter, which pulls in, acquires and tracks. A lock detector raises locked and sends the loop back to acquisition or band search when lock is lost. On a register write, a successive-approximation search steps the quadrature monitor's threshold tap to read Q's skew. Every setting and result is in a 16-register bus that is written and read at ref_clk. The top module is rtl/pll_logic.sv, and each part is a file of its own in rtl/.
 
 | File | Part |
 |---|---|
@@ -13,6 +13,7 @@ pll_logic runs on ref_clk and turns the detector's decisions and div8's state bi
 | loop_filter.sv | PI filter, first-order delta-sigma modulator and clamp |
 | run_length.sv, decision_window.sv, lock_detector.sv | runs, balance and counts for lock |
 | register_block.sv | registers and the combinational read port |
+| monitor_search.sv | the quadrature monitor's enable and tap, and its six-step search |
 | loop_cosim.sv | pll_logic in manual mode for the d_cosim loop bench (not synthesised) |
 
 ## Counter
@@ -97,28 +98,44 @@ The lock detector runs in ACQUIRE, LOCK_DETECT, TRACK and MANUAL. Its 256-cycle 
 
 A relock after a run loss goes through the pull-in stages again because the acquisition gear alone circles around lock for hundreds of microseconds from a phase error of nanoseconds (doc/failures/logic_relock_after_run_loss.md). Only TRACK asserts locked (and MANUAL once the rule is met), so any band change deasserts it. Every loss from TRACK adds one to the losses register.
 
+## Quadrature monitor
+
+The monitor compares the low-passed XOR of I and Q with a threshold from a 64-tap resistor string, and its clocked comparator returns mon_decision, which the logic samples through two flip-flops. The search runs when you write the monitor register with bit 15 set.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| mon_en | out | powers the monitor, high only during a search |
+| mon_tap[5:0] | out | threshold tap, (tap - 32) x 0.5 degrees of Q's skew |
+| mon_decision | in | comparator output, 1 when the skew is at or above the tap's threshold |
+
+A search raises mon_en, sets the code to 0 and then tries bits 5 down to 0 in turn. For each bit, mon_tap is the code with that bit added, the logic waits the settling time plus 3 cycles, and the bit is kept when the synchronised decision is 1. The 3 cycles cover the comparator's own edge and the two flip-flops, so the comparator has seen the new tap for settle + 1 cycles when its decision is used. After bit 0 the code is stored, done is set, mon_en falls and mon_tap is left at the code. A search takes 6 x (settle + 4) cycles, 408 cycles (3.3 us) at the reset value. A write with bit 15 set during a search starts it again, and reset stops it with mon_en low, the tap at 32, the code at 0 and done clear.
+
+The code reads the skew as (code - 32) x 0.5 degrees, rounded down by the comparator, from -16 degrees (code 0) to +15.5 degrees (code 63). The settling time resets to 64 cycles (512 ns). The low-pass sits near 5 MHz (32 ns), and the first step must also settle from the powered-down state, which is up to 90 degrees away. 64 cycles settles a pole as low as 2.5 MHz to within a tenth of a tap, which the logic bench's slow-pole case checks.
+
+The count register is also the frequency monitor. The counter's 512-cycle gates run back to back whatever the sequencer does, so the oscillator frequency is count x f_ref / 128 (4096 at 4.0 GHz and 125 MHz), within 1 count (0.98 MHz at 125 MHz).
+
 ## Registers
 
 Writes take effect at the ref_clk edge with reg_we high. Because reset is released on the second ref_clk edge after rst_n rises, writes at those two edges are ignored. The read port is combinational on reg_addr.
 
 | Addr | Name | Access | Reset | Contents and scaling |
 |---|---|---|---|---|
-| 0 | control | RW | 0x0001 | [0] run, [1] manual, [2] restart (reads 0), [3] monitor_enable |
+| 0 | control | RW | 0x0001 | [0] run, [1] manual, [2] restart (reads 0) |
 | 1 | status | RO | | [0] locked, [1] cal_fail, [2] fine_end, [3] osc_fail, [7:4] state, [9:8] gear |
 | 2 | coarse | RW | | read: coarse code. Write in manual: loads coarse and keeps the integral |
 | 3 | fine | RW | | read: fine code. Write in manual: loads the integral from [10:0] and the fraction register, clears the modulator |
 | 4 | fraction | RW | 0 | fractional part of a manual integral, 16 bits |
-| 5 | kp | RW | 19668 | tracking Kp in fine LSB, 16 fractional bits. Written by calibration outside manual |
-| 6 | ki | RW | 165 | tracking Ki, same format |
+| 5 | kp | RW | 23602 | tracking Kp in fine LSB, 16 fractional bits. Written by calibration outside manual |
+| 6 | ki | RW | 198 | tracking Ki, same format |
 | 7 | count | RO | 0 | last 512-cycle count of the frequency monitor, target 4096 |
 | 8 | kf | RO | 0 | N512 - N1536, two's complement |
-| 9 | kp_kf | RW | 35648 | Kp x Kf x 2^33, so 4.15e-6 is 35648 (resolution 3e-5) |
-| 10 | ki_kf | RW | 38373 | Ki x Kf x 2^40, so 3.49e-8 is 38373 (resolution 3e-5) |
+| 9 | kp_kf | RW | 42778 | Kp x Kf x 2^33, so 4.98e-6 is 42778 (resolution 3e-5) |
+| 10 | ki_kf | RW | 46048 | Ki x Kf x 2^40, so 4.188e-8 is 46048 (resolution 3e-5) |
 | 11 | gear | RW | 0x2816 | acquisition factors, [7:0] Kp and [15:8] Ki, unsigned with 3 fractional bits |
-| 12 | monitor | RW | 32 | [5:0] tap, [8] comparator result through two flip-flops (RO) |
+| 12 | monitor | RW | 0x0040 | [7:0] settling time in reference cycles. Write [15] = 1 to start a search. Read [15] busy (mon_en), [14] done |
 | 13 | lock_cycles | RO | 0 | reference cycles from reset release to the first lock, saturating at 65535 |
 | 14 | losses | RO | 0 | loss-of-lock events, saturating at 65535 |
-| 15 | reserved | RO | 0 | |
+| 15 | monitor_code | RO | 0x2000 | [5:0] code of the last search, [13:8] mon_tap, [15] comparator decision through two flip-flops |
 
 The calibrated ki of about 165 is quantised to 0.3 %, which is the resolution the ki register gives. kp is quantised far more finely.
 
@@ -154,8 +171,20 @@ The start is over its share by 0.9 us because it counts at both ends of the rang
 | tests/test_logic_gains.py | steps of every pull-in stage and the acquisition gear in a cold start against the table above, each changing at the same edge as its stage |
 | tests/test_logic_sequence.py | band-search trial order and kept band at five targets, cold start to lock with kf, kp, ki and the count checked, an oscillator that never starts, one 5 us late, one whose top sits on the target, targets out of reach, a band forced 6 steps off after lock, a reset during calibration, restart, run cleared, a written kp_kf |
 | tests/test_logic_reset.py | tests/cases/pll_logic_reset_tb.sv prints unknown_outputs = 0 |
-| tests/test_logic_registers.py | reset values, read-back of every writable address, read-only addresses ignoring writes, the manual fine write and the control pins |
+| tests/test_logic_registers.py | reset values, read-back of every writable address, read-only addresses ignoring writes, the manual fine write, the control pins, and a monitor search with the comparator held at 1 ending at code 63 |
 | tests/test_loop_filter.py | the filter against a fixed-point reference and against the model's run_filter for the tracking gear, the wrapper's hand-over at hold 1, 2 and 4 in Icarus, and at hold 4 inside ngspice's d_cosim (tests/cases/loop_cosim_d_cosim.cir) |
+
+The logic bench (benches/logic.py) runs the cases of tests/cocotb/logic_cases.py around the model's plant. Its monitor cases replace the plant with a comparator model, a 5 MHz single pole that rests at -90 degrees while mon_en is low and a threshold of (tap - 32) x 0.5 degrees on each tap, and expect floor(2 x skew) + 32, clamped to 0 and 63.
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| monitor_negative_skew, monitor_positive_skew | -0.2, -3.1, -7.9 and +0.1, +3.7, +8.05 degrees | codes 31, 25, 16 and 32, 39, 48, mon_en low and done set after at most 408 cycles |
+| monitor_range_ends | -16.0, -15.8, +15.6, -20 and +20 degrees | 0, 0, 63, 0, 63 |
+| monitor_slow_pole | -7.45 and +7.55 degrees with a 2.5 MHz pole | 17 and 47 at the reset settling time |
+| monitor_reset_in_search | reset halfway through a search at +6.3 degrees, then a search at -6.3 | no unknown output, mon_en low and tap 32 in reset, 19 afterwards |
+| frequency_monitor_3.9GHz, frequency_monitor_4.1GHz | div8's states from a fixed 3.9 GHz at 125 MHz and 4.1 GHz at 121.9 MHz | count within 1 of 3993.6 and 4305.2 |
+
+In scratch copies of rtl/, a search that kept a bit on a decision of 0 failed all five monitor cases, and one that ignored the settling time failed them too.
 
 `make logic` builds both simulations and synthesises pll_logic with yosys. The target fails on any latch cell, on any strongly connected set of cells (a combinational loop) and on any problem that `check -assert` reports. The reset test counted 24 unknown bits with the monitor tap's reset removed, the latch check failed on a planted latch and the loop check on a planted loop, each in a scratch copy.
 

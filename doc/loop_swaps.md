@@ -1,6 +1,6 @@
 # Closing the loop, block by block
 
-The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.98e-6, Ki x Kf = 4.188e-8; the figures below were taken at the earlier 4.15e-6 and 3.49e-8).
+The loop was first closed on behavioural blocks, and the transistor blocks were then brought in. The loop bench (`benches/loop.py`) now judges the whole transistor loop with the specification's two-run form at every corner. A settling run on a fitted behavioural oscillator shows that the loop reaches and holds lock, and two closed transistor runs from the same start in lock show that every block together corrects a reference step in the right direction and by the amount the model predicts. At slow a third transistor run from the same start, with no reference step, can be added for the deterministic jitter of I. All gains are the tracking gear's, set from the fine gain that the bench measures (Kp x Kf = 4.98e-6, Ki x Kf = 4.188e-8; the figures below were taken at the earlier 4.15e-6 and 3.49e-8).
 
 You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt` (`make loop` does this at tt). The bench prints its progress, the CPU time and time points of every ngspice run and the wall time of the corner on stderr, and its figures on stdout.
 
@@ -14,12 +14,13 @@ You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt`
 
 ## How the bench runs a corner
 
-1. The oscillator with its loads is swept at 5 ps steps for 20 ns at fine 1024. Bands 0 and 31 must straddle 4.0 GHz. Each following round runs the two bands around the place where a line in 1/f² through the bracket's ends puts 4.0 GHz, until the bracket's ends are neighbours, and the nearer end is the band. This picks the band that bisection would, in three rounds at tt. A quadratic through fine 512, 1024 and 1536 then gives the fine curve.
-2. The detector's flip point is found by bisection twice, beside step 1 and the anchor run. For the settling run it is taken with ideal complementary fb and fbb at that run's 50 ps step. For the transistor runs it is taken on refbuf and bbpd behind the real div8 at 5 ps steps, because div8's fbb leads its fb by about 32 ps. The reference edge is placed at div8's first fb edge, which from div8's initial state already lies exactly one fb period before the next. Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
+1. The oscillator with its loads is swept at the bench's time step (5 ps) for 20 ns at fine 1024. Bands 0 and 31 must straddle 4.0 GHz. Each following round runs the two bands around the place where a line in 1/f² through the bracket's ends puts 4.0 GHz, until the bracket's ends are neighbours, and the nearer end is the band. This picks the band that bisection would, in three rounds at tt. A quadratic through fine 512, 1024 and 1536 then gives the fine curve.
+2. The detector's flip point is found by bisection twice, beside step 1 and the anchor run. For the settling run it is taken with ideal complementary fb and fbb at that run's 50 ps step. For the transistor runs it is taken on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. The reference edge is placed at div8's first fb edge, which from div8's initial state already lies exactly one fb period before the next. Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
 3. The whole loop runs with static codes up to the last preset edge (the anchor run). Its frequency rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
 4. The settling run starts 20 ps from the flip point and runs 800 reference cycles. It is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs.
 5. The two transistor runs start from the settling run's integral, with the preset held for 4 reference edges, then run closed for 4 cycles. At edge 8 one takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. They run side by side as two ngspice processes with one thread each, and every node is saved.
 6. The model runs the same start twice, with the same two steps at the same cycle.
+7. At slow, when the environment variable LOOP_JITTER is 1, a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same 4 edges and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
 
 ### Lock rule
 
@@ -47,6 +48,18 @@ The two runs must hold the same codes (the inputs of pll_core, saved in the raw 
 
 model_error_pct is the RMS difference between the transistors' and the model's response over the 12 cycles from the step, as a percentage of the transistors' RMS. power_mw is the mean power from vcc and vdd over the 4 locked cycles before the step. The logic runs in d_cosim and is not in it. ip_rating_margin_v is the least margin of any device under xpll below its rating, in both runs from the last preset edge on.
 
+### Time step
+
+Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step, 5 ps unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep. `make loop-halving` runs the bench at slow at 5 ps and 2.5 ps side by side (HALVING_STEPS sets the steps), on the header and netlists of an earlier `signoff sim` loop run at slow, and compares dj_pp_ps, model_error_pct and transistor_response_ps between the two. Every figure must move less than 10 % of its value at the finer step.
+
+### Deterministic jitter
+
+dj_pp_ps is the peak-to-peak time-interval error of I in lock, from the jitter run at slow with the drawn divider's extraction. The run is judged by the lock rule over its last 64 decided cycles, and every fb period there must hold 32 tank cycles. I is timed at the rising crossings of clk_ip - clk_in, starting at the first reference edge of those 64 cycles. The 1024 crossings are compared with an ideal grid at their own mean period (first to last crossing), placed so that the errors average to zero, and dj_pp_ps is the peak to peak of the errors. Only rising crossings are timed, because the falling ones add I's duty-cycle error, which the iq bench reports on its own. A jitter run that misses lock prints no dj_pp_ps, so the row reads as not measured.
+
+The figure holds every deterministic source that the transistors carry: the loop's bang-bang limit cycle, the switching of the fine code by the delta-sigma dither and the banks' settling after each switch, and the reference's coupling through the detector and the supplies into the oscillator and the dividers. It is not random jitter. ngspice's devices are silent in transient, so no device noise is in the run, and the random jitter of I is the blocks bench's estimate (the datasheet's Jitter section).
+
+The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It is also made only when LOOP_JITTER is 1, which `make loop-halving` sets and CI does not. With the drawn divider's extraction it costs far more CPU than the pair (see Time-step halving below), and beside the pair it would hold the loop bench at slow past its 90-minute time-out in CI. Its CPU and wall time are printed as dj_cpu_s and dj_wall_s.
+
 ## Results
 
 Figures are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on the schematics with estimated wire loads.
@@ -64,6 +77,25 @@ Figures are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on
 | ip_rating_margin_v | -0.152 V (xpll.xc2c.xq3, Vce 1.552 V) | -0.112 V (xpll.xc2c.xq3, Vce 1.512 V) | -0.223 V (xpll.xc2c.xq3, Vce 1.623 V) | both transistor runs |
 
 The same bench on a copy of the project with `tests/faults/reversed_sign.patch` applied gave locked = 0 at tt. Both runs held the same codes until the step, and then the run stepped later took the lower fine codes. The response after 12 cycles was -0.206 ps against 0.278 ps in the model (model_error_pct 236 %), so the sign test failed and lock_tt with it.
+
+## Results on the extracted divider
+
+Since commit c771ae3 the bench simulates the drawn quadrature divider's extraction in place of the iqdiv, div2 and dummy schematics. The figures below are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` at tt on commit c771ae3 and at fast on commit 876936d (2026-12-21). The bench has not yet run at slow on the extraction.
+
+| Figure | tt | fast | Run |
+|---|---|---|---|
+| locked | 1 | 1 | settling run and both transistor runs |
+| Detector flip point behind div8, 5 ps steps | 47.4 ps | 33.5 ps | detector bisection |
+| lock_coarse, lock_fine, fine_gain_khz | 15, 1057.5, 55.13 | 24, 1051.0, 58.95 | settling run |
+| Settling: cycles to settle, longest run, worst phase, period error | 427, 6, 0.78 ps, 0.06 ppm | 232, 6, 1.49 ps, 0.02 ppm | settling run |
+| Start phase of the transistor runs | -0.98 ps | -1.43 ps | transistor runs |
+| Response after 12 cycles, transistors and model | 0.298 ps, 0.331 ps | 0.153 ps, 0.354 ps | transistor runs, model |
+| model_error_pct | 15.5 % | 266 % | transistor runs against the model |
+| power_mw (logic not included) | 40.72 mW | 52.24 mW | transistor runs |
+| ip_rating_margin_v | -0.099 V (xpll.xbbpd.x1.xp1, 1.419 V) | -0.182 V (xpll.xbbpd.x2.xp1, 1.502 V) | both transistor runs |
+| CPU of the two transistor runs, wall time of the corner | 2743 s, 2937 s | 3601 s, 3437 s | |
+
+At fast the difference of the two runs moved by -0.031 and -0.050 ps in the first two cycles after the step, before the codes parted after six cycles, and it ended at less than half the model's response. The cause is not found (`doc/failures/loop_model_agreement_fast.md`). The lock codes moved from fine 1075 to 1057.5 at tt and from 1078 to 1051 at fast against the schematic runs, because the drawn wiring adds capacitance to the tank.
 
 ## Cost
 
@@ -106,6 +138,28 @@ These were tried and left out:
 | ip_rating_margin_v | -0.0994109 | -0.0994109 |
 
 The transistor decks were the same in both runs, because the changes in the flip point, the kickback and ref_clk's delay cancel where the reference is placed. The start phases are taken from the flip point, so they moved by its 0.018 ps, and the model's response, which starts from that phase, moved in its sixth digit. Every other figure, the 16 block currents among them, printed the same digits in both runs.
+
+## Time-step halving at slow
+
+The bench was run at slow at 5 ps and at 2.5 ps, side by side, each with `signoff sim signoff/aegquadclock.toml loop --corner slow` and LOOP_STEP set, on 2026-12-21, in two copies of the tree at the commit that added the jitter run, with each copy's loop time-out raised to 400 minutes. Both share three core slots, and the 5 ps run went first. The schematics carry the drawn divider's extraction.
+
+| Figure | 5 ps | 2.5 ps |
+|---|---|---|
+| Lock band and fine code from the sweep and anchor | 8, 819.341 | 8, 897.569 |
+| Integral at the settling run's end | 819.325 | 897.559 |
+| Detector flip point behind div8, kickback | 71.63 ps, -3.22 ps | 71.62 ps, -3.23 ps |
+| Settling run: step, cycles to settle, longest run, worst phase, period error | -20.10 ps, 491, 5, 0.73 ps, -0.061 ppm | -20.12 ps, 490, 5, 0.74 ps, 0.011 ppm |
+| locked | 1 | 1 |
+| transistor_response_ps (model_response_ps) | 0.398 ps (0.352 ps) | 0.397 ps (0.352 ps) |
+| model_error_pct | 11.25 % | 18.4 % |
+| dj_pp_ps | not given, the jitter run missed lock | not given, the jitter run missed lock |
+| Jitter run: CPU, wall time, time points | 4515 s, 4681 s, 112966 | 8565 s, 9193 s, 224943 |
+| Each pair run: CPU | 1373 s and 1383 s | 2388 s and 2526 s |
+| Whole corner, wall time | 6499 s, with waits for the shared slots | 12471 s, with waits for the shared slots |
+
+At 2.5 ps the tank reads faster than at 5 ps at the same code, so lock needs 78 fine codes more (9.8e-4 of the frequency, against 9.9e-4 from (2 pi / N)^2 / 12 at 50 and 100 steps a cycle), and with codes and flip point taken at its own step its settling run locks in the same 490 cycles. Halving the step moved the response by 0.3 %, but model_error_pct by 63 % of its value at 2.5 ps (11.25 % against 18.4 %), so the 5 ps step is not shown to serve for that figure. model_error_pct is the RMS of the per-cycle differences over the first cycles after the step, where both responses are a few tens of femtoseconds, so a small change there moves it far. No dj_pp_ps exists at either step.
+
+The jitter run at 5 ps missed the lock rule over its 64 cycles, because the tank drifts at a fixed code by about -0.37 ppm a cycle through the whole run (`doc/failures/loop_jitter_run_drift.md`). Its TIE of I over those cycles was 1.43 ps peak to peak, but a run out of lock gives no dj_pp_ps. At 2.5 ps the jitter run missed lock in the same way (8.1 ppm, a run of 64 equal decisions, fine codes 897 and 898) with 1.52 ps of TIE.
 
 ## Runs at tt
 

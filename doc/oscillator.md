@@ -58,6 +58,8 @@ The bench runs its decks side by side, each as its own single-threaded ngspice p
 
 Every operating point starts with gmin stepping (`noopiter`). Plain Newton did not converge even in 2000 iterations (tt, 125 C), and it meets the HBT temperature NaN of doc/failures/hbt_temperature_nan.md on the way, so its 100 iterations were lost before every run. Even so, an operating point costs about 400 Newton iterations and 2.5 s, which is a fifth of a 2 ns edge run. A `.nodeset` does not help. Seeding every nameable node raised the operating point at tt and 125 C from 2.8 to 13.2 s, and seeding the 69 thermal nodes alone raised it to 4.4 s. A gmin factor of 100 or 1000 changed it by less than the scatter of the timing.
 
+The bench prints every band's frequency at fine 0 and 2047, and band 0's frequency at each fine code of its carry runs, in one line that `doc/plots/plots.py` reads to draw the tuning curves (`make plots`).
+
 The bench prints each deck's wall and CPU time as it ends, and the totals of both stages. The runs below were made with `signoff sim signoff/aegquadclock.toml tuning --corner tt --at temp=125` (and `temp=-40`) on 2026-12-20, on a machine shared with other work (load average 7 to 10 on 8 cores). The "before" runs ran every deck one after another in one process.
 
 | tt | Wall before | Wall after | ngspice CPU before | ngspice CPU after |

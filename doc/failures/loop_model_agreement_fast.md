@@ -8,9 +8,12 @@ At the fast corner the transistor loop answers the 20 ps reference step by more 
 | 1 | first fine banks, kit NOR latch in bbpd | | | 11.5 % |
 | 2 | present fine banks with split inner nodes, kit NOR latch | 0.417 ps | 0.353 ps | 20.8 % |
 | 3 | present banks, bbpd latch without a series stack (not kept) | 0.558 ps | 0.353 ps | 40.5 % |
+| 4 | run 2 with the drawn divider's extraction in place of the iqdiv, div2 and dummy schematics (commit 876936d, 2026-12-21) | 0.153 ps | 0.354 ps | 266 % |
+| 5 | run 4 with the extraction's couplings under 0.1 fF grounded and its fingers merged (clean-clone CI of f6847f1, 2026-12-21) | 0.024 ps | 0.354 ps | 449 %, and the sign test failed, so lock_corners read 0 |
+| 6 | run 5 at 2.5 ps in place of 5 ps (`LOOP_STEP=2.5e-12 signoff sim` at fast on f6847f1, 2026-12-21) | 0.391 ps | 0.354 ps | 16.2 %, met |
 
 ## Cause
-Not found. In run 3 the tank's response already moved by 0.013 to 0.060 ps in the three cycles after the step and before the codes could act, so a path other than the loop's codes moves the tank at fast. The same runs at tt agree within 11.5 to 11.6 %, and at slow within 17.1 %.
+The time step. In run 5 the tank's half difference moved by about -9 fs at each of fb's edges from the step on, before the codes parted six cycles later: -0.018 and -0.037 ps in the first two cycles, so the sign test (the last response above three times the largest quiet one) failed. None of the nodes that could carry the step to the tank moved: the code lines were equal in both runs until the codes parted, and the averages of the bias, fine-bank and code-buffer nodes differed by at most 10 uV. The runs did differ in their time points: after the step the plus run took 47 more than the minus run at fast (32385 against 32338), 12 more at tt and 3 more at slow, in the order of the quiet responses at the three corners (-0.037, -0.005 and +0.002 ps in the raw difference). Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle (design review G3), so two runs that step differently also run at slightly different frequencies, and at 5 ps the difference is of the order of the loop's own proportional step at fast. At 2.5 ps (run 6) the two runs took 64247 and 64253 points, the quiet responses were -0.002 ps, and the response rose in the bang-bang staircase that the model predicts, one cycle ahead of it.
 
 ## Fix
-Not done. The row stays pending with its best figure, 20.8 % (run 2, the present design). It is not shown out of reach: the next step is to find the path that moves the tank before the codes act, with a run whose reference step is given to the detector alone.
+The loop bench runs at 2.5 ps at fast, in every run of the corner's chain (sweep, anchor, flip point and the pair), since codes found at one step walk off lock at another. tt and slow stay at 5 ps, where the time points of the pair differ by 12 and 3. The fast corner's loop bench then takes about twice the CPU. model_agreement is met at every corner on the present design: 18.3 % at tt, 6.8 % at slow and 16.2 % at fast in the clean-clone CI of c73c3fa, where the fast corner ran at 2.5 ps (12.8 % and 13.5 % at tt and slow in the CI of f6847f1, and 16.2 % at fast in run 6). At fast the transistor response runs one cycle ahead of the model's, which is most of the 16.2 %, and the cause of that one-cycle advance is not known.

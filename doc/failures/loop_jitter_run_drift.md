@@ -1,0 +1,41 @@
+# Jitter run out of lock from the oscillator's drift
+
+## Attempt 1: 66 closed cycles from the pair's start, 5 ps steps
+
+The loop bench's jitter run was run at slow beside the pair, from the same start in lock (coarse 8, integral 819.325 from the settling run, start phase -0.10 ps from the flip point behind div8). It ran 4 preset edges and 66 closed cycles with no reference step, on the schematics with the drawn divider's extraction.
+
+Run: `signoff sim signoff/aegquadclock.toml loop --corner slow` with LOOP_STEP=5e-12, on 2026-12-21, in a copy of the tree at the commit that added the jitter run (before LOOP_JITTER existed, so the run was made at slow without it), with the copy's loop time-out raised to 400 minutes.
+
+| Figure | Value |
+|---|---|
+| dj_locked | 0 |
+| Period error over the last 64 cycles | 2.97 ppm (limit 2) |
+| Longest run of equal decisions | 64 (limit 16) |
+| Worst phase error from the flip point | 1.10 ps (limit 3) |
+| Fine codes in the window | 818 and 819 |
+| TIE of I over the 1024 crossings, peak to peak | 1.43 ps, not given as dj_pp_ps because the run is out of lock |
+| CPU, wall time, time points | 4515 s, 4681 s, 112966 |
+
+The detector read late in every one of the 66 closed cycles. The phase went from -0.1 ps to -0.9 ps by cycle 21 and then rose steadily to +1.1 ps at the end. The pair's minus run also read late, at +19.7 ps after its step, and the plus run turned early only after its own step, so the detector itself works.
+
+The cause is the tank, which falls in frequency at a fixed code. Measured from the tank crossings in each reference cycle at code 819, it went from +7 ppm at the end of the hold to -17 ppm at cycle 66, about -0.37 ppm a cycle and still falling at the same rate. A code of 818 lifts it by 12.5 ppm, so the loop's occasional 818 only slows the fall, and the tracking gear's integral does not catch a ramp of that rate within 66 cycles. The drift is the oscillator's own. The oscillator with its loads alone (the bench's sweep deck at band 8 and fine 819, run to 300 ns at 5 ps, outside the bench, 2026-12-21) falls from 4.000011 GHz at 56 ns to 3.999959 GHz at 280 ns, about -0.46 ppm a reference cycle, at the same steady rate. The self-heating nodes (`.t`) of its npn13G2 devices, which move most in the pair's first cycles, are flat from about 70 ns on in that run, so they do not cause it. In the pair's raw files (every node saved), the fine bank's gate bias (xdco.fxh and fxl) rises by 1.35 mV between the fifth and the eighth reference cycle. That node settling through its bias resistors after the start from the operating point is the likely cause, but no run has confirmed it yet.
+
+The pair is not held back by this drift, because both runs carry it and their difference is the response. The jitter run needs the oscillator at its steady state before its 64 cycles start. The next attempt is to find the drifting node and its settling time from a longer oscillator run, then start the transistor runs with it set from that run (.ic), or run the jitter run long enough for the drift to end before its window, judged by the same lock rule.
+
+## Attempt 2: the same run at 2.5 ps
+
+The halving study's jitter run at 2.5 ps (`loop_swaps.md`, Time-step halving at slow) missed the lock rule in the same way: 8.1 ppm, a run of 64 equal decisions, fine codes 897 and 898, TIE of I 1.52 ps peak to peak out of lock.
+
+## The drifting node
+
+The oscillator with its loads alone (the bench's sweep deck at band 8 and fine 819, slow, 400 ns at 5 ps, every node saved, run outside the bench on 2026-12-21 with the header and netlists of the clean-clone CI of f6847f1) fell from +19 ppm at 20 ns to +0.5 ppm at 372 ns, against its own frequency at the end. Over that run only two groups of nodes moved by more than 0.2 mV between 100 and 400 ns: the fine bank's inner nodes on the positive side (fxh and fxl, from 0.761 to 0.773 V) and on the negative side (fyh and fyl, from 0.847 to 0.836 V), both toward fvb (0.805 V), with a time constant of about 845 ns. That is the bank's own settling through its 20 kOhm bias resistors, the same time constant that the blocks bench fits to the fine tail (fine_tail_tau_ns, 1.19 us at tt).
+
+The start puts them there. Every loop deck starts the tank from `.ic` at vcc + 0.05 V and vcc - 0.05 V, and the operating point leaves the inner nodes at fvb. When the tank is released its two sides return to vcc within a nanosecond, and the large coupling capacitors carry that step onto the inner nodes: in the pair's raw file at slow (the clean-clone CI of f6847f1) fxh fell from 0.806 to 0.753 V and fyh rose from 0.806 to 0.855 V within the first nanosecond. So the tank starts about 50 mV off on both inner nodes of the bank, and it takes microseconds to settle, far longer than any run.
+
+The pair's response is not affected, because both runs carry the same start. The lock codes are: the sweep and anchor runs measure the tank while it drifts, so at slow they read it about 19 ppm above its frequency at 372 ns, which was still falling.
+
+## Attempt 3, not finished
+
+A copy of the jitter run's deck at slow was made from the pair of the clean-clone CI of commit c73c3fa, with one change: the `.ic` line also set the fine bank's inner nodes to where the tank's release should leave them at fvb, fxh and fxl at 0.858 V and fyh and fyl at 0.756 V (fvb 0.805 V, less the kicks of -53.0 and +48.7 mV seen in that CI's pair). It was started outside the bench on 2026-12-21 at the lowest priority beside the CI run, and stopped after 12 minutes of CPU, about a quarter of the run, to give the cores back to the CI run. It gave no figure, so it is not counted as an attempt.
+
+The bench's own fix is to start its decks so that the inner nodes begin at their steady level, either with these nodes in the `.ic` line at every corner or with the tank started from a charge kick at vcc on both sides instead of a 50 mV offset. Both move the sweep's and the anchor's frequencies, so every loop figure would be taken again.

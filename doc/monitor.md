@@ -1,0 +1,80 @@
+# Quadrature monitor
+
+The monitor reads the skew of Q against I at iqdiv's outputs as a 6-bit code, so that a part can check its own quadrature. Two CML XOR cells (mon_xor) take I and Q with their inputs swapped, so I and Q each drive one upper pair and one follower, and their currents are summed in a 750 ohm rppd load (xp). The share of the 0.8 mA that flows into xp is (90 + s) / 180 for a skew s of Q late against I, so xp falls by about 3.6 mV for each degree. An emitter follower and an rppd divider with a cap_cmim (mon_filter) shift xp down to about 0.8 V and filter it with a pole at 5 MHz.
+
+The threshold is a 64-tap rppd string (mon_string) between two replicas of the filtered load: one with no current (f = 0) and one carrying both XOR tails' current (f = 1). Each replica has the same load, follower and filter as the signal, so the string's ends follow the XOR's own levels over process, supply and temperature. Tap k stands for f = (148 + k) / 360, so tap 32 is 90 degrees and a code reads (code - 32) x 0.5 degrees of skew, from -16 to +15.5 degrees. A binary tree of transmission gates (mon_select) picks the tap, and a sense amplifier clocked by ref_clk (mon_comparator) compares it with the filtered XOR level.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ip, in, qp, qn | input | iqdiv's outputs, beside the outbufs |
+| ref_clk | input | comparator clock, gated by mon_en inside the monitor |
+| mon_en | input | 1 enables the monitor, 0 is mission mode (vdd level) |
+| mon_tap0 to mon_tap5 | input | tap code from the logic (vdd level) |
+| mon_decision | output | 1 when the skew of Q late against I is above the selected tap's |
+| vbn | input | tail bias, switched to the monitor's own tails while enabled |
+| vcc, vdd, gnd | supply | 2.5 V for the XOR, replicas and followers, 1.2 V for the selector and comparator |
+
+## Use by the logic
+
+The logic finds the code by successive approximation. It starts from code 0 and, for each bit from 5 down to 0, sets the bit, waits, samples mon_decision and keeps the bit when the decision is 1. The code left at the end is the largest tap whose skew lies below the measured skew, so it reads the skew to within 0.5 degree below. The tap line carries 1.6 pF, as the filter node does, so that the comparator's kickback is common mode. Through the string and the selector it settles with a time constant estimated at 60 to 100 ns, which was not simulated, so a wait of 64 reference cycles for each bit is suggested. The filter itself needs about 200 ns after mon_en rises.
+
+With mon_en at 0, vbm is switched off from vbn and grounded and the thick-oxide switch above every tail is off, so no tail carries current. The three follower dividers still draw about 20 uA each from vcc. The loads on I and on Q are the same in both states, because each clock drives one upper pair and one follower.
+
+## Testbench
+
+The monitor bench (`benches/monitor.py`) drives the drawn quadrature divider from a replica of the tank at 4.0 GHz with the corner's swing (the differential peaks of the iq bench's loaded tank: 0.449 V at tt, 0.250 V at slow and 0.951 V at fast). The tank replica was chosen over the dco because it settles in about 1 ns and costs much less, which leaves room for seven skew points and their comparator runs. The divider carries its div2 and c2c, the dummy's c2c, both outbufs with their 0.3 pF pins and 15 fF of wire on each output.
+
+The skew is set with cap_cmim capacitors of equal size on both legs of Q (Q late) or on both legs of I (Q early), with sides of 0, 3.8, 5.6 and 7.6 um at tt and slow and 0, 5.5, 8.2 and 11.0 um at fast, where the tank's larger swing makes the divider's outputs stiffer. A capacitor on one leg of Q alone moved Q by at most 7.0 degrees at tt (16 um side, 384 fF), and by less with a larger one, so it could not reach 8 degrees (doc/failures/monitor_skew_sweep.md). The skew is measured at the differential crossings, as in the iq bench, and is the mean of the rising and the falling edges' errors over the last four cycles of I, because the XOR averages both edges.
+
+Each point has two parts:
+
+1. The XOR run holds mon_enable, mon_front and the signal's mon_filter on the divider for 14 ns at 5 ps steps. The monitor is enabled 0.1 ns after the start, because the operating point of the whole cell does not converge (doc/failures/monitor_operating_point.md). The level of xp is averaged over the last two windows of four cycles of I, which must agree within 0.2 mV.
+2. The search is replayed in Python (`aegquadclock.monitor.search`). Each decision is a 6 ns run of mon_enable and mon_decide with xp held at the settled level, the tap at the logic's levels and one edge of ref_clk through a kit buffer, read at 5.5 ns.
+
+The figure error_deg is the worst |code x 0.5 - 32 x 0.5 - skew| over the sweep. The bench fails when the sweep does not reach 8 degrees either way, when a decision is not a logic level or when the XOR level has not settled. The equivalence of the split with a whole clocked run at one point was not shown, because the whole cell does not reach an operating point.
+
+## Results
+
+Untrimmed, nominal devices, schematic monitor on the extracted divider.
+
+| Corner | Skew swept (deg) | error_deg | CPU (s) | Run |
+|---|---|---|---|---|
+| tt | -9.07 to +9.09 | 1.126 | 883 | `signoff sim signoff/aegquadclock.toml monitor --corner tt`, 2026-12-21 |
+| slow | -15.82 to +15.67 | 3.211 | 900 | `signoff sim signoff/aegquadclock.toml monitor --corner slow`, 2026-12-21 |
+| fast | -9.31 to +9.34 | 1.340 | 901 | `signoff sim signoff/aegquadclock.toml monitor --corner fast`, 2026-12-21 |
+
+The codes against the skews, in degrees:
+
+| Corner | Point 0 | Point 1 | Point 2 | Point 3 | Point 4 | Point 5 | Point 6 |
+|---|---|---|---|---|---|---|---|
+| tt skew | -9.07 | -5.07 | -2.37 | +0.03 | +2.43 | +5.12 | +9.09 |
+| tt code | -10.0 | -6.0 | -3.5 | -1.0 | +1.5 | +4.0 | +8.0 |
+| slow skew | -15.82 | -9.29 | -4.51 | +0.03 | +4.50 | +9.21 | +15.67 |
+| slow code | -16.0 | -12.5 | -7.0 | -2.5 | +2.0 | +7.5 | +14.5 |
+| fast skew | -9.31 | -4.98 | -2.25 | +0.01 | +2.28 | +5.01 | +9.34 |
+| fast code | -9.0 | -4.5 | -2.0 | -0.5 | +1.5 | +4.0 | +8.0 |
+
+The monitor reads low by about 1 degree at tt and by about 2.5 degrees at slow, so the row is met at tt and fast and missed at slow. The same capacitors move Q further at slow, where the tank's swing is 0.25 V, so the sweep there reaches about 16 degrees. Every run takes about 15 minutes of CPU, which is above the 10 minutes aimed at for a corner.
+
+## Loading of I and Q
+
+The quadrature of the divider was measured with the monitor held off and with it enabled, the two runs differing in mon_en alone (`python3 benches/monitor.py --load-check` with the variables of a tt run).
+
+| Monitor | iq_error_deg | Skew (deg) | Duty cycle (%) |
+|---|---|---|---|
+| off | 0.0461 | +0.0325 | 49.991 to 49.999 |
+| enabled | 0.0493 | +0.0327 | 49.990 to 49.999 |
+
+The I/Q rows do not move by more than 0.004 degree and 0.001 % when the monitor is enabled (tt, 2026-12-21). The iq bench itself was not run with the monitor, because the monitor is not yet in the oscillator's loads.
+
+## Design attempts
+
+| Change | Figure | Run |
+|---|---|---|
+| First build, skew from a fixed 181 fF on ip and 0 to 370 fF on qp | skew -5.84 to +1.06 degrees, error_deg 1.657 | `signoff sim signoff/aegquadclock.toml monitor --corner tt`, 2026-12-21 |
+| 1.4 kOhm under the replica's switch to bring its tail's Vce to the XOR tails' | the replica tail saturated (collector at 0.17 V), every decision 1, error_deg 26 | the same, 2026-12-21 |
+| The resistor above the switch instead | xl moved by 0.6 mV, so the Early effect was not the cause of the offset | operating point of mon_decide at tt, 2026-12-21 |
+
+The offset of about -1 degree at tt is 2.5 mV at xp, which matches the XOR's current passing two transistors and so losing twice the base current that the replica's loses (about 0.4 % at tt). The larger offset at slow (125 C) is not explained yet. The upper pair's base-collector junction is forward biased by up to 0.3 V there, and its current into xp would read as the same sign of error, but this was not measured. A replica that passes the same stack, such as a third XOR cell with static inputs, and a smaller drop across the load are the next attempts. Neither was tried.
