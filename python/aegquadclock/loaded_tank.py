@@ -7,6 +7,8 @@ from pathlib import Path
 from .spicerun import BenchError
 
 PIN_LOAD = "cap_cmim w=14.1u l=14.1u m=1"
+# About div8's 11 fF clock input
+DIV8_INPUT = "cap_cmim w=2.65u l=2.65u m=1"
 
 BIAS_FIXTURE = """* tail bias fixture: twenty diode-connected unit tails fed at 2 mA, so the base current of
 * the 170 unit tails on vbn costs a few percent even at hbt_wcs and 125 C
@@ -40,9 +42,11 @@ xcoil outp outn {vcc} coil
 xdivider outp outn ip in qp qn d2p d2n dummy_p dummy_n vbn vcc 0 quadrature_divider
 xbufi ip in clk_ip clk_in vbn vcc 0 outbuf
 xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf
-* dummy converter, so Q's divider sees the load of I's, with about div8's 11 fF on its output
+
+* both converters loaded by div8's clock input alone: the tank's frequency does not see div8's edges,
+* which cost about a third of every run
 xc2cq dummy_p dummy_n dummy_out vbn vcc vdd 0 c2c
-xdummy_load dummy_out 0 cap_cmim w=2.65u l=2.65u m=1
+xdummy_load dummy_out 0 {DIV8_INPUT}
 xc2c d2p d2n fbclk vbn vcc vdd 0 c2c
-xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8
+xfb_load fbclk 0 {DIV8_INPUT}
 {pin_loads()}"""
