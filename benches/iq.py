@@ -12,11 +12,11 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import edges, quadrature, spicerun, tuning  # noqa: E402
-from aegquadclock.loaded_tank import BIAS_FIXTURE, oscillator_and_loads, stdcell_include  # noqa: E402
+from aegquadclock import deckfile, edges, quadrature, spicerun, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
+DECK = "iq_tank"
 COIL = (ROOT / "spice" / "coil.spice").resolve()
 
 # Lock band, fine code and fine gain of the loop bench at each corner, all taken at 5 ps steps
@@ -28,14 +28,17 @@ TARGET_HZ = 4.0e9
 TANK_PEAK = {"tt": 0.449, "slow": 0.250, "fast": 0.951}
 COIL_HENRY = 0.8e-9
 PULSE = 21e-12
+# The pulse charge from the peak alone overshoots the settled peak by 1.8 to 3.0 % in the nominal
+# runs, so each corner's kick is trimmed by that much
+KICK_TRIM = {"tt": 0.976, "slow": 0.971, "fast": 0.982}
 
 # 5 ps gives 100 steps of a 2 GHz cycle. The crossings are interpolated between steps, and at this
 # step that error beats with the tank by about 0.02 degree from edge to edge. Halving the step moved
 # iq_error_deg by 0.021 and 0.003 degree in two samples at tt (doc/iq.md).
 STEP = 5e-12
-# Settling took 0.7 to 2.2 ns over the first 10 samples at each corner, so 11.5 ns leaves two cycles
-# of I to spare beyond the 16 measured.
-STOP = 11.5e-9
+# Settling took 0.5 to 2.0 ns over ten samples at slow, so 10.5 ns leaves a cycle of I to spare
+# beyond the 16 measured.
+STOP = 10.5e-9
 CYCLES = 16
 # A cycle of I counts as settled once the swing of the tank, I and Q in it and in every later cycle
 # lies within 1 % of their swing in the run's last cycle. An edge still settling can only raise the
@@ -46,8 +49,8 @@ RATIO_TOLERANCE = 1e-4
 NICENESS = 10
 MISMATCH_KINDS = ("mos", "hbt", "res", "cap")
 
-CODE_PORTS = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(tuning.FINE_BITS)]
 SAVED = ["v(outp)", "v(outn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
+
 
 def progress(message):
     print(f"iq: {message}", file=sys.stderr, flush=True)
@@ -62,7 +65,7 @@ def settings():
         raise BenchError(f"no lock codes for corner {corner}")
     found["codes"] = LOCK_CODES[corner]
     found["fine_gain"] = FINE_GAIN_HZ[corner]
-    found["kick"] = TANK_PEAK[corner] / ((2 * np.pi * TARGET_HZ) ** 2 * COIL_HENRY * PULSE)
+    found["kick"] = KICK_TRIM[corner] * TANK_PEAK[corner] / ((2 * np.pi * TARGET_HZ) ** 2 * COIL_HENRY * PULSE)
     found["seed"] = os.environ.get("SIGNOFF_SEED", "")
     header = Path(found["SIGNOFF_HEADER"]).read_text()
     found["mismatch"] = sorted(set(re.findall(r"(?im)^\.lib\s+\S+\s+(\w+)_mismatch\b", header)))
@@ -78,34 +81,8 @@ def settings():
 
 def deck(config):
     coarse, fine = config["codes"]
-    code = coarse | fine << 5
-    levels = "\n".join(f"v{port} {port}_in 0 {config['vdd'] if code >> bit & 1 else 0:g}"
-                       for bit, port in enumerate(CODE_PORTS))
-    inputs = " ".join(f"{port}_in" for port in CODE_PORTS)
-    outputs = " ".join(CODE_PORTS)
-    return f"""* quadrature bench at {config['SIGNOFF_CORNER']}, coarse {coarse}, fine {fine}
-.include "{config['SIGNOFF_HEADER']}"
-.include "{config['SIGNOFF_NETLIST']}"
-{stdcell_include(config['SIGNOFF_NETLIST'])}
-.include "{COIL}"
-.options method=trap noopiter
-
-* supplies
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-
-{BIAS_FIXTURE}
-
-* code levels into the kit buffers
-{levels}
-xcodes {inputs} {outputs} vdd 0 codebuf
-
-{oscillator_and_loads(outputs)}
-
-* start-up kick, a 21 ps charge pulse that sets the tank near its settled swing
-ikick outn outp pwl(0 0 1p {config['kick']:.4g} 21p {config['kick']:.4g} 22p 0)
-
-{spicerun.transient_control(STEP, STOP, SAVED, "iq.raw")}"""
+    values = {"coarse": coarse, "fine": fine, "kick": f"{config['kick']:.4g}", "step": STEP, "stop": STOP}
+    return deckfile.fill(DECK, config, values, title=f"coarse {coarse}, fine {fine}")
 
 
 # Measurement
@@ -161,7 +138,9 @@ def main():
     # Run the loaded oscillator
     (config["work"] / "iq.raw").unlink(missing_ok=True)
     done = spicerun.run(config["work"], "iq", deck(config), raws=["iq.raw"])
-    progress(f"ngspice done: {done.cpu:.1f} s CPU, {done.wall:.0f} s wall, {done.points} time points")
+    solver = re.search(r"Using (\S+) as Direct Linear Solver", done.log)
+    progress(f"ngspice done: {done.cpu:.1f} s CPU, {done.wall:.0f} s wall, {done.points} time points, "
+             f"{solver.group(1) if solver else 'unknown'} solver")
     data = waveforms(config, done)
 
     # Measure after settling
@@ -169,7 +148,8 @@ def main():
         start, tank_hz, result = measure(data)
     except ValueError as error:
         raise BenchError(f"measurement failed: {error}") from None
-    progress(f"settled after {start * 1e9:.2f} ns, {result.cycles} cycles of I measured")
+    progress(f"simulated {start * 1e9:.2f} ns before the settled window, then {result.cycles} cycles of I "
+             f"({result.cycles * result.period * 1e9:.2f} ns) measured")
     progress(f"tank {tank_hz / 1e9:.5f} GHz ({(tank_hz - TARGET_HZ) / 1e6:+.2f} MHz), I {1e-9 / result.period:.5f} GHz")
     judge(config, tank_hz, result)
     progress("edge errors rising (deg): " + " ".join(f"{value:+.3f}" for value in result.rising_error_deg))

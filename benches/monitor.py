@@ -8,21 +8,19 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import cores, edges, monitor, quadrature, spicerun  # noqa: E402
-from aegquadclock.loaded_tank import BIAS_FIXTURE, pin_loads, stdcell_include  # noqa: E402
+from aegquadclock import cores, deckfile, edges, monitor, quadrature, spicerun, start_state  # noqa: E402
+from aegquadclock.loaded_tank import stdcell_include  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
 COIL = (ROOT / "spice" / "coil.spice").resolve()
+START_FILES = deckfile.DECKS
 
 # Settled differential peak of the loaded tank at each corner's lock codes (iq bench)
 TANK_PEAK = {"tt": 0.449, "slow": 0.250, "fast": 0.951}
-TANK_HZ = 4.0e9
 
 # Skew capacitors, sides in um (1.5 fF/um^2 nominal). A cap_cmim on one leg of Q delays Q by at most
 # 7.0 degrees at tt (384 fF) and by less beyond, so each point loads both legs of Q (Q late) or both
@@ -36,19 +34,23 @@ def sweep(corner):
     sides = SIDES[corner]
     return ([("i", side) for side in reversed(sides)] + [("q", 0.0)] + [("q", side) for side in sides])
 
+
 STEP = 5e-12
-ENABLE_AT = 0.1e-9
-STOP = 14e-9
+# The monitor starts on, from the start state, but the tank replica's swing builds up from rest with
+# a time constant near 0.7 ns, and at fast the points with the largest skew capacitors still drift
+# by 0.04 mV a ns at 6 ns, as their XOR transistors warm to their own dissipation.
+XOR_STOP = 10e-9
 # Two windows of four cycles of I at the end: the XOR level must agree between them
 WINDOW_CYCLES = 4
 SETTLED_V = 0.2e-3
-
-COMPARE_STEP = 10e-12
-CLOCK_EDGE = 2e-9
-COMPARE_STOP = 6e-9
-SAMPLE_AT = 5.5e-9
+# The start state comes from a run this long with the monitor on and no skew capacitor. Besides the
+# thermal nodes it holds the signal's filter. Holding the divider's clock bias as well stopped the
+# operating point at tt.
+START_RUN = 30e-9
+SLOW_NODES = ["filtered"]
 
 SAVED = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(xp)"]
+MISSING_NODE = re.compile(r"IC on non-existent node\s*-\s*(\S+)")
 
 
 def progress(message):
@@ -59,75 +61,46 @@ def settings():
     found = spicerun.environment(["SIGNOFF_CORNER"], ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
     if not COIL.is_file():
         raise BenchError(f"coil model {COIL} is missing")
-    if found["SIGNOFF_CORNER"] not in TANK_PEAK or found["SIGNOFF_CORNER"] not in SIDES:
-        raise BenchError(f"no tank swing for corner {found['SIGNOFF_CORNER']}")
-    found["amplitude"] = TANK_PEAK[found["SIGNOFF_CORNER"]] / 2
+    corner = found["SIGNOFF_CORNER"]
+    if corner not in TANK_PEAK or corner not in SIDES:
+        raise BenchError(f"no tank swing for corner {corner}")
+    found["amplitude"] = TANK_PEAK[corner] / 2
+    found["start_file"] = START_FILES / f"monitor_start_{corner}.sp"
     return found
-
-
-def common(config):
-    return f""".include "{config['SIGNOFF_HEADER']}"
-.include "{config['SIGNOFF_NETLIST']}"
-{stdcell_include(config['SIGNOFF_NETLIST'])}
-.options method=trap noopiter
-
-* supplies
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-
-{BIAS_FIXTURE}"""
 
 
 # XOR run on the drawn divider
 
-def xor_deck(config, clock, side, enabled=True):
-    if side > 0:
-        skew_caps = "\n".join(f"xskew_{clock}{leg} {clock}{leg} 0 cap_cmim w={side:g}u l={side:g}u m=1"
-                               for leg in ("p", "n"))
-    else:
-        skew_caps = "* no skew capacitor at this point"
-    enable_source = (f"vmon_en mon_en 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 50e-12:g} {{vdd}})" if enabled
-                     else "vmon_en mon_en 0 0")
-    return f"""* monitor XOR on the drawn divider, {side:g} um skew capacitors on both legs of {clock.upper()}
-{common(config)}
-.include "{COIL}"
+def skew_capacitors(clock, side):
+    if side <= 0:
+        return "* no skew capacitor at this point"
+    return "\n".join(f"xskew_{clock}{leg} {clock}{leg} 0 cap_cmim w={side:g}u l={side:g}u m=1" for leg in ("p", "n"))
 
-* tank replica at 4.0 GHz with the corner's swing, tuned with the corner's cap_cmim
-.param fin={TANK_HZ:g} amp={config['amplitude']:.4g}
-.param capk='cap_carea/1.5e-15'
-.param omega='2*3.14159265*fin'
-.param ctank='1/(omega*omega*0.4e-9) - 60e-15'
-.param side='sqrt(ctank/(1.5e-15*capk))'
-.param rtank='omega*omega*0.64e-18/2'
-xcoil tank_p tank_n vcc coil
-xctp tank_p 0 cap_cmim w={{side*1e-6}} l={{side*1e-6}} m=1
-xctn tank_n 0 cap_cmim w={{side*1e-6}} l={{side*1e-6}} m=1
-idrv tank_n tank_p sin(0 {{2*amp/rtank}} {{fin}} 0 0 0)
 
-* drawn divider, its wires, buffers, converters and pin loads
-xdivider tank_p tank_n ip in qp qn div_p div_n dummy_p dummy_n vbn vcc 0 quadrature_divider
-xwip ip 0 cparasitic C=15f
-xwin in 0 cparasitic C=15f
-xwqp qp 0 cparasitic C=15f
-xwqn qn 0 cparasitic C=15f
-xbufi ip in clk_ip clk_in vbn vcc 0 outbuf
-xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf
-{pin_loads()}
-xc2c div_p div_n fbclk vbn vcc vdd 0 c2c
-xfb_load fbclk 0 cap_cmim w=2.65u l=2.65u m=1
-xc2cq dummy_p dummy_n dummy_out vbn vcc vdd 0 c2c
-xdummy_load dummy_out 0 cap_cmim w=2.65u l=2.65u m=1
+def xor_deck(config, clock, side, enabled=True, stop=XOR_STOP, saved=SAVED, start=True):
+    if start and not config["start_file"].is_file():
+        raise BenchError(f"start state {config['start_file']} is missing")
+    blocks = {"cells": stdcell_include(config["SIGNOFF_NETLIST"]), "skew": skew_capacitors(clock, side),
+              "start state": f'.include "{config["start_file"]}"' if start else "",
+              "outputs": f"save {' '.join(saved)}"}
+    if not start:
+        blocks["solver"] = ".options method=trap noopiter"
 
-* skew capacitors
-{skew_caps}
+    # Turn the monitor on after the operating point when no start state holds the thermal nodes
+    values = {"amp": f"{config['amplitude']:.4g}", "step": STEP, "stop": stop,
+              "enabled_first": int(enabled and start), "enabled_then": int(enabled)}
+    title = f"{side:g} um on both legs of {clock.upper()}, monitor {'enabled' if enabled else 'off'}"
+    return deckfile.fill("monitor_xor", config, values, blocks, title=title)
 
-* monitor XOR pair with its follower, enabled just after the start
-{enable_source}
-xenable mon_en vbn vbm en_hv vcc vdd 0 mon_enable
-xfront ip in qp qn xp xn vbm en_hv vcc 0 mon_front
-xfilter xp filtered vbm en_hv vcc 0 mon_filter
 
-{spicerun.transient_control(STEP, STOP, SAVED, "xor.raw")}"""
+def xor_waveforms(config, folder, done, stop=XOR_STOP):
+    stale = MISSING_NODE.findall(done.log)
+    if stale:
+        raise BenchError(f"the start state names {len(stale)} nodes that the netlist lacks, such as {stale[0]}")
+    data = read_raw(folder / "xor.raw")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the XOR run stopped at {data['time'][-1]:.4g} s")
+    return data
 
 
 def xor_figures(data):
@@ -136,8 +109,6 @@ def xor_figures(data):
     if missing:
         raise BenchError(f"xor run lacks {', '.join(missing)}")
     t = data["time"]
-    if t[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"the XOR run stopped at {t[-1]:.4g} s")
     rising = edges.crossings(t, data["v(ip)"], direction="rising", negative=data["v(in)"])
     if rising.size < 2 * WINDOW_CYCLES + 2:
         raise BenchError(f"only {rising.size} rising edges of I")
@@ -152,39 +123,12 @@ def xor_figures(data):
     return skew, later, found
 
 
-# Comparator decision at a tap
+# Comparator decisions of the search
 
-def compare_deck(config, level, code):
-    taps = "\n".join(f"vtap{bit} tap{bit} 0 {config['vdd'] if code >> bit & 1 else 0:g}" for bit in range(6))
-    return f"""* monitor comparator at tap {code}, XOR level {level:.6f} V
-{common(config)}
-
-* XOR level held at the value the XOR run settled to
-vxp xp 0 {level:.7f}
-
-* tap and enable at the logic's levels
-{taps}
-ven mon_en 0 {{vdd}}
-
-* reference clock through a kit buffer, one rising edge
-vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_EDGE:g} 50p 50p 10n 20n)
-xclock ref_clk clock_source vdd 0 sg13g2_buf_1
-xenable mon_en vbn vbm en_hv vcc vdd 0 mon_enable
-xdecide xp ref_clk mon_en tap0 tap1 tap2 tap3 tap4 tap5 decision vbm en_hv vcc vdd 0 mon_decide
-xdecision_load decision 0 cap_cmim w=2.65u l=2.65u m=1
-
-{spicerun.transient_control(COMPARE_STEP, COMPARE_STOP, ["v(decision)", "v(ref_clk)"], "compare.raw")}"""
-
-
-def decision(config, folder, level, code):
-    folder.mkdir(parents=True, exist_ok=True)
-    done = spicerun.run(folder, f"tap{code}", compare_deck(config, level, code), raws=["compare.raw"])
-    data = read_raw(folder / "compare.raw")
-    (folder / "compare.raw").unlink()
-    if "v(decision)" not in data:
-        raise BenchError(f"tap {code}: no decision saved")
-    value = monitor.logic_level(data["time"], data["v(decision)"], SAMPLE_AT, config["vdd"])
-    return value, done.cpu
+def decide_deck(config, level):
+    blocks = {"cells": stdcell_include(config["SIGNOFF_NETLIST"])}
+    values = {"level": f"{level:.7f}", "bits": monitor.BITS}
+    return deckfile.fill("monitor_decide", config, values, blocks, title=f"XOR level {level:.6f} V")
 
 
 def point(config, index, clock, side):
@@ -193,25 +137,45 @@ def point(config, index, clock, side):
     (folder / "xor.raw").unlink(missing_ok=True)
     done = spicerun.run(folder, "xor", xor_deck(config, clock, side), raws=["xor.raw"])
     try:
-        skew, level, found = xor_figures(read_raw(folder / "xor.raw"))
+        skew, level, found = xor_figures(xor_waveforms(config, folder, done))
     except ValueError as error:
         raise BenchError(f"point {index}: {error}") from None
-    cpu = done.cpu
-    decisions = {}
 
-    def decide(code):
-        nonlocal cpu
-        value, spent = decision(config, folder, level, code)
-        cpu += spent
-        decisions[code] = value
-        return value
+    # Search the code with the XOR level held
+    searched = spicerun.run(folder, "decide", decide_deck(config, level))
+    try:
+        code, tried = monitor.replay_search(searched.log, config["vdd"])
+    except ValueError as error:
+        raise BenchError(f"point {index}: {error}") from None
+    steps = " ".join(f"{tap}:{value}" for tap, value in tried.items())
+    progress(f"point {index} ({side:g} um on each leg of {clock.upper()}): skew {skew:+.3f} deg "
+             f"(rising {found.rising_error_deg.mean():+.3f}, falling {found.falling_error_deg.mean():+.3f}), "
+             f"XOR level {level:.5f} V, search {steps}, code {code} = {monitor.code_degrees(code):+.1f} deg, "
+             f"CPU {done.cpu:.1f} s XOR and {searched.cpu:.1f} s search")
+    return skew, code, done.cpu + searched.cpu
 
-    code = monitor.search(decide)
-    steps = " ".join(f"{tap}:{value}" for tap, value in decisions.items())
-    progress(f"point {index} ({side:g} um on each leg of {clock.upper()}): skew {skew:+.3f} deg (rising {found.rising_error_deg.mean():+.3f}, "
-             f"falling {found.falling_error_deg.mean():+.3f}), XOR level {level:.5f} V, search {steps}, "
-             f"code {code} = {monitor.code_degrees(code):+.1f} deg")
-    return skew, code, cpu
+
+# Start state and loading check
+
+def write_start_state(config):
+    """Run the middle point long from the operating point and keep the thermal nodes and the filter."""
+    progress(f"start state: {START_RUN * 1e9:g} ns from the operating point, no skew capacitor")
+    folder = config["work"] / "start"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "xor.raw").unlink(missing_ok=True)
+    done = spicerun.run(folder, "xor", xor_deck(config, "q", 0.0, stop=START_RUN, saved=["all"], start=False),
+                        raws=["xor.raw"])
+    data = xor_waveforms(config, folder, done, START_RUN)
+    bounds = edges.crossings(data["time"], data["v(ip)"], direction="rising", negative=data["v(in)"])
+    values = start_state.settled_start(data, bounds[bounds >= 4e-9], SLOW_NODES)
+    corner = config["SIGNOFF_CORNER"]
+    config["start_file"].write_text(
+        f"* Start state of the monitor bench's XOR run at {corner}\n"
+        f"* Thermal nodes and the signal's filter at their settled values with the divider running and\n"
+        f"* the monitor on, from {START_RUN * 1e9:g} ns with no skew capacitor (MONITOR_START_STATE=1)\n"
+        f"{start_state.ic_lines(values)}\n")
+    progress(f"start state: {len(values)} nodes written to {config['start_file'].name}, {done.cpu:.1f} s CPU")
+    return done.cpu
 
 
 def load_check():
@@ -220,8 +184,8 @@ def load_check():
     for enabled in (False, True):
         folder = config["work"] / ("enabled" if enabled else "off")
         folder.mkdir(parents=True, exist_ok=True)
-        spicerun.run(folder, "xor", xor_deck(config, "q", 0.0, enabled), raws=["xor.raw"])
-        skew, level, found = xor_figures(read_raw(folder / "xor.raw"))
+        done = spicerun.run(folder, "xor", xor_deck(config, "q", 0.0, enabled), raws=["xor.raw"])
+        skew, level, found = xor_figures(xor_waveforms(config, folder, done))
         progress(f"monitor {'enabled' if enabled else 'off'}: iq_error_deg {found.iq_error_deg:.4f}, "
                  f"skew {skew:+.4f} deg, duty {found.duty_min_pct:.3f} to {found.duty_max_pct:.3f} %, "
                  f"XOR level {level:.5f} V")
@@ -236,13 +200,14 @@ def main():
     points = sweep(config["SIGNOFF_CORNER"])
     progress(f"corner {config['SIGNOFF_CORNER']}, {config['temp']:g} C, vdd {config['vdd']:g} V, "
              f"tank peak {2 * config['amplitude']:.3f} V, {len(points)} skew points")
+    spent = write_start_state(config) if os.environ.get("MONITOR_START_STATE") == "1" else 0.0
     workers = max(1, min(len(points), cores.count()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda item: point(config, item[0], *item[1]), enumerate(points)))
     skews = [skew for skew, _, _ in results]
     codes = [code for _, code, _ in results]
     error, worst = monitor.worst_error(codes, skews)
-    cpu = sum(spent for _, _, spent in results) + time.process_time() - began
+    cpu = spent + sum(cost for _, _, cost in results) + time.process_time() - began
     progress(f"skew swept {min(skews):+.2f} to {max(skews):+.2f} deg, worst error {error:.3f} deg at point {worst}")
     progress(f"CPU {cpu:.0f} s in all")
     if min(skews) > -8 or max(skews) < 8:

@@ -197,3 +197,32 @@ def test_bench_fails_on_an_unknown_corner(environment, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
     with pytest.raises(BenchError, match="slow_cold"):
         bench.main()
+
+
+# Deck from the deck file
+
+def test_deck_sets_codes_kick_and_run(tmp_path):
+    settings = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                "SIGNOFF_CORNER": "slow", "codes": bench.LOCK_CODES["slow"], "kick": 0.0229}
+    deck = bench.deck(settings)
+    print(deck.splitlines()[0])
+    assert deck.startswith("* Quadrature divider") and "(coarse 8, fine 819, slow)" in deck.splitlines()[0]
+    assert ".param coarse=8 fine=819" in deck
+    assert ".param kick=0.0229" in deck
+    assert ".param step=5e-12 stop=1.05e-08" in deck
+    assert f".include {tmp_path / 'header.spice'}" in deck and "cornerMOSlv" not in deck
+    assert ".options method=trap noopiter\n" in deck and "klu" not in deck
+    assert "save v(outp) v(outn) v(ip) v(in) v(qp) v(qn)" in deck
+
+
+def test_kick_is_trimmed_below_the_bare_pulse_charge(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": 1.14,
+                        "SIGNOFF_TEMP": 125}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    found = bench.settings()
+    bare = bench.TANK_PEAK["slow"] / ((2 * np.pi * 4.0e9) ** 2 * bench.COIL_HENRY * bench.PULSE)
+    assert found["kick"] == pytest.approx(0.971 * bare, rel=1e-6)

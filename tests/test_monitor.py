@@ -89,3 +89,52 @@ def test_logic_level_reads_high_low_and_refuses_between():
         monitor.logic_level(time, value, 1e-9, 1.2)
     with pytest.raises(ValueError):
         monitor.logic_level(time, value, 3e-9, 1.2)
+
+
+# Search run by the deck
+
+def search_log(skew, supply=1.2, points=131, code=None, skip=None):
+    """The lines a decide deck prints for a comparator at skew, as the logic's search would run it."""
+    lines = []
+
+    def decide(trial):
+        decision = threshold_comparator(skew)(trial)
+        if trial != skip:
+            lines.append(f"tap {trial} decision {supply * decision + 5e-8:.6g} points {points}")
+        return decision
+
+    found = monitor.search(decide)
+    lines.append(f"code {found if code is None else code}")
+    return "Using KLU as Direct Linear Solver\n" + "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("skew, expected", [(3.3, 38), (-8.2, 15)])
+def test_replay_reads_the_deck_search(skew, expected):
+    code, tried = monitor.replay_search(search_log(skew), 1.2)
+    assert code == expected
+    assert list(tried)[:2] == ([32, 48] if skew > 0 else [32, 16])
+    assert tried[32] == int(skew > 0)
+
+
+def test_replay_refuses_a_code_the_taps_do_not_give():
+    with pytest.raises(ValueError, match="differs"):
+        monitor.replay_search(search_log(3.3, code=39), 1.2)
+
+
+def test_replay_refuses_a_missing_decision():
+    with pytest.raises(ValueError, match="did not try"):
+        monitor.replay_search(search_log(3.3, skip=40), 1.2)
+
+
+def test_replay_refuses_a_level_between_the_rails():
+    log = search_log(3.3).replace("decision 1.2", "decision 0.61", 1)
+    with pytest.raises(ValueError, match="not a logic level"):
+        monitor.replay_search(log, 1.2)
+
+
+def test_replay_refuses_a_cut_log():
+    log = search_log(3.3)
+    with pytest.raises(ValueError, match="0 codes"):
+        monitor.replay_search(log[: log.index("code")], 1.2)
+    with pytest.raises(ValueError, match="time points"):
+        monitor.replay_search(search_log(3.3, points=1), 1.2)

@@ -16,10 +16,10 @@ def clock(time, delay):
 
 
 def run(skew_deg, drift=0.0):
-    time = np.arange(0, bench.STOP + 1e-12, 1e-12)
+    time = np.arange(0, bench.XOR_STOP + 1e-12, 1e-12)
     ip, in_ = clock(time, 0.0)
     qp, qn = clock(time, PERIOD / 4 + skew_deg / 360 * PERIOD)
-    xp = 2.18 - 3.5e-3 * skew_deg + drift * time / bench.STOP
+    xp = 2.18 - 3.5e-3 * skew_deg + drift * time / bench.XOR_STOP
     return {"time": time, "v(ip)": ip, "v(in)": in_, "v(qp)": qp, "v(qn)": qn, "v(xp)": np.full_like(time, 1.0) * xp}
 
 
@@ -44,19 +44,58 @@ def test_xor_figures_refuse_a_missing_waveform():
 
 def test_xor_figures_refuse_a_short_run():
     data = run(0.0)
-    keep = data["time"] < bench.STOP / 2
+    keep = data["time"] < bench.XOR_STOP / 2
     with pytest.raises(bench.BenchError):
         bench.xor_figures({name: value[keep] for name, value in data.items()})
 
 
-def test_decks_name_the_corner_files_and_the_skew_legs(tmp_path):
-    config = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-              "amplitude": 0.2, "vdd": 1.2}
+def deck_config(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt sg13g2_buf_2 a b\n.ends\n")
+    (tmp_path / "monitor_start_tt.sp").write_text(".ic v(xq1.t)=1\n")
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_CORNER": "tt", "amplitude": 0.2, "vdd": 1.2, "start_file": tmp_path / "monitor_start_tt.sp"}
+
+
+def test_xor_deck_sets_the_skew_legs_and_the_start(tmp_path):
+    config = deck_config(tmp_path)
     deck = bench.xor_deck(config, "q", 5.6)
+    print(deck.splitlines()[0])
     assert "xskew_qp qp 0 cap_cmim w=5.6u" in deck and "xskew_qn qn 0 cap_cmim w=5.6u" in deck
-    assert "set num_threads=1" in deck
-    off = bench.xor_deck(config, "q", 0.0, enabled=False)
-    assert "vmon_en mon_en 0 0" in off and "xskew" not in off
-    compare = bench.compare_deck(config, 0.79, 37)
-    assert "vtap0 tap0 0 1.2" in compare and "vtap1 tap1 0 0" in compare and "vtap5 tap5 0 1.2" in compare
+    assert "xskew_i" not in deck
+    assert f'.include "{tmp_path / "monitor_start_tt.sp"}"' in deck
+    assert ".param enabled_first=1 enabled_then=1 " in deck and "amp=0.2\n" in deck
+    assert "set num_threads=1" in deck and "klu" in deck
+    early = bench.xor_deck(config, "i", 7.6)
+    assert "xskew_ip ip 0 cap_cmim w=7.6u" in early and "xskew_q" not in early
+
+
+def test_xor_deck_without_skew_or_monitor(tmp_path):
+    off = bench.xor_deck(deck_config(tmp_path), "q", 0.0, enabled=False)
+    assert ".param enabled_first=0 enabled_then=0 " in off and "xskew" not in off
+
+
+def test_xor_deck_refuses_a_missing_start_state(tmp_path):
+    config = deck_config(tmp_path)
+    config["start_file"].unlink()
+    with pytest.raises(bench.BenchError, match="start state"):
+        bench.xor_deck(config, "q", 3.8)
+    bare = bench.xor_deck(config, "q", 3.8, start=False)
+    assert "monitor_start_tt" not in bare and "klu" not in bare
+    assert ".param enabled_first=0 enabled_then=1 " in bare
+
+
+def test_decide_deck_holds_the_level(tmp_path):
+    deck = bench.decide_deck(deck_config(tmp_path), 2.1832242)
+    assert ".param level=2.1832242 tap=32 bits=6" in deck
+    assert "vtap5 tap5 0 {bit(tap,32)}" in deck
+    assert ".ic v(xdecide.xcompare.q)=0 v(xdecide.xcompare.qb)={vdd}" in deck
+    assert ".param edge=0.2n stop=1.5n step=10p" in deck
+
+
+def test_start_state_naming_a_lost_node_fails(tmp_path):
+    from raw_files import write_columns
+    write_columns(tmp_path / "xor.raw", run(0.0))
+    log = "Warning : IC on non-existent node - xdivider.xq99.t, ignored\n"
+    with pytest.raises(bench.BenchError, match="xdivider.xq99.t"):
+        bench.xor_waveforms({}, tmp_path, bench.spicerun.Run("xor", log, 1.0, 10))
+    assert bench.xor_waveforms({}, tmp_path, bench.spicerun.Run("xor", "", 1.0, 10))["time"][-1] >= bench.XOR_STOP

@@ -1,5 +1,7 @@
 """Quadrature monitor code and skew"""
 
+import re
+
 import numpy as np
 
 from aegquadclock import edges
@@ -50,17 +52,58 @@ def window_mean(time, value, start, stop):
     return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (stop - start))
 
 
-def logic_level(time, value, at, supply):
-    """1 or 0 for a CMOS output sampled at `at`; a level between 20 and 80 % of supply raises ValueError."""
-    time, value = edges._waveform(time, value)
-    if not time[0] <= at <= time[-1]:
-        raise ValueError(f"sample time {at:g} s lies outside the run")
-    level = float(np.interp(at, time, value))
+def level_bit(level, supply):
+    """1 or 0 for a CMOS output level; a level between 20 and 80 % of supply raises ValueError."""
+    if not np.isfinite(level):
+        raise ValueError("the output level is not a number")
     if level > 0.8 * supply:
         return 1
     if level < 0.2 * supply:
         return 0
     raise ValueError(f"output at {level:.3f} V of a {supply:g} V supply is not a logic level")
+
+
+def logic_level(time, value, at, supply):
+    """1 or 0 for a CMOS output sampled at `at`; a level between 20 and 80 % of supply raises ValueError."""
+    time, value = edges._waveform(time, value)
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"sample time {at:g} s lies outside the run")
+    return level_bit(float(np.interp(at, time, value)), supply)
+
+
+SEARCH_STEP = re.compile(r"^tap (\d+) decision (\S+) points (\d+)\s*$", re.MULTILINE)
+SEARCH_CODE = re.compile(r"^code (\d+)\s*$", re.MULTILINE)
+
+
+def replay_search(log, supply, minimum_points=2):
+    """Code and {tap: decision} of a search run by the deck, checked against the logic's own search.
+
+    The log holds a line "tap T decision LEVEL points N" for each decision and "code C" at the end.
+    Every level must be a logic level, every run must have reached its end, and the logic's search
+    must try exactly the taps the deck tried and end on the same code."""
+    tried = {}
+    for tap, level, points in SEARCH_STEP.findall(log):
+        if int(points) < minimum_points:
+            raise ValueError(f"the run at tap {tap} has {points} time points")
+        if int(tap) in tried:
+            raise ValueError(f"tap {tap} was tried twice")
+        tried[int(tap)] = level_bit(float(level), supply)
+    codes = SEARCH_CODE.findall(log)
+    if len(codes) != 1:
+        raise ValueError(f"the log gives {len(codes)} codes, not one")
+    asked = []
+
+    def decide(code):
+        if code not in tried:
+            raise ValueError(f"the logic's search asks for tap {code}, which the deck did not try")
+        asked.append(code)
+        return tried[code]
+
+    code = search(decide)
+    if asked != list(tried) or code != int(codes[0]):
+        raise ValueError(f"the deck's search (taps {list(tried)}, code {codes[0]}) differs from the logic's "
+                         f"(taps {asked}, code {code})")
+    return code, tried
 
 
 def worst_error(codes, skews):

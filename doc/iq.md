@@ -1,22 +1,22 @@
 # Quadrature bench
 
-The I and Q clocks come from iqdiv, a master-slave CML divide-by-two clocked by the tank through coupling capacitors. The master latch gives I and the slave gives Q, so Q lags I by half a tank period, which is a quarter of I's cycle. The quadrature rests on the symmetry of the two latches and of their loads: div2 with c2c and div8 on I, the dummy on Q, and an outbuf on each. The iq bench (`benches/iq.py`) measures the I-to-Q error and the duty cycles with the divider driven from the oscillator's own tank, untrimmed, at every mismatch sample.
+The I and Q clocks come from iqdiv, a master-slave CML divide-by-two clocked by the tank through coupling capacitors. The master latch gives I and the slave gives Q, so Q lags I by half a tank period, which is a quarter of I's cycle. The quadrature rests on the symmetry of the two latches and of their loads: div2 with c2c (and div8 behind it) on I, the dummy on Q, and an outbuf on each. The iq bench (`benches/iq.py`) measures the I-to-Q error and the duty cycles with the divider driven from the oscillator's own tank, untrimmed, at every mismatch sample.
 
 ## Testbench
 
 | Part | In the deck |
 |---|---|
 | Oscillator | dco with codebuf and the coil (`spice/coil.spice`), vbn from twenty diode-connected unit tails fed at 2 mA, as in the tuning bench |
-| Codes | the loop bench's lock band and fine code: 15 and 1058 at tt, 8 and 822 at slow, 24 and 1051 at fast |
-| Divider and loads | the extracted quadrature divider cell (iqdiv, div2 on I and the dummy's div2 on Q), c2c and div8 on I, the dummy's c2c on Q, an outbuf on each with a 0.3 pF cap_cmim on every output pin |
-| Start | a 21 ps current pulse across the tank, sized to the corner's settled swing |
-| Run | 11.5 ns at 5 ps steps, trap integration, one thread |
+| Codes | the loop bench's lock band and fine code: 15 and 1058 at tt, 8 and 819 at slow, 24 and 1051 at fast |
+| Divider and loads | the extracted quadrature divider cell (iqdiv, div2 on I and the dummy's div2 on Q), c2c on I and the dummy's c2c on Q, each loaded by a cap_cmim the size of div8's clock input (about 11 fF), an outbuf on each with a 0.3 pF cap_cmim on every output pin |
+| Start | the operating point, then a 21 ps current pulse across the tank that brings it to the corner's settled swing |
+| Run | 10.5 ns at 5 ps steps, trap integration with the default solver, one thread |
 
-Since commit c771ae3 the deck takes the drawn divider's extraction through the configuration's cell entry, and the other blocks are schematics with their estimated wire loads. The tt and fast codes are from the loop bench on the extraction (55.13 and 58.95 kHz a code). Slow keeps the loop bench's codes on the schematics until that corner runs on the extraction. The extraction lowered the tank at equal codes by about 0.96 MHz at tt and 1.6 MHz at fast, which moved the lock code from 1075 to 1058 at tt and from 1078 to 1051 at fast.
+The deck is `benches/decks/iq_tank.sp`. You can run it by hand from the repository root with the kit's `.spiceinit` in the working folder, and the bench only replaces its corner block with the run's header and netlists and sets its parameters (codes, kick, step and run length). Since commit c771ae3 the deck takes the drawn divider's extraction through the configuration's cell entry, and the other blocks are schematics with their estimated wire loads. The tt and fast codes are from the loop bench on the extraction (55.13 and 58.95 kHz a code). Slow keeps the loop bench's codes on the schematics until that corner runs on the extraction. The extraction lowered the tank at equal codes by about 0.96 MHz at tt and 1.6 MHz at fast, which moved the lock code from 1075 to 1058 at tt and from 1078 to 1051 at fast.
 
 ## Measurement
 
-Edges are the linearly interpolated crossings of the differential signals ip - in and qp - qn. A cycle of I runs from one rising crossing to the next. The measurement starts at the first cycle after which the swing of the tank, of I and of Q in every cycle stays within 1 % of their swing in the last cycle, and it needs at least 16 whole cycles of I after that (the runs gave 18 to 21).
+Edges are the linearly interpolated crossings of the differential signals ip - in and qp - qn. A cycle of I runs from one rising crossing to the next. The measurement starts at the first cycle after which the swing of the tank, of I and of Q in every cycle stays within 1 % of their swing in the last cycle, and it needs at least 16 whole cycles of I after that. The bench prints the simulated time spent before that window and the cycles in it (0.47 to 1.97 ns and 17 to 20 cycles over the ten samples at slow).
 
 In each cycle of I, the one rising crossing of Q gives its phase, 360 (t_Q - t_I) / T_cycle - 90 degrees, so a late Q reads positive. Falling crossings are taken in the same way against I's falling crossings. The figures are:
 
@@ -27,6 +27,21 @@ In each cycle of I, the one rising crossing of Q gives its phase, 360 (t_Q - t_I
 | duty_max_pct | greatest duty cycle of any cycle of I or Q |
 
 The bench also prints the tank's frequency (tank_ghz) and its own CPU time (cpu_s). A run fails when ngspice fails, when the run is short or at another temperature, when a cycle of I holds no edge of Q or more than one, or when fewer than 16 cycles are settled. It also fails when I's period is not twice the tank's within 1e-4, and when the tank is further from 4.0 GHz than the fine bank reaches from the chosen code at the loop bench's fine gain (55.13, 50.19 and 58.95 kHz a code at tt, slow and fast). The measurement is `aegquadclock.quadrature`, and `tests/test_quadrature.py` and `tests/test_iq_bench.py` test it and the bench.
+
+## Start of the run
+
+The run starts from the operating point, and the kick sets the tank's swing. The pulse charge worked out from the settled peak alone overshot that peak by 2.4, 3.0 and 1.8 % in the nominal runs at tt, slow and fast, so the bench trims the kick by that much. Most samples then count as settled after the first cycle of I.
+
+Two parts of the circuit are still settling in the window. Both were measured on sample 9 at slow, the worst sample, over a 30 ns run:
+
+| Node | Move from 1.5 to 11.5 ns | Time constant |
+|---|---|---|
+| iqdiv's clock bias (xiqdiv_clock_p, xiqdiv_clock_n), shifted by the tank's swing | 1.132 to 1.124 V | about 3 ns |
+| HBT thermal nodes, which start from the operating point's one-sided latch currents | up to 2.5 K in iqdiv's latches, 4 K in the outbufs | 5 ns in the model, about 12 ns seen |
+
+Starting these nodes at their settled values by .ic was tried, and the bench does not do it. Each sample's transistors settle to their own dissipation, so a start state taken from the nominal devices is wrong for a sample. Sample 9's xq13 of iqdiv settles 2 K warmer than the nominal one. From the nominal run's temperatures its worst edge read 2.017 degrees, and with the clock bias alone held at its settled value 2.009 degrees, against 1.969 from the operating point. Over 30 ns from its own settled temperatures the same sample read 1.962 degrees at most. A start state per sample would need a long run per sample, which costs more than the window. The window's figure from the operating point is therefore kept, and you should read the margin of sample 9 at slow (0.03 degree) as smaller than these start effects and the step's beat (see the time step section).
+
+The deck runs with ngspice's default solver. KLU failed the operating point of 3 of the 10 samples at slow (gmin stepping, also with gmin raised to 1e-11 S), and on sample 9 at slow it took the same transient time (11.6 s) as the default solver.
 
 ## Mismatch
 
@@ -51,6 +66,40 @@ The extracted divider's figures are from `signoff sim signoff/aegquadclock.toml 
 | Commit | c771ae3 | c771ae3 | af55a80 | |
 
 Every row is met at every corner. The tt run was made at the schematic loop's fine code of 1075, before the bench took 1058 from the loop bench on the extraction. The extracted cell is better matched than the schematics with their estimated wire loads, whose worst samples gave 1.44, 2.92 and 0.54 degrees. Much of that is how the kit draws mismatch: once an instance, so the schematics' tails (one npn13G2 with m = 18 in each of iqdiv's latches) carry one finger's mismatch at full size, where the extraction's 18 fingers average theirs (`doc/failures/extraction_solver_cost.md`). Sample 9, the best on the schematics, is the worst on the extraction at every corner. The per-sample figures of these runs are not recorded here. Other benches shared the machine during the runs, so the CPU times may be high.
+
+### Present deck
+
+The present deck (div8 replaced by its clock-input capacitor, trimmed kick, 10.5 ns) gave these figures over ten samples at each corner, from `signoff sim signoff/aegquadclock.toml iq --corner C` on 2026-12-22. The bench before it (div8 already replaced, 11.5 ns) ran on the same samples' decks, at slow in `signoff sim` and at tt and fast by hand with the same headers and netlists.
+
+| Figure over ten samples | tt before | tt | slow before | slow | fast before | fast | Limit |
+|---|---|---|---|---|---|---|---|
+| iq_error_deg | 0.140 to 1.072 | 0.141 to 1.075 | 0.292 to 1.958 | 0.291 to 1.969 | 0.096 to 0.417 | 0.097 to 0.418 | at most 2.0 |
+| duty_min_pct, least | 49.933 | 49.933 | 49.878 | 49.877 | 49.969 | 49.970 | at least 48 |
+| duty_max_pct, greatest | 50.018 | 50.018 | 50.043 | 50.043 | 50.046 | 50.044 | at most 52 |
+| CPU for ten samples | 129 s | 121 s | 147 s | 147 s | 178 s | 161 s | |
+
+Sample 9 is the worst at every corner. Every sample's figure moved by at most 0.042 degree (tt sample 5, slow sample 5), which is the size of the step's beat within a window that now starts and ends earlier. The run has 9 % fewer time points, and the CPU times, taken on a shared machine, fell by 0 to 9 %.
+
+### Ten samples at slow before and after the present deck
+
+The figures are iq_error_deg, the least and greatest duty cycle in %, the time simulated before the window and the bench's CPU seconds.
+
+| Sample | iq_error_deg before | after | duty_min before | after | duty_max before | after | Before the window, before | after | CPU before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.0328 | 1.0344 | 49.878 | 49.878 | 49.978 | 49.978 | 0.47 ns | 0.47 ns | 14.0 | 15.3 |
+| 2 | 1.5096 | 1.4992 | 49.937 | 49.937 | 50.000 | 50.000 | 1.22 ns | 0.72 ns | 14.9 | 15.5 |
+| 3 | 0.7765 | 0.7399 | 49.919 | 49.919 | 49.949 | 49.949 | 0.47 ns | 0.97 ns | 12.9 | 13.6 |
+| 4 | 0.7195 | 0.7410 | 49.979 | 49.979 | 50.043 | 50.043 | 1.72 ns | 0.72 ns | 16.9 | 15.9 |
+| 5 | 1.0811 | 1.1230 | 49.983 | 49.983 | 50.005 | 50.006 | 0.97 ns | 0.47 ns | 12.7 | 13.1 |
+| 6 | 0.7077 | 0.6986 | 49.892 | 49.892 | 50.021 | 50.019 | 1.96 ns | 1.46 ns | 15.3 | 14.7 |
+| 7 | 1.3206 | 1.3184 | 49.960 | 49.960 | 49.984 | 49.984 | 1.72 ns | 0.72 ns | 15.3 | 15.2 |
+| 8 | 0.6857 | 0.6845 | 49.918 | 49.918 | 49.944 | 49.946 | 0.97 ns | 0.47 ns | 14.6 | 15.0 |
+| 9 | 1.9582 | 1.9689 | 49.879 | 49.877 | 49.896 | 49.900 | 1.47 ns | 0.47 ns | 13.5 | 12.8 |
+| 10 | 0.2918 | 0.2908 | 49.920 | 49.920 | 49.988 | 49.987 | 1.97 ns | 1.97 ns | 16.5 | 15.9 |
+
+The tank's frequency moved by at most 20 kHz.
+
+Replacing div8 by its clock-input capacitor left sample 9 at slow unchanged: 1.95808 degrees with div8 and 1.95817 with the capacitor, the same duty cycles (49.8793 to 49.8964 %), the same settling (1.47 ns) and the same tank (4.000709 GHz), at 19.9 s against 13.0 s of CPU for the deck alone.
 
 ## Results on the schematic divider
 
@@ -96,9 +145,11 @@ The step of 5 ps gives 100 steps of a 2 GHz cycle. Halving it moved the figures 
 
 The per-edge errors ripple by about 0.02 degree at either step, a beat between the step and the tank in the interpolated crossings. The tank reads 0.1 % higher at 2.5 ps, as trap integration predicts, and the lock codes hold at 5 ps. The halving has not been repeated on the extracted divider.
 
+On the extracted divider at slow the beat is larger. Over 30 ns of sample 9 (tank at 4.0007 GHz), the falling edges' error fell from 1.958 to 1.860 degrees and rose again to 1.965 degrees, with a period of about 28 ns, which is the time the tank's period takes to slip one 5 ps step against 50 steps. A window of 8 to 10 ns sees part of that swing, so the worst edge of a sample whose tank lies near 4.0 GHz can move by about 0.05 degree with the window's start.
+
 ## Running it
 
-You run one corner with ten samples (15 to 20 minutes of CPU on the extracted divider) by:
+You run one corner with ten samples (about 2.5 minutes of CPU at slow on the extracted divider) by:
 
 ```
 signoff sim signoff/aegquadclock.toml iq --corner tt -j 2

@@ -24,39 +24,43 @@ With mon_en at 0, vbm is switched off from vbn and grounded and the thick-oxide 
 
 ## Testbench
 
-The monitor bench (`benches/monitor.py`) drives the drawn quadrature divider from a replica of the tank at 4.0 GHz with the corner's swing (the differential peaks of the iq bench's loaded tank: 0.449 V at tt, 0.250 V at slow and 0.951 V at fast). The tank replica was chosen over the dco because it settles in about 1 ns and costs much less, which leaves room for seven skew points and their comparator runs. The divider carries its div2 and c2c, the dummy's c2c, both outbufs with their 0.3 pF pins and 15 fF of wire on each output.
+The monitor bench (`benches/monitor.py`) drives the drawn quadrature divider from a replica of the tank at 4.0 GHz with the corner's swing (the differential peaks of the iq bench's loaded tank: 0.449 V at tt, 0.250 V at slow and 0.951 V at fast). The tank replica was chosen over the dco because it costs much less, which leaves room for seven skew points and their comparator runs. Its swing builds up from rest with a time constant near 0.7 ns. Note that the divider's loading and the coil's losses keep the replica below the intended swing: it settled at 0.420 V at tt and 0.172 V at slow in the nominal runs of 2026-12-22, against 0.449 V and 0.250 V. The divider carries its div2 and c2c, the dummy's c2c, both outbufs with their 0.3 pF pins and 15 fF of wire on each output.
 
 The skew is set with cap_cmim capacitors of equal size on both legs of Q (Q late) or on both legs of I (Q early), with sides of 0, 3.8, 5.6 and 7.6 um at tt and slow and 0, 5.5, 8.2 and 11.0 um at fast, where the tank's larger swing makes the divider's outputs stiffer. A capacitor on one leg of Q alone moved Q by at most 7.0 degrees at tt (16 um side, 384 fF), and by less with a larger one, so it could not reach 8 degrees (doc/failures/monitor_skew_sweep.md). The skew is measured at the differential crossings, as in the iq bench, and is the mean of the rising and the falling edges' errors over the last four cycles of I, because the XOR averages both edges.
 
-Each point has two parts:
+Each point has two runs, and their decks are `benches/decks/monitor_xor.sp` and `benches/decks/monitor_decide.sp`. You can run either by hand from the repository root with the kit's `.spiceinit` in the working folder. The bench replaces their corner block with the run's header and netlists and sets their parameters.
 
-1. The XOR run holds mon_enable, mon_front and the signal's mon_filter on the divider for 14 ns at 5 ps steps. The monitor is enabled 0.1 ns after the start, because the operating point of the whole cell does not converge (doc/failures/monitor_operating_point.md). The level of xp is averaged over the last two windows of four cycles of I, which must agree within 0.2 mV.
-2. The search is replayed in Python (`aegquadclock.monitor.search`). Each decision is a 6 ns run of mon_enable and mon_decide with xp held at the settled level, the tap at the logic's levels and one edge of ref_clk through a kit buffer, read at 5.5 ns.
+1. The XOR run holds mon_enable, mon_front and the signal's mon_filter on the divider for 10 ns at 5 ps steps, with KLU. The monitor is on from the operating point, which converges when the HBT thermal nodes are held at their settled values by .ic (the start state of the corner, `benches/decks/monitor_start_CORNER.sp`). The start state also holds the filter's output at its settled level, so that the follower's base current on xp does not drift with the filter's 32 ns time constant. The level of xp is averaged over the last two windows of four cycles of I, which must agree within 0.2 mV.
+2. The decide run holds mon_enable and mon_decide with xp at that level, so that the filter starts at its average, and runs the logic's search in its control block: for each bit from the top it sets the taps with alter, runs 1.5 ns at 10 ps steps with one edge of ref_clk at 0.2 ns through a kit buffer, and reads the decision at the end. It keeps ngspice's default solver, because KLU failed the operating point of one tap at slow. The comparator's output latch is reset in each operating point, because the operating point otherwise leaves it at its balance point and near a tap its race at the clock edge turned decisions over. The bench replays the search in Python (`aegquadclock.monitor.search`) on the printed decisions and fails when a decision is not a logic level or when the deck's taps or code differ from the logic's.
 
-The figure error_deg is the worst |code x 0.5 - 32 x 0.5 - skew| over the sweep. The bench fails when the sweep does not reach 8 degrees either way, when a decision is not a logic level or when the XOR level has not settled. The equivalence of the split with a whole clocked run at one point was not shown, because the whole cell does not reach an operating point.
+The comparator's latch resolves a 0.5 mV input 0.6 ns after the clock edge, and each further 45 ps resolves an input e times smaller, so the 1.3 ns after the edge cover inputs down to a few nanovolts. You make a start state with `MONITOR_START_STATE=1` in the environment of a `signoff sim` run at the corner. It runs the middle point for 30 ns from the operating point with the monitor turned on at 0.1 ns, and extrapolates each node's settling from three windows of four cycles.
+
+The figure error_deg is the worst |code x 0.5 - 32 x 0.5 - skew| over the sweep. The bench fails when the sweep does not reach 8 degrees either way, when a decision is not a logic level or when the XOR level has not settled. The equivalence of the split with a whole clocked run at one point was not shown.
 
 ## Results
 
-Untrimmed, nominal devices, schematic monitor on the extracted divider.
+Untrimmed, nominal devices, schematic monitor on the extracted divider, from `signoff sim signoff/aegquadclock.toml monitor --corner C` on 2026-12-22.
 
-| Corner | Skew swept (deg) | error_deg | CPU (s) | Run |
-|---|---|---|---|---|
-| tt | -9.07 to +9.09 | 1.126 | 883 | `signoff sim signoff/aegquadclock.toml monitor --corner tt`, 2026-12-21 |
-| slow | -15.82 to +15.67 | 3.211 | 900 | `signoff sim signoff/aegquadclock.toml monitor --corner slow`, 2026-12-21 |
-| fast | -9.31 to +9.34 | 1.340 | 901 | `signoff sim signoff/aegquadclock.toml monitor --corner fast`, 2026-12-21 |
+| Corner | Skew swept (deg) | error_deg | CPU (s) |
+|---|---|---|---|
+| tt | -9.06 to +9.08 | 1.110 | 80 |
+| slow | -15.82 to +15.67 | 2.712 | 100 |
+| fast | -9.30 to +9.33 | 1.330 | 88 |
 
 The codes against the skews, in degrees:
 
 | Corner | Point 0 | Point 1 | Point 2 | Point 3 | Point 4 | Point 5 | Point 6 |
 |---|---|---|---|---|---|---|---|
-| tt skew | -9.07 | -5.07 | -2.37 | +0.03 | +2.43 | +5.12 | +9.09 |
-| tt code | -10.0 | -6.0 | -3.5 | -1.0 | +1.5 | +4.0 | +8.0 |
-| slow skew | -15.82 | -9.29 | -4.51 | +0.03 | +4.50 | +9.21 | +15.67 |
-| slow code | -16.0 | -12.5 | -7.0 | -2.5 | +2.0 | +7.5 | +14.5 |
-| fast skew | -9.31 | -4.98 | -2.25 | +0.01 | +2.28 | +5.01 | +9.34 |
+| tt skew | -9.06 | -5.06 | -2.37 | +0.03 | +2.43 | +5.11 | +9.08 |
+| tt code | -10.0 | -6.0 | -3.0 | -1.0 | +1.5 | +4.0 | +8.0 |
+| slow skew | -15.82 | -9.29 | -4.51 | +0.02 | +4.49 | +9.21 | +15.67 |
+| slow code | -16.0 | -12.0 | -7.0 | -2.0 | +2.5 | +7.5 | +15.0 |
+| fast skew | -9.30 | -4.97 | -2.25 | +0.01 | +2.28 | +5.00 | +9.33 |
 | fast code | -9.0 | -4.5 | -2.0 | -0.5 | +1.5 | +4.0 | +8.0 |
 
-The monitor reads low by about 1 degree at tt and by about 2.5 degrees at slow, so the row is met at tt and fast and missed at slow. The same capacitors move Q further at slow, where the tank's swing is 0.25 V, so the sweep there reaches about 16 degrees. Every run takes about 15 minutes of CPU, which is above the 10 minutes aimed at for a corner.
+The monitor reads low by about 1 degree at tt and by about 2 degrees at slow, so the row is met at tt and fast and missed at slow. The same capacitors move Q further at slow, where the replica's swing is lowest, so the sweep there reaches about 16 degrees.
+
+The bench before its present decks ran a 14 ns XOR run with the monitor turned on at 0.1 ns, and a 6 ns process for each decision with the comparator's latch left at its balance point. On the same netlists (2026-12-22) it gave error_deg 1.130 at tt in 176 s of CPU and 3.218 at slow in 208 s, and the fast corner's codes of the clean-clone CI of f6847f1 are the same as the present ones. Every skew agrees with the present bench's within 0.012 degree, and every XOR level is now 0.12 to 0.27 mV lower, because the XOR transistors start at their settled temperatures instead of warming through the run. One code moved at tt (point 2, from -3.5 to -3.0 degrees) and four at slow (points 1, 3 and 4 up by 0.5 degree, point 5 down by 0.5 degree), which took the worst error at slow from 3.218 to 2.712 degrees (point 1). Points 1 and 5 at slow moved because the earlier decisions there came from the latch's race near a tap, not from the level.
 
 ## Loading of I and Q
 
