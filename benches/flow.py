@@ -88,7 +88,7 @@ def read(path):
 
 def main():
     # Run the flow unless its reports are newer than the logic and the flow files. The lock waits for a
-    # flow that is already running in this tree, which CI starts before signoff because it takes 40 minutes.
+    # flow that is already running in this tree, which CI starts before signoff.
     print("flow bench: make flow", flush=True)
     (ROOT / "build").mkdir(exist_ok=True)
     command = ["flock", str(ROOT / "build" / "flow.lock"), "make", "--no-print-directory", "flow"]

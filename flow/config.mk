@@ -18,8 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.15
 
 # Floorplan and placement
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.7
 export TNS_END_PERCENT = 100
 
 # Repair after the tree is built, with the SDC read again
@@ -27,8 +27,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl
 
 # Tree within the kit's fanout of 8
+# Build it from buf_8 and smaller. The inferred tree used buf_16 throughout, which costs clock
+# power and area that a cluster of 8 sinks does not need.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_4 sg13g2_buf_2
 
 # Tracks on the cells' grid
 export MAKE_TRACKS = $(LOGIC_ROOT)/flow/tracks.tcl

@@ -8,7 +8,8 @@ flow_home=${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}
 results=$work/results/ihp-sg13g2/pll_logic/base
 reports=$work/reports/ihp-sg13g2/pll_logic/base
 logs=$work/logs/ihp-sg13g2/pll_logic/base
-orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
+threads=${AEGQUADCLOCK_CORES:-$(nproc)}
+orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads")
 start=$(date +%s)
 
 # FLOW_FROM=activ_fill reruns only the steps after the flow's final report, on the run already in $work
@@ -19,7 +20,7 @@ if [ "${FLOW_FROM:-}" != "activ_fill" ]; then
   mkdir -p "$work"
 
   # Route, fill and report
-  echo "flow: synthesis to final report"
+  echo "flow: synthesis to final report with $threads threads"
   /usr/bin/time -f '%U %S %e' -o "$work/time_route.txt" "${orfs[@]}" finish
 fi
 test -f "$results/6_final.gds" || { echo "flow: no final GDS in $results"; exit 1; }
@@ -39,14 +40,15 @@ echo "flow: KLayout DRC"
 rm -f "$reports/6_drc.lyrdb" "$reports/6_drc_count.rpt"
 (cd "$flow_home" && KLAYOUT_CMD=${KLAYOUT_CMD:-klayout} /usr/bin/time -f '%U %S %e' -o "$work/time_drc.txt" \
   scripts/klayout.sh -zz -rd in_gds="$results/6_filled.gds" -rd report_file="$reports/6_drc.lyrdb" \
-  -r platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc) > "$logs/6_drc.log" 2>&1 \
+  -rd threads="$threads" -r platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc) > "$logs/6_drc.log" 2>&1 \
   || { echo "flow: KLayout DRC failed"; exit 1; }
 test -f "$reports/6_drc.lyrdb" || { echo "flow: KLayout DRC wrote no report"; exit 1; }
 grep -c "<value>" "$reports/6_drc.lyrdb" > "$reports/6_drc_count.rpt" || [ $? -eq 1 ]
 
 # Power at 125 MHz on the typical corner
 echo "flow: power at 125 MHz"
-FLOW_RESULTS="$results" openroad -no_init -no_splash -exit -threads 2 "$root/flow/power.tcl" > "$logs/power.log" 2>&1 \
+FLOW_RESULTS="$results" /usr/bin/time -f '%U %S %e' -o "$work/time_power.txt" \
+  openroad -no_init -no_splash -exit -threads "$threads" "$root/flow/power.tcl" > "$logs/power.log" 2>&1 \
   || { echo "flow: power report failed"; exit 1; }
 cp "$logs/power.log" "$reports/power.rpt"
 

@@ -1,8 +1,14 @@
 """Flow bench tests"""
 
+import json
+import re
+from pathlib import Path
+
 import pytest
 
 import bench_modules
+
+FLOW = Path(__file__).resolve().parents[1] / "flow"
 
 PATH = """Startpoint: _1_ (rising edge-triggered flip-flop clocked by ref_clk)
 Endpoint: _2_ (rising edge-triggered flip-flop clocked by ref_clk)
@@ -93,3 +99,47 @@ def test_counts(bench):
                  '{"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": -1}'):
         with pytest.raises(ValueError):
             bench.parse_route_metrics(text)
+
+
+def exported(text, name):
+    """The value that a config.mk exports under name; a missing one fails."""
+    found = re.findall(rf"^(?:override )?export {name}\s*\??=\s*(.+?)\s*$", text, re.M)
+    assert len(found) == 1, f"config.mk sets {name} {len(found)} times"
+    return found[0]
+
+
+def test_exported_value():
+    text = "export CTS_CLUSTER_SIZE = 8\noverride export FILL_CONFIG = a.json\n"
+    assert exported(text, "CTS_CLUSTER_SIZE") == "8"
+    assert exported(text, "FILL_CONFIG") == "a.json"
+    for broken in ("", "# export CTS_CLUSTER_SIZE = 8\n", text + "export CTS_CLUSTER_SIZE = 4\n"):
+        with pytest.raises(AssertionError):
+            exported(broken, "CTS_CLUSTER_SIZE")
+
+
+def test_clock_tree_within_fanout_of_8():
+    print("flow settings: clock tree", flush=True)
+    text = (FLOW / "config.mk").read_text()
+    assert 1 <= int(exported(text, "CTS_CLUSTER_SIZE")) <= 8
+
+    # Keep the tree to buffers of the kit below buf_16
+    buffers = exported(text, "CTS_BUF_LIST").split()
+    assert buffers
+    for cell in buffers:
+        drive = re.fullmatch(r"sg13g2_buf_(\d+)", cell)
+        assert drive and int(drive.group(1)) < 16, cell
+
+
+def test_metal_fill_within_kit_rules():
+    print("flow settings: metal fill", flush=True)
+    layers = json.loads((FLOW / "fill.json").read_text())["layers"]
+    assert {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"} <= set(layers)
+
+    # Check Metal1 to Metal5 against the filler rules (1 to 5 um wide, 0.42 um apart and from metal)
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        rules = layers[name]["non-opc"]
+        assert rules["datatype"] == 22
+        assert len(rules["width"]) == len(rules["height"]) > 0, name
+        for size in rules["width"] + rules["height"]:
+            assert 1.0 <= size <= 5.0, (name, size)
+        assert rules["space_to_fill"] >= 0.42 and rules["space_to_non_fill"] >= 0.42, name
