@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic flow python layout extracted test loop crossings settling-sweep loop-halving plots signoff clean
+.PHONY: all netlist logic flow python layout extracted test loop crossings settling-sweep band-sweep loop-halving plots signoff clean
 
 all: netlist logic python layout extracted
 
@@ -95,7 +95,7 @@ crossings: netlist
 # Settle every coarse transition and fine carry on the loaded oscillator, outside CI
 # It takes hours, beyond the bench's 30 minutes, so it runs the bench script directly on the header
 # and netlists of a finished tuning run (signoff sim signoff/aegquadclock.toml tuning --corner tt)
-SWEEP_RUN ?= build/signoff/aegquadclock.sim.tuning/spec/tuning/tt_temp_125
+SWEEP_RUN ?= build/signoff/aegquadclock.sim.tuning/spec/tuning/tt_temp_125.0
 SWEEP_DIR = build/sweep/$(notdir $(SWEEP_RUN))
 settling-sweep: SHELL := /bin/bash
 settling-sweep: .SHELLFLAGS := -o pipefail -c
@@ -109,25 +109,44 @@ settling-sweep:
 	  SPICE_USERINIT_DIR=$(abspath $(SWEEP_RUN)/../../../spice) \
 	  $(PYTHON) benches/tuning.py 2>&1 | tee $(SWEEP_DIR).log
 
-# Run the loop bench at slow at each time step of the halving study, side by side, outside CI
-# Each run takes hours, beyond the bench's time-out, so the bench script runs directly on the header
-# and netlists of a loop run at slow (signoff sim signoff/aegquadclock.toml loop --corner slow)
-HALVING_RUN ?= build/signoff/aegquadclock.sim.loop/spec/loop/slow
+# Run every band at both fine ends and every fine carry directly, outside CI, and print each band's miss
+# from the sum of its bits, on the header and netlists of a finished tuning run as above
+BANDS_DIR = build/bands/$(notdir $(SWEEP_RUN))
+band-sweep: SHELL := /bin/bash
+band-sweep: .SHELLFLAGS := -o pipefail -c
+band-sweep:
+	@test -f $(SWEEP_RUN)/header.spice || { echo "no finished tuning run in $(SWEEP_RUN)"; exit 1; }
+	@mkdir -p $(BANDS_DIR)
+	TUNING_BANDS=1 SIGNOFF_HEADER=$(abspath $(SWEEP_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(SWEEP_RUN))/cells.spice \
+	  SIGNOFF_DIR=$(BANDS_DIR) SIGNOFF_CORNER=$(notdir $(SWEEP_RUN)) \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(SWEEP_RUN)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(SWEEP_RUN)/header.spice) \
+	  SPICE_USERINIT_DIR=$(abspath $(SWEEP_RUN)/../../../spice) \
+	  $(PYTHON) benches/tuning.py 2>&1 | tee $(BANDS_DIR).log
+
+# Run the loop bench at one corner at each time step of the halving study, side by side, outside CI
+# The bench script runs directly on the header and netlists of a loop run at that corner
+# (signoff sim signoff/aegquadclock.toml loop --corner CORNER). At slow the jitter run is made too.
+HALVING_CORNER ?= slow
+HALVING_RUN ?= build/signoff/aegquadclock.sim.loop/spec/loop/$(HALVING_CORNER)
 HALVING_STEPS ?= 5e-12 2.5e-12
+HALVING_FIGURES ?= $(if $(filter slow,$(HALVING_CORNER)),dj_pp_ps,),model_error_pct,transistor_response_ps
 loop-halving:
-	@test -f $(HALVING_RUN)/header.spice || { echo "no loop run at slow in $(HALVING_RUN)"; exit 1; }
-	@mkdir -p build/halving
+	@test -f $(HALVING_RUN)/header.spice || { echo "no loop run at $(HALVING_CORNER) in $(HALVING_RUN)"; exit 1; }
+	@mkdir -p build/halving/$(HALVING_CORNER)
 	for step in $(HALVING_STEPS); do \
-	  mkdir -p build/halving/$$step; \
+	  mkdir -p build/halving/$(HALVING_CORNER)/$$step; \
 	  LOOP_STEP=$$step LOOP_JITTER=1 SIGNOFF_HEADER=$(abspath $(HALVING_RUN))/header.spice \
-	    SIGNOFF_NETLIST=$(abspath $(HALVING_RUN))/cells.spice SIGNOFF_DIR=build/halving/$$step SIGNOFF_CORNER=slow \
+	    SIGNOFF_NETLIST=$(abspath $(HALVING_RUN))/cells.spice SIGNOFF_DIR=build/halving/$(HALVING_CORNER)/$$step \
+	    SIGNOFF_CORNER=$(HALVING_CORNER) \
 	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(HALVING_RUN)/header.spice) \
 	    SIGNOFF_VCC=$$(sed -n 's/^\.param vcc=//p' $(HALVING_RUN)/header.spice) \
 	    SPICE_USERINIT_DIR=$(abspath $(HALVING_RUN)/../../../spice) \
-	    $(PYTHON) benches/loop.py > build/halving/$$step.log 2>&1 & \
+	    $(PYTHON) benches/loop.py > build/halving/$(HALVING_CORNER)/$$step.log 2>&1 & \
 	done; \
 	wait
-	PYTHONPATH=python $(PYTHON) -m aegquadclock.halving $(addprefix build/halving/,$(addsuffix .log,$(HALVING_STEPS)))
+	PYTHONPATH=python $(PYTHON) -m aegquadclock.halving --figures $(HALVING_FIGURES) \
+	  $(addprefix build/halving/$(HALVING_CORNER)/,$(addsuffix .log,$(HALVING_STEPS)))
 
 # Draw the datasheet's plots from the logs of a finished signoff run
 PLOT_RUNS ?= build/signoff/aegquadclock/spec

@@ -13,26 +13,48 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import spicerun, tuning  # noqa: E402
-from aegquadclock.loaded_tank import BIAS_FIXTURE, oscillator_and_loads, stdcell_include  # noqa: E402
+from aegquadclock import bands, spicerun, tuning  # noqa: E402
+from aegquadclock.loaded_tank import stdcell_include  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
-COIL = (ROOT / "spice" / "coil.spice").resolve()
+DECKS = ROOT / "benches" / "decks"
+TANK_DECK = DECKS / "tuning_tank.sp"
+BANK_DECK = DECKS / "tuning_bank.sp"
+
 # Run the fast corner at 4.5 ps. At 5 ps (and 4.9 ps) ngspice stops on "Timestep too small" at 125 C
 # once div2 and the dummy load the tank, so every run of that corner takes the finer step and its
 # frequencies are compared only with each other. TUNING_STEP (seconds) sets the step of a run by hand.
 FINE_STEP_CORNERS = {"fast": 4.5e-12}
-STEP = float(os.environ.get("TUNING_STEP", FINE_STEP_CORNERS.get(os.environ.get("SIGNOFF_CORNER", ""), 5e-12)))
-STOP = 2.2e-9
-EDGE_STOP = 2.0e-9
+# The corner's name may carry its temperature (tt_temp_125.0) when a make target runs the bench.
+CORNER = os.environ.get("SIGNOFF_CORNER", "").split("_")[0]
+STEP = float(os.environ.get("TUNING_STEP", FINE_STEP_CORNERS.get(CORNER, 5e-12)))
+
+# Time before each frequency window, and the windows' own lengths. Shorter windows move band edges by
+# hundreds of kHz, because the divider's loading beats with the window. The lead-in is set by the kick: a
+# swing 2 % off its settled value still moves the tank by up to 70 ppm 0.4 ns after the kick and by up to
+# 50 ppm after 0.8 ns, while the slow bias nodes start at their settled values.
+LEAD_IN = 0.8e-9
+BAND_WINDOW = 1.2e-9
+CARRY_WINDOW = 1.4e-9
 CORNER_STOP = 4e-9
 SWING_START = 2.5e-9
-FIT_START = 0.8e-9
+RATING_START = 3e-9
 DRIFT_STOP = 3.5e-9
 DRIFT_START = 1.2e-9
+COARSE_WATCH = 40e-9
+COARSE_LIMIT = 0.05
+CHANGE_AT = LEAD_IN + BAND_WINDOW
+CARRY_WATCH = 10.5e-9
+REFERENCE_CYCLE = 8e-9
+
 COIL_HENRY = 0.8e-9
 PULSE = 21e-12
+FIRST_KICK = 0.05
+# The kick that starts the tank at its settled swing, as a share of swing x C / PULSE. At band 0 and fine 0
+# the best share was 0.94 at tt and 125 C, 0.97 at slow and -40 C and 0.99 at fast and -40 C.
+KICK_SHARE = 0.94
+
 ENDS = (-40.0, 125.0)
 FULL = 2 ** tuning.FINE_BITS - 1
 TOP_COARSE = tuning.COARSE_CODES - 1
@@ -41,37 +63,37 @@ DRIFT_TARGETS = (3.90e9, 4.00e9, 4.10e9)
 MID = 1024
 BAND_RESIDUAL = 0.6
 REPEAT_LIMIT_HZ = 1e3
-CHANGE_AT = 2.0e-9
-COARSE_WATCH = 40e-9
-COARSE_LIMIT = 0.05
-CARRY_WATCH = 10.5e-9
-REFERENCE_CYCLE = 8e-9
-BANK_COARSE = 16
-BANK_START = 3e-9
-BANK_WATCH = 11e-9
 MSB_TRANSITION = (16, 15)
-CARRY_CASES = {"major carry": (1023, 1024), "one LSB": (1024, 1025)}
+
+# Every carry of the highest band runs in CI. The three major carries alone read 2 to 7 kHz below the
+# largest step, which came at 7 to 8 at tt and 125 C and at 127 to 128 in a sweep at fast and -40 C.
+CI_CARRIES = tuning.carry_codes()
+BANK_COARSE = 16
+BANK_CHANGE = 1.5e-9
+BANK_CODES = (1023, 1024, 1025)
+BANK_COPIES = {"moved first": 0, "moved second": 1, "held first": 2, "held second": 3, "held third": 4}
+# Each case: the copy that moves, the copy that holds its new code and the copy that holds its old one
+BANK_CASES = {"major carry": ("moved first", "held second", "held first"),
+              "one LSB": ("moved second", "held third", "held second")}
+
 IQDIV_OUTPUTS = ["ip", "in", "qp", "qn"]
 OPERATING_NODES = ["vbn", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.fvb", "xdco.vbb", "xdco.bp", "xdco.bn"]
 OPERATING_DEVICES = ["xq3", "xqt3", "xqt4"]
+# Slow nodes set by .ic: deck parameter and node
+SLOW_NODES = {"fvb": "xdco.fvb", "fxh": "xdco.fxh", "fyh": "xdco.fyh", "fxl": "xdco.fxl",
+              "fyl": "xdco.fyl", "vbb": "xdco.vbb"}
 
-# Decks side by side, each ngspice single-threaded. Four fill the bench's share of the machine in CI,
-# and the two 42 ns settling runs then set the bench's wall time.
+# Decks side by side, each ngspice single-threaded; signoff's core slots hold them to the bench's share
 PROCESSES = 4
 # Yield the cores to the loop's and blocks' chains of runs when signoff runs every bench at once. Every tuning deck
 # stands alone, so only its end moves.
 NICENESS = 19
-# Band edge runs in one deck: 11 runs of 2 ns take about as long as a 25 ns run, so six decks
-# fill the time beside the settling runs.
-EDGE_PART = 11
 # Deck cost for the running order, in simulated ns: a run's own operating point is worth about 0.5 ns,
-# and the bank deck's three oscillators without their loads about 1.2 ns a ns.
+# and the bank deck's five oscillators without their loads about 2 ns a ns.
 OPERATING_POINT_COST = 0.5e-9
-BANK_COST = 1.2
-
-# Start each operating point with gmin stepping. Plain Newton from zero meets the HBT temperature NaN
-# and did not converge even in 2000 iterations at tt and 125 C, so its first 100 were lost every run.
-OPTIONS = "method=trap noopiter"
+BANK_COST = 2.0
+BAND_PART = 7
+CARRY_PART = 8
 
 NPN_VCE, NPN_VCB, NPN_VEB = 1.4, 3.8, 1.0
 THIN_OXIDE, THICK_OXIDE, MIM = 1.32, 3.63, 15.0
@@ -79,13 +101,20 @@ THIN_OXIDE, THICK_OXIDE, MIM = 1.32, 3.63, 15.0
 CODE_PORTS = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(tuning.FINE_BITS)]
 
 
+def tail_units(coarse):
+    """Unit tails of the oscillator at a coarse code: 30, with 8 more for c3 and 15 more for c4."""
+    return 30 + 8 * (coarse >> 3 & 1) + 15 * (coarse >> 4 & 1)
+
+
 class Run(NamedTuple):
     coarse: int
     fine: int
     kick: float
-    stop: float = STOP
+    stop: float
+    lead: float
     rated: bool = False
     then: tuple = None
+    start: dict = None
 
 
 def progress(message):
@@ -94,33 +123,82 @@ def progress(message):
 
 def settings():
     found = spicerun.environment([], ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
-    if not COIL.is_file():
-        raise BenchError(f"coil model {COIL} is missing")
+    for deck in (TANK_DECK, BANK_DECK):
+        if not deck.is_file():
+            raise BenchError(f"deck {deck} is missing")
     found["corner"] = os.environ.get("SIGNOFF_CORNER", "?")
     return found
 
 
-# Deck
+# Decks from their files
+
+def corner_block(config, temperature=None):
+    lines = [f'.include "{config["SIGNOFF_HEADER"]}"']
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines.append(f'.include "{config["SIGNOFF_NETLIST"]}"')
+    stdcells = stdcell_include(config["SIGNOFF_NETLIST"])
+    if stdcells:
+        lines.append(stdcells)
+    return "\n".join(lines)
+
+
+def from_file(path, corner, parameters, control):
+    """A deck file with the run's corner block, its first parameters set and its .control block replaced."""
+    text = path.read_text()
+    begin, end = "* begin corner\n", "* end corner\n"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise BenchError(f"{path.name} has no single corner block")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+
+    # Anchor the includes after the corner block to the deck's own folder
+    def anchored(match):
+        target = Path(match.group(2).strip('"'))
+        if not target.is_absolute():
+            target = (path.parent / target).resolve()
+        return f'{match.group(1)}"{target}"'
+
+    tail = re.sub(r'(?m)^(\.include\s+)(\S+)', anchored, tail)
+    text = head + begin + corner + "\n" + end + tail
+
+    # Set the first run's parameters in their .param lines
+    for name, value in parameters.items():
+        pattern = re.compile(rf"(?m)^(\.param\b[^\n]*?\s){re.escape(name)}=\S+")
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{name}={value:.7g}", text)
+        if count != 1:
+            raise BenchError(f"{path.name} has no .param {name}")
+    start = text.rfind("\n.control\n")
+    if start < 0:
+        raise BenchError(f"{path.name} has no .control block")
+    return text[:start + 1] + ".control\n" + control
+
+
+def code_parameters(run):
+    after = (run.coarse, run.fine) if run.then is None else run.then
+    values = {"coarse": run.coarse, "fine": run.fine, "next_coarse": after[0], "next_fine": after[1],
+              "change": CHANGE_AT if run.then is not None else run.stop, "kick": run.kick}
+    if run.start:
+        values.update(run.start)
+    return values
+
+
+def own_start_lines():
+    """Set the slow nodes' .ic to this run's own operating point, for runs with no earlier run to start from."""
+    lines = ["op"]
+    for name, node in SLOW_NODES.items():
+        lines += [f"let start_{name} = v({node})", f"alterparam {name} = $&start_{name}"]
+    return lines + ["reset"]
+
 
 def rating_probes():
     nodes = ["outp", "outn", "vbn", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.te3", "xdco.te4",
-             "xdco.fxh", "xdco.fyh", "xdco.bp", "xdco.bn"] + IQDIV_OUTPUTS
+             "xdco.fxh", "xdco.fyh", "xdco.bp", "xdco.bn", "xdco.fvb", "xdco.vbb"] + IQDIV_OUTPUTS
     if tuning.FINE_LOW_BITS:
         nodes += ["xdco.fxl", "xdco.fyl"]
     nodes += [f"xdco.{name}{k}" for k in range(5) for name in ("ca", "cb", "cg")]
     nodes += [f"f{k}" for k in range(tuning.FINE_BITS)] + [f"xdco.fl{k}" for k in range(tuning.FINE_BITS)]
     return [f"v({node})" for node in nodes] + ["i(vscc)", "i(vsdd)"]
-
-
-def code_levels(vdd, run):
-    """PWL levels on every code input, stepping to run.then at CHANGE_AT when given."""
-    before = run.coarse | run.fine << 5
-    after = before if run.then is None else run.then[0] | run.then[1] << 5
-    lines = []
-    for bit, port in enumerate(CODE_PORTS):
-        first, second = (vdd if code >> bit & 1 else 0 for code in (before, after))
-        lines.append(f"alter @v{port}[pwl] = [ 0 {first:g} {CHANGE_AT:.4g} {first:g} {CHANGE_AT + 50e-12:.4g} {second:g} ]")
-    return lines
 
 
 def operating_point_lines(name):
@@ -134,56 +212,37 @@ def operating_point_lines(name):
     return lines
 
 
-def deck(config, name, runs, temperature=None, guesses=None, operating_point=False):
-    header = f'.include "{config["SIGNOFF_HEADER"]}"'
-    if temperature is not None:
-        header += f"\n.temp {temperature:g}"
-    nodeset = ""
-    if guesses:
-        nodeset = ".nodeset " + " ".join(f"{name}={value:.5g}" for name, value in guesses.items() if name.startswith("v("))
-    code_sources = "\n".join(f"v{port} {port}_in 0 pwl(0 0 1 0)" for port in CODE_PORTS)
-    inputs = " ".join(f"{port}_in" for port in CODE_PORTS)
-    outputs = " ".join(CODE_PORTS)
+def code_alters(vdd, run):
+    """Code sources and kick of a later run in the same deck, set in place so that its operating point starts
+    from the one before. The slow nodes keep the deck's first values."""
+    parameters = code_parameters(run)
+    before = parameters["coarse"] | parameters["fine"] << 5
+    after = parameters["next_coarse"] | parameters["next_fine"] << 5
+    change = parameters["change"]
+    lines = []
+    for bit, port in enumerate(CODE_PORTS):
+        first, second = (vdd if code >> bit & 1 else 0 for code in (before, after))
+        lines.append(f"alter @v{port}[pwl] = [ 0 {first:g} {change:.7g} {first:g} {change + 50e-12:.7g} {second:g} ]")
+    kick = parameters["kick"]
+    lines.append(f"alter @ikick[pwl] = [ 0 0 1e-12 {kick:.7g} 2.1e-11 {kick:.7g} 2.2e-11 0 ]")
+    return lines
+
+
+def deck(config, name, runs, temperature=None, operating_point=False):
     control = ["set num_threads=1", "set filetype=binary"]
     if operating_point:
         control += operating_point_lines(name)
+    if not runs[0].start:
+        control += own_start_lines()
     for index, run in enumerate(runs):
-        control += code_levels(config["vdd"], run)
-        control.append(f"alter @ikick[pwl] = [ 0 0 1e-12 {run.kick:.5g} 2.1e-11 {run.kick:.5g} 2.2e-11 0 ]")
+        if index:
+            control += code_alters(config["vdd"], run)
         probes = " ".join(rating_probes()) if run.rated else ""
-        control += [f"tran {STEP:g} {run.stop:g} 0 {STEP:g}", "let vd = v(outp) - v(outn)",
+        control += [f'echo "run {index}: {run.lead * 1e9:.2f} ns before its window"',
+                    f"tran {STEP:g} {run.stop:g} 0 {STEP:g}", "let vd = v(outp) - v(outn)",
                     f"write {name}_{index:03d}.raw vd {probes}".rstrip(), f'echo "run {index} done"']
-    control.append("rusage time")
-    return f"""* dco tuning bench at {config['corner']}
-{header}
-.include "{config['SIGNOFF_NETLIST']}"
-{stdcell_include(config['SIGNOFF_NETLIST'])}
-.include "{COIL}"
-.options {OPTIONS}
-{nodeset}
-
-* supplies, the oscillator's own through sense sources
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-vscc vcc vccd 0
-vsdd vdd vddd 0
-
-{BIAS_FIXTURE}
-
-* code levels into the kit buffers
-{code_sources}
-xcodes {inputs} {outputs} vdd 0 codebuf
-
-{oscillator_and_loads(outputs, "vccd", "vddd")}
-
-* start-up kick: a 21 ps charge pulse sets the tank near its own swing without moving the operating point
-ikick outn outp pwl(0 0 1p 0.05 21p 0.05 22p 0)
-
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    control += ["rusage time", ".endc", ".end"]
+    return from_file(TANK_DECK, corner_block(config, temperature), code_parameters(runs[0]), "\n".join(control))
 
 
 # Simulation
@@ -196,9 +255,9 @@ class Deck(NamedTuple):
     temperature: float = None
 
 
-def tuning_deck(config, name, runs, temperature=None, guesses=None, operating_point=False):
+def tuning_deck(config, name, runs, temperature=None, operating_point=False):
     cost = sum(run.stop for run in runs) + OPERATING_POINT_COST * len(runs)
-    return Deck(deck(config, name, runs, temperature, guesses, operating_point), list(runs), cost=cost,
+    return Deck(deck(config, name, runs, temperature, operating_point), list(runs), cost=cost,
                 temperature=temperature)
 
 
@@ -215,7 +274,7 @@ def run_decks(config, decks):
         if isinstance(outcome, BenchError):
             progress(f"{name} failed: {outcome}")
         else:
-            progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.0f} s CPU")
+            progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.1f} s CPU")
 
     longest_first = sorted(decks, key=lambda name: -decks[name].cost)
     found = spicerun.run_many(work, {name: decks[name].text for name in longest_first}, PROCESSES, ended=ended)
@@ -226,11 +285,13 @@ def run_decks(config, decks):
 
 
 def checked(config, name, entry, done):
-    """The waveforms of a finished deck, each checked for its temperature and length."""
+    """The waveforms of a finished deck, each checked for its temperature, solver and length."""
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.log)}
     wanted = config["temp"] if entry.temperature is None else entry.temperature
     if not temps or any(abs(value - wanted) > 0.01 for value in temps):
         raise BenchError(f"{name} ran at {sorted(temps)} C, not {wanted:g} C")
+    if "Using KLU" not in done.log:
+        raise BenchError(f"{name} did not run on KLU")
     work = config["work"]
     if not entry.runs:
         return finished(work / f"{name}.raw", entry.stop, name)
@@ -259,11 +320,12 @@ def operating_point(config, name):
     return found
 
 
-def frequency(data, start=FIT_START):
-    return tuning.frequency(data["time"], data["vd"], start=start, minimum=4)
+def frequency(data, start, stop=None):
+    keep = data["time"] >= start if stop is None else (data["time"] >= start) & (data["time"] <= stop)
+    return tuning.frequency(data["time"][keep], data["vd"][keep], minimum=4)
 
 
-def settled(data, name, start=FIT_START):
+def settled(data, name, start):
     keep = data["time"] >= start
     return data[name][keep]
 
@@ -273,13 +335,17 @@ def amplitude(data):
     return float(np.max(np.abs(settled(data, "vd", data["time"][-1] - 1e-9))))
 
 
-def coarse_settling(moved, twin, before, after):
-    """Time from the change until the tank stays within COARSE_LIMIT of a step of its twin."""
-    centres, frequencies = tuning.frequency_trace(moved["time"], moved["vd"], start=FIT_START)
-    twin_centres, held = tuning.frequency_trace(twin["time"], twin["vd"], start=FIT_START)
-    if twin_centres.shape != centres.shape:
-        raise BenchError("a settling run and its twin cover different times")
-    return tuning.settling_time(centres, frequencies, CHANGE_AT, held, COARSE_LIMIT * abs(after - before))
+def slow_averages(data):
+    """Each slow node's mean over the whole tank cycles of the run's last nanosecond.
+
+    The fine bank's inner nodes carry nearly the tank's own swing, so a mean over a part cycle
+    would read them off by tens of millivolts, the two sides in opposite directions."""
+    edges = tuning.crossings(data["time"], data["vd"], "rising")
+    edges = edges[edges >= data["time"][-1] - 1e-9]
+    if edges.size < 2:
+        raise BenchError("no whole tank cycle in the last nanosecond for the slow nodes")
+    grid = np.linspace(edges[0], edges[-1], 200 * (edges.size - 1), endpoint=False)
+    return {name: float(np.mean(np.interp(grid, data["time"], data[f"v({node})"]))) for name, node in SLOW_NODES.items()}
 
 
 def carry_late(moved, twin, before, after):
@@ -292,108 +358,89 @@ def carry_late(moved, twin, before, after):
     return found[0] - found[1], before - after
 
 
-class Kicker:
-    """Start-up kick for a code, from the swing and frequency at the four corner codes.
+class Starts:
+    """Start-up kick and slow-node averages for any code, from the four corner codes.
 
     A kick that matches the settled swing removes most of the start-up
-    transient, and the frequency follows the swing."""
+    transient. Along the coarse code, 1/f^2 is taken as linear and the swing
+    as the tail's unit count times a conductance that goes as a power of the
+    frequency, both fitted to the highest and the lowest band; along the fine
+    code every value is linear."""
 
     def __init__(self, corners):
         self.corners = corners
 
-    def _blend(self, coarse, fine, index):
-        x, y = coarse / TOP_COARSE, fine / FULL
-        value = {code: self.corners[code][index] for code in RATED_CODES}
-        return ((1 - x) * (1 - y) * value[0, 0] + (1 - x) * y * value[0, FULL]
-                + x * (1 - y) * value[TOP_COARSE, 0] + x * y * value[TOP_COARSE, FULL])
+    def _along_fine(self, fine, value):
+        return value(0) + (value(FULL) - value(0)) * fine / FULL
+
+    def _along_coarse(self, coarse, end):
+        """Frequency at a coarse code and fine end, with 1/f^2 linear between bands 0 and 31."""
+        low, high = (self.corners[code, end]["frequency"] for code in (0, TOP_COARSE))
+        return 1.0 / np.sqrt(low ** -2 + (high ** -2 - low ** -2) * coarse / TOP_COARSE)
 
     def frequency(self, coarse, fine):
-        return self._blend(coarse, fine, 0)
+        return self._along_fine(fine, lambda end: self._along_coarse(coarse, end))
 
     def amplitude(self, coarse, fine):
-        return self._blend(coarse, fine, 1)
+        def at(end):
+            ends = [self.corners[code, end] for code in (0, TOP_COARSE)]
+            gains = [corner["amplitude"] / tail_units(code) for corner, code in zip(ends, (0, TOP_COARSE))]
+            power = np.log(gains[0] / gains[1]) / np.log(ends[0]["frequency"] / ends[1]["frequency"])
+            return tail_units(coarse) * gains[0] * (self._along_coarse(coarse, end) / ends[0]["frequency"]) ** power
+        return self._along_fine(fine, at)
 
-    def __call__(self, coarse, fine):
+    def kick(self, coarse, fine):
         omega = 2 * np.pi * self.frequency(coarse, fine)
-        return self.amplitude(coarse, fine) / (omega ** 2 * COIL_HENRY * PULSE)
+        return KICK_SHARE * self.amplitude(coarse, fine) / (omega ** 2 * COIL_HENRY * PULSE)
+
+    def slow(self, coarse, fine):
+        x = coarse / TOP_COARSE
+        return {name: self._along_fine(fine, lambda end: (1 - x) * self.corners[0, end]["slow"][name]
+                                       + x * self.corners[TOP_COARSE, end]["slow"][name])
+                for name in SLOW_NODES}
+
+    def run(self, coarse, fine, stop, lead, then=None):
+        return Run(coarse, fine, self.kick(coarse, fine), stop, lead, then=then, start=self.slow(coarse, fine))
 
 
 # Fine-bank transient
 
-BANK_SETS = {"moved": 0, "after": 1, "before": 2}
+BANK_STOP = BANK_CHANGE + REFERENCE_CYCLE + 2.5e-9
 
 
-def bank_deck(config, label, before, after, frequency, amplitude):
-    """Three oscillators driven from one source at the tank's frequency and swing.
-
-    They differ only in the fine code: one steps from before to after, the
-    others hold each code, so their current differences isolate the bank."""
-    vdd = config["vdd"]
-    blocks = []
-    for name, index in BANK_SETS.items():
-        first = before if name in ("moved", "before") else after
-        second = before if name == "before" else after
-        ports = []
-        for bit, port in enumerate(CODE_PORTS):
-            code = (BANK_COARSE | first << 5, BANK_COARSE | second << 5)
-            a, b = (vdd if value >> bit & 1 else 0 for value in code)
-            blocks.append(f"v{port}_{name} {port}_{name}_in 0 pwl(0 {a:g} {BANK_START:.4g} {a:g} "
-                          f"{BANK_START + 50e-12:.4g} {b:g})")
-            ports.append(f"{port}_{name}")
-        inputs = " ".join(f"{port}_in" for port in ports)
-        blocks.append(f"xcodes{index} {inputs} {' '.join(ports)} vdd 0 codebuf")
-        blocks.append(f"vsp{index} drivep p{index} 0\nvsn{index} driven n{index} 0")
-        blocks.append(f"xdco{index} p{index} n{index} {' '.join(ports)} vbn vcc vdd 0 dco")
-    saved = " ".join(f"i(vsp{index}) i(vsn{index})" for index in BANK_SETS.values())
-    stop = BANK_START + BANK_WATCH
-    return f"""* fine bank transient at {config['corner']}
-.include "{config['SIGNOFF_HEADER']}"
-.include "{config['SIGNOFF_NETLIST']}"
-{stdcell_include(config['SIGNOFF_NETLIST'])}
-.options {OPTIONS} reltol=1e-5
-
-* supplies
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-
-{BIAS_FIXTURE}
-
-* tank drive at the settled swing through 5 Ohm a side
-vdp sourcep 0 sin({{vcc}} {amplitude / 2:.5g} {frequency:.6g} 0 0 0)
-vdn sourcen 0 sin({{vcc}} {-amplitude / 2:.5g} {frequency:.6g} 0 0 0)
-xrdp sourcep drivep 0 rppd w=50u l=1u b=0 m=1
-xrdn sourcen driven 0 rppd w=50u l=1u b=0 m=1
-
-{chr(10).join(blocks)}
-
-.control
-set num_threads=1
-set filetype=binary
-tran {STEP:g} {stop:g} 0 {STEP:g}
-write {label}.raw v(drivep) v(driven) {saved}
-rusage time
-.endc
-.end
-"""
+def bank_deck(config, label, frequency, swing, start):
+    stop = BANK_STOP
+    first, second, third = BANK_CODES
+    parameters = {"coarse": BANK_COARSE, "first": first, "second": second, "third": third, "change": BANK_CHANGE,
+                  "frequency": frequency, "swing": swing, **start}
+    saved = " ".join(f"i(vsp{index}) i(vsn{index})" for index in BANK_COPIES.values())
+    control = ["set num_threads=1", "set filetype=binary",
+               f'echo "{BANK_CHANGE * 1e9:.2f} ns before the change"',
+               f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"write {label}.raw v(drivep) v(driven) {saved}",
+               "rusage time", ".endc", ".end"]
+    return from_file(BANK_DECK, corner_block(config), parameters, "\n".join(control)), stop
 
 
-def bank_late_share(data, frequency):
+def bank_tails(data, frequency):
+    """{case: (share still to come one reference cycle after the change, step in farads)}."""
     voltage = data["v(drivep)"] - data["v(driven)"]
-    currents = {name: 0.5 * (data[f"i(vsp{index})"] - data[f"i(vsn{index})"]) for name, index in BANK_SETS.items()}
+    currents = {name: 0.5 * (data[f"i(vsp{index})"] - data[f"i(vsn{index})"]) for name, index in BANK_COPIES.items()}
     starts, admittance = tuning.cycle_admittance(data["time"], voltage, currents, frequency,
-                                                 BANK_START - 2e-9, BANK_START + BANK_WATCH - 0.5e-9)
+                                                 0.5e-9, BANK_STOP)
     capacitance = {name: value.imag / (2 * np.pi * frequency) for name, value in admittance.items()}
-    share = tuning.late_share(starts, capacitance["moved"], capacitance["after"], capacitance["before"],
-                              BANK_START, REFERENCE_CYCLE)
-    keep = (starts >= BANK_START + REFERENCE_CYCLE) & (starts < BANK_START + REFERENCE_CYCLE + 2e-9)
-    step = float(np.mean(capacitance["after"][keep] - capacitance["before"][keep]))
-    return share, step
+    keep = (starts >= BANK_CHANGE + REFERENCE_CYCLE) & (starts < BANK_CHANGE + REFERENCE_CYCLE + 2e-9)
+    found = {}
+    for case, (moved, after, before) in BANK_CASES.items():
+        share = tuning.late_share(starts, capacitance[moved], capacitance[after], capacitance[before],
+                                  BANK_CHANGE, REFERENCE_CYCLE)
+        found[case] = (share, float(np.mean(capacitance[after][keep] - capacitance[before][keep])))
+    return found
 
 
 # Ratings of every device on the tank
 
 def stresses(data):
-    node = {name[2:-1]: settled(data, name, CORNER_STOP - 1e-9) for name in data if name.startswith("v(")}
+    node = {name[2:-1]: settled(data, name, RATING_START) for name in data if name.startswith("v(")}
     items = []
 
     def both(name, a, b, rating):
@@ -436,37 +483,83 @@ def stresses(data):
     return items
 
 
-# Full settling sweep, outside CI
+# Coarse settling, one run each way
 
-def sweep(stage, make, kick, point):
-    """Every coarse transition at fine mid-scale and every fine carry in band 0, on the loaded oscillator."""
-    transitions = [(coarse, coarse + 1) for coarse in range(tuning.COARSE_CODES - 1)]
-    statics = [Run(coarse, MID, kick(coarse, MID)) for coarse in range(tuning.COARSE_CODES)]
-    statics += [Run(0, fine, kick(0, fine)) for fine in sorted({code for pair in tuning.carry_codes() for code in pair})]
-    results = stage("static", {"sweep_static": make("sweep_static", statics, guesses=point)})
-    static = {(run.coarse, run.fine): frequency(data) for run, data in zip(statics, results["sweep_static"])}
 
-    # Queue every transition, each beside its twin
-    pairs = [pair for first, second in transitions for pair in ((first, second), (second, first))]
+def coarse_runs(starts, first, second):
+    return {f"settle_{before}_{after}": starts.run(before, MID, CHANGE_AT + COARSE_WATCH, LEAD_IN, then=(after, MID))
+            for before, after in ((first, second), (second, first))}
+
+
+def coarse_settle(found, names):
+    """{name: (settling time, before, after)} of each settling run, against its own end."""
+    result = {}
+    for name in names:
+        data = found[name][0]
+        try:
+            result[name] = tuning.own_settling(data["time"], data["vd"], CHANGE_AT, LEAD_IN, COARSE_LIMIT)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return result
+
+
+# Recorded sweeps, outside CI
+
+def band_sweep(stage, make, starts):
+    """Every band at both fine ends and every fine carry of the highest band, each a direct run."""
+    band_runs = [starts.run(coarse, fine, LEAD_IN + BAND_WINDOW, LEAD_IN)
+                 for coarse in range(tuning.COARSE_CODES) for fine in (0, FULL)]
+    carries = sorted({code for pair in tuning.carry_codes() for code in pair})
+    carry_runs = [starts.run(0, fine, LEAD_IN + CARRY_WINDOW, LEAD_IN) for fine in carries]
+    decks = {f"sweep_bands_{part}": make(f"sweep_bands_{part}", band_runs[start:start + 8])
+             for part, start in enumerate(range(0, len(band_runs), 8))}
+    decks.update({f"sweep_carries_{part}": make(f"sweep_carries_{part}", carry_runs[start:start + 8])
+                  for part, start in enumerate(range(0, len(carry_runs), 8))})
+    found = stage("band sweep", decks)
+    static = {}
+    for name, entry in decks.items():
+        for run, data in zip(entry.runs, found[name]):
+            static[run.coarse, run.fine, run.stop] = frequency(data, run.lead)
+    band_stop, carry_stop = LEAD_IN + BAND_WINDOW, LEAD_IN + CARRY_WINDOW
+    for fine in (0, FULL):
+        direct = np.array([static[coarse, fine, band_stop] for coarse in range(tuning.COARSE_CODES)])
+        summed = bands.from_bits({code: direct[code] for code in bands.simulated_codes()}, limit=np.inf)
+        misses = (direct - summed.summed) / bands.local_steps(summed.summed)
+        for coarse in range(tuning.COARSE_CODES):
+            print(f"sweep: band {coarse} at fine {fine}: {direct[coarse] / 1e9:.7f} GHz, "
+                  f"{misses[coarse]:+.4f} step from the sum of its bits", flush=True)
+        print(f"sweep_band_miss_steps_fine_{fine} = {np.max(np.abs(misses)):.6g}")
+    steps = tuning.fine_steps({fine: static[0, fine, carry_stop] for fine in carries})
+    for (low, high), step in zip(tuning.carry_codes(), steps):
+        print(f"sweep: fine {low} -> {high}: {step / 1e3:.2f} kHz", flush=True)
+    print(f"sweep_fine_step_khz = {tuning.largest_step(steps) / 1e3:.6g}")
+
+
+def settling_sweep(stage, make, starts):
+    """Every coarse transition each way at fine mid-scale, each against its own end, and every fine carry
+    of the highest band beside a twin that holds the new code."""
     decks = {}
-    for before, after in pairs:
-        runs = [Run(before, MID, kick(before, MID), CHANGE_AT + COARSE_WATCH, then=(after, MID)),
-                Run(after, MID, kick(before, MID), CHANGE_AT + COARSE_WATCH, then=(after, MID))]
-        decks[f"sweep_coarse_{before}_{after}"] = make(f"sweep_coarse_{before}_{after}", runs, guesses=point)
+    for coarse in range(tuning.COARSE_CODES - 1):
+        for name, run in coarse_runs(starts, coarse, coarse + 1).items():
+            decks[f"sweep_{name}"] = make(f"sweep_{name}", [run])
     for low, high in tuning.carry_codes():
-        runs = [Run(0, low, kick(0, low), CHANGE_AT + CARRY_WATCH, then=(0, high)),
-                Run(0, high, kick(0, low), CHANGE_AT + CARRY_WATCH, then=(0, high))]
-        decks[f"sweep_fine_{high}"] = make(f"sweep_fine_{high}", runs, guesses=point)
-    results = stage("transitions", decks)
+        stop = CHANGE_AT + CARRY_WATCH
+        runs = [starts.run(0, low, stop, LEAD_IN, then=(0, high)),
+                Run(0, high, starts.kick(0, low), stop, LEAD_IN, then=(0, high), start=starts.slow(0, low))]
+        decks[f"sweep_fine_{high}"] = make(f"sweep_fine_{high}", runs)
+    found = stage("settling sweep", decks)
 
     worst_coarse = worst_carry = 0.0
-    for before, after in pairs:
-        value = coarse_settling(*results[f"sweep_coarse_{before}_{after}"], static[before, MID], static[after, MID])
+    settles = coarse_settle(found, [name for name in decks if name.startswith("sweep_settle_")])
+    for name, (value, before, after) in settles.items():
         worst_coarse = max(worst_coarse, value)
-        print(f"sweep: coarse {before} -> {after}: {static[before, MID] / 1e9:.5f} -> "
-              f"{static[after, MID] / 1e9:.5f} GHz, settled after {value * 1e9:.1f} ns", flush=True)
+        print(f"sweep: coarse {name.removeprefix('sweep_settle_').replace('_', ' -> ')}: {before / 1e9:.5f} -> "
+              f"{after / 1e9:.5f} GHz, settled after {value * 1e9:.1f} ns", flush=True)
     for low, high in tuning.carry_codes():
-        late, step = carry_late(*results[f"sweep_fine_{high}"], static[0, low], static[0, high])
+        moved, twin = found[f"sweep_fine_{high}"]
+        before = frequency(moved, LEAD_IN, CHANGE_AT)
+        after = frequency(twin, moved["time"][-1] - 2e-9)
+        late, step = carry_late(moved, twin, before, after)
         worst_carry = max(worst_carry, abs(late / step))
         print(f"sweep: fine {low} -> {high}: step {step / 1e3:.2f} kHz, {late / 1e3:+.2f} kHz still to come "
               f"after one reference cycle", flush=True)
@@ -490,6 +583,11 @@ def main():
         began = time.time()
         runs = sum(max(1, len(entry.runs)) for entry in decks.values())
         progress(f"{label}: {len(decks)} decks, {runs} runs")
+        for name, entry in decks.items():
+            if entry.runs:
+                leads = sorted({run.lead for run in entry.runs})
+                progress(f"{name}: " + ", ".join(f"{lead * 1e9:.2f}" for lead in leads)
+                         + f" ns before its windows, {sum(run.stop for run in entry.runs) * 1e9:.1f} ns in all")
         found = run_decks(config, decks)
         spent = sum(done.cpu for _, done in found.values())
         cpu += spent
@@ -498,86 +596,98 @@ def main():
         progress(f"{label}: {time.time() - began:.0f} s wall, {spent:.0f} s CPU")
         return {name: data for name, (data, _) in found.items()}
 
-    def make(name, runs, temperature=None, guesses=None, operating_point=False):
-        return tuning_deck(config, name, runs, temperature, guesses, operating_point)
+    def make(name, runs, temperature=None, operating_point=False):
+        return tuning_deck(config, name, runs, temperature, operating_point)
 
-    # Settled swing and frequency at the four corner codes, kicked by a guess, and the operating point at code 0
-    guess = {f"corners_{index}": make(f"corners_{index}", [Run(coarse, fine, 0.05, CORNER_STOP, rated=True)],
+    # Settled swing, frequency and slow nodes at the four corner codes and at the bank's band, each from its own
+    # operating point
+    guess = {f"corners_{index}": make(f"corners_{index}",
+                                      [Run(coarse, fine, FIRST_KICK, CORNER_STOP, SWING_START, rated=True)],
                                       operating_point=index == 0)
              for index, (coarse, fine) in enumerate(RATED_CODES)}
-    corner_results = [runs[0] for runs in stage("corners", guess).values()]
+    guess["drive"] = make("drive", [Run(BANK_COARSE, MID, FIRST_KICK, CORNER_STOP, SWING_START, rated=True)])
+    first_stage = stage("corners", guess)
+    corner_results = [first_stage[f"corners_{index}"][0] for index in range(len(RATED_CODES))]
     point = operating_point(config, "corners_0")
-    corners = {code: (frequency(data), amplitude(data)) for code, data in zip(RATED_CODES, corner_results)}
-    kick = Kicker(corners)
+    corners = {code: {"frequency": frequency(data, CORNER_STOP - BAND_WINDOW), "amplitude": amplitude(data),
+                      "slow": slow_averages(data)}
+               for code, data in zip(RATED_CODES, corner_results)}
+    starts = Starts(corners)
     margin, weakest = min(tuning.rating_margin(stresses(data)) for data in corner_results)
-    if os.environ.get("TUNING_SWEEP"):
-        sweep(stage, make, kick, point)
+    if os.environ.get("TUNING_SWEEP") or os.environ.get("TUNING_BANDS"):
+        (settling_sweep if os.environ.get("TUNING_SWEEP") else band_sweep)(stage, make, starts)
         progress(f"ngspice {cpu:.1f} s CPU for {simulated * 1e9:.0f} ns, {time.time() - wall:.0f} s wall in all")
         return
 
-    # Band edges, fine carries in the top band with a repeated code, the MSB pair and the drift codes
-    carries = sorted({code for pair in tuning.carry_codes() for code in pair})
+    # Bands at both fine ends: the low bits, each tail group's base and top, and codes 3 and 27 to check the sums
+    band_stop = LEAD_IN + BAND_WINDOW
+    band_runs = [starts.run(coarse, fine, band_stop, LEAD_IN)
+                 for fine in (0, FULL) for coarse in bands.simulated_codes()]
+    plan = {f"bands_{part}": band_runs[start:start + BAND_PART]
+            for part, start in enumerate(range(0, len(band_runs), BAND_PART))}
+
+    # Carries of the highest band, and 1023 again after its own neighbours in the same deck, so that a state
+    # left by a run would show
+    carry_stop = LEAD_IN + CARRY_WINDOW
+    carry_codes = sorted({code for pair in CI_CARRIES for code in pair})
+    carry_runs = [starts.run(0, fine, carry_stop, LEAD_IN) for fine in carry_codes]
+    carry_runs.append(starts.run(0, 1023, carry_stop, LEAD_IN))
+    for part, start in enumerate(range(0, len(carry_runs), CARRY_PART)):
+        plan[f"carries_{part}"] = carry_runs[start:start + CARRY_PART]
+
+    # Drift codes near 3.9, 4.0 and 4.1 GHz, at both ends of the temperature range
     drift_codes = []
     for target in DRIFT_TARGETS:
-        band = min(range(tuning.COARSE_CODES), key=lambda coarse: abs(kick.frequency(coarse, MID) - target))
+        band = min(range(tuning.COARSE_CODES), key=lambda coarse: abs(starts.frequency(coarse, MID) - target))
         if (band, MID) not in drift_codes:
             drift_codes.append((band, MID))
-    edges = [Run(coarse, fine, kick(coarse, fine), EDGE_STOP) for coarse in range(tuning.COARSE_CODES) for fine in (0, FULL)]
-    carry_runs = [Run(0, fine, kick(0, fine)) for fine in carries]
-    half = len(carry_runs) // 2
+    plan["drift_here"] = [starts.run(coarse, fine, DRIFT_STOP, DRIFT_START) for coarse, fine in drift_codes]
+    decks = {name: make(name, runs) for name, runs in plan.items()}
 
-    # The repeat follows its own code's neighbours in the same deck, so a state left by a run would show
-    bands = {f"edges_{part}": edges[start:start + EDGE_PART] for part, start in enumerate(range(0, len(edges), EDGE_PART))}
-    bands["carries_low"] = carry_runs[:half]
-    bands["carries_high"] = carry_runs[half:] + [Run(0, 1023, kick(0, 1023))]
-    bands["msb"] = [Run(coarse, MID, kick(coarse, MID)) for coarse in sorted(MSB_TRANSITION)]
-    bands["drift_here"] = [Run(coarse, fine, kick(coarse, fine), DRIFT_STOP) for coarse, fine in drift_codes]
-    decks = {name: make(name, runs, guesses=point) for name, runs in bands.items()}
-
-    # Drift runs at the other end of the temperature range
+    # Other end: its own operating point, and the swing's kick of this end
     other_end = [end for end in ENDS if abs(end - config["temp"]) >= 0.01]
     for end in other_end:
-        decks[f"drift{end:+.0f}"] = make(f"drift{end:+.0f}", bands["drift_here"], end, point)
+        runs = [run._replace(start=None) for run in plan["drift_here"]]
+        decks[f"drift{end:+.0f}"] = make(f"drift{end:+.0f}", runs, end)
 
-    # MSB coarse transition and the major fine carry on the loaded oscillator, each beside a twin
-    # that holds the new code from the start, because the loaded tank still drifts by some 100 ppm
-    # over the first 10 ns
+    # MSB coarse transition each way on the loaded oscillator
     first, second = MSB_TRANSITION
-    watched = {"settle_coarse": Run(first, MID, kick(first, MID), CHANGE_AT + COARSE_WATCH, then=(second, MID)),
-               "settle_coarse_twin": Run(second, MID, kick(first, MID), CHANGE_AT + COARSE_WATCH, then=(second, MID)),
-               "settle_carry": Run(0, 1023, kick(0, 1023), CHANGE_AT + CARRY_WATCH, then=(0, 1024)),
-               "settle_carry_twin": Run(0, 1024, kick(0, 1023), CHANGE_AT + CARRY_WATCH, then=(0, 1024))}
+    watched = coarse_runs(starts, first, second)
     for name, run in watched.items():
-        decks[name] = make(name, [run], guesses=point)
+        decks[name] = make(name, [run])
 
-    # Fine tail from the bank alone, driven at the tank's own swing
-    drive = (kick.frequency(BANK_COARSE, MID), kick.amplitude(BANK_COARSE, MID))
-    progress(f"bank transients at {drive[0] / 1e9:.4f} GHz, {drive[1]:.3f} V")
-    for case, (before, after) in CARRY_CASES.items():
-        name = f"bank_{before}_{after}"
-        decks[name] = Deck(bank_deck(config, name, before, after, *drive), stop=BANK_START + BANK_WATCH,
-                           cost=BANK_COST * (BANK_START + BANK_WATCH))
+    # Fine tail from the bank alone, driven at the loaded tank's own frequency and swing at its band
+    held = first_stage["drive"][0]
+    drive = (frequency(held, CORNER_STOP - BAND_WINDOW), amplitude(held))
+    progress(f"bank: driven at {drive[0] / 1e9:.4f} GHz and {drive[1]:.3f} V, {BANK_CHANGE * 1e9:.2f} ns before "
+             f"the change, {BANK_STOP * 1e9:.1f} ns in all")
+    text, bank_stop = bank_deck(config, "bank", *drive, slow_averages(held))
+    decks["bank"] = Deck(text, stop=bank_stop, cost=BANK_COST * bank_stop)
 
-    found = stage("bands, drift, settling and bank", decks)
+    found = stage("bands, carries, drift, settling and bank", decks)
 
-    # Edges, carries and the repeat each come from runs of one length only
-    edge, fine_curve, static = {}, {}, {}
-    for name, runs in bands.items():
-        for run, data in zip(runs, found[name]):
-            if run.stop == EDGE_STOP:
-                edge[run.coarse, run.fine] = frequency(data)
-            elif run.stop == STOP:
-                static.setdefault((run.coarse, run.fine), frequency(data))
-                if run.coarse == 0:
-                    fine_curve.setdefault(run.fine, []).append(frequency(data))
+    # Bands: the simulated codes, every other band from the sum of its bits
+    band_frequency = {}
+    for name in plan:
+        if name.startswith("bands_"):
+            for run, data in zip(plan[name], found[name]):
+                band_frequency[run.coarse, run.fine] = frequency(data, run.lead)
+    try:
+        top, bottom = (bands.from_bits({coarse: band_frequency[coarse, fine] for coarse in bands.simulated_codes()})
+                       for fine in (0, FULL))
+    except bands.BandMiss as error:
+        raise BenchError(f"bands from bit capacitances: {error}") from None
+    bands_found = tuning.band_figures(top.frequencies, bottom.frequencies)
+
+    # Carries and the repeat, each from runs of one length
+    fine_curve = {}
+    for name in [name for name in plan if name.startswith("carries_")]:
+        for run, data in zip(plan[name], found[name]):
+            fine_curve.setdefault(run.fine, []).append(frequency(data, run.lead))
     repeat = fine_curve[1023][1] - fine_curve[1023][0]
     if abs(repeat) > REPEAT_LIMIT_HZ:
         raise BenchError(f"the same code measured twice differs by {repeat:.4g} Hz")
-
-    top = [edge[coarse, 0] for coarse in range(tuning.COARSE_CODES)]
-    bottom = [edge[coarse, FULL] for coarse in range(tuning.COARSE_CODES)]
-    bands_found = tuning.band_figures(top, bottom)
-    steps = tuning.fine_steps({fine: values[0] for fine, values in fine_curve.items()})
+    steps = tuning.fine_steps({fine: values[0] for fine, values in fine_curve.items()}, pairs=CI_CARRIES)
     fine_step = tuning.largest_step(steps)
 
     # Drift between the two ends of the temperature range, at fixed codes
@@ -585,9 +695,7 @@ def main():
     for end in ENDS:
         name = "drift_here" if abs(end - config["temp"]) < 0.01 else f"drift{end:+.0f}"
         ends[end] = [frequency(data, DRIFT_START) for data in found[name]]
-    local = np.empty(tuning.COARSE_CODES)
-    local[0], local[-1] = bands_found.steps[0], bands_found.steps[-1]
-    local[1:-1] = 0.5 * (bands_found.steps[:-1] + bands_found.steps[1:])
+    local = bands.local_steps(0.5 * (top.frequencies + bottom.frequencies))
     drift = tuning.drift_steps(ends[ENDS[0]], ends[ENDS[1]], [local[coarse] for coarse, _ in drift_codes])
     headroom = bands_found.fine_span_steps / 2 - BAND_RESIDUAL - drift
 
@@ -598,24 +706,34 @@ def main():
     tank_swing = {code: min(float(np.ptp(settled(data, f"v({side})", SWING_START))) for side in ("outp", "outn"))
                   for code, data in zip(RATED_CODES, corner_results)}
 
-    # Settling on the loaded oscillator
-    coarse_settle = coarse_settling(found["settle_coarse"][0], found["settle_coarse_twin"][0],
-                                    static[first, MID], static[second, MID])
-    carry_error = carry_late(found["settle_carry"][0], found["settle_carry_twin"][0], static[0, 1023], static[0, 1024])
+    # Coarse settling each way, against each run's own end
+    settles = coarse_settle(found, list(watched))
+    coarse_settle_time = max(value for value, _, _ in settles.values())
 
     # Fine tail of the bank
-    tails = {case: bank_late_share(found[f"bank_{before}_{after}"], drive[0])
-             for case, (before, after) in CARRY_CASES.items()}
+    tails = bank_tails(found["bank"], drive[0])
     fine_tail = max(abs(share) for share, _ in tails.values()) * 100
 
     # Report
-    near = int(np.argmin(np.abs(np.array(top) - 4.0e9)))
-    current = {code: float(np.mean(settled(data, "i(vscc)"))) for code, data in zip(RATED_CODES, corner_results)}
-    progress(f"band {near} at fine 0: {top[near] / 1e9:.4f} GHz, coarse step {bands_found.steps[near] / 1e6:.2f} MHz, "
-             f"mean fine LSB {(top[near] - bottom[near]) / FULL / 1e3:.2f} kHz")
-    progress("fine carries in band 0 (kHz): " + " ".join(f"{step / 1e3:.1f}" for step in steps))
+    near = int(np.argmin(np.abs(top.frequencies - 4.0e9)))
+    current = {code: float(np.mean(settled(data, "i(vscc)", SWING_START)))
+               for code, data in zip(RATED_CODES, corner_results)}
+    progress(f"band {near} at fine 0: {top.frequencies[near] / 1e9:.4f} GHz, coarse step "
+             f"{bands_found.steps[near] / 1e6:.2f} MHz, mean fine LSB "
+             f"{(top.frequencies[near] - bottom.frequencies[near]) / FULL / 1e3:.2f} kHz")
+    for label, found_bands in (("0", top), (str(FULL), bottom)):
+        progress(f"bands at fine {label} from their bits: tail groups' scales "
+                 + " ".join(f"{scale:.4f}" for scale in found_bands.scales) + ", "
+                 + ", ".join(f"code {code} {miss:+.4f}" for code, miss in found_bands.misses.items())
+                 + " step from the sum")
+    worst = max((top, bottom), key=lambda found_bands: abs(found_bands.worst_miss))
+    progress(f"worst miss of a simulated band from the sum of its bits: {worst.worst_miss:+.4f} step "
+             f"at code {worst.worst_code} (limit {bands.MISS_LIMIT} step)")
+    progress("fine carries in band 0 (kHz): " + ", ".join(f"{low} -> {high} {step / 1e3:.1f}"
+                                                          for (low, high), step in zip(CI_CARRIES, steps)))
     progress(f"bands at fine 0 and {FULL} (GHz): "
-             + ", ".join(f"{coarse} {top[coarse] / 1e9:.7f} {bottom[coarse] / 1e9:.7f}" for coarse in range(len(top)))
+             + ", ".join(f"{coarse} {top.frequencies[coarse] / 1e9:.7f} {bottom.frequencies[coarse] / 1e9:.7f}"
+                         for coarse in range(tuning.COARSE_CODES))
              + "; band 0 over fine (GHz): "
              + ", ".join(f"{code} {fine_curve[code][0] / 1e9:.7f}" for code in sorted(fine_curve)))
     progress(f"repeated code differs by {repeat:.3g} Hz")
@@ -623,18 +741,20 @@ def main():
              f"least span in band {int(np.argmin(bands_found.spans))}")
     progress(f"weakest rating: {weakest} ({margin:.3f} V)")
     progress("settled swing and frequency at the corner codes: "
-             + ", ".join(f"{code} {value[1]:.3f} V {value[0] / 1e9:.4f} GHz" for code, value in corners.items()))
+             + ", ".join(f"{code} {value['amplitude']:.3f} V {value['frequency'] / 1e9:.4f} GHz"
+                         for code, value in corners.items()))
+    progress("slow nodes at the corner codes (V): " + "; ".join(
+        f"{code} " + " ".join(f"{name} {value:.4f}" for name, value in corners[code]["slow"].items())
+        for code in RATED_CODES))
     progress("oscillator vcc current (mA): " + ", ".join(f"{code}: {value * 1e3:.3f}" for code, value in current.items()))
-    if point:
-        progress("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in point.items()))
+    progress("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in point.items()))
     progress(f"drift codes {drift_codes}: " + ", ".join(f"{a / 1e9:.5f} / {b / 1e9:.5f} GHz"
                                                        for a, b in zip(ends[ENDS[0]], ends[ENDS[1]])))
     progress(f"least swing at iqdiv's outputs: {iq_swing:.3f} V ({iq_weakest}); tank swing a side: "
              + ", ".join(f"{code} {value:.3f} V" for code, value in tank_swing.items()))
-    progress(f"coarse {first} -> {second}: {static[first, MID] / 1e9:.5f} -> {static[second, MID] / 1e9:.5f} GHz, "
-             f"within {COARSE_LIMIT} step of its twin after {coarse_settle * 1e9:.1f} ns")
-    progress(f"fine carry 1023 -> 1024 on the loaded oscillator: {carry_error[0] / 1e3:+.2f} kHz from its twin "
-             f"8 to 10 ns after the change, a step of {carry_error[1] / 1e3:.2f} kHz")
+    for name, (value, before, after) in settles.items():
+        progress(f"coarse {name.removeprefix('settle_').replace('_', ' -> ')} at fine {MID}: {before / 1e9:.5f} -> "
+                 f"{after / 1e9:.5f} GHz, within {COARSE_LIMIT} step of its own end after {value * 1e9:.1f} ns")
     for case, (share, step) in tails.items():
         progress(f"bank transient, {case}: {share * 100:+.3f} % of a {step * 1e18:.2f} aF step after one reference cycle")
     progress("stages: " + ", ".join(f"{label} {spent_wall:.0f} s wall and {spent:.0f} s CPU"
@@ -643,8 +763,8 @@ def main():
              f"bench {time.process_time() - started + cpu:.1f} s CPU and {time.time() - wall:.0f} s wall in all")
 
     figures = {
-        "fmin_ghz": min(bottom) / 1e9,
-        "fmax_ghz": max(top) / 1e9,
+        "fmin_ghz": min(bottom.frequencies) / 1e9,
+        "fmax_ghz": max(top.frequencies) / 1e9,
         "overlap_steps": bands_found.overlap_steps,
         "fine_span_steps": bands_found.fine_span_steps,
         "fine_step_khz": fine_step / 1e3,
@@ -652,7 +772,7 @@ def main():
         "drift_steps": drift,
         "headroom_steps": headroom,
         "fine_tail_pct": fine_tail,
-        "coarse_settle_ns": coarse_settle * 1e9,
+        "coarse_settle_ns": coarse_settle_time * 1e9,
         "tank_swing_v": iq_swing,
     }
     spicerun.print_figures(figures)

@@ -415,6 +415,56 @@ def test_settling_time_rejects_garbled_input():
         tuning.settling_time(centres, np.full(10, 4e9), 20e-9, 4e9, 1e6)
 
 
+@pytest.mark.parametrize("first, second", [(4.00e9, 3.98e9), (3.98e9, 4.00e9)])
+def test_own_settling_of_an_exponential_either_way(first, second):
+    print(f"{first / 1e9:g} -> {second / 1e9:g} GHz with tau 5 ns, against the run's own end")
+    time, value = settling_oscillator(5e-9, first=first, second=second, stop=42e-9)
+    found, before, after = tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.05)
+    assert before == pytest.approx(first, rel=1e-6)
+    assert after == pytest.approx(second, rel=1e-5)
+    expected = 5e-9 * np.log(20.0)
+    assert expected - 0.5e-9 < found < expected + 1.5e-9
+
+
+def test_own_settling_tolerance_follows_the_step():
+    print("the tolerance is 5 % of the run's own step, so a slower tau reads longer")
+    time, value = settling_oscillator(8e-9, stop=60e-9)
+    found, _, _ = tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.05)
+    assert 8e-9 * np.log(20.0) - 0.5e-9 < found < 8e-9 * np.log(20.0) + 1.5e-9
+    looser, _, _ = tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.10)
+    assert looser < found - 3e-9
+
+
+def test_own_settling_rejects_an_unsettled_end():
+    print("a tau of 15 ns is not settled 40 ns after the change")
+    time, value = settling_oscillator(15e-9, stop=42e-9)
+    with pytest.raises(ValueError, match="not settled at its end"):
+        tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.05)
+
+
+def test_own_settling_rejects_no_step_or_a_short_run():
+    time, value = settling_oscillator(5e-9, first=4e9, second=4e9, stop=42e-9)
+    with pytest.raises(ValueError, match="does not move"):
+        tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.05)
+    time, value = settling_oscillator(5e-9, stop=10e-9)
+    with pytest.raises(ValueError, match="do not fit"):
+        tuning.own_settling(time, value, 2e-9, 0.4e-9, 0.05)
+
+
+def test_chosen_carries_give_their_own_steps():
+    print("steps at the chosen carries only, in their order, a wrong-way one named")
+    curve = {0: 4.4e9, 1: 4.4e9 - 73e3, 7: 4.399e9, 8: 4.399e9 - 84e3}
+    steps = tuning.fine_steps(curve, pairs=[(7, 8), (0, 1)])
+    assert steps == pytest.approx([84e3, 73e3])
+    curve[8] = 4.399e9 + 1e3
+    with pytest.raises(tuning.WrongWayStep, match="7 -> 8"):
+        tuning.fine_steps(curve, pairs=[(0, 1), (7, 8)])
+    with pytest.raises(ValueError, match="255 and 256"):
+        tuning.fine_steps(curve, pairs=[(255, 256)])
+    with pytest.raises(ValueError, match="no carries"):
+        tuning.fine_steps(curve, pairs=[])
+
+
 # Swing
 
 @pytest.mark.parametrize("order", [("ip", "qn"), ("qn", "ip")])

@@ -140,14 +140,17 @@ def carry_codes(bits=FINE_BITS):
     return [(2 ** k - 1, 2 ** k) for k in range(bits)]
 
 
-def fine_steps(frequencies, bits=FINE_BITS):
-    """Frequency drop at each carry 2^k - 1 -> 2^k, from {code: frequency}.
+def fine_steps(frequencies, bits=FINE_BITS, pairs=None):
+    """Frequency drop at each carry 2^k - 1 -> 2^k, from {code: frequency}, or at the given (low, high) pairs.
 
     A step that raises the frequency raises WrongWayStep."""
     if frequencies is None:
         raise ValueError("fine frequencies are missing")
+    pairs = carry_codes(bits) if pairs is None else list(pairs)
+    if not pairs:
+        raise ValueError("no carries given")
     steps = []
-    for low, high in carry_codes(bits):
+    for low, high in pairs:
         if low not in frequencies or high not in frequencies:
             raise ValueError(f"fine codes {low} and {high} are both needed")
         before, after = _frequencies([frequencies[low], frequencies[high]], f"frequencies at {low} and {high}")
@@ -155,8 +158,8 @@ def fine_steps(frequencies, bits=FINE_BITS):
     steps = np.array(steps)
     if np.any(steps <= 0):
         k = int(np.argmax(steps <= 0))
-        raise WrongWayStep(f"fine code {2 ** k - 1} -> {2 ** k} moves the frequency by {-steps[k]:+.4g} Hz, "
-                           "the wrong way")
+        low, high = pairs[k]
+        raise WrongWayStep(f"fine code {low} -> {high} moves the frequency by {-steps[k]:+.4g} Hz, the wrong way")
     return steps
 
 
@@ -293,6 +296,33 @@ def settling_time(centres, frequencies, change_at, final, tolerance, window=1e-9
     if first == error.size - 1 and outside.size:
         raise ValueError("the trace settles only in its last window")
     return float(centres[after][first] + window / 2 - change_at)
+
+
+def own_settling(time, value, change_at, lead, limit, end=4e-9, steady=10e-9, steady_share=0.25):
+    """Settling after a code change against the same run's settled end; returns (time, before, after).
+
+    before is the frequency from lead to change_at and after the frequency
+    over the last `end` seconds. The tolerance is limit times the step
+    between them. The end counts as settled only when every 1 ns window of the
+    last `steady` seconds lies within steady_share of the tolerance of it, so
+    a run too short for its tail raises instead of reading short."""
+    time, value = _waveform(time, value)
+    if not 0 <= lead < change_at < time[-1] - steady:
+        raise ValueError(f"lead {lead:g} s, change {change_at:g} s and a steady end of {steady:g} s "
+                         f"do not fit in {time[-1]:g} s")
+    keep = (time >= lead) & (time <= change_at)
+    before = frequency(time[keep], value[keep], minimum=4)
+    after = frequency(time, value, start=time[-1] - end)
+    if not abs(after - before) > 1e-6 * after or not limit > 0:
+        raise ValueError("the code change does not move the frequency, or the limit is not positive")
+    tolerance = limit * abs(after - before)
+    centres, frequencies = frequency_trace(time, value, start=change_at)
+    tail = centres >= time[-1] - steady + 0.5e-9
+    drift = np.max(np.abs(frequencies[tail] - after))
+    if drift > steady_share * tolerance:
+        raise ValueError(f"the run is not settled at its end: its last {steady * 1e9:g} ns move {drift:.4g} Hz "
+                         f"from its end, over {steady_share} of the {tolerance:.4g} Hz tolerance")
+    return settling_time(centres, frequencies, change_at, after, tolerance), before, after
 
 
 def least_swing(waveforms):

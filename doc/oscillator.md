@@ -12,77 +12,115 @@ Each fine unit is a minimum lv nmos capacitor (0.15 x 0.13 um) behind a 2.6 x 4.
 
 ## Tuning bench
 
-`benches/tuning.py` runs the oscillator with its coil, code buffers and its real load: iqdiv, both outbufs with 0.3 pF on each output pin, the dummy on Q, and div2 with c2c and div8. vbn comes from a fixture of twenty diode-connected unit tails fed at 2 mA. The bench measures, at one corner and temperature:
+`benches/tuning.py` runs the oscillator with its coil, code buffers and its real load: the drawn quadrature divider, both outbufs with 0.3 pF on each output pin, and both c2c converters, each loaded by a kit capacitor of div8's 11 fF clock input. vbn comes from a fixture of twenty diode-connected unit tails fed at 2 mA. The bench runs two deck files, which you can also run by hand from the repository root with the kit's .spiceinit in the working folder:
+
+| Deck | Circuit | Parameters the bench sets |
+|---|---|---|
+| `benches/decks/tuning_tank.sp` | the loaded oscillator at one code, or across one code change | coarse, fine, next_coarse, next_fine, change, kick, and the slow nodes fvb, fxh, fyh, fxl, fyl and vbb |
+| `benches/decks/tuning_bank.sp` | five unloaded oscillators driven from one source, for the fine bank's transient | coarse, first, second, third, change, frequency, swing, and the same slow nodes |
+
+The bench replaces each deck's corner block with the run's header and netlists and writes the runs of its .control block. The first run of a deck takes its values from the .param lines. Every later run sets its code sources and kick in place with alter, so that its operating point starts from the run before, and keeps the deck's slow-node values. A reset before each run would restart every operating point from zero, which took 42.0 s of CPU against 39.7 s on a deck of eight carries (tt, 125 C). Transients use KLU, and the bench fails a deck whose log does not show it.
+
+The bench measures, at one corner and temperature:
 
 | Figure | How it is measured |
 |---|---|
-| fmin_ghz, fmax_ghz, overlap_steps, fine_span_steps | band edges at fine 0 and 2047 for every coarse code, 2 ns runs |
-| fine_step_khz | every carry in band 0 |
-| rating_margin_v | every device on the tank over the corner runs |
-| drift_steps, headroom_steps | three codes near 3.9, 4.0 and 4.1 GHz at -40 and 125 C |
-| tank_swing_v | least peak-to-peak swing of ip, in, qp and qn over the last 1.5 ns, in the highest and the lowest band (both fine ends) |
-| coarse_settle_ns | coarse 16 to 15 at fine 1024, against a twin run that holds coarse 15 from the start |
+| fmin_ghz, fmax_ghz, overlap_steps, fine_span_steps | coarse codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 27 and 31 at fine 0 and 2047, direct runs with a 1.2 ns window; every other band from the sum of its bits |
+| fine_step_khz | every carry in band 0, with a 1.4 ns window, and 1023 again after its neighbours |
+| rating_margin_v | every device on the tank over the last nanosecond of the four corner runs (bands 0 and 31, fine 0 and 2047, 4 ns each) |
+| drift_steps, headroom_steps | the codes nearest 3.9, 4.0 and 4.1 GHz at fine 1024, at -40 and 125 C |
+| tank_swing_v | least peak-to-peak swing of ip, in, qp and qn over the last 1.5 ns of the corner runs |
+| coarse_settle_ns | coarse 16 to 15 and 15 to 16 at fine 1024, each against its own settled end |
 | fine_tail_pct | fine-bank transient, 1023 to 1024 and 1024 to 1025 |
 
-The settling runs change the code 2 ns after the start. Their twins differ only in holding the new code from the start, because the loaded tank still drifts by about 150 ppm over its first 10 ns. The fine tail comes from a separate deck in which three oscillators at coarse 16 are driven from one source at the tank's own frequency and swing. One steps its fine code 3 ns after the start and the other two hold the old and the new code. The capacitance of each is taken cycle by cycle from the drive current, and the share of the step still to come is averaged from 8 to 10 ns after the change. The fine carry 1023 to 1024 is also run on the loaded oscillator, where the frequency error 8 ns after the change is printed beside its twin. That figure resolves only about 3 kHz, so it is a cross-check and not the row.
+### Bands from the bank's bit capacitances
 
-`make settling-sweep CORNER=tt` runs every coarse transition both ways and every fine carry on the loaded oscillator, each beside its twin. It takes hours a corner and is not part of CI.
+Each coarse bit adds its own capacitance, and so its own share of 1/f^2. The top bits c3 and c4 also add tail current, and the swing that comes with it moves the tank by more than their capacitance does, so the four codes that share c3 and c4 form a tail group (0 to 7, 8 to 15, 16 to 23, 24 to 31). A band is its group's base code plus the shares of 1/f^2 that codes 1, 2 and 4 add to code 0, scaled so that the group's top code (7, 15, 23 or 31) is met exactly. The bench simulates every base and top, codes 1, 2 and 4, and codes 3 and 27, which are compared with their sums. It fails when either misses by more than 0.02 coarse step (the local step of the summed bands), and it prints the worst miss. Both ends of the range, band 0 at fine 0 and band 31 at fine 2047, are direct runs.
+
+Over all 32 direct bands this sum lies within 0.013 step of every band (tt and 125 C, fast and -40 C). A plain sum of the five bits missed by up to 0.13 step (failure note "Bands from the sum of all five bits miss where the tail current steps"). `python/aegquadclock/bands.py` holds the sum, so that other benches can take their bands the same way.
+
+### Start of each run
+
+Each run starts from its operating point with a 21 ps charge kick across the tank, sized for the settled swing of its code. The bench first runs the four corner codes and band 16 at fine 1024 for 4 ns each from a fixed kick, and takes from them the swing, the frequency and the slow nodes' averages over whole tank cycles. For any other code it takes 1/f^2 as linear along the coarse code, the swing as the tail's unit count times a conductance that goes as a power of the frequency, and every value as linear along the fine code. The kick is 0.94 of that swing times the tank capacitance, and the slow nodes are set by .ic to the blended averages. The drift runs at the other temperature end set their slow nodes from their own operating point.
+
+A swing 1 % off its settled value moves the tank by about 45 ppm for the first nanosecond, so the frequency windows start 0.8 ns after the kick, where the error was at most 42 ppm at tt and 125 C and 49 ppm at fast and -40 C (0.01 coarse step). The slow bias nodes settle within a few millivolts of their operating point and hardly move the tank (failure note "Tank frequency moves for 2 ns after the start of every tuning run"). Every deck prints the time it spends before its window, and the bench prints each deck's lead-in and length before the deck runs.
+
+### Settling
+
+The settling runs change the code 2 ns after the start and run 40 ns beyond it. The step is the frequency before the change (from 0.8 to 2 ns) against the run's last 4 ns, and the figure is the time until the tank stays within 0.05 of that step, the worse of the two directions. The run fails if any 1 ns window of its last 10 ns lies more than a quarter of that tolerance from its end, so a tail too slow for the run cannot read short.
+
+The fine tail comes from the bank deck, in which five oscillators at coarse 16 are driven at the frequency and swing that the loaded tank settles to at band 16 and fine 1024 in the first stage. One steps 1023 to 1024 and one 1024 to 1025, 1.5 ns after the start, and three hold 1023, 1024 and 1025. The capacitance of each is taken cycle by cycle from the drive current, and the share of the step still to come is averaged from 8 to 10 ns after the change. The held copies are the settled ends, because the inner node's pole near 0.66 us leaves the moved copies far from their own end within any affordable run (failure note "Fine tail cannot be read against its own run's end").
+
+### Recorded sweeps
+
+Two make targets run outside CI on the header and netlists of a finished tuning run (SWEEP_RUN, by default the run at tt and 125 C):
+
+| Target | Runs | Prints |
+|---|---|---|
+| `make band-sweep` | all 32 bands at fine 0 and 2047 and every fine carry of band 0, each a direct run | each band's miss from the sum of its bits, the largest fine step |
+| `make settling-sweep` | every coarse transition both ways at fine 1024, each against its own end, and every fine carry of band 0 beside a twin | each settling time and the frequency still to come one reference cycle after each carry |
+
+Run each at every corner and temperature end and keep its log with the datasheet's records.
 
 ## Results
 
-The figures below come from the tuning bench on the schematics (`signoff sim signoff/aegquadclock.toml tuning --corner tt`, and slow, on 2026-12-20), one core a run. At 5 ps steps the fast corner stops at 125 C, so the bench runs every run of the fast corner at 2.5 ps (doc/failures/tuning_fast_hot_timestep.md).
+The figures below come from `signoff sim signoff/aegquadclock.toml tuning --corner CORNER --at temp=T` on 2026-12-22 (drawn divider's extraction, c2c loaded by div8's input capacitance), each beside the previous bench on the same design. The previous bench ran in signoff at tt and 125 C, and outside signoff on the header and netlists of the signoff run at fast and -40 C and at slow and -40 C. The fast corner runs at 4.5 ps (failure note "Tuning bench stops at fast and 125 C with the real divider load").
 
-| Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V | CPU / wall min |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 3.663 | 4.459 | 4.26 | 5.25 | 86.1 | 0.087 | 1.55 | 0.47 | 0.77 | 18.8 | 0.396 | 18.5 / 18.6 |
-| tt, 125 C | 3.634 | 4.424 | 4.12 | 5.12 | 84.2 | 0.119 | 1.53 | 0.43 | 0.78 | 20.3 | 0.610 | 19.0 / 19.1 |
-| slow, -40 C | 3.522 | 4.295 | 3.30 | 4.30 | 70.6 | 0.089 | 1.43 | 0.12 | 1.05 | 21.8 | 0.369 | 20.1 / 20.2 |
-| slow, 125 C | 3.492 | 4.259 | 3.18 | 4.20 | 68.9 | 0.157 | 1.43 | 0.07 | 1.00 | 22.8 | 0.561 | 17.2 / 17.2 |
-| fast, -40 C, 2.5 ps | 3.826 | 4.649 | 4.85 | 6.05 | 106.9 | -0.006 | 1.63 | 0.80 | 0.70 | 16.3 | 0.414 | 33.3 / 33.4 |
+| Figure | tt, 125 C before | now | fast, -40 C before | now | slow, -40 C before | now |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.6334 | 3.63315 | 3.82251 | 3.82237 | 3.52194 | 3.52163 |
+| fmax_ghz | 4.42393 | 4.42366 | 4.6426 | 4.64241 | 4.29427 | 4.29402 |
+| overlap_steps | 4.11315 | 4.10823 | 4.84204 | 4.83951 | 3.30347 | 3.27412 |
+| fine_span_steps | 5.11919 | 5.10373 | 6.04979 | 6.03998 | 4.30435 | 4.27779 |
+| fine_step_khz | 84.2361 | 83.8168 | 106.519 | 107.804 | 70.7614 | 70.5889 |
+| rating_margin_v | 0.119172 | 0.119173 | -0.00550745 | -0.00542854 | 0.0892301 | 0.0892457 |
+| drift_steps | 1.50316 | 1.45415 | 1.60859 | 1.61779 | 1.39872 | 1.35311 |
+| headroom_steps | 0.456431 | 0.497717 | 0.816309 | 0.802204 | 0.153454 | 0.185782 |
+| fine_tail_pct | 0.778326 | 0.778554 | 0.696479 | 0.68092 | 1.05355 | 1.00836 |
+| coarse_settle_ns | 20.3 | 20.5 | 16.3 | 16.0 | 22.3 | 22.0 |
+| tank_swing_v | 0.599141 | 0.599237 | 0.418014 | 0.418023 | 0.370689 | 0.370653 |
 
-The fast row was run outside signoff at a 2.5 ps step (TUNING_STEP), on the header of a fast run, before the bench took that step for the fast corner itself. Its frequencies are comparable only with each other. It breaks two limits. The largest fine step is 106.9 kHz, because the larger coupling cmim raised the LSB more than the minimum MOS width took back. The rating margin is -6 mV, on the gate-body pair of a fine capacitor, because fvb at 0.71 vdd plus the fast corner's swing reaches 1.33 V.
+The other three ends ran only with the present bench (same date and design):
 
-The fine tail is set by the major carry everywhere. One LSB leaves 0.43 to 0.49 % after one reference cycle. The loaded oscillator's own carry, 1023 to 1024, read between -17 and +15 kHz from its twin 8 to 10 ns after the change, against steps of 63 to 96 kHz. That reading is far above the bank transient's figure, and its cause (a real amplitude transient of the loaded tank, or the 2 ns fit on a waveform that is still changing shape) is not yet known.
+| Figure | tt, -40 C | fast, 125 C | slow, 125 C |
+|---|---|---|---|
+| fmin_ghz | 3.66215 | 3.7948 | 3.49203 |
+| fmax_ghz | 4.4571 | 4.61115 | 4.25891 |
+| overlap_steps | 4.23215 | 5.23997 | 3.2076 |
+| fine_span_steps | 5.23398 | 6.23484 | 4.19525 |
+| fine_step_khz | 86.9176 | 102.73 | 69.1927 |
+| rating_margin_v | 0.0866301 | 0.0589531 | 0.157886 |
+| drift_steps | 1.47482 | 1.56369 | 1.35849 |
+| headroom_steps | 0.542174 | 0.953726 | 0.139132 |
+| fine_tail_pct | 0.74839 | 0.712855 | 0.997028 |
+| coarse_settle_ns | 18.5 | 18 | 23 |
+| tank_swing_v | 0.39814 | 0.646717 | 0.54522 |
+
+The fast corner at 125 C ran through at 4.5 ps with no "Timestep too small".
+
+Three changes of method move figures by more than their scatter. The drift codes are now the bands nearest 3.9, 4.0 and 4.1 GHz (19, 14 and 10 at tt and 125 C), where the previous bench's frequency blend, linear in the code, picked bands up to two steps away (21, 16 and 12). The fine-bank deck is now driven at the swing that the loaded tank settles to at band 16 (0.366, 0.885 and 0.522 V at the three corners above) instead of a blend 6 to 8 % lower (0.342, 0.823 and 0.490 V), and the fine tail at slow and -40 C reads 1.008 % against 1.054 %, still above its 1 % limit. At fast and -40 C the largest fine step came at 127 to 128 (107.8 kHz) in this run and at 7 to 8 (106.5 kHz) in the previous one, where 127 to 128 read 104.1 kHz, so a single carry scatters by a few kHz at fast and every carry stays in the bench.
+
+Coarse settling is now the worse of both directions. 16 to 15 settled in 20.5, 16.0 and 22.0 ns and 15 to 16 in 18.0, 15.0 and 20.5 ns at tt and 125 C, fast and -40 C, and slow and -40 C. The codes compared with their sums missed by at most 0.0018, 0.0052 and 0.0030 step.
 
 ## Bench run time
 
-The bench runs its decks side by side, each as its own single-threaded ngspice process and at most four at once. The four corner codes go first, one deck each, because the start kicks and the operating point come from them. The other 17 decks then run as one batch, longest first:
+The four corner decks and the bank's drive run go first, one run each, because the start kicks, slow-node averages and the bank's drive come from them. The other twelve decks then run side by side, at most four at once, each ngspice process on one thread:
 
 | Decks | Runs |
 |---|---|
-| edges_0 to edges_5 | band edges, 11 runs of 2 ns each (9 in the last) |
-| carries_low, carries_high | fine carries of band 0, with the repeated code 1023 after its neighbours in carries_high |
-| msb, drift_here, drift-40 or drift+125 | MSB pair, and the drift codes at both ends |
-| settle_coarse, settle_carry and their twins | one settling run each |
-| bank_1023_1024, bank_1024_1025 | fine-bank transients |
+| bands_0 to bands_3 | the 13 simulated coarse codes at fine 0 and 2047, 2 ns each |
+| carries_0 to carries_2 | every carry of band 0, 2.2 ns each, with 1023 again after its neighbours |
+| drift_here, drift-40 or drift+125 | the drift codes at both ends, 3.5 ns each |
+| settle_16_15, settle_15_16 | one 42 ns run each way |
+| bank | the fine-bank transient, five copies for 12 ns |
 
-Every operating point starts with gmin stepping (`noopiter`). Plain Newton did not converge even in 2000 iterations (tt, 125 C), and it meets the HBT temperature NaN of doc/failures/hbt_temperature_nan.md on the way, so its 100 iterations were lost before every run. Even so, an operating point costs about 400 Newton iterations and 2.5 s, which is a fifth of a 2 ns edge run. A `.nodeset` does not help. Seeding every nameable node raised the operating point at tt and 125 C from 2.8 to 13.2 s, and seeding the 69 thermal nodes alone raised it to 4.4 s. A gmin factor of 100 or 1000 changed it by less than the scatter of the timing.
+CPU seconds of the decks (ngspice, user plus system) at tt and 125 C, before and now:
 
-The bench prints every band's frequency at fine 0 and 2047, and band 0's frequency at each fine code of its carry runs, in one line that `doc/plots/plots.py` reads to draw the tuning curves (`make plots`).
-
-The bench prints each deck's wall and CPU time as it ends, and the totals of both stages. The runs below were made with `signoff sim signoff/aegquadclock.toml tuning --corner tt --at temp=125` (and `temp=-40`) on 2026-12-20, on a machine shared with other work (load average 7 to 10 on 8 cores). The "before" runs ran every deck one after another in one process.
-
-| tt | Wall before | Wall after | ngspice CPU before | ngspice CPU after |
+| Cut | Decks before | CPU before | Decks now | CPU now |
 |---|---|---|---|---|
-| 125 C | 1713 s | 543 s | 1705 s | 1637 s |
-| -40 C | 1958 s | 719 s | 1948 s | 2299 s |
+| bands from bit capacitances | edges_0 to edges_5, 64 runs | 234 s | bands_0 to bands_3, 26 runs | 83 s |
+| settling without twins | settle_coarse and its twin, settle_carry and its twin, msb | 152 s | settle_16_15, settle_15_16 | 94 s |
+| one fine-bank deck, 1.5 ns lead-in | bank_1023_1024, bank_1024_1025 | 64 s | bank (and its 4 ns drive run) | 37 s (and 7.5 s) |
+| KLU | drift_here on the sparse solver | 18.1 s | drift_here on KLU | 16.2 s |
 
-CPU time on this shared machine moves by 20 % or more from run to run with the load, which is more than the operating-point saving, so the CPU figures above compare only roughly. In the after-run at -40 C the batch ran at a load of about 9. Most of the wall time is the batch's CPU time shared over four processes, and the two 42 ns settling runs (4 to 5 minutes each) are its longest decks.
-
-| Figure | 125 C before | 125 C after | -40 C before | -40 C after |
-|---|---|---|---|---|
-| fmin_ghz | 3.63387 | 3.63387 | 3.6633 | 3.6633 |
-| fmax_ghz | 4.42462 | 4.42462 | 4.45869 | 4.45869 |
-| overlap_steps | 4.12243 | 4.12243 | 4.25468 | 4.25468 |
-| fine_span_steps | 5.11706 | 5.11706 | 5.25704 | 5.25704 |
-| fine_step_khz | 84.1169 | 84.1169 | 86.1247 | 86.1246 |
-| rating_margin_v | 0.119144 | 0.119144 | 0.0865731 | 0.0865731 |
-| drift_steps | 1.52771 | 1.52771 | 1.54839 | 1.54839 |
-| headroom_steps | 0.430824 | 0.430824 | 0.48013 | 0.48013 |
-| fine_tail_pct | 0.778296 | 0.778552 | 0.76678 | 0.766656 |
-| coarse_settle_ns | 20.3 | 20.3 | 18.8 | 18.8 |
-| tank_swing_v | 0.608295 | 0.608295 | 0.395829 | 0.395829 |
-
-A first after-run at 125 C split the decks without `noopiter`. Every figure of its oscillator decks matched the before run exactly. Its bank decks wrote their waveforms under a wrong name and were not read, and the name was fixed for the runs above. The only figures that moved are fine_tail_pct, by 0.03 % and 0.02 % of its value, and fine_step_khz at -40 C in its last digit. Both follow from operating points that gmin stepping now reaches by another path, within the solver's tolerance.
-
-A second attempt at 5 ps failed at the fast corner, and a third found that 4.5 ps runs every deck there (doc/failures/tuning_fast_hot_timestep.md), so the fast corner now runs at 4.5 ps. At 4.5 ps the bench took 555 s of wall time and 1849 s of ngspice CPU at fast and 125 C (`TUNING_STEP=4.5e-12 signoff sim signoff/aegquadclock.toml tuning --corner fast`, 2026-12-20). At 2.5 ps and the same corner the split bench (`signoff sim signoff/aegquadclock.toml tuning --corner fast --at temp=125`, 2026-12-20) took 867 s of wall time and 3154 s of ngspice CPU, against 31 to 33 minutes of CPU and about 38 minutes of wall time a run of that corner in the clean-clone CI before. Its figures agree with the datasheet's row for fast and 125 C in every printed digit (fmin 3.79859 GHz, fmax 4.61752 GHz, overlap 5.22527 steps, fine span 6.24417 steps, fine step 102.824 kHz, rating margin 0.0589 V, drift 1.61173 steps, headroom 0.910357 steps, fine tail 0.716 %, coarse settling 17.8 ns, swing 0.650 V).
+KLU gave the same frequencies within 0.1 ppb. The carries (86 s before, 107 s now over three decks) keep all eleven carries. The whole bench took 598 s of ngspice CPU at tt and 125 C before and 385 s now (10.0 and 6.4 core-minutes), 650 s and 419 s at fast and -40 C, and 554 s and 353 s at slow and -40 C. The other ends took 364 s (tt, -40 C), 453 s (fast, 125 C) and 312 s (slow, 125 C), so the six runs of CI take about 2290 s, or 38 core-minutes. The settling runs, at about 47 s each, are the longest decks.
