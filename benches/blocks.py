@@ -18,20 +18,27 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path.cwd()
-DIV2_SCHEMATIC = ROOT / "build" / "netlist" / "div2.spice"
+COIL = ROOT / "spice" / "coil.spice"
 sys.path.insert(0, str(ROOT / "python"))
 os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "python"), os.environ.get("PYTHONPATH")]))
 
-from aegquadclock import edges, fit, model, noise, plant, spicerun, tuning  # noqa: E402
+from aegquadclock import bands, cores as project_cores, deckfile, edges, fit, johnson, model, noise, plant, spicerun, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
 STEP = 5e-12
+# The first two aperture rounds only bracket the flip, so they run at 5 ps. The last round and the
+# metastability run, which give every detector figure, keep 2 ps: at 5 ps fast read the flip 0.2 ps
+# late, the regeneration 2 % fast and bbpd's jitter 6 % high (a slower fb edge between samples).
 DETECTOR_STEP = 2e-12
-BAND_STOP = 3e-9
-BAND_START = 1.5e-9
-TAIL_EDGE = 3e-9
-TAIL_STOP = 13e-9
+BRACKET_STEP = 5e-12
+# Every oscillator run starts from the start run's state and spends LEAD_IN before its window
+LEAD_IN = 0.5e-9
+WINDOW = 1.5e-9
+START_STOP = 8e-9
+START_CYCLES = 8
+START_BAND = 16
+START_KICK = 0.045
 TAIL_WINDOW = 2e-9
 TAIL_BAND = 16
 TAIL_CODES = (512, 1536)
@@ -39,15 +46,21 @@ FINE_CODES = [0, 256, 512, 768, 1023, 1024, 1280, 1536, 1792, 2047]
 COARSE_STEP_TIME = 20e-9
 COARSE_STOP = 8e-6
 COARSE_MAX_STEP = 1e-9
+# Impulse sensitivity by charge kicks at these corners only, where the jitter row is
+KICK_CORNERS = ("tt",)
 KICKS = 24
-# Two kicked decks and their shared unkicked twin take three cores while the detector holds the fourth
 KICK_DECKS = 2
-KICK_START = 6e-9
 KICK_SPACING = 2.5e-9
 KICK_WIDTH = 2e-12
 KICK_CHARGE = 2e-15
+ISF_CYCLES = 8
 NOISE_PHASES = 8
 BIAS_NODES = ("v(tankp)", "v(tankn)", "v(xdco.bp)", "v(xdco.bn)")
+# Slow nodes held at the start run's averages: the bias cell's output and filter node, the tail, and the bases
+SLOW_NODES = {"vbn": "v(vbn)", "bias_r": "v(xbias.r)", "tail": "v(xdco.tailc)", "vbb": "v(xdco.vbb)",
+              "bp": "v(xdco.bp)", "bn": "v(xdco.bn)"}
+# Long enough for div8's first fb edges from state 0000 after the lead-in
+CHAIN_STOP = LEAD_IN + 10e-9
 REFERENCE_PERIOD = 8e-9
 REFERENCE_DELAY = 4e-9
 DETECTOR_CYCLES = 16
@@ -65,9 +78,8 @@ ERROR_FIT_FRACTION = 0.1
 CORES = 4
 # Run behind the loop bench's chain and ahead of the tuning decks when signoff runs every bench at once
 NICENESS = 10
-# Four codes make a deck about as long as a 13 ns tail static, so the static decks end together
-CODES_PER_DECK = 4
-CODE_PORTS = [f"c{bit}" for bit in range(5)] + [f"f{bit}" for bit in range(11)]
+# Static runs in one deck, so that the static decks end together with the tail decks
+RUNS_PER_DECK = 4
 
 # Slot priorities: the detector's chain, the path to the jitter estimate, then the decks that only the fit needs
 DETECTOR = 0
@@ -84,161 +96,6 @@ def progress(message):
 def finished(stage, begun):
     now = clock.time()
     progress(f"{stage} took {now - begun:.0f} s, {now - START:.0f} s into the bench")
-
-
-# Deck pieces
-
-def head(settings, title, coil=False):
-    lines = [f"* aegquadclock {title} at {settings['SIGNOFF_CORNER']}",
-             f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
-    if coil:
-        lines.append(f".include {ROOT / 'spice' / 'coil.spice'}")
-    lines += [".options method=trap", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
-    return "\n".join(lines)
-
-
-def code_bits(coarse, fine):
-    word = {"c": coarse, "f": fine}
-    return {port: (word[port[0]] >> int(port[1:])) & 1 for port in CODE_PORTS}
-
-
-def code_sources(settings, coarse, fine, change=None):
-    """Code levels into the code buffers, optionally changed to another word with 50 ps edges."""
-    vdd = settings["vdd"]
-    start = code_bits(coarse, fine)
-    final = code_bits(*change[1:]) if change else start
-    lines = []
-    for port in CODE_PORTS:
-        if final[port] == start[port]:
-            lines.append(f"v{port} {port}_in 0 {start[port] * vdd:g}")
-        else:
-            moment = change[0]
-            lines.append(f"v{port} {port}_in 0 pwl(0 {start[port] * vdd:g} {moment:.6g} {start[port] * vdd:g} "
-                         f"{moment + 50e-12:.6g} {final[port] * vdd:g})")
-    return "\n".join(lines)
-
-
-def oscillator(pd="0", chain=False):
-    """The dco with its coil, code buffers and bias, loaded by the drawn divider, the dummy converter and both outbufs."""
-    lines = [
-        f"xbias {pd} vbn vcc vdd 0 bias",
-        "xcodes " + " ".join(f"{port}_in" for port in CODE_PORTS) + " " + " ".join(CODE_PORTS) + " vdd 0 codebuf",
-        "xdco tankp tankn " + " ".join(CODE_PORTS) + " vbn vcc vdd 0 dco",
-        "xcoil tankp tankn vcc coil",
-        "xdivider tankp tankn ip in qp qn d2p d2n dummy_p dummy_n vbn vcc 0 quadrature_divider",
-        "xbufi ip in clk_ip clk_in vbn vcc 0 outbuf",
-        "xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf",
-        "xc2cq dummy_p dummy_n dummy_out vbn vcc vdd 0 c2c",
-        "xdummy_load dummy_out 0 cap_cmim w=2.65u l=2.65u m=1",
-        *[f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1" for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")],
-    ]
-    if chain:
-        lines += ["xc2c d2p d2n fbclk vbn vcc vdd 0 c2c", "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
-                  "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"]
-    else:
-        lines.append("xc2c d2p d2n fbclk vbn vcc vdd 0 c2c")
-    return "\n".join(lines)
-
-
-def start_kick():
-    return "ikick tankn tankp pwl(0 0 1p 0.05 21p 0.05 22p 0)"
-
-
-def control(lines):
-    return "\n".join([".control", "set num_threads=1", "set filetype=binary", *lines,
-                      "rusage tranpoints", ".endc", ".end"])
-
-
-def code_alters(settings, coarse, fine):
-    return [f"alter v{port} dc={level * settings['vdd']:g}" for port, level in code_bits(coarse, fine).items()]
-
-
-def static_deck(settings, name, runs, stop):
-    """One deck that runs a transient for each (raw, coarse, fine) from its own operating point."""
-    lines = []
-    for raw_name, coarse, fine in runs:
-        lines += code_alters(settings, coarse, fine)
-        lines += [f"tran 1p {stop:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {raw_name}.raw vd",
-                  f'echo "{raw_name} done"']
-    return "\n".join([head(settings, name, coil=True), code_sources(settings, 0, 0), oscillator(), start_kick(),
-                      control(lines)])
-
-
-def tail_deck(settings, coarse, fine, change, name):
-    return "\n".join([
-        head(settings, name, coil=True), code_sources(settings, coarse, fine, change), oscillator(), start_kick(),
-        control([f"tran 1p {TAIL_STOP:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {name}.raw vd"]),
-    ])
-
-
-def bank_deck(settings, name):
-    """MSB coarse change and the fine step together with the oscillator powered down, long enough
-    for the bias behind both banks to settle."""
-    saves = ["v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)", "v(xdco.fxh)", "v(xdco.fyh)", "v(xdco.fxl)", "v(xdco.fyl)"]
-    return "\n".join([
-        head(settings, name, coil=True),
-        code_sources(settings, 15, TAIL_CODES[0], (COARSE_STEP_TIME, 16, TAIL_CODES[1])),
-        oscillator(pd="vdd"),
-        control([f"tran 1p {COARSE_STOP:.6g} 0 {COARSE_MAX_STEP:g}", f"write {name}.raw {' '.join(saves)}"]),
-    ])
-
-
-def kick_deck(settings, coarse, fine, schedule, deck, stop, name):
-    """Small differential charge kicks spread over the cycle, from one deck of the schedule.
-
-    The other decks' kicks stay in the source at zero charge, so that every deck, and the
-    reference run with deck None, steps through the same breakpoints."""
-    points = ["0 0"]
-    moments = sorted((moment, index == deck) for index, times in enumerate(schedule) for moment in times)
-    for moment, kicked in moments:
-        current = KICK_CHARGE / KICK_WIDTH if kicked else 0.0
-        points += [f"{moment:.9g} 0", f"{moment + 0.2e-12:.9g} {current:.6g}",
-                   f"{moment + KICK_WIDTH:.9g} {current:.6g}", f"{moment + KICK_WIDTH + 0.2e-12:.9g} 0"]
-    saves = "vd" if deck is not None else \
-        "vd v(ip) v(in) v(d2p) v(d2n) v(fbclk) v(fb) v(tankp) v(tankn) v(xdco.bp) v(xdco.bn)"
-    return "\n".join([
-        head(settings, name, coil=True), code_sources(settings, coarse, fine), oscillator(chain=True), start_kick(),
-        f"ipulse tankn tankp pwl({' '.join(points)})",
-        control([f"tran 1p {stop:.9g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {name}.raw {saves}"]),
-    ])
-
-
-def reference_source():
-    return "\n".join([
-        f"vref refsource 0 pulse(0 {{vdd}} {REFERENCE_DELAY:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g}"
-        f" {REFERENCE_PERIOD:.6g})",
-        "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
-    ])
-
-
-def detector_deck(settings, leads, name):
-    """refbuf and bbpd, fb from kit buffers with one lead on the reference source for each cycle.
-
-    A first cycle far from the flip point is added, because the buffers and the latch start
-    from the operating point and decide that cycle differently."""
-    vdd = settings["vdd"]
-    leads = [WARM_UP_LEAD, *leads]
-    points_fb, points_fbb = ["0 0"], [f"0 {vdd:g}"]
-    for cycle, lead in enumerate(leads):
-        rise = REFERENCE_DELAY + cycle * REFERENCE_PERIOD + lead - 30e-12
-        fall = rise + REFERENCE_PERIOD / 2
-        points_fb += [f"{rise:.12g} 0", f"{rise + 60e-12:.12g} {vdd:g}", f"{fall:.12g} {vdd:g}",
-                      f"{fall + 60e-12:.12g} 0"]
-        points_fbb += [f"{rise:.12g} {vdd:g}", f"{rise + 60e-12:.12g} 0", f"{fall:.12g} 0",
-                       f"{fall + 60e-12:.12g} {vdd:g}"]
-    stop = REFERENCE_DELAY + len(leads) * REFERENCE_PERIOD
-    return "\n".join([
-        head(settings, name), reference_source(),
-        "xrefbuf ref_in ref_clk vdd 0 refbuf",
-        f"vfb fbsource 0 pwl({' '.join(points_fb)})",
-        f"vfbb fbbsource 0 pwl({' '.join(points_fbb)})",
-        "xfbdrive fb fbsource vdd 0 sg13g2_buf_1",
-        "xfbbdrive fbb fbbsource vdd 0 sg13g2_buf_1",
-        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
-        "xlogic early 0 cparasitic C=5f",
-        control([f"tran 1p {stop:.9g} 0 {DETECTOR_STEP:g}",
-                 f"write {name}.raw v(ref_in) v(ref_clk) v(fb) v(xbbpd.xd) v(xbbpd.xdb) v(early)"]),
-    ])
 
 
 # Running ngspice
@@ -294,7 +151,13 @@ class Cores:
 def ngspice(settings, name, text, raws=()):
     done = spicerun.run(settings["work"], name, text, raws)
     progress(f"{name}: {done.wall:.0f} s, {done.cpu:.0f} s CPU, {done.points} time points")
+    if uses_klu(text) and "Using KLU as Direct Linear Solver" not in done.log:
+        raise BenchError(f"{name} asks for KLU, but its log does not say that KLU was used")
     return done
+
+
+def uses_klu(text):
+    return re.search(r"^\.options\b.*\bklu\b", text, re.MULTILINE | re.IGNORECASE) is not None
 
 
 def batch(settings, cores, decks, priority, raws=None, granted=None):
@@ -327,34 +190,130 @@ def shares(items, count):
     return [items[low:high] for low, high in zip(bounds[:-1], bounds[1:])]
 
 
-# Oscillator
-
-def fine_sources():
-    """Raw file that holds each fine code at the tail band. A code that a band or tail static
-    run holds is read from it, because the deck and its first 3 ns are the same."""
-    sources = {}
-    for index, code in enumerate(FINE_CODES):
-        if code == fit.MID:
-            sources[code] = f"bands_{TAIL_BAND:02d}"
-        elif code in TAIL_CODES:
-            sources[code] = f"tail_static_{TAIL_CODES.index(code):02d}"
-        else:
-            sources[code] = f"fine_{index:02d}"
-    return sources
+def coil_inductance():
+    """Differential inductance of the coil's pi model, the sum of its series inductors."""
+    text = COIL.read_text() if COIL.is_file() else ""
+    values = re.findall(r"^l\w*\s+\S+\s+\S+\s+([\d.]+)n\b", text, re.MULTILINE | re.IGNORECASE)
+    if len(values) != 2:
+        raise BenchError(f"{COIL} does not hold the coil's two series inductors")
+    return sum(float(value) for value in values) * 1e-9
 
 
-def static_decks(settings):
-    """Band, fine and tail static decks, the long ones first, and the raws that each must write."""
-    bands = [(f"bands_{coarse:02d}", coarse, fit.MID) for coarse in range(32)]
-    fine = [(name, TAIL_BAND, code) for code, name in fine_sources().items() if name.startswith("fine_")]
-    groups = [([(f"tail_static_{index:02d}", TAIL_BAND, code)], TAIL_STOP) for index, code in enumerate(TAIL_CODES)]
-    for runs in (bands, fine):
-        groups += [(runs[index:index + CODES_PER_DECK], BAND_STOP) for index in range(0, len(runs), CODES_PER_DECK)]
+# Oscillator decks
+
+def tank_kick(state, frequency_hz):
+    """Start kick that brings the tank at frequency_hz to the start run's settled swing.
+
+    The kick's charge sets the swing against the tank's capacitance, which goes as 1/f^2."""
+    return state["kick"] * (state["frequency"] / frequency_hz) ** 2
+
+
+def oscillator_deck(settings, name, state, values, lines, replaced=None):
+    """The loaded oscillator deck with its start state, parameters, control lines and any block replaced."""
+    parameters = {"kick": START_KICK}
+    replacements = {"control": deckfile.control(lines), **(replaced or {})}
+    if state is None:
+        replacements["start state"] = ""
+    else:
+        parameters.update({node: state[node] for node in SLOW_NODES})
+    parameters.update(values)
+    return deckfile.fill("blocks_oscillator", settings, parameters, replacements, title=name)
+
+
+def expected_frequency(state, coarse, fine):
+    """The nominal tank law's frequency at a code, scaled to the start run's measured band."""
+    return state["frequency"] * model.dco_frequency(coarse, fine) / model.dco_frequency(START_BAND, fit.MID)
+
+
+def code_runs(state, runs, stop):
+    """Control lines of one deck that runs a transient for each (raw, coarse, fine) from its own start."""
+    lines = []
+    for raw_name, coarse, fine in runs:
+        kick = tank_kick(state, expected_frequency(state, coarse, fine))
+        lines += [f"alterparam coarse={coarse}", f"alterparam next_coarse={coarse}", f"alterparam fine={fine}",
+                  f"alterparam next_fine={fine}", f"alterparam kick={kick:.6g}", "reset",
+                  f"tran 1p {stop:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", f"write {raw_name}.raw vd",
+                  f'echo "{raw_name} done"']
+    return lines
+
+
+def start_state(settings, cores):
+    """Settled swing, frequency and slow-node averages at the start band, from the operating point.
+
+    Every later oscillator run starts from these, so that it spends only LEAD_IN before its window."""
+    name = "start"
+    saves = " ".join(SLOW_NODES.values())
+    text = oscillator_deck(settings, name, None, {"coarse": START_BAND, "next_coarse": START_BAND,
+                                                  "fine": fit.MID, "next_fine": fit.MID, "kick": START_KICK},
+                           [f"tran 1p {START_STOP:.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)",
+                            f"write {name}.raw vd {saves}"])
+    batch(settings, cores, {name: text}, FIRST, {name: [f"{name}.raw"]})
+    data = raw(settings, name)
+    time, vd = data["time"], data["vd"]
+    rising = tuning.crossings(time, vd, "rising")
+    first, last = fit.whole_cycles(rising, START_STOP / 2, START_CYCLES)
+    inside = (time >= first) & (time <= last)
+    swing = float(np.ptp(vd[inside]) / 2)
+    early = time <= 1.0 / 3e9
+    kicked = float(np.max(np.abs(vd[early])))
+    state = {node: fit.cycle_average(time, data[vector], first, last) for node, vector in SLOW_NODES.items()}
+    state.update({"frequency": START_CYCLES / (last - first), "swing": swing,
+                  "kick": START_KICK * swing / kicked})
+    progress(f"start state at band {START_BAND}: {state['frequency'] / 1e9:.4f} GHz, swing {swing:.3f} V, "
+             + ", ".join(f"{node} {state[node]:.4f} V" for node in SLOW_NODES)
+             + f"; {START_STOP * 1e9:.1f} ns simulated, every later run starts here")
+    return state
+
+
+def static_runs():
+    """(raw, coarse, fine) of every static run: the bands' bit codes and carries at fine 1024,
+    the fine codes at the tail band, and the two tail statics, which also give fine 512 and 1536."""
+    runs = [(f"bands_{coarse:02d}", coarse, fit.MID) for coarse in bands.simulated_codes()]
+    runs += [(f"fine_{index:02d}", TAIL_BAND, code) for index, code in enumerate(FINE_CODES)
+             if code != fit.MID and code not in TAIL_CODES]
+    return runs
+
+
+def fine_source(code):
+    if code == fit.MID:
+        return f"bands_{TAIL_BAND:02d}"
+    if code in TAIL_CODES:
+        return f"tail_static_{TAIL_CODES.index(code):02d}"
+    return f"fine_{FINE_CODES.index(code):02d}"
+
+
+def tail_stop():
+    return LEAD_IN + REFERENCE_PERIOD + TAIL_WINDOW / 2
+
+
+def tail_window():
+    middle = LEAD_IN + REFERENCE_PERIOD
+    return middle - TAIL_WINDOW / 2, middle + TAIL_WINDOW / 2
+
+
+def static_decks(settings, state):
+    """Static and tail decks and the raws that each must write."""
     decks, raws = {}, {}
-    for runs, stop in groups:
-        name = runs[0][0] if len(runs) == 1 else f"{runs[0][0]}_{runs[-1][0].rsplit('_', 1)[1]}"
-        decks[name] = static_deck(settings, name, runs, stop)
-        raws[name] = [f"{run[0]}.raw" for run in runs]
+
+    # Tail step and its two statics, each alone in a deck
+    kick = tank_kick(state, expected_frequency(state, TAIL_BAND, fit.MID))
+    decks["tail"] = oscillator_deck(settings, "tail", state, {
+        "coarse": TAIL_BAND, "next_coarse": TAIL_BAND, "fine": TAIL_CODES[0], "next_fine": TAIL_CODES[1],
+        "change": LEAD_IN, "kick": kick},
+        [f"tran 1p {tail_stop():.6g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)", "write tail.raw vd"])
+    raws["tail"] = ["tail.raw"]
+    for index, code in enumerate(TAIL_CODES):
+        name = f"tail_static_{index:02d}"
+        decks[name] = oscillator_deck(settings, name, state, {},
+                                      code_runs(state, [(name, TAIL_BAND, code)], tail_stop()))
+        raws[name] = [f"{name}.raw"]
+
+    # Bands and fine codes, a few to a deck
+    runs = static_runs()
+    for index, part in enumerate(shares(runs, -(-len(runs) // RUNS_PER_DECK))):
+        name = f"statics_{index:02d}"
+        decks[name] = oscillator_deck(settings, name, state, {}, code_runs(state, part, LEAD_IN + WINDOW))
+        raws[name] = [f"{run[0]}.raw" for run in part]
     return decks, raws
 
 
@@ -363,29 +322,33 @@ def frequency(settings, name, start, stop):
     return fit.window_frequency(data["time"], data["vd"], start, stop)
 
 
-def measure_statics(settings, cores):
-    """Band frequencies and the fine curve.
-
-    The fine step's tail deck runs among the static decks, so that it does not wait behind the kicks."""
-    decks, raws = static_decks(settings)
-    step = tail_deck(settings, TAIL_BAND, TAIL_CODES[0], (TAIL_EDGE, TAIL_BAND, TAIL_CODES[1]), "tail")
-    decks, raws = {"tail": step, **decks}, {"tail": ["tail.raw"], **raws}
+def measure_statics(settings, cores, state):
+    """Band frequencies from the bank's bits, checked on every carry, and the fine curve."""
+    decks, raws = static_decks(settings, state)
     batch(settings, cores, decks, FIRST, raws)
-    bands = fit.band_frequencies([frequency(settings, f"bands_{index:02d}", BAND_START, BAND_STOP)
-                                  for index in range(32)])
-    sources = fine_sources()
-    fine = [frequency(settings, sources[code], BAND_START, BAND_STOP) for code in FINE_CODES]
-    return {"bands": bands, "fine": np.array(fine), "curve": fit.fine_curve(FINE_CODES, fine)}
+    progress(f"static runs: {LEAD_IN * 1e9:.2f} ns from the start state before each {WINDOW * 1e9:.2f} ns window; "
+             f"tail runs: {LEAD_IN * 1e9:.2f} ns before the change")
+    window = (LEAD_IN, LEAD_IN + WINDOW)
+    simulated = {coarse: frequency(settings, f"bands_{coarse:02d}", *window) for coarse in bands.simulated_codes()}
+    try:
+        found = bands.from_bits(simulated)
+    except bands.BandMiss as error:
+        raise BenchError(f"bands from the bit capacitances: {error}") from None
+    progress(f"bands from the bit capacitances at fine 1024 ({len(simulated)} codes simulated): worst miss "
+             f"{found.worst_miss:+.4f} coarse step at code {found.worst_code}; misses "
+             + " ".join(f"{code}:{miss:+.4f}" for code, miss in found.misses.items()))
+    band_hz = fit.band_frequencies(found.frequencies)
+    fine = [frequency(settings, fine_source(code), *window) for code in FINE_CODES]
+    return {"bands": band_hz, "fine": np.array(fine), "curve": fit.fine_curve(FINE_CODES, fine)}
 
 
 def oscillator_fit(settings, statics):
     """The static figures with the fine tail and the settling of the banks."""
 
     # Tail of the major carry, one reference cycle after it
-    after = (TAIL_EDGE + REFERENCE_PERIOD - TAIL_WINDOW / 2, TAIL_EDGE + REFERENCE_PERIOD + TAIL_WINDOW / 2)
-    before = frequency(settings, "tail_static_00", *after)
-    settled = frequency(settings, "tail_static_01", *after)
-    stepped = frequency(settings, "tail", *after)
+    before = frequency(settings, "tail_static_00", *tail_window())
+    settled = frequency(settings, "tail_static_01", *tail_window())
+    stepped = frequency(settings, "tail", *tail_window())
     tail = fit.tail_fraction(before, stepped, settled)
 
     # Settling of the bias behind the banks
@@ -400,70 +363,140 @@ def oscillator_fit(settings, statics):
 
 # Impulse sensitivity and the divider chain
 
-def reference_run(settings, period):
-    """The oscillator without kicks: divider delays, slews and the cycle's bias points."""
-    unkicked = raw(settings, "unkicked")
-    time, vdd = unkicked["time"], settings["vdd"]
-    crossings = tuning.crossings(time, unkicked["vd"], "rising")
+def kick_trains(period):
+    """First kick of each deck's train and their common spacing; a train's kicks keep their places in the cycle."""
+    schedule = noise.kick_schedule(KICKS, KICK_DECKS, LEAD_IN + 0.5e-9, KICK_SPACING, period)
+    steps = np.concatenate([np.diff(times) for times in schedule])
+    if steps.size == 0 or np.ptp(steps) > 1e-16:
+        raise BenchError("the decks' kicks are not evenly spaced")
+    return schedule, float(steps[0])
+
+
+def lock_band_decks(settings, coarse, fine, period, state, kicked):
+    """The lock band's run with the whole divider chain, and where the sensitivity is measured,
+    the kicked decks beside their twin without kicks; (decks, kick schedule)."""
+    values = {"coarse": coarse, "next_coarse": coarse, "fine": fine, "next_fine": fine,
+              "kick": tank_kick(state, 1 / period)}
+    saves = "vd v(ip) v(in) v(d2p) v(d2n) v(fbclk) v(fb) v(vbn) v(tankp) v(tankn) v(xdco.bp) v(xdco.bn)"
+    chain = "\n".join(["xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8", "xrefbuf 0 ref_clk vdd 0 refbuf",
+                       "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
+                       ".ic " + " ".join(johnson.start_conditions("xdiv8", "0000"))])
+    decks = {"chain": oscillator_deck(settings, "chain", state, values,
+                                      [f"tran 1p {CHAIN_STOP:.9g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)",
+                                       f"write chain.raw {saves}"], {"feedback load": chain})}
+    if not kicked:
+        return decks, []
+    schedule, spacing = kick_trains(period)
+    stop = max(times[-1] for times in schedule) + KICK_SPACING
+    values.update({"kick_width": KICK_WIDTH, "kick_spacing": spacing, "first_kick": schedule[0][0],
+                   "second_kick": schedule[1][0] if len(schedule) > 1 else 1.0})
+    current = KICK_CHARGE / KICK_WIDTH
+    for deck, name in enumerate([*(f"kicked_{index}" for index in range(len(schedule))), "unkicked"]):
+        live = {"first_current": current if deck == 0 else 0, "second_current": current if deck == 1 else 0}
+        decks[name] = oscillator_deck(settings, name, state, {**values, **live},
+                                      [f"tran 1p {stop:.9g} 0 {STEP:g}", "let vd = v(tankp) - v(tankn)",
+                                       f"write {name}.raw vd"])
+    return decks, schedule
+
+
+def chain_run(settings, period):
+    """Divider delays, slews, levels and the cycle's bias points from the run with the whole chain."""
+    data = raw(settings, "chain")
+    time, vdd = data["time"], settings["vdd"]
+    crossings = tuning.crossings(time, data["vd"], "rising")
 
     # Divider delays from the tank to fb, stage by stage
-    start = KICK_START
+    start = LEAD_IN
     tank = crossings[crossings > start]
-    quadrature = edges.crossings(time, unkicked["v(ip)"], 0.0, "rising", negative=unkicked["v(in)"])
-    divided = edges.crossings(time, unkicked["v(d2p)"], 0.0, "rising", negative=unkicked["v(d2n)"])
-    converted = edges.crossings(time, unkicked["v(fbclk)"], vdd / 2, "rising")
-    feedback = edges.crossings(time, unkicked["v(fb)"], vdd / 2, "rising")
+    quadrature = edges.crossings(time, data["v(ip)"], 0.0, "rising", negative=data["v(in)"])
+    divided = edges.crossings(time, data["v(d2p)"], 0.0, "rising", negative=data["v(d2n)"])
+    converted = edges.crossings(time, data["v(fbclk)"], vdd / 2, "rising")
+    feedback = edges.crossings(time, data["v(fb)"], vdd / 2, "rising")
+    if feedback[feedback > start].size == 0:
+        raise BenchError(f"the chain run gave no fb edge after {start * 1e9:.2f} ns")
     stages = [(tank, quadrature[quadrature > start]), (quadrature, divided[divided > start]),
               (divided, converted[converted > start]), (converted, feedback[feedback > start])]
     delays = [fit.stage_delay(inputs, outputs) for inputs, outputs in stages]
 
     # Bias points and slews of one cycle
     points = crossings[-3] + np.arange(NOISE_PHASES) * period / NOISE_PHASES
-    bias = [tuple(float(np.interp(moment, time, unkicked[node])) for node in BIAS_NODES) for moment in points]
+    bias = [tuple(float(np.interp(moment, time, data[node])) for node in BIAS_NODES) for moment in points]
     window = time > start
     slews = {
-        "div2": noise.slew_at(time[window], (unkicked["v(d2p)"] - unkicked["v(d2n)"])[window], 0.0),
-        "c2c": noise.slew_at(time[window], unkicked["v(fbclk)"][window], vdd / 2),
-        "div8": noise.slew_at(time[window], unkicked["v(fb)"][window], vdd / 2),
+        "div2": noise.slew_at(time[window], (data["v(d2p)"] - data["v(d2n)"])[window], 0.0),
+        "c2c": noise.slew_at(time[window], data["v(fbclk)"][window], vdd / 2),
+        "div8": noise.slew_at(time[window], data["v(fb)"][window], vdd / 2),
     }
-    levels = {"div2": float(np.mean(unkicked["v(ip)"][window])),
-              "c2c": float(np.mean(unkicked["v(d2p)"][window]))}
-    return {"crossings": crossings, "delays": delays, "bias": bias,
-            "bias_phases": np.arange(NOISE_PHASES) / NOISE_PHASES, "slews": slews, "levels": levels,
-            "period": period}
+    levels = {"div2": float(np.mean(data["v(ip)"][window])), "c2c": float(np.mean(data["v(d2p)"][window]))}
+
+    # Sensitivity from the tank's own waveform, over the last whole cycles
+    first, last = fit.whole_cycles(crossings, start, ISF_CYCLES)
+    chosen = crossings[(crossings >= first) & (crossings <= last)]
+    rule_phases, rule_isf = noise.isf_from_waveform(time, data["vd"], chosen, coil_inductance(), KICKS)
+    progress(f"chain run: {start * 1e9:.2f} ns from the start state before its window; stage delays "
+             + " ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
+    return {"delays": delays, "bias": bias, "bias_phases": np.arange(NOISE_PHASES) / NOISE_PHASES,
+            "slews": slews, "levels": levels, "period": period, "rule_phases": rule_phases, "rule_isf": rule_isf}
 
 
-def measure_kicks(settings, cores, coarse, fine, period):
-    """Kicked decks beside their unkicked twin; the twin's figures and the sensitivity over the cycle."""
-    schedule = noise.kick_schedule(KICKS, KICK_DECKS, KICK_START, KICK_SPACING, period)
-    stop = max(times[-1] for times in schedule) + KICK_SPACING
-    names = [f"kicked_{deck}" for deck in range(KICK_DECKS)]
-    decks = {name: kick_deck(settings, coarse, fine, schedule, deck, stop, name) for deck, name in enumerate(names)}
-    decks["unkicked"] = kick_deck(settings, coarse, fine, schedule, None, stop, "unkicked")
+def measure_oscillator(settings, cores, coarse, fine, period, state):
+    """Sensitivity over the cycle, divider delays and slews, and the cycle's bias points."""
+    kicked = settings["SIGNOFF_CORNER"] in KICK_CORNERS
+    decks, schedule = lock_band_decks(settings, coarse, fine, period, state, kicked)
     holding = itertools.count(1)
 
-    # Let the side decks in once every kicked deck and the twin hold a core
+    # Let the side decks in once every deck of the lock band holds a core
     def granted():
         if next(holding) == len(decks):
             cores.open()
 
-    batch(settings, cores, decks, FIRST, {name: [f"{name}.raw"] for name in decks}, granted)
+    done = batch(settings, cores, decks, FIRST, {name: [f"{name}.raw"] for name in decks}, granted)
+    chain = chain_run(settings, period)
+    if not kicked:
+        progress("sensitivity from the tank's waveform in the chain run (no kicks at this corner)")
+        return {**chain, "phases": chain["rule_phases"], "isf": chain["rule_isf"], "source": "waveform"}
 
     # Read each deck's kicks against the shared twin
-    reference = reference_run(settings, period)
+    points = {name: done[name].points for name in decks if name != "chain"}
+    if len(set(points.values())) != 1:
+        raise BenchError("the kicked decks and their twin took different time points: "
+                         + ", ".join(f"{name} {count}" for name, count in points.items()))
+    progress(f"kicked decks: {LEAD_IN * 1e9:.2f} ns from the start state and 0.5 ns before the first kick")
+    twin = raw(settings, "unkicked")
+    reference = tuning.crossings(twin["time"], twin["vd"], "rising")
     phases, isf = [], []
-    for name, times in zip(names, schedule):
-        kicked = raw(settings, name)
-        crossings = tuning.crossings(kicked["time"], kicked["vd"], "rising")
-        deck_phases, deck_isf = noise.isf_from_kicks(times, KICK_CHARGE, crossings, reference["crossings"], period)
+    for deck, times in enumerate(schedule):
+        kicked_run = raw(settings, f"kicked_{deck}")
+        crossings = tuning.crossings(kicked_run["time"], kicked_run["vd"], "rising")
+        deck_phases, deck_isf = noise.isf_from_kicks(times, KICK_CHARGE, crossings, reference, period)
         phases.append(deck_phases)
         isf.append(deck_isf)
     phases, isf = np.concatenate(phases), np.concatenate(isf)
     order = np.argsort(phases)
-    return {**reference, "phases": phases[order], "isf": isf[order]}
+    return {**chain, "phases": phases[order], "isf": isf[order], "source": "kicks"}
 
 
 # Detector
+
+def detector_deck(settings, leads, name, step=DETECTOR_STEP):
+    """refbuf and bbpd with one fb lead on the reference a cycle, after a warm-up cycle far from the flip."""
+    vdd = settings["vdd"]
+    leads = [WARM_UP_LEAD, *leads]
+    points_fb, points_fbb = ["0 0"], [f"0 {vdd:g}"]
+    for cycle, lead in enumerate(leads):
+        rise = REFERENCE_DELAY + cycle * REFERENCE_PERIOD + lead - 30e-12
+        fall = rise + REFERENCE_PERIOD / 2
+        points_fb += [f"{rise:.12g} 0", f"{rise + 60e-12:.12g} {vdd:g}", f"{fall:.12g} {vdd:g}",
+                      f"{fall + 60e-12:.12g} 0"]
+        points_fbb += [f"{rise:.12g} {vdd:g}", f"{rise + 60e-12:.12g} 0", f"{fall:.12g} 0",
+                       f"{fall + 60e-12:.12g} {vdd:g}"]
+    stop = REFERENCE_DELAY + len(leads) * REFERENCE_PERIOD
+    sources = "\n".join([f"vfb fbsource 0 pwl({' '.join(points_fb)})", f"vfbb fbbsource 0 pwl({' '.join(points_fbb)})"])
+    control = deckfile.control([f"tran 1p {stop:.9g} 0 {step:g}",
+                                f"write {name}.raw v(ref_in) v(ref_clk) v(fb) v(xbbpd.xd) v(xbbpd.xdb) v(early)"])
+    return deckfile.fill("blocks_detector", settings, {"period": REFERENCE_PERIOD, "delay": REFERENCE_DELAY},
+                         {"feedback": sources, "control": control}, title=name)
+
 
 def decisions(settings, data, count):
     """Decision and decision time of each cycle, from the latch's own nodes after each ref_clk edge."""
@@ -495,13 +528,16 @@ def measure_detector(settings, cores):
 
 
 def detector_chain(settings, cores):
+    progress(f"detector runs: {(REFERENCE_DELAY + REFERENCE_PERIOD) * 1e9:.0f} ns (the reference's delay and the "
+             "warm-up cycle) before the first cycle read")
     low, high = -300e-12, 300e-12
     for round_index in range(APERTURE_ROUNDS):
         if cores.stopped:
             raise BenchError("stopped after a failure elsewhere in the bench")
         name = f"aperture_{round_index}"
         leads = np.linspace(low, high, DETECTOR_CYCLES)
-        ngspice(settings, name, detector_deck(settings, leads, name), [f"{name}.raw"])
+        step = BRACKET_STEP if round_index < APERTURE_ROUNDS - 1 else DETECTOR_STEP
+        ngspice(settings, name, detector_deck(settings, leads, name, step), [f"{name}.raw"])
         measured, chosen, _, _ = decisions(settings, raw(settings, name), DETECTOR_CYCLES)
         middle, gap = fit.flip_point(measured, chosen)
         order = np.argsort(measured)
@@ -528,14 +564,24 @@ def detector_chain(settings, cores):
 
 # Noise at the bias points
 
-def noise_deck(settings, name, body, runs, output, source, spectrum=None, first=0):
-    """A deck that holds a block at each bias point and writes its noise spectrum; (deck, spectrum files)."""
-    lines, files = [], []
+def noise_lines(runs, output, source, spectrum, first=0):
+    """Control lines that take a noise spectrum after each run's own lines; (lines, spectrum files)."""
+    lines, files = ["set num_threads=1"], []
     for index, alters in enumerate(runs, start=first):
-        files.append(f"{spectrum or name}_{index:02d}.txt")
+        files.append(f"{spectrum}_{index:02d}.txt")
         lines += alters + [f"noise {output} {source} dec 20 1e4 2e10", "setplot previous",
                            f"wrdata {files[-1]} onoise_spectrum inoise_spectrum"]
-    return "\n".join([head(settings, name, coil=True), body, control(lines)]), files
+    return lines, files
+
+
+def noise_deck(settings, deck, name, runs, output, source, spectrum=None, first=0, values=None):
+    """A noise deck from its deck file, never with KLU; (deck, spectrum files)."""
+    lines, files = noise_lines(runs, output, source, spectrum or name, first)
+    text = deckfile.fill(deck, settings, values or {}, {"control": "\n".join([".control", *lines, ".endc"])},
+                         title=name)
+    if uses_klu(text):
+        raise BenchError(f"{name} would run .noise under KLU")
+    return text, files
 
 
 def spectra(settings, files):
@@ -554,68 +600,61 @@ def spectra(settings, files):
 def side_decks(settings, cores):
     """Decks that only the model's fit waits for: the banks and the noise of refbuf, bbpd and div8."""
     vdd = settings["vdd"]
-    decks = {"banks": bank_deck(settings, "banks")}
+
+    # Banks with the oscillator powered down, from their operating point
+    saves = ["v(xdco.cg4)", "v(xdco.cgb4)", "v(xdco.ca4)", "v(xdco.cb4)", "v(xdco.fxh)", "v(xdco.fyh)",
+             "v(xdco.fxl)", "v(xdco.fyl)"]
+    decks = {"banks": oscillator_deck(settings, "banks", None, {
+        "coarse": 15, "fine": TAIL_CODES[0], "next_coarse": 16, "next_fine": TAIL_CODES[1],
+        "change": COARSE_STEP_TIME, "kick": 0, "powered_down": 1},
+        [f"tran 1p {COARSE_STOP:.6g} 0 {COARSE_MAX_STEP:g}", f"write banks.raw {' '.join(saves)}"])}
     raws = {"banks": ["banks.raw"]}
 
     # refbuf at its threshold, loaded by bbpd
-    body = "\n".join(["vin ref_in 0 dc {vdd/2} ac 1", "xrefbuf ref_in ref_clk vdd 0 refbuf",
-                      "vfb fb 0 dc {vdd/2}", "vfbb fbb 0 dc {vdd/2}", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
     threshold = [f"dc vin 0 {vdd:g} 0.001", f"meas dc vth find v(ref_in) when v(ref_clk)={vdd / 2:g}",
                  "alter vin dc = $&vth", "op"]
-    decks["refbuf_noise"], raws["refbuf_noise"] = noise_deck(settings, "refbuf_noise", body, [threshold],
-                                                             "v(ref_clk)", "vin")
+    decks["refbuf_noise"], raws["refbuf_noise"] = noise_deck(settings, "blocks_refbuf_noise", "refbuf_noise",
+                                                             [threshold], "v(ref_clk)", "vin")
 
     # bbpd at the evaluation phase with equal inputs, referred to fb
-    body = "\n".join(["vclk ref_clk 0 dc {vdd}", "vfb fb 0 dc {vdd/2} ac 1", "vfbb fbb 0 dc {vdd/2}",
-                      "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
-    decks["bbpd_noise"], raws["bbpd_noise"] = noise_deck(settings, "bbpd_noise", body, [["op"]],
+    decks["bbpd_noise"], raws["bbpd_noise"] = noise_deck(settings, "blocks_bbpd_noise", "bbpd_noise", [["op"]],
                                                          "v(xbbpd.xd,xbbpd.xdb)", "vfb")
 
     # div8 with its input held at its threshold, loaded by refbuf and bbpd
-    body = "\n".join(["vclk fbclk 0 dc {vdd/2} ac 1", "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
-                      "xrefbuf 0 ref_clk vdd 0 refbuf", "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd"])
-    decks["div8_noise"], raws["div8_noise"] = noise_deck(settings, "div8_noise", body, [[]], "v(fb)", "vclk")
+    decks["div8_noise"], raws["div8_noise"] = noise_deck(settings, "blocks_div8_noise", "div8_noise", [[]],
+                                                         "v(fb)", "vclk")
 
     batch(settings, cores, decks, LATER, raws)
+    progress(f"banks: {COARSE_STEP_TIME * 1e9:.0f} ns from their operating point (oscillator powered down) "
+             "before the code change")
     return {name: spectra(settings, raws[f"{name}_noise"])[0] for name in ("refbuf", "bbpd", "div8")}
 
 
 def measure_noise(settings, cores, coarse, fine, kicks):
     """Noise into the tank at the cycle's bias points, and of div2 and c2c at their crossings."""
-    parts = shares(list(enumerate(kicks["bias"])), CORES)
-    held = "\n".join([code_sources(settings, coarse, fine), oscillator(),
-                      "vtp holdp 0 dc {vcc} ac 1", "vtn holdn 0 dc {vcc}",
-                      "vsensep holdp tankp 0", "vsensen holdn tankn 0",
-                      "hsensep sensep 0 vsensep 1", "hsensen sensen 0 vsensen 1"])
+    parts = shares(list(enumerate(kicks["bias"])), max(1, min(CORES, project_cores.count())))
+    codes = {"coarse": coarse, "fine": fine}
 
     # Find the base currents that hold the pair's bases at each bias point of the cycle
     decks = {}
     for part in parts:
         name = f"oscillator_bias_{part[0][0]}_{part[-1][0]}"
-        forced = []
+        forced = ["set num_threads=1"]
         for _, (positive, negative, base_p, base_n) in part:
             forced += [f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}",
                        f"alter vbasep dc={base_p:.6g}", f"alter vbasen dc={base_n:.6g}", "op",
                        "print i(vbasep) i(vbasen)"]
-        decks[name] = "\n".join([head(settings, name, coil=True), held,
-                                 "vbasep xdco.bp 0 dc 0", "vbasen xdco.bn 0 dc 0", control(forced)])
+        decks[name] = deckfile.fill("blocks_oscillator_bias", settings, codes,
+                                    {"control": "\n".join([".control", *forced, ".endc"])}, title=name)
     bias_names = list(decks)
 
-    # Dividers, each stage alone with its input held at its crossing and its next stage as load. div2 is
-    # taken from its schematic, because the drawn divider's extraction holds it only inside the cell.
+    # Dividers, each stage alone with its input held at its crossing and its next stage as load
     raws = {}
-    if not DIV2_SCHEMATIC.is_file():
-        raise BenchError(f"div2's schematic netlist {DIV2_SCHEMATIC} is missing")
-    div2 = "\n".join([f'.include "{DIV2_SCHEMATIC}"', f"vip ip 0 dc {kicks['levels']['div2']:.6g} ac 1", f"vin in 0 dc {kicks['levels']['div2']:.6g}",
-                      "xbias 0 vbn vcc vdd 0 bias", "xdiv2 ip in d2p d2n vbn vcc 0 div2",
-                      "xload d2p d2n fbclk vbn vcc vdd 0 c2c"])
-    # Hold every node through 1 GOhm: at its crossing c2c clocks div8 at mid-rail, and at fast the
-    # operating point otherwise ends in the HBTs' NaN (doc/failures/c2c_operating_point.md)
-    c2c = "\n".join([f"vdp d2p 0 dc {kicks['levels']['c2c']:.6g} ac 1", f"vdn d2n 0 dc {kicks['levels']['c2c']:.6g}",
-                     "xbias 0 vbn vcc vdd 0 bias", "xc2c d2p d2n fbclk vbn vcc vdd 0 c2c",
-                     "xload fbclk fb fbb s0 s1 s2 s3 vdd 0 div8", ".options rshunt=1e9"])
-    decks["div2_noise"], raws["div2_noise"] = noise_deck(settings, "div2_noise", div2, [[]], "v(d2p,d2n)", "vip")
-    decks["c2c_noise"], raws["c2c_noise"] = noise_deck(settings, "c2c_noise", c2c, [[]], "v(fbclk)", "vdp")
+    decks["div2_noise"], raws["div2_noise"] = noise_deck(settings, "blocks_div2_noise", "div2_noise", [[]],
+                                                         "v(d2p,d2n)", "vip",
+                                                         values={"level": kicks["levels"]["div2"]})
+    decks["c2c_noise"], raws["c2c_noise"] = noise_deck(settings, "blocks_c2c_noise", "c2c_noise", [[]],
+                                                       "v(fbclk)", "vdp", values={"level": kicks["levels"]["c2c"]})
     done = batch(settings, cores, decks, FIRST, raws)
     dividers = {name: spectra(settings, raws[f"{name}_noise"])[0] for name in ("div2", "c2c")}
     currents = [float(value) for name in bias_names
@@ -625,14 +664,13 @@ def measure_noise(settings, cores, coarse, fine, kicks):
 
     # Hold the tank by sources and the bases by those currents, so that the base network keeps its noise
     decks, raws = {}, {}
-    body = "\n".join([held, "ibasep xdco.bp 0 dc 0", "ibasen xdco.bn 0 dc 0"])
     for part in parts:
         name = f"oscillator_noise_{part[0][0]}_{part[-1][0]}"
         runs = [[f"alter vtp dc={positive:.6g}", f"alter vtn dc={negative:.6g}",
                  f"alter ibasep dc={currents[2 * index]:.6g}", f"alter ibasen dc={currents[2 * index + 1]:.6g}",
                  "op", "print v(xdco.bp) v(xdco.bn)"] for index, (positive, negative, _, _) in part]
-        decks[name], raws[name] = noise_deck(settings, name, body, runs, "v(sensep,sensen)", "vtp",
-                                             spectrum="oscillator_noise", first=part[0][0])
+        decks[name], raws[name] = noise_deck(settings, "blocks_oscillator_noise", name, runs, "v(sensep,sensen)",
+                                             "vtp", spectrum="oscillator_noise", first=part[0][0], values=codes)
     held_runs = batch(settings, cores, decks, FIRST, raws)
     bases = [float(value) for name in decks
              for value in re.findall(r"^v\(xdco\.b[pn]\)\s*=\s*(\S+)", held_runs[name].log, re.MULTILINE)]
@@ -761,24 +799,26 @@ def model_runs(settings, loop, table, integral, tones, detector, fit_for_model):
     compiled kernels. A cold start does not depend on the one before it, so groups of seeds
     give the same lock times as one long Icarus run."""
     seeds = list(range(1, COLD_STARTS + 1))
+    processes = max(1, min(CORES, project_cores.count()))
 
     # Send the simulators' output to stderr, so that stdout carries figures alone
     sys.stdout.flush()
     saved = os.dup(1)
     os.dup2(2, 1)
     try:
-        with ProcessPoolExecutor(CORES, mp_context=multiprocessing.get_context("fork")) as pool:
+        with ProcessPoolExecutor(processes, mp_context=multiprocessing.get_context("fork")) as pool:
 
             # Share the tones and the seeds over the pool
-            transfers = [pool.submit(model.jitter_transfer, loop, table, integral, frequencies_hz=part)
-                         for part in np.array_split(tones, CORES)]
-            starts = [pool.submit(plant.cold_start, fit_for_model, group, ROOT / "rtl",
+            transfers = [pool.submit(timed_call, model.jitter_transfer, loop, table, integral, frequencies_hz=part)
+                         for part in np.array_split(tones, processes)]
+            starts = [pool.submit(timed_call, plant.cold_start, fit_for_model, group, ROOT / "rtl",
                                   build_dir=settings["work"] / "cold_start" / f"seeds_{group[0]:02d}_{group[-1]:02d}")
-                      for group in shares(seeds, CORES)]
+                      for group in shares(seeds, processes)]
             gears = model.calibrated_transfer(table, model.REFERENCE_HZ, loop.sigma, offset=detector["aperture"],
                                               integral=integral, map=pool.map)
             measured = [future.result() for future in transfers]
-            times = [lock_us for future in starts for lock_us in future.result()]
+            started = [future.result() for future in starts]
+            times = [lock_us for result, _ in started for lock_us in result]
     finally:
         sys.stdout.flush()
         os.dup2(saved, 1)
@@ -788,9 +828,20 @@ def model_runs(settings, loop, table, integral, tones, detector, fit_for_model):
         raise BenchError(f"{len(times)} cold starts came back from {len(seeds)}")
     for seed, lock_us in zip(seeds, times):
         progress(f"cold start {seed}: " + ("no lock within the run" if lock_us is None else f"lock after {lock_us:.1f} us"))
-    tones = np.concatenate([part[0] for part in measured])
-    gain = np.concatenate([part[1] for part in measured])
+    progress(f"model CPU: jitter transfer {sum(cost for _, cost in measured):.0f} s, cold starts in Icarus "
+             f"{sum(cost for _, cost in started):.0f} s, with the gears' runs in the rest of the stage")
+    tones = np.concatenate([part[0][0] for part in measured])
+    gain = np.concatenate([part[0][1] for part in measured])
     return tones, gain, gears, times
+
+
+def timed_call(function, *arguments, **options):
+    """function's result and the CPU seconds it took, with those of any simulator it started."""
+    before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    result = function(*arguments, **options)
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cost = sum(end.ru_utime + end.ru_stime - begin.ru_utime - begin.ru_stime for begin, end in zip(before, after))
+    return result, cost
 
 
 def timed(stage, function, *arguments):
@@ -814,14 +865,15 @@ def main():
         for job in (detector_job, side_job):
             job.add_done_callback(lambda done: done.exception() and cores.stop())
         try:
-            statics = timed("bands, fine curve and fine tail", measure_statics, settings, cores)
+            state = timed("start state", start_state, settings, cores)
+            statics = timed("bands, fine curve and fine tail", measure_statics, settings, cores, state)
             coarse, integral, table = lock_table(statics)
             band = int(coarse)
             progress(f"bands {statics['bands'][0] / 1e9:.4f} to {statics['bands'][-1] / 1e9:.4f} GHz, "
                      f"lock near band {band} fine {integral / model.ONE:.1f}")
             period = 1.0 / statics["bands"][band]
-            kicks = timed("impulse sensitivity and divider delays", measure_kicks, settings, cores, band, fit.MID,
-                          period)
+            kicks = timed("sensitivity, divider delays and bias points", measure_oscillator, settings, cores, band,
+                          fit.MID, period, state)
             spectra = timed("noise at the bias points", measure_noise, settings, cores, band, fit.MID, kicks)
             side = side_job.result()
             detector = detector_job.result()
@@ -837,13 +889,23 @@ def main():
 
     progress(f"detector flips with fb {detector['aperture'] * 1e12:.2f} ps after ref_clk, "
              f"regeneration {detector['tau'] * 1e12:.1f} ps")
-    progress("sensitivity over the cycle (ps per fC): " + " ".join(f"{value * 1e-3:.3f}" for value in kicks["isf"]))
+    progress(f"sensitivity over the cycle from the {kicks['source']} (ps per fC): "
+             + " ".join(f"{value * 1e-3:.3f}" for value in kicks["isf"]))
     parts = detector_sources(detector, kicks, spectra)
     sigma = parts["sigma"]
+    if kicks["source"] == "kicks":
+        rule = detector_sources(detector, {**kicks, "phases": kicks["rule_phases"], "isf": kicks["rule_isf"]}, spectra)
+        progress("oscillator's share of the detector's input jitter: "
+                 f"{parts['edges']['oscillator'] * 1e12:.4f} ps from the kicks, "
+                 f"{rule['edges']['oscillator'] * 1e12:.4f} ps from the tank's waveform "
+                 f"(sigma {sigma * 1e12:.4f} and {rule['sigma'] * 1e12:.4f} ps)")
     loop = calibrated_settings(table, detector, sigma)
 
     # Run the bang-bang model here first, so that the pool's forked workers inherit its compiled kernels
+    begun = clock.process_time()
     record = model.simulate(loop, table, MODEL_CYCLES + MODEL_SETTLE, integral, phase_error=detector["aperture"])
+    progress(f"model run of {MODEL_CYCLES + MODEL_SETTLE} cycles for the bang-bang share: "
+             f"{clock.process_time() - begun:.0f} s CPU with the kernels' compilation")
 
     progress("calibrated jitter transfer, tracking and acquisition gears, and cold starts of the logic in Icarus")
     fit_for_model = corner_fit(oscillator, detector, kicks, sigma)
@@ -853,7 +915,7 @@ def main():
     path = write_phase_noise(settings, budget)
     progress(f"phase noise written to {path.name}")
     print("blocks: integrated jitter of I by source, 10 kHz to 62.5 MHz (estimate from .noise and the "
-          "impulse sensitivity, schematic and model):", file=sys.stderr)
+          f"impulse sensitivity from the {kicks['source']}, schematic and model):", file=sys.stderr)
     for name, value in budget["rms"].items():
         print(f"blocks:   {name:<12} {value * 1e12:.3f} ps rms", file=sys.stderr)
 
@@ -883,6 +945,7 @@ def main():
         "refbuf_jitter_ps": budget["edges"]["refbuf"] * 1e12,
         "bbpd_jitter_ps": budget["edges"]["bbpd"] * 1e12,
         "divider_jitter_ps": budget["edges"]["dividers"] * 1e12,
+        "oscillator_jitter_ps": budget["edges"]["oscillator"] * 1e12,
         "jitter_rms_ps": budget["jitter"] * 1e12,
         "bandwidth_mhz": gears.tracking_hz / 1e6,
         "peaking_db": gears.tracking_peaking_db,
@@ -890,8 +953,7 @@ def main():
         "acquisition_peaking_db": gears.acquisition_peaking_db,
         "gear_ratio": gears.ratio,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spicerun.print_figures(figures)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     progress(f"{clock.time() - START:.0f} s wall, {sum(item.ru_utime + item.ru_stime for item in usage):.0f} s CPU")
     return 0

@@ -232,3 +232,27 @@ def test_chain_delay_adds_the_stages_and_refuses_an_unsteady_one():
     with pytest.raises(ValueError):
         fit.chain_delay([])
 
+
+
+# Start state
+
+def test_whole_cycles_takes_the_last_cycles_after_start():
+    print("the last 3 whole cycles of 10 after 1 ns")
+    crossings = np.arange(10) * 250e-12
+    assert fit.whole_cycles(crossings, 1e-9, 3) == pytest.approx((1.5e-9, 2.25e-9))
+    with pytest.raises(ValueError):
+        fit.whole_cycles(crossings, 2e-9, 3)
+    with pytest.raises(ValueError):
+        fit.whole_cycles([np.nan, 1e-9], 0, 1)
+
+
+def test_cycle_average_of_a_sine_on_an_offset():
+    print("a 0.3 V sine on 0.9 V averages to 0.9 V over whole cycles, to 0.9 + 0.6/pi over a positive half")
+    time = np.linspace(0, 1e-9, 4001)
+    value = 0.9 + 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    assert fit.cycle_average(time, value, 0.25e-9, 0.75e-9) == pytest.approx(0.9, abs=1e-6)
+    assert fit.cycle_average(time, value, 0.25e-9, 0.375e-9) == pytest.approx(0.9 + 0.6 / np.pi, abs=1e-5)
+    with pytest.raises(ValueError):
+        fit.cycle_average(time, value, 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        fit.cycle_average(time, value[:-1], 0.25e-9, 0.75e-9)

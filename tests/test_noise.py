@@ -51,14 +51,27 @@ def test_isf_from_kicks_refuses_runs_that_do_not_pair_up():
 
 
 def test_kick_schedule_keeps_every_phase_over_several_decks():
-    single = noise.kick_schedule(24, 1, 6e-9, 2.5e-9, PERIOD + 1e-12)[0]
-    assert single[1] - single[0] == pytest.approx(2.5e-9 + (PERIOD + 1e-12) / 24, rel=1e-12)
-    shared = noise.kick_schedule(24, 3, 6e-9, 2.5e-9, PERIOD + 1e-12)
-    assert [times.size for times in shared] == [8, 8, 8]
-    moved = np.concatenate(shared) - single
-    assert np.all(moved <= 0)
-    assert moved / (PERIOD + 1e-12) == pytest.approx(np.round(moved / (PERIOD + 1e-12)), abs=1e-9)
-    assert all(times[0] >= 6e-9 and times[-1] < single[8] for times in shared)
+    print("24 kicks over 1 and 3 decks land on every 24th of the cycle, whatever the period")
+    for period in (PERIOD + 1e-12, PERIOD - 0.6e-12, 250.65e-12):
+        single = noise.kick_schedule(24, 1, 6e-9, 2.5e-9, period)[0]
+        whole = np.round(2.5e-9 / period) * period
+        assert single[1] - single[0] == pytest.approx(whole + period / 24, rel=1e-12)
+        phases = np.sort(((single - 6e-9) / period) % 1.0)
+        assert phases == pytest.approx(np.arange(24) / 24, abs=1e-9)
+        shared = noise.kick_schedule(24, 3, 6e-9, 2.5e-9, period)
+        assert [times.size for times in shared] == [8, 8, 8]
+        moved = np.concatenate(shared) - single
+        assert np.all(moved <= 0)
+        assert moved / period == pytest.approx(np.round(moved / period), abs=1e-9)
+        assert all(times[0] >= 6e-9 and times[0] < 6e-9 + period for times in shared)
+
+
+def test_kick_schedule_spreads_kicks_where_the_spacing_is_not_whole_periods():
+    print("a 2.5 ns spacing at a 250.65 ps period must not bunch the kicks into a fifth of the cycle")
+    period = 250.65e-12
+    times = np.concatenate(noise.kick_schedule(24, 2, 1e-9, 2.5e-9, period))
+    phases = np.sort(((times - 1e-9) / period) % 1.0)
+    assert np.max(np.diff(np.append(phases, phases[0] + 1))) == pytest.approx(1 / 24, abs=1e-9)
 
 
 def test_kick_schedule_refuses_an_uneven_share_or_close_kicks():
@@ -195,3 +208,49 @@ def test_edge_spectrum_refuses_a_flat_edge_or_a_short_spectrum():
         noise.edge_spectrum(frequencies, np.ones(50), 0.0, [1e6], 125e6)
     with pytest.raises(ValueError):
         noise.edge_spectrum(frequencies, np.ones(49), 1e10, [1e6], 125e6)
+
+
+# Sensitivity from an LC tank's own waveform
+
+def tank_waveform(amplitude=0.45, frequency=4e9, cycles=6, step=0.5e-12, harmonic=0.0):
+    time = np.arange(0, cycles / frequency + step, step)
+    phase = 2 * np.pi * frequency * time
+    value = amplitude * (np.sin(phase) + harmonic * np.sin(3 * phase))
+    crossings = np.arange(cycles + 1) / frequency
+    return time, value, crossings[1:-1]
+
+
+def test_isf_from_waveform_of_a_sine_is_a_cosine_over_the_charge_swing():
+    print("sensitivity of a 0.45 V sine at 4 GHz on 0.8 nH against the LC rule")
+    inductance = 0.8e-9
+    time, value, crossings = tank_waveform()
+    phases, isf = noise.isf_from_waveform(time, value, crossings, inductance)
+    omega = 2 * np.pi * 4e9
+    capacitance = 1 / (omega ** 2 * inductance)
+    expected = -np.cos(2 * np.pi * phases) / (capacitance * 0.45 * omega)
+    assert phases[0] == 0 and phases.size == 24
+    assert isf == pytest.approx(expected, rel=1e-3, abs=1e-3 * np.max(np.abs(expected)))
+    assert isf[0] < 0
+
+
+def test_isf_from_waveform_scales_with_the_swing_and_the_inductance():
+    print("half the swing doubles the sensitivity, twice the inductance doubles it too")
+    time, value, crossings = tank_waveform()
+    _, isf = noise.isf_from_waveform(time, value, crossings, 0.8e-9)
+    _, small = noise.isf_from_waveform(time, value / 2, crossings, 0.8e-9)
+    _, coil = noise.isf_from_waveform(time, value, crossings, 1.6e-9)
+    assert small == pytest.approx(2 * isf)
+    assert coil == pytest.approx(2 * isf)
+
+
+def test_isf_from_waveform_refuses_unsteady_cycles_and_bad_input():
+    print("uneven cycles, a missing inductance and crossings outside the record are refused")
+    time, value, crossings = tank_waveform()
+    with pytest.raises(ValueError):
+        noise.isf_from_waveform(time, value, crossings * np.array([1, 1, 1.05, 1, 1]), 0.8e-9)
+    with pytest.raises(ValueError):
+        noise.isf_from_waveform(time, value, crossings, 0.0)
+    with pytest.raises(ValueError):
+        noise.isf_from_waveform(time, value, crossings + 1e-9, 0.8e-9)
+    with pytest.raises(ValueError):
+        noise.isf_from_waveform(time, np.where(time > 1e-10, np.nan, value), crossings, 0.8e-9)

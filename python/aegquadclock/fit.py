@@ -230,3 +230,28 @@ def chain_delay(stages):
         raise ValueError("no stage given")
     return float(sum(stage_delay(inputs, outputs) for inputs, outputs in stages))
 
+
+
+# Start state
+
+def whole_cycles(crossings, start, count):
+    """The last count whole cycles after start, as (first crossing, last crossing)."""
+    crossings = _vector(crossings, "crossings", 2)
+    after = crossings[crossings >= start]
+    if after.size < count + 1:
+        raise ValueError(f"{after.size - 1 if after.size else 0} whole cycles after {start:.4g} s, {count} needed")
+    return float(after[-count - 1]), float(after[-1])
+
+
+def cycle_average(time, value, first, last):
+    """Time average of a waveform from first to last, trapezoids on the simulator's own points."""
+    time = _vector(time, "time", 2)
+    value = _vector(value, "waveform", 2)
+    if time.shape != value.shape:
+        raise ValueError("time and waveform differ in length")
+    if not time[0] <= first < last <= time[-1]:
+        raise ValueError(f"{first:.4g} to {last:.4g} s lies outside the record")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate([[first], time[inside], [last]])
+    values = np.interp(grid, time, value)
+    return float(np.trapezoid(values, grid) / (last - first))

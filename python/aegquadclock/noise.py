@@ -21,20 +21,21 @@ def _vector(values, what, minimum=1):
 def kick_schedule(count, decks, start, spacing, period):
     """Kick times of each deck when count kicks are shared by several decks that run side by side.
 
-    In one deck kick k falls at start + k * (spacing + period / count). Deck d takes the
-    next count / decks kicks and moves them earlier by the whole periods in the time between
-    its first kick and the first deck's, so that each kick keeps its phase in the cycle."""
+    In one deck kick k falls at start + k * (whole + period / count), where whole is spacing
+    rounded to whole periods, so that kick k lands k / count of a cycle after kick 0. Deck d
+    takes the next count / decks kicks and moves them earlier by whole periods, to start
+    within a period of the first deck's first kick, so that each kick keeps its phase."""
     if count < 1 or decks < 1 or count % decks:
         raise ValueError(f"{count} kicks do not share evenly over {decks} decks")
     if not start > 0 or not spacing > 0 or not period > 0 or spacing <= 2 * period:
         raise ValueError("start, period and a spacing of more than two periods must be positive")
     share = count // decks
+    step = np.round(spacing / period) * period + period / count
     schedule = []
     for deck in range(decks):
         first = deck * share
-        shift = np.floor(first * spacing / period) * period
-        schedule.append(np.array([start + k * (spacing + period / count) - shift
-                                  for k in range(first, first + share)]))
+        shift = np.floor(first * step / period + 1e-9) * period
+        schedule.append(np.array([start + k * step - shift for k in range(first, first + share)]))
     return schedule
 
 
@@ -230,3 +231,38 @@ def edge_spectrum(frequencies, density, slew, grid, sample_hz, band_limit=None):
     inside = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(timing, 1e-300))))
     inside = np.where(grid <= nyquist, inside, 0.0)
     return inside + folded, float(np.sqrt(np.trapezoid(timing, frequencies)))
+
+
+def isf_from_waveform(time, value, crossings, inductance, phases=24):
+    """Timing shift per charge (s/C) of a differential LC tank at evenly spaced phases, from its
+    own waveform, averaged over the whole cycles between the given rising crossings.
+
+    A charge q into the tank moves its voltage by q / C, with C = 1 / (w^2 L). If the swing comes
+    back to its size at once, the state (v, v'/w) turns by w v' q / C / (v'^2 + w^2 v^2), and an
+    edge moves by minus that over w. The phase counts from the rising crossing."""
+    time = _vector(time, "time", 3)
+    value = _vector(value, "waveform", 3)
+    crossings = _vector(crossings, "crossings", 2)
+    if value.shape != time.shape:
+        raise ValueError("time and waveform differ in length")
+    if not inductance > 0 or phases < 3:
+        raise ValueError("the inductance must be positive and at least three phases are needed")
+    if np.any(np.diff(crossings) <= 0) or crossings[0] < time[0] or crossings[-1] > time[-1]:
+        raise ValueError("the crossings are not in order inside the record")
+    periods = np.diff(crossings)
+    period = float(np.mean(periods))
+    if np.ptp(periods) > 0.01 * period:
+        raise ValueError("the cycles between the crossings are not steady")
+    omega = 2 * np.pi / period
+    capacitance = 1 / (omega ** 2 * inductance)
+    grid = np.arange(phases) / phases
+    slope = np.gradient(value, time)
+    shifts = np.zeros(phases)
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        moments = first + grid * (last - first)
+        inside = (time >= first) & (time <= last)
+        centre = np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        level = np.interp(moments, time, value) - centre
+        rate = np.interp(moments, time, slope)
+        shifts += -rate / (rate ** 2 + (omega * level) ** 2) / capacitance
+    return grid, shifts / periods.size
