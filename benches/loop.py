@@ -14,38 +14,55 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import edges, jitter, johnson, lock, loopbench, model, spicerun, tuning  # noqa: E402
+from aegquadclock import edges, jitter, lock, loopbench, model, spicerun, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
+DECKS = ROOT / "benches" / "decks"
 TARGET_HZ = 4.0e9
 REFERENCE_PERIOD = 8e-9
 PHASE_STEP = -20e-12
 REFERENCE_STEP = 20e-12
-HOLD_EDGES = 4
+
+# Reference edges of the transistor runs: one edge before the logic loads the preset, the
+# load at the first judged edge, four locked cycles and twelve after the step
+HOLD_EDGES = 1
 LOCK_CYCLES = 4
 STEP_EDGE = HOLD_EDGES + LOCK_CYCLES
 RESPONSE_CYCLES = 12
 QUIET_CYCLES = 3
 SETTLING_CYCLES = 800
-# The step of every transistor run: 5 ps, and 2.5 ps at fast, where at 5 ps the two runs of the pair took
-# different numbers of time points after the step and trap's frequency error, which depends on the step,
-# moved their tanks apart by 0.04 ps before the codes acted (doc/failures/loop_model_agreement_fast.md).
+
+# The step of every transistor run: 5 ps, and 2.5 ps at fast, where halving the step from 5 ps moved
+# model_error_pct by more than 10 % of its value (the halving study at fast in doc/loop_swaps.md).
 # LOOP_STEP (seconds) sets it by hand, for the halving study. The sweep, the anchor and the detector's flip
 # point take it too, because trap reads the tank low by (2 pi / N)^2 / 12 at N steps a cycle and codes found
 # at one step walk off lock at another.
 CORNER_STEPS = {"fast": 2.5e-12}
 MAX_STEP = float(os.environ.get("LOOP_STEP") or CORNER_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), 5e-12))
 BEHAVIOURAL_STEP = 50e-12
-# Sweep 20 ns and fit from 6 ns. A fit from 5 to 12 ns moved the fine gain by 0.003 % at tt,
+
+# Band search on short runs, fitted from 1.5 ns, since neighbouring bands lie 0.5 % apart
+BAND_STOP = 4e-9
+BAND_START = 1.5e-9
+
+# Fine curve from 20 ns runs fitted from 6 ns. A fit from 5 to 12 ns moved the fine gain by 0.003 % at tt,
 # which changed Kp by one and with it the settling run's path.
 SWEEP_STOP = 20e-9
 SWEEP_START = 6e-9
-# Test the detector at div8's first fb edge (3.76 ns at tt). From the .ic state it lies
-# exactly one fb period before the next, so the decks can stop 8 ns sooner.
-DIVIDER_EDGE = 4e-9
-DIVIDER_FREE_STOP = 8e-9
-REFERENCE_DELAY = 6e-9
+START_CYCLES = 8
+
+# The anchor runs past the fb edge that places the pair's first judged edge, which comes at
+# most one reference period after the earliest first edge
+EARLIEST_REFERENCE = 0.5e-9
+ANCHOR_START = 4e-9
+ANCHOR_STOP = EARLIEST_REFERENCE + (HOLD_EDGES + 1) * REFERENCE_PERIOD + 1.5e-9
+
+# Test the detector at div8's first fb edge, which comes on its second clock (1.76 ns at tt),
+# and at the next one
+DIVIDER_EDGE = 2e-9
+DIVIDER_FREE_STOP = DIVIDER_EDGE + REFERENCE_PERIOD + 1e-9
+REFERENCE_DELAY = 2e-9
 WINDOW = lock.WINDOW
 DIVIDE = 32
 JITTER_CYCLES = 64
@@ -54,6 +71,12 @@ I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
 JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
                  "v(clk_in)"] + [f"v({node}_in)" for node in CODE_NODES])
+
+# Nodes of the oscillator's start, as named in the oscillator deck, and its blocks in pll_core
+INNER_NODES = {"fxh": 1, "fxl": 1, "fyh": -1, "fyl": -1}
+BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc"}
+LOOP_INSTANCES = {"xdco": "xpll.xdco", "xdivider": "xpll.xdivider", "xbufi": "xpll.xbufi", "xbufq": "xpll.xbufq",
+                  "xc2c_d2": "xpll.xc2c", "xc2c_dummy": "xpll.xc2cq", "xbias": "xpll.xbias"}
 
 
 def progress(message):
@@ -64,7 +87,87 @@ def since(began):
     return f"{time.monotonic() - began:.0f} s of wall time"
 
 
-# Deck pieces
+# Decks
+
+def included(settings, work, path):
+    """Where this run finds a deck file's include: the corner's header and netlist, the run's own files or the tree."""
+    name = Path(path).name
+    if name == "header.spice":
+        return settings["SIGNOFF_HEADER"]
+    if name == "cells.spice":
+        return settings["SIGNOFF_NETLIST"]
+    if name in ("pll_core_probed.spice", "pll_detector.spice", "start_thermal.spice"):
+        return work / name
+    if not (ROOT / path).is_file():
+        raise BenchError(f"a loop deck includes {path}, which is not in the tree")
+    return ROOT / path
+
+
+def deck(settings, work, template, name, parameters, arguments=None, thermal=None):
+    """benches/decks/loop_TEMPLATE.sp with this run's .param values, d_cosim arguments and includes.
+
+    Every parameter and argument must be in the deck once, so that a renamed one fails.
+    thermal maps self-heating nodes to their start, written to the run's own NAME_thermal.spice.
+    """
+    source = DECKS / f"loop_{template}.sp"
+    lines, found = [], set()
+    for line in source.read_text().splitlines():
+        include = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        parameter = re.match(r"\.param\s+(\w+)=\S+\s*$", line, re.IGNORECASE)
+        if include and Path(include.group(1)).name == "start_thermal.spice":
+            line = f".include {thermal_start(work, name, thermal or {})}"
+        elif include:
+            line = f".include {included(settings, work, include.group(1))}"
+        elif parameter and parameter.group(1) in parameters:
+            key = parameter.group(1)
+            if key in found:
+                raise BenchError(f"{source.name} sets {key} twice")
+            found.add(key)
+            value = parameters[key]
+            line = f".param {key}={value:.12g}" if isinstance(value, float) else f".param {key}={value}"
+        elif re.match(r"write\s+\S+\.raw$", line.strip()):
+            line = f"write {name}.raw"
+        lines.append(line)
+    missing = sorted(set(parameters) - found)
+    if missing:
+        raise BenchError(f"{source.name} has no .param line for {', '.join(missing)}")
+    text = "\n".join(lines) + "\n"
+
+    # Point d_cosim at this run's logic
+    if arguments is not None:
+        text, count = re.subn(r'"[^"\s]*loop_cosim\.vvp"', '"loop_cosim.vvp"', text)
+        if count != 1:
+            raise BenchError(f"{source.name} names the logic's vvp file {count} times, not once")
+        for key, value in arguments.items():
+            text, count = re.subn(rf'"\+{key}=[^"]*"', f'"+{key}={value}"', text)
+            if count != 1:
+                raise BenchError(f"{source.name} holds the d_cosim argument {key} {count} times, not once")
+    return text
+
+
+def start_parameters(start):
+    return {f"ic_{name}": value for name, value in start.items() if name != "thermal"}
+
+
+def thermal_start(work, name, thermal):
+    """NAME_thermal.spice: an .ic line for each self-heating node, none for a start from the operating point."""
+    path = work / f"{name}_thermal.spice"
+    lines = ["* Self-heating nodes of the npn13G2 devices at their means in the run before"]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(thermal.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def loop_nodes(thermal):
+    """Self-heating nodes of the oscillator deck named as in the whole loop."""
+    renamed = {}
+    for node, value in thermal.items():
+        instance, rest = node.split(".", 1)
+        if instance not in LOOP_INSTANCES:
+            raise BenchError(f"self-heating node {node} lies in no block of pll_core")
+        renamed[f"{LOOP_INSTANCES[instance]}.{rest}"] = value
+    return renamed
+
 
 def probed_core(work):
     """pll_core with a 0 V current probe in each block's supply, for the per-block currents."""
@@ -89,263 +192,21 @@ def probed_core(work):
     return path, [probe.split()[0] for probe in probes]
 
 
-def includes(settings, *extra):
-    return "\n".join([f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}",
-                      *[f".include {path}" for path in extra]])
-
-
-def supplies():
-    return "* Supplies\nvvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}"
-
-
-def reference(delay):
-    return "\n".join([
-        "* Reference, 100 ps edges through its source resistance",
-        f"vref refsource 0 pulse(0 {{vdd}} {delay:.6g} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.6g}"
-        f" {REFERENCE_PERIOD:.6g})",
-        "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1",
-    ])
-
-
-def stepped_reference(delay, edges, step_edge, step):
-    """The reference as a list of edges, every edge from step_edge on moved by step."""
-    points = ["0 0"]
-    for edge in range(edges):
-        start = delay + edge * REFERENCE_PERIOD + (step if edge >= step_edge else 0.0)
-        for when, level in ((start, "0"), (start + 100e-12, "{vdd}"), (start + REFERENCE_PERIOD / 2, "{vdd}"),
-                            (start + REFERENCE_PERIOD / 2 + 100e-12, "0")):
-            points.append(f"{when:.12g} {level}")
-    lines = [f"* Reference, 100 ps edges, moved by {step * 1e12:+.1f} ps from edge {step_edge}",
-             "vref refsource 0 pwl("]
-    lines += [f"+ {' '.join(points[index:index + 4])}" for index in range(0, len(points), 4)]
-    lines += ["+ )", "xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1"]
-    return "\n".join(lines)
-
-
-def logic(vdd, coarse, integral, gains, hold, outputs):
-    """The filter in d_cosim, with bridges to the code inputs.
-
-    d_cosim gives 0 on every output until its first output delay, so the operating point
-    would see code 0 and the banks would then settle for tens of ns. A source in series
-    with each bridge holds the preset level at the operating point and hands over to the
-    bridge's own edge.
-    """
-    kp, ki = gains
-    high = 1.0 if outputs == "_level" else vdd
-    word = {"c": coarse, "f": integral >> model.FRACTION_BITS}
-    handover = []
-    for node in CODE_NODES:
-        level = high * ((word[node[0]] >> int(node[1:])) & 1)
-        handover.append(f"vpreset_{node} {node}{outputs} {node}_bridge pwl(0 {level:.4g} 200p {level:.4g} 250p 0)")
-    sim_args = (f'"loop_cosim.vvp" "+coarse={coarse}" "+integral={integral}" "+kp={kp}" "+ki={ki}" '
-                f'"+gear=0" "+hold={hold}"')
-    return "\n".join([
-        "* Logic",
-        "abridge_in [ref_clk early] [ref_d early_d] bridge_in",
-        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
-        f"alogic [ref_d early_d] [{' '.join('d' + node for node in CODE_NODES)}] logic",
-        f".model logic d_cosim simulation=\"ivlng\" delay=200p sim_args=[{sim_args}]",
-        f"abridge_out [{' '.join('d' + node for node in CODE_NODES)}]",
-        f"+ [{' '.join(node + '_bridge' for node in CODE_NODES)}] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={high:.4g} out_undef=0 t_rise=50p t_fall=50p",
-        *handover,
-    ])
-
-
-def pll_instance():
-    return ("xpll ref_in ref_clk early fb s0 s1 s2 s3 c0_in c1_in c2_in c3_in c4_in\n"
-            "+ f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in\n"
-            "+ clk_ip clk_in clk_qp clk_qn 0 vcc vdd 0 pll_core")
-
-
-def control(stop, step, saves, raw, extra=""):
-    return "\n".join([
-        ".options method=trap",
-        f".save {' '.join(saves)}",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"tran 1p {stop:.6g} 0 {step:.3g}",
-        f"write {raw}",
-        extra,
-        "rusage tranpoints trantime",
-        ".endc",
-        ".end",
-    ])
-
-
-def static_codes(coarse, fine):
-    levels = ["* Static codes at the logic's levels"]
-    for node in CODE_NODES:
-        word = coarse if node[0] == "c" else fine
-        levels.append(f"v{node} {node}_in 0 {{{(word >> int(node[1:])) & 1}*vdd}}")
-    return "\n".join(levels)
-
-
-def output_loads():
-    return "\n".join(["* Output pins, 0.3 pF each"] + [f"xload_{pin} {pin} 0 cap_cmim w=14.1u l=14.1u m=1"
-                                                         for pin in ("clk_ip", "clk_in", "clk_qp", "clk_qn")])
-
-
-def sweep_deck(settings, coarse, fine, name):
-    """The oscillator with its coil, code buffers, bias, the quadrature divider and its loads short of div8."""
-    return "\n".join([
-        f"* aegquadclock oscillator at coarse {coarse} fine {fine}",
-        includes(settings, ROOT / "spice" / "coil.spice"),
-        supplies(),
-        static_codes(coarse, fine),
-        "xbias 0 vbn vcc vdd 0 bias",
-        "xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in",
-        "+ c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf",
-        "xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco",
-        "xcoil tankp tankn vcc coil",
-        "xdivider tankp tankn ip in qp qn d2_p d2_n dummy_p dummy_n vbn vcc 0 quadrature_divider",
-        "xbufi ip in clk_ip clk_in vbn vcc 0 outbuf",
-        "xbufq qp qn clk_qp clk_qn vbn vcc 0 outbuf",
-        output_loads(),
-        *[f"xc2c_{side} {side}_p {side}_n {side}_out vbn vcc vdd 0 c2c\nxload_{side} {side}_out 0 cap_cmim w=2.65u l=2.65u m=1"
-          for side in ("d2", "dummy")],
-        ".ic v(tankp)={vcc+0.05} v(tankn)={vcc-0.05}",
-        control(SWEEP_STOP, MAX_STEP, ["v(tankp)", "v(tankn)"], f"{name}.raw"),
-    ])
-
-
-def divider_start(instance):
-    """Initial conditions that start div8 in state 0000 with its slaves holding.
-
-    div8's latches are symmetric, so an operating point left to itself can settle in another
-    state in each run and move fb by whole nanoseconds between runs that must match.
-    """
-    return " ".join(johnson.start_conditions(instance, "0000"))
-
-
-def anchor_deck(settings, core, coarse, fine, stop, name):
-    """The whole loop with static codes and no reference."""
-    return "\n".join([
-        f"* aegquadclock whole loop at coarse {coarse} fine {fine}",
-        includes(settings, ROOT / "spice" / "coil.spice", core),
-        supplies(),
-        static_codes(coarse, fine),
-        output_loads(),
-        "vref ref_in 0 0",
-        pll_instance(),
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
-        control(stop, MAX_STEP, ["v(xpll.tankp)", "v(xpll.tankn)", "v(fb)", "v(xpll.fbb)"], f"{name}.raw"),
-    ])
-
-
-def transistor_deck(settings, core, probes, coarse, integral, gains, reference_delay, step, stop, name):
-    """The whole loop on transistors with the logic in d_cosim, every node saved."""
-    vdd = float(settings["SIGNOFF_VDD"])
-    start = reference_delay + HOLD_EDGES * REFERENCE_PERIOD
-    window = (start, reference_delay + STEP_EDGE * REFERENCE_PERIOD)
-    currents = {probe: f"i(v.xpll.{probe})" for probe in probes}
-    currents.update({source: f"i({source})" for source in ("vvcc", "vvdd")})
-    measures = [f"meas tran avg_{name} avg {vector} from={window[0]:.6g} to={window[1]:.6g}"
-                for name, vector in currents.items()]
-    edges = STEP_EDGE + RESPONSE_CYCLES + 1
-    return "\n".join([
-        f"* aegquadclock loop on transistors from coarse {coarse} integral {integral}, step {step * 1e12:+.0f} ps",
-        includes(settings, ROOT / "spice" / "coil.spice", core),
-        supplies(),
-        output_loads(),
-        stepped_reference(reference_delay, edges, STEP_EDGE, step),
-        pll_instance(),
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
-        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_in"),
-        control(stop, MAX_STEP, ["all"], f"{name}.raw", "\n".join(measures)),
-    ])
-
-
-def behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay, stop, name):
-    """Oscillator and dividers behavioural, fitted to this corner; refbuf, bbpd and logic as built."""
-    vdd = float(settings["SIGNOFF_VDD"])
-    a2, a1, a0 = np.polyfit(np.arange(model.FINE_CODES), table, 2)
-    weights = " ".join(str(1 << bit) for bit in range(10, -1, -1))
-    fine_levels = " ".join(f"f{bit}_level 0" for bit in range(10, -1, -1))
-    return "\n".join([
-        f"* aegquadclock settling run, oscillator and dividers behavioural, coarse {coarse}",
-        includes(settings),
-        supplies(),
-        reference(reference_delay),
-        *core_detector(),
-        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_level"),
-        "",
-        "* Oscillator fitted to this corner's sweep, its control in GHz less 1",
-        f"efine fine 0 poly(11) {fine_levels} 0 {weights}",
-        f"bcontrol control 0 v={a0 / 1e9 - 1:.12g} + {a1 / 1e9:.12g}*v(fine) + {a2 / 1e9:.12g}*v(fine)*v(fine)",
-        "aoscillator control osc oscillator",
-        ".model oscillator d_osc cntl_array=[0 10] freq_array=[1e9 11e9] duty_cycle=0.5 init_phase=0"
-        " rise_delay=1p fall_delay=1p",
-        "",
-        "* Divide by 32, with the transistor chain's delay in the last stage",
-        "adivide1 osc1b osc null null osc1 osc1b toggle",
-        "adivide2 osc2b osc1 null null osc2 osc2b toggle",
-        "adivide3 osc3b osc2 null null osc3 osc3b toggle",
-        "adivide4 osc4b osc3 null null osc4 osc4b toggle",
-        "adivide5 fbd_b osc4 null null fbd fbd_b last",
-        ".model toggle d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
-        f".model last d_dff clk_delay={fb_edge:.6g} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
-        "abridge_fb [fbd fbd_b] [fb fbb] bridge_fb",
-        f".model bridge_fb dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise=60p t_fall=60p",
-        control(stop, BEHAVIOURAL_STEP, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)", "v(fine)"], f"{name}.raw"),
-    ])
-
-
-def core_detector():
-    """refbuf and bbpd as pll_core joins them to the logic, with its ground as node 0."""
+def detector_core(work):
+    """refbuf and bbpd as pll_core joins them to the logic, as one subcircuit for the settling run."""
     lines = [line for line in (ROOT / "spice" / "pll_core.spice").read_text().splitlines()
              if re.match(r"(?i)x(refbuf|bbpd)\s", line)]
     if len(lines) != 2:
         raise BenchError(f"pll_core.spice holds {len(lines)} refbuf and bbpd lines, not 2")
-    return [re.sub(r"\bgnd\b", "0", line) for line in lines]
+    path = work / "pll_detector.spice"
+    path.write_text("\n".join(["* refbuf and bbpd as pll_core joins them",
+                               ".subckt pll_detector ref_in ref_clk early fb fbb vdd gnd", *lines, ".ends pll_detector"])
+                    + "\n")
+    return path
 
 
-def aperture_deck(settings, lead, step, name):
-    """refbuf and bbpd with fb rising `lead` seconds after the reference source's edge."""
-    period = REFERENCE_PERIOD
-    fb_edge = REFERENCE_DELAY + lead
-    return "\n".join([
-        f"* aegquadclock detector aperture, fb {lead * 1e12:.3f} ps after the reference",
-        includes(settings),
-        supplies(),
-        reference(REFERENCE_DELAY),
-        "xrefbuf ref_in ref_clk vdd 0 refbuf",
-        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
-        "* fb and fbb with the divider's 60 ps edges",
-        f"vfb fb 0 pulse(0 {{vdd}} {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
-        f"vfbb fbb 0 pulse({{vdd}} 0 {fb_edge - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
-        control(REFERENCE_DELAY + period / 2 - 0.2e-9, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"],
-                f"{name}.raw"),
-    ])
-
-
-def divider_aperture_deck(settings, delay, step, stop, name):
-    """refbuf and bbpd behind div8, clocked at 1 GHz, with one reference edge at `delay`.
-
-    div8's fbb leads its fb by some 30 ps and the detector's kickback moves fb, so the
-    flip point of the loop's own detector is taken here, not with ideal fb and fbb.
-    """
-    placement = "no reference" if delay is None else f"reference edge at {delay * 1e9:.6f} ns"
-    lines = [
-        f"* aegquadclock detector aperture behind div8, {placement}",
-        includes(settings),
-        supplies(),
-        "* 1 GHz divider clock, 40 ps edges through its source resistance",
-        "vclock clocksource 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)",
-        "xrclock clocksource fbclk 0 rppd w=5u l=0.9u b=0 m=1",
-        "xdiv8 fbclk fb fbb s0 s1 s2 s3 vdd 0 div8",
-        "xbbpd ref_clk fb fbb early earlyb vdd 0 bbpd",
-        "xrefbuf ref_in ref_clk vdd 0 refbuf",
-    ]
-    if delay is None:
-        lines.append("vref ref_in 0 0")
-    else:
-        lines.append(reference(delay))
-
-    lines.append(".ic " + divider_start("xdiv8"))
-    lines.append(control(stop, step, ["v(ref_clk)", "v(fb)", "v(fbb)", "v(early)"], f"{name}.raw"))
-    return "\n".join(lines)
+def logic_arguments(coarse, integral, gains):
+    return {"coarse": coarse, "integral": integral, "kp": gains[0], "ki": gains[1], "gear": 0, "hold": HOLD_EDGES}
 
 
 # Running ngspice
@@ -355,72 +216,140 @@ def measures(log):
             for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
 
 
-def finished(run):
-    """Measures of a finished run, which must have counted its time points."""
+def finished(run, text):
+    """Measures of a finished run, which must have counted its time points and printed its lead-in."""
     if not run.points:
         raise BenchError(f"{run.name}: ngspice printed no count of time points")
-    progress(f"{run.name}: {run.cpu:.0f} s of CPU, {run.wall:.0f} s of wall time, {run.points} time points")
-    return measures(run.log)
+    found = measures(run.log)
+    if "lead_in" not in found:
+        raise BenchError(f"{run.name}: the deck printed no lead_in")
+    if re.search(r"^\.options\b.*\bklu\b", text, re.IGNORECASE | re.MULTILINE) and "Using KLU" not in run.log:
+        raise BenchError(f"{run.name}: the deck asks for KLU, and ngspice did not use it")
+    progress(f"{run.name}: {run.cpu:.0f} s of CPU, {run.wall:.0f} s of wall time, {run.points} time points, "
+             f"{found['lead_in'] * 1e9:.2f} ns before its window")
+    return found
 
 
 def run_ngspice(work, name, text):
     run = spicerun.run(work, name, text, raws=[f"{name}.raw"])
-    return read_raw(work / f"{name}.raw"), finished(run), run.cpu, run.points
+    return read_raw(work / f"{name}.raw"), finished(run, text), run.cpu, run.points
 
 
 def run_side_by_side(work, decks):
     """Run decks at once, one ngspice process each; {name: (measures, CPU, time points, wall)}."""
     runs = spicerun.run_many(work, decks, len(decks), raws={name: [f"{name}.raw"] for name in decks})
-    return {name: (finished(run), run.cpu, run.points, run.wall) for name, run in runs.items()}
+    return {name: (finished(run, decks[name]), run.cpu, run.points, run.wall) for name, run in runs.items()}
 
 
 def tank_frequency(time, positive, negative, start):
     return 1.0 / tuning.fit_period(time, positive - negative, start=start).period
 
 
+def oscillator_start(data, vcc, prefix=""):
+    """The next deck's start from the last cycles of an oscillator or whole-loop run (prefix "xpll.").
+
+    The self-heating nodes come back under "thermal", named as in the oscillator deck.
+    """
+    def vector(node):
+        return f"v({prefix}{node})"
+
+    missing = [vector(node) for node in ["tankp", "tankn", "xcoil.mp", "xcoil.mn", "xdco.fvb"]
+               + [f"xdco.{node}" for node in INNER_NODES] + list(BIAS_NODES.values())
+               if vector(node) not in data]
+    if missing:
+        raise BenchError(f"the run before saved no {', '.join(missing)}")
+    outside = {loop: own for own, loop in LOOP_INSTANCES.items()}
+    thermal = {}
+    for key in data:
+        if key.startswith(f"v({prefix}") and key.endswith(".t)"):
+            node = key[2 + len(prefix):-1]
+            instance, rest = node.split(".", 1)
+            thermal[node if not prefix else f"{outside.get(prefix + instance, instance)}.{rest}"] = key
+    if not thermal:
+        raise BenchError("the run before saved no self-heating node")
+    try:
+        start = loopbench.steady_start(
+            data["time"], (data[vector("tankp")], data[vector("tankn")]),
+            (data[vector("xcoil.mp")], data[vector("xcoil.mn")]), data[vector("xdco.fvb")],
+            {node: (data[vector(f"xdco.{node}")], side) for node, side in INNER_NODES.items()},
+            {**{name: data[vector(node)] for name, node in BIAS_NODES.items()},
+             **{node: data[key] for node, key in thermal.items()}}, cycles=START_CYCLES)
+    except ValueError as error:
+        raise BenchError(f"the oscillator's start: {error}") from None
+    if abs(start["tankp"] - vcc) > 0.2 or abs(start["tankn"] - vcc) > 0.2:
+        raise BenchError(f"the oscillator's start lies {start['tankp'] - vcc:.3f} V and {start['tankn'] - vcc:.3f} V "
+                         f"from vcc, so the run before was not oscillating in steady state")
+    start["thermal"] = {node: start.pop(node) for node in thermal}
+    return start
+
+
 # Lock codes from the run's own oscillator sweep
 
 def sweep(settings, work):
-    measured = {}
+    measured, starts = {}, {}
 
-    def measure(points):
-        names = {point: f"sweep_{point[0]}_{point[1]}" for point in points if point not in measured}
-        run_side_by_side(work, {name: sweep_deck(settings, *point, name) for point, name in names.items()})
+    def measure(points, stop, start, fit, prefix):
+        names = {point: f"{prefix}_{point[0]}_{point[1]}" for point in points if point not in measured}
+        parameters = {point: {"coarse": point[0], "fine": point[1], "tstop": stop, "tmax": MAX_STEP, "tlead": fit,
+                              **start_parameters(start)} for point in names}
+        run_side_by_side(work, {name: deck(settings, work, "oscillator", name, parameters[point],
+                                           thermal=start.get("thermal"))
+                                for point, name in names.items()})
         for point, name in names.items():
             data = read_raw(work / f"{name}.raw")
-            measured[point] = tank_frequency(data["time"], data["v(tankp)"], data["v(tankn)"], SWEEP_START)
+            measured[point] = tank_frequency(data["time"], data["v(tankp)"], data["v(tankn)"], fit)
+            starts[point] = oscillator_start(data, settings["vcc"])
             progress(f"coarse {point[0]} fine {point[1]}: {measured[point] / 1e9:.5f} GHz")
         return {point: measured[point] for point in points}
 
-    # Find the band at mid-scale fine, two bands a round
+    # Find the band at mid-scale fine, two bands a round, from the deck's own start
     try:
         coarse = loopbench.find_band(
-            lambda bands: {band: hz for (band, _), hz in measure([(band, 1024) for band in bands]).items()},
+            lambda bands: {band: hz for (band, _), hz in measure([(band, 1024) for band in bands], BAND_STOP, {},
+                                                                 BAND_START, "band").items()},
             TARGET_HZ)
     except ValueError as error:
         raise BenchError(f"the bands at mid-scale fine: {error}") from None
+    band_start = starts[coarse, 1024]
 
-    # Fit the fine curve of that band
+    # Fit the fine curve of that band, mid-scale first from the band run's end and the
+    # other two codes from the mid-scale run's end, so that each 20 ns run starts near its
+    # steady state
     codes = [512, 1024, 1536]
-    measure([(coarse, code) for code in codes])
+    measured.pop((coarse, 1024))
+    measure([(coarse, 1024)], SWEEP_STOP, band_start, SWEEP_START, "sweep")
+    start = starts[coarse, 1024]
+    measure([(coarse, 512), (coarse, 1536)], SWEEP_STOP, start, SWEEP_START, "sweep")
     table = loopbench.fine_table(codes, [measured[coarse, code] for code in codes])
-    return coarse, model.lock_integral(table, TARGET_HZ), table
+    progress("oscillator start: " + describe(start))
+    return coarse, model.lock_integral(table, TARGET_HZ), table, start
 
 
-def anchor(settings, work, core, coarse, integral, table):
+def describe(start):
+    thermal = list(start["thermal"].values())
+    return (", ".join(f"{name} {value:.4f} V" for name, value in start.items() if name != "thermal")
+            + f", {len(thermal)} self-heating nodes from {min(thermal):.2f} to {max(thermal):.2f} K")
+
+
+def anchor(settings, work, coarse, integral, table, start):
     """Rescale the sweep's fine curve to the whole loop's frequency at the expected lock code.
 
-    The run goes past the last preset edge of the transistor runs, and its fb edges are
-    returned to place their reference.
+    The run goes past the fb edge that places the transistor runs' first judged edge. Its fb
+    edges are returned to place their reference, and its last cycles to start them.
     """
     code = integral >> model.FRACTION_BITS
-    stop = REFERENCE_DELAY + (HOLD_EDGES + 0.5) * REFERENCE_PERIOD + 1e-9
-    data = run_ngspice(work, "anchor", anchor_deck(settings, core, coarse, code, stop, "anchor"))[0]
-    found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], SWEEP_START)
+    parameters = {"coarse": coarse, "fine": code, "tstop": ANCHOR_STOP, "tmax": MAX_STEP, "tlead": ANCHOR_START,
+                  **start_parameters(start)}
+    data = run_ngspice(work, "anchor", deck(settings, work, "anchor", "anchor", parameters,
+                                            thermal=loop_nodes(start["thermal"])))[0]
+    found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], ANCHOR_START)
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
              f"sweep {table[code] / 1e9:.6f} GHz")
     table = table * found / table[code]
-    return model.lock_integral(table, TARGET_HZ), table, (differential_edges(data, "v(fb)", "v(xpll.fbb)"), found)
+    loop_start = oscillator_start(data, settings["vcc"], "xpll.")
+    progress("transistor runs' start: " + describe(loop_start))
+    return (model.lock_integral(table, TARGET_HZ), table, (differential_edges(data, "v(fb)", "v(xpll.fbb)"), found),
+            loop_start)
 
 
 def aperture(settings, work, vdd, step, label):
@@ -430,7 +359,9 @@ def aperture(settings, work, vdd, step, label):
     """
 
     def decide(lead, name):
-        data = run_ngspice(work, name, aperture_deck(settings, lead, step, name))[0]
+        parameters = {"lead": lead, "tref": REFERENCE_DELAY, "tper": REFERENCE_PERIOD,
+                      "tstop": REFERENCE_DELAY + REFERENCE_PERIOD / 2 - 0.2e-9, "tmax": step, "tlead": REFERENCE_DELAY}
+        data = run_ngspice(work, name, deck(settings, work, "detector", name, parameters))[0]
         ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
         fb = differential_edges(data, "v(fb)", "v(fbb)")
         if ref.size != 1 or fb.size != 1:
@@ -454,37 +385,68 @@ def aperture(settings, work, vdd, step, label):
 def divider_aperture(settings, work, vdd, step, ref_delay):
     """Flip point of fb - ref_clk behind div8, and the kickback's shift of fb at that point.
 
-    fb is timed at the crossing of fb - fbb, as the detector sees it.
+    fb is timed at the crossing of fb - fbb, as the detector sees it. The search runs on
+    div8's first fb edge, and is then refined on its second, one reference period later at
+    the same lead, where bbpd decides after a decision of its own as it does in the loop.
     """
-    free = run_ngspice(work, "aperture_divider_free",
-                       divider_aperture_deck(settings, None, step, DIVIDER_FREE_STOP, "aperture_divider_free"))[0]
-    fb_free = differential_edges(free, "v(fb)", "v(fbb)")
-    if not fb_free.size:
-        raise BenchError("aperture_divider_free: div8 gave no fb edge")
-    target = fb_free[np.argmin(np.abs(fb_free - DIVIDER_EDGE))]
 
-    def decide(lead, name):
-        delay = target - ref_delay - lead
-        data = run_ngspice(work, name, divider_aperture_deck(settings, delay, step, delay + 3e-9, name))[0]
+    def parameters(delay, stop):
+        return {"tref": DIVIDER_EDGE if delay is None else delay, "reference": 0 if delay is None else 1,
+                "tper": REFERENCE_PERIOD,
+                "tstop": stop, "tmax": step, "tlead": DIVIDER_EDGE if delay is None else delay}
+
+    free = run_ngspice(work, "aperture_divider_free",
+                       deck(settings, work, "detector_divider", "aperture_divider_free",
+                            parameters(None, DIVIDER_FREE_STOP)))[0]
+    fb_free = differential_edges(free, "v(fb)", "v(fbb)")
+    targets = [fb_free[np.argmin(np.abs(fb_free - when))] if fb_free.size else np.nan
+               for when in (DIVIDER_EDGE, DIVIDER_EDGE + REFERENCE_PERIOD)]
+    if not np.all(np.abs(np.array(targets) - [DIVIDER_EDGE, DIVIDER_EDGE + REFERENCE_PERIOD]) < 1e-9):
+        raise BenchError("aperture_divider_free: div8 gave no fb edge near each of its first two reference edges")
+
+    def decide(lead, name, edge):
+        delay = targets[0] - ref_delay - lead
+        if delay <= 0:
+            raise BenchError(f"{name}: the reference edge would come before the run starts")
+        data = run_ngspice(work, name, deck(settings, work, "detector_divider", name,
+                                            parameters(delay, delay + edge * REFERENCE_PERIOD + 3e-9)))[0]
         ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
         fb = differential_edges(data, "v(fb)", "v(fbb)")
-        if ref.size != 1:
-            raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk edges, not one")
-        nearest = fb[np.argmin(np.abs(fb - ref[0]))]
-        sample = np.searchsorted(data["time"], ref[0] + 2.5e-9)
-        return (int(data["v(early)"][sample] > vdd / 2), float(nearest - ref[0]), float(nearest - target),
+        if ref.size != edge + 1:
+            raise BenchError(f"{name}: the detector bench saw {ref.size} ref_clk edges, not {edge + 1}")
+        nearest = fb[np.argmin(np.abs(fb - ref[edge]))]
+        sample = np.searchsorted(data["time"], ref[edge] + 2.5e-9)
+        return (int(data["v(early)"][sample] > vdd / 2), float(nearest - ref[edge]), float(nearest - targets[edge]),
                 float(ref[0] - delay))
 
-    early, late = -400e-12, 600e-12
-    if decide(early, "aperture_divider_early")[0] != 1 or decide(late, "aperture_divider_late")[0] != 0:
-        raise BenchError("the detector behind div8 does not decide early and late at the ends of its search")
-    for number in range(12):
-        middle = (early + late) / 2
-        if decide(middle, f"aperture_divider_{number}")[0]:
-            early = middle
+    def bisect(early, late, steps, edge, label, moves=0):
+        # Move a bracket that misses the flip point by its own width, at most `moves` times
+        for move in range(moves + 1):
+            suffix = f"_{move}" if move else ""
+            early_right = decide(early, f"{label}_early{suffix}", edge)[0] == 1
+            late_right = early_right and decide(late, f"{label}_late{suffix}", edge)[0] == 0
+            if late_right:
+                break
+            width = late - early
+            early, late = (early - width, early) if not early_right else (late, late + width)
         else:
-            late = middle
-    _, flip, kickback, delay = decide((early + late) / 2, "aperture_divider_final")
+            raise BenchError(f"the detector behind div8 does not decide early and late at the ends of its search "
+                             f"on fb edge {edge + 1}")
+        for number in range(steps):
+            middle = (early + late) / 2
+            if decide(middle, f"{label}_{number}", edge)[0]:
+                early = middle
+            else:
+                late = middle
+        return early, late
+
+    # Search on the first edge, then refine on the second, a few picoseconds earlier
+    early, late = bisect(-400e-12, 600e-12, 12, 0, "aperture_divider")
+    centre = (early + late) / 2
+    early, late = bisect(centre - 4e-12, centre + 2e-12, 5, 1, "aperture_second", moves=4)
+    _, flip, kickback, delay = decide((early + late) / 2, "aperture_second_final", 1)
+    progress(f"detector behind div8 flips {(late + early) / 2 * 1e12 - centre * 1e12:+.2f} ps from its first edge "
+             f"at its second")
     return flip, kickback, delay
 
 
@@ -501,21 +463,33 @@ def align(record, edge, offset_zero):
 
 # Settling run: behavioural oscillator and dividers fitted to this corner
 
+def settling_deck(settings, work, coarse, integral, gains, table, fb_edge, reference_delay, stop, name):
+    fit2, fit1, fit0 = np.polyfit(np.arange(model.FINE_CODES), table, 2)
+    parameters = {"coarse": coarse, "fine": integral >> model.FRACTION_BITS, "tref": reference_delay,
+                  "tper": REFERENCE_PERIOD, "tstop": stop, "tmax": BEHAVIOURAL_STEP,
+                  "tlead": reference_delay + HOLD_EDGES * REFERENCE_PERIOD,
+                  "fit0": fit0 / 1e9 - 1, "fit1": fit1 / 1e9, "fit2": fit2 / 1e9, "fbdelay": fb_edge}
+    return deck(settings, work, "settling", name, parameters, logic_arguments(coarse, integral, gains))
+
+
 def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zero):
+    detector_core(work)
     reference_delay = REFERENCE_DELAY
     edge_zero = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD
     fb_edge = 100e-12
     data = run_ngspice(work, "settling_align",
-                       behavioural_deck(settings, coarse, integral, gains, table, fb_edge, reference_delay,
-                                        edge_zero + 2e-9, "settling_align"))[0]
+                       settling_deck(settings, work, coarse, integral, gains, table, fb_edge, reference_delay,
+                                     edge_zero + 2e-9, "settling_align"))[0]
     record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
                                        fbb=data["v(fbb)"])
     shift, _ = align(record, HOLD_EDGES, offset_zero)
     reference_delay += shift
+    if reference_delay <= EARLIEST_REFERENCE:
+        reference_delay += REFERENCE_PERIOD
     stop = reference_delay + (HOLD_EDGES + SETTLING_CYCLES) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2
     data, _, cpu, points = run_ngspice(work, "settling",
-                                       behavioural_deck(settings, coarse, integral, gains, table, fb_edge,
-                                                        reference_delay, stop, "settling"))
+                                       settling_deck(settings, work, coarse, integral, gains, table, fb_edge,
+                                                     reference_delay, stop, "settling"))
     record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
                                        fbb=data["v(fbb)"])
     if record.ref_edges.size != HOLD_EDGES + 1 + SETTLING_CYCLES:
@@ -545,18 +519,20 @@ def settling_run(settings, work, vdd, coarse, integral, table, gains, offset_zer
 # Transistor runs: one start in lock, a reference step of +20 ps in one and -20 ps in the other
 
 def place_reference(anchor, preset_hz, ref_delay, aperture_zero, kickback, phase):
-    """Reference delay that puts fb `phase` from the aperture at the last preset edge.
+    """First reference edge that puts fb `phase` from the aperture at the first judged edge.
 
     The anchor run has no reference, so the detector's kickback at the flip point is added
     to its fb edges. It also ran at the sweep's code, so its edges are scaled to the preset's
-    frequency from the start of the run.
+    frequency from the start of the run. The earliest fb edge that leaves the first reference
+    edge at or after EARLIEST_REFERENCE is taken, so that the lead-in stays under two periods.
     """
     anchor_fb, anchor_hz = anchor
-    planned = REFERENCE_DELAY + HOLD_EDGES * REFERENCE_PERIOD + ref_delay
-    edge = anchor_fb[np.argmin(np.abs(anchor_fb - planned))] * anchor_hz / preset_hz
-    if abs(edge - planned) > REFERENCE_PERIOD / 2:
-        raise BenchError("the anchor run has no fb edge near the last preset edge")
-    return edge + kickback - HOLD_EDGES * REFERENCE_PERIOD - ref_delay - aperture_zero - phase
+    delays = anchor_fb * anchor_hz / preset_hz + kickback - HOLD_EDGES * REFERENCE_PERIOD - ref_delay \
+        - aperture_zero - phase
+    later = delays[delays >= EARLIEST_REFERENCE]
+    if not later.size or later[0] > EARLIEST_REFERENCE + REFERENCE_PERIOD:
+        raise BenchError("the anchor run has no fb edge that places the first reference edge within a period")
+    return float(later[0])
 
 
 def pair_record(data, vdd, name):
@@ -578,31 +554,50 @@ def pair_record(data, vdd, name):
             "counts": loopbench.cycle_counts(tank, fb)}
 
 
-def ratings_margin(deck, data, start):
+def supply_currents(data, probes, window, name):
+    """Mean current of each block's supply probe and of both supplies over the window (A)."""
+    currents = {}
+    for source in [f"v.xpll.{probe}" for probe in probes] + ["vvcc", "vvdd"]:
+        vector = next((key for key in (f"i({source})", f"{source}#branch") if key in data), None)
+        if vector is None:
+            raise BenchError(f"the current of {source} is not in the raw file of {name}")
+        currents[source.removeprefix("v.xpll.")] = loopbench.average(data["time"], data[vector], *window)
+    return currents
+
+
+def ratings_margin(deck_path, data, start):
     """Least margin below its rating of any device under xpll, or None when the rating check is missing."""
     try:
         from aegquadclock import ratings
     except ImportError as error:
         progress(f"the device rating check is missing: {error}")
         return None
-    margin = ratings.worst_margin(ratings.read_deck(deck), data, start, within="xpll")
-    progress(f"{deck.stem}: least rating margin {margin.margin_v:.3f} V at {margin.device} {margin.pair}, "
+    margin = ratings.worst_margin(ratings.read_deck(deck_path), data, start, within="xpll")
+    progress(f"{deck_path.stem}: least rating margin {margin.margin_v:.3f} V at {margin.device} {margin.pair}, "
              f"{margin.volts:.3f} V against {margin.rating_v:.2f} V")
     return margin.margin_v
 
 
-def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor,
-                    phase):
-    core, probes = probed_core(work)
+def transistor_parameters(coarse, integral, reference_delay, stop, start):
+    return {"coarse": coarse, "fine": integral >> model.FRACTION_BITS, "tref": reference_delay,
+            "tper": REFERENCE_PERIOD, "tstop": stop, "tmax": MAX_STEP,
+            "tlead": reference_delay + HOLD_EDGES * REFERENCE_PERIOD, **start_parameters(start)}
+
+
+def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor_run,
+                    phase, start):
+    _, probes = probed_core(work)
     gains = model.gains(model.fine_gain(table, integral))
     preset_hz = table[integral >> model.FRACTION_BITS]
-    reference_delay = place_reference(anchor, preset_hz, ref_delay, aperture_zero, kickback, phase)
+    reference_delay = place_reference(anchor_run, preset_hz, ref_delay, aperture_zero, kickback, phase)
     stop = reference_delay + (STEP_EDGE + RESPONSE_CYCLES - 0.5) * REFERENCE_PERIOD + 0.5e-9
     names = {"plus": REFERENCE_STEP, "minus": -REFERENCE_STEP}
-    decks = {f"transistors_{label}": transistor_deck(settings, core, probes, coarse, integral, gains,
-                                                     reference_delay, step, stop, f"transistors_{label}")
+    decks = {f"transistors_{label}": deck(settings, work, "pair", f"transistors_{label}",
+                                          {**transistor_parameters(coarse, integral, reference_delay, stop, start),
+                                           "tstep": step},
+                                          logic_arguments(coarse, integral, gains), loop_nodes(start["thermal"]))
              for label, step in names.items()}
-    decks = {**jitter_decks(settings, core, coarse, integral, gains, reference_delay), **decks}
+    decks = {**jitter_decks(settings, work, coarse, integral, gains, reference_delay, start), **decks}
     progress(f"transistor runs from fine {integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns, "
              f"step at edge {STEP_EDGE}, {len(decks)} ngspice processes at {MAX_STEP * 1e12:g} ps steps")
     results = run_side_by_side(work, decks)
@@ -610,17 +605,15 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
     results = {name: results[name] for name in ("transistors_plus", "transistors_minus")}
 
     # Read both runs
+    window = (reference_delay + HOLD_EDGES * REFERENCE_PERIOD, reference_delay + STEP_EDGE * REFERENCE_PERIOD)
     runs, margins = {}, []
     for label in names:
         name = f"transistors_{label}"
         data = read_raw(work / f"{name}.raw")
         runs[label] = pair_record(data, vdd, name)
-        margins.append(ratings_margin(work / f"{name}.sp", data, reference_delay + HOLD_EDGES * REFERENCE_PERIOD))
+        runs[label]["currents"] = supply_currents(data, probes, window, name)
+        margins.append(ratings_margin(work / f"{name}.sp", data, window[0]))
         del data
-    measures = results["transistors_minus"][0]
-    for name in probes + ["vvcc", "vvdd"]:
-        if f"avg_{name}" not in measures:
-            raise BenchError(f"measure avg_{name} is missing from the transistor run")
 
     # The runs must hold the same codes until the step, and part toward it after
     parted = loopbench.first_difference(runs["plus"]["codes"], runs["minus"]["codes"])
@@ -636,13 +629,19 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
                                         LOCK_CYCLES + RESPONSE_CYCLES, integral, float(start_errors[0]),
                                         LOCK_CYCLES, REFERENCE_STEP)[LOCK_CYCLES:]
     counts = np.concatenate([runs["plus"]["counts"], runs["minus"]["counts"]])
-    power = -(measures["avg_vvcc"] * float(settings["SIGNOFF_VCC"]) + measures["avg_vvdd"] * vdd) * 1e3
-    currents = {name.removeprefix("vprobe_"): measures[f"avg_{name}"] * 1e3 for name in probes}
+    currents = runs["minus"]["currents"]
+    power = -(currents["vvcc"] * float(settings["SIGNOFF_VCC"]) + currents["vvdd"] * vdd) * 1e3
+    points = {label: results[f"transistors_{label}"][2] for label in names}
+    progress(f"transistor runs: {points['plus']} and {points['minus']} time points, plus and minus; tank "
+             f"difference before the first code change: " + ", ".join(
+                 f"{value * 1e15:.1f}" for value in response[:max(1, min(parted - LOCK_CYCLES + 1, response.size))])
+             + " fs")
     return {
         "gains": gains, "start_errors": start_errors, "response": response, "modelled": modelled,
-        "counts": counts, "codes_same": codes_same, "codes_toward": codes_toward, "parted": parted, "power": power, "currents": currents,
+        "counts": counts, "codes_same": codes_same, "codes_toward": codes_toward, "parted": parted, "power": power,
+        "currents": {name: value * 1e3 for name, value in currents.items() if name.startswith("vprobe_")},
         "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
-        "points": max(result[2] for result in results.values()), "jitter": jitter_found,
+        "points": max(points.values()), "points_apart": points["plus"] - points["minus"], "jitter": jitter_found,
     }
 
 
@@ -657,30 +656,15 @@ def jitter_wanted():
     return os.environ.get("SIGNOFF_CORNER", "") in JITTER_CORNERS and os.environ.get("LOOP_JITTER") == "1"
 
 
-def jitter_deck(settings, core, coarse, integral, gains, reference_delay, name):
-    """The pair's loop and start, held in lock for JITTER_CYCLES decided cycles after the hold."""
-    vdd = float(settings["SIGNOFF_VDD"])
-    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
-    stop = reference_delay + (edges_run - 0.5) * REFERENCE_PERIOD + 0.5e-9
-    return "\n".join([
-        f"* aegquadclock loop on transistors in lock from coarse {coarse} integral {integral}, no reference step",
-        includes(settings, ROOT / "spice" / "coil.spice", core),
-        supplies(),
-        output_loads(),
-        stepped_reference(reference_delay, edges_run, edges_run, 0.0),
-        pll_instance(),
-        ".ic v(xpll.tankp)={vcc+0.05} v(xpll.tankn)={vcc-0.05} " + divider_start("xpll.xdiv8"),
-        logic(vdd, coarse, integral, gains, HOLD_EDGES, "_in"),
-        control(stop, MAX_STEP, JITTER_SAVES, f"{name}.raw"),
-    ])
-
-
-def jitter_decks(settings, core, coarse, integral, gains, reference_delay):
+def jitter_decks(settings, work, coarse, integral, gains, reference_delay, start):
     """The jitter run's deck at the corners that judge it, else none."""
     if not jitter_wanted():
         return {}
-    return {"transistors_lock": jitter_deck(settings, core, coarse, integral, gains, reference_delay,
-                                            "transistors_lock")}
+    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
+    stop = reference_delay + (edges_run - 0.5) * REFERENCE_PERIOD + 0.5e-9
+    return {"transistors_lock": deck(settings, work, "lock", "transistors_lock",
+                                     transistor_parameters(coarse, integral, reference_delay, stop, start),
+                                     logic_arguments(coarse, integral, gains), loop_nodes(start["thermal"]))}
 
 
 def jitter_figures(work, vdd, results, aperture_zero):
@@ -740,27 +724,14 @@ def lock_codes(settings, work):
     """Band and fine curve from the oscillator sweep, with the curve anchored on the whole loop."""
     began = time.monotonic()
     progress("sweeping the oscillator for the lock codes")
-    coarse, integral, table = sweep(settings, work)
+    coarse, integral, table, start = sweep(settings, work)
     progress(f"sweep done in {since(began)}")
 
     began = time.monotonic()
-    integral, table, anchor_edges = anchor(settings, work, probed_core(work)[0], coarse, integral, table)
+    probed_core(work)
+    integral, table, anchor_edges, start = anchor(settings, work, coarse, integral, table, start)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}, anchor done in {since(began)}")
-    return coarse, integral, table, anchor_edges
-
-
-def flip_points(settings, work, vdd):
-    """The detector's flip points for the settling run and, behind div8, for the transistor runs."""
-    began = time.monotonic()
-    aperture_settling, settling_delay = aperture(settings, work, vdd, BEHAVIOURAL_STEP, "settling")
-    progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
-             f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps, found in {since(began)}")
-
-    began = time.monotonic()
-    aperture_zero, kickback, ref_delay = divider_aperture(settings, work, vdd, MAX_STEP, settling_delay)
-    progress(f"detector behind div8 flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at "
-             f"{MAX_STEP * 1e12:g} ps steps, kickback {kickback * 1e12:.2f} ps on fb, found in {since(began)}")
-    return aperture_settling, aperture_zero, kickback, ref_delay
+    return coarse, integral, table, anchor_edges, start
 
 
 def main():
@@ -774,11 +745,13 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(work / "loop_cosim.vvp"), *sources],
                    check=True)
 
-    # Find the lock codes, and the detector's flip points beside them in one more process
+    # Find the lock codes, and the settling run's flip point beside them in one more process
     with ThreadPoolExecutor(max_workers=1) as pool:
-        detector = pool.submit(flip_points, settings, work, vdd)
-        coarse, integral, table, anchor_edges = lock_codes(settings, work)
-        aperture_settling, aperture_zero, kickback, ref_delay = detector.result()
+        detector = pool.submit(aperture, settings, work, vdd, BEHAVIOURAL_STEP, "settling")
+        coarse, integral, table, anchor_edges, start = lock_codes(settings, work)
+        aperture_settling, settling_delay = detector.result()
+    progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
+             f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps")
 
     # Settle from a 20 ps step on the fitted behavioural oscillator and dividers
     progress("settling run")
@@ -819,10 +792,16 @@ def main():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
         return 0
 
+    # Find the flip point behind div8, which only the transistor runs need
+    stage = time.monotonic()
+    aperture_zero, kickback, ref_delay = divider_aperture(settings, work, vdd, MAX_STEP, settling_delay)
+    progress(f"detector behind div8 flips with fb {aperture_zero * 1e12:.2f} ps after ref_clk at "
+             f"{MAX_STEP * 1e12:g} ps steps, kickback {kickback * 1e12:.2f} ps on fb, found in {since(stage)}")
+
     # Two transistor runs from the settling run's end, stepped apart at one edge
     stage = time.monotonic()
     pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, kickback,
-                           ref_delay, anchor_edges, float(errors[-1]))
+                           ref_delay, anchor_edges, float(errors[-1]), start)
     counts_right = int(pair["counts"].size > 0 and np.all(pair["counts"] == DIVIDE))
     response_right = int(pair["codes_toward"] and loopbench.sign_right(pair["response"], QUIET_CYCLES))
     error_pct = model.model_error_pct(pair["modelled"], pair["response"])
@@ -853,6 +832,7 @@ def main():
         "power_mw": pair["power"],
         "transistor_cpu_s": pair["cpu"],
         "transistor_points": pair["points"],
+        "transistor_points_apart": pair["points_apart"],
         "wall_time_s": wall,
         "lock_fine": settling["integral"] / model.ONE,
         "fine_gain_khz": model.fine_gain(table, settling["integral"]) * TARGET_HZ / 1e3,
@@ -862,7 +842,7 @@ def main():
     if pair["margin"] is not None:
         figures["ip_rating_margin_v"] = pair["margin"]
     for name, value in pair["currents"].items():
-        figures[f"current_{name}_ma"] = value
+        figures[f"current_{name.removeprefix('vprobe_')}_ma"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -53,3 +53,17 @@ def test_missing_or_garbled_logs_fail(tmp_path):
     assert halving.main([str(coarse), str(garbled)]) == 1
     assert halving.main([str(coarse), str(tmp_path / "absent.log")]) == 1
     assert halving.main([str(coarse)]) == 1
+
+
+def test_a_corner_without_the_jitter_run_compares_the_named_figures(tmp_path, capsys):
+    print("halving: fast has no dj_pp_ps, so the study names its two figures")
+    coarse = tmp_path / "5.log"
+    coarse.write_text("time_step_ps = 5\nmodel_error_pct = 15.0\ntransistor_response_ps = 0.38\n")
+    fine = tmp_path / "2.5.log"
+    fine.write_text("time_step_ps = 2.5\nmodel_error_pct = 16.0\ntransistor_response_ps = 0.39\n")
+    assert halving.main([str(coarse), str(fine), "--figures", "model_error_pct,transistor_response_ps"]) == 0
+    assert "2 of 2 figures moved under 10 %" in capsys.readouterr().out
+    assert halving.main([str(coarse), str(fine)]) == 1
+    fine.write_text("time_step_ps = 2.5\nmodel_error_pct = 30.0\ntransistor_response_ps = 0.39\n")
+    assert halving.main([str(coarse), str(fine), "--figures", "model_error_pct,transistor_response_ps"]) == 1
+    assert halving.main([str(coarse), str(fine), "--figures", ","]) == 1

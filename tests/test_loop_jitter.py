@@ -113,26 +113,41 @@ def test_jitter_run_cut_short_fails(monkeypatch):
         figures_of(bench, monkeypatch, {name: values[keep] for name, values in data.items()})
 
 
-def test_jitter_run_only_at_slow_when_asked(monkeypatch):
-    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+START = {"tankp": 2.519, "tankn": 2.477, "fxh": 0.868, "fxl": 0.868, "fyh": 0.827, "fyl": 0.827, "vbn": 0.9795,
+         "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "thermal": {"xdco.xq1.t": 12.3}}
+
+
+def run_folder(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n")
+    netlist.write_text("* cells\n")
+    (tmp_path / "pll_core_probed.spice").write_text("* core\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2"}
+
+
+def test_jitter_run_only_at_slow_when_asked(monkeypatch, tmp_path):
+    print("jitter run: made at slow with LOOP_JITTER=1 alone, holding lock from the pair's start")
+    settings = run_folder(tmp_path)
     bench = load_bench(monkeypatch, corner="tt")
-    assert bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY) == {}
+    assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
     bench = load_bench(monkeypatch, corner="slow", wanted="0")
-    assert bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY) == {}
+    assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
     bench = load_bench(monkeypatch, corner="slow")
-    decks = bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY)
+    decks = bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START)
     deck = decks["transistors_lock"]
-    assert "no reference step" in deck and "moved by +0.0 ps" in deck
+    assert "held in lock" in deck and "vshadow" not in deck and "tstep" not in deck
     assert f'"+hold={bench.HOLD_EDGES}"' in deck
-    assert "tran 1p 5.599e-07 0 5e-12" in deck
+    assert ".param tstop=5.359e-07" in deck and ".param tmax=5e-12" in deck
+    assert ".ic v(xpll.xdco.xq1.t)=12.3" in (tmp_path / "transistors_lock_thermal.spice").read_text()
 
 
-def test_loop_step_comes_from_the_environment(monkeypatch):
+def test_loop_step_comes_from_the_environment(monkeypatch, tmp_path):
+    print("jitter run: LOOP_STEP sets the step of its deck")
     bench = load_bench(monkeypatch, step="2.5e-12")
     assert bench.MAX_STEP == 2.5e-12
-    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
-    deck = bench.jitter_decks(settings, "core.spice", 8, 821 << 16, (8, 2), DELAY)["transistors_lock"]
-    assert "tran 1p 5.599e-07 0 2.5e-12" in deck
+    settings = run_folder(tmp_path)
+    deck = bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START)["transistors_lock"]
+    assert ".param tstop=5.359e-07" in deck and ".param tmax=2.5e-12" in deck
     with pytest.raises(ValueError):
         load_bench(monkeypatch, step="fast")
 

@@ -261,3 +261,57 @@ def test_find_band_refuses_a_target_outside_the_bands():
         loopbench.find_band(lambda bands: {b: tank_bands(b) for b in bands}, 5e9)
     with pytest.raises(ValueError):
         loopbench.find_band(lambda bands: {b: tank_bands(b) for b in bands}, 4e9)
+
+
+# Start of an oscillator deck from the run before
+
+def oscillator_run(mean=2.498, swing=0.2125, current_drop=0.021, fvb=0.8476, ratio=0.98, cycles=24):
+    """A steady 4 GHz tank with its coil nodes a quarter period apart, the inner nodes and two bias nodes."""
+    time = np.arange(0, cycles * 250e-12, 0.5e-12)
+    phase = 2 * np.pi * 4e9 * time
+    tankp, tankn = mean + swing * np.sin(phase), mean - swing * np.sin(phase)
+    coilp, coiln = mean + current_drop * np.cos(phase), mean - current_drop * np.cos(phase)
+    inner = {"fxh": (fvb + ratio * swing * np.sin(phase), 1), "fyh": (fvb - 0.5 * ratio * swing * np.sin(phase), -1)}
+    bias = {"vbn": 0.98 + 0.005 * np.sin(2 * phase), "vbb": np.full(time.size, 2.2276)}
+    return time, (tankp, tankn), (coilp, coiln), np.full(time.size, fvb), inner, bias
+
+
+def test_steady_start_takes_the_coil_at_its_peak_current():
+    print("start: a tank at 2.498 V with 21 mV of coil drop at its peak current")
+    time, tank, coil, fvb, inner, bias = oscillator_run()
+    start = loopbench.steady_start(time, tank, coil, fvb, inner, bias, cycles=8)
+    assert start["tankp"] == pytest.approx(2.498 + 0.021, abs=1e-5)
+    assert start["tankn"] == pytest.approx(2.498 - 0.021, abs=1e-5)
+
+    # Offset each inner node by its own share of its side's offset
+    assert start["fxh"] == pytest.approx(0.8476 + 0.98 * 0.021, abs=2e-5)
+    assert start["fyh"] == pytest.approx(0.8476 - 0.49 * 0.021, abs=2e-5)
+    assert "fvb" not in start
+    assert start["vbn"] == pytest.approx(0.98, abs=1e-5)
+    assert start["vbb"] == pytest.approx(2.2276, abs=1e-9)
+
+
+def test_steady_start_follows_a_larger_swing_and_a_drifting_inner_node():
+    print("start: double the coil drop, with fxh kicked 50 mV off fvb and fvb settling from its operating point")
+    time, tank, coil, fvb, inner, bias = oscillator_run(current_drop=0.042)
+    kicked = {"fxh": (inner["fxh"][0] - 0.05, 1), "fyh": inner["fyh"]}
+    settling = fvb - 0.004 * (1 - np.exp(-time / 1e-9))
+    start = loopbench.steady_start(time, tank, coil, settling, kicked, bias, cycles=8)
+    assert start["tankp"] - 2.498 == pytest.approx(0.042, abs=1e-5)
+    assert start["fxh"] == pytest.approx(0.8476 + 0.98 * 0.042, abs=4e-5)
+
+
+def test_steady_start_fails_on_short_or_garbled_runs():
+    print("start: too few cycles, a NaN, a short waveform and a bad side must fail")
+    time, tank, coil, fvb, inner, bias = oscillator_run(cycles=6)
+    with pytest.raises(ValueError):
+        loopbench.steady_start(time, tank, coil, fvb, inner, bias, cycles=8)
+    time, tank, coil, fvb, inner, bias = oscillator_run()
+    broken = fvb.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        loopbench.steady_start(time, tank, coil, broken, inner, bias, cycles=8)
+    with pytest.raises(ValueError):
+        loopbench.steady_start(time, tank, coil, fvb[:-3], inner, bias, cycles=8)
+    with pytest.raises(ValueError):
+        loopbench.steady_start(time, tank, coil, fvb, {"fxh": (inner["fxh"][0], 0)}, bias, cycles=8)

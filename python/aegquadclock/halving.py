@@ -10,8 +10,8 @@ LIMIT_PCT = 10.0
 LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)$")
 
 
-def read_figures(path):
-    """The "name = value" lines of a loop bench log, which must hold time_step_ps and every study figure."""
+def read_figures(path, names=FIGURES):
+    """The "name = value" lines of a loop bench log, which must hold time_step_ps and every named figure."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such log")
@@ -20,13 +20,13 @@ def read_figures(path):
         match = LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in ("time_step_ps", *FIGURES) if name not in figures]
+    missing = [name for name in ("time_step_ps", *names) if name not in figures]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)} line")
     return figures
 
 
-def compare(runs):
+def compare(runs, names=FIGURES):
     """Rows of (figure, coarse step, fine step, coarse value, fine value, change %) for each halving.
 
     runs are figure dictionaries. Each step must be half the one before, within 1 %.
@@ -39,7 +39,7 @@ def compare(runs):
         ratio = fine["time_step_ps"] / coarse["time_step_ps"]
         if abs(ratio - 0.5) > 0.005:
             raise ValueError(f"{fine['time_step_ps']:g} ps is not half of {coarse['time_step_ps']:g} ps")
-        for name in FIGURES:
+        for name in names:
             change = 100.0 * abs(fine[name] - coarse[name]) / abs(fine[name]) if fine[name] else float("inf")
             rows.append((name, coarse["time_step_ps"], fine["time_step_ps"], coarse[name], fine[name], change))
     return rows
@@ -48,9 +48,14 @@ def compare(runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("logs", nargs="+", help="loop bench logs, one for each time step")
+    parser.add_argument("--figures", default=",".join(FIGURES),
+                        help="comma-separated figures to compare (dj_pp_ps comes only from the jitter run at slow)")
     arguments = parser.parse_args(argv)
+    names = tuple(name for name in arguments.figures.split(",") if name)
     try:
-        rows = compare([read_figures(path) for path in arguments.logs])
+        if not names:
+            raise ValueError("no figure to compare")
+        rows = compare([read_figures(path, names) for path in arguments.logs], names)
     except ValueError as error:
         print(f"halving: {error}", file=sys.stderr)
         return 1

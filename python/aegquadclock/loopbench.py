@@ -209,3 +209,59 @@ def model_response(settings, table, cycles, integral, phase_error, step_cycle, s
                                 reference_phase=reference)
         phases.append(record.phase_error + reference)
     return (phases[0] - phases[1]) / 2
+
+
+def steady_start(time, tank, coil, fvb, inner, bias, cycles=16):
+    """.ic values that start an oscillator near the steady state of a run before.
+
+    tank and coil are (positive, negative) pairs of waveforms. The coil's are its nodes between
+    inductance and series resistance, whose voltage from the centre tap is the coil current
+    times that resistance. At the operating point the inductance is a short, so the tank set
+    to the coil's voltages at the instant of the positive side's peak current carries exactly
+    that current. inner maps each inner node of the fine bank to (waveform, side), side +1
+    for tankp's and -1 for tankn's. Each starts at fvb's operating point (the run's first
+    sample, since fvb is never held) plus its share of the tank's offset, so that after the
+    release it swings about fvb's own level, which no direct current moves. bias maps nodes
+    to waveforms that start at their mean. Everything else is taken over the last `cycles`
+    whole tank cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    waveforms = [*tank, *coil, fvb, *(wave for wave, _ in inner.values()), *bias.values()]
+    for wave in waveforms:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise ValueError("a waveform is missing samples or holds NaN")
+    positive, negative = (np.asarray(wave, dtype=float) for wave in tank)
+    coil_positive, coil_negative = (np.asarray(wave, dtype=float) for wave in coil)
+    starts = edges.crossings(time, positive - negative, 0.0, "rising")
+    if starts.size < cycles + 1:
+        raise ValueError(f"{starts.size} tank crossings are too few for {cycles} cycles")
+    starts = starts[-cycles - 1:]
+
+    # Take the coil at its peak current in each cycle
+    peaks = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        inside = np.flatnonzero((time >= begin) & (time < end))
+        peaks.append(inside[np.argmax(coil_positive[inside])])
+    peaks = np.array(peaks)
+    start = {"tankp": float(np.mean(coil_positive[peaks])), "tankn": float(np.mean(coil_negative[peaks]))}
+
+    def mean(wave):
+        return average(time, wave, starts[0], starts[-1])
+
+    def swing(wave):
+        inside = (time >= starts[0]) & (time <= starts[-1])
+        return float(np.ptp(np.asarray(wave, dtype=float)[inside]))
+
+    # Offset the inner nodes by their share of the tank's offset
+    centre = float(np.asarray(fvb, dtype=float)[0])
+    offsets = {1: (start["tankp"] - mean(positive), swing(positive)),
+               -1: (start["tankn"] - mean(negative), swing(negative))}
+    for name, (wave, side) in inner.items():
+        if side not in offsets:
+            raise ValueError(f"inner node {name} has side {side}, not +1 or -1")
+        offset, tank_swing = offsets[side]
+        start[name] = centre + swing(wave) / tank_swing * offset
+    for name, wave in bias.items():
+        start[name] = mean(wave)
+    return start

@@ -14,13 +14,16 @@ You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt`
 
 ## How the bench runs a corner
 
-1. The oscillator with its loads is swept at the bench's time step (5 ps) for 20 ns at fine 1024. Bands 0 and 31 must straddle 4.0 GHz. Each following round runs the two bands around the place where a line in 1/f² through the bracket's ends puts 4.0 GHz, until the bracket's ends are neighbours, and the nearer end is the band. This picks the band that bisection would, in three rounds at tt. A quadratic through fine 512, 1024 and 1536 then gives the fine curve.
-2. The detector's flip point is found by bisection twice, beside step 1 and the anchor run. For the settling run it is taken with ideal complementary fb and fbb at that run's 50 ps step. For the transistor runs it is taken on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. The reference edge is placed at div8's first fb edge, which from div8's initial state already lies exactly one fb period before the next. Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
-3. The whole loop runs with static codes up to the last preset edge (the anchor run). Its frequency rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
-4. The settling run starts 20 ps from the flip point and runs 800 reference cycles. It is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs.
-5. The two transistor runs start from the settling run's integral, with the preset held for 4 reference edges, then run closed for 4 cycles. At edge 8 one takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. They run side by side as two ngspice processes with one thread each, and every node is saved.
-6. The model runs the same start twice, with the same two steps at the same cycle.
-7. At slow, when the environment variable LOOP_JITTER is 1, a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same 4 edges and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
+Every deck the bench runs is a file in `benches/decks/` (`loop_oscillator.sp`, `loop_anchor.sp`, `loop_detector.sp`, `loop_detector_divider.sp`, `loop_settling.sp`, `loop_pair.sp` and `loop_lock.sp`). The bench writes each into its run folder with its own `.param` values, d_cosim arguments and corner includes, and you can run any of them by hand in ngspice on the header and netlists of a loop run at tt (the first lines of each file say how). Every deck prints `lead_in`, the simulated time before the window that the bench judges, and the bench prints it beside the run's CPU time. The transistor decks run trap with KLU (the bench fails a run whose log does not say KLU was used). The settling run keeps the default solver, because KLU saved nothing there (89 s against 87 s of CPU at tt).
+
+1. The band is searched at fine 1024 on runs of 4 ns, fitted from 1.5 ns, because neighbouring bands lie about 0.5 % apart. Bands 0 and 31 must straddle 4.0 GHz. Each following round runs the two bands around the place where a line in 1/f² through the bracket's ends puts 4.0 GHz, until the bracket's ends are neighbours, and the nearer end is the band. A quadratic through fine 512, 1024 and 1536 then gives the fine curve, from runs of 20 ns fitted from 6 ns.
+2. Every oscillator and whole-loop deck starts near its steady state, from the run before (`doc/failures/loop_start_near_steady_state.md`). The tank starts at the coil's voltages at its peak current, the fine bank's inner nodes at fvb plus their share of the tank's offset, and vbn, vbb, the bias cell's filter node and the tail's collector at their means. The band runs start from the deck's typical values, the fine-curve runs from the chosen band's run, and the anchor run and both transistor runs from the fine-curve run at fine 1024.
+3. The whole loop runs with static codes for 18 ns (the anchor run). Its frequency from 4 ns on rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
+4. The settling run starts 20 ps from the detector's flip point, taken with ideal complementary fb and fbb at the settling run's 50 ps step beside step 1. It runs 800 reference cycles and is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs. When the settling run misses lock the bench stops here.
+5. The flip point for the transistor runs is then found by bisection on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. div8 starts two clocks before its first fb edge, and the reference edge is placed at that edge. The search is then refined on the next fb edge, one reference period later at the same lead, because bbpd's first decision after the operating point flips about 2 ps later than the decisions it makes in the loop (`doc/failures/loop_detector_first_edge.md`). Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
+6. The two transistor runs start from the settling run's integral. The first reference edge comes 0.5 to 8.5 ns after the start, the logic loads the preset at the second (the first judged edge) and the loop then runs closed for 4 cycles. At edge 5 one run takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. Each deck also carries the other's stepped edges on a source that drives nothing, so that both hold the same breakpoints (`doc/failures/loop_pair_breakpoints.md`). They run side by side as two ngspice processes with one thread each, and every node is saved.
+7. The model runs the same start twice, with the same two steps at the same cycle.
+8. At slow, when the environment variable LOOP_JITTER is 1, a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
 
 ### Lock rule
 
@@ -50,7 +53,9 @@ model_error_pct is the RMS difference between the transistors' and the model's r
 
 ### Time step
 
-Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step, 5 ps unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep. `make loop-halving` runs the bench at slow at 5 ps and 2.5 ps side by side (HALVING_STEPS sets the steps), on the header and netlists of an earlier `signoff sim` loop run at slow, and compares dj_pp_ps, model_error_pct and transistor_response_ps between the two. Every figure must move less than 10 % of its value at the finer step.
+Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step: 5 ps at tt and slow and 2.5 ps at fast, unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep.
+
+`make loop-halving` runs the bench at one corner at 5 ps and 2.5 ps side by side (HALVING_CORNER, slow unless you set it, and HALVING_STEPS), on the header and netlists of an earlier `signoff sim` loop run at that corner. It compares model_error_pct and transistor_response_ps between the two, and dj_pp_ps at slow. Every figure must move less than 10 % of its value at the finer step.
 
 ### Deterministic jitter
 
@@ -59,6 +64,29 @@ dj_pp_ps is the peak-to-peak time-interval error of I in lock, from the jitter r
 The figure holds every deterministic source that the transistors carry: the loop's bang-bang limit cycle, the switching of the fine code by the delta-sigma dither and the banks' settling after each switch, and the reference's coupling through the detector and the supplies into the oscillator and the dividers. It is not random jitter. ngspice's devices are silent in transient, so no device noise is in the run, and the random jitter of I is the blocks bench's estimate (the datasheet's Jitter section).
 
 The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It is also made only when LOOP_JITTER is 1, which `make loop-halving` sets and CI does not. With the drawn divider's extraction it costs far more CPU than the pair (see Time-step halving below), and beside the pair it would hold the loop bench at slow past its 90-minute time-out in CI. Its CPU and wall time are printed as dj_cpu_s and dj_wall_s.
+
+## Results of the present bench
+
+The figures below are from `signoff sim signoff/aegquadclock.toml loop --corner CORNER` on 2026-12-22, with the drawn divider's extraction, on a machine shared with other work. The column "before" is the bench as it stood before the decks moved into `benches/decks/`, run at tt on the same design the same day.
+
+| Figure | tt before | tt | fast (2.5 ps) | slow | Run |
+|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | settling run and both transistor runs |
+| Lock codes, coarse and fine | 15, 1059.19 | 15, 1056.00 | 24, 1113.37 | 8, 817.73 | settling run's end |
+| Detector flip point behind div8, kickback | 47.42 ps, -2.35 ps | 44.50 ps, -2.30 ps | 31.53 ps, -1.67 ps | 67.39 ps, -3.17 ps | detector bisection |
+| Settling: cycles to settle, longest run, worst phase | 436, 8, 0.75 ps | 425, 7, 0.81 ps | 230, 8, 1.53 ps | 490, 5, 0.85 ps | settling run |
+| Start phase of the transistor runs (worst before the step) | -1.13 ps (1.38 ps) | -0.82 ps (1.43 ps) | -1.36 ps (1.74 ps) | 0.46 ps (0.74 ps) | transistor runs |
+| Response after 12 cycles, transistors and model | 0.346 ps, 0.386 ps | 0.406 ps, 0.387 ps | 0.406 ps, 0.414 ps | 0.358 ps, 0.351 ps | transistor runs, model |
+| model_error_pct | 18.3 % | 5.7 % | 2.3 % | 10.2 % | transistor runs against the model |
+| power_mw (logic not included) | 40.72 mW | 40.71 mW | 52.23 mW | 34.64 mW | transistor runs |
+| ip_rating_margin_v | -0.0993 V | -0.1015 V | -0.1837 V | -0.0089 V (bbpd's m2, drain to bulk) | both transistor runs, in bbpd's kit latch |
+| Time points of the pair, plus and minus | 32292, 32280 | 27601, 27595 | 54747, 54735 | 27725, 27734 | transistor runs |
+
+At tt the start phase and the response moved by less than the bang-bang step of the staircase (about 0.05 ps), and the model now starts on the same side of the flip point as the transistors, which decided early in every locked cycle before the step. ip_rating_margin_v moved by 2 mV, about the difference between the two runs of one pair (-0.101 V and -0.097 V). Before, the pair decided late in every locked cycle while the model, started from the first-edge flip point, decided early.
+
+At slow the present figures were from the CI of commit c73c3fa: response 0.407 ps against 0.402 ps, model_error_pct 6.8 %, power_mw 34.6 mW and ip_rating_margin_v -0.010 V. At slow the corner took 687 s of ngspice CPU (701 s for the whole process tree). At fast the present figures were from the bench at 2.5 ps in the CI of commit f6847f1: locked 1, response 0.391 ps against the model's 0.354 ps, model_error_pct 16.2 %, power_mw 52.24 mW and ip_rating_margin_v -0.182 V. The transistors now follow the model's staircase step by step.
+
+With `tests/faults/reversed_sign.patch` applied to a copy of the tree, the bench at tt gave locked = 0. The settling run missed lock with a worst phase error of 158.7 ps, a period error of -37.1 ppm and a run of 64 equal decisions, and the bench stopped there after 215 s of CPU (3.6 core-minutes for the whole process tree) and 268 s of wall time.
 
 ## Results
 
@@ -99,9 +127,26 @@ At fast the difference of the two runs moved by -0.031 and -0.050 ps in the firs
 
 ## Cost
 
-A corner runs in three stages, one after another: the oscillator sweep and the anchor run, the settling run, and the two transistor runs side by side. The two detector searches run beside the first stage in one more ngspice process, so a corner uses at most three ngspice processes, each with one thread. Each stage's progress line ends with its wall time.
+A corner runs in five stages, one after another: the band search and the fine curve, the anchor run, the settling run, the search behind div8, and the two transistor runs side by side. The search with ideal fb and fbb runs beside the first stage, so a corner uses at most three ngspice processes, each with one thread. Each deck's progress line gives its CPU time, wall time, time points and the simulated time before its window. When the settling run misses lock (the reversed-sign fault) the bench stops before the search behind div8.
 
-The transistor runs take about 11 minutes at 5 ps steps, the settling run about 4.5 and the anchor run about 2.5, and each needs the stage before it. A corner therefore stays above 20 minutes at tt, and a much shorter corner needs shorter transistor runs.
+The table compares the two runs at tt of the section above (ngspice CPU seconds, summed from the progress lines; the whole process tree, Python included, took 763 s after the change).
+
+| Stage | Before | After |
+|---|---|---|
+| Band search | 4 runs of 20 ns, 107 s | 4 runs of 4 ns, 23 s |
+| Fine curve | 2 more runs of 20 ns (fine 1024 from the band search), 52 s | 3 runs of 20 ns, 72 s |
+| Anchor run | 43 ns, 87 s | 18 ns, 31 s |
+| Flip points | 17 decks on div8's first fb edge at 3.76 ns, 47 s | 17 decks on its first edge at 1.76 ns and 8 on its second, 72 s |
+| Settling run | 90 s | 86 s |
+| Transistor pair | 2 runs of 163 ns, 35.5 ns before the first judged edge, 593 s | 2 runs of 137 ns, 11.5 ns before it, 468 s |
+| Whole corner | 976 s, 607 s of wall time | 752 s, 504 s of wall time |
+| Reversed-sign fault at tt, up to the settling run | about 383 s | 205 s (215 s for the whole process tree) |
+
+The pair's CPU per simulated nanosecond fell from 1.82 s to 1.71 s with KLU (both versions save every node). On a 20 ns oscillator deck at tt KLU took 22 s against 26 s. KLU saved nothing on the settling run (89 s against 87 s), which keeps the default solver. Saving every node costs nothing measurable on the oscillator deck (49.2 s against 49.4 s for 13 nodes, at fast and 2.5 ps), so the oscillator and anchor decks save every node and the next deck takes its start from them.
+
+At fast, at 2.5 ps, the corner took 1399 s of ngspice CPU (1424 s for the whole process tree, 921 s of wall time), of which the pair took 953 s. The bench as it stood before was not run at fast on this machine. In the clean-clone CI of commit c73c3fa its pair took 4027 s at fast against 2078 s at tt, and 593 s at tt here.
+
+### Earlier changes
 
 The figures below are from two runs of `signoff sim signoff/aegquadclock.toml loop --corner tt` on 2026-12-20, both on the same design, on a machine shared with other work. The first is the bench before the changes of this section, the second the present bench. The anchor run, the same deck in both, took 155 s of CPU in the first and 219 s in the second, which shows how far the load moved every CPU time. The present bench counts the user and system time of each ngspice process, the earlier one user time alone. Scaled to the first run's load by the anchor, sweep and transistor runs, the present stages add up to about 1330 s, against 1665 s, and the CPU saved is about 210 s of sweep and detector runs.
 
@@ -120,7 +165,7 @@ The band search and the shorter detector decks were each checked alone at tt bef
 These were tried and left out:
 
 - Sweep runs of 12 ns fitted from 5 ns. At tt the fine gain moved by 0.003 %, which changed Kp from 23715 to 23716, and with it the settling run's path. Runs of band 15 at slow and fast moved it by up to 0.01 %. The sweep stays at 20 ns, fitted from 6 ns.
-- ngspice's KLU solver for the anchor and transistor runs. The anchor run's frequency moved by 1e-10, so the settling run's oscillator coefficients moved in their twelfth digit. That run then started 0.1 ps away (-20.14 ps against -20.04 ps), settled after 441 cycles instead of 446, and model_error_pct came out at 11.83 % against 11.47 %. The transistor runs, which with KLU alone gave the same response to 1e-6 ps, took no less CPU. In a profile of the anchor deck the PSP model's evaluation alone took about half of the CPU. The default solver stays.
+- ngspice's KLU solver for the anchor and transistor runs. The anchor run's frequency moved by 1e-10, so the settling run's oscillator coefficients moved in their twelfth digit. That run then started 0.1 ps away (-20.14 ps against -20.04 ps), settled after 441 cycles instead of 446, and model_error_pct came out at 11.83 % against 11.47 %. The transistor runs, which with KLU alone gave the same response to 1e-6 ps, took no less CPU at the time. In a profile of the anchor deck the PSP model's evaluation alone took about half of the CPU. KLU was later taken up for every transistor deck (see above).
 - A shorter settling run. It settled after 446 of its 800 cycles at tt, but its end starts the transistor runs, so any change of length moves them, and no settling count at slow or fast was on record. It stays at 800 cycles.
 
 | Figure at tt | Before | Now |
@@ -160,6 +205,25 @@ The bench was run at slow at 5 ps and at 2.5 ps, side by side, each with `signof
 At 2.5 ps the tank reads faster than at 5 ps at the same code, so lock needs 78 fine codes more (9.8e-4 of the frequency, against 9.9e-4 from (2 pi / N)^2 / 12 at 50 and 100 steps a cycle), and with codes and flip point taken at its own step its settling run locks in the same 490 cycles. Halving the step moved the response by 0.3 %, but model_error_pct by 63 % of its value at 2.5 ps (11.25 % against 18.4 %), so the 5 ps step is not shown to serve for that figure. model_error_pct is the RMS of the per-cycle differences over the first cycles after the step, where both responses are a few tens of femtoseconds, so a small change there moves it far. No dj_pp_ps exists at either step.
 
 The jitter run at 5 ps missed the lock rule over its 64 cycles, because the tank drifts at a fixed code by about -0.37 ppm a cycle through the whole run (`doc/failures/loop_jitter_run_drift.md`). Its TIE of I over those cycles was 1.43 ps peak to peak, but a run out of lock gives no dj_pp_ps. At 2.5 ps the jitter run missed lock in the same way (8.1 ppm, a run of 64 equal decisions, fine codes 897 and 898) with 1.52 ps of TIE.
+
+## Time-step halving at fast
+
+The bench was run at fast at 5 ps and at 2.5 ps on 2026-12-22, on the extracted divider, with the decks of `benches/decks/` (the 2.5 ps run with `signoff sim signoff/aegquadclock.toml loop --corner fast`, the 5 ps run with LOOP_STEP=5e-12 on that run's header and netlists, as `make loop-halving HALVING_CORNER=fast` does). Both runs of each pair carried the same breakpoints.
+
+| Figure | 5 ps | 2.5 ps |
+|---|---|---|
+| Lock band and fine code | 24, 1047.57 | 24, 1113.37 |
+| Detector flip point behind div8 | 31.68 ps | 31.53 ps |
+| Time points of the pair, plus and minus | 27555, 27567 | 54747, 54735 |
+| Tank difference in the three cycles after the step | 0.7, -2.4, -5.7 fs | 0.0, 0.8, 0.2 fs |
+| locked | 1 | 1 |
+| transistor_response_ps (model_response_ps) | 0.439 ps (0.414 ps) | 0.406 ps (0.414 ps) |
+| model_error_pct | 6.7 % | 2.3 % |
+| Start phase (worst before the step) | -1.52 ps (2.14 ps) | -1.36 ps (1.74 ps) |
+| power_mw, ip_rating_margin_v | 52.24 mW, -0.1833 V | 52.23 mW, -0.1837 V |
+| CPU of the corner (ngspice), of the pair | 855 s, 554 s | 1399 s, 953 s |
+
+At 5 ps the pair now passes its sign test with a wide margin, where the earlier decks, whose breakpoints differed, left 0.024 ps of response. Halving the step moved the response by 8.2 %, but model_error_pct by 190 % of its value at 2.5 ps (6.7 % against 2.3 %), so the study does not allow 5 ps at fast and the corner stays at 2.5 ps. Both values lie well inside the 20 % limit, and the study's rule is relative, so a figure that is small at the finer step moves by a large share.
 
 ## Runs at tt
 
