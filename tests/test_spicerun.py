@@ -116,3 +116,37 @@ def test_control_block_saves_and_writes_the_same_vectors():
     assert block[4] == "tran 5e-12 1.15e-08 0 5e-12"
     assert block[5] == "write iq.raw v(ip) v(qn)"
     assert block[-2:] == [".endc", ".end"]
+
+
+DRAWN = """.subckt quadrature_divider a b gnd
+X1 a b gnd rppd l=7u w=1u
+X2 a b gnd rppd l=7u w=1u
+.ends quadrature_divider
+.subckt dco a gnd
+X1 a gnd gnd rppd l=7u w=1u
+X2 a gnd gnd rppd l=7u w=1u
+.ends dco
+"""
+
+
+def test_a_nominal_run_merges_the_drawn_fingers_and_a_mismatch_sample_keeps_them(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n")
+    merged = spicerun.nominal_netlist(header, netlist, tmp_path)
+    text = (tmp_path / "cells_nominal.spice").read_text()
+    assert merged == str(tmp_path / "cells_nominal.spice")
+    assert "X1 a b gnd rppd l=7u w=1u m=2" in text and "\nX2 a b gnd" not in text
+    assert "X1 a gnd gnd rppd l=7u w=1u\nX2 a gnd gnd rppd l=7u w=1u" in text
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerMOSlv.lib mos_mismatch\n")
+    assert spicerun.nominal_netlist(header, netlist, tmp_path) == netlist
+
+
+def test_a_netlist_without_the_drawn_cell_is_used_as_it_is_and_a_garbled_one_fails(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* nominal\n")
+    netlist.write_text(".subckt dco a gnd\nX1 a gnd gnd rppd l=7u w=1u\n.ends dco\n")
+    assert spicerun.nominal_netlist(header, netlist, tmp_path) == netlist
+    netlist.write_text(".subckt quadrature_divider a gnd\nX1 a gnd gnd rppd l=7u w=1u m=2\nX2 a gnd gnd rppd l=7u w=1u m=2\n")
+    with pytest.raises(spicerun.BenchError):
+        spicerun.nominal_netlist(header, netlist, tmp_path)

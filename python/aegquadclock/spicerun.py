@@ -10,13 +10,15 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import cores
+from . import cores, extraction
 
 # A line like these voids a run. "singular matrix" is left out: when gmin stepping then clears it,
 # the operating point stands, and a run it does not clear ends in one of these lines.
 FATAL = re.compile(r"\berror\b|could not|not found|no such|too small|aborted|convergence failed|iteration limit",
                    re.IGNORECASE)
 POINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+MISMATCH = re.compile(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\b")
+DRAWN_CELLS = ("quadrature_divider",)
 
 
 class BenchError(RuntimeError):
@@ -52,7 +54,27 @@ def environment(names, numbers=()):
             raise BenchError(f"{name} is not a number: {settings[name]!r}") from None
     settings["work"] = Path(settings["SIGNOFF_DIR"]).resolve()
     settings["work"].mkdir(parents=True, exist_ok=True)
+    settings["SIGNOFF_NETLIST"] = nominal_netlist(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], settings["work"])
     return settings
+
+
+def nominal_netlist(header, netlist, work):
+    """The netlist to simulate: in a run that draws no mismatch, a copy in work with the drawn cells'
+    identical parallel fingers merged, else netlist itself.
+
+    The kit draws mismatch once an instance, so a mismatch sample keeps every finger."""
+    text = Path(netlist).read_text()
+    drawn = [cell for cell in DRAWN_CELLS if re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+    if not drawn or MISMATCH.search(Path(header).read_text()):
+        return netlist
+    try:
+        for cell in drawn:
+            text = extraction.merge_fingers(text, cell)
+    except extraction.ExtractionError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    merged = Path(work) / "cells_nominal.spice"
+    merged.write_text(text)
+    return str(merged)
 
 
 def transient_control(step, stop, saved, raw):
