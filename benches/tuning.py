@@ -285,13 +285,11 @@ def run_decks(config, decks):
 
 
 def checked(config, name, entry, done):
-    """The waveforms of a finished deck, each checked for its temperature, solver and length."""
+    """The waveforms of a finished deck, each checked for its temperature and length."""
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.log)}
     wanted = config["temp"] if entry.temperature is None else entry.temperature
     if not temps or any(abs(value - wanted) > 0.01 for value in temps):
         raise BenchError(f"{name} ran at {sorted(temps)} C, not {wanted:g} C")
-    if "Using KLU" not in done.log:
-        raise BenchError(f"{name} did not run on KLU")
     work = config["work"]
     if not entry.runs:
         return finished(work / f"{name}.raw", entry.stop, name)

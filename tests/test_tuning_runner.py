@@ -123,14 +123,6 @@ def test_the_operating_point_is_read_from_its_raw(tmp_path):
         bench.operating_point({"work": tmp_path}, "corners_1")
 
 
-def test_a_deck_without_klu_fails(folders):
-    stock, work = folders
-    text = stand_in(stock, "sparse", HOT.replace("Using KLU", "Using SPARSE"),
-                    {"sparse_000.raw": (2e-9, 1.0), "sparse_001.raw": (2e-9, 1.0)})
-    with pytest.raises(BenchError, match="sparse did not run on KLU"):
-        bench.run_decks({"work": work, "temp": 125.0}, {"sparse": bench.Deck(text, two_runs())})
-
-
 SLOW = {name: 0.8 + 0.01 * index for index, name in enumerate(bench.SLOW_NODES)}
 CONFIG = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": str(BENCH), "corner": "tt", "vdd": 1.2}
 
@@ -155,7 +147,7 @@ def test_a_deck_takes_the_corner_and_parameters_of_its_first_run():
     assert ".param coarse=3 fine=7 next_coarse=3 next_fine=7 change=1.6e-09" in text
     assert ".param kick=0.025" in text
     assert f"fxh={SLOW['fxh']:.7g}" in text and f"vbb={SLOW['vbb']:.7g}" in text
-    assert ".options method=trap noopiter klu" in text
+    assert ".options method=trap noopiter\n" in text
     assert f'.include "{bench.ROOT / "spice" / "coil.spice"}"' in text
     assert "alterparam" not in text and "\nreset\n" not in text
 

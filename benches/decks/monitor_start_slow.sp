@@ -15,61 +15,11 @@
 + v(xc2cq.xq2.t)=0.1771
 + v(xc2cq.xq3.t)=1.1052
 + v(xdivider.x105.t)=0.1526
-+ v(xdivider.x106.t)=0.1526
-+ v(xdivider.x107.t)=0.1526
-+ v(xdivider.x108.t)=0.1526
-+ v(xdivider.x109.t)=0.1526
-+ v(xdivider.x110.t)=0.1526
-+ v(xdivider.x111.t)=0.1526
-+ v(xdivider.x112.t)=0.1526
-+ v(xdivider.x113.t)=0.1526
-+ v(xdivider.x114.t)=0.1526
-+ v(xdivider.x115.t)=0.1526
-+ v(xdivider.x116.t)=0.1526
-+ v(xdivider.x117.t)=0.1526
-+ v(xdivider.x118.t)=0.1526
-+ v(xdivider.x119.t)=0.1526
-+ v(xdivider.x120.t)=0.1526
-+ v(xdivider.x121.t)=0.1526
-+ v(xdivider.x122.t)=0.1526
 + v(xdivider.x124.t)=0.6530
-+ v(xdivider.x125.t)=0.6530
-+ v(xdivider.x126.t)=0.6530
-+ v(xdivider.x127.t)=0.6530
-+ v(xdivider.x128.t)=0.6530
 + v(xdivider.x129.t)=0.6530
-+ v(xdivider.x130.t)=0.6530
-+ v(xdivider.x131.t)=0.6530
-+ v(xdivider.x132.t)=0.6530
-+ v(xdivider.x133.t)=0.6530
 + v(xdivider.x135.t)=0.1526
-+ v(xdivider.x136.t)=0.1526
-+ v(xdivider.x137.t)=0.1526
-+ v(xdivider.x138.t)=0.1526
-+ v(xdivider.x139.t)=0.1526
-+ v(xdivider.x140.t)=0.1526
-+ v(xdivider.x141.t)=0.1526
-+ v(xdivider.x142.t)=0.1526
-+ v(xdivider.x143.t)=0.1526
-+ v(xdivider.x144.t)=0.1526
-+ v(xdivider.x145.t)=0.1526
-+ v(xdivider.x146.t)=0.1526
-+ v(xdivider.x147.t)=0.1526
-+ v(xdivider.x148.t)=0.1526
-+ v(xdivider.x149.t)=0.1526
-+ v(xdivider.x150.t)=0.1526
-+ v(xdivider.x151.t)=0.1526
-+ v(xdivider.x152.t)=0.1526
 + v(xdivider.x155.t)=0.6513
-+ v(xdivider.x156.t)=0.6513
-+ v(xdivider.x157.t)=0.6513
-+ v(xdivider.x158.t)=0.6513
-+ v(xdivider.x159.t)=0.6513
 + v(xdivider.x168.t)=0.6513
-+ v(xdivider.x169.t)=0.6513
-+ v(xdivider.x170.t)=0.6513
-+ v(xdivider.x171.t)=0.6513
-+ v(xdivider.x172.t)=0.6513
 + v(xdivider.xdummy_xq1.t)=0.9670
 + v(xdivider.xdummy_xq10.t)=1.9954
 + v(xdivider.xdummy_xq12.t)=0.6697

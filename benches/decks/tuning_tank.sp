@@ -33,7 +33,8 @@
 .param fvb=0.8481 fxh=0.8481 fyh=0.8481 fxl=0.8481 fyl=0.8481 vbb=2.222
 
 * Gmin stepping first: plain Newton meets the HBT temperature NaN and stalls
-.options method=trap noopiter klu
+* The default solver, because KLU's operating point failed at slow and 125 C on a carry code
+.options method=trap noopiter
 
 * Slow nodes held at their averages in the operating point, then released
 * vbn is left free: the fixture holds it through a diode, and holding it as well stops gmin stepping.

@@ -19,7 +19,7 @@ Each fine unit is a minimum lv nmos capacitor (0.15 x 0.13 um) behind a 2.6 x 4.
 | `benches/decks/tuning_tank.sp` | the loaded oscillator at one code, or across one code change | coarse, fine, next_coarse, next_fine, change, kick, and the slow nodes fvb, fxh, fyh, fxl, fyl and vbb |
 | `benches/decks/tuning_bank.sp` | five unloaded oscillators driven from one source, for the fine bank's transient | coarse, first, second, third, change, frequency, swing, and the same slow nodes |
 
-The bench replaces each deck's corner block with the run's header and netlists and writes the runs of its .control block. The first run of a deck takes its values from the .param lines. Every later run sets its code sources and kick in place with alter, so that its operating point starts from the run before, and keeps the deck's slow-node values. A reset before each run would restart every operating point from zero, which took 42.0 s of CPU against 39.7 s on a deck of eight carries (tt, 125 C). Transients use KLU, and the bench fails a deck whose log does not show it.
+The bench replaces each deck's corner block with the run's header and netlists and writes the runs of its .control block. The first run of a deck takes its values from the .param lines. Every later run sets its code sources and kick in place with alter, so that its operating point starts from the run before, and keeps the deck's slow-node values. A reset before each run would restart every operating point from zero, which took 42.0 s of CPU against 39.7 s on a deck of eight carries (tt, 125 C). The tank decks use ngspice's default solver. KLU saved about 10 % of a deck's CPU, but its operating point failed at slow and 125 C on a few codes (failure note "KLU loses the tank deck's operating point at slow"). The bank deck keeps KLU.
 
 The bench measures, at one corner and temperature:
 

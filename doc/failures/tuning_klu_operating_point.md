@@ -1,0 +1,10 @@
+# KLU loses the tank deck's operating point at slow
+
+## What happened
+The clean-clone CI of commit fb11f5e stopped the tuning bench at slow and 125 C. In deck carries_1 the fourth run's operating point failed ("Transient op failed, timestep too small", trouble with the bias fixture's xqbias), so every tuning row at that end gave no value. The same bench had passed at that end before the drawn divider's identical fingers were merged into one instance for runs without mismatch. `make band-sweep` at slow and 125 C, on the netlist with every finger, had already failed the same way on two of its 32 bands (coarse 21 and 22 at fine 0).
+
+## Cause
+KLU's factorisation takes a different path through gmin stepping than the default sparse solver. It misses an operating point for a few codes at slow and 125 C, and which codes depends on the netlist. Adding rshunt=1e9 or leaving out noopiter did not help. The same deck on the default solver ran all eight runs.
+
+## Fix
+The tank decks run on the default solver. KLU had saved about 10 % of a deck's CPU (drift_here at tt and 125 C, 18.1 s against 16.2 s). The bank deck, which has no such operating point, keeps KLU.
