@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended. A review of the calibrated loop gave H1 to H14, of which the table holds H13 and H14 so far. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Reliability
      - div8 is drawn from pass-gate flip-flops whose every storage node is held by an inverter output.
      - benches/div8_rating.py at every corner and crossing (1.315 V at fast, a margin of 5 mV), the div8 bench, and the loop bench's ip_rating_margin.
+   * - H13
+     - The sign-off cost 548 core-minutes, and about 750 with the drawn divider in every bench. That run took 120 minutes on 8 cores and could not land, and a machine may have 2 cores.
+     - Nothing lands
+     - Each figure is measured once at the least cost that keeps it honest. The tank decks load c2c with a kit capacitor of div8's clock-pin size. Bands come from the bank's bit capacitances in tail groups, each checked code within 0.02 step of its sum. Settling is read against each run's own end. Every deck starts near its steady state by .ic. The impulse sensitivity runs at tt only. The loop's band search uses 4 ns runs, and the pair's two decks carry the same breakpoints. The monitor's tap search runs in one deck a skew point. The faults rerun short benches. Runs without mismatch merge the extraction's identical fingers. CI sizes its runs from nproc. KLU serves where its operating point holds (loop, blocks, monitor).
+     - The clean-clone CI of commit 94275cd (2026-12-22): 154.4 core-minutes and 21.9 minutes on 8 cores, SIGNOFF OPEN with every failing row pending and SIGNOFF PASS for the drawn divider. The datasheet's bench cost section gives each bench's figure and each cut's before and after figure.
+   * - H14
+     - The flow took 41 minutes and 69 CPU-minutes on a 546 um die at 45 % utilisation, with a clock tree of 175 sg13g2_buf_16 and five detailed-routing passes.
+     - CI time, logic power
+     - Utilisation 60 %, placement density 0.7, a clock tree of sg13g2_buf_8 and smaller buffers, global routes steered off Metal2 and Metal3, Metal2 fill shapes for its density rule, and the flow's threads from nproc. The logic's own cuts and the registered read port are pending with the logic's power row.
+     - The flow bench in the same CI: 30.4 core-minutes on 8 threads and 10 minutes of wall time, setup slack 0.193 ns and hold slack 0.113 ns with the 5 % derate, 0 routing and DRC violations, 8.41 mW with inputs held (``doc/flow.md``).

@@ -52,7 +52,7 @@ def draw_tuning(curves, target):
     for axis, corner in zip(axes, CORNERS):
         axis.axhspan(*RANGE_GHZ, color="0.88", zorder=0)
 
-        # Draw each band as the line between its two measured ends
+        # Draw each band as the line between its two printed ends
         for temperature, colour in colours.items():
             found = curves[corner, temperature]
             for top, bottom in zip(found.top_hz, found.bottom_hz):
@@ -65,7 +65,7 @@ def draw_tuning(curves, target):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("Oscillator (GHz)")
     axes[0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("Every coarse band over the fine code (tuning bench, lines between the measured ends, "
+    figure.suptitle("Every coarse band over the fine code (tuning bench, lines between the printed ends, "
                     "dots: band 0 measured)", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)

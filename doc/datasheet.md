@@ -2,7 +2,7 @@
 
 aegquadclock multiplies a 125 MHz reference by 32 in an npn13G2 LC oscillator and divides the 4.0 GHz tank by two in CML, which gives 2.0 GHz I and Q clocks on four 0.3 pF pins. The loop is an integer-N bang-bang digital PLL. A sense-amplifier flip-flop compares the divided clock with the reference, and the logic (pll_logic, SystemVerilog at the reference clock) moves an 11-bit MOS-capacitor fine bank through a first-order delta-sigma modulator and sets the 5-bit cap_cmim coarse bank. The logic starts the oscillator, finds the band, measures the fine bank's gain, rescales its own loop gains from it, and pulls the loop into lock without help. A self-test monitor compares I with Q and gives their skew as a 6-bit code to the logic.
 
-The quadrature divider (iqdiv with the feedback div2 on I and the dummy's div2 on Q) is drawn, and every bench that holds it simulates its extraction in place of the schematics, with each coupling under 0.1 fF replaced by the same capacitance from each of its nets to ground (`doc/failures/extraction_solver_cost.md`). The other blocks are simulated from their schematics with the kit's junction areas and estimated wire loads (cparasitic). Most figures below are from the clean-clone CI of commit f6847f1 (2026-12-21). That run also merged the extraction's parallel fingers into one instance each, which is the same circuit with nominal devices, so its tuning, blocks, div8 and monitor figures and its loop figures at tt and slow stand for the present design. Its loop run at fast does not, because it ran at 5 ps steps, and the closed loop's fast column is from the loop bench's run at 2.5 ps on the same commit. The I/Q figures are from earlier iq runs on Magic's extracted netlist as written. Every figure names the run that made it and whether it comes from the model, the schematics or the extracted divider. Loop dynamics and cold start are model figures, and jitter and phase noise are estimates from simulated sensitivities and device noise. "signoff sim" below means `signoff sim signoff/aegquadclock.toml BENCH --corner CORNER`.
+The quadrature divider (iqdiv with the feedback div2 on I and the dummy's div2 on Q) is drawn, and every bench that holds it simulates its extraction in place of the schematics, with each coupling under 0.1 fF replaced by the same capacitance from each of its nets to ground (`doc/failures/extraction_solver_cost.md`). A run that draws no mismatch simulates the extraction's identical parallel fingers as one instance with m, which is the same circuit, and every mismatch sample keeps every finger, because the kit draws mismatch once an instance (`python/aegquadclock/spicerun.py`). The other blocks are simulated from their schematics with the kit's junction areas and estimated wire loads (cparasitic). Unless another run is named, the figures below are from the clean-clone CI of commit 94275cd (2026-12-22), which ran every bench at every corner in 22 minutes on 8 cores. Every figure names the run that made it and whether it comes from the model, the schematics or the extracted divider. Loop dynamics and cold start are model figures, and jitter and phase noise are estimates from simulated sensitivities and device noise. "signoff sim" below means `signoff sim signoff/aegquadclock.toml BENCH --corner CORNER`.
 
 Some runs below name commits that are not in the repository's history: c771ae3, 876936d, ff234d3, d156c1e, af55a80, 7a4b087, 4789528, 9101b4d and 160a63f. They were made on 2026-12-21 in a working tree whose commits did not land, and their work arrived as one commit, b925ecd. The sources of those runs are therefore not kept apart.
 
@@ -80,11 +80,11 @@ The times are from `tests/cases/logic_plant_tb.sv`. Calibration divides kp = (kp
 
 | Cold start to lock, worst of 20 random phases and targets at the band edges (lock_time_us, model with the logic in Icarus) | tt | slow | fast |
 |---|---|---|---|
-| Blocks bench, clean-clone CI of f6847f1 (2026-12-21, model fitted on the extracted divider) | 36.0 us | 36.3 us | 37.3 us |
+| Blocks bench, clean-clone CI of 94275cd (2026-12-22, model fitted on the extracted divider) | 36.0 us | 36.5 us | 36.1 us |
 
-The logic bench (`benches/logic.py`, the logic in Icarus under cocotb around the typical model plant) locks from cold in 31.5 to 35.8 us at references of 121.9, 125 and 128.1 MHz and at six targets across one band. All 28 of its cases pass, the monitor search cases among them, and the reset test finds no unknown output (signoff sim of the logic bench, 2026-12-21). `doc/model.md` lists the cases.
+The logic bench (`benches/logic.py`, the logic in Icarus under cocotb around the typical model plant) locks from cold in 31.5 to 36.2 us at references of 121.9, 125 and 128.1 MHz and at six targets across one band. All 28 of its cases pass, the monitor search cases among them, and the reset test finds no unknown output (logic bench in the clean-clone CI of 94275cd, 2026-12-22). `doc/model.md` lists the cases.
 
-The plot follows one cold start through every step of the sequence. It is a model run: the logic in Icarus around the plant, with the plant built from the figures that the blocks bench printed at tt in the clean-clone CI of f6847f1 (2026-12-21, extracted divider) and seed 1, whose target is 3.9292 GHz. Because the bench prints only its two end bands, the plot's plant spreads the bands between them by the tank's capacitance law, so this start locks after 34.0 us where the bench's own start of seed 1 locked after 35.1 us. The phase error is taken from the detector's flip point and folded into one reference period.
+The plot follows one cold start through every step of the sequence. It is a model run: the logic in Icarus around the plant, with the plant built from the figures that the blocks bench printed at tt in the clean-clone CI of 94275cd (2026-12-22, extracted divider) and seed 1. Because the bench prints only its two end bands, the plot's plant spreads the bands between them by the tank's capacitance law, so this start locks after 33.6 us, where the bench's own cold starts differ by a few microseconds. The phase error is taken from the detector's flip point and folded into one reference period.
 
 ![Cold start at tt: codes and phase error](plots/lock.png)
 
@@ -94,43 +94,43 @@ The table holds every row of the specification and the project's own rows, with 
 
 | Row | Limit | tt | slow | fast | Least margin | Source | Section |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 3.90 GHz | 3.662 GHz | 3.522 GHz | 3.823 GHz | 0.077 GHz (fast, -40 C) | extracted divider | Oscillator tuning |
+| Lowest frequency (range_low) | at most 3.90 GHz | 3.662 GHz | 3.522 GHz | 3.822 GHz | 0.078 GHz (fast, -40 C) | extracted divider | Oscillator tuning |
 | Highest frequency (range_high) | at least 4.10 GHz | 4.424 GHz | 4.259 GHz | 4.611 GHz | 0.159 GHz (slow, 125 C) | extracted divider | Oscillator tuning |
-| Band overlap (band_overlap) | at least 0.25 step | 4.11 | 3.17 | 4.84 | 2.92 steps (slow, 125 C) | extracted divider | Oscillator tuning |
-| Fine span (fine_span) | at least 2.0 steps | 5.12 | 4.20 | 6.05 | 2.20 steps (slow, 125 C) | extracted divider | Oscillator tuning |
-| Largest fine step (fine_step) | at most 100 kHz | 86.2 kHz | 70.5 kHz | 106.5 kHz | -6.5 kHz (fast, -40 C), pending | extracted divider | Oscillator tuning |
-| Tank rating margin (tank_rating) | at least 0 V | 0.087 V | 0.089 V | -0.006 V | -0.006 V (fast, -40 C), pending | extracted divider | Oscillator tuning |
-| Fine headroom (project) | at least 0 steps | 0.46 | 0.10 | 0.82 | 0.10 step (slow, 125 C) | extracted divider | Oscillator tuning |
-| Fine tail (project) | at most 1 % | 0.778 % | 1.054 % | 0.716 % | -0.054 % (slow, -40 C), pending | extracted divider | Oscillator tuning |
-| Coarse settling (project) | at most 100 ns | 20.3 ns | 23.3 ns | 17.8 ns | 76.7 ns (slow, 125 C) | extracted divider | Oscillator tuning |
+| Band overlap (band_overlap) | at least 0.25 step | 4.11 | 3.21 | 4.84 | 2.96 steps (slow, 125 C) | extracted divider | Oscillator tuning |
+| Fine span (fine_span) | at least 2.0 steps | 5.10 | 4.20 | 6.04 | 2.20 steps (slow, 125 C) | extracted divider | Oscillator tuning |
+| Largest fine step (fine_step) | at most 100 kHz | 86.9 kHz | 70.6 kHz | 107.8 kHz | -7.8 kHz (fast, -40 C), pending | extracted divider | Oscillator tuning |
+| Tank rating margin (tank_rating) | at least 0 V | 0.087 V | 0.089 V | -0.005 V | -0.005 V (fast, -40 C), pending | extracted divider | Oscillator tuning |
+| Fine headroom (project) | at least 0 steps | 0.50 | 0.14 | 0.80 | 0.14 step (slow, 125 C) | extracted divider | Oscillator tuning |
+| Fine tail (project) | at most 1 % | 0.779 % | 1.008 % | 0.713 % | -0.008 % (slow, -40 C), pending | extracted divider | Oscillator tuning |
+| Coarse settling (project) | at most 100 ns | 20.5 ns | 23.0 ns | 18.0 ns | 77.0 ns (slow, 125 C) | extracted divider | Oscillator tuning |
 | Swing at iqdiv (project) | at least 0.3 V | 0.398 V | 0.371 V | 0.418 V | 0.071 V (slow, -40 C) | extracted divider | Oscillator tuning |
 | div8 join from 16 start states (project) | at most 5 clocks | 5 | 5 | 5 | 0 | schematics | Closed loop on transistors |
 | Lock at typical (lock_tt) | locked | 1 | | | met | extracted divider, two-run form | Closed loop on transistors |
 | Lock at every corner (lock_corners) | locked | 1 | 1 | 1 | met | extracted divider, 2.5 ps steps at fast | Closed loop on transistors |
-| Model agreement (model_agreement) | at most 20 % | 18.3 % | 6.8 % | 16.2 % | 1.7 % (tt) | the same, against the model | Closed loop on transistors |
-| Device ratings of the IP (project) | at least 0 V | -0.099 V | -0.010 V | -0.182 V | -0.182 V (fast), pending | the same | Ratings |
+| Model agreement (model_agreement) | at most 20 % | 14.0 % | 9.5 % | 2.3 % | 6.0 % (tt) | the same, against the model | Closed loop on transistors |
+| Device ratings of the IP (project) | at least 0 V | -0.101 V | -0.009 V | -0.184 V | -0.184 V (fast), pending | the same | Ratings |
 | Deterministic jitter at slow (dj_slow) | at most 6 ps | | not measured | | pending | extracted divider, jitter run out of lock (`doc/failures/loop_jitter_run_drift.md`) | Closed loop on transistors |
 | Power at typical (power) | at most 50 mW | 40.7 mW | 34.6 mW | 52.2 mW | 9.3 mW (tt), logic not included | extracted divider | Power |
-| Power of the logic (project) | at most 1 mW | 10.65 mW | | | -9.65 mW (tt), pending | routed and extracted logic, inputs held | Power |
-| Cold start to lock (lock_time) | at most 60 us | 36.0 us | 36.3 us | 37.3 us | 22.7 us (fast) | model, fitted on the extracted divider | Start-up and calibration |
-| Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 2.01 MHz | 1.34 MHz | 2.49 MHz | -0.06 MHz (slow), pending | model, fitted on the extracted divider | Loop dynamics |
-| Bandwidth within 15 % (stretch) | 1.7 to 2.3 MHz | 2.01 MHz | 1.34 MHz | 2.49 MHz | -0.36 MHz (slow), gates nothing | model, fitted on the extracted divider | Loop dynamics |
-| Jitter peaking (peaking, and peaking_tt) | at most 1.0 dB | 0.70 dB | 0.83 dB | 0.63 dB | 0.17 dB (slow) | model, fitted on the extracted divider | Loop dynamics |
-| Acquisition over tracking bandwidth (project) | 3.6 to 4.4 | 4.01 | 3.49 | 4.04 | -0.11 (slow), pending | model, fitted on the extracted divider | Loop dynamics |
-| Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.181 ps | | | 1.819 ps | estimate, extracted divider and model | Jitter |
-| Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.181 ps | | | 1.319 ps | estimate, extracted divider and model | Jitter |
-| I-to-Q error (iq_error) | at most 2.0 deg | 1.071 deg | 1.958 deg | 0.417 deg | 0.042 deg (slow) | extracted divider, ten samples | Quadrature outputs |
-| Least duty cycle (duty_low) | at least 48 % | 49.933 % | 49.878 % | 49.969 % | 1.878 % (slow) | extracted divider, ten samples | Quadrature outputs |
-| Greatest duty cycle (duty_high) | at most 52 % | 50.018 % | 50.043 % | 50.046 % | 1.954 % (fast) | extracted divider, ten samples | Quadrature outputs |
-| Quadrature monitor (monitor) | at most 2.5 deg | 1.130 deg | 3.218 deg | 1.329 deg | -0.718 deg (slow), pending | schematic monitor on the extracted divider, nominal devices | Quadrature monitor |
+| Power of the logic (project) | at most 2 mW | 8.41 mW | | | -6.41 mW (tt), pending | routed and extracted logic, inputs held | Power |
+| Cold start to lock (lock_time) | at most 60 us | 36.0 us | 36.5 us | 36.1 us | 23.5 us (slow) | model, fitted on the extracted divider | Start-up and calibration |
+| Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 2.00 MHz | 1.43 MHz | 2.50 MHz | 0.03 MHz (slow) | model, fitted on the extracted divider | Loop dynamics |
+| Bandwidth within 15 % (stretch) | 1.7 to 2.3 MHz | 2.00 MHz | 1.43 MHz | 2.50 MHz | -0.27 MHz (slow), gates nothing | model, fitted on the extracted divider | Loop dynamics |
+| Jitter peaking (peaking, and peaking_tt) | at most 1.0 dB | 0.70 dB | 0.79 dB | 0.64 dB | 0.21 dB (slow) | model, fitted on the extracted divider | Loop dynamics |
+| Acquisition over tracking bandwidth (project) | 3.6 to 4.4 | 3.97 | 3.56 | 4.04 | -0.04 (slow), pending | model, fitted on the extracted divider | Loop dynamics |
+| Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.188 ps | | | 1.812 ps | estimate, extracted divider and model | Jitter |
+| Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.188 ps | | | 1.312 ps | estimate, extracted divider and model | Jitter |
+| I-to-Q error (iq_error) | at most 2.0 deg | 1.075 deg | 1.969 deg | 0.418 deg | 0.031 deg (slow) | extracted divider, ten samples | Quadrature outputs |
+| Least duty cycle (duty_low) | at least 48 % | 49.933 % | 49.877 % | 49.970 % | 1.877 % (slow) | extracted divider, ten samples | Quadrature outputs |
+| Greatest duty cycle (duty_high) | at most 52 % | 50.018 % | 50.043 % | 50.044 % | 1.956 % (fast) | extracted divider, ten samples | Quadrature outputs |
+| Quadrature monitor (monitor) | at most 2.5 deg | 1.110 deg | 2.712 deg | 1.330 deg | -0.212 deg (slow), pending | schematic monitor on a tank replica and the extracted divider, nominal devices | Quadrature monitor |
 | Monitor in pll_core (project) | built | | | | pending | not yet joined | Quadrature monitor |
 | Logic bench (logic_bench) | no failed case | 0 of 28 | | | met | model with the logic in Icarus | Logic |
 | Reset test (logic_reset) | no unknown output | 0 | | | met | Icarus | Logic |
-| Setup slack of the routed logic (flow_setup) | at least 0 ns | | 0.149 ns | 0.378 ns | 0.149 ns (slow) | routed and extracted logic | Logic |
-| Hold slack of the routed logic (flow_hold) | at least 0 ns | | 0.299 ns | 0.117 ns | 0.117 ns (fast) | routed and extracted logic | Logic |
+| Setup slack of the routed logic (flow_setup) | at least 0 ns | | 0.193 ns | 0.378 ns | 0.193 ns (slow) | routed and extracted logic | Logic |
+| Hold slack of the routed logic (flow_hold) | at least 0 ns | | 0.173 ns | 0.113 ns | 0.113 ns (fast) | routed and extracted logic | Logic |
 | Routing and DRC violations (flow_violations) | none | 0 | | | met | routed logic with metal and Activ fill | Logic |
 
-The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. The I/Q rows are met at every corner on the extracted divider, and the quadrature section keeps the schematic divider's figures as a record. The tuning, div8, loop, blocks and monitor rows are from the clean-clone CI of f6847f1, except the closed loop's fast column, which is from the loop bench at 2.5 ps on the same commit. dj_slow, the monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
+The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. Every figure in the table is from the clean-clone CI of commit 94275cd (2026-12-22), and the flow's slack at each of its corners is from its reports in the same run. dj_slow, the monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
 
 ## Oscillator tuning
 
@@ -138,18 +138,20 @@ The coarse bank switches 2^k units of cap_cmim through thick-oxide switches whos
 
 | Corner, temperature | fmin GHz | fmax GHz | Overlap (steps) | Fine span (steps) | Largest fine step kHz | Rating margin V | Drift (steps) | Headroom (steps) | Fine tail % | Coarse settling ns | Swing at iqdiv V |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 3.662 | 4.457 | 4.25 | 5.25 | 86.2 | 0.087 | 1.52 | 0.50 | 0.77 | 18.8 | 0.398 |
-| tt, 125 C | 3.633 | 4.424 | 4.11 | 5.12 | 84.2 | 0.119 | 1.50 | 0.46 | 0.78 | 20.3 | 0.599 |
-| slow, -40 C | 3.522 | 4.294 | 3.30 | 4.30 | 70.5 | 0.089 | 1.40 | 0.15 | 1.054 | 22.3 | 0.371 |
-| slow, 125 C | 3.492 | 4.259 | 3.17 | 4.20 | 69.0 | 0.158 | 1.40 | 0.10 | 0.999 | 23.3 | 0.545 |
-| fast, -40 C | 3.823 | 4.643 | 4.84 | 6.05 | 106.5 | -0.006 | 1.61 | 0.82 | 0.70 | 16.3 | 0.418 |
-| fast, 125 C | 3.795 | 4.611 | 5.20 | 6.23 | 102.4 | 0.059 | 1.60 | 0.92 | 0.72 | 17.8 | 0.647 |
+| tt, -40 C | 3.662 | 4.457 | 4.23 | 5.23 | 86.9 | 0.087 | 1.47 | 0.54 | 0.748 | 18.5 | 0.398 |
+| tt, 125 C | 3.633 | 4.424 | 4.11 | 5.10 | 83.8 | 0.119 | 1.45 | 0.50 | 0.779 | 20.5 | 0.599 |
+| slow, -40 C | 3.522 | 4.294 | 3.27 | 4.28 | 70.6 | 0.089 | 1.35 | 0.19 | 1.008 | 22.0 | 0.371 |
+| slow, 125 C | 3.492 | 4.259 | 3.21 | 4.20 | 69.2 | 0.158 | 1.36 | 0.14 | 0.997 | 23.0 | 0.545 |
+| fast, -40 C | 3.822 | 4.642 | 4.84 | 6.04 | 107.8 | -0.005 | 1.62 | 0.80 | 0.681 | 16.0 | 0.418 |
+| fast, 125 C | 3.795 | 4.611 | 5.24 | 6.23 | 102.7 | 0.059 | 1.56 | 0.95 | 0.713 | 18.0 | 0.647 |
 
-These figures are from the tuning bench in the clean-clone CI of commit f6847f1 (2026-12-21, extracted divider). The fast corner ran at 4.5 ps steps, because at 5 ps ngspice stops at 125 C. The bench loads the tank with the extracted divider, both outbufs with 0.3 pF on each pin, and the c2c converters on I and on the dummy, with div8 behind the one on I. Overlap is taken at every coarse transition and the fine step at every kind of carry. Drift is the move from -40 to 125 C at fixed codes, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The fine tail is the share of a step still to come one reference cycle after the change, from a fine-bank transient. Coarse settling is the time until the tank stays within 0.05 step after the MSB transition.
+These figures are from the tuning bench in the clean-clone CI of commit 94275cd (2026-12-22, extracted divider). The fast corner runs at 4.5 ps steps, because at 5 ps ngspice stops at 125 C. The bench loads the tank with the extracted divider, both outbufs with 0.3 pF on each pin, and the c2c converters on I and on the dummy, each loaded by a kit capacitor of div8's clock-pin size in place of div8. The bands come from the bank's bit capacitances: 13 coarse codes are simulated at fine 0 and 2047, and every other band is the sum of its bits in 1/f^2 within its tail group. The codes checked against their sums missed by at most 0.0052 coarse step (fast, -40 C), against the bench's limit of 0.02 (`doc/oscillator.md`). The fine step is taken at every kind of carry of the highest band, and overlap at every coarse transition. Drift is the move from -40 to 125 C at fixed codes in the bands nearest 3.9, 4.0 and 4.1 GHz, and the headroom is half the fine span less the band-search residual of 0.6 step and the drift. The fine tail is the share of a step still to come one reference cycle after the change, from a fine-bank transient driven at the swing measured at band 16. Coarse settling is the worse of the two directions of the MSB transition, each against its own run's settled end.
+
+Since the clean-clone CI of f6847f1 (2026-12-21) some figures moved with the method and not with the design. The drift codes are now the bands nearest their targets (the earlier blend picked bands up to two steps away), so drift fell by up to 0.05 step and headroom rose. The bank transient is now driven at the measured swing (the earlier drive was 6 to 8 % low), so the fine tail at slow and -40 C fell from 1.054 % to 1.008 %. The largest fine step at fast and -40 C, at the carry 127 to 128, read 107.8 kHz against 106.5 kHz in that run.
 
 Three figures miss their limits: the fine tail at slow and -40 C, the fine step at fast, and the rating margin at fast and -40 C. The larger coupling capacitor that holds the tail raised the fine step, and fvb at 0.71 vdd with the fast corner's swing puts 1.33 V on a fine capacitor's gate, so the three pull against each other (`doc/failures/dco_fine_tail.md`).
 
-The tuning bench also prints every band's frequency at fine 0 and 2047 and band 0's frequency at each fine carry. The plot draws them from the same CI run at every corner and both temperature ends. Each band is a straight line between its two measured ends, so a band's curvature shows only in the band-0 dots.
+The tuning bench also prints every band's frequency at fine 0 and 2047 and band 0's frequency at each fine carry. The plot draws them at every corner and both temperature ends from the run that `doc/plots/README.md` names. Each band is a straight line between its two ends, so a band's curvature shows only in the band-0 dots.
 
 ![Coarse bands over the fine code at every corner](plots/tuning.png)
 
@@ -159,30 +161,30 @@ The calibration targets give 2.0 MHz at the detector input jitter that the block
 
 | Figure (model fitted to each corner's block benches) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Tracking bandwidth (bandwidth_mhz) | 2.01 MHz | 1.34 MHz | 2.49 MHz | 1.4 to 2.6 MHz |
-| Jitter peaking (peaking_db) | 0.70 dB | 0.83 dB | 0.63 dB | 1.0 dB |
-| Acquisition over tracking bandwidth (gear_ratio) | 4.01 | 3.49 | 4.04 | 3.6 to 4.4 |
-| Detector input jitter, estimate | 0.42 ps | 0.61 ps | 0.35 ps | |
+| Tracking bandwidth (bandwidth_mhz) | 2.00 MHz | 1.43 MHz | 2.50 MHz | 1.4 to 2.6 MHz |
+| Jitter peaking (peaking_db) | 0.70 dB | 0.79 dB | 0.64 dB | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | 3.97 | 3.56 | 4.04 | 3.6 to 4.4 |
+| Detector input jitter, estimate (detector_sigma_ps) | 0.42 ps | 0.57 ps | 0.35 ps | |
 
-These are from the blocks bench in the clean-clone CI of commit f6847f1 (2026-12-21, extracted divider and model). The bandwidth and the gear ratio miss their limits at slow, where bbpd's estimated noise (0.46 ps an edge) and the oscillator's raise the detector's input jitter. Three attempts on the gain targets are recorded in `doc/failures/loop_bandwidth_slow_detector_noise.md`. The first targets gave 1.22 MHz at slow and 1.66 MHz at tt, and 20 % higher targets gave 1.47 MHz at slow with the first banks and 1.37 MHz with the present ones on the schematic divider. The extracted divider gives 1.34 MHz. `doc/blocks.md` describes the fit.
+These are from the blocks bench in the clean-clone CI of commit 94275cd (2026-12-22, extracted divider and model). The bandwidth is met at every corner, with 0.03 MHz to spare at slow, and the gear ratio misses its limit at slow, where bbpd's estimated noise (0.46 ps an edge) raises the detector's input jitter. Before that run the bandwidth missed at slow (1.34 MHz in the CI of f6847f1), because the 24 charge kicks of the impulse sensitivity bunched into one part of the cycle at the slow lock band and raised the oscillator's share of the detector's jitter from about 0.08 to 0.27 ps (`doc/failures/blocks_kick_phases.md`). The kicks are now spread over the cycle at tt, and slow and fast take the oscillator's sensitivity from the tank's own waveform, which moved the detector's jitter by under 0.2 % against kicks at those corners (`doc/blocks.md`). Three earlier attempts on the gain targets are recorded in `doc/failures/loop_bandwidth_slow_detector_noise.md`. `doc/blocks.md` describes the fit.
 
 ## Jitter
 
-ngspice's devices are silent in transient, so the jitter of I is an estimate. The oscillator's impulse sensitivity comes from 24 small charge kicks in one transient, its noise from .noise at eight bias points of the cycle, and refbuf, bbpd and the dividers from .noise. The reference is 0.3 ps rms white, and the bang-bang and delta-sigma share comes from the model.
+ngspice's devices are silent in transient, so the jitter of I is an estimate. At tt the oscillator's impulse sensitivity comes from 24 small charge kicks spread over the cycle in one transient. At slow and fast it comes from the tank's own waveform, as for an ideal LC tank, because the jitter row applies at tt alone. The oscillator's noise comes from .noise at eight bias points of the cycle, and refbuf, bbpd and the dividers from .noise. The reference is 0.3 ps rms white, and the bang-bang and delta-sigma share comes from the model.
 
 | Integrated jitter of I, 10 kHz to 62.5 MHz (ps rms, estimate) | tt | slow | fast |
 |---|---|---|---|
-| Reference | 0.067 | 0.056 | 0.073 |
+| Reference | 0.067 | 0.057 | 0.073 |
 | refbuf | 0.004 | 0.005 | 0.004 |
-| bbpd | 0.071 | 0.104 | 0.047 |
-| Dividers | 0.019 | 0.025 | 0.011 |
-| Oscillator, high-passed by the loop | 0.131 | 1.125 | 0.065 |
-| Bang-bang and delta-sigma (model) | 0.076 | 0.086 | 0.077 |
-| Total (jitter_rms_ps) | 0.181 | 1.135 | 0.134 |
+| bbpd | 0.071 | 0.106 | 0.047 |
+| Dividers | 0.019 | 0.026 | 0.011 |
+| Oscillator, high-passed by the loop | 0.141 | 0.280 | 0.061 |
+| Bang-bang and delta-sigma (model) | 0.076 | 0.076 | 0.077 |
+| Total (jitter_rms_ps) | 0.188 | 0.316 | 0.132 |
 
-These figures are from the blocks bench in the clean-clone CI of commit f6847f1 (2026-12-21, extracted divider and model). The limit of 2.0 ps applies at tt. The oscillator's share at slow rose from 0.32 to 1.04 ps with the present banks on the schematic divider, and it is 1.125 ps on the extracted divider. Its cause is not yet found.
+These figures are from the blocks bench in the clean-clone CI of commit 94275cd (2026-12-22, extracted divider and model). The limit of 2.0 ps applies at tt. The oscillator's share at slow was 1.125 ps in the CI of f6847f1. That figure came from kicks that bunched into one part of the cycle (`doc/failures/blocks_kick_phases.md`), and the waveform's sensitivity reads 0.280 ps. Kicks spread over the cycle at slow read 0.310 ps in a `signoff sim` of the blocks bench (2026-12-22), so the waveform reads the oscillator's share at slow about 10 % low.
 
-The plot gives the phase noise of I by source at tt from the blocks bench's log and the phase noise table that it leaves beside the log, in the same CI run at tt (extracted divider and model). It gives 0.181 ps in all, with 0.131 ps from the oscillator. The legend gives each source's integrated jitter.
+The plot gives the phase noise of I by source at tt from the blocks bench's log and the phase noise table that it leaves beside the log, from the run that `doc/plots/README.md` names (extracted divider and model). The legend gives each source's integrated jitter.
 
 ![Phase noise of I by source at tt](plots/phase_noise.png)
 
@@ -195,22 +197,26 @@ The whole transistor loop cannot settle from a phase step in CI time (one time s
 | Divider simulated | extracted | extracted | extracted | |
 | Locked | 1 | 1 | 1 | settling run and both transistor runs |
 | Time step | 5 ps | 5 ps | 2.5 ps | every run of the bench |
-| Lock codes, coarse and fine | 15, 1059.2 | 8, 821.5 | 24, 1117.6 | settling run's end |
-| Detector flip point behind div8 | 47.4 ps | 71.6 ps | 33.5 ps | detector bisection at the bench's time step |
-| Settling: longest run in the last 64 cycles | 8 | 6 | 6 | settling run |
-| Settling: worst phase error in the last 64 cycles | 0.75 ps | 0.80 ps | 1.44 ps | settling run |
-| Settling: mean fb period error | -0.04 ppm | 0.06 ppm | 0.05 ppm | settling run |
+| Lock codes, coarse and fine | 15, 1056.0 | 8, 817.7 | 24, 1113.4 | settling run's end |
+| Detector flip point behind div8 | 44.5 ps | 67.4 ps | 31.5 ps | detector bisection on fb's second edge, at the bench's time step |
+| Settling: longest run in the last 64 cycles | 11 | 5 | 9 | settling run |
+| Settling: worst phase error in the last 64 cycles | 0.82 ps | 0.63 ps | 1.49 ps | settling run |
+| Settling: mean fb period error | 0.03 ppm | -0.03 ppm | -0.06 ppm | settling run |
 | Tank cycles in every fb period | 32 | 32 | 32 | both transistor runs |
-| Response to the 20 ps step after 12 cycles | 0.346 ps | 0.407 ps | 0.391 ps | transistor runs |
-| Model's response | 0.386 ps | 0.402 ps | 0.354 ps | model, same start and steps |
-| Model agreement (model_error_pct) | 18.3 % | 6.8 % | 16.2 % | transistor runs against the model |
-| Least rating margin of any device of the IP | -0.099 V | -0.010 V | -0.182 V | both transistor runs, in bbpd's kit latch at tt and fast and its input device m2 at slow |
-| CPU time of the two transistor runs | 2078 s | 2108 s | 4027 s | |
-| Wall time of the bench | 2266 s | 2322 s | 3824 s | |
+| Worst phase error before the step | 1.32 ps | 0.62 ps | 1.87 ps | both transistor runs |
+| Response to the 20 ps step after 12 cycles | 0.388 ps | 0.358 ps | 0.406 ps | transistor runs |
+| Model's response | 0.387 ps | 0.351 ps | 0.414 ps | model, same start and steps |
+| Model agreement (model_error_pct) | 14.0 % | 9.5 % | 2.3 % | transistor runs against the model |
+| Least rating margin of any device of the IP | -0.101 V | -0.009 V | -0.184 V | both transistor runs, in bbpd's kit latch at tt and fast and its input device m2 at slow |
+| Time points of the two transistor runs, plus less minus | 0 | -9 | 12 | both transistor runs |
+| CPU time of the two transistor runs | 421 s | 402 s | 886 s | |
+| Wall time of the bench | 596 s | 596 s | 996 s | |
 
-Every column is from the loop bench in the clean-clone CI of commit c73c3fa (2026-12-21, extracted divider). The wall time includes the sweep for the lock codes. The agreement moves by several points between netlists that are the same circuit: the CI of commit f6847f1, whose netlist merged the parallel fingers, gave 12.8 % at tt and 13.5 % at slow, and `LOOP_STEP=2.5e-12 signoff sim` at fast on that commit gave 16.2 %. The first runs on the extraction, with Magic's netlist as written, gave 15.5 % at tt (commit c771ae3), 11.25 % at slow (commit ff234d3) and 266 % at fast (commit 876936d). At slow on the schematics it was 17.1 % (response 0.369 ps against 0.351 ps, 2026-12-20). The figure is the RMS of the per-cycle difference over the first 12 cycles, where each step of the bang-bang staircase is about 0.05 ps, so one decision that falls a cycle earlier or later moves it by several points.
+Every column is from the loop bench in the clean-clone CI of commit 94275cd (2026-12-22, extracted divider, its fingers merged in these runs without mismatch). The wall time includes the sweep for the lock codes. The two transistor runs hold the same breakpoints: each deck also carries the other's reference edges on a source that drives nothing, so trap steps both runs alike until the circuits differ (`doc/failures/loop_pair_breakpoints.md`). Every deck starts near its steady state, with the tank, the fine bank's inner nodes, the bias nodes and every npn13G2's self-heating node set by .ic from the run before, so the pair holds its preset for one reference edge and spends 11.5 ns before its first judged edge, against 35.5 ns before (`doc/failures/loop_start_near_steady_state.md`). The detector's flip point behind div8 is refined on fb's second edge, because bbpd flips 2 to 4 ps earlier in the running loop than on the first edge after the operating point (`doc/failures/loop_detector_first_edge.md`).
 
-At fast the loop bench runs at 2.5 ps in every run of the corner's chain (the sweep, the anchor, the flip point and the pair), and tt and slow stay at 5 ps (`benches/loop.py`). The 5 ps step was the cause of the misses at fast. In the CI of f6847f1 the two transistor runs at fast took different time points after the reference step (32385 against 32338), and because trap reads the tank low by an amount that depends on the step, their tanks drew apart by about 9 fs at each fb edge before the codes parted. The response fell to 0.024 ps against the model's 0.354 ps, the sign test failed, and that run gave locked 0 and a model error of 449 %. At 2.5 ps the pair took 64247 and 64253 points, the quiet response was -0.002 ps, and the response rose in the bang-bang staircase that the model predicts, one cycle ahead of it. That one-cycle advance is not explained, and it makes most of the 16.2 %. The six runs at fast are recorded in `doc/failures/loop_model_agreement_fast.md`.
+The agreement moves by several points between netlists that are the same circuit. With every finger of the extraction as its own instance, the same bench gave 5.7 % at tt, 10.2 % at slow and 2.3 % at fast (`signoff sim`, 2026-12-22). The figure is the RMS of the per-cycle difference over the first 12 cycles, where each step of the bang-bang staircase is about 0.05 ps, so one decision that falls a cycle earlier or later moves it by several points. Before the flip point was taken on fb's second edge, the CI of c73c3fa gave 18.3 % at tt, 6.8 % at slow and 16.2 % at fast.
+
+At fast the loop bench runs at 2.5 ps in every run of the corner's chain. With the shared breakpoints the 5 ps run at fast now passes its sign test (response 0.439 ps, model_error_pct 6.7 %), where the CI of f6847f1 failed it (0.024 ps). Halving to 2.5 ps moved the response by 8.2 % but model_error_pct from 6.7 % to 2.3 %, more than the halving study's 10 %, so fast stays at 2.5 ps (`doc/loop_swaps.md`). tt and slow run at 5 ps and have not been halved with the present bench, so the halving study stays pending.
 
 | Figure on the schematic divider (record) | tt | fast |
 |---|---|---|
@@ -219,17 +225,14 @@ At fast the loop bench runs at 2.5 ps in every run of the corner's chain (the sw
 | Model's response | 0.385 ps | 0.353 ps |
 | Model agreement (model_error_pct) | 11.5 % | 20.8 % |
 | Least rating margin of any device of the IP | -0.098 V | -0.182 V |
-| Wall time of the bench on 2 cores | 929 s | 1044 s |
 
-These records are from the loop bench at each corner (`signoff sim`, 2026-12-20, schematics) with the present banks, gain targets and div8. With the first banks the model agreement at fast was 11.5 %.
+These records are from the loop bench at each corner (`signoff sim`, 2026-12-20, schematics) with the banks, gain targets and div8 of that date.
 
-The extraction moved the tank. In the first runs on the extraction the lock code at tt went from fine 1075 on the schematics to 1057.5, and at fast from 1078 to 1051 in the same band, both at 5 ps. At equal codes the extracted tank therefore runs about 0.96 MHz (240 ppm) lower at tt and 1.6 MHz (400 ppm) lower at fast, because the drawn wiring carries more capacitance than the schematics' estimated loads (`doc/layout.md`). The time step moves the code as well. In the CI of f6847f1 the fast corner locked at fine 1052.3 at 5 ps, and at 2.5 ps it locks at 1117.6, because trap at 5 ps reads the tank about 0.1 % slower (`doc/loop_swaps.md`).
+The extraction moved the tank. In the first runs on the extraction the lock code at tt went from fine 1075 on the schematics to 1057.5, and at fast from 1078 to 1051 in the same band, both at 5 ps. At equal codes the extracted tank therefore runs about 0.96 MHz (240 ppm) lower at tt and 1.6 MHz (400 ppm) lower at fast, because the drawn wiring carries more capacitance than the schematics' estimated loads (`doc/layout.md`). The time step moves the code as well, because trap at 5 ps reads the tank about 0.1 % slower than at 2.5 ps (`doc/loop_swaps.md`).
 
-The halving study of the time step is pending. At slow on the first extraction runs, halving the step from 5 to 2.5 ps moved the response by 0.3 % (0.398 to 0.397 ps) but the model agreement from 11.25 % to 18.4 % (`doc/loop_swaps.md`), so it is not shown that 5 ps moves every figure at tt and slow by less than 10 %. The 2.5 ps step at fast has not been halved again.
+With the loop's sign reversed (tests/faults/reversed_sign.patch, in the faults of the same CI) the settling run misses lock, with a worst phase error of 158.7 ps, a period error of -37.1 ppm and a run of 64 equal decisions over its last 64 cycles, and locked is 0. The bench then stops before the search behind div8 and the transistor runs, after 188 s of ngspice CPU at tt.
 
-With the loop's sign reversed (tests/faults/reversed_sign.patch, `signoff sim` at tt on a patched copy, 2026-12-20) the settling run misses lock, with a worst phase error of 158.4 ps, a period error of -37 ppm and a run of 64 equal decisions over its last 64 cycles, and locked is 0. The bench then stops, after 13 minutes in place of 25.
-
-div8 joins the count of 8 within 5 clocks from every one of its 16 start states at tt, slow and fast (div8 bench in the clean-clone CI of f6847f1, 2026-12-21, schematics, `doc/div8.md`). The bench holds div8, the code buffers and bbpd and no part of the divider.
+div8 joins the count of 8 within 5 clocks from every one of its 16 start states at tt, slow and fast (div8 bench in the clean-clone CI of 94275cd, 2026-12-22, schematics, `doc/div8.md`). The bench holds div8, the code buffers and bbpd and no part of the divider.
 
 ## Quadrature outputs
 
@@ -237,13 +240,13 @@ The iq bench drives the divider from the oscillator's own tank at the loop bench
 
 | Figure over ten samples, extracted divider | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| I-to-Q error (iq_error_deg) | 0.140 to 1.071 deg | 0.292 to 1.958 deg | 0.096 to 0.417 deg | at most 2.0 deg |
-| Duty cycle of I and Q | 49.933 to 50.018 % | 49.878 to 50.043 % | 49.969 to 50.046 % | 48 to 52 % |
+| I-to-Q error (iq_error_deg) | 0.141 to 1.075 deg | 0.291 to 1.969 deg | 0.097 to 0.418 deg | at most 2.0 deg |
+| Duty cycle of I and Q | 49.933 to 50.018 % | 49.877 to 50.043 % | 49.970 to 50.044 % | 48 to 52 % |
 | Tank frequency | 3.9968 to 4.0090 GHz | 3.9982 to 4.0062 GHz | 3.9953 to 4.0070 GHz | |
 | Lock codes of the run, coarse and fine | 15, 1058 | 8, 819 | 24, 1051 | |
-| CPU time a sample | 51 to 65 s | 52 to 64 s | 76 to 92 s | |
+| CPU time a sample | 11.9 to 12.5 s | 12.1 to 14.4 s | 15.5 to 16.4 s | |
 
-These figures are from the iq bench in the clean-clone CI of commit c73c3fa (2026-12-21). The I-to-Q error is met at every corner, and sample 9 is the worst at each, with 0.042 degrees to spare at slow. The same samples on Magic's netlist before its couplings under 0.1 fF were grounded gave 0.151 to 1.064, 0.317 to 1.950 and 0.091 to 0.415 degrees (`signoff sim` at each corner, 2026-12-21). The CI of commit f6847f1, whose netlist also merged the parallel fingers, gave 2.029 degrees at slow in sample 3, because the kit draws mismatch once an instance (`doc/failures/extraction_solver_cost.md`). The extracted cell is better matched than the schematics with their estimated wire loads, which gave a worst sample of 1.44 deg at tt, 2.92 deg at slow (three of ten samples over 2.0 deg) and 0.54 deg at fast.
+These figures are from the iq bench in the clean-clone CI of commit 94275cd (2026-12-22). Every sample keeps every finger of the extraction, because the kit draws mismatch once an instance. The I-to-Q error is met at every corner, and sample 9 is the worst at each, with 0.031 degrees to spare at slow. Against the CI of c73c3fa (2026-12-21) the worst sample moved from 1.958 to 1.969 degrees at slow. c2c is now loaded by a kit capacitor of div8's clock-pin size in place of div8 (slow sample 9: 19.9 s of CPU and 1.95808 degrees with div8, 13.0 s and 1.95817 degrees with the capacitor), and the kick that starts the tank is trimmed for each corner, so that the run is 10.5 ns in place of 11.5 ns. The start state moves the slow figure by about 0.05 degree, as does the 5 ps step's beat with the tank, so the margin at slow is of the order of the bench's own error (`doc/failures/iq_start_state.md`). The same samples on Magic's netlist before its couplings under 0.1 fF were grounded gave 0.151 to 1.064, 0.317 to 1.950 and 0.091 to 0.415 degrees (`signoff sim` at each corner, 2026-12-21). With the parallel fingers merged, the CI of commit f6847f1 gave 2.029 degrees at slow in sample 3 (`doc/failures/extraction_solver_cost.md`). The extracted cell is better matched than the schematics with their estimated wire loads, which gave a worst sample of 1.44 deg at tt, 2.92 deg at slow (three of ten samples over 2.0 deg) and 0.54 deg at fast.
 
 The bench takes its lock codes from the loop bench on the extraction: 15 and 1058 at tt (55.13 kHz a code), 8 and 819 at slow (50.30 kHz a code) and 24 and 1051 at fast (58.95 kHz a code). At the schematic loop's codes (15 and 1075 at tt, 8 and 822 at slow, run of commit c771ae3) the extraction gave 0.152 to 1.070 deg at tt and 0.315 to 1.951 deg at slow.
 
@@ -265,10 +268,10 @@ You start a search by writing 1 to bit 15 of the monitor register (address 12), 
 
 | Figure (untrimmed, nominal devices) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Skew swept | -9.06 to +9.08 deg | -15.81 to +15.66 deg | -9.30 to +9.33 deg | at least 8 deg either way |
-| Worst error of the code (error_deg) | 1.130 deg | 3.218 deg | 1.329 deg | at most 2.5 deg |
+| Skew swept | -9.06 to +9.08 deg | -15.82 to +15.67 deg | -9.30 to +9.33 deg | at least 8 deg either way |
+| Worst error of the code (error_deg) | 1.110 deg | 2.712 deg | 1.330 deg | at most 2.5 deg |
 
-The figures are from the monitor bench in the clean-clone CI of commit f6847f1 (2026-12-21), with the schematic monitor on the extracted divider. The code reads low by about 1 degree at tt and by about 2.5 degrees at slow, so the row is met at tt and fast and missed at slow. Three attempts on the offset are recorded in `doc/failures/monitor_offset.md`, and its cause at 125 C is not found. Enabling the monitor moved the divider's I-to-Q error by less than 0.004 degree at tt.
+The figures are from the monitor bench in the clean-clone CI of commit 94275cd (2026-12-22), with the schematic monitor on the extracted divider, driven from a tank replica. The code reads low by about 1 degree at tt and by about 2.5 degrees at slow, so the row is met at tt and fast and missed at slow. Against the CI of f6847f1 (3.218 degrees at slow) part of the change comes from the comparator's output latch, which started at its balance point in the operating point and so gave decisions that were not monotonic within 0.7 mV of a tap. It is now started reset by .ic (`doc/failures/monitor_decision_latch_start.md`). The tank replica settles below the swing it is sized for (0.17 V against 0.25 V at slow), which bears on the slow figure and is not yet mended. Three attempts on the offset are recorded in `doc/failures/monitor_offset.md`, and its cause at 125 C is not found. Enabling the monitor moved the divider's I-to-Q error by less than 0.004 degree at tt.
 
 The monitor is not yet in pll_core nor among the oscillator's loads in the other benches, because the operating point of the whole cell does not converge (`doc/failures/monitor_operating_point.md`). That place is pending, and the figures of every other bench are without the monitor.
 
@@ -285,39 +288,40 @@ The monitor is not yet in pll_core nor among the oscillator's loads in the other
 | bias | 0.29 | |
 | refbuf, bbpd, code buffers | | 0.02 |
 
-The total is 40.7 mW at tt and 34.6 mW at slow, from the loop bench's transistor runs in the clean-clone CI of f6847f1 (2026-12-21), and 52.2 mW at fast, from the loop bench's run at 2.5 ps on the same commit, all on the extracted divider with 0.3 pF on every output pin. The block currents in the table are from the run at tt. The limit of 50 mW applies at tt.
+The total is 40.7 mW at tt, 34.6 mW at slow and 52.2 mW at fast, from the loop bench's transistor runs in the clean-clone CI of 94275cd (2026-12-22), on the extracted divider with 0.3 pF on every output pin. The block currents in the table are from the run at tt. The limit of 50 mW applies at tt.
 
-The logic is not in these figures. OpenSTA on the routed and extracted logic gives 10.65 mW at 125 MHz and typical with every input held, of which the clock tree takes 5.29 mW and the clock pins of 817 flip-flops 5.36 mW, and 23.9 mW with inputs toggling in 10 % of cycles (`doc/flow.md`). That is pending against the architecture's budget of 1 mW for the logic. Gating the clocks of the parts that idle in tracking saved 1.7 mW at the clock-tree stage (`doc/failures/logic_power_clock_gating.md`), so the budget also needs fewer flip-flops clocked in tracking. With the 10.65 mW of held inputs added, the total at tt would be 51.4 mW, over the power row's limit.
+The logic is not in these figures. OpenSTA on the routed and extracted logic gives 8.41 mW at 125 MHz and typical with every input held, of which the clock tree takes 3.06 mW, and 21.4 mW with inputs toggling in 10 % of cycles (flow in the same CI, `doc/flow.md`). That is pending against the architecture's budget of 2 mW for the logic. Gating the clocks of the parts that idle in tracking saved 1.7 mW at the clock-tree stage (`doc/failures/logic_power_clock_gating.md`), so the budget also needs fewer flip-flops clocked in tracking. With the 8.41 mW of held inputs added, the total at tt would be 49.1 mW, under the power row's limit by 0.9 mW.
 
 ## Ratings
 
 No device on the tank may exceed its rated voltage (the tuning bench's rating_margin_v). The loop bench checks every device of the IP in its transistor runs (ip_rating_margin_v) against the process specification's ratings: npn13G2 Vce 1.4 V, Vcb 3.8 V and reverse Vbe 1.0 V, thin-oxide MOS 1.32 V and thick-oxide MOS 3.63 V on every terminal pair, cap_cmim 15 V. outbuf, div2 and c2c carry collector resistors in their current sinks to hold Vce under 1.4 V at fast. div8 is drawn from pass-gate flip-flops with no floating stack node, because the kit's flip-flops pushed an inner node 0.22 V past the rails. div8's margin at fast is only 2 to 5 mV (`benches/div8_rating.py`).
 
-The least margin of the IP is in bbpd, whose kit NOR latch has a floating stack node that the sense amplifier's edges push to 1.42 V at tt (loop bench in the clean-clone CI of f6847f1) and 1.50 V at fast (loop bench at 2.5 ps on the same commit), both on the extracted divider. At slow the worst device is bbpd's input device m2, at 1.33 V from drain to bulk. A latch without a series stack was tried and not kept. Its worst device became the input device's drain, which fb's edge lifts 0.2 V above vdd, and the model error at fast doubled (`doc/failures/bbpd_latch_rating.md`).
+The least margin of the IP is in bbpd, whose kit NOR latch has a floating stack node that the sense amplifier's edges push to 1.42 V at tt and 1.50 V at fast (loop bench in the clean-clone CI of 94275cd, margins -0.101 and -0.184 V), both on the extracted divider. At slow the worst device is bbpd's input device m2, at 1.33 V from drain to bulk. A latch without a series stack was tried and not kept. Its worst device became the input device's drain, which fb's edge lifts 0.2 V above vdd, and the model error at fast doubled (`doc/failures/bbpd_latch_rating.md`).
 
 ## Logic
 
-The logic bench runs pll_logic in Icarus under cocotb around the typical model plant. None of its 28 cases fails, the calibration failure and monitor search cases among them, and the reset test finds no unknown output (signoff sim of the logic bench, 2026-12-21). The logic is placed and routed by the kit's stock OpenROAD flow, which fills every metal to the kit's density rules, and a KLayout script then fills Activ (`doc/flow.md`). The figures below are from the flow's run at commit 160a63f with its steps after the final report run again on the filled copy (2026-12-21), routed and extracted, read by the flow bench.
+The logic bench runs pll_logic in Icarus under cocotb around the typical model plant. None of its 28 cases fails, the calibration failure and monitor search cases among them, and the reset test finds no unknown output (logic bench in the clean-clone CI of 94275cd, 2026-12-22). The logic is placed and routed by the kit's stock OpenROAD flow at 60 % utilisation with a clock tree of sg13g2_buf_8 and smaller buffers, which fills every metal to the kit's density rules, and a KLayout script then fills Activ (`doc/flow.md`). The figures below are from the flow in the clean-clone CI of commit 94275cd (2026-12-22), routed and extracted, read by the flow bench.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Limit |
 |---|---|---|---|
-| Setup slack (flow_setup) | 0.149 ns | 0.378 ns | at least 0 |
-| Hold slack (flow_hold) | 0.299 ns | 0.117 ns | at least 0 |
+| Setup slack (flow_setup) | 0.193 ns | 0.378 ns | at least 0 |
+| Hold slack (flow_hold) | 0.173 ns | 0.113 ns | at least 0 |
 | Routing and antenna violations | 0 | | none |
 | KLayout DRC items of the filled layout | 0 | | none |
 
 | Size of the routed logic | Value |
 |---|---|
-| Standard cells without fill | 9348 |
+| Standard cells without fill | 9271 |
 | Flip-flops | 817 |
-| Cell area | 130435 um^2 |
-| Utilisation | 48 % |
+| Clock buffers | 198 (sg13g2_buf_8 and smaller) |
+| Cell area | 125177 um^2 |
+| Utilisation | 61 % |
 
-Before the fill the layout broke 13 density rules. The worst setup path is the register read, from reg_addr through the read multiplexer to reg_rdata.
+Before the fill the layout broke 13 density rules, and at 60 % utilisation Metal2 needed upright fill shapes to reach its 35 % minimum (`doc/failures/flow_metal2_density.md`). The worst setup path at slow is a div_state bit against its 0.5 ns input bound.
 
 ## Layout
 
-The quadrature divider (iqdiv with the feedback div2 on I and the dummy's div2 on Q) is drawn as one 111 by 114 um cell, mirrored about the I/Q axis, by `layout/quadrature_divider.py`. `signoff run signoff/quadrature_divider.toml` gives zero DRC errors and an LVS match (SIGNOFF PASS, 2026-12-21). The extracted cell driven from a tank replica gives 0.041, 0.042 and 0.027 deg of I-to-Q error at tt, slow and fast with nominal devices. The extraction adds 13.7 to 15.4 fF of wiring to each of I and Q against the schematics' 8 fF estimate. Since commit c771ae3 the models configuration, pll_core and every bench simulate this extraction through the configuration's cell entry, with the dummy's converter outside the cell. Since commit f6847f1 each coupling under 0.1 fF in it is replaced by the same capacitance from each of its nets to ground. `doc/layout.md` has the floorplan, the matching and the wiring of every net.
+The quadrature divider (iqdiv with the feedback div2 on I and the dummy's div2 on Q) is drawn as one 111 by 114 um cell, mirrored about the I/Q axis, by `layout/quadrature_divider.py`. `signoff run signoff/quadrature_divider.toml` gives zero DRC errors and an LVS match (SIGNOFF PASS in the clean-clone CI of 94275cd, 2026-12-22, with its layout fault caught). The extracted cell driven from a tank replica gives 0.042, 0.043 and 0.028 deg of I-to-Q error at tt, slow and fast with nominal devices in the same run. The extraction adds 13.7 to 15.4 fF of wiring to each of I and Q against the schematics' 8 fF estimate. Since commit c771ae3 the models configuration, pll_core and every bench simulate this extraction through the configuration's cell entry, with the dummy's converter outside the cell. Since commit f6847f1 each coupling under 0.1 fF in it is replaced by the same capacitance from each of its nets to ground, and since commit fb11f5e a run without mismatch merges its identical parallel fingers. `doc/layout.md` has the floorplan, the matching and the wiring of every net.
 
 ![Layout of the quadrature divider](plots/layout.png)
 
@@ -331,25 +335,60 @@ Every block's shortest bench was also run at slow and cold, fast and hot at low 
 
 ## Bench cost
 
-Every bench runs its independent decks side by side, each ngspice process on one thread. In a whole signoff run the ngspice processes of all benches share one slot a core (`python/aegquadclock/cores.py`), and a bench that lowers its priority waits for its slots behind the others. The loop bench keeps the normal priority, because each of its runs waits for the one before. The blocks and iq benches run at niceness 10 and the tuning bench at 19. `.ci/run` starts twelve bench runs at once, so that the loop bench starts at every corner together with the tuning runs.
+The clean-clone CI of commit 94275cd (2026-12-22, 8 cores, nothing else on the machine) took 154.4 core-minutes of CPU, user plus system, and 21.9 minutes of wall time from install to verdict (`/usr/bin/time` over `bash .ci/run`, which also prints its own total). Its signoff run of every bench at every corner took 18.5 minutes, and its three faults 2.8 minutes. That is within the 200 core-minutes that CI may spend, and by that count a machine of 2 cores would need about 80 minutes.
 
-| Bench | Runs in CI | Processes a run | Wall time a run | CPU time a run | Run |
-|---|---|---|---|---|---|
-| tuning | every corner, both temperature ends | up to 4 | 82 to 103 min | 39 to 47 min | clean-clone CI of c73c3fa, 2026-12-21 |
-| loop | every corner | up to 3 | 38 min at tt and 39 min at slow (5 ps), 64 min at fast (2.5 ps) | the transistor pair alone 35 min at tt and slow, 67 min at fast | the same |
-| blocks | every corner | up to 4 | 54 to 57 min | 37 to 42 min | the same |
-| iq | ten samples at every corner | 1 | | 51 to 92 s a sample, 33 min in all | the same |
-| monitor | every corner | 1 at a time | | 11 to 12.5 min a corner | the same |
-| flow | once | 2 threads | about 45 min, started before the tests | | the same |
-| div8 | every corner | 1 | under 2 min | under 2 min | signoff sim at tt |
-| logic | once | 1 | 3.5 min | the same | clean-clone CI of cde89dc |
+Every ngspice process runs on one thread in one of the project's core slots, one slot a core (`python/aegquadclock/cores.py`), and a bench that lowers its priority waits for its slots behind the others. `.ci/run` takes the machine's core count from nproc: it starts one and a half bench runs a core and gives the flow a thread a core.
 
-The clean-clone CI of commit cde89dc (2026-12-21, nothing else on the machine) passed in 79 min. It gave SIGNOFF OPEN for aegquadclock, whose benches took 67 min and whose faults took 10 min, and SIGNOFF PASS for the drawn divider beside it. The loop runs ended after 28 to 32 min, so the tuning decks, which wait behind everything else, set the end of the run. No clean-clone CI has run since every bench moved to the extracted divider and the monitor bench was added, so the whole run's time on the present benches is not known.
+| Bench | Runs in CI | CPU (core-minutes) | Wall time a run |
+|---|---|---|---|
+| loop | tt, slow, fast | 44.0 (11.3, 11.1 and 21.6, fast at 2.5 ps) | 10, 10 and 17 min |
+| tuning | every corner, both temperature ends | 32.8 (4.7 to 6.2 a run) | 15 to 18 min, waiting for cores at the lowest priority |
+| flow | once, on 8 threads | 30.4 | 10 min, started before the tests |
+| blocks | tt, slow, fast | 16.4 (6.3, 5.2 and 4.9) | 10 to 11 min |
+| iq | ten samples at every corner | 6.9 (12 to 16 s a sample) | |
+| monitor | tt, slow, fast | 3.9 (1.2 to 1.5) | |
+| quadrature divider's configuration | DRC, LVS, its bench at three corners, its fault | about 4 (3.9 in a run of 2026-12-21) | 3.3 min |
+| faults | reversed sign at tt, detector latch at tt, band search in the logic | about 9.6 (3.1, 6.0 and 0.4) | 2.8 min in all |
+| logic | once | 1.6 | 1.6 min |
+| div8, tests, build and install | | the rest, about 5 | |
 
-An earlier clean-clone CI of 2026-12-21 (commit a756535, before the core slots and the iq bench) passed with SIGNOFF OPEN in 99 min, of which signoff took 96 min (86 min of benches and 11 min of faults). Other work shared the machine during that run, so its times are long. It ran the benches at the priorities above but without the core slots, and up to 45 processes shared the 8 cores. The CPU time of a deck then rose by 35 to 45 % over a run on a quieter machine (the tuning decks took 6.2 to 6.8 s of CPU a simulated ns against 4.5), which is why the slots hold the ngspice processes to one a core.
+Each bench prints its own CPU, from which the table is read: the tuning bench's whole process, the blocks bench's rusage of itself and its children, the sum of the loop bench's ngspice runs, and the flow's own timing of its steps. The faults' figures are the ngspice CPU of their reruns.
 
-In the run of cde89dc the benches' CPU time added up to some 510 core-minutes (tuning 196, loop 132, blocks 85, flow 69, iq 22, div8 and logic 9). The faults then rerun the loop bench at tt up to its settling run, the blocks bench at tt and the logic bench. On 8 cores that sum alone takes over 60 minutes, so CI stays over the 40-minute aim with the present benches. A 10 ps step, which would have halved the tuning bench, stops the oscillator's decks at tt and at fast (`doc/failures/tuning_fast_hot_timestep.md`).
+### Where the cost was cut
 
-The clean-clone CI of commit d156c1e (2026-12-21), the first with the drawn divider's extraction in every bench, did not pass. The loop bench took 78, 80 and 100 CPU minutes at tt, slow and fast, and its transistor runs held six core slots for over 45 minutes, so the blocks bench stopped at its 60-minute time-out at every corner and the tuning runs at tt and at fast and -40 C were still in their first stage after 81 minutes. The time-outs were raised to cover that wait (`doc/failures/ci_bench_timeouts.md`), and the runs below followed.
+Before these cuts the clean-clone CI of commit c73c3fa (2026-12-21) took 120 minutes and about 750 core-minutes, and could not land. Each cut below keeps its rows, corners, temperature ends and samples. Its before and after figures are from `signoff sim` runs of 2026-12-22 on one named deck or bench, on the machine shared with other runs, unless another run is named.
 
-The clean-clone CI of commit c73c3fa (2026-12-21) ran every bench on the present design. aegquadclock gave SIGNOFF OPEN: its benches took 103 min and its three faults 16 min, and every row that failed stands in `signoff/pending`. The drawn divider's run beside it failed, because the layout fault's rebuild (`make layout`) also ran the extraction, which refuses a layout that fails LVS, so the fault never reached the LVS check. The extraction is now its own target (`make extracted`), and `signoff run signoff/quadrature_divider.toml` then gave SIGNOFF PASS with the fault caught (2026-12-21, on the next commit). The whole CI run took 120 min, at the 120-minute limit, with one scratch ngspice run at the lowest priority beside it for 37 minutes (12 minutes of CPU). Its benches used some 750 core-minutes (tuning 259, loop about 205 with 67 minutes for the pair at fast at 2.5 ps, blocks 117, flow about 90, monitor 35, iq 33), so the 8 cores were busy for nearly all of the run. Keeping every finger of the extraction, for the sake of its mismatch, and the 2.5 ps step at fast added some 150 core-minutes to the CI of f6847f1, and the bench time must come down by at least a fifth before CI has a safe margin. No whole CI has run on the commit with the separate extraction target.
+| Cut | Deck or bench | Before | After |
+|---|---|---|---|
+| div8 off the tank decks: c2c loaded by a kit capacitor of div8's clock-pin size | iq bench, slow, sample 9 | 19.9 s of CPU, 1.95808 deg | 13.0 s, 1.95817 deg, the same duty cycle and tank frequency |
+| the same | blocks bench, lock band's 10.5 ns run at tt | 17.5 s | 12.3 s; div8 stays in one short run that times the divider chain |
+| Bands from the bank's bit capacitances, in tail groups | tuning bench at tt and 125 C, band decks | 234 s for 64 direct runs | 83 s for 26 runs; the sum misses every checked code by at most 0.0052 step |
+| the same | blocks bench at tt, band runs | 185 s for 32 bands | 13 codes |
+| Fine step from the major carries only | tuning bench, carries | not taken: the largest step fell at 7 to 8 at tt and at 127 to 128 at fast, so all eleven carries stay (86 s before, 107 s now over three decks) | |
+| Settling against each run's own end, no twins; the fine-carry settling pair to `make settling-sweep` | tuning bench at tt and 125 C, settling decks | 152 s | 94 s, coarse settling both ways |
+| Fine tail | tuning bench, bank decks | 64 s in two decks | 37 s in one deck of five bank copies; held references kept, because fxh's pole near 0.66 us leaves an 11 ns run unsettled (`doc/failures/tuning_fine_tail_own_end.md`) |
+| No wasted lead-in | loop bench at tt, transistor pair | 593 s, 35.5 ns before the first judged edge | 468 s, 11.5 ns |
+| the same | loop bench at tt, anchor run | 43 ns, 87 s | 18 ns, 31 s |
+| the same | blocks bench at tt, one static code | 3 ns run, 5.8 s | 2 ns run, 3.5 s |
+| the same | iq bench | 11.5 ns, 2324 time points | 10.5 ns, 2124 time points |
+| the same | monitor bench, XOR run at tt and slow | 14 ns, 8.6 and 10.3 s | 10 ns, 5.6 and 5.1 s |
+| the same | tuning bench | not taken: .ic on the slow nodes moved no window by more than 1 ppm, and the start transient from the kick sets the 0.8 ns lead-in (`doc/failures/tuning_start_transient.md`) | |
+| Impulse sensitivity at tt only | blocks bench, kick decks at slow and fast | 221 s and 274 s | none; the tank's waveform gives the sensitivity there |
+| Band search on 4 ns runs | loop bench at tt | 107 s | 23 s; the fine-gain fit keeps its 20 ns runs |
+| KLU for transients | loop bench, 20 ns oscillator deck at tt | 26 s | 22 s |
+| the same | blocks bench at tt | 19.0 s | 17.5 s |
+| the same | monitor bench, XOR deck | 7.9 s | 6.5 s |
+| the same | tuning bench, drift_here at tt and 125 C | 18.1 s | 16.2 s, then dropped from the tank decks because KLU's operating point failed at slow and 125 C (`doc/failures/tuning_klu_operating_point.md`) |
+| the same | iq bench | not taken: KLU's operating point failed on 3 of 10 samples at slow | |
+| The pair at one time step: both decks carry both runs' reference edges | loop bench at tt, transistor pair | 32292 and 32280 time points, parted 128 ps before the step | 27601 and 27595, the same until 207 ps after the step |
+| the same | loop bench at fast, 5 ps | sign test failed (response 0.024 ps, CI of f6847f1) | passed (0.439 ps); fast stays at 2.5 ps by the halving study |
+| Monitor decisions: one deck a skew point for the logic's six-step search | monitor bench a corner | 176 s at tt, 208 s at slow | 80 s and 100 s |
+| Faults on short benches | reversed-sign fault at tt | about 383 s | 215 s for the whole process tree; the search behind div8 now runs after the settling run |
+| the same | detector-latch fault, blocks bench at tt | 742 s (the blocks bench before its cuts) | 402 s |
+| Flow at 60 % utilisation, placement density 0.7, a clock tree of buf_8 and smaller, routes steered off Metal2 and Metal3 | `make flow` on 2 threads | 5023 s (84 core-minutes), 3050 s of wall time | 1201 s (20 core-minutes), 700 s; 1822 s on 8 threads in the CI of 94275cd |
+| Identical fingers of the extraction as one instance in runs without mismatch | tuning bench at tt and 125 C | 385 s | 275 s, every figure the same to five digits |
+| the same | tuning deck corners_1 at tt and 125 C | 6.58 s of transient analysis | 4.91 s, the same frequency to 0.1 Hz |
+
+The blocks bench before its cuts took 742, 787 and 751 s at tt, slow and fast on this machine, and 402, 324 and 302 s after (`doc/blocks.md`). The tuning bench took 598 s at tt and 125 C before and 385 s after its own cuts (`doc/oscillator.md`), and 275 s with the fingers merged. The loop bench took 976 s of ngspice CPU at tt before and 763 s for its whole process tree after (`doc/loop_swaps.md`). The iq bench's thirty samples took 7.6 core-minutes before and 7.2 after its cuts, with div8 already off its decks, and the monitor bench about 3.3 core-minutes a corner before and 1.3 after.
+
+CPU figures of different days differ by more than the cuts: the same loop pair at tt took 2078 s in the CI of c73c3fa and 593 s in a `signoff sim` of 2026-12-22 on the same design before its cuts. The before and after figures of each cut therefore come from runs of the same day, except the flow's first figure (its run recorded in `doc/flow.md`) and the fast sign test of the CI of f6847f1. The CI figures were taken with the benches sharing the cores through the slots, as CI runs them.

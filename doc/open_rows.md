@@ -2,20 +2,19 @@
 
 Every row that is not met stands in `signoff/pending`, which CI prints, and a release run (`signoff run signoff/aegquadclock.toml --release`) accepts a measured miss only when the locked limits carry its out_of_reach record of three attempts. This page gives, for each open row, its best figure with the run that made it and the attempts that are on record, so you can see which rows have the three attempts that such a record needs and which do not yet.
 
-No release run has been made. The figures below are from the clean-clone CI of commit f6847f1 (2026-12-21) unless another run is named.
+No release run has been made. The figures below are from the clean-clone CI of commit 94275cd (2026-12-22) unless another run is named.
 
 | Row | Limit | Best figure on the present design | Attempts on record | Where |
 |---|---|---|---|---|
-| fine_tail_pct | at most 1 % | 1.054 % at slow and -40 C | 13 on the fine bank (inner nodes, coupling ratio, fvb, MOS width), each with its figure | `failures/dco_fine_tail.md` |
-| fine_step | at most 100 kHz | 106.5 kHz at fast and -40 C | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
-| tank_rating | at least 0 V | -5.5 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
-| ip_rating_margin | at least 0 V | -0.182 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch | `failures/bbpd_latch_rating.md` |
+| fine_tail_pct | at most 1 % | 1.008 % at slow and -40 C (the bank now driven at its measured swing) | 13 on the fine bank (inner nodes, coupling ratio, fvb, MOS width), each with its figure | `failures/dco_fine_tail.md` |
+| fine_step | at most 100 kHz | 107.8 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
+| tank_rating | at least 0 V | -5.4 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
+| ip_rating_margin | at least 0 V | -0.184 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch | `failures/bbpd_latch_rating.md` |
 | dj_slow | at most 6 ps | not measured: the jitter run missed the lock rule at 5 ps and at 2.5 ps (TIE of I 1.43 and 1.52 ps peak to peak out of lock) | 2 | `failures/loop_jitter_run_drift.md`, `loop_swaps.md` |
-| monitor | at most 2.5 deg | 3.218 deg at slow | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
-| bandwidth | 1.4 to 2.6 MHz | 1.344 MHz at slow | 3 on the gain targets | `failures/loop_bandwidth_slow_detector_noise.md` |
-| gear_ratio (project row) | 3.6 to 4.4 | 3.494 at slow | the same 3 runs, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
+| monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
+| gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
-| loop_halving (project row) | every figure within 10 % when the step halves | at slow 0.3 % on the response and 63 % on model_error_pct; at fast the 5 ps step failed the sign test and 2.5 ps is used | the halving runs at slow, and the runs at fast at 5 and 2.5 ps | `loop_swaps.md`, `failures/loop_model_agreement_fast.md` |
-| logic_power (project row) | at most 1 mW | 10.65 mW at 125 MHz with the inputs held | 1 (clock gating, 8.98 mW at the clock-tree stage, not merged) | `failures/logic_power_clock_gating.md` |
+| loop_halving (project row) | every figure within 10 % when the step halves | at fast, with the pair's shared breakpoints, 5 ps passes the sign test (model_error_pct 6.7 %) but halving to 2.5 ps moves model_error_pct to 2.3 %, so fast runs at 2.5 ps; tt and slow not yet halved with the present bench | the halving runs at slow, and the runs at fast at 5 and 2.5 ps before and after the shared breakpoints | `loop_swaps.md`, `failures/loop_model_agreement_fast.md`, `failures/loop_pair_breakpoints.md` |
+| logic_power (project row) | at most 2 mW | 8.41 mW at 125 MHz with the inputs held, at 60 % utilisation with a clock tree of buf_8 and smaller | 1 (clock gating, 8.98 mW at the clock-tree stage of the earlier floorplan, not merged) | `failures/logic_power_clock_gating.md`, `flow.md` |
 
-fine_tail_pct, ip_rating_margin, monitor and bandwidth have three or more recorded attempts aimed at them, and the others do not yet. None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.
+fine_tail_pct, ip_rating_margin and monitor have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is now met at every corner (1.43 MHz at slow), because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.

@@ -19,11 +19,11 @@ The phase noise is an estimate from simulated sensitivities and device noise, no
 
 ## Present plots
 
-Every plot was drawn with `make plots PLOT_RUNS=...` from the run folder of the clean-clone CI of commit f6847f1 (2026-12-21). Its benches simulated the drawn divider's extraction with the couplings under 0.1 fF grounded and the parallel fingers merged, which is the same circuit as the present netlist with nominal devices (`doc/failures/extraction_solver_cost.md`).
+The tuning, lock and phase-noise plots were drawn with `make plots PLOT_RUNS=...` from the run folder of the clean-clone CI of commit 94275cd (2026-12-22). Its benches simulated the drawn divider's extraction with the couplings under 0.1 fF grounded and, in runs without mismatch, its identical fingers merged. The tuning bench there takes most bands from the sum of the bank's bits and prints every band's two ends, and the plot draws the printed ends.
 
 | Plot | Run |
 |---|---|
 | `tuning.png` | the tuning bench at every corner and both temperature ends |
-| `lock.png` | the blocks bench's tt figures, seed 1 to 3.9292 GHz, lock after 34.0 us |
-| `phase_noise.png` | the same blocks run at tt, 0.181 ps rms in all |
+| `lock.png` | the blocks bench's tt figures, seed 1, lock after 33.6 us |
+| `phase_noise.png` | the same blocks run at tt, 0.188 ps rms in all |
 | `layout.png` | `python3 doc/plots/layout.py` on the drawn divider of 2026-12-21 |
