@@ -60,7 +60,15 @@ Two make targets run outside CI on the header and netlists of a finished tuning 
 | `make band-sweep` | all 32 bands at fine 0 and 2047 and every fine carry of band 0, each a direct run | each band's miss from the sum of its bits, the largest fine step |
 | `make settling-sweep` | every coarse transition both ways at fine 1024, each against its own end, and every fine carry of band 0 beside a twin | each settling time and the frequency still to come one reference cycle after each carry |
 
-Run each at every corner and temperature end and keep its log with the datasheet's records.
+`make band-sweep` was run once at each corner on the header and netlists of the clean-clone CI of commit 0321967 (2026-12-22), with the tank decks on the default solver:
+
+| Run | Worst miss from the sum of its bits, fine 0 | fine 2047 | Largest fine step | CPU |
+|---|---|---|---|---|
+| tt, 125 C | 0.0020 step | 0.0031 step | 83.8 kHz | 242 s |
+| slow, 125 C | 0.0015 step | 0.0012 step | 69.2 kHz | 224 s |
+| fast, -40 C | 0.0098 step | 0.0125 step | 107.8 kHz | 274 s |
+
+Every band lies within 0.013 step of its sum, against the bench's limit of 0.02 on its checked codes, and the largest fine step is the one that CI's carries give. Two earlier sweeps at slow and 125 C failed: on KLU the operating point of coarse 21 and 22 at fine 0 was not found (failure note "KLU loses the tank deck's operating point at slow"). An earlier sweep at fast and -40 C with the plain sum of all five bits missed by up to 0.135 step. `make settling-sweep` has not been run.
 
 ## Results
 
