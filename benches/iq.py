@@ -68,7 +68,7 @@ def settings():
     found["kick"] = KICK_TRIM[corner] * TANK_PEAK[corner] / ((2 * np.pi * TARGET_HZ) ** 2 * COIL_HENRY * PULSE)
     found["seed"] = os.environ.get("SIGNOFF_SEED", "")
     header = Path(found["SIGNOFF_HEADER"]).read_text()
-    found["mismatch"] = sorted(set(re.findall(r"(?im)^\.lib\s+\S+\s+(\w+)_mismatch\b", header)))
+    found["mismatch"] = sorted(set(spicerun.MISMATCH.findall(header)))
 
     # Refuse a sample that draws no mismatch for a kind of device in the divider or the tank
     lacking = [kind for kind in MISMATCH_KINDS if not any(name.startswith(kind) for name in found["mismatch"])]

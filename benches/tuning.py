@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import bands, spicerun, tuning  # noqa: E402
+from aegquadclock import bands, deckfile, spicerun, tuning  # noqa: E402
 from aegquadclock.loaded_tank import stdcell_include  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
@@ -145,29 +145,12 @@ def corner_block(config, temperature=None):
 
 def from_file(path, corner, parameters, control):
     """A deck file with the run's corner block, its first parameters set and its .control block replaced."""
-    text = path.read_text()
-    begin, end = "* begin corner\n", "* end corner\n"
-    if text.count(begin) != 1 or text.count(end) != 1:
-        raise BenchError(f"{path.name} has no single corner block")
-    head, rest = text.split(begin)
-    _, tail = rest.split(end)
-
-    # Anchor the includes after the corner block to the deck's own folder
-    def anchored(match):
-        target = Path(match.group(2).strip('"'))
-        if not target.is_absolute():
-            target = (path.parent / target).resolve()
-        return f'{match.group(1)}"{target}"'
-
-    tail = re.sub(r'(?m)^(\.include\s+)(\S+)', anchored, tail)
-    text = head + begin + corner + "\n" + end + tail
-
-    # Set the first run's parameters in their .param lines
-    for name, value in parameters.items():
-        pattern = re.compile(rf"(?m)^(\.param\b[^\n]*?\s){re.escape(name)}=\S+")
-        text, count = pattern.subn(lambda match: f"{match.group(1)}{name}={value:.7g}", text)
-        if count != 1:
-            raise BenchError(f"{path.name} has no .param {name}")
+    try:
+        text = deckfile.block(path.read_text(), "corner", corner)
+        text = deckfile.set_parameters(text, {name: f"{value:.7g}" for name, value in parameters.items()})
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    text = deckfile.absolute_includes(text, path.parent)
     start = text.rfind("\n.control\n")
     if start < 0:
         raise BenchError(f"{path.name} has no .control block")

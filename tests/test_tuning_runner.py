@@ -182,10 +182,10 @@ def test_a_deck_with_no_slow_nodes_starts_from_its_own_operating_point():
 def test_a_parameter_the_deck_file_lacks_fails(tmp_path):
     deck = tmp_path / "short.sp"
     deck.write_text("* title\n* begin corner\n.lib x\n* end corner\n.param coarse=1\n.control\n.endc\n")
-    with pytest.raises(BenchError, match="short.sp has no .param fine"):
+    with pytest.raises(BenchError, match="short.sp: parameter fine is set 0 times"):
         bench.from_file(deck, ".include h", {"coarse": 2, "fine": 3}, "")
     deck.write_text("* title\n.param coarse=1\n.control\n.endc\n")
-    with pytest.raises(BenchError, match="no single corner block"):
+    with pytest.raises(BenchError, match="short.sp: the deck holds 0 blocks named corner"):
         bench.from_file(deck, ".include h", {"coarse": 2}, "")
 
 

@@ -17,7 +17,8 @@ from . import cores, extraction
 FATAL = re.compile(r"\berror\b|could not|not found|no such|too small|aborted|convergence failed|iteration limit",
                    re.IGNORECASE)
 POINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
-MISMATCH = re.compile(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\b")
+# A header line that draws mismatch for one kind of device (mos, hbt, res, cap)
+MISMATCH = re.compile(r"(?im)^\.lib\s+\S+\s+(\w+)_mismatch\b")
 DRAWN_CELLS = ("quadrature_divider",)
 
 
