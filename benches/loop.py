@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import edges, jitter, lock, loopbench, model, spicerun, tuning  # noqa: E402
+from aegquadclock import edges, jitter, lock, loopbench, model, spicerun, start_state, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
@@ -268,7 +268,7 @@ def oscillator_start(data, vcc, prefix=""):
     if not thermal:
         raise BenchError("the run before saved no self-heating node")
     try:
-        start = loopbench.steady_start(
+        start = start_state.oscillator_start(
             data["time"], (data[vector("tankp")], data[vector("tankn")]),
             (data[vector("xcoil.mp")], data[vector("xcoil.mn")]), data[vector("xdco.fvb")],
             {node: (data[vector(f"xdco.{node}")], side) for node, side in INNER_NODES.items()},
