@@ -130,7 +130,7 @@ band-sweep:
 HALVING_CORNER ?= slow
 HALVING_RUN ?= build/signoff/aegquadclock.sim.loop/spec/loop/$(HALVING_CORNER)
 HALVING_STEPS ?= 5e-12 2.5e-12
-HALVING_FIGURES ?= $(if $(filter slow,$(HALVING_CORNER)),dj_pp_ps,),model_error_pct,transistor_response_ps
+HALVING_FIGURES ?= $(if $(filter slow,$(HALVING_CORNER)),dj_pp_ps,),power_mw,model_error_pct
 loop-halving:
 	@test -f $(HALVING_RUN)/header.spice || { echo "no loop run at $(HALVING_CORNER) in $(HALVING_RUN)"; exit 1; }
 	@mkdir -p build/halving/$(HALVING_CORNER)
@@ -146,6 +146,7 @@ loop-halving:
 	done; \
 	wait
 	PYTHONPATH=python $(PYTHON) -m aegquadclock.halving --figures $(HALVING_FIGURES) \
+	  --limits signoff/aegquadclock.limits.toml \
 	  $(addprefix build/halving/$(HALVING_CORNER)/,$(addsuffix .log,$(HALVING_STEPS)))
 
 # Draw the datasheet's plots from the logs of a finished signoff run
