@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended. A review of the calibrated loop gave H1 to H14, of which the table holds H13 and H14 so far. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended. A review of the calibrated loop gave H1 to H14, of which the table holds H13 and H14 so far. A review of the cost-bounded sign-off gave J1 to J5. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - CI time, logic power
      - Utilisation 60 %, placement density 0.7, a clock tree of sg13g2_buf_8 and smaller buffers, global routes steered off Metal2 and Metal3, Metal2 fill shapes for its density rule, and the flow's threads from nproc. The logic's own cuts and the registered read port are pending with the logic's power row.
      - The flow bench in the same CI: 30.4 core-minutes on 8 threads and 10 minutes of wall time, setup slack 0.193 ns and hold slack 0.113 ns with the 5 % derate, 0 routing and DRC violations, 8.41 mW with inputs held (``doc/flow.md``).
+   * - J1
+     - The jitter run at slow is made outside CI, and both of its runs missed the lock rule because the tank falls by about 0.37 ppm a reference cycle at a fixed code. The tank's start by .ic at 0.05 V either side of vcc couples about 50 mV onto the fine bank's inner nodes, which return to fvb over some 845 ns. Judging lock over 16 cycles was rejected, because a run limit of 16 cannot fail on 16 decisions.
+     - Blocks dj_slow
+     - Every transistor deck starts from one state, in which the oscillator's slow nodes are set where the steady oscillation leaves them (the fine bank's inner nodes fxh, fxl, fyh, fyl and fvb, the bias and decoupling nodes and the HBTs' thermal nodes). Every transistor deck prints its tank's drift at a fixed code in ppm a reference cycle, which must stay within 0.05 ppm a cycle on the loop and tuning decks. The jitter run at slow joins CI beside the pair with 66 closed cycles, the full lock rule over the last 64 and dj_pp_ps from I's rising differential crossings. The model's peak-to-peak phase wander of I over 5000 cycles at slow is printed beside it.
+     - The dj_slow row in CI, and the drift figures printed by the loop and tuning benches. Neither the shared start state nor the drift figures are built yet, so dj_slow stays pending.
+   * - J2
+     - The halving study asked every figure to move by less than 10 % of its value. model_error_pct is a residual near zero (at fast 6.7 % at 5 ps and 2.3 % at 2.5 ps, a move of 190 %), and the lock code moves by trap's own frequency error (78 codes at slow), so neither can pass at any step.
+     - Blocks the halving study
+     - The study judges the transistor runs' own outputs. The pair's per-cycle response trace must move by less than 10 % of its RMS, and dj_pp_ps and power_mw by less than 10 % of their values. model_error_pct passes when its value at the coarse step plus its move stays within the 20 % limit. The lock code's move is printed against trap's (2 pi / N)^2 / 12. CI runs each corner at the coarsest step that passes.
+     - The halving study's record at tt, slow and fast (``make loop-halving``). The new rule is not built yet, and loop_halving stays pending until every corner passes.
+   * - J3
+     - At slow the monitor reads about 1.9 degrees low at zero skew (error 2.71 degrees against 2.5). The base-current difference between the XOR and the string's replicas explains about 0.34 degree of it, and the upper quad's forward-biased base-collector junction very little. Followers on the XOR's inputs leave no headroom.
+     - Blocks the monitor row at slow
+     - The slow offset is split in the XOR run (the mean currents into xp and xn against the replicas', and the follower levels) before a change is chosen. A code is read at its tap's centre, (code - 31.5) x 0.5 degree. A smaller load drop (for example 375 ohm with the string's ends at a quarter and three quarters) lowers the upper quad's forward bias and keeps the tail's headroom.
+     - The monitor bench at every corner on the dco in pll_core. It is not built yet, and the monitor row stays pending.
+   * - J4
+     - The whole monitor cell's operating point does not converge, on or off, so the monitor is not in pll_core. Its bench drives the divider from a tank replica that settles at 0.172 V at slow against the dco's 0.25 V. Its 330 or so MOS devices (264 in the tap selector) could add some 45 % to every deck that carries it.
+     - Blocks monitor_in_core
+     - The whole monitor goes into pll_core and onto every bench's oscillator, off in mission mode, with an operating point that converges on the default solver at every corner, temperature end and mismatch sample. The tap selector is made leaner (two levels of eight, for example), monitor-on decks start from a saved state, and the monitor adds at most 15 % to a loop deck's CPU. The monitor bench drives the divider from the dco at the corner's lock band and amplitude code.
+     - The operating points at every corner, the monitor bench on the dco in pll_core, and the bench cost table. None of these is built yet, and monitor_in_core stays pending.
+   * - J5
+     - mon_enable joins vbm (about 1.3 pF held at 0 V) to vbn, the bias of every CML tail, through a PMOS switch. About 1 pC is then drawn from vbn's follower in lock, and the tails of the divider and buffers dip by an amount not yet worked out.
+     - May drop lock
+     - vbm is precharged from its own source before it joins vbn, or the monitor is biased from its own branch.
+     - The monitor switched on in the iq bench's tank deck at tt and slow, against the same run held off, must move I's phase by less than 1 ps. This run is not built yet.
