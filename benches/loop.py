@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import edges, jitter, lock, loopbench, model, spicerun, start_state, tuning  # noqa: E402
+from aegquadclock import deckfile, edges, jitter, lock, loopbench, model, spicerun, start_state, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
@@ -89,59 +89,33 @@ def since(began):
 
 # Decks
 
-def included(settings, work, path):
-    """Where this run finds a deck file's include: the corner's header and netlist, the run's own files or the tree."""
-    name = Path(path).name
-    if name == "header.spice":
-        return settings["SIGNOFF_HEADER"]
-    if name == "cells.spice":
-        return settings["SIGNOFF_NETLIST"]
-    if name in ("pll_core_probed.spice", "pll_detector.spice", "start_thermal.spice"):
-        return work / name
-    if not (ROOT / path).is_file():
-        raise BenchError(f"a loop deck includes {path}, which is not in the tree")
-    return ROOT / path
-
-
 def deck(settings, work, template, name, parameters, arguments=None, thermal=None):
-    """benches/decks/loop_TEMPLATE.sp with this run's .param values, d_cosim arguments and includes.
+    """benches/decks/loop_TEMPLATE.sp through deckfile, with this run's .param values, d_cosim arguments and files.
 
     Every parameter and argument must be in the deck once, so that a renamed one fails.
     thermal maps self-heating nodes to their start, written to the run's own NAME_thermal.spice.
     """
-    source = DECKS / f"loop_{template}.sp"
-    lines, found = [], set()
-    for line in source.read_text().splitlines():
-        include = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        parameter = re.match(r"\.param\s+(\w+)=\S+\s*$", line, re.IGNORECASE)
-        if include and Path(include.group(1)).name == "start_thermal.spice":
-            line = f".include {thermal_start(work, name, thermal or {})}"
-        elif include:
-            line = f".include {included(settings, work, include.group(1))}"
-        elif parameter and parameter.group(1) in parameters:
-            key = parameter.group(1)
-            if key in found:
-                raise BenchError(f"{source.name} sets {key} twice")
-            found.add(key)
-            value = parameters[key]
-            line = f".param {key}={value:.12g}" if isinstance(value, float) else f".param {key}={value}"
-        elif re.match(r"write\s+\S+\.raw$", line.strip()):
-            line = f"write {name}.raw"
-        lines.append(line)
-    missing = sorted(set(parameters) - found)
-    if missing:
-        raise BenchError(f"{source.name} has no .param line for {', '.join(missing)}")
-    text = "\n".join(lines) + "\n"
+    source = f"loop_{template}"
+    text = (DECKS / f"{source}.sp").read_text()
+    blocks = {"raw": f"write {name}.raw"}
+    files = {"core": "pll_core_probed.spice", "detector": "pll_detector.spice"}
+    for block, file in files.items():
+        if f"* begin {block}\n" in text:
+            blocks[block] = f".include {work / file}"
+    if "* begin thermal\n" in text:
+        blocks["thermal"] = f".include {thermal_start(work, name, thermal or {})}"
+    values = {key: f"{value:.12g}" if isinstance(value, float) else str(value) for key, value in parameters.items()}
+    text = deckfile.fill(source, settings, values, blocks, title=name)
 
     # Point d_cosim at this run's logic
     if arguments is not None:
         text, count = re.subn(r'"[^"\s]*loop_cosim\.vvp"', '"loop_cosim.vvp"', text)
         if count != 1:
-            raise BenchError(f"{source.name} names the logic's vvp file {count} times, not once")
+            raise BenchError(f"{source}.sp names the logic's vvp file {count} times, not once")
         for key, value in arguments.items():
             text, count = re.subn(rf'"\+{key}=[^"]*"', f'"+{key}={value}"', text)
             if count != 1:
-                raise BenchError(f"{source.name} holds the d_cosim argument {key} {count} times, not once")
+                raise BenchError(f"{source}.sp holds the d_cosim argument {key} {count} times, not once")
     return text
 
 
@@ -736,7 +710,7 @@ def lock_codes(settings, work):
 
 def main():
     began = time.monotonic()
-    settings = spicerun.environment([], ["SIGNOFF_VDD", "SIGNOFF_VCC"])
+    settings = spicerun.environment(["SIGNOFF_CORNER"], ["SIGNOFF_VDD", "SIGNOFF_VCC"])
     work = settings["work"]
     vdd = settings["vdd"]
 

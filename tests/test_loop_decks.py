@@ -19,7 +19,7 @@ def run_folder(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n.param vcc=2.5\n")
     netlist.write_text("* cells\n")
-    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt"}
     return settings, tmp_path
 
 
@@ -66,7 +66,7 @@ def test_every_deck_file_takes_the_parameters_the_bench_sets(run_folder):
                                                                   "tstop": 4.3e-9, "tmax": 5e-12, "tlead": 1.3e-9}),
     ]
     for text in texts:
-        includes = re.findall(r"^\.include (\S+)$", text, re.MULTILINE)
+        includes = [path.strip('"') for path in re.findall(r"^\.include (\S+)$", text, re.MULTILINE)]
         assert includes[:2] == [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
         assert all(Path(path).is_file() for path in includes)
         assert ".meas tran lead_in" in text

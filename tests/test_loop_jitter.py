@@ -122,7 +122,7 @@ def run_folder(tmp_path):
     header.write_text(".param vdd=1.2\n.param vcc=2.5\n")
     netlist.write_text("* cells\n")
     (tmp_path / "pll_core_probed.spice").write_text("* core\n")
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2"}
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "slow"}
 
 
 def test_jitter_run_only_at_slow_when_asked(monkeypatch, tmp_path):

@@ -6,10 +6,14 @@
 * The loop bench writes this deck with its own .param values and corner includes. Its fb
 * edges place the transistor pair's reference, and its last cycles are the pair's start.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
-.include spice/coil.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_core_probed.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
+.include ../../spice/coil.spice
+* begin core
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_core_probed.spice
+* end core
 
 * Codes and run
 .param coarse=15
@@ -76,7 +80,9 @@ xpll ref_in ref_clk early fb s0 s1 s2 s3 c0_in c1_in c2_in c3_in c4_in
 * The bench writes each run's own copy into its run folder (for example anchor_thermal.spice).
 * Copy one to start_thermal.spice there to run this deck by hand, or leave this line out to
 * start those nodes from the operating point.
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* begin thermal
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* end thermal
 
 * Run
 .options method=trap klu
@@ -87,7 +93,9 @@ xpll ref_in ref_clk early fb s0 s1 s2 s3 c0_in c1_in c2_in c3_in c4_in
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_anchor.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end

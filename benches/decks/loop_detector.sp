@@ -5,8 +5,10 @@
 *   SPICE_USERINIT_DIR=build/signoff/aegquadclock.sim.loop/spice ngspice -b benches/decks/loop_detector.sp
 * The loop bench writes this deck with its own .param values and corner includes.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
 
 * fb rises lead after the reference source's edge
 .param lead=50p
@@ -42,7 +44,9 @@ vfbb fbb 0 pulse({vdd} 0 {tref+lead-30p} 60p 60p {tper/2-60p} {tper})
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_detector.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end

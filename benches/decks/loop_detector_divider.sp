@@ -6,8 +6,10 @@
 * The loop bench writes this deck with its own .param values and corner includes.
 * div8 starts two clocks before its fb edge. With reference=0 the deck runs with no reference.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
 
 * Reference edge and run
 .param tref=1.3n
@@ -48,7 +50,9 @@ xrsource refsource ref_in 0 rppd w=5u l=0.9u b=0 m=1
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_detector_divider.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end

@@ -7,10 +7,14 @@
 * includes. pll_core_probed.spice is pll_core with a 0 V probe in each block's supply, which
 * the bench writes into its run folder.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
-.include spice/coil.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_core_probed.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
+.include ../../spice/coil.spice
+* begin core
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_core_probed.spice
+* end core
 
 * Preset codes and run
 * coarse and fine must match the d_cosim arguments below (fine is the integral over 65536).
@@ -100,7 +104,9 @@ vpreset_f0 f0_in f0_bridge pwl(0 {vdd*(fine-2*floor(fine/2))} 200p {vdd*(fine-2*
 * The bench writes each run's own copy into its run folder (for example transistors_lock_thermal.spice).
 * Copy one to start_thermal.spice there to run this deck by hand, or leave this line out to
 * start those nodes from the operating point.
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* begin thermal
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* end thermal
 
 * Run
 .options method=trap klu
@@ -112,7 +118,9 @@ vpreset_f0 f0_in f0_bridge pwl(0 {vdd*(fine-2*floor(fine/2))} 200p {vdd*(fine-2*
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_lock.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end

@@ -6,9 +6,11 @@
 * The loop bench writes this deck with its own .param values and corner includes.
 * The divider's loads stop short of div8, which is a kit capacitor of its clock-pin size.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
-.include spice/coil.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
+.include ../../spice/coil.spice
 
 * Codes and run
 .param coarse=15
@@ -87,7 +89,9 @@ xload_clk_qn clk_qn 0 cap_cmim w=14.1u l=14.1u m=1
 * The bench writes each run's own copy into its run folder (for example sweep_15_1024_thermal.spice).
 * Copy one to start_thermal.spice there to run this deck by hand, or leave this line out to
 * start those nodes from the operating point.
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* begin thermal
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/start_thermal.spice
+* end thermal
 
 * Run
 .options method=trap klu
@@ -98,7 +102,9 @@ xload_clk_qn clk_qn 0 cap_cmim w=14.1u l=14.1u m=1
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_oscillator.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end

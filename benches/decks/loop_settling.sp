@@ -7,9 +7,13 @@
 * includes. pll_detector.spice holds refbuf and bbpd as pll_core joins them, which the bench
 * writes into its run folder.
 
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
-.include build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_detector.spice
+* begin corner
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/header.spice
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/cells.spice
+* end corner
+* begin detector
+.include ../../build/signoff/aegquadclock.sim.loop/spec/loop/tt/pll_detector.spice
+* end detector
 
 * Preset codes and run
 * coarse and fine must match the d_cosim arguments below (fine is the integral over 65536).
@@ -98,7 +102,9 @@ abridge_fb [fbd fbd_b] [fb fbb] bridge_fb
 set num_threads=1
 set filetype=binary
 run
+* begin raw
 write loop_settling.raw
+* end raw
 rusage tranpoints trantime
 .endc
 .end
