@@ -136,7 +136,7 @@ loop-halving:
 	@mkdir -p build/halving/$(HALVING_CORNER)
 	for step in $(HALVING_STEPS); do \
 	  mkdir -p build/halving/$(HALVING_CORNER)/$$step; \
-	  LOOP_STEP=$$step LOOP_JITTER=1 SIGNOFF_HEADER=$(abspath $(HALVING_RUN))/header.spice \
+	  LOOP_STEP=$$step SIGNOFF_HEADER=$(abspath $(HALVING_RUN))/header.spice \
 	    SIGNOFF_NETLIST=$(abspath $(HALVING_RUN))/cells.spice SIGNOFF_DIR=build/halving/$(HALVING_CORNER)/$$step \
 	    SIGNOFF_CORNER=$(HALVING_CORNER) \
 	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(HALVING_RUN)/header.spice) \

@@ -72,6 +72,12 @@ CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1
 JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
                  "v(clk_in)"] + [f"v({node}_in)" for node in CODE_NODES])
 
+# Drift of the tank: intervals of a static deck, the delay from a reference edge to its code at the bank,
+# and the largest drift a loop or sweep deck may start with
+DRIFT_INTERVAL = 2e-9
+CODE_SETTLE = 0.5e-9
+DRIFT_LIMIT = 0.05
+
 # Nodes of the oscillator's start, as named in the oscillator deck, and its blocks in pll_core
 INNER_NODES = {"fxh": 1, "fxl": 1, "fyh": -1, "fyl": -1}
 BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc"}
@@ -219,6 +225,29 @@ def tank_frequency(time, positive, negative, start):
     return 1.0 / tuning.fit_period(time, positive - negative, start=start).period
 
 
+def static_drift(data, prefix, start, stop, name):
+    """Drift of a deck at static codes over its window, from intervals of DRIFT_INTERVAL."""
+    bounds = np.arange(start, stop - DRIFT_INTERVAL / 2, DRIFT_INTERVAL)
+    try:
+        return start_state.drift_ppm(data["time"], data[f"v({prefix}tankp)"] - data[f"v({prefix}tankn)"], bounds)
+    except ValueError as error:
+        raise BenchError(f"{name}: the tank's drift: {error}") from None
+
+
+def loop_drift(data, ref, codes, table, name):
+    """Drift of a closed-loop deck at a fixed code, each reference cycle's frequency divided by its code's.
+
+    A cycle's interval starts CODE_SETTLE after its reference edge, once the code the logic drove
+    there has reached the bank, and its code is read where code_words reads it."""
+    fine = np.asarray(codes) % model.FINE_CODES
+    ratios = table[fine] / np.mean(table[fine])
+    try:
+        return start_state.drift_ppm(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"],
+                                     np.asarray(ref) + CODE_SETTLE, ratios[:len(ref) - 1])
+    except ValueError as error:
+        raise BenchError(f"{name}: the tank's drift: {error}") from None
+
+
 def oscillator_start(data, vcc, prefix=""):
     """The next deck's start from the last cycles of an oscillator or whole-loop run (prefix "xpll.").
 
@@ -260,7 +289,7 @@ def oscillator_start(data, vcc, prefix=""):
 # Lock codes from the run's own oscillator sweep
 
 def sweep(settings, work):
-    measured, starts = {}, {}
+    measured, starts, drifts = {}, {}, {}
 
     def measure(points, stop, start, fit, prefix):
         names = {point: f"{prefix}_{point[0]}_{point[1]}" for point in points if point not in measured}
@@ -273,7 +302,11 @@ def sweep(settings, work):
             data = read_raw(work / f"{name}.raw")
             measured[point] = tank_frequency(data["time"], data["v(tankp)"], data["v(tankn)"], fit)
             starts[point] = oscillator_start(data, settings["vcc"])
-            progress(f"coarse {point[0]} fine {point[1]}: {measured[point] / 1e9:.5f} GHz")
+            note = ""
+            if prefix == "sweep":
+                drifts[name] = static_drift(data, "", fit, stop, name)
+                note = f", drift {drifts[name]:+.3f} ppm a reference cycle"
+            progress(f"coarse {point[0]} fine {point[1]}: {measured[point] / 1e9:.5f} GHz{note}")
         return {point: measured[point] for point in points}
 
     # Find the band at mid-scale fine, two bands a round, from the deck's own start
@@ -286,17 +319,22 @@ def sweep(settings, work):
         raise BenchError(f"the bands at mid-scale fine: {error}") from None
     band_start = starts[coarse, 1024]
 
-    # Fit the fine curve of that band, mid-scale first from the band run's end and the
-    # other two codes from the mid-scale run's end, so that each 20 ns run starts near its
-    # steady state
+    # Settle the band at mid-scale from the band run's end, then fit the fine curve from the
+    # settled run's end, mid-scale first and the other two codes from the mid-scale run's end.
+    # The self-heating nodes of the buffers and dividers settle with a time constant near 16 ns, and
+    # a 4 ns band run leaves them near their operating point, so the extra run is needed for the
+    # extrapolation of their settled values.
     codes = [512, 1024, 1536]
     measured.pop((coarse, 1024))
-    measure([(coarse, 1024)], SWEEP_STOP, band_start, SWEEP_START, "sweep")
+    measure([(coarse, 1024)], SWEEP_STOP, band_start, SWEEP_START, "settle")
+    settled_start = starts[coarse, 1024]
+    measured.pop((coarse, 1024))
+    measure([(coarse, 1024)], SWEEP_STOP, settled_start, SWEEP_START, "sweep")
     start = starts[coarse, 1024]
     measure([(coarse, 512), (coarse, 1536)], SWEEP_STOP, start, SWEEP_START, "sweep")
     table = loopbench.fine_table(codes, [measured[coarse, code] for code in codes])
     progress("oscillator start: " + describe(start))
-    return coarse, model.lock_integral(table, TARGET_HZ), table, start
+    return coarse, model.lock_integral(table, TARGET_HZ), table, start, drifts
 
 
 def describe(start):
@@ -317,13 +355,14 @@ def anchor(settings, work, coarse, integral, table, start):
     data = run_ngspice(work, "anchor", deck(settings, work, "anchor", "anchor", parameters,
                                             thermal=loop_nodes(start["thermal"])))[0]
     found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], ANCHOR_START)
+    drift = static_drift(data, "xpll.", ANCHOR_START, ANCHOR_STOP, "anchor")
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
-             f"sweep {table[code] / 1e9:.6f} GHz")
+             f"sweep {table[code] / 1e9:.6f} GHz, drift {drift:+.3f} ppm a reference cycle")
     table = table * found / table[code]
     loop_start = oscillator_start(data, settings["vcc"], "xpll.")
     progress("transistor runs' start: " + describe(loop_start))
     return (model.lock_integral(table, TARGET_HZ), table, (differential_edges(data, "v(fb)", "v(xpll.fbb)"), found),
-            loop_start)
+            loop_start, drift)
 
 
 def aperture(settings, work, vdd, step, label):
@@ -575,7 +614,7 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
     progress(f"transistor runs from fine {integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns, "
              f"step at edge {STEP_EDGE}, {len(decks)} ngspice processes at {MAX_STEP * 1e12:g} ps steps")
     results = run_side_by_side(work, decks)
-    jitter_found = jitter_figures(work, vdd, results, aperture_zero)
+    jitter_found = jitter_figures(work, vdd, results, aperture_zero, table)
     results = {name: results[name] for name in ("transistors_plus", "transistors_minus")}
 
     # Read both runs
@@ -586,6 +625,9 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         data = read_raw(work / f"{name}.raw")
         runs[label] = pair_record(data, vdd, name)
         runs[label]["currents"] = supply_currents(data, probes, window, name)
+        runs[label]["drift"] = loop_drift(data, runs[label]["record"].ref_edges[HOLD_EDGES:], runs[label]["codes"],
+                                          table, name)
+        progress(f"{name}: drift {runs[label]['drift']:+.3f} ppm a reference cycle at a fixed code")
         margins.append(ratings_margin(work / f"{name}.sp", data, window[0]))
         del data
 
@@ -616,18 +658,15 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         "currents": {name: value * 1e3 for name, value in currents.items() if name.startswith("vprobe_")},
         "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
         "points": max(points.values()), "points_apart": points["plus"] - points["minus"], "jitter": jitter_found,
+        "drift": max((runs[label]["drift"] for label in names), key=abs),
     }
 
 
 # Deterministic jitter: a third run from the same start in lock, with no reference step
 
 def jitter_wanted():
-    """Whether to make the jitter run: at slow, and only when LOOP_JITTER is 1.
-
-    The run costs about 75 minutes of CPU at 5 ps steps with the drawn divider, which would put
-    the loop bench at slow past its time-out in CI, so it is left to the halving study for now.
-    """
-    return os.environ.get("SIGNOFF_CORNER", "") in JITTER_CORNERS and os.environ.get("LOOP_JITTER") == "1"
+    """Whether to make the jitter run: at slow alone, where its row is judged."""
+    return os.environ.get("SIGNOFF_CORNER", "") in JITTER_CORNERS
 
 
 def jitter_decks(settings, work, coarse, integral, gains, reference_delay, start):
@@ -641,7 +680,7 @@ def jitter_decks(settings, work, coarse, integral, gains, reference_delay, start
                                      logic_arguments(coarse, integral, gains), loop_nodes(start["thermal"]))}
 
 
-def jitter_figures(work, vdd, results, aperture_zero):
+def jitter_figures(work, vdd, results, aperture_zero, table):
     """dj_pp_ps and the lock of the jitter run, judged over its last JITTER_CYCLES cycles."""
     if "transistors_lock" not in results:
         return {}
@@ -669,6 +708,7 @@ def jitter_figures(work, vdd, results, aperture_zero):
     codes = loopbench.code_words(data["time"], [data[f"v({node}_in)"] for node in CODE_NODES],
                                  ref[-JITTER_CYCLES - 1:-1] + REFERENCE_PERIOD / 2, vdd)
     fine = codes % model.FINE_CODES
+    drift = loop_drift(data, ref[-JITTER_CYCLES - 1:], codes, table, "transistors_lock")
 
     # TIE of I over the same cycles
     try:
@@ -679,12 +719,13 @@ def jitter_figures(work, vdd, results, aperture_zero):
     locked = int(result.locked and counts.size > 0 and np.all(counts == DIVIDE))
     progress(f"jitter run: locked {locked}, period {result.period_error_ppm:.3f} ppm, longest run "
              f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, counts "
-             f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}")
+             f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}, drift "
+             f"{drift:+.3f} ppm a reference cycle at a fixed code")
     progress(f"jitter run: TIE of I {found.peak_to_peak * 1e12:.3f} ps peak to peak over {found.edges.size} "
              f"crossings, period {found.period * 1e12:.4f} ps, {cpu:.0f} s of CPU, {wall:.0f} s of wall time")
     figures = {"dj_locked": locked, "dj_max_phase_error_ps": result.max_phase_error * 1e12,
                "dj_longest_run": result.longest_run, "dj_fine_low": int(fine.min()), "dj_fine_high": int(fine.max()),
-               "dj_cpu_s": cpu, "dj_wall_s": wall, "dj_points": points}
+               "dj_cpu_s": cpu, "dj_wall_s": wall, "dj_points": points, "dj_drift_ppm": drift}
 
     # A run out of lock gives no dj_pp_ps, so the row reads as not measured
     if locked:
@@ -698,14 +739,14 @@ def lock_codes(settings, work):
     """Band and fine curve from the oscillator sweep, with the curve anchored on the whole loop."""
     began = time.monotonic()
     progress("sweeping the oscillator for the lock codes")
-    coarse, integral, table, start = sweep(settings, work)
+    coarse, integral, table, start, drifts = sweep(settings, work)
     progress(f"sweep done in {since(began)}")
 
     began = time.monotonic()
     probed_core(work)
-    integral, table, anchor_edges, start = anchor(settings, work, coarse, integral, table, start)
+    integral, table, anchor_edges, start, drifts["anchor"] = anchor(settings, work, coarse, integral, table, start)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}, anchor done in {since(began)}")
-    return coarse, integral, table, anchor_edges, start
+    return coarse, integral, table, anchor_edges, start, drifts
 
 
 def main():
@@ -722,7 +763,7 @@ def main():
     # Find the lock codes, and the settling run's flip point beside them in one more process
     with ThreadPoolExecutor(max_workers=1) as pool:
         detector = pool.submit(aperture, settings, work, vdd, BEHAVIOURAL_STEP, "settling")
-        coarse, integral, table, anchor_edges, start = lock_codes(settings, work)
+        coarse, integral, table, anchor_edges, start, drifts = lock_codes(settings, work)
         aperture_settling, settling_delay = detector.result()
     progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
              f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps")
@@ -755,6 +796,8 @@ def main():
         "max_phase_error_ps": result.max_phase_error * 1e12,
         "period_error_ppm": result.period_error_ppm,
         "lock_coarse": coarse,
+        "sweep_drift_ppm": max((value for name, value in drifts.items() if name.startswith("sweep")), key=abs),
+        "anchor_drift_ppm": drifts["anchor"],
     }
 
     # Stop when the settling run misses lock, since the transistor runs start from its lock state
@@ -812,6 +855,7 @@ def main():
         "fine_gain_khz": model.fine_gain(table, settling["integral"]) * TARGET_HZ / 1e3,
     }
     figures["time_step_ps"] = MAX_STEP * 1e12
+    figures["transistor_drift_ppm"] = pair["drift"]
     figures.update(pair["jitter"])
     if pair["margin"] is not None:
         figures["ip_rating_margin_v"] = pair["margin"]

@@ -14,11 +14,11 @@ DELAY = 3.4e-9
 APERTURE = 70e-12
 STEP = 10e-12
 AMPLITUDE = 1.5e-12
+TABLE = 4.0e9 - 5.0e4 * (np.arange(2048) - 821)
 
 
-def load_bench(monkeypatch, corner="slow", step=None, wanted="1"):
+def load_bench(monkeypatch, corner="slow", step=None):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    monkeypatch.setenv("LOOP_JITTER", wanted)
     if step is None:
         monkeypatch.delenv("LOOP_STEP", raising=False)
     else:
@@ -34,8 +34,10 @@ def tie_of(time):
     return AMPLITUDE * np.sin(2 * np.pi * time / 16.5e-9)
 
 
-def lock_run(bench, alternate=True):
-    """Vectors of a run in lock: fb at the detector's flip point, 32 tank cycles to fb, I carrying tie_of."""
+def lock_run(bench, alternate=True, drift=0.0):
+    """Vectors of a run in lock: fb at the detector's flip point, 32 tank cycles to fb, I carrying tie_of.
+
+    drift (ppm a reference cycle) bends the tank's frequency along the run, as a drifting oscillator would."""
     period = bench.REFERENCE_PERIOD
     count = bench.HOLD_EDGES + bench.JITTER_CYCLES + 2
     stop = DELAY + (count - 0.5) * period + 0.5e-9
@@ -46,7 +48,8 @@ def lock_run(bench, alternate=True):
     data["v(fb)"], data["v(xpll.fbb)"] = VDD / 2 * (1 + feedback), VDD / 2 * (1 - feedback)
     cycle = np.floor((time - DELAY - 1e-9) / period)
     data["v(early)"] = VDD * (cycle % 2 if alternate else np.ones_like(time))
-    tank = 0.5 * np.sin(2 * np.pi * 32 * (time - DELAY - APERTURE - 60e-12) / period)
+    shifted = time - DELAY - APERTURE - 60e-12
+    tank = 0.5 * np.sin(2 * np.pi * 32 * (shifted + drift * 1e-6 / period * shifted ** 2 / 2) / period)
     data["v(xpll.tankp)"], data["v(xpll.tankn)"] = 2.5 + tank, 2.5 - tank
     clock = 0.15 * np.sin(2 * np.pi * (time - 20e-12 - tie_of(time)) / (period / 16))
     data["v(clk_ip)"], data["v(clk_in)"] = 1.8 + clock, 1.8 - clock
@@ -74,7 +77,7 @@ def expected_pp(bench, data):
 def figures_of(bench, monkeypatch, data):
     monkeypatch.setattr(bench, "read_raw", lambda path: data)
     results = {"transistors_lock": ({}, 100.0, 1000, 50.0)}
-    return bench.jitter_figures(Path("."), VDD, results, APERTURE)
+    return bench.jitter_figures(Path("."), VDD, results, APERTURE, TABLE)
 
 
 def test_jitter_run_reads_the_known_tie_of_i(monkeypatch):
@@ -87,6 +90,15 @@ def test_jitter_run_reads_the_known_tie_of_i(monkeypatch):
     assert found["dj_fine_low"] == found["dj_fine_high"] == 821
     assert found["dj_pp_ps"] == pytest.approx(known * 1e12, rel=0.01)
     assert found["dj_pp_ps"] == pytest.approx(2 * AMPLITUDE * 1e12, rel=0.02)
+    assert abs(found["dj_drift_ppm"]) < 0.005
+
+
+@pytest.mark.parametrize("drift", [0.2, -0.1])
+def test_jitter_run_reads_the_tanks_drift(monkeypatch, drift):
+    bench = load_bench(monkeypatch)
+    found = figures_of(bench, monkeypatch, lock_run(bench, drift=drift))
+    print(f"drift {drift:+.3f} ppm a cycle, read {found['dj_drift_ppm']:+.4f}")
+    assert found["dj_drift_ppm"] == pytest.approx(drift, abs=0.01)
 
 
 def test_jitter_run_out_of_lock_gives_no_figure(monkeypatch):
@@ -125,13 +137,12 @@ def run_folder(tmp_path):
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "slow"}
 
 
-def test_jitter_run_only_at_slow_when_asked(monkeypatch, tmp_path):
-    print("jitter run: made at slow with LOOP_JITTER=1 alone, holding lock from the pair's start")
+def test_jitter_run_only_at_slow(monkeypatch, tmp_path):
+    print("jitter run: made at slow alone, holding lock from the pair's start")
     settings = run_folder(tmp_path)
-    bench = load_bench(monkeypatch, corner="tt")
-    assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
-    bench = load_bench(monkeypatch, corner="slow", wanted="0")
-    assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
+    for corner in ("tt", "fast"):
+        bench = load_bench(monkeypatch, corner=corner)
+        assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
     bench = load_bench(monkeypatch, corner="slow")
     decks = bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START)
     deck = decks["transistors_lock"]
