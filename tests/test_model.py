@@ -487,3 +487,90 @@ def test_calibrated_transfer(band):
           f"ratio {figures.ratio:.2f}")
     assert 1.6e6 < figures.tracking_hz < 2.4e6
     assert figures.tracking_peaking_db < 1.0
+
+
+# Phase wander in lock
+
+@pytest.fixture(scope="module")
+def slow_band():
+    code = 819
+    table = 4.0e9 - 50.30e3 * (np.arange(model.FINE_CODES) - code)
+    return table, code * ONE
+
+
+def test_wander_limit_cycle(slow_band):
+    table, integral = slow_band
+    period = 1 / model.REFERENCE_HZ
+    kf = model.fine_gain(table, integral)
+
+    # Proportional steps of whole LSBs at a whole code keep the modulator idle. A decision
+    # reaches the bank two edges later and the phase one edge after that, so the phase
+    # ramps 2 x 2 + 1 steps each way.
+    for lsb in (1, 2):
+        step = lsb * kf * period
+        wander = model.phase_wander(model.LoopSettings(lsb * ONE, 0), table, integral, cycles=2000)
+        print(f"Kp of {lsb} LSB: wander {wander * 1e12:.4f} ps, {wander / step:.3f} steps")
+        assert wander == pytest.approx((2 * model.PIPELINE_DEPTH + 1) * step, rel=0.01, abs=0)
+
+    # A 20 ps start settles within the dropped cycles
+    late = model.phase_wander(model.LoopSettings(ONE, 0), table, integral, cycles=2000, phase_error=20e-12)
+    assert late == pytest.approx((2 * model.PIPELINE_DEPTH + 1) * kf * period, rel=0.01, abs=0)
+
+
+def test_wander_at_tracking_gains(slow_band):
+    table, integral = slow_band
+    period = 1 / model.REFERENCE_HZ
+    kf = model.fine_gain(table, integral)
+    kp, ki = model.gains(kf)
+    step = model.KP_KF * period
+
+    # The same limit cycle, plus up to two LSBs of phase (Kf x T) from the modulator's
+    # accumulator and the integral path's dither between codes
+    low = (2 * model.PIPELINE_DEPTH + 1) * step
+    high = low + 2 * kf * period
+    wander = model.phase_wander(model.LoopSettings(kp, ki), table, integral)
+    print(f"tracking gains: wander {wander * 1e12:.4f} ps, bounds {low * 1e12:.4f} to {high * 1e12:.4f} ps")
+    assert low <= wander <= high
+
+    # Kp halved or doubled falls outside
+    for factor in (0.5, 2):
+        other = model.phase_wander(model.LoopSettings(int(kp * factor), ki), table, integral)
+        print(f"Kp x {factor}: wander {other * 1e12:.4f} ps")
+        assert not low <= other <= high
+
+
+def test_wander_grows_with_detector_jitter(slow_band):
+    table, integral = slow_band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    wanders = [model.phase_wander(model.LoopSettings(kp, ki, sigma=sigma), table, integral)
+               for sigma in (0.0, 0.2e-12, 1.0e-12)]
+    print("wander at sigma 0, 0.2 and 1.0 ps: " + ", ".join(f"{w * 1e12:.4f} ps" for w in wanders))
+    assert wanders[0] < wanders[1] < wanders[2]
+    assert wanders[2] > 2 * wanders[0]
+
+
+def test_wander_seed(slow_band):
+    table, integral = slow_band
+    kp, ki = model.gains(model.fine_gain(table, integral))
+    wanders = [model.phase_wander(model.LoopSettings(kp, ki, sigma=0.57e-12, seed=seed), table, integral)
+               for seed in (7, 7, 8)]
+    assert wanders[0] == wanders[1]
+    assert wanders[0] != wanders[2]
+
+
+def test_wander_bad_input(slow_band):
+    table, integral = slow_band
+    settings = model.LoopSettings(1000, 10)
+    cases = [
+        lambda: model.phase_wander(settings, table, integral, cycles=999),
+        lambda: model.phase_wander(settings, table, integral, cycles=-1),
+        lambda: model.phase_wander(settings, table, integral, cycles=np.nan),
+        lambda: model.phase_wander(settings, table, integral, cycles=2500.5),
+        lambda: model.phase_wander(settings, table, integral, settle=-10),
+        lambda: model.phase_wander(settings, table, integral, cycles=1, settle=0),
+        lambda: model.phase_wander(settings, np.where(np.arange(2048) == 819, np.nan, table), integral),
+        lambda: model.phase_wander(settings, table[:2000], integral),
+    ]
+    for case in cases:
+        with pytest.raises(ValueError):
+            case()

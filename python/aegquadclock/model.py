@@ -23,6 +23,7 @@ GEAR_FRACTION_BITS = 3
 GEAR_KP = 22
 GEAR_KI = 40
 GEAR_LIMIT = 1 << 8
+WANDER_SETTLE = 1000
 
 # First-cut oscillator formula
 F_HIGH = 4.35e9
@@ -376,6 +377,31 @@ def simulate(settings, table, cycles, integral, phase_error=0.0, accumulator=0,
                          window, run_limit, stage_limit, integral, accumulator, int(bool(previous_decision)), lead,
                          reference_phase, jitter, float(settings.offset), *record)
     return record
+
+
+# Phase wander in lock
+
+def phase_wander(settings, table, integral, cycles=5000, settle=WANDER_SETTLE, phase_error=0.0, compiled=None):
+    """Peak-to-peak phase of fb against the reference over `cycles` cycles in lock, in seconds.
+
+    The loop starts at the integral word and phase_error, and its first `settle` cycles are
+    dropped. The default of 1000 is twice what the tracking gear needs to come within 1 ps
+    of lock from a 20 ps step. I's edges come from the same tank, whose phase moves with
+    fb's over a reference cycle, so this is I's wander sampled once a reference cycle. The
+    detector jitter is the settings' sigma and seed, and sigma 0 leaves the limit cycle and
+    the delta-sigma pattern. A window shorter than the settling stretch sees too little of
+    the slow wander and is refused.
+    """
+    # Check the counts
+    for name, count in (("cycles", cycles), ("settle", settle)):
+        if not np.isfinite(count) or int(count) != count or count < 0:
+            raise ValueError(f"{name} = {count} is not a count")
+    if cycles < max(settle, 2):
+        raise ValueError(f"{cycles} cycles to measure, at least {max(settle, 2)} needed after {settle} to settle")
+
+    # Run, then drop the settling cycles
+    record = simulate(settings, table, int(settle + cycles), integral, phase_error=phase_error, compiled=compiled)
+    return float(np.ptp(record.phase_error[int(settle):]))
 
 
 # Jitter transfer
