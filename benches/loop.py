@@ -67,6 +67,7 @@ WINDOW = lock.WINDOW
 DIVIDE = 32
 JITTER_CYCLES = 64
 JITTER_CORNERS = ("slow",)
+WANDER_CYCLES = 5000
 I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
 JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
@@ -857,6 +858,14 @@ def main():
     figures["time_step_ps"] = MAX_STEP * 1e12
     figures["transistor_drift_ppm"] = pair["drift"]
     figures.update(pair["jitter"])
+
+    # Wander of I over a long stretch in lock, from the noiseless model at the pair's start
+    if jitter_wanted():
+        wander = model.phase_wander(model.LoopSettings(kp=pair["gains"][0], ki=pair["gains"][1]), table, settling["integral"],
+                                    cycles=WANDER_CYCLES, phase_error=float(errors[-1]))
+        progress(f"model: phase wander of I {wander * 1e12:.3f} ps peak to peak over {WANDER_CYCLES} cycles in lock, "
+                 f"no detector noise")
+        figures["model_wander_pp_ps"] = wander * 1e12
     if pair["margin"] is not None:
         figures["ip_rating_margin_v"] = pair["margin"]
     for name, value in pair["currents"].items():
