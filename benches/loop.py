@@ -861,8 +861,9 @@ def main():
 
     # Wander of I over a long stretch in lock, from the noiseless model at the pair's start
     if jitter_wanted():
-        wander = model.phase_wander(model.LoopSettings(kp=pair["gains"][0], ki=pair["gains"][1]), table, settling["integral"],
-                                    cycles=WANDER_CYCLES, phase_error=float(errors[-1]))
+        noiseless = model.LoopSettings(kp=pair["gains"][0], ki=pair["gains"][1])
+        wander = model.phase_wander(noiseless, table, settling["integral"], cycles=WANDER_CYCLES,
+                                    phase_error=float(errors[-1]))
         progress(f"model: phase wander of I {wander * 1e12:.3f} ps peak to peak over {WANDER_CYCLES} cycles in lock, "
                  f"no detector noise")
         figures["model_wander_pp_ps"] = wander * 1e12
