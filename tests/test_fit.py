@@ -142,10 +142,10 @@ def test_recovery_tau_of_a_kicked_node():
 def test_flip_point_between_early_and_late():
     leads = np.array([-20e-12, -10e-12, 40e-12, 50e-12, 60e-12])
     middle, gap = fit.flip_point(leads, [1, 1, 1, 0, 0])
-    assert middle == pytest.approx(45e-12)
-    assert gap == pytest.approx(10e-12)
+    assert middle == pytest.approx(45e-12, rel=1e-9, abs=0)
+    assert gap == pytest.approx(10e-12, rel=1e-9, abs=0)
     middle, _ = fit.flip_point(leads[::-1], [0, 0, 1, 1, 1])
-    assert middle == pytest.approx(45e-12)
+    assert middle == pytest.approx(45e-12, rel=1e-9, abs=0)
 
 
 def test_flip_point_refuses_a_reversed_or_ragged_detector():
@@ -164,10 +164,10 @@ def test_regeneration_of_a_known_latch():
     inputs = np.array([1e-12, -1e-12, 1e-13, -1e-13, 1e-14, -1e-14])
     times = 100e-12 - 20e-12 * np.log(np.abs(inputs))
     tau, intercept = fit.regeneration(inputs, times)
-    assert tau == pytest.approx(20e-12)
-    assert intercept == pytest.approx(100e-12)
+    assert tau == pytest.approx(20e-12, rel=1e-9, abs=0)
+    assert intercept == pytest.approx(100e-12, rel=1e-9, abs=0)
     tau_double, _ = fit.regeneration(inputs, 100e-12 - 40e-12 * np.log(np.abs(inputs)))
-    assert tau_double == pytest.approx(2 * tau)
+    assert tau_double == pytest.approx(2 * tau, rel=1e-9, abs=0)
 
 
 def test_regeneration_refuses_a_latch_that_speeds_up_or_a_narrow_sweep():
@@ -189,9 +189,9 @@ def test_flip_and_regeneration_finds_the_flip_between_the_decisions():
     times = 100e-12 - 55e-12 * np.log(np.abs(leads - flip))
     found, tau, intercept = fit.flip_and_regeneration(leads, decisions, times)
     assert found == pytest.approx(flip, abs=0.2e-15)
-    assert tau == pytest.approx(55e-12, rel=1e-3)
+    assert tau == pytest.approx(55e-12, rel=1e-3, abs=0)
     _, tau_double, _ = fit.flip_and_regeneration(leads, decisions, 100e-12 - 110e-12 * np.log(np.abs(leads - flip)))
-    assert tau_double == pytest.approx(2 * tau, rel=1e-3)
+    assert tau_double == pytest.approx(2 * tau, rel=1e-3, abs=0)
 
 
 def test_flip_and_regeneration_refuses_a_reversed_detector():

@@ -55,7 +55,7 @@ def test_kick_schedule_keeps_every_phase_over_several_decks():
     for period in (PERIOD + 1e-12, PERIOD - 0.6e-12, 250.65e-12):
         single = noise.kick_schedule(24, 1, 6e-9, 2.5e-9, period)[0]
         whole = np.round(2.5e-9 / period) * period
-        assert single[1] - single[0] == pytest.approx(whole + period / 24, rel=1e-12)
+        assert single[1] - single[0] == pytest.approx(whole + period / 24, rel=1e-12, abs=0)
         phases = np.sort(((single - 6e-9) / period) % 1.0)
         assert phases == pytest.approx(np.arange(24) / 24, abs=1e-9)
         shared = noise.kick_schedule(24, 3, 6e-9, 2.5e-9, period)
@@ -103,7 +103,7 @@ def test_oscillator_spectrum_of_a_constant_sensitivity():
     offsets = np.array([1e5, 1e6])
     spectrum = noise.oscillator_spectrum(offsets, np.linspace(0, 1, 24, endpoint=False), np.full(24, 40.0),
                                          noise_phases, frequencies, density, 4e9)
-    assert spectrum == pytest.approx((40.0 * 1e-12) ** 2 / (2 * np.pi * offsets) ** 2, rel=1e-9)
+    assert spectrum == pytest.approx((40.0 * 1e-12) ** 2 / (2 * np.pi * offsets) ** 2, rel=1e-9, abs=0)
 
 
 def test_oscillator_spectrum_folds_white_noise_by_the_rms_sensitivity():
@@ -168,8 +168,8 @@ def test_edge_jitter_and_slew():
     time = np.linspace(0, 1e-9, 10001)
     ramp = np.clip((time - 0.4e-9) * 2e10, 0, 1.2)
     assert noise.slew_at(time, ramp, 0.6) == pytest.approx(2e10, rel=1e-6)
-    assert noise.edge_jitter(2e-3, 2e10) == pytest.approx(0.1e-12)
-    assert noise.edge_jitter(2e-3, -4e10) == pytest.approx(0.05e-12)
+    assert noise.edge_jitter(2e-3, 2e10) == pytest.approx(0.1e-12, rel=1e-9, abs=0)
+    assert noise.edge_jitter(2e-3, -4e10) == pytest.approx(0.05e-12, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         noise.edge_jitter(2e-3, 0.0)
     with pytest.raises(ValueError):
