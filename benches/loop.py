@@ -51,6 +51,10 @@ BAND_START = 1.5e-9
 SWEEP_STOP = 20e-9
 SWEEP_START = 6e-9
 START_CYCLES = 8
+# A change of fine code moves the tank's swing and with it the self-heating of the core, so the ends of
+# the fine curve settle for 12 ns at their own code before their measured runs
+SETTLE_STOP = 12e-9
+SETTLE_START = 4e-9
 
 # The anchor runs past the fb edge that places the pair's first judged edge, which comes at
 # most one reference period after the earliest first edge
@@ -72,6 +76,8 @@ I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
 JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
                  "v(clk_in)"] + [f"v({node}_in)" for node in CODE_NODES])
+
+OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 # Drift of the tank: intervals of a static deck, the delay from a reference edge to its code at the bank,
 # and the largest drift a loop or sweep deck may start with
@@ -212,13 +218,35 @@ def finished(run, text):
 
 
 def run_ngspice(work, name, text):
-    run = spicerun.run(work, name, text, raws=[f"{name}.raw"])
-    return read_raw(work / f"{name}.raw"), finished(run, text), run.cpu, run.points
+    measured, cpu, points, _ = run_side_by_side(work, {name: text})[name]
+    return read_raw(work / f"{name}.raw"), measured, cpu, points
+
+
+def without_klu(text):
+    return re.sub(r"^(\.options\b[^\n]*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
 
 
 def run_side_by_side(work, decks):
-    """Run decks at once, one ngspice process each; {name: (measures, CPU, time points, wall)}."""
-    runs = spicerun.run_many(work, decks, len(decks), raws={name: [f"{name}.raw"] for name in decks})
+    """Run decks at once, one ngspice process each; {name: (measures, CPU, time points, wall)}.
+
+    KLU's operating point fails on some starts of the whole loop (the transistor pair at slow, with the
+    self-heating nodes held), where the default solver converges, so a deck whose operating point fails
+    on KLU runs again on the default solver. Any other failure fails the bench."""
+    outcomes = {}
+    raws = {name: [f"{name}.raw"] for name in decks}
+    try:
+        runs = spicerun.run_many(work, decks, len(decks), raws=raws, ended=outcomes.__setitem__)
+    except BenchError:
+        failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
+        retry = {name: without_klu(decks[name]) for name, error in failed.items()
+                 if OPERATING_POINT_FAILED in str(error) and without_klu(decks[name]) != decks[name]}
+        if set(retry) != set(failed):
+            raise
+        for name, error in failed.items():
+            progress(f"{name}: KLU's operating point failed ({error}), so it runs again on the default solver")
+        decks = {**decks, **retry}
+        runs = {name: outcome for name, outcome in outcomes.items() if name not in retry}
+        runs.update(spicerun.run_many(work, retry, len(retry), raws=raws))
     return {name: (finished(run, decks[name]), run.cpu, run.points, run.wall) for name, run in runs.items()}
 
 
@@ -292,12 +320,13 @@ def oscillator_start(data, vcc, prefix=""):
 def sweep(settings, work):
     measured, starts, drifts = {}, {}, {}
 
-    def measure(points, stop, start, fit, prefix):
+    def measure(points, stop, begin, fit, prefix):
+        """Frequencies of (coarse, fine) points, each run started from begin[point]."""
         names = {point: f"{prefix}_{point[0]}_{point[1]}" for point in points if point not in measured}
         parameters = {point: {"coarse": point[0], "fine": point[1], "tstop": stop, "tmax": MAX_STEP, "tlead": fit,
-                              **start_parameters(start)} for point in names}
+                              **start_parameters(begin[point])} for point in names}
         run_side_by_side(work, {name: deck(settings, work, "oscillator", name, parameters[point],
-                                           thermal=start.get("thermal"))
+                                           thermal=begin[point].get("thermal"))
                                 for point, name in names.items()})
         for point, name in names.items():
             data = read_raw(work / f"{name}.raw")
@@ -313,7 +342,8 @@ def sweep(settings, work):
     # Find the band at mid-scale fine, two bands a round, from the deck's own start
     try:
         coarse = loopbench.find_band(
-            lambda bands: {band: hz for (band, _), hz in measure([(band, 1024) for band in bands], BAND_STOP, {},
+            lambda bands: {band: hz for (band, _), hz in measure([(band, 1024) for band in bands], BAND_STOP,
+                                                                 {(band, 1024): {} for band in bands},
                                                                  BAND_START, "band").items()},
             TARGET_HZ)
     except ValueError as error:
@@ -327,12 +357,16 @@ def sweep(settings, work):
     # extrapolation of their settled values.
     codes = [512, 1024, 1536]
     measured.pop((coarse, 1024))
-    measure([(coarse, 1024)], SWEEP_STOP, band_start, SWEEP_START, "settle")
+    measure([(coarse, 1024)], SWEEP_STOP, {(coarse, 1024): band_start}, SWEEP_START, "settle")
     settled_start = starts[coarse, 1024]
     measured.pop((coarse, 1024))
-    measure([(coarse, 1024)], SWEEP_STOP, settled_start, SWEEP_START, "sweep")
+    measure([(coarse, 1024)], SWEEP_STOP, {(coarse, 1024): settled_start}, SWEEP_START, "sweep")
     start = starts[coarse, 1024]
-    measure([(coarse, 512), (coarse, 1536)], SWEEP_STOP, start, SWEEP_START, "sweep")
+    ends = [(coarse, 512), (coarse, 1536)]
+    measure(ends, SETTLE_STOP, {point: start for point in ends}, SETTLE_START, "settle")
+    for point in ends:
+        measured.pop(point)
+    measure(ends, SWEEP_STOP, {point: starts[point] for point in ends}, SWEEP_START, "sweep")
     table = loopbench.fine_table(codes, [measured[coarse, code] for code in codes])
     progress("oscillator start: " + describe(start))
     return coarse, model.lock_integral(table, TARGET_HZ), table, start, drifts

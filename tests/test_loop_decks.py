@@ -121,3 +121,54 @@ def test_self_heating_nodes_follow_their_block_into_the_loop(run_folder):
     assert f".include {work / 'transistors_thermal.spice'}" in text
     written = loop.thermal_start(work, "anchor", renamed).read_text()
     assert ".ic v(xpll.xc2cq.xq1.t)=3.4" in written and written.count(".ic") == 3
+
+
+def fake_runs(monkeypatch, failing):
+    """spicerun.run_many whose decks named in failing lose their operating point on KLU alone."""
+    calls = []
+
+    def run_many(work, decks, processes, raws=None, ended=None):
+        calls.append(sorted(decks))
+        outcomes, first = {}, None
+        for name, text in decks.items():
+            klu = "klu" in text
+            if name in failing and (klu or failing[name] == "always"):
+                outcome = loop.BenchError(f"ngspice failed on {name}: Error: The operating point could not be "
+                                          "simulated successfully.")
+                first = first or outcome
+            else:
+                outcome = loop.spicerun.Run(name, "Using KLU\nlead_in = 1e-9\n" if klu else "lead_in = 1e-9\n",
+                                            10.0, 100, 5.0)
+            outcomes[name] = outcome
+            if ended:
+                ended(name, outcome)
+        if first:
+            raise first
+        return outcomes
+
+    monkeypatch.setattr(loop.spicerun, "run_many", run_many)
+    return calls
+
+
+DECK = "* deck\n.options method=trap klu\n.end\n"
+
+
+def test_a_deck_whose_klu_operating_point_fails_runs_again_on_the_default_solver(monkeypatch, tmp_path):
+    print("solver: the minus run loses its operating point on KLU and runs again without it")
+    calls = fake_runs(monkeypatch, {"minus": "klu"})
+    found = loop.run_side_by_side(tmp_path, {"plus": DECK, "minus": DECK})
+    assert calls == [["minus", "plus"], ["minus"]]
+    assert set(found) == {"plus", "minus"}
+
+
+def test_a_failure_on_both_solvers_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"minus": "always"})
+    with pytest.raises(loop.BenchError, match="operating point"):
+        loop.run_side_by_side(tmp_path, {"plus": DECK, "minus": DECK})
+
+
+def test_an_operating_point_without_klu_is_not_run_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {"plus": "always"})
+    with pytest.raises(loop.BenchError):
+        loop.run_side_by_side(tmp_path, {"plus": "* deck\n.options method=trap\n.end\n"})
+    assert calls == [["plus"]]
