@@ -80,7 +80,7 @@ JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
 # Drift of the tank: intervals of a static deck, the delay from a reference edge to its code at the bank,
-# and the largest drift a loop or sweep deck may start with
+# and the drift that every loop and sweep deck must hold
 DRIFT_INTERVAL = 2e-9
 CODE_SETTLE = 0.5e-9
 DRIFT_LIMIT = 0.05
@@ -254,6 +254,11 @@ def tank_frequency(time, positive, negative, start):
     return 1.0 / tuning.fit_period(time, positive - negative, start=start).period
 
 
+def drift_text(drift):
+    held = "within" if abs(drift) <= DRIFT_LIMIT else "over"
+    return f"drift {drift:+.3f} ppm a reference cycle, {held} {DRIFT_LIMIT:g}"
+
+
 def static_drift(data, prefix, start, stop, name):
     """Drift of a deck at static codes over its window, from intervals of DRIFT_INTERVAL."""
     bounds = np.arange(start, stop - DRIFT_INTERVAL / 2, DRIFT_INTERVAL)
@@ -335,7 +340,7 @@ def sweep(settings, work):
             note = ""
             if prefix == "sweep":
                 drifts[name] = static_drift(data, "", fit, stop, name)
-                note = f", drift {drifts[name]:+.3f} ppm a reference cycle"
+                note = f", {drift_text(drifts[name])}"
             progress(f"coarse {point[0]} fine {point[1]}: {measured[point] / 1e9:.5f} GHz{note}")
         return {point: measured[point] for point in points}
 
@@ -392,7 +397,7 @@ def anchor(settings, work, coarse, integral, table, start):
     found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], ANCHOR_START)
     drift = static_drift(data, "xpll.", ANCHOR_START, ANCHOR_STOP, "anchor")
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
-             f"sweep {table[code] / 1e9:.6f} GHz, drift {drift:+.3f} ppm a reference cycle")
+             f"sweep {table[code] / 1e9:.6f} GHz, {drift_text(drift)}")
     table = table * found / table[code]
     loop_start = oscillator_start(data, settings["vcc"], "xpll.")
     progress("transistor runs' start: " + describe(loop_start))
@@ -662,7 +667,7 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         runs[label]["currents"] = supply_currents(data, probes, window, name)
         runs[label]["drift"] = loop_drift(data, runs[label]["record"].ref_edges[HOLD_EDGES:], runs[label]["codes"],
                                           table, name)
-        progress(f"{name}: drift {runs[label]['drift']:+.3f} ppm a reference cycle at a fixed code")
+        progress(f"{name}: {drift_text(runs[label]['drift'])} at a fixed code")
         margins.append(ratings_margin(work / f"{name}.sp", data, window[0]))
         del data
 
@@ -755,7 +760,7 @@ def jitter_figures(work, vdd, results, aperture_zero, table):
     progress(f"jitter run: locked {locked}, period {result.period_error_ppm:.3f} ppm, longest run "
              f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, counts "
              f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}, drift "
-             f"{drift:+.3f} ppm a reference cycle at a fixed code")
+             f"{drift_text(drift)} at a fixed code")
     progress(f"jitter run: TIE of I {found.peak_to_peak * 1e12:.3f} ps peak to peak over {found.edges.size} "
              f"crossings, period {found.period * 1e12:.4f} ps, {cpu:.0f} s of CPU, {wall:.0f} s of wall time")
     figures = {"dj_locked": locked, "dj_max_phase_error_ps": result.max_phase_error * 1e12,
