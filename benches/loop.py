@@ -242,8 +242,12 @@ def run_side_by_side(work, decks):
                  if OPERATING_POINT_FAILED in str(error) and without_klu(decks[name]) != decks[name]}
         if set(retry) != set(failed):
             raise
-        for name, error in failed.items():
-            progress(f"{name}: KLU's operating point failed ({error}), so it runs again on the default solver")
+        # Keep the KLU run's log, and leave ngspice's own message out of the bench's output, since the
+        # deck's figures come from the run on the default solver
+        for name in failed:
+            (work / f"{name}.log").rename(work / f"{name}_klu.log")
+            progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs again "
+                     f"on the default solver")
         decks = {**decks, **retry}
         runs = {name: outcome for name, outcome in outcomes.items() if name not in retry}
         runs.update(spicerun.run_many(work, retry, len(retry), raws=raws))

@@ -132,6 +132,7 @@ def fake_runs(monkeypatch, failing):
         outcomes, first = {}, None
         for name, text in decks.items():
             klu = "klu" in text
+            (Path(work) / f"{name}.log").write_text("Using KLU\n" if klu else "")
             if name in failing and (klu or failing[name] == "always"):
                 outcome = loop.BenchError(f"ngspice failed on {name}: Error: The operating point could not be "
                                           "simulated successfully.")
@@ -153,12 +154,15 @@ def fake_runs(monkeypatch, failing):
 DECK = "* deck\n.options method=trap klu\n.end\n"
 
 
-def test_a_deck_whose_klu_operating_point_fails_runs_again_on_the_default_solver(monkeypatch, tmp_path):
+def test_a_deck_whose_klu_operating_point_fails_runs_again_on_the_default_solver(monkeypatch, tmp_path, capsys):
     print("solver: the minus run loses its operating point on KLU and runs again without it")
     calls = fake_runs(monkeypatch, {"minus": "klu"})
     found = loop.run_side_by_side(tmp_path, {"plus": DECK, "minus": DECK})
     assert calls == [["minus", "plus"], ["minus"]]
     assert set(found) == {"plus", "minus"}
+    assert (tmp_path / "minus_klu.log").is_file()
+    said = capsys.readouterr().err
+    assert "minus_klu.log" in said and "Error" not in said
 
 
 def test_a_failure_on_both_solvers_fails(monkeypatch, tmp_path):
