@@ -39,3 +39,22 @@ The pair's response is not affected, because both runs carry the same start. The
 A copy of the jitter run's deck at slow was made from the pair of the clean-clone CI of commit c73c3fa, with one change: the `.ic` line also set the fine bank's inner nodes to where the tank's release should leave them at fvb, fxh and fxl at 0.858 V and fyh and fyl at 0.756 V (fvb 0.805 V, less the kicks of -53.0 and +48.7 mV seen in that CI's pair). It was started outside the bench on 2026-12-21 at the lowest priority beside the CI run, and stopped after 12 minutes of CPU, about a quarter of the run, to give the cores back to the CI run. It gave no figure, so it is not counted as an attempt.
 
 The bench's own fix is to start its decks so that the inner nodes begin at their steady level, either with these nodes in the `.ic` line at every corner or with the tank started from a charge kick at vcc on both sides instead of a 50 mV offset. Both move the sweep's and the anchor's frequencies, so every loop figure would be taken again.
+
+## Attempt 4: the shared start state, in CI
+
+Every loop deck now starts from the shared start state (`python/aegquadclock/start_state.py`): the tank at the coil's peak current, the fine bank's inner nodes about fvb with their share of the tank's offset, and the bias and self-heating nodes at the settled values extrapolated from the run before. The band and both ends of the fine curve settle at their own codes before their measured runs. The jitter run runs in every loop run at slow. Run: the clean-clone CI of commit 2a90915, 2026-12-22 (its three transistor decks at slow ran on the default solver after KLU's operating point failed).
+
+| Figure | Value |
+|---|---|
+| Drift at a fixed code over the last 64 cycles (dj_drift_ppm) | -0.002 ppm a reference cycle |
+| Drift of the anchor run and of the pair | +0.001 and +0.33 ppm a reference cycle |
+| dj_locked | 0 |
+| Period error over the last 64 cycles | -6.28 ppm (limit 2) |
+| Longest run of equal decisions | 50 (limit 16) |
+| Worst phase error from the flip point | 3.15 ps (limit 3) |
+| Fine codes in the window | 817 and 818 |
+| TIE of I, out of lock | 1.105 ps peak to peak |
+| The model's wander of I over 5000 cycles, no detector noise | 0.30 ps peak to peak |
+| CPU, wall time, time points | 1028 s, 1055 s, 108187 |
+
+The drift that defeated the first three attempts is gone: the tank holds its frequency at a fixed code within 0.002 ppm a cycle. The run still misses the lock rule, now by its phase. It starts 0.11 ps from the flip point measured behind div8 (worst 0.37 ps before the pair's step), but its decisions run for 50 cycles one way, so the closed loop's own flip point lies away from the one that the open-loop search behind div8 finds. With a proportional step of about 0.04 ps a cycle, a start some 2 ps from the loop's real flip point takes about 50 cycles to cross it. The next attempt is to find the closed loop's flip point in the transistor loop itself (for example from the pair's runs before their step) and to place the jitter run's reference from it.
