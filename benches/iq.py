@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import deckfile, edges, quadrature, spicerun, tuning  # noqa: E402
+from aegquadclock import deckfile, edges, quadrature, spicerun, tank_frequency, tuning  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
@@ -23,7 +23,7 @@ COIL = (ROOT / "spice" / "coil.spice").resolve()
 LOCK_CODES = {"tt": (15, 1058), "slow": (8, 819), "fast": (24, 1051)}
 FINE_GAIN_HZ = {"tt": 55.13e3, "slow": 50.30e3, "fast": 58.95e3}
 FINE_TOP = 2 ** tuning.FINE_BITS - 1
-TARGET_HZ = 4.0e9
+TARGET_HZ = tank_frequency.TARGET_HZ
 # Settled differential peak of the tank at each corner's lock codes, which sizes the start-up kick
 TANK_PEAK = {"tt": 0.449, "slow": 0.250, "fast": 0.951}
 COIL_HENRY = 0.8e-9
@@ -79,19 +79,19 @@ def settings():
 
 # Deck
 
-def deck(config):
-    coarse, fine = config["codes"]
+def deck(config, codes):
+    coarse, fine = codes
     values = {"coarse": coarse, "fine": fine, "kick": f"{config['kick']:.4g}", "step": STEP, "stop": STOP}
     return deckfile.fill(DECK, config, values, title=f"coarse {coarse}, fine {fine}")
 
 
 # Measurement
 
-def waveforms(config, done):
+def waveforms(config, done, folder=None):
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.log)}
     if not temps or any(abs(value - config["temp"]) > 0.01 for value in temps):
         raise BenchError(f"the run was at {sorted(temps)} C, not {config['temp']:g} C")
-    data = read_raw(config["work"] / "iq.raw")
+    data = read_raw((folder or config["work"]) / "iq.raw")
     missing = [name for name in ["time"] + SAVED if name not in data]
     if missing:
         raise BenchError(f"iq.raw lacks {', '.join(missing)}")
@@ -100,48 +100,92 @@ def waveforms(config, done):
     return data
 
 
-def measure(data):
-    """Tank frequency and the quadrature figures after settling."""
+def settled_tank(data):
+    """Start of the settled window and the tank's frequency over it."""
     t = data["time"]
     tank = data["v(outp)"] - data["v(outn)"]
     clock_i = data["v(ip)"] - data["v(in)"]
     clock_q = data["v(qp)"] - data["v(qn)"]
     bounds = edges.crossings(t, clock_i)
     start = quadrature.settled_from(t, [tank, clock_i, clock_q], bounds, SETTLED)
-    result = quadrature.quadrature(t, data["v(ip)"], data["v(in)"], data["v(qp)"], data["v(qn)"], start, CYCLES)
-    tank_hz = tuning.frequency(t, tank, start=start)
+    return start, tuning.frequency(t, tank, start=start)
+
+
+def measure(data):
+    """Tank frequency and the quadrature figures after settling."""
+    start, tank_hz = settled_tank(data)
+    result = quadrature.quadrature(data["time"], data["v(ip)"], data["v(in)"], data["v(qp)"], data["v(qn)"],
+                                   start, CYCLES)
     return start, tank_hz, result
 
 
-def judge(config, tank_hz, result):
-    """Refuse a run whose tank the band's fine span could not bring to 4.0 GHz, or whose I is not half the tank."""
-    offset = tank_hz - TARGET_HZ
-    fine = config["codes"][1]
-    reach = (FINE_TOP - fine if offset > 0 else fine) * config["fine_gain"]
-    if abs(offset) > reach:
-        raise BenchError(f"tank at {tank_hz / 1e9:.5f} GHz is {offset / 1e6:+.1f} MHz off 4.0 GHz, beyond the "
-                         f"{reach / 1e6:.1f} MHz that the fine bank reaches from code {fine}")
+def drift(data, start):
+    """The tank's drift over the settled window, in ppm a reference cycle."""
+    try:
+        return tank_frequency.window_drift(data["time"], data["v(outp)"] - data["v(outn)"], start)
+    except ValueError as error:
+        raise BenchError(f"the tank's drift: {error}") from None
+
+
+def retune(config, codes, tank_hz):
+    """Codes whose fine part moves the tank to 4.0 GHz at the loop bench's fine gain."""
+    coarse, fine = codes
+    try:
+        return coarse, tank_frequency.retuned_fine(fine, tank_hz, config["fine_gain"], FINE_TOP)
+    except ValueError as error:
+        raise BenchError(f"no retune: {error}") from None
+
+
+def judge(tank_hz, result):
+    """Refuse a run whose tank is off 4.0 GHz, or whose I is not half the tank."""
+    try:
+        tank_frequency.check(tank_hz)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     ratio = result.period * tank_hz
     if abs(ratio - 2) > RATIO_TOLERANCE:
         raise BenchError(f"the tank runs at {ratio:.4f} times I, not 2")
+
+
+def simulate(config, codes, folder):
+    """Run the loaded oscillator at codes in folder; its Run, waveforms, tank frequency and drift."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "iq.raw").unlink(missing_ok=True)
+    progress(f"coarse {codes[0]}, fine {codes[1]}, {STOP * 1e9:g} ns at {STEP * 1e12:g} ps steps")
+    done = spicerun.run(folder, "iq", deck(config, codes), raws=["iq.raw"])
+    solver = re.search(r"Using (\S+) as Direct Linear Solver", done.log)
+    progress(f"ngspice done: {done.cpu:.1f} s CPU, {done.wall:.0f} s wall, {done.points} time points, "
+             f"{solver.group(1) if solver else 'unknown'} solver")
+    data = waveforms(config, done, folder)
+    try:
+        start, tank_hz = settled_tank(data)
+    except ValueError as error:
+        raise BenchError(f"measurement failed: {error}") from None
+    ppm = drift(data, start)
+    progress(f"tank {tank_hz / 1e9:.5f} GHz ({(tank_hz / TARGET_HZ - 1) * 1e6:+.0f} ppm) at fine {codes[1]}, "
+             f"{tank_frequency.drift_text(ppm)}")
+    return done, data, tank_hz, ppm
 
 
 def main():
     os.nice(NICENESS)
     began = time.process_time()
     config = settings()
-    coarse, fine = config["codes"]
     mismatch = f"sample {config['seed']}, mismatch in {', '.join(config['mismatch'])}" if config["seed"] else "nominal"
     progress(f"corner {config['SIGNOFF_CORNER']}, {config['temp']:g} C, vdd {config['vdd']:g} V, {mismatch}")
-    progress(f"coarse {coarse}, fine {fine}, {STOP * 1e9:g} ns at {STEP * 1e12:g} ps steps")
 
-    # Run the loaded oscillator
-    (config["work"] / "iq.raw").unlink(missing_ok=True)
-    done = spicerun.run(config["work"], "iq", deck(config), raws=["iq.raw"])
-    solver = re.search(r"Using (\S+) as Direct Linear Solver", done.log)
-    progress(f"ngspice done: {done.cpu:.1f} s CPU, {done.wall:.0f} s wall, {done.points} time points, "
-             f"{solver.group(1) if solver else 'unknown'} solver")
-    data = waveforms(config, done)
+    # Run the loaded oscillator at the lock codes
+    codes = config["codes"]
+    done, data, tank_hz, ppm = simulate(config, codes, config["work"])
+    spent = done.cpu
+
+    # Retune a tank that mismatch moved off 4.0 GHz, as the loop would, and judge the retuned run
+    if not tank_frequency.within(tank_hz):
+        codes = retune(config, codes, tank_hz)
+        progress(f"fine code {config['codes'][1]} leaves the tank beyond {tank_frequency.TOLERANCE * 1e6:.0f} ppm, "
+                 f"so the run is repeated at fine {codes[1]} ({config['fine_gain'] / 1e3:.2f} kHz a code)")
+        done, data, tank_hz, ppm = simulate(config, codes, config["work"] / "retuned")
+        spent += done.cpu
 
     # Measure after settling
     try:
@@ -151,16 +195,17 @@ def main():
     progress(f"simulated {start * 1e9:.2f} ns before the settled window, then {result.cycles} cycles of I "
              f"({result.cycles * result.period * 1e9:.2f} ns) measured")
     progress(f"tank {tank_hz / 1e9:.5f} GHz ({(tank_hz - TARGET_HZ) / 1e6:+.2f} MHz), I {1e-9 / result.period:.5f} GHz")
-    judge(config, tank_hz, result)
+    judge(tank_hz, result)
     progress("edge errors rising (deg): " + " ".join(f"{value:+.3f}" for value in result.rising_error_deg))
     progress("edge errors falling (deg): " + " ".join(f"{value:+.3f}" for value in result.falling_error_deg))
     progress(f"duty of I {100 * result.duty_i.min():.3f} to {100 * result.duty_i.max():.3f} %, "
              f"of Q {100 * result.duty_q.min():.3f} to {100 * result.duty_q.max():.3f} %")
-    cpu = done.cpu + time.process_time() - began
+    cpu = spent + time.process_time() - began
     progress(f"CPU {cpu:.1f} s in all")
 
     figures = {"iq_error_deg": result.iq_error_deg, "duty_min_pct": result.duty_min_pct,
-               "duty_max_pct": result.duty_max_pct, "tank_ghz": tank_hz / 1e9, "cpu_s": cpu}
+               "duty_max_pct": result.duty_max_pct, "tank_ghz": tank_hz / 1e9, "fine_code": codes[1],
+               "tank_drift_ppm": ppm, "cpu_s": cpu}
     spicerun.print_figures(figures)
 
 

@@ -7,11 +7,13 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import cores, deckfile, edges, monitor, quadrature, spicerun, start_state  # noqa: E402
+from aegquadclock import (cores, deckfile, edges, monitor, quadrature, spicerun, start_state,  # noqa: E402
+                          tank_frequency, tuning)
 from aegquadclock.loaded_tank import stdcell_include  # noqa: E402
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
@@ -49,8 +51,16 @@ SETTLED_V = 0.2e-3
 START_RUN = 30e-9
 SLOW_NODES = ["filtered"]
 
-SAVED = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(xp)"]
+SAVED = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(xp)", "v(tank_p)", "v(tank_n)"]
 MISSING_NODE = re.compile(r"IC on non-existent node\s*-\s*(\S+)")
+
+
+class Point(NamedTuple):
+    skew: float
+    code: int
+    cpu: float
+    tank_hz: float
+    drift: float
 
 
 def progress(message):
@@ -87,7 +97,7 @@ def xor_deck(config, clock, side, enabled=True, stop=XOR_STOP, saved=SAVED, star
         blocks["solver"] = ".options method=trap noopiter"
 
     # Turn the monitor on after the operating point when no start state holds the thermal nodes
-    values = {"amp": f"{config['amplitude']:.4g}", "step": STEP, "stop": stop,
+    values = {"fin": tank_frequency.TARGET_HZ, "amp": f"{config['amplitude']:.4g}", "step": STEP, "stop": stop,
               "enabled_first": int(enabled and start), "enabled_then": int(enabled)}
     title = f"{side:g} um on both legs of {clock.upper()}, monitor {'enabled' if enabled else 'off'}"
     return deckfile.fill("monitor_xor", config, values, blocks, title=title)
@@ -101,6 +111,21 @@ def xor_waveforms(config, folder, done, stop=XOR_STOP):
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"the XOR run stopped at {data['time'][-1]:.4g} s")
     return data
+
+
+def replica(data, start, stop=None):
+    """Frequency of the tank replica that clocks the divider, held within 0.2 % of 4.0 GHz, and its drift."""
+    for name in ("v(tank_p)", "v(tank_n)"):
+        if name not in data:
+            raise BenchError(f"the XOR run lacks {name}")
+    tank = data["v(tank_p)"] - data["v(tank_n)"]
+    try:
+        tank_hz = tuning.frequency(data["time"], tank, start=start)
+        tank_frequency.check(tank_hz)
+        drift = tank_frequency.window_drift(data["time"], tank, start, stop)
+    except ValueError as error:
+        raise BenchError(f"tank replica: {error}") from None
+    return tank_hz, drift
 
 
 def xor_figures(data):
@@ -120,7 +145,7 @@ def xor_figures(data):
     found = quadrature.quadrature(t, data["v(ip)"], data["v(in)"], data["v(qp)"], data["v(qn)"],
                                   start=bounds[WINDOW_CYCLES] - 1e-12, minimum_cycles=WINDOW_CYCLES)
     skew = monitor.skew_degrees(found.rising_error_deg, found.falling_error_deg)
-    return skew, later, found
+    return skew, later, found, replica(data, bounds[0], bounds[-1])
 
 
 # Comparator decisions of the search
@@ -137,8 +162,8 @@ def point(config, index, clock, side):
     (folder / "xor.raw").unlink(missing_ok=True)
     done = spicerun.run(folder, "xor", xor_deck(config, clock, side), raws=["xor.raw"])
     try:
-        skew, level, found = xor_figures(xor_waveforms(config, folder, done))
-    except ValueError as error:
+        skew, level, found, (tank_hz, drift) = xor_figures(xor_waveforms(config, folder, done))
+    except (ValueError, BenchError) as error:
         raise BenchError(f"point {index}: {error}") from None
 
     # Search the code with the XOR level held
@@ -152,7 +177,8 @@ def point(config, index, clock, side):
              f"(rising {found.rising_error_deg.mean():+.3f}, falling {found.falling_error_deg.mean():+.3f}), "
              f"XOR level {level:.5f} V, search {steps}, code {code} = {monitor.code_degrees(code):+.1f} deg, "
              f"CPU {done.cpu:.1f} s XOR and {searched.cpu:.1f} s search")
-    return skew, code, done.cpu + searched.cpu
+    progress(f"point {index}: tank replica {tank_hz / 1e9:.5f} GHz, {tank_frequency.drift_text(drift)}")
+    return Point(skew, code, done.cpu + searched.cpu, tank_hz, drift)
 
 
 # Start state and loading check
@@ -167,7 +193,12 @@ def write_start_state(config):
                         raws=["xor.raw"])
     data = xor_waveforms(config, folder, done, START_RUN)
     bounds = edges.crossings(data["time"], data["v(ip)"], direction="rising", negative=data["v(in)"])
-    values = start_state.settled_start(data, bounds[bounds >= 4e-9], SLOW_NODES)
+    bounds = bounds[bounds >= 4e-9]
+    if bounds.size < 2:
+        raise BenchError("the start state's run holds too few cycles of I after 4 ns")
+    tank_hz, drift = replica(data, bounds[0], bounds[-1])
+    progress(f"start state: tank replica {tank_hz / 1e9:.5f} GHz, {tank_frequency.drift_text(drift)}")
+    values = start_state.settled_start(data, bounds, SLOW_NODES)
     corner = config["SIGNOFF_CORNER"]
     config["start_file"].write_text(
         f"* Start state of the monitor bench's XOR run at {corner}\n"
@@ -185,10 +216,10 @@ def load_check():
         folder = config["work"] / ("enabled" if enabled else "off")
         folder.mkdir(parents=True, exist_ok=True)
         done = spicerun.run(folder, "xor", xor_deck(config, "q", 0.0, enabled), raws=["xor.raw"])
-        skew, level, found = xor_figures(xor_waveforms(config, folder, done))
+        skew, level, found, (tank_hz, drift) = xor_figures(xor_waveforms(config, folder, done))
         progress(f"monitor {'enabled' if enabled else 'off'}: iq_error_deg {found.iq_error_deg:.4f}, "
                  f"skew {skew:+.4f} deg, duty {found.duty_min_pct:.3f} to {found.duty_max_pct:.3f} %, "
-                 f"XOR level {level:.5f} V")
+                 f"XOR level {level:.5f} V, tank replica {tank_hz / 1e9:.5f} GHz, {tank_frequency.drift_text(drift)}")
 
 
 def main():
@@ -204,16 +235,17 @@ def main():
     workers = max(1, min(len(points), cores.count()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda item: point(config, item[0], *item[1]), enumerate(points)))
-    skews = [skew for skew, _, _ in results]
-    codes = [code for _, code, _ in results]
-    error, worst = monitor.worst_error(codes, skews)
-    cpu = spent + sum(cost for _, _, cost in results) + time.process_time() - began
+    skews = [result.skew for result in results]
+    error, worst = monitor.worst_error([result.code for result in results], skews)
+    tank_hz = max((result.tank_hz for result in results), key=lambda value: abs(value - tank_frequency.TARGET_HZ))
+    drift = max((result.drift for result in results), key=abs)
+    cpu = spent + sum(result.cpu for result in results) + time.process_time() - began
     progress(f"skew swept {min(skews):+.2f} to {max(skews):+.2f} deg, worst error {error:.3f} deg at point {worst}")
     progress(f"CPU {cpu:.0f} s in all")
     if min(skews) > -8 or max(skews) < 8:
         raise BenchError(f"the sweep reached {min(skews):+.2f} to {max(skews):+.2f} deg, not 8 degrees either way")
     spicerun.print_figures({"error_deg": error, "skew_min_deg": min(skews), "skew_max_deg": max(skews),
-                            "cpu_s": cpu})
+                            "tank_ghz": tank_hz / 1e9, "tank_drift_ppm": drift, "cpu_s": cpu})
 
 
 if __name__ == "__main__":

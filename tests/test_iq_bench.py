@@ -68,23 +68,56 @@ def test_duty_of_q_reaches_the_figures():
 
 # Tank and divide ratio
 
-def test_tank_within_the_fine_reach_passes(tmp_path):
-    _, tank_hz, result = bench.measure(waveforms(tank_hz=4.01e9))
-    bench.judge(config(tmp_path), tank_hz, result)
+LIMIT = bench.tank_frequency.TOLERANCE
 
 
-@pytest.mark.parametrize("tank_hz", [4.06e9, 3.94e9])
-def test_tank_beyond_the_fine_reach_fails(tmp_path, tank_hz):
-    # From fine 1075 at tt the bank reaches about 53.5 MHz up and 59.2 MHz down
-    _, measured, result = bench.measure(waveforms(tank_hz=tank_hz))
-    with pytest.raises(BenchError, match="off 4.0 GHz"):
-        bench.judge(config(tmp_path), measured, result)
+@pytest.mark.parametrize("share", [0.0, 0.975 * LIMIT, -0.975 * LIMIT])
+def test_tank_near_4_ghz_passes(share):
+    _, tank_hz, result = bench.measure(waveforms(tank_hz=4.0e9 * (1 + share)))
+    print(f"tank {tank_hz / 1e9:.6f} GHz")
+    assert tank_hz == pytest.approx(4.0e9 * (1 + share), rel=1e-5)
+    bench.judge(tank_hz, result)
 
 
-def test_divider_off_one_half_fails(tmp_path):
+@pytest.mark.parametrize("share", [1.025 * LIMIT, -1.025 * LIMIT])
+def test_tank_just_beyond_the_limit_fails(share):
+    _, tank_hz, result = bench.measure(waveforms(tank_hz=4.0e9 * (1 + share)))
+    with pytest.raises(BenchError, match="ppm from 4 GHz"):
+        bench.judge(tank_hz, result)
+
+
+@pytest.mark.parametrize("tank_hz", [float("nan"), None, 0.0])
+def test_garbled_tank_frequency_fails(tank_hz):
+    _, _, result = bench.measure(waveforms())
+    with pytest.raises(BenchError, match="tank frequency"):
+        bench.judge(tank_hz, result)
+
+
+def test_tank_without_crossings_fails():
+    data = waveforms()
+    data["v(outp)"] = np.full_like(data["time"], 2.3)
+    data["v(outn)"] = np.full_like(data["time"], 2.3)
+    with pytest.raises(ValueError):
+        bench.measure(data)
+
+
+def test_retune_raises_the_code_of_a_high_tank(tmp_path):
+    # At tt a tank 100 codes high needs exactly 100 codes more, which add capacitance
+    gain = bench.FINE_GAIN_HZ["tt"]
+    coarse, fine = bench.LOCK_CODES["tt"]
+    assert bench.retune(config(tmp_path), (coarse, fine), 4.0e9 + 100 * gain) == (coarse, fine + 100)
+    assert bench.retune(config(tmp_path), (coarse, fine), 4.0e9 - 100 * gain) == (coarse, fine - 100)
+
+
+def test_retune_beyond_the_fine_bank_fails(tmp_path):
+    with pytest.raises(BenchError, match="outside 0 to 2047"):
+        bench.retune(config(tmp_path), bench.LOCK_CODES["tt"], 4.06e9)
+
+
+def test_divider_off_one_half_fails():
     _, tank_hz, result = bench.measure(waveforms(ratio=2.001))
     with pytest.raises(BenchError, match="times I"):
-        bench.judge(config(tmp_path), tank_hz, result)
+        bench.judge(tank_hz, result)
 
 
 # Missing and garbled runs
@@ -145,22 +178,58 @@ def environment(tmp_path, monkeypatch, stand_in_ngspice):
     return tmp_path
 
 
-def stand_in(monkeypatch, folder, code=0, raw=True):
+def stand_in(monkeypatch, folder, code=0, raw=True, tanks=None):
+    """Decks that replay a run; tanks maps a fine code to its tank frequency (4.0 GHz when absent)."""
     (folder / "log.txt").write_text(TT)
-    if raw:
-        write_columns(folder / "iq.raw", waveforms())
-    text = f"stand-in {folder / 'log.txt'} {code}" + (f" {folder / 'iq.raw'}" if raw else "")
-    monkeypatch.setattr(bench, "deck", lambda config: text)
+    decks = []
+
+    def deck(config, codes):
+        decks.append(codes)
+        source = folder / f"fine{codes[1]}"
+        source.mkdir(exist_ok=True)
+        if raw:
+            write_columns(source / "iq.raw", waveforms(tank_hz=(tanks or {}).get(codes[1], 4.0e9)))
+        return f"stand-in {folder / 'log.txt'} {code}" + (f" {source / 'iq.raw'}" if raw else "")
+
+    monkeypatch.setattr(bench, "deck", deck)
+    return decks
+
+
+def figures_of(printed):
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
 
 
 def test_bench_prints_its_figures(environment, monkeypatch, capsys):
-    stand_in(monkeypatch, environment)
+    decks = stand_in(monkeypatch, environment)
     bench.main()
-    printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines())
-    assert float(figures["iq_error_deg"]) == pytest.approx(2.16, abs=0.01)
-    assert float(figures["duty_min_pct"]) == pytest.approx(50.0, abs=0.02)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["iq_error_deg"] == pytest.approx(2.16, abs=0.01)
+    assert figures["duty_min_pct"] == pytest.approx(50.0, abs=0.02)
+    assert figures["fine_code"] == 1058 and decks == [(15, 1058)]
+    assert abs(figures["tank_drift_ppm"]) < 0.05
     assert "cpu_s" in figures
+
+
+def test_bench_retunes_a_tank_off_4_ghz(environment, monkeypatch, capsys):
+    # Mismatch puts the tank 163 codes high at fine 1058, and the retuned code brings it back
+    high = 4.0e9 + 163 * bench.FINE_GAIN_HZ["tt"]
+    decks = stand_in(monkeypatch, environment, tanks={1058: high})
+    bench.main()
+    captured = capsys.readouterr()
+    print(captured.err)
+    figures = figures_of(captured.out)
+    assert decks == [(15, 1058), (15, 1221)]
+    assert figures["fine_code"] == 1221
+    assert figures["tank_ghz"] == pytest.approx(4.0, abs=1e-4)
+    assert (environment / "work" / "retuned" / "iq.raw").is_file()
+
+
+def test_bench_fails_when_the_retuned_tank_is_still_off(environment, monkeypatch, capsys):
+    high = 4.0e9 + 163 * bench.FINE_GAIN_HZ["tt"]
+    stand_in(monkeypatch, environment, tanks={1058: high, 1221: 4.0e9 * 1.0025})
+    with pytest.raises(BenchError, match="ppm from 4 GHz"):
+        bench.main()
+    assert "iq_error_deg" not in capsys.readouterr().out
 
 
 def test_bench_fails_on_a_failed_run(environment, monkeypatch):
@@ -204,7 +273,7 @@ def test_bench_fails_on_an_unknown_corner(environment, monkeypatch):
 def test_deck_sets_codes_kick_and_run(tmp_path):
     settings = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                 "SIGNOFF_CORNER": "slow", "codes": bench.LOCK_CODES["slow"], "kick": 0.0229}
-    deck = bench.deck(settings)
+    deck = bench.deck(settings, bench.LOCK_CODES["slow"])
     print(deck.splitlines()[0])
     assert deck.startswith("* Quadrature divider") and "(coarse 8, fine 819, slow)" in deck.splitlines()[0]
     assert ".param coarse=8 fine=819" in deck

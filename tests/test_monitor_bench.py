@@ -15,19 +15,49 @@ def clock(time, delay):
     return positive, 4.6 - positive
 
 
-def run(skew_deg, drift=0.0):
+def run(skew_deg, drift=0.0, tank_hz=4.0e9):
     time = np.arange(0, bench.XOR_STOP + 1e-12, 1e-12)
     ip, in_ = clock(time, 0.0)
     qp, qn = clock(time, PERIOD / 4 + skew_deg / 360 * PERIOD)
     xp = 2.18 - 3.5e-3 * skew_deg + drift * time / bench.XOR_STOP
-    return {"time": time, "v(ip)": ip, "v(in)": in_, "v(qp)": qp, "v(qn)": qn, "v(xp)": np.full_like(time, 1.0) * xp}
+    tank = 0.1 * np.sin(2 * np.pi * tank_hz * time)
+    return {"time": time, "v(ip)": ip, "v(in)": in_, "v(qp)": qp, "v(qn)": qn, "v(xp)": np.full_like(time, 1.0) * xp,
+            "v(tank_p)": 2.5 + tank, "v(tank_n)": 2.5 - tank}
 
 
 @pytest.mark.parametrize("skew", [3.0, -5.0])
 def test_xor_figures_read_the_skew_and_the_level(skew):
-    found, level, _ = bench.xor_figures(run(skew))
+    found, level, _, (tank_hz, drift) = bench.xor_figures(run(skew))
     assert found == pytest.approx(skew, abs=0.05)
     assert level == pytest.approx(2.18 - 3.5e-3 * skew, abs=1e-6)
+    assert tank_hz == pytest.approx(4.0e9, rel=1e-6)
+    assert abs(drift) < 0.05
+
+
+LIMIT = bench.tank_frequency.TOLERANCE
+
+
+@pytest.mark.parametrize("share", [0.975 * LIMIT, -0.975 * LIMIT])
+def test_replica_near_4_ghz_passes(share):
+    tank_hz = bench.xor_figures(run(0.0, tank_hz=4.0e9 * (1 + share)))[3][0]
+    assert tank_hz == pytest.approx(4.0e9 * (1 + share), rel=1e-5)
+
+
+@pytest.mark.parametrize("share", [1.025 * LIMIT, -1.025 * LIMIT])
+def test_replica_just_beyond_the_limit_fails(share):
+    with pytest.raises(bench.BenchError, match="ppm from 4 GHz"):
+        bench.xor_figures(run(0.0, tank_hz=4.0e9 * (1 + share)))
+
+
+def test_replica_missing_or_garbled_fails():
+    data = run(0.0)
+    del data["v(tank_n)"]
+    with pytest.raises(bench.BenchError, match="tank_n"):
+        bench.xor_figures(data)
+    data = run(0.0)
+    data["v(tank_p)"] = np.full_like(data["time"], np.nan)
+    with pytest.raises(bench.BenchError, match="tank replica"):
+        bench.xor_figures(data)
 
 
 def test_xor_figures_refuse_a_level_still_moving():
@@ -64,6 +94,8 @@ def test_xor_deck_sets_the_skew_legs_and_the_start(tmp_path):
     assert "xskew_i" not in deck
     assert f'.include "{tmp_path / "monitor_start_tt.sp"}"' in deck
     assert ".param enabled_first=1 enabled_then=1 " in deck and "amp=0.2\n" in deck
+    assert ".param fin=4e+09 amp=0.2" in deck
+    assert "save v(ip) v(in) v(qp) v(qn) v(xp) v(tank_p) v(tank_n)" in deck
     assert "set num_threads=1" in deck and "klu" in deck
     early = bench.xor_deck(config, "i", 7.6)
     assert "xskew_ip ip 0 cap_cmim w=7.6u" in early and "xskew_q" not in early
