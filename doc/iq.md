@@ -7,7 +7,7 @@ The I and Q clocks come from iqdiv, a master-slave CML divide-by-two clocked by 
 | Part | In the deck |
 |---|---|
 | Oscillator | dco with codebuf and the coil (`spice/coil.spice`), vbn from twenty diode-connected unit tails fed at 2 mA, as in the tuning bench |
-| Codes | the loop bench's lock band and fine code: 15 and 1058 at tt, 8 and 819 at slow, 24 and 1051 at fast |
+| Codes | the loop bench's lock band and fine code (15 and 1058 at tt, 8 and 819 at slow, 24 and 1051 at fast), with the fine code retuned for a sample whose tank is off 4.0 GHz |
 | Divider and loads | the extracted quadrature divider cell (iqdiv, div2 on I and the dummy's div2 on Q), c2c on I and the dummy's c2c on Q, each loaded by a cap_cmim the size of div8's clock input (about 11 fF), an outbuf on each with a 0.3 pF cap_cmim on every output pin |
 | Start | the operating point, then a 21 ps current pulse across the tank that brings it to the corner's settled swing |
 | Run | 10.5 ns at 5 ps steps, trap integration with the default solver, one thread |
@@ -26,7 +26,15 @@ In each cycle of I, the one rising crossing of Q gives its phase, 360 (t_Q - t_I
 | duty_min_pct | least duty cycle of any cycle of I or Q |
 | duty_max_pct | greatest duty cycle of any cycle of I or Q |
 
-The bench also prints the tank's frequency (tank_ghz) and its own CPU time (cpu_s). A run fails when ngspice fails, when the run is short or at another temperature, when a cycle of I holds no edge of Q or more than one, or when fewer than 16 cycles are settled. It also fails when I's period is not twice the tank's within 1e-4, and when the tank is further from 4.0 GHz than the fine bank reaches from the chosen code at the loop bench's fine gain (55.13, 50.19 and 58.95 kHz a code at tt, slow and fast). The measurement is `aegquadclock.quadrature`, and `tests/test_quadrature.py` and `tests/test_iq_bench.py` test it and the bench.
+The bench also prints the tank's frequency (tank_ghz), the fine code of the judged run (fine_code), the tank's drift (tank_drift_ppm) and its own CPU time (cpu_s). A run fails when ngspice fails, when the run is short or at another temperature, when a cycle of I holds no edge of Q or more than one, or when fewer than 16 cycles are settled. It also fails when I's period is not twice the tank's within 1e-4, and when the judged run's tank is off 4.0 GHz, as the next section describes. The measurement is `aegquadclock.quadrature`, and `tests/test_quadrature.py` and `tests/test_iq_bench.py` test it and the bench.
+
+## Tank frequency
+
+The lock codes are constants from the loop bench, so the bench measures the tank in its own run. The frequency is fitted to the tank's differential crossings over the settled window, and the judged run's tank must lie within 0.2 % of 4.0 GHz. Mismatch moves the tank at fixed codes, and a loop in lock would take that out with its fine code. So when the run at the lock codes leaves the tank more than 0.2 % off, the bench works out a new fine code and runs the deck again at that code in the sample's `retuned` folder. Only the retuned run gives the figures, and it is held to the same 0.2 %.
+
+A larger fine code adds capacitance and lowers the tank. The new code is the lock code plus the tank's offset divided by the loop bench's fine gain (55.13, 50.30 and 58.95 kHz a code at tt, slow and fast), rounded, and a code outside 0 to 2047 fails the bench. A tank 9.0 MHz high at tt therefore takes a code 163 higher. Each retune costs one more run of the deck, about 16 s of CPU at tt. The check and the retune are `aegquadclock.tank_frequency`, tested in `tests/test_tank_frequency.py`.
+
+Every run also prints the tank's drift at its fixed code over the settled window, in ppm a reference cycle (8 ns), from `start_state.drift_ppm` on equal intervals of about 2 ns. The deck starts from its operating point (see the next section), so its transistors are still warming in the window, and no sample holds the 0.05 ppm a reference cycle asked of every transistor deck. The ten samples at tt read -15.4 to +11.4 ppm (`doc/failures/tank_drift_fixed_code.md`). Note that over a window this short the interpolated crossings resolve the drift to about 2 ppm: a pure sine sampled at 5 ps over 8.5 ns reads 0 at 4.0 GHz and -1.7 ppm at 3.995 GHz.
 
 ## Start of the run
 
@@ -79,6 +87,25 @@ The present deck (div8 replaced by its clock-input capacitor, trimmed kick, 10.5
 | CPU for ten samples | 129 s | 121 s | 147 s | 147 s | 178 s | 161 s | |
 
 Sample 9 is the worst at every corner. Every sample's figure moved by at most 0.042 degree (tt sample 5, slow sample 5), which is the size of the step's beat within a window that now starts and ends earlier. The run has 9 % fewer time points, and the CPU times, taken on a shared machine, fell by 0 to 9 %.
+
+### Tank check at tt
+
+The bench with its tank check gave these figures over ten samples at tt, from `signoff sim signoff/aegquadclock.toml iq --corner tt -j 2` at commit c80faa7 (2026-12-22). The drift is in ppm a reference cycle, and the CPU is the bench's cpu_s.
+
+| Sample | Tank at fine 1058 | Judged fine code | Judged tank | iq_error_deg | duty_min_pct | duty_max_pct | Drift | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +1461 ppm | 1058 | 4.00585 GHz | 0.6107 | 49.933 | 50.014 | -6.1 | 17.1 |
+| 2 | +241 ppm | 1058 | 4.00096 GHz | 0.7329 | 49.980 | 50.001 | -1.9 | 20.4 |
+| 3 | -397 ppm | 1058 | 3.99841 GHz | 0.4146 | 49.965 | 49.970 | +11.4 | 14.8 |
+| 4 | +17 ppm | 1058 | 4.00007 GHz | 0.4043 | 49.972 | 50.006 | -6.2 | 15.8 |
+| 5 | -78 ppm | 1058 | 3.99969 GHz | 0.6851 | 49.983 | 50.018 | -6.6 | 19.8 |
+| 6 | +1663 ppm | 1058 | 4.00665 GHz | 0.2776 | 49.972 | 49.981 | -6.0 | 18.7 |
+| 7 | -802 ppm | 1058 | 3.99679 GHz | 0.6156 | 49.972 | 49.990 | -13.4 | 13.7 |
+| 8 | -242 ppm | 1058 | 3.99903 GHz | 0.3144 | 49.954 | 49.987 | -11.6 | 13.9 |
+| 9 | -800 ppm | 1058 | 3.99680 GHz | 1.0746 | 49.950 | 49.973 | -14.5 | 16.9 |
+| 10 | +2254 ppm | 1222 | 4.00024 GHz | 0.1427 | 49.978 | 49.997 | -15.4 | 31.7 |
+
+Sample 10 was the only one retuned. Read again from the raw file of its run at fine 1058, it gave 0.1407 degree there against 0.1427 at 1222, so the retune moved its figure by 0.002 degree. The worst sample and both duty cycle extremes are the present deck's (1.075 degrees, 49.933 and 50.018 %), and every row is met. The ten samples' CPU adds up to 182.8 s, of which the retune took 16.0 s, and the whole command took 190.5 s of user and system time under /usr/bin/time. Other benches shared the machine during the run.
 
 ### Ten samples at slow before and after the present deck
 

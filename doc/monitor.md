@@ -33,9 +33,11 @@ Each point has two runs, and their decks are `benches/decks/monitor_xor.sp` and 
 1. The XOR run holds mon_enable, mon_front and the signal's mon_filter on the divider for 10 ns at 5 ps steps, with KLU. The monitor is on from the operating point, which converges when the HBT thermal nodes are held at their settled values by .ic (the start state of the corner, `benches/decks/monitor_start_CORNER.sp`). The start state also holds the filter's output at its settled level, so that the follower's base current on xp does not drift with the filter's 32 ns time constant. The level of xp is averaged over the last two windows of four cycles of I, which must agree within 0.2 mV.
 2. The decide run holds mon_enable and mon_decide with xp at that level, so that the filter starts at its average, and runs the logic's search in its control block: for each bit from the top it sets the taps with alter, runs 1.5 ns at 10 ps steps with one edge of ref_clk at 0.2 ns through a kit buffer, and reads the decision at the end. It keeps ngspice's default solver, because KLU failed the operating point of one tap at slow. The comparator's output latch is reset in each operating point, because the operating point otherwise leaves it at its balance point and near a tap its race at the clock edge turned decisions over. The bench replays the search in Python (`aegquadclock.monitor.search`) on the printed decisions and fails when a decision is not a logic level or when the deck's taps or code differ from the logic's.
 
+The bench sets the replica's frequency (fin) to 4.0 GHz and measures it in every XOR run, fitted to the replica's crossings from the first of the two last windows of I to the end of the run. The replica must lie within 0.2 % of 4.0 GHz, the iq bench's rule for its tank, or the bench fails. Each XOR run also prints the replica's drift over the two windows in ppm a reference cycle (8 ns), from `start_state.drift_ppm` on three equal intervals. The decide runs hold no tank.
+
 The comparator's latch resolves a 0.5 mV input 0.6 ns after the clock edge, and each further 45 ps resolves an input e times smaller, so the 1.3 ns after the edge cover inputs down to a few nanovolts. You make a start state with `MONITOR_START_STATE=1` in the environment of a `signoff sim` run at the corner. It runs the middle point for 30 ns from the operating point with the monitor turned on at 0.1 ns, and extrapolates each node's settling from three windows of four cycles.
 
-The figure error_deg is the worst |code x 0.5 - 32 x 0.5 - skew| over the sweep. The bench fails when the sweep does not reach 8 degrees either way, when a decision is not a logic level or when the XOR level has not settled. The equivalence of the split with a whole clocked run at one point was not shown.
+The figure error_deg is the worst |code x 0.5 - 32 x 0.5 - skew| over the sweep. The bench also prints the replica's frequency furthest from 4.0 GHz (tank_ghz) and its largest drift (tank_drift_ppm) over the points. It fails when the sweep does not reach 8 degrees either way, when a decision is not a logic level, when the XOR level has not settled or when the replica is off 4.0 GHz. The equivalence of the split with a whole clocked run at one point was not shown.
 
 ## Results
 
@@ -57,6 +59,8 @@ The codes against the skews, in degrees:
 | slow code | -16.0 | -12.0 | -7.0 | -2.0 | +2.5 | +7.5 | +15.0 |
 | fast skew | -9.30 | -4.97 | -2.25 | +0.01 | +2.28 | +5.00 | +9.33 |
 | fast code | -9.0 | -4.5 | -2.0 | -0.5 | +1.5 | +4.0 | +8.0 |
+
+The tt run with the replica's check (`signoff sim signoff/aegquadclock.toml monitor --corner tt -j 2` at commit c80faa7, 2026-12-22) gave the same skews, codes and error_deg as the table. The replica read 3.99999 GHz at every point, and its drift read +13.8 to +18.7 ppm a reference cycle, far over the 0.05 ppm asked of every transistor deck. The replica starts from rest, and its own response at its resonance still dies away in the window: its period is 93 fs longer than 250 ps at 2.5 ns and within 0.3 fs of it only over the last 2 ns (`doc/failures/tank_drift_fixed_code.md`). The run took 84 s of CPU by the bench's count and 87.1 s of user and system time under /usr/bin/time.
 
 The monitor reads low by about 1 degree at tt and by about 2 degrees at slow, so the row is met at tt and fast and missed at slow. The same capacitors move Q further at slow, where the replica's swing is lowest, so the sweep there reaches about 16 degrees.
 
