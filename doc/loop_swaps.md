@@ -17,13 +17,14 @@ You run one corner with `signoff sim signoff/aegquadclock.toml loop --corner tt`
 Every deck the bench runs is a file in `benches/decks/` (`loop_oscillator.sp`, `loop_anchor.sp`, `loop_detector.sp`, `loop_detector_divider.sp`, `loop_settling.sp`, `loop_pair.sp` and `loop_lock.sp`). The bench writes each into its run folder with its own `.param` values, d_cosim arguments and corner includes, and you can run any of them by hand in ngspice on the header and netlists of a loop run at tt (the first lines of each file say how). Every deck prints `lead_in`, the simulated time before the window that the bench judges, and the bench prints it beside the run's CPU time. The transistor decks run trap with KLU (the bench fails a run whose log does not say KLU was used). The settling run keeps the default solver, because KLU saved nothing there (89 s against 87 s of CPU at tt).
 
 1. The band is searched at fine 1024 on runs of 4 ns, fitted from 1.5 ns, because neighbouring bands lie about 0.5 % apart. Bands 0 and 31 must straddle 4.0 GHz. Each following round runs the two bands around the place where a line in 1/f² through the bracket's ends puts 4.0 GHz, until the bracket's ends are neighbours, and the nearer end is the band. A quadratic through fine 512, 1024 and 1536 then gives the fine curve, from runs of 20 ns fitted from 6 ns.
-2. Every oscillator and whole-loop deck starts near its steady state, from the run before (`doc/failures/loop_start_near_steady_state.md`). The tank starts at the coil's voltages at its peak current, the fine bank's inner nodes at fvb plus their share of the tank's offset, and vbn, vbb, the bias cell's filter node and the tail's collector at their means. The band runs start from the deck's typical values, the fine-curve runs from the chosen band's run, and the anchor run and both transistor runs from the fine-curve run at fine 1024.
+2. Every oscillator and whole-loop deck starts near its steady state, from the run before, through `start_state.oscillator_start` (`doc/failures/loop_start_near_steady_state.md`). The tank starts at the coil's voltages at its peak current and the fine bank's inner nodes at fvb plus their share of the tank's offset. vbn, vbb, the bias cell's filter node, the tail's collector and every HBT's self-heating node start at their settled values, extrapolated by Aitken's rule from three windows of the run before, since a mean over a window still drifting leaves the tank drifting. The band runs start from the deck's typical values, the fine curve's middle from the chosen band's run, its ends from a 12 ns settle run at their own code, and the anchor run and the transistor runs from the fine-curve run at fine 1024.
+   Every sweep, anchor, pair and jitter deck prints its tank's drift at a fixed code, in ppm a reference cycle, and whether it holds 0.05 ppm a cycle (sweep_drift_ppm, anchor_drift_ppm, transistor_drift_ppm and dj_drift_ppm). In the closed decks the fine code's own steps are divided out by the fine curve.
 3. The whole loop runs with static codes for 18 ns (the anchor run). Its frequency from 4 ns on rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
 4. The settling run starts 20 ps from the detector's flip point, taken with ideal complementary fb and fbb at the settling run's 50 ps step beside step 1. It runs 800 reference cycles and is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs. When the settling run misses lock the bench stops here.
 5. The flip point for the transistor runs is then found by bisection on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. div8 starts two clocks before its first fb edge, and the reference edge is placed at that edge. The search is then refined on the next fb edge, one reference period later at the same lead, because bbpd's first decision after the operating point flips about 2 ps later than the decisions it makes in the loop (`doc/failures/loop_detector_first_edge.md`). Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
 6. The two transistor runs start from the settling run's integral. The first reference edge comes 0.5 to 8.5 ns after the start, the logic loads the preset at the second (the first judged edge) and the loop then runs closed for 4 cycles. At edge 5 one run takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. Each deck also carries the other's stepped edges on a source that drives nothing, so that both hold the same breakpoints (`doc/failures/loop_pair_breakpoints.md`). They run side by side as two ngspice processes with one thread each, and every node is saved.
 7. The model runs the same start twice, with the same two steps at the same cycle.
-8. At slow, when the environment variable LOOP_JITTER is 1, a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
+8. At slow a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
 
 ### Lock rule
 
@@ -55,7 +56,7 @@ model_error_pct is the RMS difference between the transistors' and the model's r
 
 Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step: 5 ps at tt and slow and 2.5 ps at fast, unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep.
 
-`make loop-halving` runs the bench at one corner at 5 ps and 2.5 ps side by side (HALVING_CORNER, slow unless you set it, and HALVING_STEPS), on the header and netlists of an earlier `signoff sim` loop run at that corner. It compares model_error_pct and transistor_response_ps between the two, and dj_pp_ps at slow. Every figure must move less than 10 % of its value at the finer step.
+`make loop-halving` runs the bench at one corner at 5 ps and 2.5 ps side by side (HALVING_CORNER, slow unless you set it, and HALVING_STEPS), on the header and netlists of an earlier `signoff sim` loop run at that corner, and judges the transistor runs' own outputs. The pair's per-cycle response must move by less than 10 % of its RMS, and dj_pp_ps (at slow) and power_mw by less than 10 % of their values at the finer step. model_error_pct is a residual, so it passes when its value at the coarser step plus its move on halving stays within the specification's 20 %. The lock code's move is printed beside trap's prediction, (2 pi / N)^2 / 12, and is not judged.
 
 ### Deterministic jitter
 
@@ -63,7 +64,9 @@ dj_pp_ps is the peak-to-peak time-interval error of I in lock, from the jitter r
 
 The figure holds every deterministic source that the transistors carry: the loop's bang-bang limit cycle, the switching of the fine code by the delta-sigma dither and the banks' settling after each switch, and the reference's coupling through the detector and the supplies into the oscillator and the dividers. It is not random jitter. ngspice's devices are silent in transient, so no device noise is in the run, and the random jitter of I is the blocks bench's estimate (the datasheet's Jitter section).
 
-The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It is also made only when LOOP_JITTER is 1, which `make loop-halving` sets and CI does not. With the drawn divider's extraction it costs far more CPU than the pair (see Time-step halving below), and beside the pair it would hold the loop bench at slow past its 90-minute time-out in CI. Its CPU and wall time are printed as dj_cpu_s and dj_wall_s.
+The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It runs in every loop run at slow, CI included, and its CPU and wall time are printed as dj_cpu_s and dj_wall_s.
+
+A window of 64 cycles sees little of a wander slower than itself, so the bench prints beside the jitter run the noiseless model's peak-to-peak phase wander of I over 5000 cycles in lock from the pair's start (model_wander_pp_ps). It holds the bang-bang limit cycle and the delta-sigma dither of the model's fine code and nothing of the transistors.
 
 ## Results of the present bench
 
