@@ -71,6 +71,8 @@ WINDOW = lock.WINDOW
 DIVIDE = 32
 JITTER_CYCLES = 64
 JITTER_CORNERS = ("slow",)
+# Reference cycles of the held run, which times the tank at a static code with the reference running
+HELD_CYCLES = 3
 WANDER_CYCLES = 5000
 I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
@@ -654,12 +656,15 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
                                            "tstep": step},
                                           logic_arguments(coarse, integral, gains), loop_nodes(start["thermal"]))
              for label, step in names.items()}
-    decks = {**jitter_decks(settings, work, coarse, integral, gains, reference_delay, start), **decks}
     progress(f"transistor runs from fine {integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns, "
              f"step at edge {STEP_EDGE}, {len(decks)} ngspice processes at {MAX_STEP * 1e12:g} ps steps")
-    results = run_side_by_side(work, decks)
-    jitter_found = jitter_figures(work, vdd, results, aperture_zero, table)
-    results = {name: results[name] for name in ("transistors_plus", "transistors_minus")}
+
+    # Run the jitter run's chain beside the pair
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        chain = pool.submit(jitter_chain, settings, work, vdd, coarse, integral, gains, reference_delay, start, table,
+                            aperture_zero) if jitter_wanted() else None
+        results = run_side_by_side(work, decks)
+        jitter_found = chain.result() if chain else {}
 
     # Read both runs
     window = (reference_delay + HOLD_EDGES * REFERENCE_PERIOD, reference_delay + STEP_EDGE * REFERENCE_PERIOD)
@@ -713,21 +718,61 @@ def jitter_wanted():
     return os.environ.get("SIGNOFF_CORNER", "") in JITTER_CORNERS
 
 
-def jitter_decks(settings, work, coarse, integral, gains, reference_delay, start):
-    """The jitter run's deck at the corners that judge it, else none."""
-    if not jitter_wanted():
-        return {}
-    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
+def jitter_deck(settings, work, name, coarse, integral, gains, reference_delay, start, edges_run, hold):
     stop = reference_delay + (edges_run - 0.5) * REFERENCE_PERIOD + 0.5e-9
-    return {"transistors_lock": deck(settings, work, "lock", "transistors_lock",
-                                     transistor_parameters(coarse, integral, reference_delay, stop, start),
-                                     logic_arguments(coarse, integral, gains), loop_nodes(start["thermal"]))}
+    return deck(settings, work, "lock", name, transistor_parameters(coarse, integral, reference_delay, stop, start),
+                {**logic_arguments(coarse, integral, gains), "hold": hold}, loop_nodes(start["thermal"]))
+
+
+def held_frequency(data, vdd, name):
+    """The tank's mean frequency over the held run's whole reference cycles, each from CODE_SETTLE after its edge."""
+    for vector in ("v(ref_clk)", "v(xpll.tankp)", "v(xpll.tankn)"):
+        if vector not in data:
+            raise BenchError(f"{vector} is not in the raw file of {name}")
+    ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
+    if ref.size != HELD_CYCLES + 1:
+        raise BenchError(f"{name} saw {ref.size} reference edges, not {HELD_CYCLES + 1}")
+    tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
+    inside = tank[(tank >= ref[0] + CODE_SETTLE) & (tank <= ref[-1] + CODE_SETTLE)]
+    if inside.size < 2:
+        raise BenchError(f"{name}: too few tank crossings over its reference cycles")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def pulled_integral(table, integral, held_hz):
+    """The integral moved by the reference's pull: the fine curve rescaled to the held run's frequency at its code."""
+    code = integral >> model.FRACTION_BITS
+    pulled = table * held_hz / table[code]
+    return integral + model.lock_integral(pulled, TARGET_HZ) - model.lock_integral(table, TARGET_HZ)
+
+
+def jitter_chain(settings, work, vdd, coarse, integral, gains, reference_delay, start, table, aperture_zero):
+    """The held run at the preset code with the reference running, then the jitter run from the integral it gives.
+
+    The anchor runs with no reference, and the reference's edges pull the tank (about +10 ppm at slow), which
+    the proportional path's 5 ppm cannot hold, so the jitter run would spend its window slewing to lock."""
+    code = integral >> model.FRACTION_BITS
+    held = run_side_by_side(work, {"transistors_held": jitter_deck(
+        settings, work, "transistors_held", coarse, code << model.FRACTION_BITS, gains, reference_delay, start,
+        HELD_CYCLES + 1, HELD_CYCLES + 2)})["transistors_held"]
+    data = read_raw(work / "transistors_held.raw")
+    held_hz = held_frequency(data, vdd, "transistors_held")
+    del data
+    pull_ppm = (held_hz / table[code] - 1) * 1e6
+    moved = pulled_integral(table, integral, held_hz)
+    progress(f"held run at fine {code} with the reference: {held_hz / 1e9:.6f} GHz against the anchor's "
+             f"{table[code] / 1e9:.6f} GHz ({pull_ppm:+.2f} ppm), so the jitter run starts from fine "
+             f"{moved / model.ONE:.3f} in place of {integral / model.ONE:.3f}")
+    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
+    results = run_side_by_side(work, {"transistors_lock": jitter_deck(
+        settings, work, "transistors_lock", coarse, moved, gains, reference_delay, start, edges_run, HOLD_EDGES)})
+    figures = jitter_figures(work, vdd, results, aperture_zero, table)
+    figures.update({"dj_pull_ppm": pull_ppm, "dj_start_fine": moved / model.ONE, "dj_held_cpu_s": held[1]})
+    return figures
 
 
 def jitter_figures(work, vdd, results, aperture_zero, table):
     """dj_pp_ps and the lock of the jitter run, judged over its last JITTER_CYCLES cycles."""
-    if "transistors_lock" not in results:
-        return {}
     _, cpu, points, wall = results["transistors_lock"]
     data = read_raw(work / "transistors_lock.raw")
     for vector in JITTER_SAVES:

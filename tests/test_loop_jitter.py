@@ -137,19 +137,34 @@ def run_folder(tmp_path):
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "slow"}
 
 
+def lock_deck(bench, settings, tmp_path, name="transistors_lock", integral=821 << 16, hold=None):
+    edges_run = bench.HOLD_EDGES + bench.JITTER_CYCLES + 2 if name == "transistors_lock" else bench.HELD_CYCLES + 1
+    hold = bench.HOLD_EDGES if hold is None else hold
+    return bench.jitter_deck(settings, tmp_path, name, 8, integral, (8, 2), DELAY, START, edges_run, hold)
+
+
 def test_jitter_run_only_at_slow(monkeypatch, tmp_path):
     print("jitter run: made at slow alone, holding lock from the pair's start")
     settings = run_folder(tmp_path)
     for corner in ("tt", "fast"):
-        bench = load_bench(monkeypatch, corner=corner)
-        assert bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START) == {}
+        assert not load_bench(monkeypatch, corner=corner).jitter_wanted()
     bench = load_bench(monkeypatch, corner="slow")
-    decks = bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START)
-    deck = decks["transistors_lock"]
+    assert bench.jitter_wanted()
+    deck = lock_deck(bench, settings, tmp_path)
     assert "held in lock" in deck and "vshadow" not in deck and "tstep" not in deck
     assert f'"+hold={bench.HOLD_EDGES}"' in deck
     assert ".param tstop=5.359e-07" in deck and ".param tmax=5e-12" in deck
     assert ".ic v(xpll.xdco.xq1.t)=12.3" in (tmp_path / "transistors_lock_thermal.spice").read_text()
+
+
+def test_held_run_holds_its_code_past_its_end(monkeypatch, tmp_path):
+    print("held run: the logic holds the preset through every reference edge of the run")
+    bench = load_bench(monkeypatch)
+    settings = run_folder(tmp_path)
+    deck = lock_deck(bench, settings, tmp_path, name="transistors_held", hold=bench.HELD_CYCLES + 2)
+    assert f'"+hold={bench.HELD_CYCLES + 2}"' in deck
+    stop = DELAY + (bench.HELD_CYCLES + 0.5) * bench.REFERENCE_PERIOD + 0.5e-9
+    assert f".param tstop={stop:.12g}" in deck
 
 
 def test_loop_step_comes_from_the_environment(monkeypatch, tmp_path):
@@ -157,12 +172,55 @@ def test_loop_step_comes_from_the_environment(monkeypatch, tmp_path):
     bench = load_bench(monkeypatch, step="2.5e-12")
     assert bench.MAX_STEP == 2.5e-12
     settings = run_folder(tmp_path)
-    deck = bench.jitter_decks(settings, tmp_path, 8, 821 << 16, (8, 2), DELAY, START)["transistors_lock"]
+    deck = lock_deck(bench, settings, tmp_path)
     assert ".param tstop=5.359e-07" in deck and ".param tmax=2.5e-12" in deck
     with pytest.raises(ValueError):
         load_bench(monkeypatch, step="fast")
 
 
+def held_run(bench, tank_hz, cycles=None):
+    """Vectors of a held run: reference edges from DELAY, and a tank at tank_hz."""
+    cycles = bench.HELD_CYCLES if cycles is None else cycles
+    period = bench.REFERENCE_PERIOD
+    time = np.arange(0.0, DELAY + (cycles + 0.5) * period + 0.5e-9, 2e-12)
+    tank = 0.5 * np.sin(2 * np.pi * tank_hz * (time - 13e-12))
+    return {"time": time, "v(ref_clk)": VDD / 2 * (1 + np.sin(2 * np.pi * (time - DELAY) / period)),
+            "v(xpll.tankp)": 2.5 + tank, "v(xpll.tankn)": 2.5 - tank}
+
+
+@pytest.mark.parametrize("tank_hz", [4.000068e9, 3.99996e9])
+def test_held_run_reads_the_tanks_frequency(monkeypatch, tank_hz):
+    bench = load_bench(monkeypatch)
+    found = bench.held_frequency(held_run(bench, tank_hz), VDD, "transistors_held")
+    print(f"held run: tank at {tank_hz / 1e9:.6f} GHz read as {found / 1e9:.7f} GHz")
+    assert found == pytest.approx(tank_hz, rel=0.05e-6)
+
+
+@pytest.mark.parametrize("vector", ["v(ref_clk)", "v(xpll.tankn)"])
+def test_held_run_missing_a_vector_fails(monkeypatch, vector):
+    bench = load_bench(monkeypatch)
+    data = held_run(bench, 4.0e9)
+    del data[vector]
+    with pytest.raises(bench.BenchError, match="not in the raw file"):
+        bench.held_frequency(data, VDD, "transistors_held")
+
+
+def test_held_run_cut_short_fails(monkeypatch):
+    bench = load_bench(monkeypatch)
+    with pytest.raises(bench.BenchError, match="reference edges"):
+        bench.held_frequency(held_run(bench, 4.0e9, cycles=bench.HELD_CYCLES - 1), VDD, "transistors_held")
+
+
+@pytest.mark.parametrize("pull_ppm", [10.0, -6.0, 20.0])
+def test_pull_moves_the_integral_toward_lock(monkeypatch, pull_ppm):
+    bench = load_bench(monkeypatch)
+    integral = 821 << 16
+    held_hz = TABLE[821] * (1 + pull_ppm * 1e-6)
+    moved = bench.pulled_integral(TABLE, integral, held_hz)
+    # The tank falls 50 kHz a code from 4.0 GHz at code 821, so a pull of p ppm is 4e9 p 1e-6 / 5e4 codes
+    codes = 4.0e9 * pull_ppm * 1e-6 / 5.0e4
+    print(f"pull {pull_ppm:+.1f} ppm moves the integral by {(moved - integral) / 65536:+.4f} codes, {codes:+.4f} expected")
+    assert (moved - integral) / 65536 == pytest.approx(codes, rel=0.01)
 def test_the_step_is_5_ps_and_2_5_ps_at_fast(monkeypatch):
     assert load_bench(monkeypatch, corner="tt").MAX_STEP == 5e-12
     assert load_bench(monkeypatch, corner="slow").MAX_STEP == 5e-12
