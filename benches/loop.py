@@ -71,8 +71,12 @@ WINDOW = lock.WINDOW
 DIVIDE = 32
 JITTER_CYCLES = 64
 JITTER_CORNERS = ("slow",)
-# Reference cycles of the held run, which times the tank at a static code with the reference running
-HELD_CYCLES = 3
+# The held run: the tank at a static code HELD_CODES below the preset, so that fb walks from HELD_PHASE late
+# of the flip point behind div8 to as far early over HELD_CYCLES cycles, with the reference running
+HELD_CODES = 8
+HELD_CYCLES = 9
+HELD_PHASE = 3.2e-12
+HELD_WINDOW = 3
 WANDER_CYCLES = 5000
 I_PER_REFERENCE = 16
 CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1, -1)]
@@ -661,10 +665,14 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
 
     # Run the jitter run's chain beside the pair
     with ThreadPoolExecutor(max_workers=1) as pool:
-        chain = pool.submit(jitter_chain, settings, work, vdd, coarse, integral, gains, reference_delay, start, table,
-                            aperture_zero) if jitter_wanted() else None
+        chain = pool.submit(jitter_chain, settings, work, vdd, coarse, integral, gains, start, table, aperture_zero,
+                            kickback, ref_delay, anchor_run, phase) if jitter_wanted() else None
         results = run_side_by_side(work, decks)
-        jitter_found = chain.result() if chain else {}
+        try:
+            jitter_found = chain.result() if chain else {}
+        except BenchError as error:
+            progress(f"the jitter run gives no figure: {error}")
+            jitter_found = {"dj_locked": 0}
 
     # Read both runs
     window = (reference_delay + HOLD_EDGES * REFERENCE_PERIOD, reference_delay + STEP_EDGE * REFERENCE_PERIOD)
@@ -724,50 +732,74 @@ def jitter_deck(settings, work, name, coarse, integral, gains, reference_delay, 
                 {**logic_arguments(coarse, integral, gains), "hold": hold}, loop_nodes(start["thermal"]))
 
 
-def held_frequency(data, vdd, name):
-    """The tank's mean frequency over the held run's whole reference cycles, each from CODE_SETTLE after its edge."""
-    for vector in ("v(ref_clk)", "v(xpll.tankp)", "v(xpll.tankn)"):
+def held_sweep(data, vdd, name):
+    """The closed loop's flip point and the tank's frequency from the held run.
+
+    The held code runs the tank fast, so fb walks early of the reference by about 0.8 ps a cycle
+    and the detector turns from late to early (early high) once as fb crosses its flip point,
+    which is taken halfway between the phases of the two edges around the turn. The frequency is
+    the tank's mean over the last HELD_WINDOW reference cycles, each from CODE_SETTLE after its edge,
+    since the reference's pull on the tank builds up over its first cycles."""
+    for vector in ("v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)"):
         if vector not in data:
             raise BenchError(f"{vector} is not in the raw file of {name}")
-    ref = edges.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rising")
+    record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
+                                       fbb=data["v(xpll.fbb)"])
+    ref = record.ref_edges
     if ref.size != HELD_CYCLES + 1:
         raise BenchError(f"{name} saw {ref.size} reference edges, not {HELD_CYCLES + 1}")
+    phases = loopbench.phase_errors(ref[HOLD_EDGES:], record.fb_edges)
+    if np.any(np.diff(phases) >= 0):
+        raise BenchError(f"{name}: fb did not walk early of the reference in every cycle")
+    decisions = loopbench.levels_at(record.early_times, record.early_levels, ref[HOLD_EDGES:] + REFERENCE_PERIOD / 2)
+    turns = np.flatnonzero(np.diff(decisions.astype(int)))
+    if turns.size != 1 or decisions[0] or not decisions[-1]:
+        raise BenchError(f"{name}: the detector did not turn once from late to early as fb walked from "
+                         f"{phases[0] * 1e12:.2f} to {phases[-1] * 1e12:.2f} ps "
+                         f"(decisions {''.join(str(int(level)) for level in decisions)})")
+    flip = float(phases[turns[0]] + phases[turns[0] + 1]) / 2
     tank = tuning.crossings(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], "rising")
-    inside = tank[(tank >= ref[0] + CODE_SETTLE) & (tank <= ref[-1] + CODE_SETTLE)]
+    inside = tank[(tank >= ref[-HELD_WINDOW - 1] + CODE_SETTLE) & (tank <= ref[-1] + CODE_SETTLE)]
     if inside.size < 2:
-        raise BenchError(f"{name}: too few tank crossings over its reference cycles")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+        raise BenchError(f"{name}: too few tank crossings over its last reference cycles")
+    return flip, (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def pulled_integral(table, integral, held_hz):
+def pulled_integral(table, integral, code, held_hz):
     """The integral moved by the reference's pull: the fine curve rescaled to the held run's frequency at its code."""
-    code = integral >> model.FRACTION_BITS
     pulled = table * held_hz / table[code]
-    return integral + model.lock_integral(pulled, TARGET_HZ) - model.lock_integral(table, TARGET_HZ)
+    return integral + model.lock_integral(pulled, TARGET_HZ) - model.lock_integral(table, TARGET_HZ), pulled
 
 
-def jitter_chain(settings, work, vdd, coarse, integral, gains, reference_delay, start, table, aperture_zero):
-    """The held run at the preset code with the reference running, then the jitter run from the integral it gives.
+def jitter_chain(settings, work, vdd, coarse, integral, gains, start, table, aperture_zero, kickback, ref_delay,
+                 anchor_run, phase):
+    """The held run with the reference running, then the jitter run at the flip point and integral it gives.
 
-    The anchor runs with no reference, and the reference's edges pull the tank (about +10 ppm at slow), which
-    the proportional path's 5 ppm cannot hold, so the jitter run would spend its window slewing to lock."""
-    code = integral >> model.FRACTION_BITS
+    The anchor runs with no reference, and the reference pulls the tank (about +10 ppm at slow), more than
+    the proportional path's 5 ppm holds. The closed loop also flips about 1.3 ps early of the flip point
+    found behind div8 at slow. Started from the pair's placement, the jitter run spent its window slewing."""
+    code = (integral >> model.FRACTION_BITS) - HELD_CODES
+    held_delay = place_reference(anchor_run, table[code], ref_delay, aperture_zero, kickback, HELD_PHASE)
     held = run_side_by_side(work, {"transistors_held": jitter_deck(
-        settings, work, "transistors_held", coarse, code << model.FRACTION_BITS, gains, reference_delay, start,
+        settings, work, "transistors_held", coarse, code << model.FRACTION_BITS, gains, held_delay, start,
         HELD_CYCLES + 1, HELD_CYCLES + 2)})["transistors_held"]
     data = read_raw(work / "transistors_held.raw")
-    held_hz = held_frequency(data, vdd, "transistors_held")
+    flip, held_hz = held_sweep(data, vdd, "transistors_held")
     del data
     pull_ppm = (held_hz / table[code] - 1) * 1e6
-    moved = pulled_integral(table, integral, held_hz)
+    moved, pulled = pulled_integral(table, integral, code, held_hz)
+    reference_delay = place_reference(anchor_run, pulled[moved >> model.FRACTION_BITS], ref_delay, flip, kickback,
+                                      phase)
     progress(f"held run at fine {code} with the reference: {held_hz / 1e9:.6f} GHz against the anchor's "
-             f"{table[code] / 1e9:.6f} GHz ({pull_ppm:+.2f} ppm), so the jitter run starts from fine "
-             f"{moved / model.ONE:.3f} in place of {integral / model.ONE:.3f}")
+             f"{table[code] / 1e9:.6f} GHz ({pull_ppm:+.2f} ppm), detector flips with fb {flip * 1e12:.2f} ps "
+             f"after ref_clk; the jitter run starts from fine {moved / model.ONE:.3f} in place of "
+             f"{integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns")
     edges_run = HOLD_EDGES + JITTER_CYCLES + 2
     results = run_side_by_side(work, {"transistors_lock": jitter_deck(
         settings, work, "transistors_lock", coarse, moved, gains, reference_delay, start, edges_run, HOLD_EDGES)})
     figures = jitter_figures(work, vdd, results, aperture_zero, table)
-    figures.update({"dj_pull_ppm": pull_ppm, "dj_start_fine": moved / model.ONE, "dj_held_cpu_s": held[1]})
+    figures.update({"dj_pull_ppm": pull_ppm, "dj_flip_ps": flip * 1e12, "dj_start_fine": moved / model.ONE,
+                    "dj_held_cpu_s": held[1]})
     return figures
 
 

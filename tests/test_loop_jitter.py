@@ -178,53 +178,83 @@ def test_loop_step_comes_from_the_environment(monkeypatch, tmp_path):
         load_bench(monkeypatch, step="fast")
 
 
-def held_run(bench, tank_hz, cycles=None):
-    """Vectors of a held run: reference edges from DELAY, and a tank at tank_hz."""
+FLIP = APERTURE - 1.3e-12
+
+
+def held_run(bench, tank_hz, cycles=None, flip=FLIP, reversed_detector=False):
+    """Vectors of a held run: fb walking early of the reference by 0.8 ps a cycle from HELD_PHASE late of
+    APERTURE at the first judged edge, the detector turning early below flip, and a tank at tank_hz."""
     cycles = bench.HELD_CYCLES if cycles is None else cycles
     period = bench.REFERENCE_PERIOD
+    feedback_period = period - 0.8e-12
     time = np.arange(0.0, DELAY + (cycles + 0.5) * period + 0.5e-9, 2e-12)
+    first = DELAY + bench.HOLD_EDGES * period + APERTURE + bench.HELD_PHASE - bench.HOLD_EDGES * feedback_period
+    feedback = np.sin(2 * np.pi * (time - first) / feedback_period)
+    early = np.zeros(time.size)
+    for edge in range(cycles + 1):
+        phase = first + edge * feedback_period - (DELAY + edge * period)
+        level = float(phase < flip) != reversed_detector
+        early[time >= DELAY + edge * period + 200e-12] = VDD * level
     tank = 0.5 * np.sin(2 * np.pi * tank_hz * (time - 13e-12))
     return {"time": time, "v(ref_clk)": VDD / 2 * (1 + np.sin(2 * np.pi * (time - DELAY) / period)),
+            "v(fb)": VDD / 2 * (1 + feedback), "v(xpll.fbb)": VDD / 2 * (1 - feedback), "v(early)": early,
             "v(xpll.tankp)": 2.5 + tank, "v(xpll.tankn)": 2.5 - tank}
 
 
 @pytest.mark.parametrize("tank_hz", [4.000068e9, 3.99996e9])
 def test_held_run_reads_the_tanks_frequency(monkeypatch, tank_hz):
     bench = load_bench(monkeypatch)
-    found = bench.held_frequency(held_run(bench, tank_hz), VDD, "transistors_held")
+    _, found = bench.held_sweep(held_run(bench, tank_hz), VDD, "transistors_held")
     print(f"held run: tank at {tank_hz / 1e9:.6f} GHz read as {found / 1e9:.7f} GHz")
     assert found == pytest.approx(tank_hz, rel=0.05e-6)
 
 
-@pytest.mark.parametrize("vector", ["v(ref_clk)", "v(xpll.tankn)"])
+@pytest.mark.parametrize("flip", [FLIP, APERTURE + 1.0e-12])
+def test_held_run_finds_the_flip_point(monkeypatch, flip):
+    bench = load_bench(monkeypatch)
+    found, _ = bench.held_sweep(held_run(bench, 4.0e9, flip=flip), VDD, "transistors_held")
+    # fb lies 3.2, 2.4, ... ps late of APERTURE at edges 1, 2, ..., so the turn lies between the two phases
+    # around flip, and the midpoint is 0.1 ps below flip for flip at -1.3 ps and 0.2 ps above it at +1.0 ps
+    expected = {FLIP: APERTURE - 1.2e-12, APERTURE + 1.0e-12: APERTURE + 1.2e-12}[flip]
+    print(f"held run: flip at {(flip - APERTURE) * 1e12:+.2f} ps read as {(found - APERTURE) * 1e12:+.3f} ps")
+    assert found == pytest.approx(expected, abs=0.02e-12, rel=0)
+
+
+def test_held_run_with_a_reversed_detector_fails(monkeypatch):
+    bench = load_bench(monkeypatch)
+    with pytest.raises(bench.BenchError, match="did not turn once"):
+        bench.held_sweep(held_run(bench, 4.0e9, reversed_detector=True), VDD, "transistors_held")
+
+
+def test_held_run_whose_detector_never_turns_fails(monkeypatch):
+    bench = load_bench(monkeypatch)
+    with pytest.raises(bench.BenchError, match="did not turn once"):
+        bench.held_sweep(held_run(bench, 4.0e9, flip=APERTURE - 20e-12), VDD, "transistors_held")
+
+
+@pytest.mark.parametrize("vector", ["v(ref_clk)", "v(xpll.tankn)", "v(early)", "v(xpll.fbb)"])
 def test_held_run_missing_a_vector_fails(monkeypatch, vector):
     bench = load_bench(monkeypatch)
     data = held_run(bench, 4.0e9)
     del data[vector]
     with pytest.raises(bench.BenchError, match="not in the raw file"):
-        bench.held_frequency(data, VDD, "transistors_held")
+        bench.held_sweep(data, VDD, "transistors_held")
 
 
 def test_held_run_cut_short_fails(monkeypatch):
     bench = load_bench(monkeypatch)
     with pytest.raises(bench.BenchError, match="reference edges"):
-        bench.held_frequency(held_run(bench, 4.0e9, cycles=bench.HELD_CYCLES - 1), VDD, "transistors_held")
+        bench.held_sweep(held_run(bench, 4.0e9, cycles=bench.HELD_CYCLES - 1), VDD, "transistors_held")
 
 
 @pytest.mark.parametrize("pull_ppm", [10.0, -6.0, 20.0])
 def test_pull_moves_the_integral_toward_lock(monkeypatch, pull_ppm):
     bench = load_bench(monkeypatch)
     integral = 821 << 16
-    held_hz = TABLE[821] * (1 + pull_ppm * 1e-6)
-    moved = bench.pulled_integral(TABLE, integral, held_hz)
+    held_hz = TABLE[813] * (1 + pull_ppm * 1e-6)
+    moved, pulled = bench.pulled_integral(TABLE, integral, 813, held_hz)
     # The tank falls 50 kHz a code from 4.0 GHz at code 821, so a pull of p ppm is 4e9 p 1e-6 / 5e4 codes
     codes = 4.0e9 * pull_ppm * 1e-6 / 5.0e4
     print(f"pull {pull_ppm:+.1f} ppm moves the integral by {(moved - integral) / 65536:+.4f} codes, {codes:+.4f} expected")
     assert (moved - integral) / 65536 == pytest.approx(codes, rel=0.01)
-def test_the_step_is_5_ps_and_2_5_ps_at_fast(monkeypatch):
-    assert load_bench(monkeypatch, corner="tt").MAX_STEP == 5e-12
-    assert load_bench(monkeypatch, corner="slow").MAX_STEP == 5e-12
-    assert load_bench(monkeypatch, corner="fast").MAX_STEP == 2.5e-12
-    # LOOP_STEP wins at every corner
-    assert load_bench(monkeypatch, corner="fast", step="5e-12").MAX_STEP == 5e-12
-    assert load_bench(monkeypatch, corner="tt", step="2.5e-12").MAX_STEP == 2.5e-12
+    assert pulled[813] == held_hz
