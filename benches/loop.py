@@ -33,12 +33,13 @@ RESPONSE_CYCLES = 12
 QUIET_CYCLES = 3
 SETTLING_CYCLES = 800
 
-# The step of every transistor run: 5 ps, and 2.5 ps at fast, where halving the step from 5 ps moved
-# model_error_pct by more than 10 % of its value (the halving study at fast in doc/loop_swaps.md).
+# The step of every transistor run, 5 ps at every corner. The halving study (doc/loop_swaps.md) finds no
+# corner where the pair's response trace holds within 10 % of its RMS from 5 to 2.5 ps, since a step of
+# the other size moves the lock code and with it the decisions, and at fast the pair stopped at 1.25 ps.
 # LOOP_STEP (seconds) sets it by hand, for the halving study. The sweep, the anchor and the detector's flip
 # point take it too, because trap reads the tank low by (2 pi / N)^2 / 12 at N steps a cycle and codes found
 # at one step walk off lock at another.
-CORNER_STEPS = {"fast": 2.5e-12}
+CORNER_STEPS = {}
 MAX_STEP = float(os.environ.get("LOOP_STEP") or CORNER_STEPS.get(os.environ.get("SIGNOFF_CORNER", ""), 5e-12))
 BEHAVIOURAL_STEP = 50e-12
 

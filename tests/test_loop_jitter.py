@@ -258,3 +258,12 @@ def test_pull_moves_the_integral_toward_lock(monkeypatch, pull_ppm):
     print(f"pull {pull_ppm:+.1f} ppm moves the integral by {(moved - integral) / 65536:+.4f} codes, {codes:+.4f} expected")
     assert (moved - integral) / 65536 == pytest.approx(codes, rel=0.01)
     assert pulled[813] == held_hz
+
+
+def test_the_step_is_5_ps_at_every_corner(monkeypatch):
+    assert load_bench(monkeypatch, corner="tt").MAX_STEP == 5e-12
+    assert load_bench(monkeypatch, corner="slow").MAX_STEP == 5e-12
+    assert load_bench(monkeypatch, corner="fast").MAX_STEP == 5e-12
+    # LOOP_STEP wins at every corner
+    assert load_bench(monkeypatch, corner="fast", step="2.5e-12").MAX_STEP == 2.5e-12
+    assert load_bench(monkeypatch, corner="tt", step="1.25e-12").MAX_STEP == 1.25e-12
