@@ -54,7 +54,7 @@ model_error_pct is the RMS difference between the transistors' and the model's r
 
 ### Time step
 
-Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step: 5 ps at tt and slow and 2.5 ps at fast, unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep.
+Every transistor deck, the oscillator sweep, the anchor run and the search behind div8 take one time step, 5 ps at every corner, unless the environment variable LOOP_STEP (seconds) sets another. Trap reads the tank low by about (2 pi / N)^2 / 12 at N steps a cycle, so lock codes taken at one step walk off lock at another (design review G3). The settling run keeps its own 50 ps step, since its oscillator is the fit to the sweep.
 
 `make loop-halving` runs the bench at one corner at 5 ps and 2.5 ps side by side (HALVING_CORNER, slow unless you set it, and HALVING_STEPS), on the header and netlists of an earlier `signoff sim` loop run at that corner, and judges the transistor runs' own outputs. The pair's per-cycle response must move by less than 10 % of its RMS, and dj_pp_ps (at slow) and power_mw by less than 10 % of their values at the finer step. model_error_pct is a residual, so it passes when its value at the coarser step plus its move on halving stays within the specification's 20 %. The lock code's move is printed beside trap's prediction, (2 pi / N)^2 / 12, and is not judged.
 
@@ -187,46 +187,24 @@ These were tried and left out:
 
 The transistor decks were the same in both runs, because the changes in the flip point, the kickback and ref_clk's delay cancel where the reference is placed. The start phases are taken from the flip point, so they moved by its 0.018 ps, and the model's response, which starts from that phase, moved in its sixth digit. Every other figure, the 16 block currents among them, printed the same digits in both runs.
 
-## Time-step halving at slow
+## Time-step halving
 
-The bench was run at slow at 5 ps and at 2.5 ps, side by side, each with `signoff sim signoff/aegquadclock.toml loop --corner slow` and LOOP_STEP set, on 2026-12-21, in two copies of the tree at the commit that added the jitter run, with each copy's loop time-out raised to 400 minutes. Both share three core slots, and the 5 ps run went first. The schematics carry the drawn divider's extraction.
+`make loop-halving` was run on 2026-12-22 at tt, slow and fast at 5 ps and 2.5 ps, each corner on the header and netlists of a `signoff sim signoff/aegquadclock.toml loop --corner tt,slow,fast` run of commit 655ddff, on one machine with the two steps of each corner side by side. At fast the 2.5 ps run was then compared with a run at 1.25 ps (`make loop-halving HALVING_CORNER=fast HALVING_STEPS=1.25e-12`, judged by `python -m aegquadclock.halving` on the two logs). The bench at that commit still ran fast at 2.5 ps, and the jitter run started from the pair's start.
 
-| Figure | 5 ps | 2.5 ps |
-|---|---|---|
-| Lock band and fine code from the sweep and anchor | 8, 819.341 | 8, 897.569 |
-| Integral at the settling run's end | 819.325 | 897.559 |
-| Detector flip point behind div8, kickback | 71.63 ps, -3.22 ps | 71.62 ps, -3.23 ps |
-| Settling run: step, cycles to settle, longest run, worst phase, period error | -20.10 ps, 491, 5, 0.73 ps, -0.061 ppm | -20.12 ps, 490, 5, 0.74 ps, 0.011 ppm |
-| locked | 1 | 1 |
-| transistor_response_ps (model_response_ps) | 0.398 ps (0.352 ps) | 0.397 ps (0.352 ps) |
-| model_error_pct | 11.25 % | 18.4 % |
-| dj_pp_ps | not given, the jitter run missed lock | not given, the jitter run missed lock |
-| Jitter run: CPU, wall time, time points | 4515 s, 4681 s, 112966 | 8565 s, 9193 s, 224943 |
-| Each pair run: CPU | 1373 s and 1383 s | 2388 s and 2526 s |
-| Whole corner, wall time | 6499 s, with waits for the shared slots | 12471 s, with waits for the shared slots |
+| Corner and steps | Response RMS, coarse and finer (its move) | power_mw (move) | model_error_pct, coarse and finer (coarse plus move) | Lock code, coarse and finer (trap's prediction) | Verdict |
+|---|---|---|---|---|---|
+| tt, 5 and 2.5 ps | 0.2041 and 0.1880 ps (11.3 %, fail) | 40.73 (0.04 %) | 14.53 and 12.66 (16.4, pass) | 1055.95 and 1126.67, +70.7 codes (+71.4) | fail |
+| slow, 5 and 2.5 ps | 0.2095 and 0.2635 ps (25.5 %, fail) | 34.65 (0.08 %) | 2.02 and 27.77 (27.8, fail) | 817.55 and 895.64, +78.1 codes (+78.2) | fail |
+| fast, 5 and 2.5 ps | 0.2040 and 0.1948 ps (21.3 %, fail) | 52.24 (0.00 %) | 8.40 and 2.25 (14.6, pass) | 1047.61 and 1113.38, +65.8 codes (+66.8) | fail |
+| fast, 2.5 and 1.25 ps | not given: at 1.25 ps the pair's plus run stopped at 59.7 ns with a time step too small in xbufi's xq1 | | | | not judged |
 
-At 2.5 ps the tank reads faster than at 5 ps at the same code, so lock needs 78 fine codes more (9.8e-4 of the frequency, against 9.9e-4 from (2 pi / N)^2 / 12 at 50 and 100 steps a cycle), and with codes and flip point taken at its own step its settling run locks in the same 490 cycles. Halving the step moved the response by 0.3 %, but model_error_pct by 63 % of its value at 2.5 ps (11.25 % against 18.4 %), so the 5 ps step is not shown to serve for that figure. model_error_pct is the RMS of the per-cycle differences over the first cycles after the step, where both responses are a few tens of femtoseconds, so a small change there moves it far. No dj_pp_ps exists at either step.
+The power and the lock code's move follow the step as expected: power moves by less than 0.1 % and the lock code by trap's (2 pi / N)^2 / 12 within a code. The response trace does not settle, because it is a staircase of decisions. Each step of the trace is one proportional kick of about 0.05 ps, so one decision that differs between the plus and minus runs moves its RMS by a quarter. A different step moves the lock code by 66 to 78 codes, which changes the fraction of the integral that the delta-sigma dithers and the settling run's end phase (-0.47 and -0.42 ps at tt, +0.35 and +0.75 ps at slow), so the two runs of a corner make different decisions whatever their accuracy. At slow the 2.5 ps pair turned one decision against the model in its second cycle after the step (0.061 and 0.039 ps against 0.050 and 0.101 ps), and model_error_pct rose to 27.8 %. No corner shows a step at which the rule passes, so every corner runs at 5 ps, the step whose figures the earlier records hold at tt and slow, and loop_halving stays in `signoff/pending`. A comparison that judges the step alone would have to hold the decisions of both runs the same, for example by driving the finer run's logic with the coarser run's decisions.
 
-The jitter run at 5 ps missed the lock rule over its 64 cycles, because the tank drifts at a fixed code by about -0.37 ppm a cycle through the whole run (`doc/failures/loop_jitter_run_drift.md`). Its TIE of I over those cycles was 1.43 ps peak to peak, but a run out of lock gives no dj_pp_ps. At 2.5 ps the jitter run missed lock in the same way (8.1 ppm, a run of 64 equal decisions, fine codes 897 and 898) with 1.52 ps of TIE.
+The jitter run of these runs missed lock at both steps at slow (a run of 50 equal decisions at both, worst phase 3.15 and 1.79 ps), so no dj_pp_ps was judged. Its later runs are in `doc/failures/loop_jitter_run_drift.md`.
 
-## Time-step halving at fast
+### Earlier halving runs
 
-The bench was run at fast at 5 ps and at 2.5 ps on 2026-12-22, on the extracted divider, with the decks of `benches/decks/` (the 2.5 ps run with `signoff sim signoff/aegquadclock.toml loop --corner fast`, the 5 ps run with LOOP_STEP=5e-12 on that run's header and netlists, as `make loop-halving HALVING_CORNER=fast` does). Both runs of each pair carried the same breakpoints.
-
-| Figure | 5 ps | 2.5 ps |
-|---|---|---|
-| Lock band and fine code | 24, 1047.57 | 24, 1113.37 |
-| Detector flip point behind div8 | 31.68 ps | 31.53 ps |
-| Time points of the pair, plus and minus | 27555, 27567 | 54747, 54735 |
-| Tank difference in the three cycles after the step | 0.7, -2.4, -5.7 fs | 0.0, 0.8, 0.2 fs |
-| locked | 1 | 1 |
-| transistor_response_ps (model_response_ps) | 0.439 ps (0.414 ps) | 0.406 ps (0.414 ps) |
-| model_error_pct | 6.7 % | 2.3 % |
-| Start phase (worst before the step) | -1.52 ps (2.14 ps) | -1.36 ps (1.74 ps) |
-| power_mw, ip_rating_margin_v | 52.24 mW, -0.1833 V | 52.23 mW, -0.1837 V |
-| CPU of the corner (ngspice), of the pair | 855 s, 554 s | 1399 s, 953 s |
-
-At 5 ps the pair now passes its sign test with a wide margin, where the earlier decks, whose breakpoints differed, left 0.024 ps of response. Halving the step moved the response by 8.2 %, but model_error_pct by 190 % of its value at 2.5 ps (6.7 % against 2.3 %), so the study does not allow 5 ps at fast and the corner stays at 2.5 ps. Both values lie well inside the 20 % limit, and the study's rule is relative, so a figure that is small at the finer step moves by a large share.
+On 2026-12-21 the bench at slow, before the shared start state, gave a response of 0.398 and 0.397 ps and model_error_pct of 11.25 % and 18.4 % at 5 and 2.5 ps, and at fast on 2026-12-22 0.439 and 0.406 ps and 6.7 % and 2.3 %. Under the earlier rule, which asked every figure to move by less than 10 % of its value, model_error_pct held fast at 2.5 ps.
 
 ## Runs at tt
 
