@@ -58,3 +58,26 @@ Every loop deck now starts from the shared start state (`python/aegquadclock/sta
 | CPU, wall time, time points | 1028 s, 1055 s, 108187 |
 
 The drift that defeated the first three attempts is gone: the tank holds its frequency at a fixed code within 0.002 ppm a cycle. The run still misses the lock rule, now by its phase. It starts 0.11 ps from the flip point measured behind div8 (worst 0.37 ps before the pair's step), but its decisions run for 50 cycles one way, so the closed loop's own flip point lies away from the one that the open-loop search behind div8 finds. With a proportional step of about 0.04 ps a cycle, a start some 2 ps from the loop's real flip point takes about 50 cycles to cross it. The next attempt is to find the closed loop's flip point in the transistor loop itself (for example from the pair's runs before their step) and to place the jitter run's reference from it.
+
+## What attempt 4's run shows
+
+Read per reference cycle from the raw file of the same run at slow and 5 ps (`make loop-halving HALVING_CORNER=slow` on 2026-12-22, commit 655ddff, which repeats the CI's figures exactly), the tank ran at 4.000068 GHz at fine 817 and at 4.000019 GHz at 818 through the window, so both codes lie above 4.0 GHz and lock needs about 818.4. The anchor run, at the same code and start but with no reference, read 4.000028 GHz at 817. The reference's edges pull the tank up by about 10 ppm, more than the proportional path's 5 ppm (Kp x Kf = 4.98e-6), so the loop can't hold its phase, and it slews while the integral climbs by 0.04 ppm a cycle. The flip point was not the cause that attempt 4 gave.
+
+## Attempt 5: a held run for the pull
+
+Before the jitter run, a held run (the jitter run's deck with the logic holding the preset code 817 through every edge, the reference running, three reference cycles) times the tank, and the fine curve is rescaled by its frequency at that code against the anchor's. The jitter run starts from the settling run's integral moved by the same shift. Run: `make loop-halving HALVING_CORNER=slow` at 5 ps on 2026-12-22, commit 11c0872.
+
+| Figure | Value |
+|---|---|
+| Held run at fine 817 | 4.000056 GHz, +6.92 ppm against the anchor |
+| Jitter run's start | fine 818.097 in place of 817.549 |
+| dj_locked | 0 |
+| Period error over the last 64 cycles | -3.99 ppm (limit 2) |
+| Longest run of equal decisions | 36 (limit 16) |
+| Worst phase error from the flip point | 1.45 ps (limit 3) |
+| Fine codes in the window | 817 to 819 |
+| Drift at a fixed code | +0.013 ppm a reference cycle |
+| TIE of I, out of lock | 1.242 ps peak to peak |
+| CPU of the held run and of the jitter run | 75 s and 1135 s |
+
+Two errors remained. The pull builds up over the reference's first three cycles (the tank at 817 read 4.000041, 4.000061 and 4.000070 GHz in attempt 4's first cycles), so a held run read over those cycles saw 6.9 ppm in place of about 10, and the start lay about 3.6 ppm above lock. The closed loop also turned early at fb 66.1 ps after ref_clk, 1.3 ps early of the 67.39 ps found behind div8, so the run started 1.4 ps late of its own flip point. The loop reached 4.0 GHz within 30 cycles and then held fine 818 and 819 half and half with its phase 0.1 ps from its turn, while 35 decisions in a row moved the integral by too little to cross it.
