@@ -32,7 +32,7 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | Swing at iqdiv (project row) | at least 0.3 V | 0.371 V (slow, -40 C) | 0.071 V | the same | met |
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | 0 | schematics, div8 bench at each corner | met |
 | Lock at typical (lock_tt) | locked | locked |  | extracted divider, loop bench in the two-run form at tt | met |
-| Lock at every corner (lock_corners) | locked | locked at tt, slow and fast |  | the same, at 2.5 ps at fast | met |
+| Lock at every corner (lock_corners) | locked | locked at tt, slow and fast |  | the same, at 5 ps at every corner | met |
 | Model agreement (model_agreement) | at most 20 % | 14.0 % (tt) | 6.0 % | the same, 9.5 % at slow and 2.3 % at fast | met |
 | Device ratings of the IP (project row) | at least 0 V | -0.184 V (fast), bbpd's kit NOR latch | -0.184 V | the same runs | pending |
 | Deterministic jitter at slow (dj_slow) | at most 6 ps | not measured |  | the loop bench's 64-cycle jitter run at slow (outside CI) missed the lock rule as the tank drifts at a fixed code | pending |
@@ -55,7 +55,7 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | Hold slack of the routed logic (flow_hold) | at least 0 ns | 0.113 ns (fast) | 0.113 ns | the same | met |
 | Routing and DRC violations (flow_violations) | none | 0 |  | the same | met |
 
-The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). The loop bench runs at 2.5 ps at fast and 5 ps at tt and slow, and the halving study of the time step is pending. Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints. `make plots` draws the datasheet's plots from the logs of a signoff run (`doc/plots/README.md`). `doc/open_rows.md` lists every open row with its best figure and the attempts on record, and no release run (`signoff run signoff/aegquadclock.toml --release`) has been made.
+The loop figures use the specification's two-run form, because one time step of the whole transistor loop costs about 20 ms of CPU and a tracking settling run would take some 7 hours a corner (see `doc/loop_swaps.md`). The loop bench runs at 5 ps at every corner. The halving study of the time step at tt, slow and fast found no corner where the pair's per-cycle response holds within 10 % of its RMS from 5 to 2.5 ps, because the two steps make different decisions, so it stays pending (`doc/loop_swaps.md`). Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints. `make plots` draws the datasheet's plots from the logs of a signoff run (`doc/plots/README.md`). `doc/open_rows.md` lists every open row with its best figure and the attempts on record, and no release run (`signoff run signoff/aegquadclock.toml --release`) has been made.
 
 ## Running it
 

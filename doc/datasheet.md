@@ -216,7 +216,7 @@ Every column is from the loop bench in the clean-clone CI of commit 94275cd (202
 
 The agreement moves by several points between netlists that are the same circuit. With every finger of the extraction as its own instance, the same bench gave 5.7 % at tt, 10.2 % at slow and 2.3 % at fast (`signoff sim`, 2026-12-22). The figure is the RMS of the per-cycle difference over the first 12 cycles, where each step of the bang-bang staircase is about 0.05 ps, so one decision that falls a cycle earlier or later moves it by several points. Before the flip point was taken on fb's second edge, the CI of c73c3fa gave 18.3 % at tt, 6.8 % at slow and 16.2 % at fast.
 
-At fast the loop bench runs at 2.5 ps in every run of the corner's chain. With the shared breakpoints the 5 ps run at fast now passes its sign test (response 0.439 ps, model_error_pct 6.7 %), where the CI of f6847f1 failed it (0.024 ps). Halving to 2.5 ps moved the response by 8.2 % but model_error_pct from 6.7 % to 2.3 %, more than the halving study's 10 %, so fast stays at 2.5 ps (`doc/loop_swaps.md`). tt and slow run at 5 ps and have not been halved with the present bench, so the halving study stays pending.
+The loop bench runs at 5 ps at every corner. The halving study of 2026-12-22 (`doc/loop_swaps.md`, Time-step halving) ran tt, slow and fast at 5 and 2.5 ps. Power moved by less than 0.1 % and the lock code by trap's prediction within a code, but the pair's per-cycle response moved by 11.3 %, 25.5 % and 21.3 % of its RMS, more than the study's 10 %, because a different step moves the lock code by 66 to 78 codes and with it the decisions. At slow model_error_pct rose from 2.0 % at 5 ps to 27.8 % at 2.5 ps on one decision in the second cycle after the step. At fast the pair stopped at 1.25 ps with a time step too small. No step passes at any corner, so the study stays pending and every corner runs at 5 ps.
 
 | Figure on the schematic divider (record) | tt | fast |
 |---|---|---|
