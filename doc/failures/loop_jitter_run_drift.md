@@ -81,3 +81,24 @@ Before the jitter run, a held run (the jitter run's deck with the logic holding 
 | CPU of the held run and of the jitter run | 75 s and 1135 s |
 
 Two errors remained. The pull builds up over the reference's first three cycles (the tank at 817 read 4.000041, 4.000061 and 4.000070 GHz in attempt 4's first cycles), so a held run read over those cycles saw 6.9 ppm in place of about 10, and the start lay about 3.6 ppm above lock. The closed loop also turned early at fb 66.1 ps after ref_clk, 1.3 ps early of the 67.39 ps found behind div8, so the run started 1.4 ps late of its own flip point. The loop reached 4.0 GHz within 30 cycles and then held fine 818 and 819 half and half with its phase 0.1 ps from its turn, while 35 decisions in a row moved the integral by too little to cross it.
+
+## Attempt 6: the held run sweeps fb across the detector
+
+The held run now holds a code eight below the preset, so the tank runs about 100 ppm fast and fb walks early of the reference by about 0.8 ps a cycle, from 3.2 ps late of the flip point behind div8 at the first judged edge over nine cycles. The detector's turn from late to early gives the closed loop's own flip point, halfway between the phases of the two edges around it, and the tank's frequency over the last three of the nine cycles, after the pull has built up, gives the pull. The jitter run starts from the integral that the pull gives, with its reference placed so that fb starts at the settling run's end phase from that flip point. It is still judged by the lock rule against the flip point behind div8. Run: `make loop-halving HALVING_CORNER=slow` at 5 ps on 2026-12-22, commit 19f5c30.
+
+| Figure | Value |
+|---|---|
+| Held run at fine 809 | 4.000472 GHz, +9.97 ppm against the anchor |
+| Closed loop's flip point | fb 65.91 ps after ref_clk, against 67.39 ps behind div8 |
+| Jitter run's start | fine 818.340 in place of 817.549 |
+| dj_locked | 1 |
+| Period error over the last 64 cycles | -0.59 ppm (limit 2) |
+| Longest run of equal decisions | 12 (limit 16) |
+| Worst phase error from the flip point behind div8 | 1.32 ps (limit 3) |
+| Fine codes in the window | 817 to 819 |
+| Drift at a fixed code | +0.009 ppm a reference cycle |
+| dj_pp_ps, TIE of I over 1024 rising crossings | 0.514 ps peak to peak |
+| The model's wander of I over 5000 cycles, no detector noise | 0.30 ps peak to peak |
+| CPU of the held run and of the jitter run | 161 s and 951 s |
+
+The jitter run holds the lock rule, and dj_pp_ps is 0.514 ps against the specification's 6 ps.
