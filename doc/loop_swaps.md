@@ -24,7 +24,7 @@ Every deck the bench runs is a file in `benches/decks/` (`loop_oscillator.sp`, `
 5. The flip point for the transistor runs is then found by bisection on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. div8 starts two clocks before its first fb edge, and the reference edge is placed at that edge. The search is then refined on the next fb edge, one reference period later at the same lead, because bbpd's first decision after the operating point flips about 2 ps later than the decisions it makes in the loop (`doc/failures/loop_detector_first_edge.md`). Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
 6. The two transistor runs start from the settling run's integral. The first reference edge comes 0.5 to 8.5 ns after the start, the logic loads the preset at the second (the first judged edge) and the loop then runs closed for 4 cycles. At edge 5 one run takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. Each deck also carries the other's stepped edges on a source that drives nothing, so that both hold the same breakpoints (`doc/failures/loop_pair_breakpoints.md`). They run side by side as two ngspice processes with one thread each, and every node is saved.
 7. The model runs the same start twice, with the same two steps at the same cycle.
-8. At slow a third transistor run, the jitter run, starts beside the pair from the same start. It holds the preset for the same first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read.
+8. At slow a held run and then the jitter run go beside the pair, from the same start state. The held run is the jitter run's deck with the logic holding a code eight below the preset through every edge and the reference running, for nine cycles. Its tank runs about 100 ppm fast, so fb walks early of the reference by about 0.8 ps a cycle, from 3.2 ps late of the flip point behind div8. Where the detector turns from late to early is the closed loop's own flip point, and the tank's frequency over the last three cycles, against the anchor's at that code, is the reference's pull on the tank (about +10 ppm at slow, more than the proportional path's 5 ppm). The jitter run then starts from the settling run's integral moved by the pull, with fb at the settling run's end phase from that flip point. It holds the preset for the first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read (`doc/failures/loop_jitter_run_drift.md`).
 
 ### Lock rule
 
@@ -64,7 +64,7 @@ dj_pp_ps is the peak-to-peak time-interval error of I in lock, from the jitter r
 
 The figure holds every deterministic source that the transistors carry: the loop's bang-bang limit cycle, the switching of the fine code by the delta-sigma dither and the banks' settling after each switch, and the reference's coupling through the detector and the supplies into the oscillator and the dividers. It is not random jitter. ngspice's devices are silent in transient, so no device noise is in the run, and the random jitter of I is the blocks bench's estimate (the datasheet's Jitter section).
 
-The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It runs in every loop run at slow, CI included, and its CPU and wall time are printed as dj_cpu_s and dj_wall_s.
+The jitter run is made at slow only, where its row is judged, because at any other corner its CPU time would buy no judged figure. It runs in every loop run at slow, CI included. Its CPU and wall time are printed as dj_cpu_s and dj_wall_s, the held run's CPU as dj_held_cpu_s, and the pull, the closed loop's flip point and the start as dj_pull_ppm, dj_flip_ps and dj_start_fine. At slow at 5 ps on 2026-12-22 the held run took 161 s of CPU and the jitter run 951 s, 18.5 core-minutes together, and the jitter run locked with dj_pp_ps 0.514 ps (`make loop-halving HALVING_CORNER=slow`, commit 19f5c30).
 
 A window of 64 cycles sees little of a wander slower than itself, so the bench prints beside the jitter run the noiseless model's peak-to-peak phase wander of I over 5000 cycles in lock from the pair's start (model_wander_pp_ps). It holds the bang-bang limit cycle and the delta-sigma dither of the model's fine code and nothing of the transistors.
 
