@@ -166,12 +166,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The jitter run at slow is made outside CI, and both of its runs missed the lock rule because the tank falls by about 0.37 ppm a reference cycle at a fixed code. The tank's start by .ic at 0.05 V either side of vcc couples about 50 mV onto the fine bank's inner nodes, which return to fvb over some 845 ns. Judging lock over 16 cycles was rejected, because a run limit of 16 cannot fail on 16 decisions.
      - Blocks dj_slow
      - Every transistor deck starts from one state, in which the oscillator's slow nodes are set where the steady oscillation leaves them (the fine bank's inner nodes fxh, fxl, fyh, fyl and fvb, the bias and decoupling nodes and the HBTs' thermal nodes). Every transistor deck prints its tank's drift at a fixed code in ppm a reference cycle, which must stay within 0.05 ppm a cycle on the loop and tuning decks. The jitter run at slow joins CI beside the pair with 66 closed cycles, the full lock rule over the last 64 and dj_pp_ps from I's rising differential crossings. The model's peak-to-peak phase wander of I over 5000 cycles at slow is printed beside it.
-     - The dj_slow row in CI, and the drift figures printed by the loop bench (the tuning bench does not print its drift yet). The loop decks start from the shared start state, and the jitter run at slow holds its tank within 0.002 ppm a cycle, but it still misses the lock rule by its phase, so dj_slow stays pending.
+     - The dj_slow row in CI, and the drift figures printed by the loop bench. The loop decks start from the shared start state, and the jitter run at slow holds its tank within 0.01 ppm a cycle. It missed lock until a held run measured the reference's pull on the tank (+10 ppm) and the closed loop's own flip point (1.3 ps early of the one behind div8), and now locks with dj_pp_ps 0.514 ps at 5 ps. The sweep, pair, iq and monitor decks still drift by more than 0.05 ppm a cycle, and the tuning and blocks benches keep their own start schemes, since the shared start raised the tuning bench's CPU by 76 % and met the limit in no deck (deck_drift, pending).
    * - J2
      - The halving study asked every figure to move by less than 10 % of its value. model_error_pct is a residual near zero (at fast 6.7 % at 5 ps and 2.3 % at 2.5 ps, a move of 190 %), and the lock code moves by trap's own frequency error (78 codes at slow), so neither can pass at any step.
      - Blocks the halving study
      - The study judges the transistor runs' own outputs. The pair's per-cycle response trace must move by less than 10 % of its RMS, and dj_pp_ps and power_mw by less than 10 % of their values. model_error_pct passes when its value at the coarse step plus its move stays within the 20 % limit. The lock code's move is printed against trap's (2 pi / N)^2 / 12. CI runs each corner at the coarsest step that passes.
-     - The halving study's record at tt, slow and fast (``make loop-halving``). The rule is built, the study has not been run at any corner yet, and loop_halving stays pending until every corner passes.
+     - The halving study's record at tt, slow and fast (``make loop-halving``, ``doc/loop_swaps.md``). No corner passes, because a step of the other size moves the lock code and with it the pair's decisions, so the response trace moves by 11 to 26 % of its RMS. Every corner runs at 5 ps, and loop_halving stays pending.
    * - J3
      - At slow the monitor reads about 1.9 degrees low at zero skew (error 2.71 degrees against 2.5). The base-current difference between the XOR and the string's replicas explains about 0.34 degree of it, and the upper quad's forward-biased base-collector junction very little. Followers on the XOR's inputs leave no headroom.
      - Blocks the monitor row at slow
