@@ -10,11 +10,11 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | fine_step | at most 100 kHz | 107.8 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | tank_rating | at least 0 V | -5.4 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.184 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch | `failures/bbpd_latch_rating.md` |
-| dj_slow | at most 6 ps | not measured: the jitter run missed the lock rule at 5 ps and at 2.5 ps (TIE of I 1.43 and 1.52 ps peak to peak out of lock) | 2 | `failures/loop_jitter_run_drift.md`, `loop_swaps.md` |
 | monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
-| loop_halving (project row) | every figure within 10 % when the step halves | at fast, with the pair's shared breakpoints, 5 ps passes the sign test (model_error_pct 6.7 %) but halving to 2.5 ps moves model_error_pct to 2.3 %, so fast runs at 2.5 ps; tt and slow not yet halved with the present bench | the halving runs at slow, and the runs at fast at 5 and 2.5 ps before and after the shared breakpoints | `loop_swaps.md`, `failures/loop_model_agreement_fast.md`, `failures/loop_pair_breakpoints.md` |
+| loop_halving (project row) | the pair's response trace within 10 % of its RMS, dj_pp_ps and power_mw within 10 %, model_error_pct at the coarser step plus its move within 20 % | no corner passes: the response trace moved by 11.3 %, 25.5 % and 21.3 % of its RMS at tt, slow and fast from 5 to 2.5 ps, and model_error_pct at slow went from 2.0 to 27.8 %; the pair at fast stopped at 1.25 ps | 1 study at every corner, with the earlier halving runs at slow and fast | `loop_swaps.md`, `failures/loop_halving_fast_1p25ps.md` |
+| deck_drift (project row) | the tank's drift at a fixed code within 0.05 ppm a reference cycle in the loop and tuning decks | the loop's anchor at slow (+0.001) and jitter run (+0.009) hold it; the sweep decks read 2 to 12 ppm and the pair 0.1 to 0.33 ppm; the tuning and blocks benches keep their own start schemes | 4 on the tuning bench's start, not kept for its cost | `failures/tuning_shared_start_drift.md`, `failures/tank_drift_fixed_code.md` |
 | logic_power (project row) | at most 2 mW | 8.41 mW at 125 MHz with the inputs held, at 60 % utilisation with a clock tree of buf_8 and smaller | 1 (clock gating, 8.98 mW at the clock-tree stage of the earlier floorplan, not merged) | `failures/logic_power_clock_gating.md`, `flow.md` |
 
 fine_tail_pct, ip_rating_margin and monitor have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is now met at every corner (1.43 MHz at slow), because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.
