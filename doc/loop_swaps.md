@@ -200,7 +200,7 @@ The transistor decks were the same in both runs, because the changes in the flip
 
 The power and the lock code's move follow the step as expected: power moves by less than 0.1 % and the lock code by trap's (2 pi / N)^2 / 12 within a code. The response trace does not settle, because it is a staircase of decisions. Each step of the trace is one proportional kick of about 0.05 ps, so one decision that differs between the plus and minus runs moves its RMS by a quarter. A different step moves the lock code by 66 to 78 codes, which changes the fraction of the integral that the delta-sigma dithers and the settling run's end phase (-0.47 and -0.42 ps at tt, +0.35 and +0.75 ps at slow), so the two runs of a corner make different decisions whatever their accuracy. At slow the 2.5 ps pair turned one decision against the model in its second cycle after the step (0.061 and 0.039 ps against 0.050 and 0.101 ps), and model_error_pct rose to 27.8 %. No corner shows a step at which the rule passes, so every corner runs at 5 ps, the step whose figures the earlier records hold at tt and slow, and loop_halving stays in `signoff/pending`. A comparison that judges the step alone would have to hold the decisions of both runs the same, for example by driving the finer run's logic with the coarser run's decisions.
 
-The jitter run of these runs missed lock at both steps at slow (a run of 50 equal decisions at both, worst phase 3.15 and 1.79 ps), so no dj_pp_ps was judged. Its later runs are in `doc/failures/loop_jitter_run_drift.md`.
+The jitter run of these runs missed lock at both steps at slow (a run of 50 equal decisions at both, worst phase 3.15 and 1.79 ps), so no dj_pp_ps was judged. With the held run before it (commit 19f5c30), slow was run again at both steps on the same header and netlists. The pair's figures came out the same as above, and the jitter run locked at both steps: dj_pp_ps 0.514 ps at 5 ps (longest run 12, worst phase 1.32 ps, period -0.59 ppm) and 1.707 ps at 2.5 ps (longest run 16, worst phase 1.75 ps, period -1.33 ppm), a move of 70 %, so the jitter row fails the study too. The held run read a pull of +9.97 ppm at 5 ps and +5.85 ppm at 2.5 ps. Both figures lie far inside the specification's 6 ps, but the figure at 5 ps is not shown to be converged in the step, and the 2.5 ps run sat at the edge of the run limit, so its wander over 64 cycles was larger.
 
 ### Earlier halving runs
 
