@@ -102,3 +102,5 @@ The held run now holds a code eight below the preset, so the tank runs about 100
 | CPU of the held run and of the jitter run | 161 s and 951 s |
 
 The jitter run holds the lock rule, and dj_pp_ps is 0.514 ps against the specification's 6 ps.
+
+At 2.5 ps the same bench locked too (pull +5.85 ppm, flip point 66.07 ps, longest run 16, worst phase 1.75 ps, period -1.33 ppm) with dj_pp_ps 1.707 ps, so the figure moves by 70 % when the step halves, though both lie far inside 6 ps (`loop_swaps.md`, Time-step halving).
