@@ -16,7 +16,7 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of 94275cd, 2026-12-22 (SIGNOFF OPEN, every failing row in `signoff/pending`). The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
+The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of 3aa8cd2, 2026-12-22 (SIGNOFF OPEN, every failing row in `signoff/pending`). The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
 
 | Row | Limit | Worst figure | Margin | Source | Status |
 |---|---|---|---|---|---|
@@ -33,9 +33,9 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | 0 | schematics, div8 bench at each corner | met |
 | Lock at typical (lock_tt) | locked | locked |  | extracted divider, loop bench in the two-run form at tt | met |
 | Lock at every corner (lock_corners) | locked | locked at tt, slow and fast |  | the same, at 5 ps at every corner | met |
-| Model agreement (model_agreement) | at most 20 % | 14.0 % (tt) | 6.0 % | the same, 9.5 % at slow and 2.3 % at fast | met |
+| Model agreement (model_agreement) | at most 20 % | 14.5 % (tt) | 5.5 % | the same, 2.0 % at slow and 8.4 % at fast | met |
 | Device ratings of the IP (project row) | at least 0 V | -0.184 V (fast), bbpd's kit NOR latch | -0.184 V | the same runs | pending |
-| Deterministic jitter at slow (dj_slow) | at most 6 ps | not measured |  | the loop bench's 64-cycle jitter run at slow (outside CI) missed the lock rule as the tank drifts at a fixed code | pending |
+| Deterministic jitter at slow (dj_slow) | at most 6 ps | 0.514 ps | 5.49 ps | extracted divider, the loop bench's 64-cycle jitter run in lock at slow | met |
 | Power at typical (power) | at most 50 mW | 40.7 mW, logic not included | 9.3 mW | extracted divider, loop bench's transistor runs at tt | met |
 | Power of the logic (project row) | at most 2 mW | 8.41 mW with inputs held | -6.41 mW | OpenSTA on the routed and extracted logic, flow in the same CI | pending |
 | Cold start to lock (lock_time) | at most 60 us | 36.5 us (slow) | 23.5 us | model with the logic in Icarus, fitted on the extracted divider, blocks bench | met |
@@ -86,7 +86,7 @@ Run the tests:
 python3 -m pytest -q
 ```
 
-`bash .ci/run` installs what the project uses, builds everything from source, starts the logic's OpenROAD flow, runs the tests and then `signoff run signoff/aegquadclock.toml` over every corner, with `signoff run signoff/quadrature_divider.toml` (DRC, LVS and the extracted divider) beside it. It sizes its runs from the machine's core count. The clean-clone CI of commit 94275cd took 21.9 minutes and 154.4 core-minutes on 8 cores, and the datasheet's bench cost section says where the time goes.
+`bash .ci/run` installs what the project uses, builds everything from source, starts the logic's OpenROAD flow, runs the tests and then `signoff run signoff/aegquadclock.toml` over every corner, with `signoff run signoff/quadrature_divider.toml` (DRC, LVS and the extracted divider) beside it. It sizes its runs from the machine's core count. The clean-clone CI of commit 3aa8cd2 took 29.7 minutes and 172.2 core-minutes on 8 cores, and the datasheet's bench cost section says where the time goes.
 
 ## Layout of the repository
 

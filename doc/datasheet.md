@@ -106,10 +106,10 @@ The table holds every row of the specification and the project's own rows, with 
 | Swing at iqdiv (project) | at least 0.3 V | 0.398 V | 0.371 V | 0.418 V | 0.071 V (slow, -40 C) | extracted divider | Oscillator tuning |
 | div8 join from 16 start states (project) | at most 5 clocks | 5 | 5 | 5 | 0 | schematics | Closed loop on transistors |
 | Lock at typical (lock_tt) | locked | 1 | | | met | extracted divider, two-run form | Closed loop on transistors |
-| Lock at every corner (lock_corners) | locked | 1 | 1 | 1 | met | extracted divider, 2.5 ps steps at fast | Closed loop on transistors |
-| Model agreement (model_agreement) | at most 20 % | 14.0 % | 9.5 % | 2.3 % | 6.0 % (tt) | the same, against the model | Closed loop on transistors |
+| Lock at every corner (lock_corners) | locked | 1 | 1 | 1 | met | extracted divider, 5 ps steps | Closed loop on transistors |
+| Model agreement (model_agreement) | at most 20 % | 14.5 % | 2.0 % | 8.4 % | 5.5 % (tt) | the same, against the model | Closed loop on transistors |
 | Device ratings of the IP (project) | at least 0 V | -0.101 V | -0.009 V | -0.184 V | -0.184 V (fast), pending | the same | Ratings |
-| Deterministic jitter at slow (dj_slow) | at most 6 ps | | not measured | | pending | extracted divider, jitter run out of lock (`doc/failures/loop_jitter_run_drift.md`) | Closed loop on transistors |
+| Deterministic jitter at slow (dj_slow) | at most 6 ps | | 0.514 ps | | 5.49 ps | extracted divider, 64-cycle jitter run in lock, 5 ps steps | Closed loop on transistors |
 | Power at typical (power) | at most 50 mW | 40.7 mW | 34.6 mW | 52.2 mW | 9.3 mW (tt), logic not included | extracted divider | Power |
 | Power of the logic (project) | at most 2 mW | 8.41 mW | | | -6.41 mW (tt), pending | routed and extracted logic, inputs held | Power |
 | Cold start to lock (lock_time) | at most 60 us | 36.0 us | 36.5 us | 36.1 us | 23.5 us (slow) | model, fitted on the extracted divider | Start-up and calibration |
@@ -130,7 +130,7 @@ The table holds every row of the specification and the project's own rows, with 
 | Hold slack of the routed logic (flow_hold) | at least 0 ns | | 0.173 ns | 0.113 ns | 0.113 ns (fast) | routed and extracted logic | Logic |
 | Routing and DRC violations (flow_violations) | none | 0 | | | met | routed logic with metal and Activ fill | Logic |
 
-The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. Every figure in the table is from the clean-clone CI of commit 94275cd (2026-12-22), and the flow's slack at each of its corners is from its reports in the same run. dj_slow, the monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
+The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. Every figure in the table is from the clean-clone CI of commit 3aa8cd2 (2026-12-22), and the flow's slack at each of its corners is from its reports in the same run. The rows of the tuning, blocks, iq, monitor, logic and flow benches read the same as in the CI of 94275cd. The monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
 
 ## Oscillator tuning
 
@@ -196,23 +196,23 @@ The whole transistor loop cannot settle from a phase step in CI time (one time s
 |---|---|---|---|---|
 | Divider simulated | extracted | extracted | extracted | |
 | Locked | 1 | 1 | 1 | settling run and both transistor runs |
-| Time step | 5 ps | 5 ps | 2.5 ps | every run of the bench |
-| Lock codes, coarse and fine | 15, 1056.0 | 8, 817.7 | 24, 1113.4 | settling run's end |
-| Detector flip point behind div8 | 44.5 ps | 67.4 ps | 31.5 ps | detector bisection on fb's second edge, at the bench's time step |
-| Settling: longest run in the last 64 cycles | 11 | 5 | 9 | settling run |
-| Settling: worst phase error in the last 64 cycles | 0.82 ps | 0.63 ps | 1.49 ps | settling run |
-| Settling: mean fb period error | 0.03 ppm | -0.03 ppm | -0.06 ppm | settling run |
+| Time step | 5 ps | 5 ps | 5 ps | every run of the bench |
+| Lock codes, coarse and fine | 15, 1055.9 | 8, 817.5 | 24, 1047.6 | settling run's end |
+| Detector flip point behind div8 | 44.5 ps | 67.4 ps | 31.7 ps | detector bisection on fb's second edge, at the bench's time step |
+| Settling: longest run in the last 64 cycles | 6 | 6 | 6 | settling run |
+| Settling: worst phase error in the last 64 cycles | 0.78 ps | 0.80 ps | 1.46 ps | settling run |
+| Settling: mean fb period error | -0.06 ppm | -0.03 ppm | 0.06 ppm | settling run |
 | Tank cycles in every fb period | 32 | 32 | 32 | both transistor runs |
-| Worst phase error before the step | 1.32 ps | 0.62 ps | 1.87 ps | both transistor runs |
-| Response to the 20 ps step after 12 cycles | 0.388 ps | 0.358 ps | 0.406 ps | transistor runs |
-| Model's response | 0.387 ps | 0.351 ps | 0.414 ps | model, same start and steps |
-| Model agreement (model_error_pct) | 14.0 % | 9.5 % | 2.3 % | transistor runs against the model |
+| Worst phase error before the step | 1.50 ps | 0.37 ps | 2.18 ps | both transistor runs |
+| Response to the 20 ps step after 12 cycles | 0.356 ps | 0.398 ps | 0.397 ps | transistor runs |
+| Model's response | 0.387 ps | 0.404 ps | 0.355 ps | model, same start and steps |
+| Model agreement (model_error_pct) | 14.5 % | 2.0 % | 8.4 % | transistor runs against the model |
 | Least rating margin of any device of the IP | -0.101 V | -0.009 V | -0.184 V | both transistor runs, in bbpd's kit latch at tt and fast and its input device m2 at slow |
-| Time points of the two transistor runs, plus less minus | 0 | -9 | 12 | both transistor runs |
-| CPU time of the two transistor runs | 421 s | 402 s | 886 s | |
-| Wall time of the bench | 596 s | 596 s | 996 s | |
+| Time points of the two transistor runs, plus less minus | 0 | -3 | -15 | both transistor runs |
+| CPU time of the two transistor runs | 463 s | 482 s | 557 s | |
+| Wall time of the bench | 635 s | 1480 s | 701 s | with the held and jitter runs at slow |
 
-Every column is from the loop bench in the clean-clone CI of commit 94275cd (2026-12-22, extracted divider, its fingers merged in these runs without mismatch). The wall time includes the sweep for the lock codes. The two transistor runs hold the same breakpoints: each deck also carries the other's reference edges on a source that drives nothing, so trap steps both runs alike until the circuits differ (`doc/failures/loop_pair_breakpoints.md`). Every deck starts near its steady state, with the tank, the fine bank's inner nodes, the bias nodes and every npn13G2's self-heating node set by .ic from the run before, so the pair holds its preset for one reference edge and spends 11.5 ns before its first judged edge, against 35.5 ns before (`doc/failures/loop_start_near_steady_state.md`). The detector's flip point behind div8 is refined on fb's second edge, because bbpd flips 2 to 4 ps earlier in the running loop than on the first edge after the operating point (`doc/failures/loop_detector_first_edge.md`).
+Every column is from the loop bench in the clean-clone CI of commit 3aa8cd2 (2026-12-22, extracted divider, its fingers merged in these runs without mismatch). Against the CI of 94275cd, the shared start state with its settle runs moved the lock codes at tt and slow by -0.1 and -0.2 codes and model_error_pct from 14.0 % to 14.5 % at tt and from 9.5 % to 2.0 % at slow. Fast now runs at 5 ps, where its lock code is 65.8 codes lower than at 2.5 ps and model_error_pct 8.4 % against 2.3 %. Power did not move at any corner. The wall time includes the sweep for the lock codes. The two transistor runs hold the same breakpoints: each deck also carries the other's reference edges on a source that drives nothing, so trap steps both runs alike until the circuits differ (`doc/failures/loop_pair_breakpoints.md`). Every deck starts near its steady state, with the tank, the fine bank's inner nodes, the bias nodes and every npn13G2's self-heating node set by .ic from the run before, so the pair holds its preset for one reference edge and spends 11.5 ns before its first judged edge, against 35.5 ns before (`doc/failures/loop_start_near_steady_state.md`). The detector's flip point behind div8 is refined on fb's second edge, because bbpd flips 2 to 4 ps earlier in the running loop than on the first edge after the operating point (`doc/failures/loop_detector_first_edge.md`).
 
 The agreement moves by several points between netlists that are the same circuit. With every finger of the extraction as its own instance, the same bench gave 5.7 % at tt, 10.2 % at slow and 2.3 % at fast (`signoff sim`, 2026-12-22). The figure is the RMS of the per-cycle difference over the first 12 cycles, where each step of the bang-bang staircase is about 0.05 ps, so one decision that falls a cycle earlier or later moves it by several points. Before the flip point was taken on fb's second edge, the CI of c73c3fa gave 18.3 % at tt, 6.8 % at slow and 16.2 % at fast.
 
@@ -258,7 +258,7 @@ The bench takes its lock codes from the loop bench on the extraction: 15 and 105
 
 The schematic rows are from `signoff sim` of the iq bench at tt, slow and fast before commit c771ae3 (2026-12-21). On the schematics the I-to-Q error missed its limit at slow in three of ten samples, where the tank's swing is lowest (0.50 V peak to peak against 0.90 V at tt). With nominal devices the schematic error is 0.016 deg at tt.
 
-Deterministic jitter of I at slow (dj_slow) is pending. The loop bench's 64-cycle jitter run in lock at slow is made only with LOOP_JITTER=1, outside CI. Its runs at 5 ps and at 2.5 ps on the extracted divider missed the lock rule, because the tank drifts by about -0.37 ppm a cycle at a fixed code, and gave no figure (`doc/failures/loop_jitter_run_drift.md`).
+Deterministic jitter of I at slow (dj_slow) is 0.514 ps peak to peak, from the loop bench's 64-cycle jitter run in lock at slow in the clean-clone CI of 3aa8cd2 (longest run 12, worst phase 1.32 ps from the flip point behind div8, period -0.59 ppm, drift at a fixed code +0.009 ppm a reference cycle). It holds the loop's bang-bang limit cycle, the delta-sigma switching of the fine code and the reference's coupling on the transistors, and no device noise, so it is not random jitter. A held run before it measures the reference's pull on the tank (+9.97 ppm) and the closed loop's own flip point (65.91 ps after ref_clk, against 67.39 ps behind div8), and the jitter run starts from them (`doc/failures/loop_jitter_run_drift.md`). The noiseless model's phase wander of I over 5000 cycles in lock is 0.30 ps peak to peak. At 2.5 ps the same run gave 1.707 ps, so the figure is not converged in the step, though both lie far inside 6 ps (`doc/loop_swaps.md`, Time-step halving).
 
 ## Quadrature monitor
 
@@ -335,24 +335,22 @@ Every block's shortest bench was also run at slow and cold, fast and hot at low 
 
 ## Bench cost
 
-The clean-clone CI of commit 94275cd (2026-12-22, 8 cores, nothing else on the machine) took 154.4 core-minutes of CPU, user plus system, and 21.9 minutes of wall time from install to verdict (`/usr/bin/time` over `bash .ci/run`, which also prints its own total). Its signoff run of every bench at every corner took 18.5 minutes, and its three faults 2.8 minutes. That is within the 200 core-minutes that CI may spend, and by that count a machine of 2 cores would need about 80 minutes.
+The clean-clone CI of commit 3aa8cd2 (2026-12-22, 8 cores, beside one loop bench of the halving study for its first 25 minutes) took 172.2 core-minutes of CPU, user plus system, and 29.7 minutes of wall time from install to verdict (`/usr/bin/time` over `bash .ci/run`, which also prints its own total). That is within the 200 core-minutes that CI may spend, and by that count a machine of 2 cores would need about 90 minutes. The loop bench at slow, with its jitter run, is the longest chain (1480 s of wall time).
 
-Every ngspice process runs on one thread in one of the project's core slots, one slot a core (`python/aegquadclock/cores.py`), and a bench that lowers its priority waits for its slots behind the others. `.ci/run` takes the machine's core count from nproc: it starts one and a half bench runs a core and gives the flow a thread a core.
+Every ngspice process runs on one thread in one of the project's core slots, one slot a core (`python/aegquadclock/cores.py`), and a bench that lowers its priority waits for its slots behind the others. `.ci/run` takes the machine's core count from nproc: it starts one and a half bench runs a core and gives the flow a thread for every two cores.
 
 | Bench | Runs in CI | CPU (core-minutes) | Wall time a run |
 |---|---|---|---|
-| loop | tt, slow, fast | 44.0 (11.3, 11.1 and 21.6, fast at 2.5 ps) | 10, 10 and 17 min |
-| tuning | every corner, both temperature ends | 32.8 (4.7 to 6.2 a run) | 15 to 18 min, waiting for cores at the lowest priority |
-| flow | once, on 8 threads | 30.4 | 10 min, started before the tests |
-| blocks | tt, slow, fast | 16.4 (6.3, 5.2 and 4.9) | 10 to 11 min |
-| iq | ten samples at every corner | 6.9 (12 to 16 s a sample) | |
-| monitor | tt, slow, fast | 3.9 (1.2 to 1.5) | |
-| quadrature divider's configuration | DRC, LVS, its bench at three corners, its fault | about 4 (3.9 in a run of 2026-12-21) | 3.3 min |
-| faults | reversed sign at tt, detector latch at tt, band search in the logic | about 9.6 (3.1, 6.0 and 0.4) | 2.8 min in all |
-| logic | once | 1.6 | 1.6 min |
-| div8, tests, build and install | | the rest, about 5 | |
+| loop | tt, slow, fast | 59.4 (13.3, 30.5 and 15.6, all at 5 ps; at slow the held run 2.4 and the jitter run 14.3) | 11, 25 and 12 min |
+| tuning | every corner, both temperature ends | 35.1 (4.8 to 6.6 a run) | waiting for cores at the lowest priority |
+| flow | once, on 4 threads | 23.1 | 11 min, started before the tests |
+| blocks | tt, slow, fast | 17.8 (6.9, 5.7 and 5.2) | 12 to 13 min |
+| iq | ten samples at every corner | 8.8 | |
+| monitor | tt, slow, fast | 4.1 | |
+| quadrature divider's configuration | DRC, LVS, its bench at three corners, its fault | about 4 | |
+| faults, div8, tests, build and install | reversed sign at tt, detector latch at tt, band search in the logic | the rest, about 20 | the faults 4.0 min in all |
 
-Each bench prints its own CPU, from which the table is read: the tuning bench's whole process, the blocks bench's rusage of itself and its children, the sum of the loop bench's ngspice runs, and the flow's own timing of its steps. The faults' figures are the ngspice CPU of their reruns.
+Each bench prints its own CPU, from which the table is read: the tuning bench's whole process, the blocks bench's rusage of itself and its children, the sum of the loop bench's ngspice runs, and the flow's own timing of its steps. The faults, div8, the tests and the build are the difference from the whole run's total.
 
 ### Where the cost was cut
 
