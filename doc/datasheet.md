@@ -248,7 +248,7 @@ The iq bench drives the divider from the oscillator's own tank at the loop bench
 
 These figures are from the iq bench in the clean-clone CI of commit 94275cd (2026-12-22). Every sample keeps every finger of the extraction, because the kit draws mismatch once an instance. The I-to-Q error is met at every corner, and sample 9 is the worst at each, with 0.031 degrees to spare at slow. Against the CI of c73c3fa (2026-12-21) the worst sample moved from 1.958 to 1.969 degrees at slow. c2c is now loaded by a kit capacitor of div8's clock-pin size in place of div8 (slow sample 9: 19.9 s of CPU and 1.95808 degrees with div8, 13.0 s and 1.95817 degrees with the capacitor), and the kick that starts the tank is trimmed for each corner, so that the run is 10.5 ns in place of 11.5 ns. The start state moves the slow figure by about 0.05 degree, as does the 5 ps step's beat with the tank, so the margin at slow is of the order of the bench's own error (`doc/failures/iq_start_state.md`). The same samples on Magic's netlist before its couplings under 0.1 fF were grounded gave 0.151 to 1.064, 0.317 to 1.950 and 0.091 to 0.415 degrees (`signoff sim` at each corner, 2026-12-21). With the parallel fingers merged, the CI of commit f6847f1 gave 2.029 degrees at slow in sample 3 (`doc/failures/extraction_solver_cost.md`). The extracted cell is better matched than the schematics with their estimated wire loads, which gave a worst sample of 1.44 deg at tt, 2.92 deg at slow (three of ten samples over 2.0 deg) and 0.54 deg at fast.
 
-The bench takes its lock codes from the loop bench on the extraction: 15 and 1058 at tt (55.13 kHz a code), 8 and 819 at slow (50.30 kHz a code) and 24 and 1051 at fast (58.95 kHz a code). At the schematic loop's codes (15 and 1075 at tt, 8 and 822 at slow, run of commit c771ae3) the extraction gave 0.152 to 1.070 deg at tt and 0.315 to 1.951 deg at slow. Since commit c80faa7 the bench fails a tank more than 0.2 % from 4.0 GHz, and it runs a sample whose tank is that far off at the lock codes again at the fine code that the loop would choose (`doc/iq.md`). In the CI of 94275cd only sample 10 at tt was that far off (4.0090 GHz). In `signoff sim` at tt at c80faa7 it was retuned from fine 1058 to 1222 (4.00024 GHz) and gave 0.1427 degree against 0.1407 at 1058, for 16.0 s more of CPU (`doc/failures/iq_mismatch_tank_offset.md`). Slow and fast have not been run with the check.
+The bench takes its lock codes from the loop bench on the extraction: 15 and 1058 at tt (55.13 kHz a code), 8 and 819 at slow (50.30 kHz a code) and 24 and 1051 at fast (58.95 kHz a code). At the schematic loop's codes (15 and 1075 at tt, 8 and 822 at slow, run of commit c771ae3) the extraction gave 0.152 to 1.070 deg at tt and 0.315 to 1.951 deg at slow. Since commit c80faa7 the bench fails a tank more than 0.2 % from 4.0 GHz, and it runs a sample whose tank is that far off at the lock codes again at the fine code that the loop would choose (`doc/iq.md`). In the CI of 94275cd only sample 10 at tt was that far off (4.0090 GHz). In `signoff sim` at tt at c80faa7 it was retuned from fine 1058 to 1222 (4.00024 GHz) and gave 0.1427 degree against 0.1407 at 1058, for 16.0 s more of CPU (`doc/failures/iq_mismatch_tank_offset.md`). In the CI of 3aa8cd2 the thirty samples read -1172 to +2254 ppm at the lock codes, only tt's sample 10 was retuned, and every row of the bench read as in the CI of 94275cd.
 
 | Figure on the schematic divider (record) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -360,6 +360,8 @@ Before these cuts the clean-clone CI of commit c73c3fa (2026-12-21) took 120 min
 |---|---|---|---|
 | div8 off the tank decks: c2c loaded by a kit capacitor of div8's clock-pin size | iq bench, slow, sample 9 | 19.9 s of CPU, 1.95808 deg | 13.0 s, 1.95817 deg, the same duty cycle and tank frequency |
 | the same | blocks bench, lock band's 10.5 ns run at tt | 17.5 s | 12.3 s; div8 stays in one short run that times the divider chain |
+| The flow on half the cores | flow | 30.4 core-minutes on 8 threads (CI of 94275cd) | 23.1 on 4 threads (CI of 3aa8cd2) |
+| Fast at 5 ps, as tt and slow, since the halving study passes no corner at any step | loop bench at fast | 1614 s of ngspice CPU at 2.5 ps (halving run of 655ddff) | 934 s at 5 ps (CI of 3aa8cd2) |
 | Bands from the bank's bit capacitances, in tail groups | tuning bench at tt and 125 C, band decks | 234 s for 64 direct runs | 83 s for 26 runs; the sum misses every checked code by at most 0.0052 step |
 | the same | blocks bench at tt, band runs | 185 s for 32 bands | 13 codes |
 | Fine step from the major carries only | tuning bench, carries | not taken: the largest step fell at 7 to 8 at tt and at 127 to 128 at fast, so all eleven carries stay (86 s before, 107 s now over three decks) | |
