@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "python"))
 
-from aegquadclock import deckfile, edges, jitter, lock, loopbench, model, spicerun, start_state, tuning  # noqa: E402
+from aegquadclock import (deckfile, edges, jitter, lock, loopbench, model, spicerun, start_state,  # noqa: E402
+                          tank_frequency as tank_check, tuning)
 from aegquadclock.rawfile import read_raw  # noqa: E402
 from aegquadclock.spicerun import BenchError  # noqa: E402
 
@@ -86,11 +87,8 @@ JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp
 
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
-# Drift of the tank: intervals of a static deck, the delay from a reference edge to its code at the bank,
-# and the drift that every loop and sweep deck must hold
-DRIFT_INTERVAL = 2e-9
+# Delay from a reference edge to its code at the bank, where a closed deck's drift interval starts
 CODE_SETTLE = 0.5e-9
-DRIFT_LIMIT = 0.05
 
 # Nodes of the oscillator's start, as named in the oscillator deck, and its blocks in pll_core
 INNER_NODES = {"fxh": 1, "fxl": 1, "fyh": -1, "fyl": -1}
@@ -211,7 +209,7 @@ def measures(log):
 
 
 def finished(run, text):
-    """Measures of a finished run, which must have counted its time points and printed its lead-in."""
+    """Measures of a finished run, which must have counted its time points and printed its time before the window."""
     if not run.points:
         raise BenchError(f"{run.name}: ngspice printed no count of time points")
     found = measures(run.log)
@@ -265,14 +263,9 @@ def tank_frequency(time, positive, negative, start):
     return 1.0 / tuning.fit_period(time, positive - negative, start=start).period
 
 
-def drift_text(drift):
-    held = "within" if abs(drift) <= DRIFT_LIMIT else "over"
-    return f"drift {drift:+.3f} ppm a reference cycle, {held} {DRIFT_LIMIT:g}"
-
-
 def static_drift(data, prefix, start, stop, name):
-    """Drift of a deck at static codes over its window, from intervals of DRIFT_INTERVAL."""
-    bounds = np.arange(start, stop - DRIFT_INTERVAL / 2, DRIFT_INTERVAL)
+    """Drift of a deck at static codes over its window, from intervals of 2 ns."""
+    bounds = np.arange(start, stop - tank_check.DRIFT_INTERVAL / 2, tank_check.DRIFT_INTERVAL)
     try:
         return start_state.drift_ppm(data["time"], data[f"v({prefix}tankp)"] - data[f"v({prefix}tankn)"], bounds)
     except ValueError as error:
@@ -351,7 +344,7 @@ def sweep(settings, work):
             note = ""
             if prefix == "sweep":
                 drifts[name] = static_drift(data, "", fit, stop, name)
-                note = f", {drift_text(drifts[name])}"
+                note = f", {tank_check.drift_text(drifts[name])}"
             progress(f"coarse {point[0]} fine {point[1]}: {measured[point] / 1e9:.5f} GHz{note}")
         return {point: measured[point] for point in points}
 
@@ -408,7 +401,7 @@ def anchor(settings, work, coarse, integral, table, start):
     found = tank_frequency(data["time"], data["v(xpll.tankp)"], data["v(xpll.tankn)"], ANCHOR_START)
     drift = static_drift(data, "xpll.", ANCHOR_START, ANCHOR_STOP, "anchor")
     progress(f"whole loop at coarse {coarse} fine {code}: {found / 1e9:.6f} GHz, "
-             f"sweep {table[code] / 1e9:.6f} GHz, {drift_text(drift)}")
+             f"sweep {table[code] / 1e9:.6f} GHz, {tank_check.drift_text(drift)}")
     table = table * found / table[code]
     loop_start = oscillator_start(data, settings["vcc"], "xpll.")
     progress("transistor runs' start: " + describe(loop_start))
@@ -588,7 +581,7 @@ def place_reference(anchor, preset_hz, ref_delay, aperture_zero, kickback, phase
     The anchor run has no reference, so the detector's kickback at the flip point is added
     to its fb edges. It also ran at the sweep's code, so its edges are scaled to the preset's
     frequency from the start of the run. The earliest fb edge that leaves the first reference
-    edge at or after EARLIEST_REFERENCE is taken, so that the lead-in stays under two periods.
+    edge at or after EARLIEST_REFERENCE is taken, so that the run before the first judged edge stays under two periods.
     """
     anchor_fb, anchor_hz = anchor
     delays = anchor_fb * anchor_hz / preset_hz + kickback - HOLD_EDGES * REFERENCE_PERIOD - ref_delay \
@@ -685,7 +678,7 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
         runs[label]["currents"] = supply_currents(data, probes, window, name)
         runs[label]["drift"] = loop_drift(data, runs[label]["record"].ref_edges[HOLD_EDGES:], runs[label]["codes"],
                                           table, name)
-        progress(f"{name}: {drift_text(runs[label]['drift'])} at a fixed code")
+        progress(f"{name}: {tank_check.drift_text(runs[label]['drift'])}")
         margins.append(ratings_margin(work / f"{name}.sp", data, window[0]))
         del data
 
@@ -841,8 +834,8 @@ def jitter_figures(work, vdd, results, aperture_zero, table):
     locked = int(result.locked and counts.size > 0 and np.all(counts == DIVIDE))
     progress(f"jitter run: locked {locked}, period {result.period_error_ppm:.3f} ppm, longest run "
              f"{result.longest_run}, worst phase {result.max_phase_error * 1e12:.2f} ps, counts "
-             f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}, drift "
-             f"{drift_text(drift)} at a fixed code")
+             f"{sorted(set(counts.tolist()))}, fine codes {int(fine.min())} to {int(fine.max())}, "
+             f"{tank_check.drift_text(drift)}")
     progress(f"jitter run: TIE of I {found.peak_to_peak * 1e12:.3f} ps peak to peak over {found.edges.size} "
              f"crossings, period {found.period * 1e12:.4f} ps, {cpu:.0f} s of CPU, {wall:.0f} s of wall time")
     figures = {"dj_locked": locked, "dj_max_phase_error_ps": result.max_phase_error * 1e12,

@@ -31,7 +31,7 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "").split("_")[0]
 STEP = float(os.environ.get("TUNING_STEP", FINE_STEP_CORNERS.get(CORNER, 5e-12)))
 
 # Time before each frequency window, and the windows' own lengths. Shorter windows move band edges by
-# hundreds of kHz, because the divider's loading beats with the window. The lead-in is set by the kick: a
+# hundreds of kHz, because the divider's loading beats with the window. That time is set by the kick: a
 # swing 2 % off its settled value still moves the tank by up to 70 ppm 0.4 ns after the kick and by up to
 # 50 ppm after 0.8 ns, while the slow bias nodes start at their settled values.
 LEAD_IN = 0.8e-9

@@ -144,7 +144,7 @@ Each cut was also measured alone on a named deck at tt.
 | div8 off the oscillator decks | lock band's run, 10.5 ns from the start state | 17.5 s with div8, refbuf and bbpd | 12.3 s with the kit capacitor |
 | KLU | the same run with div8 | 19.0 s | 17.5 s |
 | Bands from the bits | band runs | 32 runs, 185 s | 13 runs |
-| No wasted lead-in | one static code | 3 ns from its operating point (1.5 ns before its window), about 5.8 s | 2 ns from the start state (0.5 ns before its window), about 3.5 s |
+| No wasted time before the window | one static code | 3 ns from its operating point (1.5 ns before its window), about 5.8 s | 2 ns from the start state (0.5 ns before its window), about 3.5 s |
 | Sensitivity at tt only | kicked decks and twin at slow and fast | 221 s and 274 s | none |
 | Detector | two bracketing rounds at 5 ps | 29 s each | 12 s each |
 

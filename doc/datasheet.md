@@ -367,12 +367,12 @@ Before these cuts the clean-clone CI of commit c73c3fa (2026-12-21) took 120 min
 | Fine step from the major carries only | tuning bench, carries | not taken: the largest step fell at 7 to 8 at tt and at 127 to 128 at fast, so all eleven carries stay (86 s before, 107 s now over three decks) | |
 | Settling against each run's own end, no twins; the fine-carry settling pair to `make settling-sweep` | tuning bench at tt and 125 C, settling decks | 152 s | 94 s, coarse settling both ways |
 | Fine tail | tuning bench, bank decks | 64 s in two decks | 37 s in one deck of five bank copies; held references kept, because fxh's pole near 0.66 us leaves an 11 ns run unsettled (`doc/failures/tuning_fine_tail_own_end.md`) |
-| No wasted lead-in | loop bench at tt, transistor pair | 593 s, 35.5 ns before the first judged edge | 468 s, 11.5 ns |
+| No wasted time before the window | loop bench at tt, transistor pair | 593 s, 35.5 ns before the first judged edge | 468 s, 11.5 ns |
 | the same | loop bench at tt, anchor run | 43 ns, 87 s | 18 ns, 31 s |
 | the same | blocks bench at tt, one static code | 3 ns run, 5.8 s | 2 ns run, 3.5 s |
 | the same | iq bench | 11.5 ns, 2324 time points | 10.5 ns, 2124 time points |
 | the same | monitor bench, XOR run at tt and slow | 14 ns, 8.6 and 10.3 s | 10 ns, 5.6 and 5.1 s |
-| the same | tuning bench | not taken: .ic on the slow nodes moved no window by more than 1 ppm, and the start transient from the kick sets the 0.8 ns lead-in (`doc/failures/tuning_start_transient.md`) | |
+| the same | tuning bench | not taken: .ic on the slow nodes moved no window by more than 1 ppm, and the start transient from the kick sets the 0.8 ns before the window (`doc/failures/tuning_start_transient.md`) | |
 | Impulse sensitivity at tt only | blocks bench, kick decks at slow and fast | 221 s and 274 s | none; the tank's waveform gives the sensitivity there |
 | Band search on 4 ns runs | loop bench at tt | 107 s | 23 s; the fine-gain fit keeps its 20 ns runs |
 | KLU for transients | loop bench, 20 ns oscillator deck at tt | 26 s | 22 s |

@@ -43,7 +43,7 @@ Over all 32 direct bands this sum lies within 0.013 step of every band (tt and 1
 
 Each run starts from its operating point with a 21 ps charge kick across the tank, sized for the settled swing of its code. The bench first runs the four corner codes and band 16 at fine 1024 for 4 ns each from a fixed kick, and takes from them the swing, the frequency and the slow nodes' averages over whole tank cycles. For any other code it takes 1/f^2 as linear along the coarse code, the swing as the tail's unit count times a conductance that goes as a power of the frequency, and every value as linear along the fine code. The kick is 0.94 of that swing times the tank capacitance, and the slow nodes are set by .ic to the blended averages. The drift runs at the other temperature end set their slow nodes from their own operating point.
 
-A swing 1 % off its settled value moves the tank by about 45 ppm for the first nanosecond, so the frequency windows start 0.8 ns after the kick, where the error was at most 42 ppm at tt and 125 C and 49 ppm at fast and -40 C (0.01 coarse step). The slow bias nodes settle within a few millivolts of their operating point and hardly move the tank (failure note "Tank frequency moves for 2 ns after the start of every tuning run"). Every deck prints the time it spends before its window, and the bench prints each deck's lead-in and length before the deck runs.
+A swing 1 % off its settled value moves the tank by about 45 ppm for the first nanosecond, so the frequency windows start 0.8 ns after the kick, where the error was at most 42 ppm at tt and 125 C and 49 ppm at fast and -40 C (0.01 coarse step). The slow bias nodes settle within a few millivolts of their operating point and hardly move the tank (failure note "Tank frequency moves for 2 ns after the start of every tuning run"). Every deck prints the time it spends before its window, and the bench prints each deck's time before its window and its length before the deck runs.
 
 ### Settling
 
@@ -128,7 +128,7 @@ CPU seconds of the decks (ngspice, user plus system) at tt and 125 C, before and
 |---|---|---|---|---|
 | bands from bit capacitances | edges_0 to edges_5, 64 runs | 234 s | bands_0 to bands_3, 26 runs | 83 s |
 | settling without twins | settle_coarse and its twin, settle_carry and its twin, msb | 152 s | settle_16_15, settle_15_16 | 94 s |
-| one fine-bank deck, 1.5 ns lead-in | bank_1023_1024, bank_1024_1025 | 64 s | bank (and its 4 ns drive run) | 37 s (and 7.5 s) |
+| one fine-bank deck, 1.5 ns before its window | bank_1023_1024, bank_1024_1025 | 64 s | bank (and its 4 ns drive run) | 37 s (and 7.5 s) |
 | KLU | drift_here on the sparse solver | 18.1 s | drift_here on KLU | 16.2 s |
 
 KLU gave the same frequencies within 0.1 ppb. The carries (86 s before, 107 s now over three decks) keep all eleven carries. The whole bench took 598 s of ngspice CPU at tt and 125 C before and 385 s now (10.0 and 6.4 core-minutes), 650 s and 419 s at fast and -40 C, and 554 s and 353 s at slow and -40 C. The other ends took 364 s (tt, -40 C), 453 s (fast, 125 C) and 312 s (slow, 125 C), so the six runs of CI take about 2290 s, or 38 core-minutes. The settling runs, at about 47 s each, are the longest decks.

@@ -39,4 +39,4 @@ The first attempt also stopped in its report, which still read the corner runs' 
 ## Fix, not kept
 The change below was built and run at tt, and not kept. It meets the drift limit in no tuning deck, and it raised the tuning bench's CPU at tt from 774 to 1366 s, which over its six runs in CI would take the run past its 200 core-minutes. The tuning and blocks benches keep their own start schemes, and the limit stays open in `signoff/pending` as deck_drift.
 
-The change started every tank run from the shared start state with the coupled nodes of run c (`start_state.oscillator_start` with coupled nodes), blended between codes from the corner runs, band 16 and the swings at the other ends of each tail group (`start_state.CodeStarts`). From a start taken at its own code, the band window reads 1.5 ppm from the settled frequency in place of 20 ppm. The drift was read over each run's own window by a fit of the tank's crossings with a term for div2's alternate cycles. The drift limit was not met over the bench's windows of 1.2 to 2.3 ns: no run of the last attempt holds it, and the median drift of the runs at the bench's own temperature is 52 ppm a cycle at 125 C and 85 ppm at -40 C. Meeting the limit would take a lead-in of about 4 ns and windows of 4 ns, so about four times the simulated time of the bands and carries, and that change was not made. The drift runs at the other temperature end start from this end's state and drift by 64 to 207 ppm a cycle, and a start of their own at that temperature is not built either.
+The change started every tank run from the shared start state with the coupled nodes of run c (`start_state.oscillator_start` with coupled nodes), blended between codes from the corner runs, band 16 and the swings at the other ends of each tail group (`start_state.CodeStarts`). From a start taken at its own code, the band window reads 1.5 ppm from the settled frequency in place of 20 ppm. The drift was read over each run's own window by a fit of the tank's crossings with a term for div2's alternate cycles. The drift limit was not met over the bench's windows of 1.2 to 2.3 ns: no run of the last attempt holds it, and the median drift of the runs at the bench's own temperature is 52 ppm a cycle at 125 C and 85 ppm at -40 C. Meeting the limit would take about 4 ns before each window and windows of 4 ns, so about four times the simulated time of the bands and carries, and that change was not made. The drift runs at the other temperature end start from this end's state and drift by 64 to 207 ppm a cycle, and a start of their own at that temperature is not built either.
