@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist logic flow python layout extracted test loop crossings settling-sweep band-sweep loop-halving plots signoff clean
+.PHONY: all netlist logic flow python layout extracted test loop crossings iq-samples settling-sweep band-sweep loop-halving plots signoff clean
 
 all: netlist logic python layout extracted
 
@@ -91,6 +91,17 @@ loop: netlist logic
 # Run each block's shortest bench at the corner crossings, outside CI
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# Run the iq bench over more mismatch samples than CI's ten, at one corner, outside CI
+# signoff prints the worst sample and how many lie over the limit, and each sample's figures are in
+# build/iq-samples/CORNER/spec/values.csv. IQ_AT takes signoff's --at, such as temp=125.
+IQ_CORNER ?= slow
+IQ_SAMPLES ?= 40
+IQ_AT ?=
+IQ_OUT ?= build/iq-samples/$(IQ_CORNER)$(if $(IQ_AT),_$(subst =,_,$(IQ_AT)))
+iq-samples: netlist extracted
+	signoff sim -j $$(nproc) signoff/aegquadclock.toml iq --corner $(IQ_CORNER) --samples $(IQ_SAMPLES) \
+	  $(if $(IQ_AT),--at $(IQ_AT)) --out $(IQ_OUT)
 
 # Settle every coarse transition and fine carry on the loaded oscillator, outside CI
 # It takes hours, beyond the bench's 30 minutes, so it runs the bench script directly on the header

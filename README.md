@@ -16,7 +16,7 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of 3aa8cd2, 2026-12-22 (SIGNOFF OPEN, every failing row in `signoff/pending`). The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
+The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of 3aa8cd2, 2026-12-22 (SIGNOFF OPEN, every failing row in `signoff/pending`), except the I-to-Q error over 40 samples, from `make iq-samples` on 2026-12-23. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
 
 | Row | Limit | Worst figure | Margin | Source | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | Acquisition gear (project row) | 3.6 to 4.4 | 3.56 (slow) | -0.04 | model, the same blocks runs | pending |
 | Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.188 ps (estimate) | 1.812 ps | .noise and impulse sensitivity on the extracted divider with the model, the same blocks run at tt | met |
 | Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.188 ps (estimate) | 1.312 ps | the same | met, gates nothing |
-| I-to-Q error (iq_error) | at most 2.0 deg | 1.969 deg (slow, sample 9) | 0.031 deg | extracted divider with every finger, iq bench over ten samples at each corner | met |
+| I-to-Q error (iq_error) | at most 2.0 deg | 3.595 deg over 40 samples at slow (6 over the limit), 1.969 deg over CI's ten | -1.595 deg | extracted divider with every finger, iq bench over ten samples at each corner in CI and over 40 with `make iq-samples` (2026-12-23) | fails at slow over 40 samples, not mended |
 | Duty cycle (duty_low, duty_high) | 48 to 52 % | 49.877 % (slow) to 50.044 % (fast) | 1.877 % | the same | met |
 | Monitor error (monitor) | at most 2.5 deg | 2.712 deg (slow) | -0.212 deg | schematic monitor on a tank replica and the extracted divider, monitor bench at each corner | pending at slow, met at tt (1.110) and fast (1.330) |
 | Monitor in pll_core (project row) | built | not joined |  | the whole cell's operating point does not converge | pending |

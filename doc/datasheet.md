@@ -119,7 +119,7 @@ The table holds every row of the specification and the project's own rows, with 
 | Acquisition over tracking bandwidth (project) | 3.6 to 4.4 | 3.97 | 3.56 | 4.04 | -0.04 (slow), pending | model, fitted on the extracted divider | Loop dynamics |
 | Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.188 ps | | | 1.812 ps | estimate, extracted divider and model | Jitter |
 | Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.188 ps | | | 1.312 ps | estimate, extracted divider and model | Jitter |
-| I-to-Q error (iq_error) | at most 2.0 deg | 1.075 deg | 1.969 deg | 0.418 deg | 0.031 deg (slow) | extracted divider, ten samples | Quadrature outputs |
+| I-to-Q error (iq_error) | at most 2.0 deg | 1.075 deg | 1.969 deg, 3.595 deg over 40 samples | 0.418 deg | -1.595 deg (slow, 40 samples), fails | extracted divider, ten samples; 40 at slow | Quadrature outputs |
 | Least duty cycle (duty_low) | at least 48 % | 49.933 % | 49.877 % | 49.970 % | 1.877 % (slow) | extracted divider, ten samples | Quadrature outputs |
 | Greatest duty cycle (duty_high) | at most 52 % | 50.018 % | 50.043 % | 50.044 % | 1.956 % (fast) | extracted divider, ten samples | Quadrature outputs |
 | Quadrature monitor (monitor) | at most 2.5 deg | 1.110 deg | 2.712 deg | 1.330 deg | -0.212 deg (slow), pending | schematic monitor on a tank replica and the extracted divider, nominal devices | Quadrature monitor |
@@ -130,7 +130,7 @@ The table holds every row of the specification and the project's own rows, with 
 | Hold slack of the routed logic (flow_hold) | at least 0 ns | | 0.173 ns | 0.113 ns | 0.113 ns (fast) | routed and extracted logic | Logic |
 | Routing and DRC violations (flow_violations) | none | 0 | | | met | routed logic with metal and Activ fill | Logic |
 
-The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. Every figure in the table is from the clean-clone CI of commit 3aa8cd2 (2026-12-22), and the flow's slack at each of its corners is from its reports in the same run. The rows of the tuning, blocks, iq, monitor, logic and flow benches read the same as in the CI of 94275cd. The monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
+The tuning figures are the worse of the two temperature ends at each corner. The flow's rows are timed at the flow's own slow and fast Liberty corners with a 5 % derate, and signoff files them under tt. Every figure in the table is from the clean-clone CI of commit 3aa8cd2 (2026-12-22), and the flow's slack at each of its corners is from its reports in the same run, except the I-to-Q error over 40 samples, which is from `make iq-samples` (2026-12-23). The rows of the tuning, blocks, iq, monitor, logic and flow benches read the same as in the CI of 94275cd. The I-to-Q error at slow over 40 samples, the monitor at slow, the monitor's place in pll_core, the logic's power and the halving study of the loop bench's time step are pending.
 
 ## Oscillator tuning
 
@@ -246,7 +246,7 @@ The iq bench drives the divider from the oscillator's own tank at the loop bench
 | Lock codes of the run, coarse and fine | 15, 1058 | 8, 819 | 24, 1051 | |
 | CPU time a sample | 11.9 to 12.5 s | 12.1 to 14.4 s | 15.5 to 16.4 s | |
 
-These figures are from the iq bench in the clean-clone CI of commit 94275cd (2026-12-22). Every sample keeps every finger of the extraction, because the kit draws mismatch once an instance. The I-to-Q error is met at every corner, and sample 9 is the worst at each, with 0.031 degrees to spare at slow. Against the CI of c73c3fa (2026-12-21) the worst sample moved from 1.958 to 1.969 degrees at slow. c2c is now loaded by a kit capacitor of div8's clock-pin size in place of div8 (slow sample 9: 19.9 s of CPU and 1.95808 degrees with div8, 13.0 s and 1.95817 degrees with the capacitor), and the kick that starts the tank is trimmed for each corner, so that the run is 10.5 ns in place of 11.5 ns. The start state moves the slow figure by about 0.05 degree, as does the 5 ps step's beat with the tank, so the margin at slow is of the order of the bench's own error (`doc/failures/iq_start_state.md`). The same samples on Magic's netlist before its couplings under 0.1 fF were grounded gave 0.151 to 1.064, 0.317 to 1.950 and 0.091 to 0.415 degrees (`signoff sim` at each corner, 2026-12-21). With the parallel fingers merged, the CI of commit f6847f1 gave 2.029 degrees at slow in sample 3 (`doc/failures/extraction_solver_cost.md`). The extracted cell is better matched than the schematics with their estimated wire loads, which gave a worst sample of 1.44 deg at tt, 2.92 deg at slow (three of ten samples over 2.0 deg) and 0.54 deg at fast.
+These figures are from the iq bench in the clean-clone CI of commit 94275cd (2026-12-22). Every sample keeps every finger of the extraction, because the kit draws mismatch once an instance. Over these ten samples the I-to-Q error is met at every corner, and sample 9 is the worst at each, with 0.031 degrees to spare at slow. Against the CI of c73c3fa (2026-12-21) the worst sample moved from 1.958 to 1.969 degrees at slow. c2c is now loaded by a kit capacitor of div8's clock-pin size in place of div8 (slow sample 9: 19.9 s of CPU and 1.95808 degrees with div8, 13.0 s and 1.95817 degrees with the capacitor), and the kick that starts the tank is trimmed for each corner, so that the run is 10.5 ns in place of 11.5 ns. The start state moves the slow figure by about 0.05 degree, as does the 5 ps step's beat with the tank, so the margin at slow is of the order of the bench's own error (`doc/failures/iq_start_state.md`). Over 40 samples the row fails at slow: 6 samples exceed 2.0 degrees and the worst, sample 30, reads 3.595 degrees (RMS 1.49 degrees), and at tt and 125 C 5 samples exceed it, the worst at 2.992 degrees (`make iq-samples`, 2026-12-23). The skew comes mostly from the Vbe offset of iqdiv's four single-unit clock transistors against the tank's slow edge at 125 C, where it swings 0.25 V peak differential at slow. It is not mended (`doc/failures/iq_slow_mismatch.md`). The same samples on Magic's netlist before its couplings under 0.1 fF were grounded gave 0.151 to 1.064, 0.317 to 1.950 and 0.091 to 0.415 degrees (`signoff sim` at each corner, 2026-12-21). With the parallel fingers merged, the CI of commit f6847f1 gave 2.029 degrees at slow in sample 3 (`doc/failures/extraction_solver_cost.md`). The extracted cell is better matched than the schematics with their estimated wire loads, which gave a worst sample of 1.44 deg at tt, 2.92 deg at slow (three of ten samples over 2.0 deg) and 0.54 deg at fast.
 
 The bench takes its lock codes from the loop bench on the extraction: 15 and 1058 at tt (55.13 kHz a code), 8 and 819 at slow (50.30 kHz a code) and 24 and 1051 at fast (58.95 kHz a code). At the schematic loop's codes (15 and 1075 at tt, 8 and 822 at slow, run of commit c771ae3) the extraction gave 0.152 to 1.070 deg at tt and 0.315 to 1.951 deg at slow. Since commit c80faa7 the bench fails a tank more than 0.2 % from 4.0 GHz, and it runs a sample whose tank is that far off at the lock codes again at the fine code that the loop would choose (`doc/iq.md`). In the CI of 94275cd only sample 10 at tt was that far off (4.0090 GHz). In `signoff sim` at tt at c80faa7 it was retuned from fine 1058 to 1222 (4.00024 GHz) and gave 0.1427 degree against 0.1407 at 1058, for 16.0 s more of CPU (`doc/failures/iq_mismatch_tank_offset.md`). In the CI of 3aa8cd2 the thirty samples read -1172 to +2254 ppm at the lock codes, only tt's sample 10 was retuned, and every row of the bench read as in the CI of 94275cd.
 

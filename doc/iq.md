@@ -73,7 +73,7 @@ The extracted divider's figures are from `signoff sim signoff/aegquadclock.toml 
 | Lock codes of the run | 15, 1075 | 8, 822 | 24, 1051 | |
 | Commit | c771ae3 | c771ae3 | af55a80 | |
 
-Every row is met at every corner. The tt run was made at the schematic loop's fine code of 1075, before the bench took 1058 from the loop bench on the extraction. The extracted cell is better matched than the schematics with their estimated wire loads, whose worst samples gave 1.44, 2.92 and 0.54 degrees. Much of that is how the kit draws mismatch: once an instance, so the schematics' tails (one npn13G2 with m = 18 in each of iqdiv's latches) carry one finger's mismatch at full size, where the extraction's 18 fingers average theirs (`doc/failures/extraction_solver_cost.md`). Sample 9, the best on the schematics, is the worst on the extraction at every corner. The per-sample figures of these runs are not recorded here. Other benches shared the machine during the runs, so the CPU times may be high.
+Every row is met at every corner over these ten samples, and iq_error fails at slow over 40 (see below). The tt run was made at the schematic loop's fine code of 1075, before the bench took 1058 from the loop bench on the extraction. The extracted cell is better matched than the schematics with their estimated wire loads, whose worst samples gave 1.44, 2.92 and 0.54 degrees. Much of that is how the kit draws mismatch: once an instance, so the schematics' tails (one npn13G2 with m = 18 in each of iqdiv's latches) carry one finger's mismatch at full size, where the extraction's 18 fingers average theirs (`doc/failures/extraction_solver_cost.md`). Sample 9, the best on the schematics, is the worst on the extraction at every corner. The per-sample figures of these runs are not recorded here. Other benches shared the machine during the runs, so the CPU times may be high.
 
 ### Present deck
 
@@ -127,6 +127,26 @@ The figures are iq_error_deg, the least and greatest duty cycle in %, the time s
 The tank's frequency moved by at most 20 kHz.
 
 Replacing div8 by its clock-input capacitor left sample 9 at slow unchanged: 1.95808 degrees with div8 and 1.95817 with the capacitor, the same duty cycles (49.8793 to 49.8964 %), the same settling (1.47 ns) and the same tank (4.000709 GHz), at 19.9 s against 13.0 s of CPU for the deck alone.
+
+### More samples at the hot end
+
+Ten samples do not show a tail that lies near the limit, so the bench is also run over 40 samples with `make iq-samples` (outside CI). On the present drawing the I-to-Q row fails at slow and at tt and 125 C. The runs are `signoff sim signoff/aegquadclock.toml iq --samples 40` at slow and at tt with `--at temp=125`, which is what `make iq-samples` runs, on 2026-12-23 on the design of commit fe0bbf1.
+
+| 40 samples | Worst | Over 2.0 deg | RMS | Status |
+|---|---|---|---|---|
+| slow | 3.595 deg (sample 30) | 6 | 1.49 deg | fails |
+| tt and 125 C | 2.992 deg (sample 15) | 5 | 1.27 deg | fails |
+
+| Sample | slow | tt and 125 C |
+|---|---|---|
+| 30 | 3.595, fails | 2.956, fails |
+| 15 | 3.574, fails | 2.992, fails |
+| 16 | 2.781, fails | 2.393, fails |
+| 37 | 2.699, fails | 2.270, fails |
+| 25 | 2.244, fails | 2.036, fails |
+| 39 | 2.143, fails | 1.837 |
+
+Samples 1 to 10 at slow are CI's ten, and they pass (worst sample 9 at 1.969 degrees). With nominal devices the error is 0.13 degree at slow. The skew comes mostly from the Vbe offset of iqdiv's four clock transistors against the slow tank edge at 125 C, and a drawing with four units a clock transistor that held the row was not kept for what it did to the fine headroom and the sign-off's cost (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
 
 ## Results on the schematic divider
 
@@ -182,4 +202,4 @@ You run one corner with ten samples (about 2.5 minutes of CPU at slow on the ext
 signoff sim signoff/aegquadclock.toml iq --corner tt -j 2
 ```
 
-`--samples 0` runs the nominal devices once. Each sample's deck, log, raw file and command log are in `build/signoff/aegquadclock.sim.iq/spec/iq/CORNER_sample_N/`, and the bench prints every edge's error and both clocks' duty cycles to its command log.
+`--samples 0` runs the nominal devices once. `make iq-samples` runs 40 samples at slow, and `IQ_CORNER`, `IQ_SAMPLES` and `IQ_AT` (such as `IQ_AT=temp=125`) choose another corner, count or temperature. It prints the worst sample and how many lie over the limit, leaves each sample's figures in `build/iq-samples/CORNER/spec/values.csv`, and exits non-zero while a row misses. Forty samples at slow take about 10 minutes of CPU, and at tt and 125 C about twice that, because every sample is retuned. Each sample's deck, log, raw file and command log are in `build/signoff/aegquadclock.sim.iq/spec/iq/CORNER_sample_N/`, and the bench prints every edge's error and both clocks' duty cycles to its command log.

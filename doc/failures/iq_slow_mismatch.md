@@ -1,15 +1,67 @@
 # I-to-Q error over the limit at slow
 
 ## Seen
-The iq bench drives iqdiv from the loaded oscillator's own tank at the loop bench's lock codes. Over ten mismatch samples at slow (`signoff sim signoff/aegquadclock.toml iq --corner slow -j 1 --out build/signoff/iq_slow`, 2026-12-21, schematics), three samples exceed the 2.0 degree limit: sample 4 at 2.50, sample 8 at 2.59 and sample 6 at 2.92 degrees. The same samples give 1.19, 1.27 and 1.44 degrees at tt and 0.40, 0.50 and 0.54 degree at fast, and the duty cycles stay within 49.8 and 50.2 % everywhere. Every edge of a sample carries nearly the same error (slow sample 6: 2.34 to 2.48 degrees on rising edges and 2.83 to 2.92 on falling edges), so it is a static skew and not settling or jitter.
+Over 40 mismatch samples at slow (`make iq-samples`, which runs `signoff sim signoff/aegquadclock.toml iq --corner slow --samples 40`, at commit fe0bbf1 on 2026-12-23), six samples exceeded the 2.0 degree limit on the extracted divider with every finger. CI's ten samples are samples 1 to 10 of this run, and they passed by the draw, the worst being sample 9 at 1.969 degrees.
+
+| Sample | iq_error_deg | Status |
+|---|---|---|
+| 30 | 3.595 | fails |
+| 15 | 3.574 | fails |
+| 16 | 2.781 | fails |
+| 37 | 2.699 | fails |
+| 25 | 2.244 | fails |
+| 39 | 2.143 | fails |
+| 9 | 1.969 | passes, the worst of CI's ten |
+
+The RMS of the 40 figures was 1.49 degrees. With nominal devices the error is 0.13 degree, and every edge of a failing sample carries nearly the same error (sample 30: -3.56 to -3.60 degrees on rising edges and -3.16 to -3.20 on falling edges), which holds over a 40 ns run, so it is a static skew.
 
 ## Cause
-Not shown by a run. What the runs do show is this:
-- The tank's own differential duty cycle lies between 49.991 and 50.022 % in all 30 samples, which the master-slave divider turns into at most 0.04 degree. The skew comes from the divider and its loads.
-- The error scales against the tank's swing. The nominal tank swings 0.50 V peak to peak differential at slow, 0.90 V at tt and 1.90 V at fast, and sample for sample the error at slow is about twice that at tt and five times that at fast. This is what an offset in iqdiv's clock pairs (XQ6, XQ7, XQ13 and XQ14, single npn13G2 of Nx = 1) gives, because the same offset voltage moves the clock crossing further on a slower clock edge.
-- The kit draws a 10 % sigma area factor for every npn13G2 instance, which is about 2.5 mV of Vbe offset for each transistor, and one draw serves an instance whatever its m (`doc/iq.md`).
+The tank clocks iqdiv through its coupling capacitors, and at slow and 125 C it swings only 0.25 V peak differential, 0.21 V at the clock pairs. A Vbe offset in a clock pair moves the instant at which its latch turns transparent against this slow sinusoidal edge. The kit draws one area factor of 10 % sigma for every npn13G2 instance, whatever its Nx, so each single clock transistor carried about 3.3 mV of Vbe offset at one sigma.
 
-The earlier replica bench (`benches/decks/cml_iq.sp`) drove the divider at 0.5 V a side at 4.1 GHz, several times the real tank's swing at slow, and found 0.46 degree at slow over five samples (`doc/failures/iqdiv_follower_clock_duty.md`).
+The sensitivity of the skew to each device was taken on the nominal slow deck of that run, with one instance at a time given nx = 1.1 (the kit's area factor one sigma high) or one rsil load 1 % longer:
 
-## Fix
-None yet. The divider is being drawn now, and no design change was made or run with this bench. Runs that would settle the cause are mismatch on one group of iqdiv's devices at a time at slow sample 6, and a run of the same sample with a larger tank swing.
+| Devices | Change of the mean rising and falling error a device |
+|---|---|
+| clock pairs XQ6, XQ7, XQ13, XQ14 | 0.76 to 0.79 degree |
+| hold pairs XQ4, XQ5, XQ11, XQ12 | 0.06 to 0.16 degree |
+| data pairs XQ2, XQ3, XQ9, XQ10 | 0.00 to 0.05 degree |
+| rsil loads, 1 % | 0.02 to 0.16 degree |
+
+The four clock transistors alone give about 1.5 degrees rms, which is most of the spread. Setting mm_ok = 0 on all devices but one group was tried first, and its results were dropped, because an instance with mm_ok = 0 draws no random number, so every later instance takes another draw (shown on a two-resistor deck).
+
+## Attempts
+Each attempt was run on the 40 decks of the failing run, with the extracted netlist edited to give each clock transistor several parallel units and to change the coupling capacitors. Because the edit changes the instances, every sample draws anew, so these are 40 other draws each time.
+
+| Clock units a transistor | Coupling capacitor | Hold pair units | Worst | Over 2.0 | RMS |
+|---|---|---|---|---|---|
+| 1 (as drawn) | 9 um | 1 | 3.595 | 6 of 40 | 1.49 |
+| 2 | 9 um | 1 | 2.626 | 3 of 40 | 1.11 |
+| 2 | 16 um | 1 | 2.551 | 3 of 40 | 1.08 |
+| 4 | 9 um | 1 | 1.891 | 0 of 40 | 0.77 |
+| 4 | 13 um | 1 | 1.630 | 0 of 40 | 0.62 |
+| 4 | 13 um | 2 | 1.594 | 0 of 40 | 0.62 |
+| 4 | 16 um | 1 | 1.505 | 0 of 40 | 0.58 |
+| 6 | 16 um | 1 | 1.522 | 0 of 40 | 0.56 |
+| 8 | 9 um | 1 | 2.024 | 2 of 40 | 1.05 |
+
+Each unit adds its junctions to the clock node, so more units at the 9 um capacitor lower the clock swing at the pair (0.207 V with one unit, 0.156 V with four and 0.109 V with eight, nominal slow). The 16 um capacitor gives back the swing of four units (0.209 V).
+
+## Drawn attempt, not kept
+Each clock transistor of iqdiv was drawn as four npn13G2 units in two equal rows under each latch, with 16 um (387 fF) coupling capacitors, and the dco's two fixed capacitors went from 18.9 to 18.675 um to give back the 22.7 to 30.0 MHz that the heavier clock nodes took off the tank. DRC and LVS passed (`signoff run signoff/quadrature_divider.toml`, SIGNOFF PASS), and the I/Q rows held on more samples:
+
+| 40 samples, drawn four-unit cell | Worst | Over 2.0 deg | RMS |
+|---|---|---|---|
+| slow | 1.852 deg (sample 17) | 0 | 0.66 deg |
+| tt and 125 C | 1.583 deg (sample 17) | 0 | 0.57 deg |
+
+Sample 17 held 1.66 and 1.84 degrees (rising and falling) over a 40 ns run. By the sensitivities of that design (about 0.11 degree for each unit one sigma high) the clock pairs still carried about three quarters of the variance.
+
+It was not kept, because its two clean-clone CI runs (2026-12-23, commits 23aa52e and 210bde4) missed other rows and the cost limit:
+- The fine headroom at slow and 125 C fell from 0.14 to -0.008 step (second run). The tank's drift from -40 to 125 C at a fixed code grew from 31.3 to 34.8 MHz at band 8, and the bench's worst drift from about 1.36 to 1.51 coarse steps. On the tuning bench's drift decks of that run, edited one way at a time, the four units account for about 3.1 MHz of it and the larger capacitor for the rest: with one unit and the 16 um capacitor the drift read 31.7 MHz, and with four units and a 9 um capacitor 33.0 MHz. The forward-biased base-emitter junctions of the extra units add capacitance that grows with temperature, and the tank sees it through the coupling capacitor.
+- The whole run took 209.1 and 205.4 core-minutes against 200. The decks that hold the divider ran 15 to 20 % slower a time step, because the clock tracks of the two unit rows couple to the data, hold and tail nets of both latches, and the default solver's LU fill-in rose from 1669 to 3187 entries on the tuning deck.
+- In the first run the coarse settling deck at slow and 125 C did not settle within its 40 ns. Its tail was about a quarter larger than on the single-unit drawing, and a run 46 ns beyond the change settled in 24.5 ns.
+
+The drawing is kept on the branch iq-four-unit. A repair must hold the clock pairs' offset down without adding temperature-dependent capacitance on the tank, for example with the units' junctions taken off the tank by a buffer whose own offset is averaged over as many units, or with a tank that swings more at 125 C.
+
+## Status
+Not mended. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow with the figures above, and `make iq-samples` shows the fault.
