@@ -146,7 +146,7 @@ Ten samples do not show a tail that lies near the limit, so the bench is also ru
 | 25 | 2.244, fails | 2.036, fails |
 | 39 | 2.143, fails | 1.837 |
 
-Samples 1 to 10 at slow are CI's ten, and they pass (worst sample 9 at 1.969 degrees). With nominal devices the error is 0.13 degree at slow. The skew comes mostly from the Vbe offset of iqdiv's four clock transistors against the slow tank edge at 125 C, and a drawing with four units a clock transistor that held the row was not kept for what it did to the fine headroom and the sign-off's cost (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
+Samples 1 to 10 at slow are CI's ten, and they pass (worst sample 9 at 1.969 degrees). With nominal devices the error is 0.13 degree at slow. The skew comes mostly from the Vbe offset of iqdiv's four clock transistors against the slow tank edge at 125 C, and a drawing with four units a clock transistor that held the row was not kept, because it took the fine headroom at slow and 125 C below zero (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
 
 ## Results on the schematic divider
 

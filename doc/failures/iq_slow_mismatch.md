@@ -56,10 +56,10 @@ Each clock transistor of iqdiv was drawn as four npn13G2 units in two equal rows
 
 Sample 17 held 1.66 and 1.84 degrees (rising and falling) over a 40 ns run. By the sensitivities of that design (about 0.11 degree for each unit one sigma high) the clock pairs still carried about three quarters of the variance.
 
-It was not kept, because its two clean-clone CI runs (2026-12-23, commits 23aa52e and 210bde4) missed other rows and the cost limit:
-- The fine headroom at slow and 125 C fell from 0.14 to -0.008 step (second run). The tank's drift from -40 to 125 C at a fixed code grew from 31.3 to 34.8 MHz at band 8, and the bench's worst drift from about 1.36 to 1.51 coarse steps. On the tuning bench's drift decks of that run, edited one way at a time, the four units account for about 3.1 MHz of it and the larger capacitor for the rest: with one unit and the 16 um capacitor the drift read 31.7 MHz, and with four units and a 9 um capacitor 33.0 MHz. The forward-biased base-emitter junctions of the extra units add capacitance that grows with temperature, and the tank sees it through the coupling capacitor.
-- The whole run took 209.1 and 205.4 core-minutes against 200. The decks that hold the divider ran 15 to 20 % slower a time step, because the clock tracks of the two unit rows couple to the data, hold and tail nets of both latches, and the default solver's LU fill-in rose from 1669 to 3187 entries on the tuning deck.
-- In the first run the coarse settling deck at slow and 125 C did not settle within its 40 ns. Its tail was about a quarter larger than on the single-unit drawing, and a run 46 ns beyond the change settled in 24.5 ns.
+It was not kept, because the fine headroom row failed in its clean-clone CI (2026-12-23, commit 210bde4):
+- The fine headroom at slow and 125 C fell from 0.14 to -0.008 step. The tank's drift from -40 to 125 C at a fixed code grew from 31.3 to 34.8 MHz at band 8, and the bench's worst drift from about 1.36 to 1.51 coarse steps. On the tuning bench's drift decks of that run, edited one way at a time, the four units account for about 3.1 MHz of it and the larger capacitor for the rest: with one unit and the 16 um capacitor the drift read 31.7 MHz, and with four units and a 9 um capacitor 33.0 MHz. The forward-biased base-emitter junctions of the extra units add capacitance that grows with temperature, and the tank sees it through the coupling capacitor.
+- In the CI before it (commit 23aa52e) the coarse settling deck at slow and 125 C did not settle within its 40 ns. Its tail was about a quarter larger than on the single-unit drawing, and a run 46 ns beyond the change settled in 24.5 ns.
+- The tuning deck with the divider ran 15 % slower a time step than the single-unit drawing's in a run of the two, one after the other (48.8 against 42.3 s), because the clock tracks of the two unit rows couple to the data, hold and tail nets of both latches and the default solver's LU fill-in rose from 1669 to 3187 entries. The two CI runs took 209.1 and 205.4 core-minutes, but the single-unit drawing took 230.0 in a CI of the same day, so the machine's speed and not the drawing set those totals.
 
 The drawing is kept on the branch iq-four-unit. A repair must hold the clock pairs' offset down without adding temperature-dependent capacitance on the tank, for example with the units' junctions taken off the tank by a buffer whose own offset is averaged over as many units, or with a tank that swings more at 125 C.
 
