@@ -24,14 +24,14 @@ LOCK_CODES = {"tt": (15, 1058), "slow": (8, 819), "fast": (24, 1051)}
 FINE_GAIN_HZ = {"tt": 55.13e3, "slow": 50.30e3, "fast": 58.95e3}
 FINE_TOP = 2 ** tuning.FINE_BITS - 1
 TARGET_HZ = tank_frequency.TARGET_HZ
-# Settled differential peak of the tank at each corner's lock codes and temperature, which sizes the
-# start-up kick. tt at 125 C serves the mismatch study at the hot end (make iq-samples).
-TANK_PEAK = {("tt", 25): 0.449, ("slow", 125): 0.250, ("fast", -40): 0.951, ("tt", 125): 0.318}
+# Start-up kick at each corner's lock codes and temperature: the tank's settled differential peak, and
+# the trim of the pulse charge worked out from that peak alone, which overshot it by 2.4, 3.0 and 1.8 % in
+# the nominal runs at tt, slow and fast. tt at 125 C, for the mismatch study at the hot end (make
+# iq-samples), takes tt's trim and overshoots its peak by 1.6 % in the nominal run.
+KICK = {("tt", 25): (0.449, 0.976), ("slow", 125): (0.250, 0.971), ("fast", -40): (0.951, 0.982),
+        ("tt", 125): (0.318, 0.976)}
 COIL_HENRY = 0.8e-9
 PULSE = 21e-12
-# The pulse charge from the peak alone overshoots the settled peak by 1.8 to 3.0 % in the nominal
-# runs, so each kick is trimmed by that much
-KICK_TRIM = {("tt", 25): 0.976, ("slow", 125): 0.971, ("fast", -40): 0.982, ("tt", 125): 0.976}
 
 # 5 ps gives 100 steps of a 2 GHz cycle. The crossings are interpolated between steps, and at this
 # step that error beats with the tank by about 0.02 degree from edge to edge. Halving the step moved
@@ -67,9 +67,10 @@ def settings():
     found["codes"] = LOCK_CODES[corner]
     found["fine_gain"] = FINE_GAIN_HZ[corner]
     where = (corner, round(found["temp"]))
-    if where not in TANK_PEAK:
+    if where not in KICK:
         raise BenchError(f"no settled tank peak for {corner} at {found['temp']:g} C")
-    found["kick"] = KICK_TRIM[where] * TANK_PEAK[where] / ((2 * np.pi * TARGET_HZ) ** 2 * COIL_HENRY * PULSE)
+    peak, trim = KICK[where]
+    found["kick"] = trim * peak / ((2 * np.pi * TARGET_HZ) ** 2 * COIL_HENRY * PULSE)
     found["seed"] = os.environ.get("SIGNOFF_SEED", "")
     header = Path(found["SIGNOFF_HEADER"]).read_text()
     found["mismatch"] = sorted(set(spicerun.MISMATCH.findall(header)))

@@ -284,41 +284,29 @@ def test_deck_sets_codes_kick_and_run(tmp_path):
     assert "save v(outp) v(outn) v(ip) v(in) v(qp) v(qn)" in deck
 
 
-def test_kick_is_trimmed_below_the_bare_pulse_charge(monkeypatch, tmp_path):
+def kick_settings(monkeypatch, tmp_path, corner, vdd, temp):
+    """The bench's settings for a nominal run at corner and temp, on stand-in netlists."""
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* stand-in\n")
     for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": 1.14,
-                        "SIGNOFF_TEMP": 125}.items():
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd,
+                        "SIGNOFF_TEMP": temp}.items():
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    found = bench.settings()
-    bare = bench.TANK_PEAK[("slow", 125)] / ((2 * np.pi * 4.0e9) ** 2 * bench.COIL_HENRY * bench.PULSE)
+    return bench.settings()
+
+
+def test_kick_is_trimmed_below_the_bare_pulse_charge(monkeypatch, tmp_path):
+    found = kick_settings(monkeypatch, tmp_path, "slow", 1.14, 125)
+    bare = 0.250 / ((2 * np.pi * 4.0e9) ** 2 * bench.COIL_HENRY * bench.PULSE)
     assert found["kick"] == pytest.approx(0.971 * bare, rel=1e-6)
 
 
 def test_kick_follows_the_temperature(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
-    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": 1.2}.items():
-        monkeypatch.setenv(name, str(value))
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    kicks = {}
-    for temp in (25, 125):
-        monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
-        kicks[temp] = bench.settings()["kick"]
-    assert kicks[125] / kicks[25] == pytest.approx(bench.TANK_PEAK[("tt", 125)] / bench.TANK_PEAK[("tt", 25)])
-    assert kicks[125] < 0.8 * kicks[25]
+    kicks = {temp: kick_settings(monkeypatch, tmp_path, "tt", 1.2, temp)["kick"] for temp in (25, 125)}
+    assert kicks[125] / kicks[25] == pytest.approx(0.318 / 0.449)
 
 
 def test_temperature_without_a_settled_peak_fails(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
-    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": 1.14,
-                        "SIGNOFF_TEMP": -40}.items():
-        monkeypatch.setenv(name, str(value))
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     with pytest.raises(BenchError, match="no settled tank peak for slow at -40 C"):
-        bench.settings()
+        kick_settings(monkeypatch, tmp_path, "slow", 1.14, -40)

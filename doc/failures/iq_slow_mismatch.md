@@ -3,17 +3,7 @@
 ## Seen
 Over 40 mismatch samples at slow (`make iq-samples`, which runs `signoff sim signoff/aegquadclock.toml iq --corner slow --samples 40`, at commit fe0bbf1 on 2026-12-23), six samples exceeded the 2.0 degree limit on the extracted divider with every finger. CI's ten samples are samples 1 to 10 of this run, and they passed by the draw, the worst being sample 9 at 1.969 degrees.
 
-| Sample | iq_error_deg | Status |
-|---|---|---|
-| 30 | 3.595 | fails |
-| 15 | 3.574 | fails |
-| 16 | 2.781 | fails |
-| 37 | 2.699 | fails |
-| 25 | 2.244 | fails |
-| 39 | 2.143 | fails |
-| 9 | 1.969 | passes, the worst of CI's ten |
-
-The RMS of the 40 figures was 1.49 degrees. With nominal devices the error is 0.13 degree, and every edge of a failing sample carries nearly the same error (sample 30: -3.56 to -3.60 degrees on rising edges and -3.16 to -3.20 on falling edges), which holds over a 40 ns run, so it is a static skew.
+The failing samples, and those at tt and 125 C, are listed on the iq page (`doc/iq.md`, More samples at the hot end). The RMS of the 40 figures was 1.49 degrees. With nominal devices the error is 0.13 degree, and every edge of a failing sample carries nearly the same error (sample 30: -3.56 to -3.60 degrees on rising edges and -3.16 to -3.20 on falling edges), which holds over a 40 ns run, so it is a static skew.
 
 ## Cause
 The tank clocks iqdiv through its coupling capacitors, and at slow and 125 C it swings only 0.25 V peak differential, 0.21 V at the clock pairs. A Vbe offset in a clock pair moves the instant at which its latch turns transparent against this slow sinusoidal edge. The kit draws one area factor of 10 % sigma for every npn13G2 instance, whatever its Nx, so each single clock transistor carried about 3.3 mV of Vbe offset at one sigma.
