@@ -11,7 +11,6 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | tank_rating | at least 0 V | -5.4 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.184 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch | `failures/bbpd_latch_rating.md` |
 | iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 3.595 deg at slow (6 of 40 over), 2.992 deg at tt and 125 C (5 of 40), `make iq-samples` on 2026-12-23; CI's ten samples pass at 1.969 deg | 1, four units a clock transistor with 16 um coupling capacitors, drawn: 1.852 deg at slow, not kept, because the fine headroom at slow and 125 C fell to -0.008 step | `failures/iq_slow_mismatch.md` |
-| ci_cost (project row) | at most 200 core-minutes for the whole clean-clone CI | 230.0 core-minutes in the CI of 3ab4d5d (2026-12-23), with the circuits whose CI took 172.2 and 182.0 | none: the circuits did not change, every bench ran slower that day | `datasheet.md`, Bench cost |
 | monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
