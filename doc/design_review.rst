@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended, and F13 in a run over 40 mismatch samples. A review of the calibrated loop gave H1 to H14, of which the table holds H13 and H14 so far. A review of the cost-bounded sign-off gave J1 to J5. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with a behavioural loop iteration, and reported only faults they could show. A second reading of the plan added cases S1 and S2. The first transistor loop was then reviewed by reading its netlists and rebuilding its figures, which gave F1 to F9, and a reading of the plan's changes gave G1 to G4. F10 to F12 were found while those were mended, F13 in a run over 40 mismatch samples, and F14 in a reading of the documents. A review of the calibrated loop gave H1 to H14, of which the table holds H13 and H14 so far. A review of the cost-bounded sign-off gave J1 to J5. The table keeps each finding, its severity, the fix and the test or run that covers it. A test marked pending is listed in ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Blocks iq_error
      - None yet. Four-unit pairs held it but cost fine headroom.
      - ``make iq-samples`` (pending).
+   * - F14
+     - The documents called power met without the logic, mistimed a search started by the settling-time write, and misgave kp and ki at kf 58.
+     - Misleads users
+     - Power with logic 49.1 to 62.1 mW, pending; settling time written first; kp 23602, ki 198.
+     - ``power_with_logic`` (pending).
    * - H13
      - The sign-off cost 548 core-minutes, and about 750 with the drawn divider in every bench. That run took 120 minutes on 8 cores and could not land, and a machine may have 2 cores.
      - Nothing lands

@@ -36,7 +36,7 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | Model agreement (model_agreement) | at most 20 % | 14.5 % (tt) | 5.5 % | the same, 2.0 % at slow and 8.4 % at fast | met |
 | Device ratings of the IP (project row) | at least 0 V | -0.184 V (fast), bbpd's kit NOR latch | -0.184 V | the same runs | pending |
 | Deterministic jitter at slow (dj_slow) | at most 6 ps | 0.514 ps | 5.49 ps | extracted divider, the loop bench's 64-cycle jitter run in lock at slow | met |
-| Power at typical (power) | at most 50 mW | 40.7 mW, logic not included | 9.3 mW | extracted divider, loop bench's transistor runs at tt | met |
+| Power at typical (power) | at most 50 mW | 40.7 mW without the logic. With the routed logic 49.1 mW (inputs held) to 62.1 mW (10 % input activity), so not shown met | 9.3 mW without the logic, -12.1 mW at 10 % input activity | extracted divider, loop bench's transistor runs at tt, and OpenSTA on the routed logic | pending |
 | Power of the logic (project row) | at most 2 mW | 8.41 mW with inputs held | -6.41 mW | OpenSTA on the routed and extracted logic, flow in the same CI | pending |
 | Cold start to lock (lock_time) | at most 60 us | 36.5 us (slow) | 23.5 us | model with the logic in Icarus, fitted on the extracted divider, blocks bench | met |
 | Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 1.43 MHz (slow), 2.50 MHz (fast) | 0.03 MHz | model, the same blocks runs | met |

@@ -56,7 +56,7 @@ Writes take effect at the ref_clk edge with reg_we high, except in the two edges
 | 9 | kp_kf | RW | 42778 | target Kp x Kf x 2^33 (4.98e-6) |
 | 10 | ki_kf | RW | 46048 | target Ki x Kf x 2^40 (4.188e-8) |
 | 11 | gear | RW | 0x2816 | acquisition factors, [7:0] Kp and [15:8] Ki, 3 fractional bits |
-| 12 | monitor | RW | 0x0040 | [7:0] settling time of a search step in reference cycles. Write [15] = 1 to start a search. Read [15] busy (mon_en), [14] done |
+| 12 | monitor | RW | 0x0040 | [7:0] settling time of a search step in reference cycles. Write [15] = 1 to start a search. The first step uses the settling time held before the write that starts the search, so write a new settling time in a write of its own first. Read [15] busy (mon_en), [14] done |
 | 13 | lock_cycles | RO | 0 | reference cycles from reset release to the first lock |
 | 14 | losses | RO | 0 | loss-of-lock events |
 | 15 | monitor_code | RO | 0x2000 | [5:0] code of the last search, (code - 32) x 0.5 degrees of Q's skew, [13:8] mon_tap, [15] comparator decision through two flip-flops |
@@ -110,7 +110,7 @@ The table holds every row of the specification and the project's own rows, with 
 | Model agreement (model_agreement) | at most 20 % | 14.5 % | 2.0 % | 8.4 % | 5.5 % (tt) | the same, against the model | Closed loop on transistors |
 | Device ratings of the IP (project) | at least 0 V | -0.101 V | -0.009 V | -0.184 V | -0.184 V (fast), pending | the same | Ratings |
 | Deterministic jitter at slow (dj_slow) | at most 6 ps | | 0.514 ps | | 5.49 ps | extracted divider, 64-cycle jitter run in lock, 5 ps steps | Closed loop on transistors |
-| Power at typical (power) | at most 50 mW | 40.7 mW | 34.6 mW | 52.2 mW | 9.3 mW (tt), logic not included | extracted divider | Power |
+| Power at typical (power) | at most 50 mW | 40.7 mW without the logic. With the routed logic 49.1 mW (inputs held) to 62.1 mW (10 % input activity), so not shown met | 34.6 mW | 52.2 mW | 9.3 mW (tt) without the logic, -12.1 mW at 10 % input activity, pending | extracted divider, and OpenSTA on the routed logic | Power |
 | Power of the logic (project) | at most 2 mW | 8.41 mW | | | -6.41 mW (tt), pending | routed and extracted logic, inputs held | Power |
 | Cold start to lock (lock_time) | at most 60 us | 36.0 us | 36.5 us | 36.1 us | 23.5 us (slow) | model, fitted on the extracted divider | Start-up and calibration |
 | Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 2.00 MHz | 1.43 MHz | 2.50 MHz | 0.03 MHz (slow) | model, fitted on the extracted divider | Loop dynamics |
@@ -264,7 +264,7 @@ Deterministic jitter of I at slow (dj_slow) is 0.514 ps peak to peak, from the l
 
 The monitor reads the skew of Q against I at iqdiv's outputs as a 6-bit code, so that you can check a part's quadrature in the field. Two CML XOR cells of I and Q feed a 750 ohm rppd load, whose level falls by about 3.6 mV a degree of skew, and an emitter follower with an rppd and cap_cmim low-pass filters it. A 64-tap rppd string between two replicas of the filtered load sets the threshold, a transmission-gate tree picks the tap, and a sense amplifier clocked by ref_clk compares the two. `doc/monitor.md` describes the cells and the bench.
 
-You start a search by writing 1 to bit 15 of the monitor register (address 12), whose bits [7:0] set the wait for each step in reference cycles. The logic then finds the code bit by bit from bit 5 down, with mon_en high, and you read the result in register 15. The code reads (code - 32) x 0.5 degrees of Q's skew, late positive, from -16 to +15.5 degrees. The filter needs about 200 ns after mon_en rises, and a wait of 64 cycles a step is suggested, because the tap line's settling was estimated and not simulated. With mon_en low no tail of the monitor carries current, and I and Q see the same load in both states.
+You start a search by writing 1 to bit 15 of the monitor register (address 12), whose bits [7:0] set the wait for each step in reference cycles. The first step uses the settling time held before the write that starts the search, so write a new settling time in a write of its own first. The logic then finds the code bit by bit from bit 5 down, with mon_en high, and you read the result in register 15. The code reads (code - 32) x 0.5 degrees of Q's skew, late positive, from -16 to +15.5 degrees. The filter needs about 200 ns after mon_en rises, and a wait of 64 cycles a step is suggested, because the tap line's settling was estimated and not simulated. With mon_en low no tail of the monitor carries current, and I and Q see the same load in both states.
 
 | Figure (untrimmed, nominal devices) | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -290,7 +290,7 @@ The monitor is not yet in pll_core nor among the oscillator's loads in the other
 
 The total is 40.7 mW at tt, 34.6 mW at slow and 52.2 mW at fast, from the loop bench's transistor runs in the clean-clone CI of 94275cd (2026-12-22), on the extracted divider with 0.3 pF on every output pin. The block currents in the table are from the run at tt. The limit of 50 mW applies at tt.
 
-The logic is not in these figures. OpenSTA on the routed and extracted logic gives 8.41 mW at 125 MHz and typical with every input held, of which the clock tree takes 3.06 mW, and 21.4 mW with inputs toggling in 10 % of cycles (flow in the same CI, `doc/flow.md`). That is pending against the architecture's budget of 2 mW for the logic. Gating the clocks of the parts that idle in tracking saved 1.7 mW at the clock-tree stage (`doc/failures/logic_power_clock_gating.md`), so the budget also needs fewer flip-flops clocked in tracking. With the 8.41 mW of held inputs added, the total at tt would be 49.1 mW, under the power row's limit by 0.9 mW.
+The logic is not in these figures. OpenSTA on the routed and extracted logic gives 8.41 mW at 125 MHz and typical with every input held, of which the clock tree takes 3.06 mW, and 21.4 mW with inputs toggling in 10 % of cycles (flow in the same CI, `doc/flow.md`). That is pending against the architecture's budget of 2 mW for the logic. Gating the clocks of the parts that idle in tracking saved 1.7 mW at the clock-tree stage (`doc/failures/logic_power_clock_gating.md`), so the budget also needs fewer flip-flops clocked in tracking. The power row therefore stands at 40.7 mW without the logic, and with the routed logic at 49.1 mW (inputs held) to 62.1 mW (10 % input activity), so it is not shown met: nothing measures the logic at its tracking activity.
 
 ## Ratings
 

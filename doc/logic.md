@@ -59,8 +59,8 @@ The fine gain is measured as kf = N512 - N1536, which is 8 x 512 x 1024 x Kf cou
 
 | Result | Formula (integer) | Typical, kf = 58 |
 |---|---|---|
-| kp | (kp_kf x 32 + kf / 2) / kf | 19668 |
-| ki | (ki_kf + 2 kf) / (4 kf) | 165 |
+| kp | (kp_kf x 32 + kf / 2) / kf | 23602 |
+| ki | (ki_kf + 2 kf) / (4 kf) | 198 |
 | fine preset | 1024 + (512 abs(S) + kf / 2) / kf with the sign of S, S = N512 + N1536 - 8192 | 1106 at scale 1.0 in the plant testbench |
 
 The preset uses the mean of both calibration counts. Over 30 runs of the plant testbench with the oscillator's frequency scaled by six factors from 0.96 to 1.05, with 200 ps of sampling skew, the residual was at most 0.56 MHz. The counter's worst case of 2 counts on both gates in the same direction would leave 2 MHz.
@@ -108,7 +108,7 @@ The monitor compares the low-passed XOR of I and Q with a threshold from a 64-ta
 | mon_tap[5:0] | out | threshold tap, (tap - 32) x 0.5 degrees of Q's skew |
 | mon_decision | in | comparator output, 1 when the skew is at or above the tap's threshold |
 
-A search raises mon_en, sets the code to 0 and then tries bits 5 down to 0 in turn. For each bit, mon_tap is the code with that bit added, the logic waits the settling time plus 3 cycles, and the bit is kept when the synchronised decision is 1. The 3 cycles cover the comparator's own edge and the two flip-flops, so the comparator has seen the new tap for settle + 1 cycles when its decision is used. After bit 0 the code is stored, done is set, mon_en falls and mon_tap is left at the code. A search takes 6 x (settle + 4) cycles, 408 cycles (3.3 us) at the reset value. A write with bit 15 set during a search starts it again, and reset stops it with mon_en low, the tap at 32, the code at 0 and done clear.
+A search raises mon_en, sets the code to 0 and then tries bits 5 down to 0 in turn. For each bit, mon_tap is the code with that bit added, the logic waits the settling time plus 3 cycles, and the bit is kept when the synchronised decision is 1. The 3 cycles cover the comparator's own edge and the two flip-flops, so the comparator has seen the new tap for settle + 1 cycles when its decision is used. After bit 0 the code is stored, done is set, mon_en falls and mon_tap is left at the code. A search takes 6 x (settle + 4) cycles, 408 cycles (3.3 us) at the reset value. The first step uses the settling time held before the write that starts the search, so write a new settling time in a write of its own first. A write with bit 15 set during a search starts it again, and reset stops it with mon_en low, the tap at 32, the code at 0 and done clear.
 
 The code reads the skew as (code - 32) x 0.5 degrees, rounded down by the comparator, from -16 degrees (code 0) to +15.5 degrees (code 63). The settling time resets to 64 cycles (512 ns). The low-pass sits near 5 MHz (32 ns), and the first step must also settle from the powered-down state, which is up to 90 degrees away. 64 cycles settles a pole as low as 2.5 MHz to within a tenth of a tap, which the logic bench's slow-pole case checks.
 
@@ -132,12 +132,12 @@ Writes take effect at the ref_clk edge with reg_we high. Because reset is releas
 | 9 | kp_kf | RW | 42778 | Kp x Kf x 2^33, so 4.98e-6 is 42778 (resolution 3e-5) |
 | 10 | ki_kf | RW | 46048 | Ki x Kf x 2^40, so 4.188e-8 is 46048 (resolution 3e-5) |
 | 11 | gear | RW | 0x2816 | acquisition factors, [7:0] Kp and [15:8] Ki, unsigned with 3 fractional bits |
-| 12 | monitor | RW | 0x0040 | [7:0] settling time in reference cycles. Write [15] = 1 to start a search. Read [15] busy (mon_en), [14] done |
+| 12 | monitor | RW | 0x0040 | [7:0] settling time in reference cycles. Write [15] = 1 to start a search. The first step uses the settling time held before the write that starts the search, so write a new settling time in a write of its own first. Read [15] busy (mon_en), [14] done |
 | 13 | lock_cycles | RO | 0 | reference cycles from reset release to the first lock, saturating at 65535 |
 | 14 | losses | RO | 0 | loss-of-lock events, saturating at 65535 |
 | 15 | monitor_code | RO | 0x2000 | [5:0] code of the last search, [13:8] mon_tap, [15] comparator decision through two flip-flops |
 
-The calibrated ki of about 165 is quantised to 0.3 %, which is the resolution the ki register gives. kp is quantised far more finely.
+The calibrated ki of about 198 is quantised to 0.25 %, which is the resolution the ki register gives. kp is quantised far more finely.
 
 ## Manual mode
 
