@@ -10,7 +10,7 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | fine_step | at most 100 kHz | 107.8 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | tank_rating | at least 0 V | -5.4 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.184 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch | `failures/bbpd_latch_rating.md` |
-| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 3.595 deg at slow (6 of 40 over), 2.992 deg at tt and 125 C (5 of 40), `make iq-samples` on 2026-12-23; CI's ten samples pass at 1.969 deg | 1, four units a clock transistor with 16 um coupling capacitors, drawn: 1.852 deg at slow, not kept, because the fine headroom at slow and 125 C fell to -0.008 step | `failures/iq_slow_mismatch.md` |
+| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 3.595 deg at slow (6 of 40 over), 2.992 deg at tt and 125 C (5 of 40), `make iq-samples` on 2026-12-23; CI's ten samples pass at 1.969 deg | 14: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg | `failures/iq_slow_mismatch.md` |
 | monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
@@ -19,4 +19,4 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | power with the logic (project row) | at most 50 mW at typical, the whole PLL | 40.7 mW without the logic; with the routed logic 49.1 mW (inputs held) to 62.1 mW (10 % input activity), so not shown met; nothing measures the logic at its tracking activity | none aimed at this row; it follows logic_power | `datasheet.md` (Power), `flow.md` |
 | logic_power (project row) | at most 2 mW | 8.41 mW at 125 MHz with the inputs held, at 60 % utilisation with a clock tree of buf_8 and smaller | 1 (clock gating, 8.98 mW at the clock-tree stage of the earlier floorplan, not merged) | `failures/logic_power_clock_gating.md`, `flow.md` |
 
-fine_tail_pct, ip_rating_margin and monitor have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is now met at every corner (1.43 MHz at slow), because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.
+fine_tail_pct, ip_rating_margin, monitor and iq_error over 40 samples have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is now met at every corner (1.43 MHz at slow), because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.

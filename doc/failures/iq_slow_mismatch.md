@@ -53,5 +53,22 @@ It was not kept, because the fine headroom row failed in its clean-clone CI (202
 
 The drawing is kept on the branch iq-four-unit. A repair must hold the clock pairs' offset down without adding temperature-dependent capacitance on the tank, for example with the units' junctions taken off the tank by a buffer whose own offset is averaged over as many units, or with a tank that swings more at 125 C.
 
+## More tank swing, netlist study
+To see whether the tank's swing alone could hold the row, the dco's main tail was raised from 30 to 60 units (38 to 68 units at code 8, about 1.8 times the current) in the netlists of commit c42cfe1, whose circuits are those of the failing run, and the iq bench was run over the same 40 samples at slow (`signoff sim signoff/aegquadclock.toml iq --corner slow --samples 40`, 2026-12-23). The tank's differential peak rose from 0.250 to 0.506 V, read from the run's own waveform (sample 30). Because only the tail's multiplier changed, every sample draws as in the failing run. The clock transistors were then made two parallel units, or the coupling capacitors 16 um, in the extracted and schematic netlists, at the raised tail:
+
+| Tail at code 8 | Clock units a transistor | Coupling capacitor | Worst | Over 2.0 | RMS |
+|---|---|---|---|---|---|
+| 38 units (as drawn), tank 0.250 V | 1 | 9 um | 3.595 deg (sample 30) | 6 of 40 | 1.49 deg |
+| 68 units, tank 0.506 V | 1 | 9 um | 2.139 deg (sample 30) | 2 of 40 | 0.85 deg |
+| 68 units | 1 | 16 um | 2.012 deg (sample 30) | 1 of 40 | 0.79 deg |
+| 68 units | 2 | 9 um | 1.630 deg (sample 36) | 0 of 39 | 0.67 deg |
+| 68 units | 2 | 16 um | 1.490 deg (sample 36) | 0 of 40 | 0.61 deg |
+
+With two units at 9 um, sample 34 did not settle within the bench's window (15 cycles of I after 2.72 ns, 16 needed), because the bench's kick is set for the 0.25 V peak, so that row holds 39 samples. The error falls about as the swing to the power 0.8, so a doubled swing alone leaves the row failing. The raised tail moved the tank by +0.62 MHz from a 0.382 to a 0.504 V peak (sample 9, a run at 45 units against the run at 60), so a swing held up at 125 C would also shorten the drift from -40 to 125 C, by about 1.3 MHz at slow if the swing no longer fell from 0.50 to 0.25 V; that was not run on the tuning bench.
+
+A tail raised at every corner is not a repair: at fast and -40 C the tank already swings 0.95 V peak and the tank rating fails there, and at typical it would add about 7 mW (30 more units at about 0.1 mA from 2.5 V, taking the dco core's 3.7 mA over its 38 units at tt from the datasheet's power table). The swing must rise where the tank is weak and not where it is strong, which is the amplitude calibration that the architecture plans (a current DAC in the tail, stepped after band search against a peak detector on the tank, design review H1) and that is not built yet. These runs put a repair at that calibration with a target near 0.5 V peak at slow and 125 C, together with two units a clock transistor.
+
+What two units cost the tank was run on the tuning bench at slow and 125 C with the same netlist edit and the tail as drawn (`signoff sim signoff/aegquadclock.toml tuning --corner slow --at temp=125`, 2026-12-23, 646 s of CPU): the drift from -40 to 125 C rose from 1.358 to 1.399 coarse steps and the fine headroom fell from 0.139 to 0.099 step, against the same bench on the present drawing in the clean-clone CI of aab387f. The lowest and highest bands fell by 3.6 and 6.0 MHz, which the dco's fixed capacitors would give back.
+
 ## Status
-Not mended. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow with the figures above, and `make iq-samples` shows the fault.
+Not mended. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow with the figures above, and `make iq-samples` shows the fault. The runs above point the repair at the amplitude calibration of design review H1, aimed near 0.5 V peak at slow and 125 C, with two units a clock transistor; neither is built.
