@@ -13,6 +13,7 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 3.595 deg at slow (6 of 40 over), 2.992 deg at tt and 125 C (5 of 40), `make iq-samples` on 2026-12-23; CI's ten samples pass at 1.969 deg | 14: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg | `failures/iq_slow_mismatch.md` |
 | monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
+| amplitude_calibration (part of the plan) | built, the tank's swing within 20 % of its target at every corner, temperature end and band | not built: the tail is fixed, and the tank swings 0.25 V peak differential at slow and 125 C and 0.95 V at fast and -40 C at the lock codes | none; a netlist study with the tail 1.8 times larger sized its target near 0.5 V at slow | `failures/iq_slow_mismatch.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
 | loop_halving (project row) | the pair's response trace within 10 % of its RMS, dj_pp_ps and power_mw within 10 %, model_error_pct at the coarser step plus its move within 20 % | no corner passes: the response trace moved by 11.3 %, 25.5 % and 21.3 % of its RMS at tt, slow and fast from 5 to 2.5 ps, and model_error_pct at slow went from 2.0 to 27.8 % and dj_pp_ps from 0.514 to 1.707 ps; the pair at fast stopped at 1.25 ps | 1 study at every corner, with the earlier halving runs at slow and fast | `loop_swaps.md`, `failures/loop_halving_fast_1p25ps.md` |
 | deck_drift (project row) | the tank's drift at a fixed code within 0.05 ppm a reference cycle in the loop and tuning decks | the loop's anchor at slow (+0.001) and jitter run (+0.009) hold it; the sweep decks read 2 to 12 ppm and the pair 0.1 to 0.33 ppm; the tuning and blocks benches keep their own start schemes | 4 on the tuning bench's start, not kept for its cost | `failures/tuning_shared_start_drift.md`, `failures/tank_drift_fixed_code.md` |
