@@ -86,7 +86,7 @@ Run the tests:
 python3 -m pytest -q
 ```
 
-`bash .ci/run` installs what the project uses, builds everything from source, starts the logic's OpenROAD flow, runs the tests and then `signoff run signoff/aegquadclock.toml` over every corner, with `signoff run signoff/quadrature_divider.toml` (DRC, LVS and the extracted divider) beside it. It sizes its runs from the machine's core count. The clean-clone CI of commit 3aa8cd2 took 29.7 minutes and 172.2 core-minutes on 8 cores, and that of 81ca184, alone on the machine with the same figures, 30.9 minutes and 182.0 core-minutes. The clean-clone CI of aab387f (2026-12-23, with the shared lock beside it), with the same circuits and figures, took 29.2 minutes and 176.4 core-minutes, while that of 3ab4d5d earlier the same day took 37.6 minutes and 230.0 core-minutes, over the 200 that CI may spend, because every bench ran 10 to 40 % slower on the machine then. The clean-clone CI of b613715 (2026-12-23, with the same circuits and figures) took 72.5 minutes and 428.3 core-minutes, over the 200 that CI may spend, because the tuning, blocks and loop benches took two to three times their usual CPU on the machine that day; that cost is listed as pending. The datasheet's bench cost section says where the time goes.
+`bash .ci/run` installs what the project uses, builds everything from source, starts the logic's OpenROAD flow, runs the tests and then `signoff run signoff/aegquadclock.toml` over every corner, with `signoff run signoff/quadrature_divider.toml` (DRC, LVS and the extracted divider) beside it. It sizes its runs from the machine's core count. The clean-clone CI of commit 3aa8cd2 took 29.7 minutes and 172.2 core-minutes on 8 cores, and that of 81ca184, alone on the machine with the same figures, 30.9 minutes and 182.0 core-minutes. The clean-clone CI of aab387f (2026-12-23, with the shared lock beside it), with the same circuits and figures, took 29.2 minutes and 176.4 core-minutes, while that of 3ab4d5d earlier the same day took 37.6 minutes and 230.0 core-minutes, over the 200 that CI may spend, because every bench ran 10 to 40 % slower on the machine then. The clean-clone CI of b613715 later that day, with the same circuits and figures, took 72.5 minutes and 428.3 core-minutes on a slower machine, and that cost is listed as pending. The datasheet's bench cost section says where the time goes.
 
 ## Layout of the repository
 
