@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
 T {unit emitter} -90 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=q2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=c}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 600 1130 0 0 {name=l102 sig_type=std_logic lab=gnd}
 T {about 133 um of wire} 510 1160 0 0 0.2 0.2 {}
 T {dco tail bias: rises with absolute temperature} -90 1260 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 1320 0 0 {name=q5 model=npn13G2 spiceprefix=X Nx=1 m=24 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
-C {lab_pin.sym} 20 1290 0 0 {name=l223 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 20 1290 0 0 {name=l223 sig_type=std_logic lab=qd}
 C {lab_pin.sym} -20 1320 0 0 {name=l224 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 1350 0 0 {name=l225 sig_type=std_logic lab=e5}
 C {lab_pin.sym} 20 1320 0 0 {name=l226 sig_type=std_logic lab=gnd}
@@ -262,3 +262,11 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1760 0 0 {name=cw10 model=cparasitic C=10f spic
 C {lab_pin.sym} 1200 1730 0 0 {name=l269 sig_type=std_logic lab=vbd}
 C {lab_pin.sym} 1200 1790 0 0 {name=l270 sig_type=std_logic lab=gnd}
 T {about 66 um of wire} 1110 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1760 0 0 {name=r12 w=0.5u l=21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1730 0 0 {name=l400 sig_type=std_logic lab=c}
+C {lab_pin.sym} 1500 1790 0 0 {name=l401 sig_type=std_logic lab=qc}
+T {about 11 kOhm: holds q2 under its 1.4 V Vce at fast} 1410 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=r13 w=0.5u l=21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 0 {name=l402 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 0 2010 0 0 {name=l403 sig_type=std_logic lab=qd}
+T {as r12, for q5} -90 2040 0 0 0.2 0.2 {}
