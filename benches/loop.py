@@ -92,8 +92,7 @@ CODE_SETTLE = 0.5e-9
 
 # Nodes of the oscillator's start, as named in the oscillator deck, and its blocks in pll_core
 INNER_NODES = {"fxh": 1, "fxl": 1, "fyh": -1, "fyl": -1}
-BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc", "vbd": "vbd",
-              "vbdr": "xbias.rd"}
+BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc"}
 LOOP_INSTANCES = {"xdco": "xpll.xdco", "xdivider": "xpll.xdivider", "xbufi": "xpll.xbufi", "xbufq": "xpll.xbufq",
                   "xc2c_d2": "xpll.xc2c", "xc2c_dummy": "xpll.xc2cq", "xbias": "xpll.xbias"}
 

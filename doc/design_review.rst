@@ -155,8 +155,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - F13
      - At slow and 125 C the single-unit clock pairs' offset skews I and Q against the 0.25 V tank: 6 of 40 samples exceed 2.0 degrees.
      - Blocks iq_error
-     - Two units a clock transistor, and the dco's tail on vbd, which follows absolute temperature (0.40 V tank at slow and 125 C).
-     - ``make iq-samples``: 1.908 deg at slow and 1.752 deg at tt and 125 C over 40 samples.
+     - Awaits amplitude calibration (H1) with two-unit pairs.
+     - ``make iq-samples`` (pending).
    * - F14
      - The documents called power met without the logic, mistimed a search started by the settling-time write, and misgave kp and ki at kf 58.
      - Misleads users

@@ -126,7 +126,7 @@ def test_jitter_run_cut_short_fails(monkeypatch):
 
 
 START = {"tankp": 2.519, "tankn": 2.477, "fxh": 0.868, "fxl": 0.868, "fyh": 0.827, "fyl": 0.827, "vbn": 0.9795,
-         "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "vbd": 1.0217, "vbdr": 1.7638, "thermal": {"xdco.xq1.t": 12.3}}
+         "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "thermal": {"xdco.xq1.t": 12.3}}
 
 
 def run_folder(tmp_path):

@@ -38,7 +38,7 @@ Every run also prints the tank's drift at its fixed code over the settled window
 
 ## Start of the run
 
-The run starts from the operating point, and the kick sets the tank's swing: its settled differential peak at the lock codes is 0.512 V at tt, 0.401 V at slow and 0.850 V at fast (0.451 V at tt and 125 C), from 20 ns nominal runs of the deck. The pulse charge worked out from the settled peak alone overshot that peak by 2.4, 3.0 and 1.8 % at tt, slow and fast in the nominal runs the trims were set on, so the bench trims the kick by that much. Most samples then count as settled after the first cycle of I.
+The run starts from the operating point, and the kick sets the tank's swing. The pulse charge worked out from the settled peak alone overshot that peak by 2.4, 3.0 and 1.8 % in the nominal runs at tt, slow and fast, so the bench trims the kick by that much. Most samples then count as settled after the first cycle of I.
 
 Two parts of the circuit are still settling in the window. Both were measured on sample 9 at slow, the worst sample, over a 30 ns run:
 
@@ -130,23 +130,23 @@ Replacing div8 by its clock-input capacitor left sample 9 at slow unchanged: 1.9
 
 ### More samples at the hot end
 
-Ten samples do not show a tail that lies near the limit, so the bench is also run over 40 samples with `make iq-samples` (outside CI). The runs are `signoff sim signoff/aegquadclock.toml iq --samples 40` at slow and at tt with `--at temp=125`, which is what `make iq-samples` runs, on 2026-12-23 on the design of commit 913bf4a.
+Ten samples do not show a tail that lies near the limit, so the bench is also run over 40 samples with `make iq-samples` (outside CI). On the present drawing the I-to-Q row fails at slow and at tt and 125 C. The runs are `signoff sim signoff/aegquadclock.toml iq --samples 40` at slow and at tt with `--at temp=125`, which is what `make iq-samples` runs, on 2026-12-23 on the design of commit fe0bbf1.
 
 | 40 samples | Worst | Over 2.0 deg | RMS | Status |
 |---|---|---|---|---|
-| slow | 1.908 deg (sample 36) | 0 | 0.82 deg | met |
-| tt and 125 C | 1.752 deg (sample 36) | 0 | 0.73 deg | met |
+| slow | 3.595 deg (sample 30) | 6 | 1.49 deg | fails |
+| tt and 125 C | 2.992 deg (sample 15) | 5 | 1.27 deg | fails |
 
 | Sample | slow | tt and 125 C |
 |---|---|---|
-| 36 | 1.908 | 1.752 |
-| 28 | 1.567 | 1.336 |
-| 1 | 1.493 | 1.314 |
-| 17 | 1.441 | 1.323 |
-| 4 | 1.304 | 1.180 |
-| 24 | 1.279 | 1.268 |
+| 30 | 3.595, fails | 2.956, fails |
+| 15 | 3.574, fails | 2.992, fails |
+| 16 | 2.781, fails | 2.393, fails |
+| 37 | 2.699, fails | 2.270, fails |
+| 25 | 2.244, fails | 2.036, fails |
+| 39 | 2.143, fails | 1.837 |
 
-Samples 1 to 10 are CI's ten (worst sample 1 at 1.493 degrees at slow). The skew comes mostly from the Vbe offset of iqdiv's clock transistors against the tank's edge at 125 C. Two things hold it: each clock transistor is drawn as two units, whose separate mismatch draws average, and the dco's tail follows absolute temperature, so the tank swings 0.40 V peak differential at slow and 125 C. The margin at slow is 0.09 degree over these 40 draws, so a larger set may still find a sample over the limit (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
+Samples 1 to 10 at slow are CI's ten, and they pass (worst sample 9 at 1.969 degrees). With nominal devices the error is 0.13 degree at slow. The skew comes mostly from the Vbe offset of iqdiv's four clock transistors against the slow tank edge at 125 C, and a drawing with four units a clock transistor that held the row was not kept, because it took the fine headroom at slow and 125 C below zero (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
 
 ## Results on the schematic divider
 
