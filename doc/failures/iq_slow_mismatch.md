@@ -70,5 +70,51 @@ A tail raised at every corner is not a repair: at fast and -40 C the tank alread
 
 What two units cost the tank was run on the tuning bench at slow and 125 C with the same netlist edit and the tail as drawn (`signoff sim signoff/aegquadclock.toml tuning --corner slow --at temp=125`, 2026-12-23, 646 s of CPU): the drift from -40 to 125 C rose from 1.358 to 1.399 coarse steps and the fine headroom fell from 0.139 to 0.099 step, against the same bench on the present drawing in the clean-clone CI of aab387f. The lowest and highest bands fell by 3.6 and 6.0 MHz, which the dco's fixed capacitors would give back.
 
+## Tail that follows absolute temperature
+The tank's swing was read at the lock codes in 20 ns nominal runs of the iq bench's deck, with the fixture as the tail's bias (2026-12-23):
+
+| Corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt | 0.648 V | 0.496 V | 0.354 V |
+| slow | 0.501 V | | 0.250 V |
+| fast | 0.839 V | | 0.476 V |
+
+A larger swing at 125 C is only worth having if the hot end of the fast corner stays within its ratings. The dco's tail units were scaled in the netlist and the tuning bench was run at fast and 125 C (`signoff sim ... tuning --corner fast --at temp=125`). With 1.3 times the units the swing at the corner codes rose from 0.42 to 0.50 V to 0.55 to 0.66 V and the rating margin stayed at 0.058 V (a fine capacitor's channel to body). With 1.6 times it reached 0.69 to 0.82 V and the core's Vce came within 0.003 V of its rating. With 1.7 times the run stopped on a time step too small. A current that rises with temperature alike at every corner can therefore lift the tail by about 1.5 times at 125 C. At 1.3 times, with two units a clock transistor, the worst of 40 samples at slow was 2.218 degrees (2 over, RMS 0.93, tank 0.347 V).
+
+A second output of the bias cell, vbd, was built for the dco's tail alone. Its current is the core's delta-Vbe copied onto an rppd resistor, so it follows absolute temperature, where vbn (delta-Vbe over rsil) is nearly flat for the CML tails whose rsil loads set their swing. A unit tail on vbd carries, against one on vbn, in a DC run of the bias cell:
+
+| Corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt | 98.5 against 97.6 uA | 120.1 against 100.4 uA | 151.3 against 103.8 uA |
+| slow | 88.9 against 85.5 uA | | 135.5 against 90.3 uA |
+| fast | 110.3 against 113.2 uA | | 171.1 against 121.6 uA |
+
+rppd spreads less over process than rsil, so the slow corner gains 1.50 times at 125 C and the fast corner 1.41 times. With vbd and two units a clock transistor in the netlists, the tuning bench at the three hot ends read (2026-12-23):
+
+| Corner at 125 C | Swing at the corner codes | Rating margin | Fine headroom |
+|---|---|---|---|
+| slow | 0.367 to 0.392 V | 0.016 V (core Vce) | 0.161 step |
+| tt | | 0.081 V | 0.529 step |
+| fast | | 0.059 V | 0.914 step |
+
+The fine headroom at slow and 125 C rose from 0.139 step, because the swing no longer falls as far with temperature. The fine tail there read 1.002 % against 0.997 %. The iq bench over 40 samples at slow, with the kick still sized for 0.25 V, gave a worst of 2.373 degrees (sample 20, a static skew of -2.37 degrees on rising and -2.09 on falling edges), 1 of 39 over 2.0 and an RMS of 0.78 degree, against 3.595, 6 of 40 and 1.49 before. Sample 22 did not settle in the bench's window. The tank swung 0.396 V peak in sample 30.
+
+## Drawn attempt with vbd, taken back
+Each clock transistor of iqdiv was drawn as two npn13G2 units in the row below its latch, in the latch's order (hold, data, data, hold), and the dco's tail ran on vbd (commit 913bf4a). The clock lanes changed places at the axis, because the first drawing, with each lane on one side of the row, coupled clock_n to master_data by 1.41 fF against 0.33 fF for clock_p and raised the nominal error from 0.04 to 0.13 to 0.18 degree. DRC and LVS passed (`signoff run signoff/quadrature_divider.toml`, SIGNOFF PASS). With the iq bench's kick sized to the new swing (0.401 V peak at slow and 125 C), `signoff sim signoff/aegquadclock.toml iq --samples 40` gave on 2026-12-23:
+
+| 40 samples | Worst | Over 2.0 deg | RMS |
+|---|---|---|---|
+| slow | 1.908 deg (sample 36) | 0 | 0.82 deg |
+| tt and 125 C | 1.752 deg (sample 36) | 0 | 0.73 deg |
+
+On the tuning bench with this drawing, the rating margin at fast and -40 C rose from -0.005 to 0.040 V, because the fast corner's tail carries 3 % less current there and the tank swings 0.85 V in place of 0.95 V at the lock codes.
+
+In its clean-clone CI (commit a9f542f, 2026-12-23, with the collector resistors of `bias_core_vce_rating.md`), stopped once its figures were in, the tuning bench gave rating margins of 0.017 V at slow and 125 C and 0.041 V at fast and -40 C, fine headroom of 0.164 step at slow and 125 C, the fine tail at 1.009 % at slow and -40 C, and CI's ten iq samples a worst of 0.921 degree at slow. Three rows that held before did not:
+- model_agreement read 26.7 % at fast (the pair answered 0.303 ps against the model's 0.356 ps), against 8.4 % in the CI of 3aa8cd2 and 18.7 % in a stopped CI of 913bf4a.
+- The slow corner's jitter run, now at band 7, was not in lock (largest phase error 1.82 ps), so dj_slow had no value.
+- The bank deck of the tuning bench at fast and 125 C lost its transient operating point with KLU. Without KLU, or with a .nodeset on vbd and rd at that corner's values, it converged.
+
+The change was therefore taken back (commit b6dcd6a), and it stays on the branch iq-vbd-two-unit. The repair it tried holds the I-to-Q row, and what remains is to keep the loop's rows at fast and slow with the new tank.
+
 ## Status
-Not mended. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow with the figures above, and `make iq-samples` shows the fault. The runs above point the repair at the amplitude calibration of design review H1, aimed near 0.5 V peak at slow and 125 C, with two units a clock transistor; neither is built.
+Not mended on the present design. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow, and `make iq-samples` shows the fault. A dco tail that follows absolute temperature (vbd) with two units a clock transistor held the row over 40 samples at slow and at tt and 125 C, but moved the loop's model agreement at fast and the slow jitter run's lock, so it waits on the branch iq-vbd-two-unit until those rows hold with it.
