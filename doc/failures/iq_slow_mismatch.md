@@ -112,7 +112,7 @@ On the tuning bench with this drawing, the rating margin at fast and -40 C rose 
 In its clean-clone CI (commit a9f542f, 2026-12-23, with the collector resistors of `bias_core_vce_rating.md`), stopped once its figures were in, the tuning bench gave rating margins of 0.017 V at slow and 125 C and 0.041 V at fast and -40 C, fine headroom of 0.164 step at slow and 125 C, the fine tail at 1.009 % at slow and -40 C, and CI's ten iq samples a worst of 0.921 degree at slow. Three rows that held before did not:
 - model_agreement read 26.7 % at fast (the pair answered 0.303 ps against the model's 0.356 ps), against 8.4 % in the CI of 3aa8cd2 and 18.7 % in a stopped CI of 913bf4a.
 - The slow corner's jitter run, now at band 7, was not in lock (largest phase error 1.82 ps), so dj_slow had no value.
-- The bank deck of the tuning bench at fast and 125 C lost its transient operating point with KLU. Without KLU, or with a .nodeset on vbd and rd at that corner's values, it converged.
+- The bank deck of the tuning bench at fast and 125 C lost its transient operating point with KLU. Without KLU it converged. A .nodeset of vbd and rd at that corner's operating point (0.99 and 1.61 V) also converged, but one at 1.0 and 1.7 V did not, so the .nodeset is not a sound fix. That failure would be mended in the deck's solver choice or in the bias cell's own convergence, not by more start values.
 
 The change was therefore taken back (commit b6dcd6a), and it stays on the branch iq-vbd-two-unit. The repair it tried holds the I-to-Q row, and what remains is to keep the loop's rows at fast and slow with the new tank.
 
