@@ -56,9 +56,9 @@ KICK_CHARGE = 2e-15
 ISF_CYCLES = 8
 NOISE_PHASES = 8
 BIAS_NODES = ("v(tankp)", "v(tankn)", "v(xdco.bp)", "v(xdco.bn)")
-# Slow nodes held at the start run's averages: the bias cell's output and filter node, the tail, and the bases
-SLOW_NODES = {"vbn": "v(vbn)", "bias_r": "v(xbias.r)", "tail": "v(xdco.tailc)", "vbb": "v(xdco.vbb)",
-              "bp": "v(xdco.bp)", "bn": "v(xdco.bn)"}
+# Slow nodes held at the start run's averages: the bias cell's outputs and filter nodes, the tail, and the bases
+SLOW_NODES = {"vbn": "v(vbn)", "bias_r": "v(xbias.r)", "vbd": "v(vbd)", "bias_rd": "v(xbias.rd)", "tail": "v(xdco.tailc)",
+              "vbb": "v(xdco.vbb)", "bp": "v(xdco.bp)", "bn": "v(xdco.bn)"}
 # Long enough for div8's first fb edges from state 0000 after the time before the window
 CHAIN_STOP = LEAD_IN + 10e-9
 REFERENCE_PERIOD = 8e-9

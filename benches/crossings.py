@@ -268,7 +268,7 @@ OSCILLATOR_GROUPS = {
 
 
 def oscillator_deck(corner):
-    cells = ["dco", "codebuf", "iqdiv", "div2", "dummy", "outbuf", "c2c", "div8"]
+    cells = ["dco", "codebuf", "iqdiv", "div2", "dummy", "outbuf", "c2c", "div8", "bias"]
     includes = "\n".join(f'.include "{NETLISTS / cell}.spice"' for cell in cells)
     sources = "\n".join(f"v{port} {port}_in 0 0" for port in CODE_PORTS)
     inputs = " ".join(f"{port}_in" for port in CODE_PORTS)
@@ -298,18 +298,21 @@ def oscillator_deck(corner):
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 
-* tail bias fixture: twenty diode-connected unit tails at 100 uA each for the 211 units on vbn
+* tail bias fixture: twenty diode-connected unit tails at 100 uA each for the unit tails on vbn
 xfixr vcc vbn 0 rppd w=1e-6 l=58.9e-6 m=20 b=0
 xfixq vbn vbn fixe 0 npn13G2 Nx=1 m=20
 xfixe fixe 0 0 rppd w=1e-6 l=7e-6 m=20 b=0
 xfixc vbn 0 cap_cmim w=30e-6 l=30e-6 m=1
+
+* dco tail bias from the bias cell
+xbias 0 vbn_cell vbd vcc vdd 0 bias
 
 * code levels into the kit buffers
 {sources}
 xcodes {inputs} {outputs} vdd 0 codebuf
 
 * oscillator, coil and the quadrature divider with its loads
-xdco tankp tankn {outputs} vbn vcc vdd 0 dco
+xdco tankp tankn {outputs} vbd vcc vdd 0 dco
 xcoil tankp tankn vcc coil
 xiq tankp tankn ip in qp qn vbn vcc 0 iqdiv
 xdiv ip in div_p div_n vbn vcc 0 div2

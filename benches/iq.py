@@ -24,12 +24,12 @@ LOCK_CODES = {"tt": (15, 1058), "slow": (8, 819), "fast": (24, 1051)}
 FINE_GAIN_HZ = {"tt": 55.13e3, "slow": 50.30e3, "fast": 58.95e3}
 FINE_TOP = 2 ** tuning.FINE_BITS - 1
 TARGET_HZ = tank_frequency.TARGET_HZ
-# Start-up kick at each corner's lock codes and temperature: the tank's settled differential peak, and
-# the trim of the pulse charge worked out from that peak alone, which overshot it by 2.4, 3.0 and 1.8 % in
-# the nominal runs at tt, slow and fast. tt at 125 C, for the mismatch study at the hot end (make
-# iq-samples), takes tt's trim and overshoots its peak by 1.6 % in the nominal run.
-KICK = {("tt", 25): (0.449, 0.976), ("slow", 125): (0.250, 0.971), ("fast", -40): (0.951, 0.982),
-        ("tt", 125): (0.318, 0.976)}
+# Start-up kick at each corner's lock codes and temperature: the tank's settled differential peak in a
+# 20 ns nominal run of this deck, and the trim of the pulse charge, which overshot the peak by 2.4, 3.0 and
+# 1.8 % at tt, slow and fast in the nominal runs it was set on, when the tail did not yet follow absolute
+# temperature. tt at 125 C, for the mismatch study at the hot end (make iq-samples), takes tt's trim.
+KICK = {("tt", 25): (0.512, 0.976), ("slow", 125): (0.401, 0.971), ("fast", -40): (0.850, 0.982),
+        ("tt", 125): (0.451, 0.976)}
 COIL_HENRY = 0.8e-9
 PULSE = 21e-12
 

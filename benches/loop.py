@@ -72,12 +72,20 @@ REFERENCE_DELAY = 2e-9
 WINDOW = lock.WINDOW
 DIVIDE = 32
 JITTER_CYCLES = 64
+# Cycles of the jitter run before its judged window. It starts at the settling run's end phase from the held
+# run's flip point, which lies up to half a cycle's walk (0.2 ps) from the loop's own, and the proportional path
+# walks 0.04 ps a cycle, so the window starts once that walk is over.
+JITTER_LEAD = 16
+JITTER_EDGES = HOLD_EDGES + JITTER_LEAD + JITTER_CYCLES + 2
 JITTER_CORNERS = ("slow",)
-# The held run: the tank at a static code HELD_CODES below the preset, so that fb walks from HELD_PHASE late
-# of the flip point behind div8 to as far early over HELD_CYCLES cycles, with the reference running
-HELD_CODES = 8
-HELD_CYCLES = 9
-HELD_PHASE = 3.2e-12
+# The held run: the tank at a static code HELD_CODES below the preset, so that fb walks about 0.4 ps a cycle
+# early, from HELD_PHASE late of the flip point behind div8 to 2.8 ps early of it over HELD_CYCLES cycles, with
+# the reference running. The closed loop flips about 1.2 ps early of that point at slow. The walk sets the
+# flip point's resolution, half a cycle's walk: at 0.8 ps a cycle the jitter run started 0.6 ps from the
+# loop's own flip point and spent 20 cycles of its window walking to it at the proportional path's 0.04 ps.
+HELD_CODES = 4
+HELD_CYCLES = 12
+HELD_PHASE = 1.6e-12
 HELD_WINDOW = 3
 WANDER_CYCLES = 5000
 I_PER_REFERENCE = 16
@@ -87,12 +95,19 @@ JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp
 
 OPERATING_POINT_FAILED = "operating point could not be simulated"
 
+# Fine codes measured around the anchored lock code for the model's fine curve, two runs at a time. The
+# modulator holds the pair's code between floor(integral - kp) and floor(integral + kp) + 1, and kp is under
+# one LSB at every corner, so these four codes hold every code that it reaches.
+STEP_CODES = (-1, 0, 1, 2)
+STEP_PROCESSES = 2
+
 # Delay from a reference edge to its code at the bank, where a closed deck's drift interval starts
 CODE_SETTLE = 0.5e-9
 
 # Nodes of the oscillator's start, as named in the oscillator deck, and its blocks in pll_core
 INNER_NODES = {"fxh": 1, "fxl": 1, "fyh": -1, "fyl": -1}
-BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc"}
+BIAS_NODES = {"vbn": "vbn", "vbb": "xdco.vbb", "vbr": "xbias.r", "tailc": "xdco.tailc", "vbd": "vbd",
+              "vbdr": "xbias.rd"}
 LOOP_INSTANCES = {"xdco": "xpll.xdco", "xdivider": "xpll.xdivider", "xbufi": "xpll.xbufi", "xbufq": "xpll.xbufq",
                   "xc2c_d2": "xpll.xc2c", "xc2c_dummy": "xpll.xc2cq", "xbias": "xpll.xbias"}
 
@@ -642,7 +657,7 @@ def transistor_parameters(coarse, integral, reference_delay, stop, start):
 
 
 def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero, kickback, ref_delay, anchor_run,
-                    phase, start):
+                    phase, start, steps):
     _, probes = probed_core(work)
     gains = model.gains(model.fine_gain(table, integral))
     preset_hz = table[integral >> model.FRACTION_BITS]
@@ -692,9 +707,18 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
     start_errors = loopbench.phase_errors(minus.ref_edges[HOLD_EDGES:STEP_EDGE], minus.fb_edges) - aperture_zero
     grid = (plus.ref_edges + minus.ref_edges) / 2
     response = loopbench.tank_response(runs["plus"]["tank"], runs["minus"]["tank"], grid[STEP_EDGE:])
-    modelled = loopbench.model_response(model.LoopSettings(kp=gains[0], ki=gains[1]), table,
-                                        LOCK_CYCLES + RESPONSE_CYCLES, integral, float(start_errors[0]),
-                                        LOCK_CYCLES, REFERENCE_STEP)[LOCK_CYCLES:]
+    # The model runs on the fine curve with the bank's measured steps around the lock code, which
+    # must hold every code of both runs, and on the quadratic alone for comparison
+    step_codes, step_frequencies = steps
+    reached = np.concatenate([runs[label]["codes"] % model.FINE_CODES for label in names])
+    if reached.min() < step_codes[0] or reached.max() > step_codes[-1]:
+        raise BenchError(f"the transistor runs reached fine codes {int(reached.min())} to {int(reached.max())}, "
+                         f"outside the measured {step_codes[0]} to {step_codes[-1]}")
+    local = loopbench.local_table(table, step_codes, step_frequencies, integral >> model.FRACTION_BITS)
+    modelled, quadratic = (loopbench.model_response(model.LoopSettings(kp=gains[0], ki=gains[1]), curve,
+                                                    LOCK_CYCLES + RESPONSE_CYCLES, integral, float(start_errors[0]),
+                                                    LOCK_CYCLES, REFERENCE_STEP)[LOCK_CYCLES:]
+                           for curve in (local, table))
     counts = np.concatenate([runs["plus"]["counts"], runs["minus"]["counts"]])
     currents = runs["minus"]["currents"]
     power = -(currents["vvcc"] * float(settings["SIGNOFF_VCC"]) + currents["vvdd"] * vdd) * 1e3
@@ -705,6 +729,7 @@ def transistor_pair(settings, work, vdd, coarse, integral, table, aperture_zero,
              + " fs")
     return {
         "gains": gains, "start_errors": start_errors, "response": response, "modelled": modelled,
+        "quadratic": quadratic,
         "counts": counts, "codes_same": codes_same, "codes_toward": codes_toward, "parted": parted, "power": power,
         "currents": {name: value * 1e3 for name, value in currents.items() if name.startswith("vprobe_")},
         "margin": None if None in margins else min(margins), "cpu": sum(result[1] for result in results.values()),
@@ -729,7 +754,7 @@ def jitter_deck(settings, work, name, coarse, integral, gains, reference_delay, 
 def held_sweep(data, vdd, name):
     """The closed loop's flip point and the tank's frequency from the held run.
 
-    The held code runs the tank fast, so fb walks early of the reference by about 0.8 ps a cycle
+    The held code runs the tank fast, so fb walks early of the reference by about 0.4 ps a cycle
     and the detector turns from late to early (early high) once as fb crosses its flip point,
     which is taken halfway between the phases of the two edges around the turn. The frequency is
     the tank's mean over the last HELD_WINDOW reference cycles, each from CODE_SETTLE after its edge,
@@ -788,9 +813,8 @@ def jitter_chain(settings, work, vdd, coarse, integral, gains, start, table, ape
              f"{table[code] / 1e9:.6f} GHz ({pull_ppm:+.2f} ppm), detector flips with fb {flip * 1e12:.2f} ps "
              f"after ref_clk; the jitter run starts from fine {moved / model.ONE:.3f} in place of "
              f"{integral / model.ONE:.3f}, reference at {reference_delay * 1e9:.4f} ns")
-    edges_run = HOLD_EDGES + JITTER_CYCLES + 2
     results = run_side_by_side(work, {"transistors_lock": jitter_deck(
-        settings, work, "transistors_lock", coarse, moved, gains, reference_delay, start, edges_run, HOLD_EDGES)})
+        settings, work, "transistors_lock", coarse, moved, gains, reference_delay, start, JITTER_EDGES, HOLD_EDGES)})
     figures = jitter_figures(work, vdd, results, aperture_zero, table)
     figures.update({"dj_pull_ppm": pull_ppm, "dj_flip_ps": flip * 1e12, "dj_start_fine": moved / model.ONE,
                     "dj_held_cpu_s": held[1]})
@@ -806,9 +830,8 @@ def jitter_figures(work, vdd, results, aperture_zero, table):
             raise BenchError(f"{vector} is not in the raw file of transistors_lock")
     record = loopbench.detector_record(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(early)"], vdd / 2,
                                        fbb=data["v(xpll.fbb)"])
-    if record.ref_edges.size != HOLD_EDGES + JITTER_CYCLES + 2:
-        raise BenchError(f"transistors_lock saw {record.ref_edges.size} reference edges, "
-                         f"not {HOLD_EDGES + JITTER_CYCLES + 2}")
+    if record.ref_edges.size != JITTER_EDGES:
+        raise BenchError(f"transistors_lock saw {record.ref_edges.size} reference edges, not {JITTER_EDGES}")
 
     # Lock over the last JITTER_CYCLES decided cycles
     ref = record.ref_edges
@@ -850,6 +873,32 @@ def jitter_figures(work, vdd, results, aperture_zero, table):
     return figures
 
 
+def lock_steps(settings, work, coarse, integral, start):
+    """Frequencies of the codes around the lock code that the pair's modulator reaches, from one start.
+
+    The runs differ only in their fine code and share the sweep's settled start, so the drift of
+    the start is common to them and their differences are the bank's own steps."""
+    code = integral >> model.FRACTION_BITS
+    codes = [code + offset for offset in STEP_CODES]
+    found = {}
+    for first in range(0, len(codes), STEP_PROCESSES):
+        names = {point: f"step_{coarse}_{point}" for point in codes[first:first + STEP_PROCESSES]}
+        run_side_by_side(work, {name: deck(settings, work, "oscillator", name,
+                                           {"coarse": coarse, "fine": point, "tstop": SWEEP_STOP, "tmax": MAX_STEP,
+                                            "tlead": SWEEP_START, **start_parameters(start)},
+                                           thermal=start.get("thermal"))
+                                for point, name in names.items()})
+        for point, name in names.items():
+            data = read_raw(work / f"{name}.raw")
+            found[point] = tank_frequency(data["time"], data["v(tankp)"], data["v(tankn)"], SWEEP_START)
+            del data
+    frequencies = [found[point] for point in codes]
+    progress(f"fine steps around code {code}: " + ", ".join(
+        f"{low} to {low + 1} {(frequencies[index + 1] - frequencies[index]) / 1e3:.2f} kHz"
+        for index, low in enumerate(codes[:-1])))
+    return codes, frequencies
+
+
 def lock_codes(settings, work):
     """Band and fine curve from the oscillator sweep, with the curve anchored on the whole loop."""
     began = time.monotonic()
@@ -859,9 +908,14 @@ def lock_codes(settings, work):
 
     began = time.monotonic()
     probed_core(work)
-    integral, table, anchor_edges, start, drifts["anchor"] = anchor(settings, work, coarse, integral, table, start)
+    integral, table, anchor_edges, loop_start, drifts["anchor"] = anchor(settings, work, coarse, integral, table,
+                                                                         start)
     progress(f"lock codes: coarse {coarse}, fine {integral / model.ONE:.3f}, anchor done in {since(began)}")
-    return coarse, integral, table, anchor_edges, start, drifts
+
+    began = time.monotonic()
+    steps = lock_steps(settings, work, coarse, integral, start)
+    progress(f"fine steps done in {since(began)}")
+    return coarse, integral, table, anchor_edges, loop_start, drifts, steps
 
 
 def main():
@@ -878,7 +932,7 @@ def main():
     # Find the lock codes, and the settling run's flip point beside them in one more process
     with ThreadPoolExecutor(max_workers=1) as pool:
         detector = pool.submit(aperture, settings, work, vdd, BEHAVIOURAL_STEP, "settling")
-        coarse, integral, table, anchor_edges, start, drifts = lock_codes(settings, work)
+        coarse, integral, table, anchor_edges, start, drifts, steps = lock_codes(settings, work)
         aperture_settling, settling_delay = detector.result()
     progress(f"detector flips with fb {aperture_settling * 1e12:.2f} ps after ref_clk "
              f"at {BEHAVIOURAL_STEP * 1e12:.0f} ps steps")
@@ -933,15 +987,18 @@ def main():
     # Two transistor runs from the settling run's end, stepped apart at one edge
     stage = time.monotonic()
     pair = transistor_pair(settings, work, vdd, coarse, settling["integral"], table, aperture_zero, kickback,
-                           ref_delay, anchor_edges, float(errors[-1]), start)
+                           ref_delay, anchor_edges, float(errors[-1]), start, steps)
     counts_right = int(pair["counts"].size > 0 and np.all(pair["counts"] == DIVIDE))
     response_right = int(pair["codes_toward"] and loopbench.sign_right(pair["response"], QUIET_CYCLES))
     error_pct = model.model_error_pct(pair["modelled"], pair["response"])
+    quadratic_pct = model.model_error_pct(pair["quadratic"], pair["response"])
     progress(f"transistor runs: start phase {pair['start_errors'][0] * 1e12:.2f} ps, codes parted after "
              f"{pair['parted']} cycles, counts {sorted(set(pair['counts'].tolist()))}")
     progress("response to the step, transistors against the model (ps): " + ", ".join(
         f"{measured * 1e12:.3f}/{predicted * 1e12:.3f}" for measured, predicted in zip(pair["response"],
                                                                                     pair["modelled"])))
+    progress(f"model on the quadratic fine curve alone (ps): " + ", ".join(
+        f"{value * 1e12:.3f}" for value in pair["quadratic"]) + f", {quadratic_pct:.1f} % against {error_pct:.1f} %")
     progress(f"power from vcc and vdd {pair['power']:.2f} mW, the logic in d_cosim not included")
     progress(f"transistor runs done in {since(stage)}")
     wall = time.monotonic() - began
@@ -959,6 +1016,7 @@ def main():
         "transistor_start_phase_ps": pair["start_errors"][0] * 1e12,
         "transistor_worst_start_phase_ps": float(np.max(np.abs(pair["start_errors"]))) * 1e12,
         "model_error_pct": error_pct,
+        "model_error_quadratic_pct": quadratic_pct,
         "detector_offset_ps": aperture_zero * 1e12,
         "detector_kickback_ps": kickback * 1e12,
         "power_mw": pair["power"],
@@ -970,6 +1028,9 @@ def main():
         "fine_gain_khz": model.fine_gain(table, settling["integral"]) * TARGET_HZ / 1e3,
     }
     figures["time_step_ps"] = MAX_STEP * 1e12
+    local_steps = -np.diff(steps[1]) / 1e3
+    figures["lock_step_min_khz"] = float(local_steps.min())
+    figures["lock_step_max_khz"] = float(local_steps.max())
     figures["transistor_drift_ppm"] = pair["drift"]
     figures.update(pair["jitter"])
 

@@ -22,7 +22,7 @@ COIL = (ROOT / "spice" / "coil.spice").resolve()
 START_FILES = deckfile.DECKS
 
 # Settled differential peak of the loaded tank at each corner's lock codes (iq bench)
-TANK_PEAK = {"tt": 0.449, "slow": 0.250, "fast": 0.951}
+TANK_PEAK = {"tt": 0.512, "slow": 0.401, "fast": 0.850}
 
 # Skew capacitors, sides in um (1.5 fF/um^2 nominal). A cap_cmim on one leg of Q delays Q by at most
 # 7.0 degrees at tt (384 fF) and by less beyond, so each point loads both legs of Q (Q late) or both

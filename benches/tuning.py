@@ -77,7 +77,7 @@ BANK_CASES = {"major carry": ("moved first", "held second", "held first"),
               "one LSB": ("moved second", "held third", "held second")}
 
 IQDIV_OUTPUTS = ["ip", "in", "qp", "qn"]
-OPERATING_NODES = ["vbn", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.fvb", "xdco.vbb", "xdco.bp", "xdco.bn"]
+OPERATING_NODES = ["vbn", "vbd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.fvb", "xdco.vbb", "xdco.bp", "xdco.bn"]
 OPERATING_DEVICES = ["xq3", "xqt3", "xqt4"]
 # Slow nodes set by .ic: deck parameter and node
 SLOW_NODES = {"fvb": "xdco.fvb", "fxh": "xdco.fxh", "fyh": "xdco.fyh", "fxl": "xdco.fxl",
@@ -175,7 +175,7 @@ def own_start_lines():
 
 
 def rating_probes():
-    nodes = ["outp", "outn", "vbn", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.te3", "xdco.te4",
+    nodes = ["outp", "outn", "vbd", "vddd", "xdco.emit", "xdco.tailc", "xdco.tails", "xdco.te3", "xdco.te4",
              "xdco.fxh", "xdco.fyh", "xdco.bp", "xdco.bn", "xdco.fvb", "xdco.vbb"] + IQDIV_OUTPUTS
     if tuning.FINE_LOW_BITS:
         nodes += ["xdco.fxl", "xdco.fyl"]
@@ -431,9 +431,9 @@ def stresses(data):
     zero = np.zeros_like(node["outp"])
     for name, collector, base, emitter in (("core Q1", "outp", "xdco.bp", "xdco.emit"),
                                            ("core Q2", "outn", "xdco.bn", "xdco.emit"),
-                                           ("tail Q3", "xdco.tailc", "vbn", "xdco.tails"),
-                                           ("tail QT3", "xdco.tailc", "vbn", "xdco.te3"),
-                                           ("tail QT4", "xdco.tailc", "vbn", "xdco.te4")):
+                                           ("tail Q3", "xdco.tailc", "vbd", "xdco.tails"),
+                                           ("tail QT3", "xdco.tailc", "vbd", "xdco.te3"),
+                                           ("tail QT4", "xdco.tailc", "vbd", "xdco.te4")):
         items.append((f"{name} Vce", node[collector] - node[emitter], NPN_VCE))
         items.append((f"{name} Vcb", node[collector] - node[base], NPN_VCB))
         items.append((f"{name} reverse Vbe", node[emitter] - node[base], NPN_VEB))

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bias  PTAT current reference and tail bias} -600 -120 0 0 0.5 0.5 {}
+T {bias  PTAT current reference and tail biases} -600 -120 0 0 0.5 0.5 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=pd}
 C {opin.sym} -600 40 0 0 {name=p2 lab=vbn}
+C {opin.sym} -600 60 0 0 {name=p6 lab=vbd}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -600 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p5 lab=gnd}
@@ -17,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
 T {unit emitter} -90 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=q2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=c}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
@@ -178,3 +179,94 @@ C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=cw7 model=cparasitic C=20f spicep
 C {lab_pin.sym} 600 1070 0 0 {name=l101 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 600 1130 0 0 {name=l102 sig_type=std_logic lab=gnd}
 T {about 133 um of wire} 510 1160 0 0 0.2 0.2 {}
+T {dco tail bias: rises with absolute temperature} -90 1260 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 1320 0 0 {name=q5 model=npn13G2 spiceprefix=X Nx=1 m=24 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
+C {lab_pin.sym} 20 1290 0 0 {name=l223 sig_type=std_logic lab=qd}
+C {lab_pin.sym} -20 1320 0 0 {name=l224 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 1350 0 0 {name=l225 sig_type=std_logic lab=e5}
+C {lab_pin.sym} 20 1320 0 0 {name=l226 sig_type=std_logic lab=gnd}
+T {m=24 at the core current: 82 mV of delta-Vbe on r7} -90 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1320 0 0 {name=r7 w=1u l=6.7u model=rppd body=gnd b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1290 0 0 {name=l227 sig_type=std_logic lab=e5}
+C {lab_pin.sym} 300 1350 0 0 {name=l228 sig_type=std_logic lab=gnd}
+T {rppd, not rsil: the dco tail follows absolute temperature, so the tank holds its swing at 125 C} 210 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1320 0 0 {name=m15 l=1u w=20u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1350 0 0 {name=l229 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 580 1320 0 0 {name=l230 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 620 1290 0 0 {name=l231 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 1320 0 0 {name=l232 sig_type=std_logic lab=vcc}
+T {as m1, m=2} 510 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1320 0 0 {name=m16 l=1u w=20u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1350 0 0 {name=l233 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 880 1320 0 0 {name=l234 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 920 1290 0 0 {name=l235 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 1320 0 0 {name=l236 sig_type=std_logic lab=vcc}
+T {m=5: 120 uA into the replica at 27 C} 810 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1320 0 0 {name=r8 w=1u l=12u model=rppd body=gnd b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1290 0 0 {name=l237 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1200 1350 0 0 {name=l238 sig_type=std_logic lab=rcd}
+T {about 3.2 kOhm: replica Vce as with r2} 1110 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 1320 0 0 {name=q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 1290 0 0 {name=l239 sig_type=std_logic lab=rcd}
+C {lab_pin.sym} 1480 1320 0 0 {name=l240 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 1520 1350 0 0 {name=l241 sig_type=std_logic lab=erd}
+C {lab_pin.sym} 1520 1320 0 0 {name=l242 sig_type=std_logic lab=gnd}
+T {replica of the dco tail unit} 1410 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=r9 w=1u l=7u model=rppd body=gnd b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 0 {name=l243 sig_type=std_logic lab=erd}
+C {lab_pin.sym} 0 1570 0 0 {name=l244 sig_type=std_logic lab=gnd}
+T {unit tail emitter resistor} -90 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1540 0 0 {name=c3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1510 0 0 {name=l245 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 300 1570 0 0 {name=l246 sig_type=std_logic lab=gnd}
+T {as c1} 210 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 1540 0 0 {name=q7 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 620 1510 0 0 {name=l247 sig_type=std_logic lab=cfd}
+C {lab_pin.sym} 580 1540 0 0 {name=l248 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 620 1570 0 0 {name=l249 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 620 1540 0 0 {name=l250 sig_type=std_logic lab=gnd}
+T {as q4} 510 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1540 0 0 {name=r10 w=1u l=19u model=rppd body=gnd b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1510 0 0 {name=l251 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 900 1570 0 0 {name=l252 sig_type=std_logic lab=cfd}
+T {as r4} 810 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1540 0 0 {name=r11 w=1u l=70u model=rppd body=gnd b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1510 0 0 {name=l253 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 1200 1570 0 0 {name=l254 sig_type=std_logic lab=gnd}
+T {as r5} 1110 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1540 0 0 {name=c4 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1510 0 0 {name=l255 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 1500 1570 0 0 {name=l256 sig_type=std_logic lab=gnd}
+T {as c2} 1410 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=m17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l257 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -20 1760 0 0 {name=l258 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1730 0 0 {name=l259 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 1760 0 0 {name=l260 sig_type=std_logic lab=gnd}
+T {turns the follower off} -90 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1760 0 0 {name=m18 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 0 {name=l261 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1760 0 0 {name=l262 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 1730 0 0 {name=l263 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 320 1760 0 0 {name=l264 sig_type=std_logic lab=gnd}
+T {pulls vbd low} 210 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1760 0 0 {name=cw8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 1730 0 0 {name=l265 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 600 1790 0 0 {name=l266 sig_type=std_logic lab=gnd}
+T {about 20 um of wire} 510 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1760 0 0 {name=cw9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 1730 0 0 {name=l267 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 900 1790 0 0 {name=l268 sig_type=std_logic lab=gnd}
+T {about 20 um of wire} 810 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1760 0 0 {name=cw10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 1730 0 0 {name=l269 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 1200 1790 0 0 {name=l270 sig_type=std_logic lab=gnd}
+T {about 66 um of wire} 1110 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1760 0 0 {name=r12 w=0.5u l=21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1730 0 0 {name=l400 sig_type=std_logic lab=c}
+C {lab_pin.sym} 1500 1790 0 0 {name=l401 sig_type=std_logic lab=qc}
+T {about 11 kOhm: holds q2 under its 1.4 V Vce at fast} 1410 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=r13 w=0.5u l=21u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1950 0 0 {name=l402 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 0 2010 0 0 {name=l403 sig_type=std_logic lab=qd}
+T {as r12, for q5} -90 2040 0 0 0.2 0.2 {}

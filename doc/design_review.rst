@@ -155,7 +155,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - F13
      - At slow and 125 C the single-unit clock pairs' offset skews I and Q against the 0.25 V tank: 6 of 40 samples exceed 2.0 degrees.
      - Blocks iq_error
-     - Not kept yet: a dco tail on vbd with two-unit pairs held 40 samples (1.908 deg) but failed model agreement at fast; the branch iq-vbd-two-unit waits, as does H1.
+     - The dco's tail on vbd (tank 0.40 V) and two-unit clock pairs: 1 of 40 samples over at slow (2.089 deg, RMS 0.70); still open, as is H1.
      - ``make iq-samples`` (pending).
    * - F14
      - The documents called power met without the logic, mistimed a search started by the settling-time write, and misgave kp and ki at kf 58.

@@ -46,6 +46,7 @@ LATCH_X = -2 * TILE_X
 CAP_Y = 24.5
 RING_X, RING_BOTTOM, RING_TOP = 55.0, -67.0, CAP_Y + 20.5
 CLOCK_X = 2.0
+CROSSOVER_X = (0.6, 1.2)
 VCC_X = -52.5
 PORT_X = -53.9
 
@@ -349,7 +350,7 @@ DIV_TAIL_SLOTS = {"fb_master_tail": 4, "fb_slave_tail": 3, "fb_master_degen": -3
 SLOTS = {
     "A1": {**CHANNEL, "master_data": (-0.45, W2), "master_hold": (-1.5, W2),
            "fb_clock_p": -1, "fb_clock_n": -2},
-    "A2": {"clock_p": 5, "clock_n": 4, "master_data": (A[2] + 1.21, W2), "master_hold": (A[2] + 0.16, W2),
+    "A2": {"master_data": (A[2] + 1.21, W2), "master_hold": (A[2] + 0.16, W2),
            "master_tail": (A[2] - 1.59, W3),
            "div_p": 1, "div_n": 0, "fb_slave_p": -1, "fb_slave_n": -2, "fb_master_data": 3, "fb_master_hold": 2},
     "A3": {**TAIL_SLOTS, "fb_slave_p": 4, "fb_slave_n": 3, "div_p": 2, "div_n": 1,
@@ -362,6 +363,11 @@ SLOTS = {
            "fb_follow_degen_p": -1, "fb_follow_degen_n": -2},
     "A8": dict(TAIL_SLOTS),
 }
+# Clock lanes of row A2 by side. They swap at the axis, so that the lane next to the collector
+# tracks carries clock_n on the left and clock_p on the right, as the mirror needs. The upper lane
+# sits at the edge of the pins' reach, to hold down the coupling between the clock nets.
+CLOCK_LANES = {"left": {"clock_p": A[2] + 2.9, "clock_n": 4}, "right": {"clock_n": A[2] + 2.9, "clock_p": 4}}
+SIDED = {"vcc", "clock_p", "clock_n"}
 DEGEN_SLOTS = {"master_degen": (-0.8, W2), "slave_degen": (-1.85, W2), "fb_master_degen": (-0.8, W2),
                "fb_slave_degen": (-1.85, W2), "fb_follow_degen_p": (-2.7, W1), "fb_follow_degen_n": (-2.7, W1)}
 
@@ -423,6 +429,7 @@ def build_rows(lay):
         lay.row(f"A1 {side}", A[1], {"vcc": A[1] - 2.0})
         lay.row(f"L1 {side}", 16.0, {"vcc": (16.0, W3)})
         lay.row(f"L2 {side}", DIV_LOAD_BOTTOM + 2.33, {"vcc": (DIV_LOAD_BOTTOM + 2.33, W2)})
+        lay.row(f"A2 {side}", A[2], CLOCK_LANES[side])
     lay.row("T", CAP_Y + 10.5, {"clock_bias": CAP_Y + 10.5, "bias_degen": CAP_Y + 11.5, "vcc": (CAP_Y + 19.0, 2.0)})
 
 
@@ -442,7 +449,7 @@ def half(lay, flip):
         for name, pin in pins.items():
             if row == "A1":
                 pin.high = CHANNEL_TOP
-            lay.stub(f"{row} {side}" if pin.net == "vcc" else row, pin, needed if name != "b" else 1)
+            lay.stub(f"{row} {side}" if pin.net in SIDED else row, pin, needed if name != "b" else 1)
 
     # Carry the load current of I and Q on wider segments from the load trunks to the collectors
     for name, far in [("ip", CORE_X[3] - 1.6), ("in", CORE_X[0] + 1.6)]:
@@ -454,8 +461,13 @@ def half(lay, flip):
                                         ("ip", "qp", "master_data"), ("ip", "in", "master_hold")],
                                [True, True, False, False]):
         npn("A1", x, *nets, turned=turned, strong=True, needed=2)
-    npn("A2", CORE_X[2], "master_data", "clock_p", "master_tail", strong=True, needed=3)
-    npn("A2", CORE_X[3], "master_hold", "clock_n", "master_tail", strong=True, needed=3)
+
+    # Clock pair under its latch, two units a transistor in the latch's order (hold, data, data,
+    # hold), so that both transistors have their centroid on LATCH_X. The units are not turned,
+    # which keeps every base on the axis side and the clock tracks short.
+    for x, collector, base in zip(CORE_X, ["master_hold", "master_data", "master_data", "master_hold"],
+                                  ["clock_n", "clock_p", "clock_p", "clock_n"]):
+        npn("A2", x, collector, base, "master_tail", strong=True, needed=3)
 
     # Tail array, interdigitated across the axis
     for row, pattern in zip(TAIL_ROWS, TAIL_PATTERN):
@@ -578,15 +590,30 @@ def axis(lay):
         lay.via(5, sign * 4.41, drop)
         lay.metal(5, sign * 4.72, drop - 0.31, sign * 4.10, drop + 0.31, clock)
         lay.metal(5, sign * 14.7, drop - 0.2, sign * (CLOCK_X - 0.2), drop + 0.2, clock)
-        low = lay.track_y("A2", clock)
+        lanes = "A2 left" if sign < 0 else "A2 right"
+        low = lay.track_y(lanes, clock)
         lay.metal(5, sign * (CLOCK_X + 0.2), low - 0.2, sign * (CLOCK_X - 0.2), drop + 0.2, clock)
         lay.stack(sign * CLOCK_X, low, 3, 5, clock)
-        lay.attach("A2", clock, sign * CLOCK_X)
+        lay.attach(lanes, clock, sign * CLOCK_X)
 
         # Feed the clock pairs' bias through rppd
         bottom, upper = lay.resistor("rppd", 0.5, 9.5, sign * 14.5 - 0.25, drop + 0.28, clock, "clock_bias")
         lay.stack(sign * 14.5, bottom.center().y, 1, 5, clock)
         lay.pad_stub("T", upper, "clock_bias", 0.5)
+
+    # Swap the clock lanes at the axis: clock_p jogs on metal 3 and clock_n bridges it on metal 4
+    upper, lower = lay.track_y("A2 left", "clock_p"), lay.track_y("A2 left", "clock_n")
+    jog, bridge = CROSSOVER_X
+    lay.attach("A2 left", "clock_p", jog)
+    lay.attach("A2 right", "clock_p", jog)
+    lay.metal(3, jog - W1 / 2, lower - W1 / 2, jog + W1 / 2, upper + W1 / 2, "clock_p")
+    lay.attach("A2 left", "clock_n", -jog)
+    lay.attach("A2 right", "clock_n", bridge)
+    lay.via(3, -jog, lower)
+    lay.via(3, bridge, upper)
+    end = W1 / 2 + VIA_MARGIN
+    lay.metal(4, -jog - W1 / 2, lower - end, -jog + W1 / 2, upper + W1 / 2, "clock_n")
+    lay.metal(4, -jog - W1 / 2, upper - W1 / 2, bridge + end, upper + W1 / 2, "clock_n")
 
     # Bias of the clock pairs: diode, degeneration, supply resistor and its capacitor
     for pin in lay.npn(-24.0, CAP_Y + 9.0, "clock_bias", "clock_bias", "bias_degen").values():

@@ -6,12 +6,12 @@
 + clk_ip clk_in clk_qp clk_qn pd vcc vdd gnd
 
 * bias
-xbias pd vbn vcc vdd gnd bias
+xbias pd vbn vbd vcc vdd gnd bias
 
 * oscillator, coil and code buffers
 xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd gnd codebuf
-xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd gnd dco
+xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbd vcc vdd gnd dco
 xcoil tankp tankn vcc coil
 
 * drawn quadrature divider with div2 on I and the dummy div2 on Q, and its loads

@@ -298,13 +298,13 @@ def kick_settings(monkeypatch, tmp_path, corner, vdd, temp):
 
 def test_kick_is_trimmed_below_the_bare_pulse_charge(monkeypatch, tmp_path):
     found = kick_settings(monkeypatch, tmp_path, "slow", 1.14, 125)
-    bare = 0.250 / ((2 * np.pi * 4.0e9) ** 2 * bench.COIL_HENRY * bench.PULSE)
+    bare = 0.401 / ((2 * np.pi * 4.0e9) ** 2 * bench.COIL_HENRY * bench.PULSE)
     assert found["kick"] == pytest.approx(0.971 * bare, rel=1e-6)
 
 
 def test_kick_follows_the_temperature(monkeypatch, tmp_path):
     kicks = {temp: kick_settings(monkeypatch, tmp_path, "tt", 1.2, temp)["kick"] for temp in (25, 125)}
-    assert kicks[125] / kicks[25] == pytest.approx(0.318 / 0.449)
+    assert kicks[125] / kicks[25] == pytest.approx(0.451 / 0.512)
 
 
 def test_temperature_without_a_settled_peak_fails(monkeypatch, tmp_path):

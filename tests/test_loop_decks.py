@@ -10,7 +10,7 @@ from bench_modules import load
 loop = load("loop")
 
 START = {"tankp": 2.519, "tankn": 2.477, "fxh": 0.868, "fxl": 0.868, "fyh": 0.827, "fyl": 0.827,
-         "vbn": 0.9795, "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523}
+         "vbn": 0.9795, "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "vbd": 1.0217, "vbdr": 1.7638}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

@@ -39,7 +39,7 @@ def lock_run(bench, alternate=True, drift=0.0):
 
     drift (ppm a reference cycle) bends the tank's frequency along the run, as a drifting oscillator would."""
     period = bench.REFERENCE_PERIOD
-    count = bench.HOLD_EDGES + bench.JITTER_CYCLES + 2
+    count = bench.JITTER_EDGES
     stop = DELAY + (count - 0.5) * period + 0.5e-9
     time = np.arange(0.0, stop, STEP)
     data = {"time": time}
@@ -126,7 +126,7 @@ def test_jitter_run_cut_short_fails(monkeypatch):
 
 
 START = {"tankp": 2.519, "tankn": 2.477, "fxh": 0.868, "fxl": 0.868, "fyh": 0.827, "fyl": 0.827, "vbn": 0.9795,
-         "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "thermal": {"xdco.xq1.t": 12.3}}
+         "vbb": 2.2276, "vbr": 1.7241, "tailc": 1.0523, "vbd": 1.0217, "vbdr": 1.7638, "thermal": {"xdco.xq1.t": 12.3}}
 
 
 def run_folder(tmp_path):
@@ -138,7 +138,7 @@ def run_folder(tmp_path):
 
 
 def lock_deck(bench, settings, tmp_path, name="transistors_lock", integral=821 << 16, hold=None):
-    edges_run = bench.HOLD_EDGES + bench.JITTER_CYCLES + 2 if name == "transistors_lock" else bench.HELD_CYCLES + 1
+    edges_run = bench.JITTER_EDGES if name == "transistors_lock" else bench.HELD_CYCLES + 1
     hold = bench.HOLD_EDGES if hold is None else hold
     return bench.jitter_deck(settings, tmp_path, name, 8, integral, (8, 2), DELAY, START, edges_run, hold)
 
@@ -153,7 +153,7 @@ def test_jitter_run_only_at_slow(monkeypatch, tmp_path):
     deck = lock_deck(bench, settings, tmp_path)
     assert "held in lock" in deck and "vshadow" not in deck and "tstep" not in deck
     assert f'"+hold={bench.HOLD_EDGES}"' in deck
-    assert ".param tstop=5.359e-07" in deck and ".param tmax=5e-12" in deck
+    assert ".param tstop=6.639e-07" in deck and ".param tmax=5e-12" in deck
     assert ".ic v(xpll.xdco.xq1.t)=12.3" in (tmp_path / "transistors_lock_thermal.spice").read_text()
 
 
@@ -173,7 +173,7 @@ def test_loop_step_comes_from_the_environment(monkeypatch, tmp_path):
     assert bench.MAX_STEP == 2.5e-12
     settings = run_folder(tmp_path)
     deck = lock_deck(bench, settings, tmp_path)
-    assert ".param tstop=5.359e-07" in deck and ".param tmax=2.5e-12" in deck
+    assert ".param tstop=6.639e-07" in deck and ".param tmax=2.5e-12" in deck
     with pytest.raises(ValueError):
         load_bench(monkeypatch, step="fast")
 
@@ -182,11 +182,11 @@ FLIP = APERTURE - 1.3e-12
 
 
 def held_run(bench, tank_hz, cycles=None, flip=FLIP, reversed_detector=False):
-    """Vectors of a held run: fb walking early of the reference by 0.8 ps a cycle from HELD_PHASE late of
+    """Vectors of a held run: fb walking early of the reference by 0.4 ps a cycle from HELD_PHASE late of
     APERTURE at the first judged edge, the detector turning early below flip, and a tank at tank_hz."""
     cycles = bench.HELD_CYCLES if cycles is None else cycles
     period = bench.REFERENCE_PERIOD
-    feedback_period = period - 0.8e-12
+    feedback_period = period - 0.4e-12
     time = np.arange(0.0, DELAY + (cycles + 0.5) * period + 0.5e-9, 2e-12)
     first = DELAY + bench.HOLD_EDGES * period + APERTURE + bench.HELD_PHASE - bench.HOLD_EDGES * feedback_period
     feedback = np.sin(2 * np.pi * (time - first) / feedback_period)
@@ -209,13 +209,13 @@ def test_held_run_reads_the_tanks_frequency(monkeypatch, tank_hz):
     assert found == pytest.approx(tank_hz, rel=0.05e-6)
 
 
-@pytest.mark.parametrize("flip", [FLIP, APERTURE + 1.0e-12])
+@pytest.mark.parametrize("flip", [FLIP, APERTURE + 1.1e-12])
 def test_held_run_finds_the_flip_point(monkeypatch, flip):
     bench = load_bench(monkeypatch)
     found, _ = bench.held_sweep(held_run(bench, 4.0e9, flip=flip), VDD, "transistors_held")
-    # fb lies 3.2, 2.4, ... ps late of APERTURE at edges 1, 2, ..., so the turn lies between the two phases
-    # around flip, and the midpoint is 0.1 ps below flip for flip at -1.3 ps and 0.2 ps above it at +1.0 ps
-    expected = {FLIP: APERTURE - 1.2e-12, APERTURE + 1.0e-12: APERTURE + 1.2e-12}[flip]
+    # fb lies 1.6, 1.2, ... ps late of APERTURE at edges 1, 2, ..., so the turn lies between the two phases
+    # around flip, and the midpoint is 0.1 ps below flip both for flip at -1.3 ps and at +1.1 ps
+    expected = {FLIP: APERTURE - 1.4e-12, APERTURE + 1.1e-12: APERTURE + 1.0e-12}[flip]
     print(f"held run: flip at {(flip - APERTURE) * 1e12:+.2f} ps read as {(found - APERTURE) * 1e12:+.3f} ps")
     assert found == pytest.approx(expected, abs=0.02e-12, rel=0)
 

@@ -82,6 +82,39 @@ def test_fine_table_rejects_rising_or_missing():
         loopbench.fine_table([0, 1024, 2047], [4.1e9, float("nan"), 3.9e9])
 
 
+def test_local_table_carries_the_measured_steps():
+    table = model.fine_table(13)
+    slope = table[1000] - table[1001]
+    # steps of 0.8, 1.0 and 1.5 mean slopes from code 999, measured 2 kHz off the curve
+    measured = table[999] + 2e3 - slope * np.array([0.0, 0.8, 1.8, 3.3])
+    local = loopbench.local_table(table, [999, 1000, 1001, 1002], measured, 1000)
+    assert np.isclose(local[1000], table[1000], rtol=0, atol=1e-3)
+    assert np.allclose(np.diff(local[999:1003]) / -slope, [0.8, 1.0, 1.5], atol=1e-6)
+    assert np.array_equal(local[:999], table[:999]) and np.array_equal(local[1003:], table[1003:])
+    # the anchor moves the whole measured stretch, and a step of twice the slope shows as twice
+    other = loopbench.local_table(table, [999, 1000, 1001, 1002], measured, 1001)
+    assert np.isclose(other[1001], table[1001], rtol=0, atol=1e-3) and np.isclose(other[1000] - other[1001], 1.0 * slope)
+    doubled = loopbench.local_table(table, [1000, 1001], [table[1000], table[1000] - 2 * slope], 1000)
+    assert np.isclose((doubled[1000] - doubled[1001]) / slope, 2.0)
+
+
+def test_local_table_rejects_bad_measurements():
+    table = model.fine_table(13)
+    falling = [table[999], table[1000], table[1001]]
+    with pytest.raises(ValueError):
+        loopbench.local_table(table, [999, 1000, 1001], falling[::-1], 1000)
+    with pytest.raises(ValueError):
+        loopbench.local_table(table, [999, 1001, 1002], falling, 1001)
+    with pytest.raises(ValueError):
+        loopbench.local_table(table, [999, 1000, 1001], [falling[0], float("nan"), falling[2]], 1000)
+    with pytest.raises(ValueError):
+        loopbench.local_table(table, [999, 1000, 1001], falling, 1005)
+    with pytest.raises(ValueError):
+        loopbench.local_table(table, [999, 1000], falling, 1000)
+    with pytest.raises(ValueError):
+        loopbench.local_table(table[:100], [99, 100, 101], falling, 100)
+
+
 # Transistor pair
 
 def test_levels_at_holds_each_level():

@@ -30,7 +30,7 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vdp d2p 0 dc {level} ac 1
 vdn d2n 0 dc {level}
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 xc2c d2p d2n fbclk vbn vcc vdd 0 c2c
 xload fbclk fb fbb s0 s1 s2 s3 vdd 0 div8
 

@@ -29,7 +29,7 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vip ip 0 dc {level} ac 1
 vin in 0 dc {level}
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 xdiv2 ip in d2p d2n vbn vcc 0 div2
 xload d2p d2n fbclk vbn vcc vdd 0 c2c
 

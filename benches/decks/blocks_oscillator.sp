@@ -34,7 +34,7 @@
 .param kick=0.045
 
 * Large-signal averages of the slow nodes, from the bench's start run at the corner
-.param vbn=0.98 bias_r=1.72 tail=1.0 vbb=2.23 bp=2.21 bn=2.21
+.param vbn=0.98 bias_r=1.72 vbd=1.02 bias_rd=1.76 tail=1.0 vbb=2.23 bp=2.21 bn=2.21
 
 * Charge kicks: two trains of equal spacing, each live or at zero current, so that the kicked
 * runs and the run without kicks step through the same breakpoints
@@ -48,10 +48,12 @@
 .options method=trap klu rshunt=1e9
 
 * begin start state
-* Slow nodes held at their averages in the operating point, then released. vbn is held together
-* with the bias cell's filter node r: held alone, the cell's loop winds up and lifts vbn by 35 mV.
+* Slow nodes held at their averages in the operating point, then released. vbn and vbd are held
+* together with the bias cell's filter nodes r and rd: vbn held alone lets the cell's loop wind up
+* and lift vbn by 35 mV.
 * The tail node's collector capacitance charges over about 2 ns once the tank swings.
-.ic v(vbn)={vbn} v(xbias.r)={bias_r} v(xdco.tailc)={tail} v(xdco.vbb)={vbb} v(xdco.bp)={bp} v(xdco.bn)={bn}
+.ic v(vbn)={vbn} v(xbias.r)={bias_r} v(vbd)={vbd} v(xbias.rd)={bias_rd}
++ v(xdco.tailc)={tail} v(xdco.vbb)={vbb} v(xdco.bp)={bp} v(xdco.bn)={bn}
 * end start state
 
 * Supplies
@@ -60,7 +62,7 @@ vvdd vdd 0 {vdd}
 vpd pd 0 {powered_down*vdd}
 
 * Bias
-xbias pd vbn vcc vdd 0 bias
+xbias pd vbn vbd vcc vdd 0 bias
 
 * Code levels into the kit buffers, switching 50 ps after change
 .func level(code, weight) {vdd*(floor(code/weight) - 2*floor(code/(2*weight)))}
@@ -85,7 +87,7 @@ xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf
 
 * Oscillator and coil
-xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco
+xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbd vcc vdd 0 dco
 xcoil tankp tankn vcc coil
 
 * Quadrature divider and its loads

@@ -30,7 +30,7 @@
 * Supplies and bias
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 
 * Static code levels into the kit buffers
 .func level(code, weight) {vdd*(floor(code/weight) - 2*floor(code/(2*weight)))}
@@ -54,7 +54,7 @@ xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf
 
 * Oscillator and coil
-xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco
+xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbd vcc vdd 0 dco
 xcoil tankp tankn vcc coil
 
 * Quadrature divider and its loads

@@ -26,7 +26,7 @@ vpdi pdi 0 pwl(0 0 25u 0 25.01u {vdd} 30u {vdd} 30.01u 0)
 xpd1 pdb pdi vdd 0 sg13g2_inv_1
 xpd2 pd pdb vdd 0 sg13g2_inv_1
 
-xdut pd vbn vccb vdd 0 bias
+xdut pd vbn vbd vccb vdd 0 bias
 
 * 150 unit tails under CML pairs whose bases sit 0.3 V below vcc; turned off from 35 us to 36 us
 ebl bl 0 vol='max(v(vccl)-0.3,0)'

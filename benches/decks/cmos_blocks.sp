@@ -23,7 +23,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vccf vccf 0 {vcc}
 
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 
 * CML stage standing in for div2, on its own supply
 vip bp 0 pulse({vcc-0.55} {vcc-0.25} 0 {0.25*per} {0.25*per} {0.25*per} {per})

@@ -26,7 +26,7 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 
 * CML stage standing in for div2: 0.5 mA tail, 600 Ohm rsil loads
 vip bp 0 pulse({vcc-0.55} {vcc-0.25} 0 {0.25*per} {0.25*per} {0.25*per} {per})

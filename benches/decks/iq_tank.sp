@@ -14,6 +14,7 @@
 .temp 25
 .param vdd=1.2 vcc=2.5
 .include ../../build/netlist/dco.spice
+.include ../../build/netlist/bias.spice
 .include ../../build/netlist/codebuf.spice
 .include ../../build/extracted/quadrature_divider_reduced.spice
 .include ../../build/netlist/outbuf.spice
@@ -43,12 +44,15 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * Tail bias fixture
-* Twenty diode-connected unit tails fed at 2 mA, so that the base current of the 170 unit tails
+* Twenty diode-connected unit tails fed at 2 mA, so that the base current of the unit tails
 * on vbn costs a few percent even at hbt_wcs and 125 C.
 xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=20
 xrbias ebias 0 0 rppd w=1u l=7u b=0 m=20
 xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=20
 xcbias vbn 0 cap_cmim w=20u l=20u m=2
+
+* dco tail bias from the bias cell
+xbias 0 vbn_cell vbd vcc vdd 0 bias
 
 * Code levels into the kit buffers
 .func level(code, weight) {vdd*(floor(code/weight) - 2*floor(code/(2*weight)))}
@@ -72,7 +76,7 @@ xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf
 
 * Oscillator and coil
-xdco outp outn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco
+xdco outp outn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbd vcc vdd 0 dco
 xcoil outp outn vcc coil
 
 * Quadrature divider and its loads

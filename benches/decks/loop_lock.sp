@@ -41,6 +41,8 @@
 .param ic_vbn={0.816*vdd}
 .param ic_vbb={vcc-0.272}
 .param ic_vbr={vcc-0.776}
+.param ic_vbd={0.851*vdd}
+.param ic_vbdr={vcc-0.736}
 .param ic_tailc={0.877*vdd}
 
 * Supplies
@@ -97,7 +99,7 @@ vpreset_f0 f0_in f0_bridge pwl(0 {vdd*(fine-2*floor(fine/2))} 200p {vdd*(fine-2*
 + v(xpll.xdiv8.sl2)=0 v(xpll.xdiv8.slb2)={vdd} v(xpll.xdiv8.sl3)=0 v(xpll.xdiv8.slb3)={vdd}
 + v(xpll.tankp)={ic_tankp} v(xpll.tankn)={ic_tankn}
 + v(xpll.xdco.fxh)={ic_fxh} v(xpll.xdco.fxl)={ic_fxl} v(xpll.xdco.fyh)={ic_fyh} v(xpll.xdco.fyl)={ic_fyl}
-+ v(xpll.vbn)={ic_vbn} v(xpll.xdco.vbb)={ic_vbb} v(xpll.xbias.r)={ic_vbr}
++ v(xpll.vbn)={ic_vbn} v(xpll.xdco.vbb)={ic_vbb} v(xpll.xbias.r)={ic_vbr} v(xpll.vbd)={ic_vbd} v(xpll.xbias.rd)={ic_vbdr}
 + v(xpll.xdco.tailc)={ic_tailc}
 
 * Self-heating nodes of every npn13G2 from the run before

@@ -35,6 +35,8 @@
 .param ic_vbn={0.816*vdd}
 .param ic_vbb={vcc-0.272}
 .param ic_vbr={vcc-0.776}
+.param ic_vbd={0.851*vdd}
+.param ic_vbdr={vcc-0.736}
 .param ic_tailc={0.877*vdd}
 
 * Supplies
@@ -60,10 +62,10 @@ vf1 f1_in 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
 vf0 f0_in 0 {vdd*(fine-2*floor(fine/2))}
 
 * Oscillator, bias, code buffers and coil
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 xcodes c0_in c1_in c2_in c3_in c4_in f0_in f1_in f2_in f3_in f4_in f5_in f6_in f7_in f8_in f9_in f10_in
 + c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vdd 0 codebuf
-xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbn vcc vdd 0 dco
+xdco tankp tankn c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 vbd vcc vdd 0 dco
 xcoil tankp tankn vcc coil
 
 * Quadrature divider, output buffers and both converters
@@ -83,7 +85,7 @@ xload_clk_qn clk_qn 0 cap_cmim w=14.1u l=14.1u m=1
 
 .ic v(tankp)={ic_tankp} v(tankn)={ic_tankn}
 + v(xdco.fxh)={ic_fxh} v(xdco.fxl)={ic_fxl} v(xdco.fyh)={ic_fyh} v(xdco.fyl)={ic_fyl}
-+ v(vbn)={ic_vbn} v(xdco.vbb)={ic_vbb} v(xbias.r)={ic_vbr} v(xdco.tailc)={ic_tailc}
++ v(vbn)={ic_vbn} v(xdco.vbb)={ic_vbb} v(xbias.r)={ic_vbr} v(vbd)={ic_vbd} v(xbias.rd)={ic_vbdr} v(xdco.tailc)={ic_tailc}
 
 * Self-heating nodes of every npn13G2 from the run before
 * The bench writes each run's own copy into its run folder (for example sweep_15_1024_thermal.spice).

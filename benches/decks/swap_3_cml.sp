@@ -42,7 +42,7 @@ vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 
 * Tail bias, powered up
-xbias 0 vbn vcc vdd 0 bias
+xbias 0 vbn vbd vcc vdd 0 bias
 
 * Reference, 100 ps edges through 50 Ohm
 vref refsource 0 pulse(0 {vdd} {tlock-tphase} 100p 100p {tref/2-100p} {tref})

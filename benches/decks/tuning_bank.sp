@@ -17,6 +17,7 @@
 .temp 125
 .param vdd=1.2 vcc=2.5
 .include ../../build/netlist/dco.spice
+.include ../../build/netlist/bias.spice
 .include ../../build/netlist/codebuf.spice
 .include sg13g2_stdcell.spice
 * end corner
@@ -27,7 +28,8 @@
 * Drive at the loaded tank's own frequency and differential swing
 .param frequency=4.0043g swing=0.342
 
-.options method=trap noopiter klu reltol=1e-5
+* The default solver, because KLU's transient operating point failed at fast and 125 C
+.options method=trap noopiter reltol=1e-5
 
 * Slow nodes of every copy held at their averages in the operating point, then released
 .param fvb=0.8481 fxh=0.8481 fyh=0.8481 fxl=0.8481 fyl=0.8481 vbb=2.222
@@ -42,12 +44,15 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * Tail bias fixture
-* Twenty diode-connected unit tails fed at 2 mA, so that the base current of the 170 unit tails
+* Twenty diode-connected unit tails fed at 2 mA, so that the base current of the unit tails
 * on vbn costs a few percent even at hbt_wcs and 125 C.
 xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=20
 xrbias ebias 0 0 rppd w=1u l=7u b=0 m=20
 xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=20
 xcbias vbn 0 cap_cmim w=20u l=20u m=2
+
+* dco tail bias from the bias cell
+xbias 0 vbn_cell vbd vcc vdd 0 bias
 
 * Tank drive through 5 Ohm a side
 vdp sourcep 0 sin({vcc} {swing/2} {frequency} 0 0 0)
@@ -81,7 +86,7 @@ xcodes0 c0_in c1_in c2_in c3_in c4_in f0_in0 f1_in0 f2_in0 f3_in0 f4_in0 f5_in0 
 vsp0 drivep p0 0
 vsn0 driven n0 0
 xdco0 p0 n0 c0_0 c1_0 c2_0 c3_0 c4_0
-+ f0_0 f1_0 f2_0 f3_0 f4_0 f5_0 f6_0 f7_0 f8_0 f9_0 f10_0 vbn vcc vdd 0 dco
++ f0_0 f1_0 f2_0 f3_0 f4_0 f5_0 f6_0 f7_0 f8_0 f9_0 f10_0 vbd vcc vdd 0 dco
 
 * Copy 1: steps from second to third
 vf0_1 f0_in1 0 pwl(0 {level(second,1)} {change} {level(second,1)} {edge} {level(third,1)})
@@ -100,7 +105,7 @@ xcodes1 c0_in c1_in c2_in c3_in c4_in f0_in1 f1_in1 f2_in1 f3_in1 f4_in1 f5_in1 
 vsp1 drivep p1 0
 vsn1 driven n1 0
 xdco1 p1 n1 c0_1 c1_1 c2_1 c3_1 c4_1
-+ f0_1 f1_1 f2_1 f3_1 f4_1 f5_1 f6_1 f7_1 f8_1 f9_1 f10_1 vbn vcc vdd 0 dco
++ f0_1 f1_1 f2_1 f3_1 f4_1 f5_1 f6_1 f7_1 f8_1 f9_1 f10_1 vbd vcc vdd 0 dco
 
 * Copy 2: holds first
 vf0_2 f0_in2 0 {level(first,1)}
@@ -119,7 +124,7 @@ xcodes2 c0_in c1_in c2_in c3_in c4_in f0_in2 f1_in2 f2_in2 f3_in2 f4_in2 f5_in2 
 vsp2 drivep p2 0
 vsn2 driven n2 0
 xdco2 p2 n2 c0_2 c1_2 c2_2 c3_2 c4_2
-+ f0_2 f1_2 f2_2 f3_2 f4_2 f5_2 f6_2 f7_2 f8_2 f9_2 f10_2 vbn vcc vdd 0 dco
++ f0_2 f1_2 f2_2 f3_2 f4_2 f5_2 f6_2 f7_2 f8_2 f9_2 f10_2 vbd vcc vdd 0 dco
 
 * Copy 3: holds second
 vf0_3 f0_in3 0 {level(second,1)}
@@ -138,7 +143,7 @@ xcodes3 c0_in c1_in c2_in c3_in c4_in f0_in3 f1_in3 f2_in3 f3_in3 f4_in3 f5_in3 
 vsp3 drivep p3 0
 vsn3 driven n3 0
 xdco3 p3 n3 c0_3 c1_3 c2_3 c3_3 c4_3
-+ f0_3 f1_3 f2_3 f3_3 f4_3 f5_3 f6_3 f7_3 f8_3 f9_3 f10_3 vbn vcc vdd 0 dco
++ f0_3 f1_3 f2_3 f3_3 f4_3 f5_3 f6_3 f7_3 f8_3 f9_3 f10_3 vbd vcc vdd 0 dco
 
 * Copy 4: holds third
 vf0_4 f0_in4 0 {level(third,1)}
@@ -157,7 +162,7 @@ xcodes4 c0_in c1_in c2_in c3_in c4_in f0_in4 f1_in4 f2_in4 f3_in4 f4_in4 f5_in4 
 vsp4 drivep p4 0
 vsn4 driven n4 0
 xdco4 p4 n4 c0_4 c1_4 c2_4 c3_4 c4_4
-+ f0_4 f1_4 f2_4 f3_4 f4_4 f5_4 f6_4 f7_4 f8_4 f9_4 f10_4 vbn vcc vdd 0 dco
++ f0_4 f1_4 f2_4 f3_4 f4_4 f5_4 f6_4 f7_4 f8_4 f9_4 f10_4 vbd vcc vdd 0 dco
 
 .control
 set num_threads=1

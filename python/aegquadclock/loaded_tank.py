@@ -11,11 +11,14 @@ PIN_LOAD = "cap_cmim w=14.1u l=14.1u m=1"
 DIV8_INPUT = "cap_cmim w=2.65u l=2.65u m=1"
 
 BIAS_FIXTURE = """* tail bias fixture: twenty diode-connected unit tails fed at 2 mA, so the base current of
-* the 170 unit tails on vbn costs a few percent even at hbt_wcs and 125 C
+* the unit tails on vbn costs a few percent even at hbt_wcs and 125 C
 xqbias vbn vbn ebias 0 npn13G2 Nx=1 m=20
 xrbias ebias 0 0 rppd w=1u l=7u b=0 m=20
 xrfeed vcc vbn 0 rppd w=1u l=54.7u b=0 m=20
-xcbias vbn 0 cap_cmim w=20u l=20u m=2"""
+xcbias vbn 0 cap_cmim w=20u l=20u m=2
+
+* dco tail bias from the bias cell
+xbias 0 vbn_cell vbd vcc vdd 0 bias"""
 
 
 def stdcell_include(netlist):
@@ -35,7 +38,7 @@ def pin_loads():
 def oscillator_and_loads(codes, vcc="vcc", vdd="vdd"):
     """The dco on its coil, fed from vcc and vdd, with iqdiv and every load that iqdiv drives in the loop."""
     return f"""* oscillator and coil
-xdco outp outn {codes} vbn {vcc} {vdd} 0 dco
+xdco outp outn {codes} vbd {vcc} {vdd} 0 dco
 xcoil outp outn {vcc} coil
 
 * quadrature divider and its loads

@@ -98,6 +98,35 @@ def fine_table(codes, frequencies):
     return table
 
 
+def local_table(table, codes, frequencies, anchor):
+    """The fine curve with the measured steps between neighbouring codes around `anchor`.
+
+    The quadratic through three far codes gives the bank's mean slope, but one fine code
+    switches its own units (the LSB alone, or a carry through several bits), whose step may
+    differ from that slope. Each measured code takes table[anchor] plus its measured
+    frequency less the anchor's, so the curve keeps its value at the anchor and carries the
+    bank's own steps between the measured codes.
+    """
+    table = np.array(table, dtype=float)
+    codes = np.asarray(codes)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if table.ndim != 1 or table.size != model.FINE_CODES:
+        raise ValueError(f"the fine curve must hold {model.FINE_CODES} codes")
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != frequencies.shape:
+        raise ValueError("two or more codes with one frequency each are needed")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("a measured frequency is missing or not positive")
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) != 1):
+        raise ValueError("the measured codes must be neighbours in rising order")
+    codes = codes.astype(int)
+    if codes[0] < 0 or codes[-1] >= model.FINE_CODES or anchor not in codes:
+        raise ValueError(f"the measured codes {codes[0]} to {codes[-1]} must lie in the bank and hold {anchor}")
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("frequency must fall as fine capacitance is added")
+    table[codes] = table[anchor] + frequencies - frequencies[codes == anchor][0]
+    return table
+
+
 def levels_at(times, levels, when):
     """Level of a record of changes at each of the times in `when`."""
     times = np.asarray(times, dtype=float)

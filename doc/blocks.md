@@ -15,7 +15,7 @@ The decks it runs are files in `benches/decks/` (table below). Each holds the ty
 
 ## Start state
 
-Every oscillator run starts near its steady state, so that it spends little simulated time before the window it is read in. A start run at band 16 and fine 1024 runs 8 ns from its operating point. Its last eight cycles give the tank's swing and the averages of the slow nodes: vbn with the bias cell's filter node r, the tail node, the pair's bases and vbb. Every later run holds those nodes at their averages by .ic in its operating point and releases them at 0, and a 21 ps kick sized to the start run's swing (its charge scaled by 1/f^2 to the run's expected band) starts the tank. The log prints the time each run spends before its window (0.5 ns).
+Every oscillator run starts near its steady state, so that it spends little simulated time before the window it is read in. A start run at band 16 and fine 1024 runs 8 ns from its operating point. Its last eight cycles give the tank's swing and the averages of the slow nodes: vbn and vbd with the bias cell's filter nodes r and rd, the tail node, the pair's bases and vbb. Every later run holds those nodes at their averages by .ic in its operating point and releases them at 0, and a 21 ps kick sized to the start run's swing (its charge scaled by 1/f^2 to the run's expected band) starts the tank. The log prints the time each run spends before its window (0.5 ns).
 
 From that start the tank reads within 50 ppm of its settled frequency after 0.5 ns, against 87 ppm from a plain operating point. The rest is the bias cell's own answer to the swing starting. vbn must not be held without r (`doc/failures/blocks_start_state_bias_windup.md`).
 

@@ -30,7 +30,7 @@ From the top down, the cell holds these rows:
 - div2's rppd loads sit in a row above each divider, with a dummy at each end.
 - The I/Q channel holds ip, in, qn and qp on metal 3 at 1.1 um pitch.
 - The latch row holds the master latch and the slave latch near the axis, and the followers of each div2 further out.
-- The clock pairs of iqdiv sit below their latches, then the 6 by 6 tail array. Each div2 has four columns for its latches, clock pairs, tails and follower sinks.
+- The clock pairs of iqdiv sit in the row below their latches, then the 6 by 6 tail array. Each clock transistor is drawn as two npn13G2 units, because the kit draws its area mismatch once for each instance. The clock_p and clock_n lanes of this row change places at the axis, where clock_n bridges clock_p on metal 4. Each div2 has four columns for its latches, clock pairs, tails and follower sinks.
 - The degeneration resistors form two rows at the bottom, with the followers' sink resistors outside the divider columns.
 - A p+ guard ring surrounds the cell and carries gnd.
 
@@ -43,6 +43,7 @@ Every device pin is brought up on metal 2 to a metal 3 track in its own row, and
 | iqdiv tails, 18 master and 18 slave units | 6 by 6 array across the axis. M and S alternate along each row, and the row patterns run P Q Q P P Q, so both tails have the array's centre as their centroid in both directions and the mirror maps every master unit onto a slave unit. |
 | iqdiv degeneration, 18 and 18 rppd | two rows with M and S alternating and the second row the complement of the first, a dummy at each end |
 | iqdiv loads, rsil | mirror-image stacks, each load between a dummy and the other load |
+| iqdiv clock pairs, two units a transistor | the row below the latch, in the latch's order (hold, data, data, hold), so that both transistors have the latch's centre as their centroid. Every unit faces the same way, with its base toward the axis. |
 | iqdiv latches | the data pair between the hold pair, and the n side drawn as the mirror image of the p side about the latch's centre, where the load outputs come down |
 | I and Q lines | a channel of their own above the latch row, every line run over the same 55 um, ip the mirror image of qp and in of qn |
 | feedback div2 and dummy div2 | mirror copies, so that Q carries the load that I carries |
@@ -59,8 +60,8 @@ Each DC path is sized for its current with a 30 % margin, against the average li
 | supply ends of the rsil loads to their vcc track | 1.8 mA | 0.8 um strap, 1.28 um track | 4 a load, 6 at the track |
 | each iqdiv load to its collectors | 0.9 mA | 0.96 um of metal 1, then 0.8 um trunk and track | 4 |
 | latch collectors and emitters | 0.45 mA | 0.8 um stubs, 1.28 um metal 1 plate over the collector strip | 4 to 6 |
-| clock pair collectors (master_data, master_hold) | 0.9 mA | 0.8 um | 4 |
-| clock pair emitters to the tail array | 1.8 mA | 0.8 um stubs, 1.28 um track and trunk | 6 from each emitter, 9 to the trunk, 3 at each tail row |
+| clock pair collectors (master_data, master_hold) | 0.45 mA a unit, 0.9 mA on the track | 0.8 um | 4 |
+| clock pair emitters to the tail array | 0.9 mA a unit, 1.8 mA on the track and trunk | 0.8 um stubs, 1.28 um track and trunk | 6 from each emitter, 9 to the trunk, 3 at each tail row |
 | degeneration, two trunks a tail | 0.9 mA each | 0.8 um | 4 |
 | ground rails under the degeneration rows | up to 1.5 mA at each end | 0.6 um on metals 1, 2 and 3 | a via pair every 0.96 um |
 | guard ring sides and bottom | up to 3 mA | 1.0 um on metals 1, 2 and 3 | a via pair every 0.96 um |
@@ -70,31 +71,31 @@ The metal 1 at each rsil load's output end is as wide as the kit's pad (0.96 um)
 
 ## Sign-off
 
-`signoff run signoff/quadrature_divider.toml -j 1` ended in SIGNOFF PASS on 2026-12-21. DRC found no violation in the kit's KLayout deck, where density rules run only on cells marked as finished tiles and antenna rules are not run. LVS matched 84 devices, after parallel units are merged, and 13 ports. The layout fault (`tests/faults/iqdiv_load_short.patch`, the loads drawn at 31.5 um) is caught by LVS.
+`signoff run signoff/quadrature_divider.toml -j 2` ended in SIGNOFF PASS on 2026-12-23. DRC found no violation in the kit's KLayout deck, where density rules run only on cells marked as finished tiles and antenna rules are not run. LVS matched 84 devices, after parallel units are merged (the two units of each clock transistor included), and 13 ports. The layout fault (`tests/faults/iqdiv_load_short.patch`, the loads drawn at 31.5 um) is caught by LVS.
 
 The configuration carries the project's own rows, the specification's I/Q limits held by the extracted cell at nominal matching. The quadrature bench drives the cell from a tank replica at 4.1 GHz, loads I and Q with the output buffers and their 0.3 pF pins, and loads the 1 GHz pairs with c2c. No mismatch is simulated here.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| iq_error_nominal | at most 2.0 deg | 0.041 | 0.042 | 0.027 |
-| duty_low_nominal | at least 48 % | 49.995 | 49.994 | 49.997 |
-| duty_high_nominal | at most 52 % | 50.012 | 50.008 | 50.011 |
+| iq_error_nominal | at most 2.0 deg | 0.030 | 0.029 | 0.031 |
+| duty_low_nominal | at least 48 % | 49.994 | 49.992 | 49.996 |
+| duty_high_nominal | at most 52 % | 50.010 | 50.002 | 50.010 |
 
 The same deck on the schematic (`--schematic`, without wiring) gives 0.0004 degree and 50.000 % at tt.
 
 ## Wiring capacitance
 
-The figures below are Magic's wiring capacitance of each net to every other net and to the substrate, from `signoff extract signoff/quadrature_divider.toml`. Device junctions are not included. The whole cell carries 763 fF of wiring.
+The figures below are Magic's wiring capacitance of each net to every other net and to the substrate, from `signoff extract signoff/quadrature_divider.toml`. Device junctions are not included. The whole cell carries 782 fF of wiring.
 
 | Net class | Nets | Wiring |
 |---|---|---|
 | clock inputs, tank side | tankp, tankn | 4.28, 4.24 fF |
-| clock inputs, after the coupling capacitors | xiqdiv_clock_p, xiqdiv_clock_n | 8.22, 8.21 fF |
-| I | ip, in | 13.71, 15.42 fF |
+| clock inputs, after the coupling capacitors | xiqdiv_clock_p, xiqdiv_clock_n | 13.86, 13.90 fF |
+| I | ip, in | 13.70, 15.43 fF |
 | Q | qp, qn | 15.02, 15.40 fF |
-| feedback div2 outputs | div_p, div_n | 16.94, 12.61 fF |
+| feedback div2 outputs | div_p, div_n | 16.93, 12.60 fF |
 | dummy div2 outputs | dummy_p, dummy_n | 16.97, 12.64 fF |
-| tails of iqdiv | xiqdiv_master_tail, xiqdiv_slave_tail | 50.76, 51.82 fF |
+| tails of iqdiv | xiqdiv_master_tail, xiqdiv_slave_tail | 54.17, 55.29 fF |
 
 The schematics estimate 8 fF on each I and Q line, 6 fF on each div2 output and 4 fF on each clock input. I and Q carry about twice the estimate, because each line runs from its load to the far cross-coupled base and out to its div2 follower. The 4 fF difference between div_p and div_n is the same on the dummy, so Q still sees the load of I.
 

@@ -20,11 +20,12 @@ Every deck the bench runs is a file in `benches/decks/` (`loop_oscillator.sp`, `
 2. Every oscillator and whole-loop deck starts near its steady state, from the run before, through `start_state.oscillator_start` (`doc/failures/loop_start_near_steady_state.md`). The tank starts at the coil's voltages at its peak current and the fine bank's inner nodes at fvb plus their share of the tank's offset. vbn, vbb, the bias cell's filter node, the tail's collector and every HBT's self-heating node start at their settled values, extrapolated by Aitken's rule from three windows of the run before, since a mean over a window still drifting leaves the tank drifting. The band runs start from the deck's typical values, the fine curve's middle from the chosen band's run, its ends from a 12 ns settle run at their own code, and the anchor run and the transistor runs from the fine-curve run at fine 1024.
    Every sweep, anchor, pair and jitter deck prints its tank's drift at a fixed code, in ppm a reference cycle, and whether it holds 0.05 ppm a cycle (sweep_drift_ppm, anchor_drift_ppm, transistor_drift_ppm and dj_drift_ppm). In the closed decks the fine code's own steps are divided out by the fine curve.
 3. The whole loop runs with static codes for 18 ns (the anchor run). Its frequency from 4 ns on rescales the fine curve. Its fb edges, scaled to the preset code's frequency and shifted by the detector's kickback at the flip point, place the transistor runs' reference.
+   Four more oscillator runs of 20 ns, two at a time, measure the codes from one below the anchored lock code to two above it, each fitted from 6 ns and all from the fine-curve run's start at fine 1024, so that they differ only in their code. The modulator holds the pair's fine code between floor(integral - kp) and floor(integral + kp) + 1, and kp is under one LSB, so these four codes hold every code that the pair reaches (the bench fails a pair that leaves them). A code switches its own units, the LSB alone or a carry through several bits, and its step may differ from the quadratic's slope: at fast the steps read 51 to 57 kHz against the quadratic's 59.4 kHz (`doc/failures/loop_model_agreement_fast.md`, Local steps of the bank).
 4. The settling run starts 20 ps from the detector's flip point, taken with ideal complementary fb and fbb at the settling run's 50 ps step beside step 1. It runs 800 reference cycles and is judged by the lock rule below. Its decisions are replayed through the filter's arithmetic, and the replay must give the fine code that the logic drove in every cycle. The replay's final integral and the run's final phase are the start of the transistor runs. When the settling run misses lock the bench stops here.
 5. The flip point for the transistor runs is then found by bisection on refbuf and bbpd behind the real div8 at the bench's time step, because div8's fbb leads its fb by about 32 ps. div8 starts two clocks before its first fb edge, and the reference edge is placed at that edge. The search is then refined on the next fb edge, one reference period later at the same lead, because bbpd's first decision after the operating point flips about 2 ps later than the decisions it makes in the loop (`doc/failures/loop_detector_first_edge.md`). Every phase error below is fb less ref_clk less the flip point, with fb timed where fb - fbb rises through zero.
 6. The two transistor runs start from the settling run's integral. The first reference edge comes 0.5 to 8.5 ns after the start, the logic loads the preset at the second (the first judged edge) and the loop then runs closed for 4 cycles. At edge 5 one run takes a reference step of +20 ps and the other of -20 ps, and both run 12 more cycles. Each deck also carries the other's stepped edges on a source that drives nothing, so that both hold the same breakpoints (`doc/failures/loop_pair_breakpoints.md`). They run side by side as two ngspice processes with one thread each, and every node is saved.
-7. The model runs the same start twice, with the same two steps at the same cycle.
-8. At slow a held run and then the jitter run go beside the pair, from the same start state. The held run is the jitter run's deck with the logic holding a code eight below the preset through every edge and the reference running, for nine cycles. Its tank runs about 100 ppm fast, so fb walks early of the reference by about 0.8 ps a cycle, from 3.2 ps late of the flip point behind div8. Where the detector turns from late to early is the closed loop's own flip point, and the tank's frequency over the last three cycles, against the anchor's at that code, is the reference's pull on the tank (about +10 ppm at slow, more than the proportional path's 5 ppm). The jitter run then starts from the settling run's integral moved by the pull, with fb at the settling run's end phase from that flip point. It holds the preset for the first edge and then runs closed for 66 cycles with no reference step, saving only the nodes that its figures read (`doc/failures/loop_jitter_run_drift.md`).
+7. The model runs the same start twice, with the same two steps at the same cycle, on the anchored fine curve with the measured steps in place around the lock code. The same model on the quadratic curve alone is printed beside it as model_error_quadratic_pct. The logic's gains (from the quadratic's slope at the lock code), the settling run's behavioural oscillator, the jitter run's start and the model's wander keep the quadratic.
+8. At slow a held run and then the jitter run go beside the pair, from the same start state. The held run is the jitter run's deck with the logic holding a code four below the preset through every edge and the reference running, for twelve cycles. Its tank runs about 50 ppm fast, so fb walks early of the reference by about 0.4 ps a cycle, from 1.6 ps late of the flip point behind div8 to 2.8 ps early of it. Half a cycle's walk is the resolution of the flip point: with a walk of 0.8 ps a cycle the jitter run at slow started 0.6 ps from the loop's own flip point and spent 20 cycles of its window walking there at the proportional path's 0.04 ps a cycle (`doc/failures/loop_jitter_run_drift.md`). Where the detector turns from late to early is the closed loop's own flip point, and the tank's frequency over the last three cycles, against the anchor's at that code, is the reference's pull on the tank (about +10 ppm at slow, more than the proportional path's 5 ppm). The jitter run then starts from the settling run's integral moved by the pull, with fb at the settling run's end phase from that flip point. It holds the preset for the first edge and then runs closed for 82 cycles with no reference step, of which the first 16 walk to the loop's own flip point and the last 64 are judged, saving only the nodes that its figures read (`doc/failures/loop_jitter_run_drift.md`).
 
 ### Lock rule
 

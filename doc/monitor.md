@@ -24,7 +24,7 @@ With mon_en at 0, vbm is switched off from vbn and grounded and the thick-oxide 
 
 ## Testbench
 
-The monitor bench (`benches/monitor.py`) drives the drawn quadrature divider from a replica of the tank at 4.0 GHz with the corner's swing (the differential peaks of the iq bench's loaded tank: 0.449 V at tt, 0.250 V at slow and 0.951 V at fast). The tank replica was chosen over the dco because it costs much less, which leaves room for seven skew points and their comparator runs. Its swing builds up from rest with a time constant near 0.7 ns. Note that the divider's loading and the coil's losses keep the replica below the intended swing: it settled at 0.420 V at tt and 0.172 V at slow in the nominal runs of 2026-12-22, against 0.449 V and 0.250 V. The divider carries its div2 and c2c, the dummy's c2c, both outbufs with their 0.3 pF pins and 15 fF of wire on each output.
+The monitor bench (`benches/monitor.py`) drives the drawn quadrature divider from a replica of the tank at 4.0 GHz with the corner's swing (the differential peaks of the iq bench's loaded tank: 0.512 V at tt, 0.401 V at slow and 0.850 V at fast). The tank replica was chosen over the dco because it costs much less, which leaves room for seven skew points and their comparator runs. Its swing builds up from rest with a time constant near 0.7 ns. Note that the divider's loading and the coil's losses keep the replica below the intended swing. When it was sized for 0.449 V at tt and 0.250 V at slow, it settled at 0.420 V and 0.172 V in the nominal runs of 2026-12-22. Its swing at the present sizing has not been read. The divider carries its div2 and c2c, the dummy's c2c, both outbufs with their 0.3 pF pins and 15 fF of wire on each output.
 
 The skew is set with cap_cmim capacitors of equal size on both legs of Q (Q late) or on both legs of I (Q early), with sides of 0, 3.8, 5.6 and 7.6 um at tt and slow and 0, 5.5, 8.2 and 11.0 um at fast, where the tank's larger swing makes the divider's outputs stiffer. A capacitor on one leg of Q alone moved Q by at most 7.0 degrees at tt (16 um side, 384 fF), and by less with a larger one, so it could not reach 8 degrees (doc/failures/monitor_skew_sweep.md). The skew is measured at the differential crossings, as in the iq bench, and is the mean of the rising and the falling edges' errors over the last four cycles of I, because the XOR averages both edges.
 

@@ -10,7 +10,7 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | fine_step | at most 100 kHz | 107.8 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | tank_rating | at least 0 V | -5.4 mV at fast and -40 C | none aimed at this row; fine-tail attempt 5 raised fvb to 0.71 vdd, and attempt 13 (fvb at 0.74 vdd) was not taken because it would lower this margin further | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.184 V at fast, in bbpd's kit NOR latch; the bias core's q2 also stands 1.55 V from collector to emitter at fast and -40 C (DC run of the cell) | 3 on bbpd's latch, 1 on the bias core (collector resistors, on the branch iq-vbd-two-unit) | `failures/bbpd_latch_rating.md`, `failures/bias_core_vce_rating.md` |
-| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 3.595 deg at slow (6 of 40 over), 2.992 deg at tt and 125 C (5 of 40), `make iq-samples` on 2026-12-23; CI's ten samples pass at 1.969 deg | 17: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg; a netlist run with the tail 1.3 times larger and two units (2.218 deg, 2 of 40 over); a dco tail on vbd, which follows absolute temperature, with two units, in the netlist (2.373 deg, 1 of 39) and drawn (1.908 deg at slow and 1.752 deg at tt and 125 C over 40, 0 over), taken back because model_agreement at fast read 26.7 % and the slow jitter run lost lock | `failures/iq_slow_mismatch.md` |
+| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 2.089 deg at slow (1 of 40 over, sample 17; RMS 0.70 deg), 1.953 deg at tt and 125 C (0 of 40), `make iq-samples` on 2026-12-23 with the dco's tail on vbd and two units a clock transistor; before them 3.595 deg (6 of 40) and 2.992 deg (5 of 40) | 18: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg; a netlist run with the tail 1.3 times larger and two units (2.218 deg, 2 of 40 over); a dco tail on vbd, which follows absolute temperature, with two units, in the netlist (2.373 deg, 1 of 39) and drawn (1.908 deg at slow and 1.752 deg at tt and 125 C over 40, 0 over), taken back because model_agreement at fast read 26.7 % and the slow jitter run lost lock, then brought back with the model on the bank's measured steps and a finer held run (2.089 deg, 1 of 40 over) | `failures/iq_slow_mismatch.md` |
 | monitor | at most 2.5 deg | 2.712 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | gear_ratio (project row) | 3.6 to 4.4 | 3.564 at slow | 3 runs on the gain targets, with 4 earlier attempts on the pull-in stages | `failures/loop_bandwidth_slow_detector_noise.md`, `failures/acquisition_gear_and_pull_in.md` |
 | amplitude_calibration (part of the plan) | built, the tank's swing within 20 % of its target at every corner, temperature end and band | not built: the tail is fixed, and the tank swings 0.25 V peak differential at slow and 125 C and 0.95 V at fast and -40 C at the lock codes | none; a netlist study with the tail 1.8 times larger sized its target near 0.5 V at slow | `failures/iq_slow_mismatch.md` |

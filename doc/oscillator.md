@@ -4,7 +4,7 @@
 
 Each coarse bit switches 2^k units of two 6.2 x 6.2 um cap_cmim with a 48 um thick-oxide nmos between them. The code from the buffers is inverted at vdd, level-shifted to vcc by a thick-oxide cross-coupled pair, and then drives two thick-oxide inverters sized with the bit: one on the switch gates and one on the line that biases the inner nodes through 50 kOhm a unit. An inner node is held at 0 V while its switch is on and at vcc while it is off. Nothing in the bank is pulled up by a static resistor, so the tank reaches its new frequency within tens of nanoseconds.
 
-The tail has 30 unit tails (3 mA) in every band, 8 more with c3 and 15 more with c4, so the lowest band runs at 5.3 mA and holds its swing at slow and 125 C.
+The tail has 30 unit tails in every band, 8 more with c3 and 15 more with c4, so the lowest band carries the most current. It is biased from the bias cell's vbd output, which copies the core's delta-Vbe onto an rppd resistor, so its current follows absolute temperature: a unit carries 120 uA at tt and 25 C, 99 uA at -40 C and 151 uA at 125 C. The coil and the switches lose Q as they warm, and this keeps the tank near 0.40 V peak differential at slow and 125 C at the lock codes, which iqdiv's clock pairs need to hold the I-to-Q error. The other CML blocks stay on vbn, whose nearly flat current over rsil holds their swing over process.
 
 ## Fine bank
 
@@ -12,7 +12,7 @@ Each fine unit is a minimum lv nmos capacitor (0.15 x 0.13 um) behind a 2.6 x 4.
 
 ## Tuning bench
 
-`benches/tuning.py` runs the oscillator with its coil, code buffers and its real load: the drawn quadrature divider, both outbufs with 0.3 pF on each output pin, and both c2c converters, each loaded by a kit capacitor of div8's 11 fF clock input. vbn comes from a fixture of twenty diode-connected unit tails fed at 2 mA. The bench runs two deck files, which you can also run by hand from the repository root with the kit's .spiceinit in the working folder:
+`benches/tuning.py` runs the oscillator with its coil, code buffers and its real load: the drawn quadrature divider, both outbufs with 0.3 pF on each output pin, and both c2c converters, each loaded by a kit capacitor of div8's 11 fF clock input. vbn comes from a fixture of twenty diode-connected unit tails fed at 2 mA, and the dco's tail from the bias cell's vbd. The bench runs two deck files, which you can also run by hand from the repository root with the kit's .spiceinit in the working folder:
 
 | Deck | Circuit | Parameters the bench sets |
 |---|---|---|

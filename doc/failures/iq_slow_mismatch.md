@@ -116,5 +116,20 @@ In its clean-clone CI (commit a9f542f, 2026-12-23, with the collector resistors 
 
 The change was therefore taken back (commit b6dcd6a), and it stays on the branch iq-vbd-two-unit. The repair it tried holds the I-to-Q row, and what remains is to keep the loop's rows at fast and slow with the new tank.
 
+## vbd brought back
+The design of a9f542f came back with three changes to the loop and tuning benches, each aimed at one row that its CI had failed:
+- The loop bench measures the fine codes around the lock code and the model runs on those steps (`loop_model_agreement_fast.md`, Local steps of the bank). At fast the pair dithered on the LSB alone, whose step is 0.86 of the quadratic's slope; model_error_pct read 11.1 % in place of 24.1 % in `signoff sim` of the loop bench at fast (2026-12-23).
+- The jitter run at slow was not in lock because its longest run was 20: it started 0.6 ps from the loop's own flip point, which the held run resolves to half of its 0.8 ps walk a cycle, and walked there at 0.04 ps a cycle. The held run now walks 0.4 ps a cycle from four codes below the preset (`loop_jitter_run_drift.md`).
+- The bank deck of the tuning bench runs on the default solver, on which it converged at fast and 125 C (`signoff sim ... tuning --corner fast --at temp=125`, 2026-12-23, 75 s of CPU for the deck).
+
+The iq bench over 40 samples on these circuits (`signoff sim signoff/aegquadclock.toml iq --samples 40`, 2026-12-23):
+
+| 40 samples | Worst | Over 2.0 deg | RMS | Next worst |
+|---|---|---|---|---|
+| slow | 2.089 deg (sample 17) | 1 | 0.70 deg | 1.202 deg |
+| tt and 125 C | 1.953 deg (sample 17) | 0 | 0.63 deg | 1.115 deg |
+
+These are other draws than the run on 913bf4a: the kit draws mismatch in the order of the deck's instances, and the bias cell's two collector resistors come before the divider. Sample 17 read 1.441 degrees at slow there. It now holds a static skew of 1.78 degrees on rising and 2.08 on falling edges over the whole window, and lies far from the other 39 samples, so one or a few devices carry a large draw in it; which ones was not run.
+
 ## Status
-Not mended on the present design. The iq_error row holds over CI's ten samples at slow (1.969 degrees) and misses over 40, so it stays listed as failing at slow, and `make iq-samples` shows the fault. A dco tail that follows absolute temperature (vbd) with two units a clock transistor held the row over 40 samples at slow and at tt and 125 C, but moved the loop's model agreement at fast and the slow jitter run's lock, so it waits on the branch iq-vbd-two-unit until those rows hold with it.
+Not mended. The dco's tail on vbd with two units a clock transistor lowered the RMS of the I-to-Q error over 40 samples at slow from 1.49 to 0.70 degree and the count over 2.0 degrees from 6 to 1, but sample 17 reads 2.089 degrees, so the row stays listed as failing at slow and `make iq-samples` shows it. The clock pairs carried about three quarters of the variance in the four-unit study, and the tank at slow and 125 C swings as far as the core's Vce rating allows (0.017 V of margin), so a repair needs less offset in the clock pairs without more capacitance on the tank, or the amplitude calibration of the plan.

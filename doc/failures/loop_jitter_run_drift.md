@@ -104,3 +104,13 @@ The held run now holds a code eight below the preset, so the tank runs about 100
 The jitter run holds the lock rule, and dj_pp_ps is 0.514 ps against the specification's 6 ps.
 
 At 2.5 ps the same bench locked too (pull +5.85 ppm, flip point 66.07 ps, longest run 16, worst phase 1.75 ps, period -1.33 ppm) with dj_pp_ps 1.707 ps, so the figure moves by 70 % when the step halves, though both lie far inside 6 ps (`loop_swaps.md`, Time-step halving).
+
+## Start from the held run's flip point
+### Seen
+With the dco's tail on vbd (clean-clone CI of a9f542f, and `signoff sim` of the loop bench at slow on the same circuits, 2026-12-23) the jitter run at slow, now at band 7, missed lock on its longest run: 20 equal decisions, with a period error of 1.00 ppm and a worst phase of 1.82 ps, so dj_slow had no value. Its phase walked from -0.37 to +0.22 ps of the held run's flip point at 0.04 ps a cycle, the proportional path's step, before the decisions turned, and then held a limit cycle with runs of 4 to 7.
+
+### Cause
+The held run walked 0.78 ps a cycle and turned between 66.35 and 65.57 ps, so its flip point (the midpoint, 65.96 ps) could lie up to 0.39 ps from the loop's own, which the limit cycle put near 66.2 ps. The run started at the settling run's end phase from that point and spent 20 cycles of its judged window walking to the loop's flip point.
+
+### Fix
+The held run now holds a code four below the preset for twelve cycles and walks 0.42 ps a cycle from 1.6 ps late, which halves the flip point's error, and the jitter run runs 16 cycles before its judged window of 64. With the held run alone changed, `signoff sim` of the loop bench at slow (2026-12-23) turned between 66.29 and 65.87 ps (flip point 66.08 ps), and the jitter run locked with a longest run of 15, all of it in the first 17 cycles, a period error of 0.66 ppm, a worst phase of 1.70 ps and dj_pp_ps 0.632 ps, in 777 s of CPU. After those 17 cycles no run was longer than 7, so the 16 cycles before the window hold the walk. The jitter run with its 16 more cycles was not run apart from CI.

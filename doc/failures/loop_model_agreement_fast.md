@@ -17,3 +17,20 @@ The time step. In run 5 the tank's half difference moved by about -9 fs at each 
 
 ## Fix
 The loop bench runs at 2.5 ps at fast, in every run of the corner's chain (sweep, anchor, flip point and the pair), since codes found at one step walk off lock at another. tt and slow stay at 5 ps, where the time points of the pair differ by 12 and 3. The fast corner's loop bench then takes about twice the CPU. model_agreement is met at every corner on the present design: 18.3 % at tt, 6.8 % at slow and 16.2 % at fast in the clean-clone CI of c73c3fa, where the fast corner ran at 2.5 ps (12.8 % and 13.5 % at tt and slow in the CI of f6847f1, and 16.2 % at fast in run 6). At fast the transistor response runs one cycle ahead of the model's, which is most of the 16.2 %, and the cause of that one-cycle advance is not known.
+
+## Local steps of the bank
+### Seen
+With the dco's tail on vbd and two units a clock transistor in iqdiv, model_error_pct read 26.7 % at fast in the clean-clone CI of a9f542f and 24.1 % in a `signoff sim` of the loop bench at fast on the same circuits (2026-12-23), against 8.4 % in the CI of 3aa8cd2. The lock code was 982.54 in band 24. The pair's fine codes dithered between 982 and 983, and the transistors' response (0.310 ps after 12 cycles) fell short of the model's (0.356 ps) by about one step of its staircase.
+
+### Cause
+The model ran on the quadratic through fine 512, 1024 and 1536, whose slope at the lock code is 59.4 kHz a code. Code 982 to 983 switches the LSB alone. Oscillator runs of the loop bench's own deck at fine 981 to 984, all from the sweep's start at fine 1024, read steps of 52.2, 51.4 and 57.4 kHz, so the pair's one switching code moved the tank by 0.86 of the quadratic's step. The bank's own steps differ from its mean slope by the way a code switches its units (the LSB alone, or a carry through several bits; the fine_step row's largest step is a carry). At tt in the CI of 3aa8cd2 the pair dithered across 1055 to 1056, a carry through six bits, so which code the loop locks on decides how far the model's curve is from the bank.
+
+### Fix
+The bench measures the codes from one below the anchored lock code to two above it, on four more oscillator runs of 20 ns, and the model's fine curve carries those measured steps in place of the quadratic's (`loopbench.local_table`). The modulator holds every code of the pair within them, and the bench fails a pair that leaves them. The logic's gains and the settling run's behavioural oscillator keep the quadratic. The bench prints the model on the quadratic alone as model_error_quadratic_pct. On the same circuits, `signoff sim` of the loop bench (2026-12-23):
+
+| Corner | Lock code | Measured steps | Quadratic's slope | model_error_pct | on the quadratic alone |
+|---|---|---|---|---|---|
+| fast | 982.54 | 52.20, 51.37, 57.43 kHz | 59.40 kHz | 11.1 % | 24.1 % |
+| tt | 988.97 | 54.42, 54.48, 54.61 kHz | 55.08 kHz | 15.1 % | 14.9 % |
+
+The four runs took 64 s of wall time at fast and 54 s at tt, two at a time.
