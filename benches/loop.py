@@ -93,8 +93,6 @@ CODE_NODES = ["c4", "c3", "c2", "c1", "c0"] + [f"f{bit}" for bit in range(10, -1
 JITTER_SAVES = (["v(ref_clk)", "v(fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)", "v(clk_ip)",
                  "v(clk_in)"] + [f"v({node}_in)" for node in CODE_NODES])
 
-OPERATING_POINT_FAILED = "operating point could not be simulated"
-
 # Fine codes measured around the anchored lock code for the model's fine curve, two runs at a time. The
 # modulator holds the pair's code between floor(integral - kp) and floor(integral + kp) + 1, and kp is under
 # one LSB at every corner, so these four codes hold every code that it reaches.
@@ -242,10 +240,6 @@ def run_ngspice(work, name, text):
     return read_raw(work / f"{name}.raw"), measured, cpu, points
 
 
-def without_klu(text):
-    return re.sub(r"^(\.options\b[^\n]*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
-
-
 def run_side_by_side(work, decks):
     """Run decks at once, one ngspice process each; {name: (measures, CPU, time points, wall)}.
 
@@ -258,8 +252,9 @@ def run_side_by_side(work, decks):
         runs = spicerun.run_many(work, decks, len(decks), raws=raws, ended=outcomes.__setitem__)
     except BenchError:
         failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
-        retry = {name: without_klu(decks[name]) for name, error in failed.items()
-                 if OPERATING_POINT_FAILED in str(error) and without_klu(decks[name]) != decks[name]}
+        retry = {name: spicerun.without_klu(decks[name]) for name, error in failed.items()
+                 if spicerun.OPERATING_POINT_FAILED in str(error)
+                 and spicerun.without_klu(decks[name]) != decks[name]}
         if set(retry) != set(failed):
             raise
         # Keep the KLU run's log, and leave ngspice's own message out of the bench's output, since the

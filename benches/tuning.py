@@ -247,20 +247,39 @@ def tuning_deck(config, name, runs, temperature=None, operating_point=False):
 def run_decks(config, decks):
     """Run {name: Deck} side by side, longest first; {name: (waveforms, Run)} in the given order.
 
-    Every deck runs to its end; a failed run is raised first, then a failed check in the given order."""
+    Every deck runs to its end; a failed run is raised first, then a failed check in the given order.
+    A deck whose operating point fails on KLU runs again on the default solver, as the bank deck's does at
+    tt and -40 C, where the default solver converges (and fails at fast and 125 C, where KLU converges).
+    Any other failure fails the stage."""
     work = config["work"]
     for name in decks:
         for old in [work / f"{name}.raw", work / f"{name}_op.raw", *work.glob(f"{name}_[0-9][0-9][0-9].raw")]:
             old.unlink(missing_ok=True)
+    outcomes = {}
 
     def ended(name, outcome):
+        outcomes[name] = outcome
         if isinstance(outcome, BenchError):
             progress(f"{name} failed: {outcome}")
         else:
             progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.1f} s CPU")
 
     longest_first = sorted(decks, key=lambda name: -decks[name].cost)
-    found = spicerun.run_many(work, {name: decks[name].text for name in longest_first}, PROCESSES, ended=ended)
+    try:
+        found = spicerun.run_many(work, {name: decks[name].text for name in longest_first}, PROCESSES, ended=ended)
+    except BenchError:
+        failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
+        retry = {name: spicerun.without_klu(decks[name].text) for name, error in failed.items()
+                 if spicerun.OPERATING_POINT_FAILED in str(error)
+                 and spicerun.without_klu(decks[name].text) != decks[name].text}
+        if set(retry) != set(failed):
+            raise
+        for name in retry:
+            (work / f"{name}.log").rename(work / f"{name}_klu.log")
+            progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs "
+                     f"again on the default solver")
+        found = {name: outcome for name, outcome in outcomes.items() if name not in retry}
+        found.update(spicerun.run_many(work, retry, PROCESSES, ended=ended))
     try:
         return {name: (checked(config, name, decks[name], found[name]), found[name]) for name in decks}
     except ValueError as error:

@@ -1,6 +1,7 @@
 """Tests of the tuning bench's deck runner"""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -251,3 +252,59 @@ def test_starts_follow_the_tail_and_the_bank():
     omega = 2 * np.pi * starts.frequency(8, 0)
     assert run.kick == pytest.approx(bench.KICK_SHARE * starts.amplitude(8, 0) / (omega ** 2 * 0.8e-9 * 21e-12))
     assert run.start == starts.slow(8, 0)
+
+
+def klu_losing(monkeypatch, lost, error="Error: The operating point could not be simulated successfully."):
+    """spicerun.run_many through the stand-in, where the decks named in lost fail with error while they ask for KLU."""
+    real = bench.spicerun.run_many
+    calls = []
+
+    def run_many(work, decks, processes, raws=None, ended=None):
+        calls.append(sorted(decks))
+        failing = {name for name, text in decks.items()
+                   if name in lost and re.search(r"(?im)^\.options\b.*\bklu\b", text)}
+        found = real(work, {name: text for name, text in decks.items() if name not in failing}, processes,
+                     raws=raws, ended=ended)
+        for name in failing:
+            (work / f"{name}.log").write_text("Using KLU as Direct Linear Solver\n")
+            ended(name, BenchError(f"ngspice failed on {name}: {error}"))
+        if failing:
+            raise BenchError(f"ngspice failed on {sorted(failing)[0]}: {error}")
+        return found
+
+    monkeypatch.setattr(bench.spicerun, "run_many", run_many)
+    return calls
+
+
+def test_a_deck_whose_klu_operating_point_fails_runs_again_on_the_default_solver(folders, monkeypatch, capsys):
+    stock, work = folders
+    calls = klu_losing(monkeypatch, {"bank"})
+    bank = stand_in(stock, "bank", HOT.replace("Using KLU as Direct Linear Solver\n", ""), {"bank.raw": (14e-9, 0.5)})
+    good = stand_in(stock, "good", HOT, {"good_000.raw": (2e-9, 1.0), "good_001.raw": (2e-9, 1.0)})
+    decks = {"bank": bench.Deck(bank + "\n.options method=trap noopiter klu reltol=1e-5\n", stop=14e-9, cost=14e-9),
+             "good": bench.Deck(good + "\n.options method=trap klu\n", two_runs(), cost=1e-9)}
+    found = bench.run_decks({"work": work, "temp": 125.0}, decks)
+    assert calls == [["bank", "good"], ["bank"]]
+    assert float(found["bank"][0]["time"][-1]) == pytest.approx(14e-9)
+    assert float(found["good"][0][1]["vd"][0]) == 1.0
+    assert (work / "bank_klu.log").is_file()
+    assert "bank_klu.log" in capsys.readouterr().err
+
+
+def test_a_deck_that_fails_on_both_solvers_fails(folders, monkeypatch):
+    stock, work = folders
+    klu_losing(monkeypatch, {"bank"})
+    bank = stand_in(stock, "bank", HOT + "Error: The operating point could not be simulated successfully.\n", code=1)
+    with pytest.raises(BenchError, match="ngspice failed on bank"):
+        bench.run_decks({"work": work, "temp": 125.0},
+                        {"bank": bench.Deck(bank + "\n.options method=trap klu\n", stop=14e-9)})
+
+
+def test_a_klu_deck_that_fails_on_a_time_step_is_not_run_again(folders, monkeypatch):
+    stock, work = folders
+    calls = klu_losing(monkeypatch, {"bank"}, error="doAnalyses: TRAN:  Timestep too small; time = 3.3e-09")
+    bank = stand_in(stock, "bank", HOT, {"bank.raw": (14e-9, 0.5)})
+    with pytest.raises(BenchError, match="Timestep too small"):
+        bench.run_decks({"work": work, "temp": 125.0},
+                        {"bank": bench.Deck(bank + "\n.options method=trap klu\n", stop=14e-9)})
+    assert calls == [["bank"]]

@@ -28,8 +28,8 @@
 * Drive at the loaded tank's own frequency and differential swing
 .param frequency=4.0043g swing=0.342
 
-* The default solver, because KLU's transient operating point failed at fast and 125 C
-.options method=trap noopiter reltol=1e-5
+* KLU; the bench runs the deck again on the default solver when KLU's operating point fails (fast and 125 C)
+.options method=trap noopiter klu reltol=1e-5
 
 * Slow nodes of every copy held at their averages in the operating point, then released
 .param fvb=0.8481 fxh=0.8481 fyh=0.8481 fxl=0.8481 fyl=0.8481 vbb=2.222

@@ -59,6 +59,14 @@ def environment(names, numbers=()):
     return settings
 
 
+# ngspice's words when a deck's operating point fails, and the deck text on the default solver in place of KLU
+OPERATING_POINT_FAILED = "operating point could not be simulated"
+
+
+def without_klu(text):
+    return re.sub(r"^(\.options\b[^\n]*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
+
+
 def nominal_netlist(header, netlist, work):
     """The netlist to simulate: in a run that draws no mismatch, a copy in work with the drawn cells'
     identical parallel fingers merged, else netlist itself.

@@ -119,8 +119,8 @@ The change was therefore taken back (commit b6dcd6a), and it stays on the branch
 ## vbd brought back
 The design of a9f542f came back with three changes to the loop and tuning benches, each aimed at one row that its CI had failed:
 - The loop bench measures the fine codes around the lock code and the model runs on those steps (`loop_model_agreement_fast.md`, Local steps of the bank). At fast the pair dithered on the LSB alone, whose step is 0.86 of the quadratic's slope; model_error_pct read 11.1 % in place of 24.1 % in `signoff sim` of the loop bench at fast (2026-12-23).
-- The jitter run at slow was not in lock because its longest run was 20: it started 0.6 ps from the loop's own flip point, which the held run resolves to half of its 0.8 ps walk a cycle, and walked there at 0.04 ps a cycle. The held run now walks 0.4 ps a cycle from four codes below the preset (`loop_jitter_run_drift.md`).
-- The bank deck of the tuning bench runs on the default solver, on which it converged at fast and 125 C (`signoff sim ... tuning --corner fast --at temp=125`, 2026-12-23, 75 s of CPU for the deck).
+- The jitter run at slow was not in lock because its longest run was 20: it started 0.6 ps from the loop's own flip point, which the held run resolves to half of its 0.8 ps walk a cycle, and walked there at 0.04 ps a cycle. The held run now walks 0.4 ps a cycle from four codes below the preset, and the jitter run has 16 cycles before its judged window; in the clean-clone CI of 6117922 it locked with a longest run of 6 and dj_pp_ps 0.300 ps (`loop_jitter_run_drift.md`).
+- The bank deck of the tuning bench lost its operating point on KLU at fast and 125 C. On the default solver it converged there (`signoff sim ... tuning --corner fast --at temp=125`, 2026-12-23, 75 s of CPU for the deck), but in the clean-clone CI of 6117922 the default solver lost it at tt and -40 C, where KLU converges (49 s). The deck now runs on KLU, and the tuning bench runs a deck whose operating point fails on KLU again on the default solver, as the loop bench does.
 
 The iq bench over 40 samples on these circuits (`signoff sim signoff/aegquadclock.toml iq --samples 40`, 2026-12-23):
 

@@ -113,4 +113,4 @@ With the dco's tail on vbd (clean-clone CI of a9f542f, and `signoff sim` of the 
 The held run walked 0.78 ps a cycle and turned between 66.35 and 65.57 ps, so its flip point (the midpoint, 65.96 ps) could lie up to 0.39 ps from the loop's own, which the limit cycle put near 66.2 ps. The run started at the settling run's end phase from that point and spent 20 cycles of its judged window walking to the loop's flip point.
 
 ### Fix
-The held run now holds a code four below the preset for twelve cycles and walks 0.42 ps a cycle from 1.6 ps late, which halves the flip point's error, and the jitter run runs 16 cycles before its judged window of 64. With the held run alone changed, `signoff sim` of the loop bench at slow (2026-12-23) turned between 66.29 and 65.87 ps (flip point 66.08 ps), and the jitter run locked with a longest run of 15, all of it in the first 17 cycles, a period error of 0.66 ppm, a worst phase of 1.70 ps and dj_pp_ps 0.632 ps, in 777 s of CPU. After those 17 cycles no run was longer than 7, so the 16 cycles before the window hold the walk. The jitter run with its 16 more cycles was not run apart from CI.
+The held run now holds a code four below the preset for twelve cycles and walks 0.42 ps a cycle from 1.6 ps late, which halves the flip point's error, and the jitter run runs 16 cycles before its judged window of 64. With the held run alone changed, `signoff sim` of the loop bench at slow (2026-12-23) turned between 66.29 and 65.87 ps (flip point 66.08 ps), and the jitter run locked with a longest run of 15, all of it in the first 17 cycles, a period error of 0.66 ppm, a worst phase of 1.70 ps and dj_pp_ps 0.632 ps, in 777 s of CPU. After those 17 cycles no run was longer than 7, so the 16 cycles before the window hold the walk. With both changes, in the clean-clone CI of 6117922 (2026-12-23), the jitter run locked with a longest run of 6, a period error of -0.03 ppm, a worst phase of 1.32 ps and dj_pp_ps 0.300 ps, in 1162 s of CPU, and the held run took 182 s.

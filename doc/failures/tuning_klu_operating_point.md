@@ -8,3 +8,6 @@ KLU's factorisation takes a different path through gmin stepping than the defaul
 
 ## Fix
 The tank decks run on the default solver. KLU had saved about 10 % of a deck's CPU (drift_here at tt and 125 C, 18.1 s against 16.2 s). The bank deck, which has no such operating point, keeps KLU.
+
+## The bank deck with the bias cell
+Once the dco's tail took vbd from the bias cell, the bank deck carried the bias cell too, and its operating point failed on KLU at fast and 125 C (clean-clone CI of a9f542f, 2026-12-23). On the default solver it converged there but failed at tt and -40 C (clean-clone CI of 6117922), where KLU converges in 49 s. Neither solver holds every corner, so the bank deck keeps KLU and the tuning bench runs a deck whose operating point fails on KLU again on the default solver, keeping the KLU run's log as bank_klu.log. Any other failure still fails the bench. With that, `signoff sim signoff/aegquadclock.toml tuning` at tt and -40 C ran the bank on KLU, and at fast and 125 C ran it again on the default solver (2026-12-23).
