@@ -36,7 +36,7 @@ The table follows the results table of the datasheet (`doc/datasheet.md`), which
 | Model agreement (model_agreement) | at most 20 % | 15.1 % (tt) | 4.9 % | the same, 4.4 % at slow and 11.1 % at fast, the model on the bank's measured steps around the lock code | met |
 | Device ratings of the IP (project row) | at least 0 V | -0.183 V (fast), bbpd's kit NOR latch | -0.183 V | the same runs | pending |
 | Deterministic jitter at slow (dj_slow) | at most 6 ps | 0.300 ps | 5.70 ps | extracted divider, the loop bench's 64-cycle jitter run in lock at slow | met |
-| Power at typical (power) | at most 50 mW | 42.9 mW without the logic. With the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so not shown met | 7.1 mW without the logic, -14.3 mW at 10 % input activity | extracted divider, loop bench's transistor runs at tt, and OpenSTA on the routed logic | pending |
+| Power at typical (power) | at most 50 mW | 42.9 mW without the logic. With the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so the whole PLL misses 50 mW with the logic | 7.1 mW without the logic, -14.3 mW at 10 % input activity | extracted divider, loop bench's transistor runs at tt, and OpenSTA on the routed logic | pending |
 | Power of the logic (project row) | at most 2 mW | 8.41 mW with inputs held | -6.41 mW | OpenSTA on the routed and extracted logic, flow in the same CI | pending |
 | Cold start to lock (lock_time) | at most 60 us | 36.8 us (fast) | 23.2 us | model with the logic in Icarus, fitted on the extracted divider, blocks bench | met |
 | Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 1.45 MHz (slow), 2.45 MHz (fast) | 0.05 MHz | model, the same blocks runs | met |

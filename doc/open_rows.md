@@ -15,7 +15,7 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
 | loop_halving (project row) | the pair's response trace within 10 % of its RMS, dj_pp_ps and power_mw within 10 %, model_error_pct at the coarser step plus its move within 20 % | no corner passes: the response trace moved by 11.3 %, 25.5 % and 21.3 % of its RMS at tt, slow and fast from 5 to 2.5 ps, and model_error_pct at slow went from 2.0 to 27.8 % and dj_pp_ps from 0.514 to 1.707 ps; the pair at fast stopped at 1.25 ps | 1 study at every corner, with the earlier halving runs at slow and fast | `loop_swaps.md`, `failures/loop_halving_fast_1p25ps.md` |
 | deck_drift (project row) | the tank's drift at a fixed code within 0.05 ppm a reference cycle in the loop and tuning decks | the loop's jitter run at slow (+0.006) holds it; the sweep decks read 1.4 to 4.3 ppm, the anchor 0.31 to 0.65 ppm and the pair 0.11 to 0.32 ppm, the iq decks -29 to +25 ppm and the monitor's replica up to +97 ppm at fast; the tuning and blocks benches keep their own start schemes | 4 on the tuning bench's start, not kept for its cost | `failures/tuning_shared_start_drift.md`, `failures/tank_drift_fixed_code.md` |
-| power with the logic (project row) | at most 50 mW at typical, the whole PLL | 42.9 mW without the logic; with the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so not shown met; nothing measures the logic at its tracking activity | none aimed at this row; it follows logic_power | `datasheet.md` (Power), `flow.md` |
+| power with the logic (project row) | at most 50 mW at typical, the whole PLL | 42.9 mW without the logic; with the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so the whole PLL misses 50 mW with the logic; nothing measures the logic at its tracking activity | none aimed at this row; it follows logic_power | `datasheet.md` (Power), `flow.md` |
 | logic_power (project row) | at most 2 mW | 8.41 mW at 125 MHz with the inputs held, at 60 % utilisation with a clock tree of buf_8 and smaller | 1 (clock gating, 8.98 mW at the clock-tree stage of the earlier floorplan, not merged) | `failures/logic_power_clock_gating.md`, `flow.md` |
 
 fine_tail_pct, ip_rating_margin, monitor and iq_error over 40 samples have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is met at every corner (1.45 MHz at slow), and the acquisition gear at slow reads 3.61 against its floor of 3.6, because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.
