@@ -9,7 +9,7 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | fine_tail_pct | at most 1 % | 1.009 % at slow and -40 C and 1.002 % at slow and 125 C | 13 on the fine bank (inner nodes, coupling ratio, fvb, MOS width), each with its figure | `failures/dco_fine_tail.md` |
 | fine_step | at most 100 kHz | 105.4 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.183 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch, 1 on the bias core (collector resistors, which brought its q2 and q5 within their rating) | `failures/bbpd_latch_rating.md`, `failures/bias_core_vce_rating.md` |
-| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 2.089 deg at slow (1 of 40 over, sample 17; RMS 0.70 deg), 1.953 deg at tt and 125 C (0 of 40), `make iq-samples` on 2026-12-23 with the dco's tail on vbd and two units a clock transistor; before them 3.595 deg (6 of 40) and 2.992 deg (5 of 40) | 18: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg; a netlist run with the tail 1.3 times larger and two units (2.218 deg, 2 of 40 over); a dco tail on vbd, which follows absolute temperature, with two units, in the netlist (2.373 deg, 1 of 39) and drawn (1.908 deg at slow and 1.752 deg at tt and 125 C over 40, 0 over), taken back because model_agreement at fast read 26.7 % and the slow jitter run lost lock, then brought back with the model on the bank's measured steps and a finer held run (2.089 deg, 1 of 40 over) | `failures/iq_slow_mismatch.md` |
+| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 2.089 deg at slow (1 of 40 over, sample 17; RMS 0.70 deg), 1.953 deg at tt and 125 C (0 of 40), `make iq-samples` on 2026-12-23 with the dco's tail on vbd and two units a clock transistor; before them 3.595 deg (6 of 40) and 2.992 deg (5 of 40) | 19: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg; a netlist run with the tail 1.3 times larger and two units (2.218 deg, 2 of 40 over); a dco tail on vbd, which follows absolute temperature, with two units, in the netlist (2.373 deg, 1 of 39) and drawn (1.908 deg at slow and 1.752 deg at tt and 125 C over 40, 0 over), taken back because model_agreement at fast read 26.7 % and the slow jitter run lost lock, then brought back with the model on the bank's measured steps and a finer held run (2.089 deg, 1 of 40 over); four units a clock transistor in the netlist (0.901 deg, 0 of 40, not drawn) | `failures/iq_slow_mismatch.md` |
 | monitor | at most 2.5 deg | 2.642 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | amplitude_calibration (part of the plan) | built, the tank's swing within 20 % of its target at every corner, temperature end and band | not built: the tail follows absolute temperature (vbd) but is not set for each die, and the tank swings 0.40 V peak differential at slow and 125 C and 0.85 V at fast and -40 C at the lock codes | none; a netlist study with the tail 1.8 times larger sized its target near 0.5 V at slow | `failures/iq_slow_mismatch.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |

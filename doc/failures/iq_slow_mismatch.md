@@ -131,5 +131,24 @@ The iq bench over 40 samples on these circuits (`signoff sim signoff/aegquadcloc
 
 These are other draws than the run on 913bf4a: the kit draws mismatch in the order of the deck's instances, and the bias cell's two collector resistors come before the divider. Sample 17 read 1.441 degrees at slow there. It now holds a static skew of 1.78 degrees on rising and 2.08 on falling edges over the whole window, and lies far from the other 39 samples, so one or a few devices carry a large draw in it; which ones was not run.
 
+## Four units a clock transistor, netlist study
+Sample 17 was run again with groups of iqdiv's npn13G2 made nominal and every other device keeping its draw (a copy of the kit's npn13G2 that still draws its area factor but does not use it, so the draws of the devices after it do not move). With the clock transistors and their bias diode nominal it read 0.215 degree against 2.089, with the data and hold pairs nominal 2.101, with the tails nominal 2.091 and with the followers nominal 2.078. Each of the eight clock units alone moved it by -0.59 to +0.18 degree, so several clock units with draws of the same sign add up in this sample, and no single device is at fault.
+
+Each clock transistor was then given two more units in the extracted divider's netlist, placed after its other devices so that every existing device keeps its draw, and in the schematic netlists to match (`signoff sim ... iq --corner slow --samples 40` and `... tuning --corner slow --at temp=125`, 2026-12-23, on the circuits of 6117922):
+
+| Slow, 40 samples | Worst | Over 2.0 deg | RMS |
+|---|---|---|---|
+| two units a clock transistor (drawn) | 2.089 deg (sample 17) | 1 | 0.70 deg |
+| four units (netlist) | 0.901 deg (sample 26) | 0 | 0.50 deg |
+
+| Tuning bench at slow and 125 C | two units (CI of 6117922) | four units (netlist) |
+|---|---|---|
+| Fine headroom | 0.164 step | 0.156 step |
+| Fine tail | 1.002 % | 1.001 % |
+| Rating margin | 0.017 V | 0.017 V |
+| Coarse settling | 22.5 ns | 23.0 ns |
+
+On the tail that follows absolute temperature, two more units cost the fine headroom 0.008 step, where the drawing of four units with 16 um capacitors on the fixture's tail had taken it below zero. A drawing of four units a clock transistor, with its layout, DRC, LVS and extraction, is the next step; it was not drawn here.
+
 ## Status
-Not mended. The dco's tail on vbd with two units a clock transistor lowered the RMS of the I-to-Q error over 40 samples at slow from 1.49 to 0.70 degree and the count over 2.0 degrees from 6 to 1, but sample 17 reads 2.089 degrees, so the row stays listed as failing at slow and `make iq-samples` shows it. The clock pairs carried about three quarters of the variance in the four-unit study, and the tank at slow and 125 C swings as far as the core's Vce rating allows (0.017 V of margin), so a repair needs less offset in the clock pairs without more capacitance on the tank, or the amplitude calibration of the plan.
+Not mended. The dco's tail on vbd with two units a clock transistor lowered the RMS of the I-to-Q error over 40 samples at slow from 1.49 to 0.70 degree and the count over 2.0 degrees from 6 to 1, but sample 17 reads 2.089 degrees, so the row stays listed as failing at slow and `make iq-samples` shows it. The clock pairs carried about three quarters of the variance in the four-unit study, and the tank at slow and 125 C swings as far as the core's Vce rating allows (0.017 V of margin), so a repair needs less offset in the clock pairs. Four units a clock transistor in the netlist held 40 samples at slow with a worst of 0.901 degree at a cost of 0.008 step of fine headroom, so the drawing of four units is the next step.
