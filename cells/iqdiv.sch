@@ -20,9 +20,10 @@ T {matches the data pair} 380 682 0 0 0.2 0.2 {}
 T {cross-coupled hold pair} 700 682 0 0 0.2 0.2 {}
 T {matches the hold pair} 1020 682 0 0 0.2 0.2 {}
 T {master transparent on clock_p
-2 units: the kit draws area mismatch per
-instance, and two drawn units average it} 220 842 0 0 0.2 0.2 {}
-T {matches the clock pair, also 2 units} 860 842 0 0 0.2 0.2 {}
+4 units: the kit draws area mismatch per
+instance, so four units average their offsets
+(worst of 40 samples at slow 0.90 deg, 2.09 with 2)} 220 842 0 0 0.2 0.2 {}
+T {matches the clock pair, also 4 units} 860 842 0 0 0.2 0.2 {}
 T {18 units: 1.8 mA tail} 540 1002 0 0 0.2 0.2 {}
 T {18 units of the tail resistor} 540 1085 0 0 0.2 0.2 {}
 T {234 ohm: 422 mV swing} 60 1305 0 0 0.2 0.2 {}
@@ -32,9 +33,10 @@ T {matches the data pair} 380 1482 0 0 0.2 0.2 {}
 T {cross-coupled hold pair} 700 1482 0 0 0.2 0.2 {}
 T {matches the hold pair} 1020 1482 0 0 0.2 0.2 {}
 T {slave transparent on clock_n
-2 units: the kit draws area mismatch per
-instance, and two drawn units average it} 220 1642 0 0 0.2 0.2 {}
-T {matches the clock pair, also 2 units} 860 1642 0 0 0.2 0.2 {}
+4 units: the kit draws area mismatch per
+instance, so four units average their offsets
+(worst of 40 samples at slow 0.90 deg, 2.09 with 2)} 220 1642 0 0 0.2 0.2 {}
+T {matches the clock pair, also 4 units} 860 1642 0 0 0.2 0.2 {}
 T {18 units: 1.8 mA tail} 540 1802 0 0 0.2 0.2 {}
 T {18 units of the tail resistor} 540 1885 0 0 0.2 0.2 {}
 T {ip wire} 40 2105 0 0 0.2 0.2 {}
@@ -170,14 +172,14 @@ C {lab_pin.sym} 980 630 0 1 {name=l35 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 940 660 0 0 {name=l36 sig_type=std_logic lab=in}
 C {lab_pin.sym} 980 690 0 1 {name=l37 sig_type=std_logic lab=master_hold}
 C {lab_pin.sym} 980 660 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 160 820 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 m=2
+C {sg13g2_pr/npn13G2.sym} 160 820 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 m=4
 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
 C {lab_pin.sym} 180 790 0 1 {name=l39 sig_type=std_logic lab=master_data}
 C {lab_pin.sym} 140 820 0 0 {name=l40 sig_type=std_logic lab=clock_p}
 C {lab_pin.sym} 180 850 0 1 {name=l41 sig_type=std_logic lab=master_tail}
 C {lab_pin.sym} 180 820 0 1 {name=l42 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 820 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 m=2
+C {sg13g2_pr/npn13G2.sym} 800 820 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 m=4
 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
 C {lab_pin.sym} 820 790 0 1 {name=l43 sig_type=std_logic lab=master_hold}
@@ -241,14 +243,14 @@ C {lab_pin.sym} 980 1430 0 1 {name=l69 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 940 1460 0 0 {name=l70 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 980 1490 0 1 {name=l71 sig_type=std_logic lab=slave_hold}
 C {lab_pin.sym} 980 1460 0 1 {name=l72 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 160 1620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1 m=2
+C {sg13g2_pr/npn13G2.sym} 160 1620 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1 m=4
 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
 C {lab_pin.sym} 180 1590 0 1 {name=l73 sig_type=std_logic lab=slave_data}
 C {lab_pin.sym} 140 1620 0 0 {name=l74 sig_type=std_logic lab=clock_n}
 C {lab_pin.sym} 180 1650 0 1 {name=l75 sig_type=std_logic lab=slave_tail}
 C {lab_pin.sym} 180 1620 0 1 {name=l76 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 1620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1 m=2
+C {sg13g2_pr/npn13G2.sym} 800 1620 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1 m=4
 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"
 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@m"}
 C {lab_pin.sym} 820 1590 0 1 {name=l77 sig_type=std_logic lab=slave_hold}

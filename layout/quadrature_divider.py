@@ -32,8 +32,8 @@ TILE_X, TILE_Y = 5.8, 6.21
 SLOT = 0.5
 
 # Row centres
-A = {n: -(n - 1) * TILE_Y for n in range(1, 9)}
-DEGEN_TOP = {9: -48.61, 10: -57.43}
+A = {n: -(n - 1) * TILE_Y for n in range(1, 10)}
+DEGEN_TOP = {10: -54.82, 11: -63.64}
 DEGEN_LENGTH = 7.0
 
 # Columns left of the axis, outermost first for iqdiv and innermost first for div2.
@@ -44,7 +44,7 @@ LATCH_X = -2 * TILE_X
 
 # Top band: coupling capacitors, bias and supply
 CAP_Y = 24.5
-RING_X, RING_BOTTOM, RING_TOP = 55.0, -67.0, CAP_Y + 20.5
+RING_X, RING_BOTTOM, RING_TOP = 55.0, -73.21, CAP_Y + 20.5
 CLOCK_X = 2.0
 CROSSOVER_X = (0.6, 1.2)
 VCC_X = -52.5
@@ -353,7 +353,8 @@ SLOTS = {
     "A2": {"master_data": (A[2] + 1.21, W2), "master_hold": (A[2] + 0.16, W2),
            "master_tail": (A[2] - 1.59, W3),
            "div_p": 1, "div_n": 0, "fb_slave_p": -1, "fb_slave_n": -2, "fb_master_data": 3, "fb_master_hold": 2},
-    "A3": {**TAIL_SLOTS, "fb_slave_p": 4, "fb_slave_n": 3, "div_p": 2, "div_n": 1,
+    "A3": {"master_data": (A[3] + 1.21, W2), "master_hold": (A[3] + 0.16, W2), "master_tail": (A[3] - 1.59, W3),
+           "fb_slave_p": 4, "fb_slave_n": 3, "div_p": 2, "div_n": 1,
            "fb_slave_data": 0, "fb_slave_hold": -1},
     "A4": {**TAIL_SLOTS, "fb_master_data": 5, "fb_master_hold": 4, "fb_slave_hold": 3, "fb_slave_data": 2,
            "fb_clock_p": 1, "fb_clock_n": 0, "fb_master_tail": (A[4] - 1.0, W2), "fb_slave_tail": (A[4] - 2.1, W2)},
@@ -362,34 +363,37 @@ SLOTS = {
     "A7": {**TAIL_SLOTS, **DIV_TAIL_SLOTS, "fb_follow_collector_p": 2, "fb_follow_collector_n": 1,
            "fb_follow_degen_p": -1, "fb_follow_degen_n": -2},
     "A8": dict(TAIL_SLOTS),
+    "A9": dict(TAIL_SLOTS),
 }
-# Clock lanes of row A2 by side. They swap at the axis, so that the lane next to the collector
-# tracks carries clock_n on the left and clock_p on the right, as the mirror needs. The upper lane
-# sits at the edge of the pins' reach, to hold down the coupling between the clock nets.
-CLOCK_LANES = {"left": {"clock_p": A[2] + 2.9, "clock_n": 4}, "right": {"clock_n": A[2] + 2.9, "clock_p": 4}}
+# Clock lanes of rows A2 and A3 by side. They swap at the axis, so that the lane next to the
+# collector tracks carries clock_n on the left and clock_p on the right, as the mirror needs. The
+# upper lane sits at the edge of the pins' reach, to hold down the coupling between the clock nets.
+CLOCK_ROWS = ["A2", "A3"]
+CLOCK_LANES = {"left": ("clock_p", "clock_n"), "right": ("clock_n", "clock_p")}
+CLOCK_LANE_TOP = 2.9
 SIDED = {"vcc", "clock_p", "clock_n"}
 DEGEN_SLOTS = {"master_degen": (-0.8, W2), "slave_degen": (-1.85, W2), "fb_master_degen": (-0.8, W2),
                "fb_slave_degen": (-1.85, W2), "fb_follow_degen_p": (-2.7, W1), "fb_follow_degen_n": (-2.7, W1)}
 
 # Tail units: M and S alternate along a row, and the row patterns run P Q Q P P Q down the array
-TAIL_ROWS = ["A3", "A4", "A5", "A6", "A7", "A8"]
+TAIL_ROWS = ["A4", "A5", "A6", "A7", "A8", "A9"]
 TAIL_PATTERN = ["MSM", "SMS", "SMS", "MSM", "MSM", "SMS"]
 UNIT = {"M": ("master_tail", "vbn", "master_degen"), "S": ("slave_tail", "vbn", "slave_degen")}
 DIV_UNIT = {"M": ("fb_master_tail", "vbn", "fb_master_degen"), "S": ("fb_slave_tail", "vbn", "fb_slave_degen")}
 
 # Degeneration resistors, outermost first: D dummy, M and S tails, F the follower's
-DEGEN_ROWS = {9: ("DMSMSMSMSM", "DFMSMSMD"), 10: ("DSMSMSMSMS", "DFSMSMSD")}
+DEGEN_ROWS = {10: ("DMSMSMSMSM", "DFMSMSMD"), 11: ("DSMSMSMSMS", "DFSMSMSD")}
 DEGEN_NET = {"M": "master_degen", "S": "slave_degen"}
 DIV_DEGEN_NET = {"M": "fb_master_degen", "S": "fb_slave_degen"}
 
 # Metal 4 trunks of the left half, mirrored on the right: net, x, rows, width, vias where a row is met
-TAILS = ["A2"] + TAIL_ROWS
+TAILS = CLOCK_ROWS + TAIL_ROWS
 TRUNKS = [
-    ("master_data", LATCH_X, ["A1", "A2"], W2, 3),
-    ("master_hold", -5.8, ["A1", "A2"], W2, 3),
+    ("master_data", LATCH_X, ["A1"] + CLOCK_ROWS, W2, 3),
+    ("master_hold", -5.8, ["A1"] + CLOCK_ROWS, W2, 3),
     ("master_tail", -4.35, TAILS, W3, 1),
-    ("master_degen", -7.25, TAIL_ROWS + ["A9", "A10"], W2, 1),
-    ("master_degen", -13.05, TAIL_ROWS + ["A9", "A10"], W2, 1),
+    ("master_degen", -7.25, TAIL_ROWS + ["A10", "A11"], W2, 1),
+    ("master_degen", -13.05, TAIL_ROWS + ["A10", "A11"], W2, 1),
     ("fb_clock_p", -35.6, ["A1", "A4"], W1, 1),
     ("fb_clock_n", -36.4, ["A1", "A4"], W1, 1),
     ("fb_master_data", -37.2, ["A2", "A4"], W1, 1),
@@ -398,10 +402,10 @@ TRUNKS = [
     ("fb_slave_hold", -39.6, ["A3", "A4"], W1, 1),
     ("fb_master_tail", -41.5, ["A4", "A5", "A6", "A7"], W2, 1),
     ("fb_slave_tail", -42.6, ["A4", "A5", "A6", "A7"], W2, 1),
-    ("fb_master_degen", -44.2, ["A5", "A6", "A7", "A9", "A10"], W2, 1),
-    ("fb_slave_degen", -45.3, ["A5", "A6", "A7", "A9", "A10"], W2, 1),
-    ("fb_follow_degen_p", -26.6, ["A7", "A9"], W1, 1),
-    ("fb_follow_degen_n", -47.6, ["A7", "A10"], W1, 1),
+    ("fb_master_degen", -44.2, ["A5", "A6", "A7", "A10", "A11"], W2, 1),
+    ("fb_slave_degen", -45.3, ["A5", "A6", "A7", "A10", "A11"], W2, 1),
+    ("fb_follow_degen_p", -26.6, ["A7", "A10"], W1, 1),
+    ("fb_follow_degen_n", -47.6, ["A7", "A11"], W1, 1),
 ]
 
 # Loads: iqdiv's rsil stacks lying along the row with their outputs at the latch's centre,
@@ -429,7 +433,10 @@ def build_rows(lay):
         lay.row(f"A1 {side}", A[1], {"vcc": A[1] - 2.0})
         lay.row(f"L1 {side}", 16.0, {"vcc": (16.0, W3)})
         lay.row(f"L2 {side}", DIV_LOAD_BOTTOM + 2.33, {"vcc": (DIV_LOAD_BOTTOM + 2.33, W2)})
-        lay.row(f"A2 {side}", A[2], CLOCK_LANES[side])
+        upper, lower = CLOCK_LANES[side]
+        for row in CLOCK_ROWS:
+            y = A[int(row[1:])]
+            lay.row(f"{row} {side}", y, {upper: y + CLOCK_LANE_TOP, lower: 4})
     lay.row("T", CAP_Y + 10.5, {"clock_bias": CAP_Y + 10.5, "bias_degen": CAP_Y + 11.5, "vcc": (CAP_Y + 19.0, 2.0)})
 
 
@@ -462,12 +469,14 @@ def half(lay, flip):
                                [True, True, False, False]):
         npn("A1", x, *nets, turned=turned, strong=True, needed=2)
 
-    # Clock pair under its latch, two units a transistor in the latch's order (hold, data, data,
-    # hold), so that both transistors have their centroid on LATCH_X. The units are not turned,
-    # which keeps every base on the axis side and the clock tracks short.
-    for x, collector, base in zip(CORE_X, ["master_hold", "master_data", "master_data", "master_hold"],
-                                  ["clock_n", "clock_p", "clock_p", "clock_n"]):
-        npn("A2", x, collector, base, "master_tail", strong=True, needed=3)
+    # Clock pair in two rows under its latch, four units a transistor. Row A2 follows the latch's
+    # order (hold, data, data, hold) and row A3 the mirrored order, so that both transistors have
+    # their centroid on LATCH_X and between the rows. The units are not turned, which keeps every
+    # base on the axis side and the clock tracks short.
+    pair = {"hold": ("master_hold", "clock_n"), "data": ("master_data", "clock_p")}
+    for row, order in zip(CLOCK_ROWS, [("hold", "data", "data", "hold"), ("data", "hold", "hold", "data")]):
+        for x, transistor in zip(CORE_X, order):
+            npn(row, x, *pair[transistor], "master_tail", strong=True, needed=3)
 
     # Tail array, interdigitated across the axis
     for row, pattern in zip(TAIL_ROWS, TAIL_PATTERN):
@@ -507,7 +516,7 @@ def half(lay, flip):
                 if kind == "D":
                     name = "gnd"
                 elif kind == "F":
-                    name = "fb_follow_degen_p" if number == 9 else "fb_follow_degen_n"
+                    name = "fb_follow_degen_p" if number == 10 else "fb_follow_degen_n"
                 else:
                     name = names[kind]
                 bottom, upper = lay.resistor("rppd", 1, DEGEN_LENGTH, sign * centre - 0.5, top - DEGEN_LENGTH,
@@ -590,30 +599,33 @@ def axis(lay):
         lay.via(5, sign * 4.41, drop)
         lay.metal(5, sign * 4.72, drop - 0.31, sign * 4.10, drop + 0.31, clock)
         lay.metal(5, sign * 14.7, drop - 0.2, sign * (CLOCK_X - 0.2), drop + 0.2, clock)
-        lanes = "A2 left" if sign < 0 else "A2 right"
-        low = lay.track_y(lanes, clock)
+        lanes = [f"{row} {'left' if sign < 0 else 'right'}" for row in CLOCK_ROWS]
+        low = lay.track_y(lanes[-1], clock)
         lay.metal(5, sign * (CLOCK_X + 0.2), low - 0.2, sign * (CLOCK_X - 0.2), drop + 0.2, clock)
-        lay.stack(sign * CLOCK_X, low, 3, 5, clock)
-        lay.attach(lanes, clock, sign * CLOCK_X)
+        for row in lanes:
+            lay.stack(sign * CLOCK_X, lay.track_y(row, clock), 3, 5, clock)
+            lay.attach(row, clock, sign * CLOCK_X)
 
         # Feed the clock pairs' bias through rppd
         bottom, upper = lay.resistor("rppd", 0.5, 9.5, sign * 14.5 - 0.25, drop + 0.28, clock, "clock_bias")
         lay.stack(sign * 14.5, bottom.center().y, 1, 5, clock)
         lay.pad_stub("T", upper, "clock_bias", 0.5)
 
-    # Swap the clock lanes at the axis: clock_p jogs on metal 3 and clock_n bridges it on metal 4
-    upper, lower = lay.track_y("A2 left", "clock_p"), lay.track_y("A2 left", "clock_n")
+    # Swap the clock lanes at the axis in each row: clock_p jogs on metal 3 and clock_n bridges it on metal 4
     jog, bridge = CROSSOVER_X
-    lay.attach("A2 left", "clock_p", jog)
-    lay.attach("A2 right", "clock_p", jog)
-    lay.metal(3, jog - W1 / 2, lower - W1 / 2, jog + W1 / 2, upper + W1 / 2, "clock_p")
-    lay.attach("A2 left", "clock_n", -jog)
-    lay.attach("A2 right", "clock_n", bridge)
-    lay.via(3, -jog, lower)
-    lay.via(3, bridge, upper)
     end = W1 / 2 + VIA_MARGIN
-    lay.metal(4, -jog - W1 / 2, lower - end, -jog + W1 / 2, upper + W1 / 2, "clock_n")
-    lay.metal(4, -jog - W1 / 2, upper - W1 / 2, bridge + end, upper + W1 / 2, "clock_n")
+    for row in CLOCK_ROWS:
+        left, right = f"{row} left", f"{row} right"
+        upper, lower = lay.track_y(left, "clock_p"), lay.track_y(left, "clock_n")
+        lay.attach(left, "clock_p", jog)
+        lay.attach(right, "clock_p", jog)
+        lay.metal(3, jog - W1 / 2, lower - W1 / 2, jog + W1 / 2, upper + W1 / 2, "clock_p")
+        lay.attach(left, "clock_n", -jog)
+        lay.attach(right, "clock_n", bridge)
+        lay.via(3, -jog, lower)
+        lay.via(3, bridge, upper)
+        lay.metal(4, -jog - W1 / 2, lower - end, -jog + W1 / 2, upper + W1 / 2, "clock_n")
+        lay.metal(4, -jog - W1 / 2, upper - W1 / 2, bridge + end, upper + W1 / 2, "clock_n")
 
     # Bias of the clock pairs: diode, degeneration, supply resistor and its capacitor
     for pin in lay.npn(-24.0, CAP_Y + 9.0, "clock_bias", "clock_bias", "bias_degen").values():

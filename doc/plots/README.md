@@ -26,4 +26,4 @@ The tuning, lock and phase-noise plots were drawn with `make plots PLOT_RUNS=...
 | `tuning.png` | the tuning bench at every corner and both temperature ends |
 | `lock.png` | the blocks bench's tt figures, seed 1, lock after 33.6 us |
 | `phase_noise.png` | the same blocks run at tt, 0.188 ps rms in all |
-| `layout.png` | `python3 doc/plots/layout.py` on the drawn divider of 2026-12-21 |
+| `layout.png` | `python3 doc/plots/layout.py` on the drawn divider with four units a clock transistor, 2026-12-23 |
