@@ -22,7 +22,7 @@ T {matches the hold pair} 1020 682 0 0 0.2 0.2 {}
 T {master transparent on clock_p
 4 units: the kit draws area mismatch per
 instance, so four units average their offsets
-(worst of 40 samples at slow 0.90 deg, 2.09 with 2)} 220 842 0 0 0.2 0.2 {}
+(worst of 40 samples at slow 1.20 deg, 2.09 with 2)} 220 842 0 0 0.2 0.2 {}
 T {matches the clock pair, also 4 units} 860 842 0 0 0.2 0.2 {}
 T {18 units: 1.8 mA tail} 540 1002 0 0 0.2 0.2 {}
 T {18 units of the tail resistor} 540 1085 0 0 0.2 0.2 {}
@@ -35,7 +35,7 @@ T {matches the hold pair} 1020 1482 0 0 0.2 0.2 {}
 T {slave transparent on clock_n
 4 units: the kit draws area mismatch per
 instance, so four units average their offsets
-(worst of 40 samples at slow 0.90 deg, 2.09 with 2)} 220 1642 0 0 0.2 0.2 {}
+(worst of 40 samples at slow 1.20 deg, 2.09 with 2)} 220 1642 0 0 0.2 0.2 {}
 T {matches the clock pair, also 4 units} 860 1642 0 0 0.2 0.2 {}
 T {18 units: 1.8 mA tail} 540 1802 0 0 0.2 0.2 {}
 T {18 units of the tail resistor} 540 1885 0 0 0.2 0.2 {}

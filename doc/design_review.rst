@@ -155,8 +155,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - F13
      - At slow and 125 C the single-unit clock pairs' offset skews I and Q against the 0.25 V tank: 6 of 40 samples exceed 2.0 degrees.
      - Blocks iq_error
-     - The dco's tail on vbd (tank 0.40 V) and two-unit clock pairs: 1 of 40 samples over at slow (2.089 deg, RMS 0.70); still open, as is H1.
-     - ``make iq-samples`` (pending).
+     - The dco's tail on vbd (tank 0.40 V at slow and 125 C) and four units a clock transistor: worst of 40 samples 1.200 deg at slow, 1.355 at tt and 125 C.
+     - ``make iq-samples``.
    * - F14
      - The documents called power met without the logic, mistimed a search started by the settling-time write, and misgave kp and ki at kf 58.
      - Misleads users

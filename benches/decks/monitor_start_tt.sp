@@ -2,91 +2,91 @@
 * Thermal nodes and the signal's filter at their settled values with the divider running and
 * the monitor on, from 30 ns with no skew capacitor (MONITOR_START_STATE=1)
 .ic v(filtered)=0.7927
-+ v(xbufi.xq1.t)=11.7238
-+ v(xbufi.xq2.t)=11.7303
-+ v(xbufi.xq3.t)=1.3393
-+ v(xbufq.xq1.t)=11.7385
-+ v(xbufq.xq2.t)=11.7445
-+ v(xbufq.xq3.t)=1.3382
-+ v(xc2c.xq1.t)=0.2384
-+ v(xc2c.xq2.t)=0.2450
++ v(xbufi.xq1.t)=11.7485
++ v(xbufi.xq2.t)=11.7575
++ v(xbufi.xq3.t)=1.3380
++ v(xbufq.xq1.t)=11.7634
++ v(xbufq.xq2.t)=11.7718
++ v(xbufq.xq3.t)=1.3369
++ v(xc2c.xq1.t)=0.2379
++ v(xc2c.xq2.t)=0.2445
 + v(xc2c.xq3.t)=1.2930
-+ v(xc2cq.xq1.t)=0.2384
-+ v(xc2cq.xq2.t)=0.2452
-+ v(xc2cq.xq3.t)=1.2929
-+ v(xdivider.x105.t)=0.4285
-+ v(xdivider.x124.t)=0.7617
-+ v(xdivider.x129.t)=0.7617
-+ v(xdivider.x134.t)=5.4001
-+ v(xdivider.x137.t)=0.4285
-+ v(xdivider.x157.t)=0.7607
-+ v(xdivider.x170.t)=0.7607
-+ v(xdivider.x178.t)=5.4091
-+ v(xdivider.x183.t)=5.4160
-+ v(xdivider.x191.t)=5.4082
-+ v(xdivider.xdummy_xq1.t)=1.1522
-+ v(xdivider.xdummy_xq10.t)=2.4247
-+ v(xdivider.xdummy_xq12.t)=0.8576
-+ v(xdivider.xdummy_xq13.t)=0.8531
-+ v(xdivider.xdummy_xq14.t)=0.8201
-+ v(xdivider.xdummy_xq15.t)=0.8171
-+ v(xdivider.xdummy_xq16.t)=2.4240
-+ v(xdivider.xdummy_xq17.t)=2.4344
-+ v(xdivider.xdummy_xq2.t)=1.0966
++ v(xc2cq.xq1.t)=0.2378
++ v(xc2cq.xq2.t)=0.2445
++ v(xc2cq.xq3.t)=1.2930
++ v(xdivider.x105.t)=2.6624
++ v(xdivider.x109.t)=0.4476
++ v(xdivider.x127.t)=0.4476
++ v(xdivider.x146.t)=0.7600
++ v(xdivider.x151.t)=0.7600
++ v(xdivider.x156.t)=2.6519
++ v(xdivider.x163.t)=0.7590
++ v(xdivider.x169.t)=2.6561
++ v(xdivider.x180.t)=0.7590
++ v(xdivider.x189.t)=2.6586
++ v(xdivider.xdummy_xq1.t)=1.1528
++ v(xdivider.xdummy_xq10.t)=2.4289
++ v(xdivider.xdummy_xq12.t)=0.8568
++ v(xdivider.xdummy_xq13.t)=0.8529
++ v(xdivider.xdummy_xq14.t)=0.8187
++ v(xdivider.xdummy_xq15.t)=0.8159
++ v(xdivider.xdummy_xq16.t)=2.4282
++ v(xdivider.xdummy_xq17.t)=2.4379
++ v(xdivider.xdummy_xq2.t)=1.0963
 + v(xdivider.xdummy_xq3.t)=1.1601
-+ v(xdivider.xdummy_xq4.t)=1.0947
-+ v(xdivider.xdummy_xq5.t)=0.8684
-+ v(xdivider.xdummy_xq6.t)=0.8760
-+ v(xdivider.xdummy_xq7.t)=0.8285
-+ v(xdivider.xdummy_xq8.t)=0.8281
-+ v(xdivider.xdummy_xq9.t)=2.4353
-+ v(xdivider.xfeedback_xq1.t)=1.1522
-+ v(xdivider.xfeedback_xq10.t)=2.4203
-+ v(xdivider.xfeedback_xq12.t)=0.8575
-+ v(xdivider.xfeedback_xq13.t)=0.8529
-+ v(xdivider.xfeedback_xq14.t)=0.8198
-+ v(xdivider.xfeedback_xq15.t)=0.8176
-+ v(xdivider.xfeedback_xq16.t)=2.4196
-+ v(xdivider.xfeedback_xq17.t)=2.4333
-+ v(xdivider.xfeedback_xq2.t)=1.0968
-+ v(xdivider.xfeedback_xq3.t)=1.1599
-+ v(xdivider.xfeedback_xq4.t)=1.0949
-+ v(xdivider.xfeedback_xq5.t)=0.8687
-+ v(xdivider.xfeedback_xq6.t)=0.8755
-+ v(xdivider.xfeedback_xq7.t)=0.8285
-+ v(xdivider.xfeedback_xq8.t)=0.8280
-+ v(xdivider.xfeedback_xq9.t)=2.4343
-+ v(xdivider.xiqdiv_xq1.t)=0.8843
-+ v(xdivider.xiqdiv_xq10.t)=3.0889
-+ v(xdivider.xiqdiv_xq11.t)=2.7753
-+ v(xdivider.xiqdiv_xq12.t)=2.7743
-+ v(xdivider.xiqdiv_xq2.t)=3.1047
-+ v(xdivider.xiqdiv_xq3.t)=3.0909
-+ v(xdivider.xiqdiv_xq4.t)=2.7571
-+ v(xdivider.xiqdiv_xq5.t)=2.7575
-+ v(xdivider.xiqdiv_xq9.t)=3.0947
-+ v(xfilter.xq1.t)=2.8872
++ v(xdivider.xdummy_xq4.t)=1.0946
++ v(xdivider.xdummy_xq5.t)=0.8672
++ v(xdivider.xdummy_xq6.t)=0.8746
++ v(xdivider.xdummy_xq7.t)=0.8277
++ v(xdivider.xdummy_xq8.t)=0.8280
++ v(xdivider.xdummy_xq9.t)=2.4388
++ v(xdivider.xfeedback_xq1.t)=1.1526
++ v(xdivider.xfeedback_xq10.t)=2.4243
++ v(xdivider.xfeedback_xq12.t)=0.8566
++ v(xdivider.xfeedback_xq13.t)=0.8524
++ v(xdivider.xfeedback_xq14.t)=0.8186
++ v(xdivider.xfeedback_xq15.t)=0.8166
++ v(xdivider.xfeedback_xq16.t)=2.4236
++ v(xdivider.xfeedback_xq17.t)=2.4375
++ v(xdivider.xfeedback_xq2.t)=1.0966
++ v(xdivider.xfeedback_xq3.t)=1.1598
++ v(xdivider.xfeedback_xq4.t)=1.0947
++ v(xdivider.xfeedback_xq5.t)=0.8677
++ v(xdivider.xfeedback_xq6.t)=0.8743
++ v(xdivider.xfeedback_xq7.t)=0.8276
++ v(xdivider.xfeedback_xq8.t)=0.8276
++ v(xdivider.xfeedback_xq9.t)=2.4384
++ v(xdivider.xiqdiv_xq1.t)=0.8879
++ v(xdivider.xiqdiv_xq10.t)=3.1071
++ v(xdivider.xiqdiv_xq11.t)=2.7990
++ v(xdivider.xiqdiv_xq12.t)=2.7985
++ v(xdivider.xiqdiv_xq2.t)=3.1235
++ v(xdivider.xiqdiv_xq3.t)=3.1092
++ v(xdivider.xiqdiv_xq4.t)=2.7803
++ v(xdivider.xiqdiv_xq5.t)=2.7813
++ v(xdivider.xiqdiv_xq9.t)=3.1126
++ v(xfilter.xq1.t)=2.8871
 + v(xfilter.xqtail.t)=0.3423
-+ v(xfront.xi.xq1.t)=0.6283
-+ v(xfront.xi.xq2.t)=0.6935
-+ v(xfront.xi.xq3.t)=0.6264
-+ v(xfront.xi.xq4.t)=0.6921
-+ v(xfront.xi.xq5.t)=1.9436
-+ v(xfront.xi.xq6.t)=1.9486
-+ v(xfront.xi.xq7.t)=2.4604
-+ v(xfront.xi.xq8.t)=2.4602
-+ v(xfront.xi.xqfollowm.t)=0.3544
-+ v(xfront.xi.xqfollowp.t)=0.3543
-+ v(xfront.xi.xqtail.t)=0.4610
-+ v(xfront.xq.xq1.t)=0.6927
-+ v(xfront.xq.xq2.t)=0.6284
-+ v(xfront.xq.xq3.t)=0.6934
-+ v(xfront.xq.xq4.t)=0.6305
-+ v(xfront.xq.xq5.t)=1.9404
-+ v(xfront.xq.xq6.t)=1.9434
-+ v(xfront.xq.xq7.t)=2.4605
-+ v(xfront.xq.xq8.t)=2.4600
-+ v(xfront.xq.xqfollowm.t)=0.3543
-+ v(xfront.xq.xqfollowp.t)=0.3543
-+ v(xfront.xq.xqtail.t)=0.4618
++ v(xfront.xi.xq1.t)=0.6334
++ v(xfront.xi.xq2.t)=0.6918
++ v(xfront.xi.xq3.t)=0.6326
++ v(xfront.xi.xq4.t)=0.6907
++ v(xfront.xi.xq5.t)=1.9434
++ v(xfront.xi.xq6.t)=1.9489
++ v(xfront.xi.xq7.t)=2.4607
++ v(xfront.xi.xq8.t)=2.4603
++ v(xfront.xi.xqfollowm.t)=0.3545
++ v(xfront.xi.xqfollowp.t)=0.3545
++ v(xfront.xi.xqtail.t)=0.4600
++ v(xfront.xq.xq1.t)=0.6911
++ v(xfront.xq.xq2.t)=0.6358
++ v(xfront.xq.xq3.t)=0.6920
++ v(xfront.xq.xq4.t)=0.6356
++ v(xfront.xq.xq5.t)=1.9402
++ v(xfront.xq.xq6.t)=1.9436
++ v(xfront.xq.xq7.t)=2.4606
++ v(xfront.xq.xq8.t)=2.4603
++ v(xfront.xq.xqfollowm.t)=0.3544
++ v(xfront.xq.xqfollowp.t)=0.3544
++ v(xfront.xq.xqtail.t)=0.4608
 + v(xqbias.t)=0.9547

@@ -30,7 +30,7 @@ The bench also prints the tank's frequency (tank_ghz), the fine code of the judg
 
 ## Tank frequency
 
-The lock codes are constants from the loop bench, so the bench measures the tank in its own run. They are the loop bench's codes from before the dco's tail moved to vbd. On the present tank the loop locks at 15 and 989 at tt, 7 and 1210 at slow and 24 and 983 at fast (`signoff sim` of the loop bench, 2026-12-23), and at the bench's codes the tank of the 40 samples at slow lay from -2291 to +227 ppm, four of them retuned by the rule below; the codes were not moved, because the kick is trimmed at them. The frequency is fitted to the tank's differential crossings over the settled window, and the judged run's tank must lie within 0.2 % of 4.0 GHz. Mismatch moves the tank at fixed codes, and a loop in lock would take that out with its fine code. So when the run at the lock codes leaves the tank more than 0.2 % off, the bench works out a new fine code and runs the deck again at that code in the sample's `retuned` folder. Only the retuned run gives the figures, and it is held to the same 0.2 %.
+The lock codes are constants from the loop bench, so the bench measures the tank in its own run. They are the loop bench's codes from before the dco's tail moved to vbd. On the present tank the loop locks at 15 and 989 at tt, 7 and 1210 at slow and 24 and 983 at fast (`signoff sim` of the loop bench, 2026-12-23), and at the bench's codes the tank of the 40 samples at slow on the two-unit drawing lay from -2291 to +227 ppm, four of them retuned by the rule below; the codes were not moved, because the kick is trimmed at them. The frequency is fitted to the tank's differential crossings over the settled window, and the judged run's tank must lie within 0.2 % of 4.0 GHz. Mismatch moves the tank at fixed codes, and a loop in lock would take that out with its fine code. So when the run at the lock codes leaves the tank more than 0.2 % off, the bench works out a new fine code and runs the deck again at that code in the sample's `retuned` folder. Only the retuned run gives the figures, and it is held to the same 0.2 %.
 
 A larger fine code adds capacitance and lowers the tank. The new code is the lock code plus the tank's offset divided by the loop bench's fine gain (55.13, 50.30 and 58.95 kHz a code at tt, slow and fast), rounded, and a code outside 0 to 2047 fails the bench. A tank 9.0 MHz high at tt therefore takes a code 163 higher. Each retune costs one more run of the deck, about 16 s of CPU at tt. The check and the retune are `aegquadclock.tank_frequency`, tested in `tests/test_tank_frequency.py`.
 
@@ -130,23 +130,23 @@ Replacing div8 by its clock-input capacitor left sample 9 at slow unchanged: 1.9
 
 ### More samples at the hot end
 
-Ten samples do not show a tail that lies near the limit, so the bench is also run over 40 samples with `make iq-samples` (outside CI). The runs are `signoff sim signoff/aegquadclock.toml iq --samples 40` at slow and at tt with `--at temp=125`, which is what `make iq-samples` runs, on 2026-12-23 on the present circuits (the dco's tail on vbd, two units a clock transistor, the bias cell's collector resistors).
+Ten samples do not show a tail that lies near the limit, so the bench is also run over 40 samples with `make iq-samples` (outside CI). The runs are `signoff sim signoff/aegquadclock.toml iq --samples 40` at slow and at tt with `--at temp=125`, which is what `make iq-samples` runs, on 2026-12-23 on the present circuits (the dco's tail on vbd, four units a clock transistor, the bias cell's collector resistors).
 
 | 40 samples | Worst | Over 2.0 deg | RMS | Status |
 |---|---|---|---|---|
-| slow | 2.089 deg (sample 17) | 1 | 0.70 deg | fails |
-| tt and 125 C | 1.953 deg (sample 17) | 0 | 0.63 deg | met |
+| slow | 1.200 deg (sample 4) | 0 | 0.63 deg | met |
+| tt and 125 C | 1.355 deg (sample 4) | 0 | 0.59 deg | met |
 
 | Sample | slow | tt and 125 C |
 |---|---|---|
-| 17 | 2.089 | 1.953 |
-| 27 | 1.202 | 1.018 |
-| 33 | 1.175 | 0.933 |
-| 11 | 1.163 | 1.115 |
-| 32 | 1.083 | 1.082 |
-| 16 | 0.927 | 0.748 |
+| 4 | 1.200 | 1.355 |
+| 9 | 1.192 | 0.999 |
+| 36 | 1.102 | 0.810 |
+| 40 | 0.953 | 0.940 |
+| 25 | 0.933 | 0.872 |
+| 27 | 0.912 | 0.783 |
 
-Samples 1 to 10 are CI's ten (worst sample 8 at 0.921 degree at slow). The skew comes mostly from the Vbe offset of iqdiv's clock transistors against the tank's edge at 125 C. Two things reduce it: each clock transistor is drawn as two units, whose separate mismatch draws average, and the dco's tail follows absolute temperature, so the tank swings about 0.40 V peak differential at slow and 125 C in place of 0.25 V. Sample 17 lies far from the other 39 at both corners, with a static skew of 1.78 degrees on rising and 2.08 on falling edges at slow, so the row fails at slow over these 40 draws (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
+Samples 1 to 10 are CI's ten. The skew comes mostly from the Vbe offsets of iqdiv's clock transistors against the tank's edge at 125 C. Two things hold it down: each clock transistor is drawn as four units, whose separate mismatch draws average, and the dco's tail follows absolute temperature, so the tank swings about 0.40 V peak differential at slow and 125 C in place of 0.25 V. With two units a clock transistor the same runs gave 2.089 degrees at slow (1 of 40 over) and 1.953 at tt and 125 C (`doc/failures/iq_slow_mismatch.md`). At tt and 125 C every sample is retuned, because the tank runs about 5200 ppm low at tt's lock codes when hot.
 
 ## Results on the schematic divider
 

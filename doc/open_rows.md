@@ -9,8 +9,6 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | fine_tail_pct | at most 1 % | 1.009 % at slow and -40 C and 1.002 % at slow and 125 C | 13 on the fine bank (inner nodes, coupling ratio, fvb, MOS width), each with its figure | `failures/dco_fine_tail.md` |
 | fine_step | at most 100 kHz | 105.4 kHz at fast and -40 C (carry 127 to 128) | none aimed at this row; it rose with fine-tail attempts 7 and 11, whose larger coupling capacitor raised the LSB | `failures/dco_fine_bank_fast.md`, `failures/dco_fine_tail.md` |
 | ip_rating_margin | at least 0 V | -0.183 V at fast, in bbpd's kit NOR latch | 3 on bbpd's latch, 1 on the bias core (collector resistors, which brought its q2 and q5 within their rating) | `failures/bbpd_latch_rating.md`, `failures/bias_core_vce_rating.md` |
-| iq_error over 40 samples (project row) | at most 2.0 deg over 40 mismatch samples | 2.089 deg at slow (1 of 40 over, sample 17; RMS 0.70 deg), 1.953 deg at tt and 125 C (0 of 40), `make iq-samples` on 2026-12-23 with the dco's tail on vbd and two units a clock transistor; before them 3.595 deg (6 of 40) and 2.992 deg (5 of 40) | 19: nine netlist trials of clock units and coupling capacitors; one drawing with four units a clock transistor and 16 um capacitors, 1.852 deg at slow, not kept because the fine headroom at slow and 125 C fell to -0.008 step; four netlist runs with the dco's tail 1.8 times larger (tank 0.506 V peak), where one unit leaves 2.139 deg (2 of 40 over) and two units give 1.630 deg; a netlist run with the tail 1.3 times larger and two units (2.218 deg, 2 of 40 over); a dco tail on vbd, which follows absolute temperature, with two units, in the netlist (2.373 deg, 1 of 39) and drawn (1.908 deg at slow and 1.752 deg at tt and 125 C over 40, 0 over), taken back because model_agreement at fast read 26.7 % and the slow jitter run lost lock, then brought back with the model on the bank's measured steps and a finer held run (2.089 deg, 1 of 40 over); four units a clock transistor in the netlist (0.901 deg, 0 of 40, not drawn) | `failures/iq_slow_mismatch.md` |
-| monitor | at most 2.5 deg | 2.642 deg at slow, after the comparator's latch was started reset | 3 on the replica and the XOR's stack | `failures/monitor_offset.md` |
 | amplitude_calibration (part of the plan) | built, the tank's swing within 20 % of its target at every corner, temperature end and band | not built: the tail follows absolute temperature (vbd) but is not set for each die, and the tank swings 0.40 V peak differential at slow and 125 C and 0.85 V at fast and -40 C at the lock codes | none; a netlist study with the tail 1.8 times larger sized its target near 0.5 V at slow | `failures/iq_slow_mismatch.md` |
 | monitor_in_core (project row) | built | not joined | none: nine operating-point runs narrow the failure to two XOR cells on one enable | `failures/monitor_operating_point.md` |
 | loop_halving (project row) | the pair's response trace within 10 % of its RMS, dj_pp_ps and power_mw within 10 %, model_error_pct at the coarser step plus its move within 20 % | no corner passes: the response trace moved by 11.3 %, 25.5 % and 21.3 % of its RMS at tt, slow and fast from 5 to 2.5 ps, and model_error_pct at slow went from 2.0 to 27.8 % and dj_pp_ps from 0.514 to 1.707 ps; the pair at fast stopped at 1.25 ps | 1 study at every corner, with the earlier halving runs at slow and fast | `loop_swaps.md`, `failures/loop_halving_fast_1p25ps.md` |
@@ -18,4 +16,4 @@ No release run has been made. The figures below are from the clean-clone CI of c
 | power with the logic (project row) | at most 50 mW at typical, the whole PLL | 42.9 mW without the logic; with the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so the whole PLL misses 50 mW with the logic; nothing measures the logic at its tracking activity | none aimed at this row; it follows logic_power | `datasheet.md` (Power), `flow.md` |
 | logic_power (project row) | at most 2 mW | 8.41 mW at 125 MHz with the inputs held, at 60 % utilisation with a clock tree of buf_8 and smaller | 1 (clock gating, 8.98 mW at the clock-tree stage of the earlier floorplan, not merged) | `failures/logic_power_clock_gating.md`, `flow.md` |
 
-fine_tail_pct, ip_rating_margin, monitor and iq_error over 40 samples have three or more recorded attempts aimed at them, and the others do not yet. The bandwidth row is met at every corner (1.45 MHz at slow), and the acquisition gear at slow reads 3.61 against its floor of 3.6, because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.
+fine_tail_pct and ip_rating_margin have three or more recorded attempts aimed at them, and the others do not yet. The I-to-Q error over 40 samples is met since iqdiv's clock transistors are drawn as four units on the dco's tail that follows absolute temperature (1.200 degrees at slow, `failures/iq_slow_mismatch.md`), and the monitor with that drawing (2.277 degrees at slow). The bandwidth row is met at every corner (1.45 MHz at slow), and the acquisition gear at slow reads 3.61 against its floor of 3.6, because the impulse sensitivity's kicks at slow were bunched in one part of the cycle before (`failures/blocks_kick_phases.md`). None of the rows is shown out of reach by analysis, so none has an out_of_reach record in the locked limits, and a release run would fail on every row above.

@@ -150,5 +150,10 @@ Each clock transistor was then given two more units in the extracted divider's n
 
 On the tail that follows absolute temperature, two more units cost the fine headroom 0.008 step, where the drawing of four units with 16 um capacitors on the fixture's tail had taken it below zero. A drawing of four units a clock transistor, with its layout, DRC, LVS and extraction, is the next step; it was not drawn here.
 
+## Four units a clock transistor, drawn
+Each clock transistor of iqdiv is now drawn as four units in two clock rows under its latch, the upper in the latch's order (hold, data, data, hold) and the lower mirrored, so both transistors of a pair keep their centroid on the latch's axis (`layout.md`). The tail array moved down one row and the cell grew from 113.7 to 119.9 um in height. `signoff run signoff/quadrature_divider.toml` passed DRC, LVS, extraction, its bench and its fault. Each clock net carries 23.8 fF of wiring against 13.9 fF with two units, and the tank's coupling to them is unchanged (1.372 fF). The monitor bench's start states were made again for this drawing (MONITOR_START_STATE=1).
+
+The iq bench over 40 samples on this drawing (`signoff sim signoff/aegquadclock.toml iq --samples 40`, 2026-12-23) gave a worst of 1.200 degrees at slow (sample 4, 0 over, RMS 0.63) and 1.355 at tt and 125 C (sample 4, 0 over, RMS 0.59). These draws differ again from the netlist study's, because the extraction's devices come in another order. With the start states made again on each drawing, the monitor bench at slow read 2.277 degrees on this drawing and 2.642 on the two-unit drawing.
+
 ## Status
-Not mended. The dco's tail on vbd with two units a clock transistor lowered the RMS of the I-to-Q error over 40 samples at slow from 1.49 to 0.70 degree and the count over 2.0 degrees from 6 to 1, but sample 17 reads 2.089 degrees, so the row stays listed as failing at slow and `make iq-samples` shows it. The clock pairs carried about three quarters of the variance in the four-unit study, and the tank at slow and 125 C swings as far as the core's Vce rating allows (0.017 V of margin), so a repair needs less offset in the clock pairs. Four units a clock transistor in the netlist held 40 samples at slow with a worst of 0.901 degree at a cost of 0.008 step of fine headroom, so the drawing of four units is the next step.
+Mended. With the dco's tail on vbd and four units a clock transistor the I-to-Q error holds over 40 samples at slow (worst 1.200 degrees) and at tt and 125 C (worst 1.355 degrees), against 3.595 and 2.992 degrees on the design where the fault was found. `make iq-samples` runs the 40 samples.
