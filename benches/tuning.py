@@ -257,12 +257,17 @@ def run_decks(config, decks):
             old.unlink(missing_ok=True)
     outcomes = {}
 
-    def ended(name, outcome):
+    def retried(name, error):
+        text = decks[name].text
+        return spicerun.OPERATING_POINT_FAILED in str(error) and spicerun.without_klu(text) != text
+
+    # Keep ngspice's message of a KLU operating point out of the output, since the deck runs again
+    def ended(name, outcome, first=True):
         outcomes[name] = outcome
-        if isinstance(outcome, BenchError):
-            progress(f"{name} failed: {outcome}")
-        else:
+        if not isinstance(outcome, BenchError):
             progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.1f} s CPU")
+        elif not (first and retried(name, outcome)):
+            progress(f"{name} failed: {outcome}")
 
     longest_first = sorted(decks, key=lambda name: -decks[name].cost)
     try:
@@ -270,8 +275,7 @@ def run_decks(config, decks):
     except BenchError:
         failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
         retry = {name: spicerun.without_klu(decks[name].text) for name, error in failed.items()
-                 if spicerun.OPERATING_POINT_FAILED in str(error)
-                 and spicerun.without_klu(decks[name].text) != decks[name].text}
+                 if retried(name, error)}
         if set(retry) != set(failed):
             raise
         for name in retry:
@@ -279,7 +283,8 @@ def run_decks(config, decks):
             progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs "
                      f"again on the default solver")
         found = {name: outcome for name, outcome in outcomes.items() if name not in retry}
-        found.update(spicerun.run_many(work, retry, PROCESSES, ended=ended))
+        found.update(spicerun.run_many(work, retry, PROCESSES,
+                                       ended=lambda name, outcome: ended(name, outcome, first=False)))
     try:
         return {name: (checked(config, name, decks[name], found[name]), found[name]) for name in decks}
     except ValueError as error:

@@ -288,16 +288,18 @@ def test_a_deck_whose_klu_operating_point_fails_runs_again_on_the_default_solver
     assert float(found["bank"][0]["time"][-1]) == pytest.approx(14e-9)
     assert float(found["good"][0][1]["vd"][0]) == 1.0
     assert (work / "bank_klu.log").is_file()
-    assert "bank_klu.log" in capsys.readouterr().err
+    said = capsys.readouterr().err
+    assert "bank_klu.log" in said and "Error" not in said and "bank failed" not in said
 
 
-def test_a_deck_that_fails_on_both_solvers_fails(folders, monkeypatch):
+def test_a_deck_that_fails_on_both_solvers_fails(folders, monkeypatch, capsys):
     stock, work = folders
     klu_losing(monkeypatch, {"bank"})
     bank = stand_in(stock, "bank", HOT + "Error: The operating point could not be simulated successfully.\n", code=1)
     with pytest.raises(BenchError, match="ngspice failed on bank"):
         bench.run_decks({"work": work, "temp": 125.0},
                         {"bank": bench.Deck(bank + "\n.options method=trap klu\n", stop=14e-9)})
+    assert capsys.readouterr().err.count("bank failed") == 1
 
 
 def test_a_klu_deck_that_fails_on_a_time_step_is_not_run_again(folders, monkeypatch):

@@ -11,3 +11,5 @@ The tank decks run on the default solver. KLU had saved about 10 % of a deck's C
 
 ## The bank deck with the bias cell
 Once the dco's tail took vbd from the bias cell, the bank deck carried the bias cell too, and its operating point failed on KLU at fast and 125 C (clean-clone CI of a9f542f, 2026-12-23). On the default solver it converged there but failed at tt and -40 C (clean-clone CI of 6117922), where KLU converges in 49 s. Neither solver holds every corner, so the bank deck keeps KLU and the tuning bench runs a deck whose operating point fails on KLU again on the default solver, keeping the KLU run's log as bank_klu.log. Any other failure still fails the bench. With that, `signoff sim signoff/aegquadclock.toml tuning` at tt and -40 C ran the bank on KLU, and at fast and 125 C ran it again on the default solver (2026-12-23).
+
+In the clean-clone CI of 7d81e23 (2026-12-23) the bank deck at fast and 125 C ran again on the default solver and the bench printed every figure, but it had also printed ngspice's KLU message as a failed deck, and signoff read that line as a run that gave no value. The bench now keeps the message of an operating point that fails on KLU out of its output, as the loop bench does, and prints a failure of the run on the default solver.
