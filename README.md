@@ -16,38 +16,38 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of 6117922, 2026-12-23, except the tuning bench at tt and -40 C, whose bank deck lost its operating point in that run and which is from `signoff sim signoff/aegquadclock.toml tuning --corner tt --at temp=-40` on the next commit (the bank deck on KLU, and again on the default solver when KLU fails), and the I-to-Q error over 40 samples, from `make iq-samples` on the circuits of 6117922. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
+The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of ba0b645, 2026-12-24, whose circuits are the present ones, except the I-to-Q error over 40 samples, from `make iq-samples` on the same circuits. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
 
 | Row | Limit | Worst figure | Margin | Source | Status |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 3.90 GHz | 3.819 GHz (fast, -40 C) | 0.081 GHz | extracted divider, tuning bench | met |
-| Highest frequency (range_high) | at least 4.10 GHz | 4.254 GHz (slow, 125 C) | 0.154 GHz | the same | met |
-| Band overlap (band_overlap) | at least 0.25 step | 3.17 steps (slow, 125 C) | 2.92 steps | the same, bands from the bank's bit sums | met |
-| Fine span (fine_span) | at least 2.0 steps | 4.17 steps (slow, 125 C) | 2.17 steps | the same | met |
-| Largest fine step (fine_step) | at most 100 kHz | 105.4 kHz (fast, -40 C) | -5.4 kHz | the same | pending |
+| Lowest frequency (range_low) | at most 3.90 GHz | 3.812 GHz (fast, -40 C) | 0.088 GHz | extracted divider, tuning bench | met |
+| Highest frequency (range_high) | at least 4.10 GHz | 4.242 GHz (slow, 125 C) | 0.142 GHz | the same | met |
+| Band overlap (band_overlap) | at least 0.25 step | 3.18 steps (slow, 125 C) | 2.93 steps | the same, bands from the bank's bit sums | met |
+| Fine span (fine_span) | at least 2.0 steps | 4.18 steps (slow, 125 C) | 2.18 steps | the same | met |
+| Largest fine step (fine_step) | at most 100 kHz | 107.0 kHz (fast, -40 C) | -7.0 kHz | the same | pending |
 | Tank rating margin (tank_rating) | at least 0 V | 0.017 V (slow, 125 C) | 0.017 V | the same | met |
 | Fine headroom (project row) | at least 0 steps | 0.16 step (slow, 125 C) | 0.16 step | the same | met |
-| Fine tail (project row) | at most 1 % | 1.009 % (slow, -40 C), 1.002 % (slow, 125 C) | -0.009 % | the same, fine-bank transient | pending |
-| Coarse settling (project row) | at most 100 ns | 22.5 ns (slow, 125 C) | 77.5 ns | the same, both directions | met |
-| Swing at iqdiv (project row) | at least 0.3 V | 0.384 V (slow, -40 C) | 0.084 V | the same | met |
+| Fine tail (project row) | at most 1 % | 1.008 % (slow, -40 C), 1.000 % (slow, 125 C) | -0.008 % | the same, fine-bank transient | pending |
+| Coarse settling (project row) | at most 100 ns | 23.0 ns (slow, 125 C) | 77.0 ns | the same, both directions | met |
+| Swing at iqdiv (project row) | at least 0.3 V | 0.392 V (slow, -40 C) | 0.092 V | the same | met |
 | div8 join from 16 start states (project row) | at most 5 clocks | 5 clocks | 0 | schematics, div8 bench at each corner | met |
 | Lock at typical (lock_tt) | locked | locked |  | extracted divider, loop bench in the two-run form at tt | met |
 | Lock at every corner (lock_corners) | locked | locked at tt, slow and fast |  | the same, at 5 ps at every corner | met |
-| Model agreement (model_agreement) | at most 20 % | 15.1 % (tt) | 4.9 % | the same, 4.4 % at slow and 11.1 % at fast, the model on the bank's measured steps around the lock code | met |
+| Model agreement (model_agreement) | at most 20 % | 15.1 % (slow) | 4.9 % | the same, 5.8 % at tt and 6.4 % at fast, the model on the bank's measured steps around the lock code | met |
 | Device ratings of the IP (project row) | at least 0 V | -0.183 V (fast), bbpd's kit NOR latch | -0.183 V | the same runs | pending |
-| Deterministic jitter at slow (dj_slow) | at most 6 ps | 0.300 ps | 5.70 ps | extracted divider, the loop bench's 64-cycle jitter run in lock at slow | met |
+| Deterministic jitter at slow (dj_slow) | at most 6 ps | 0.308 ps | 5.69 ps | extracted divider, the loop bench's 64-cycle jitter run in lock at slow | met |
 | Power at typical (power) | at most 50 mW | 42.9 mW without the logic. With the routed logic 51.4 mW (inputs held) to 64.3 mW (10 % input activity), so the whole PLL misses 50 mW with the logic | 7.1 mW without the logic, -14.3 mW at 10 % input activity | extracted divider, loop bench's transistor runs at tt, and OpenSTA on the routed logic | pending |
 | Power of the logic (project row) | at most 2 mW | 8.41 mW with inputs held | -6.41 mW | OpenSTA on the routed and extracted logic, flow in the same CI | pending |
 | Cold start to lock (lock_time) | at most 60 us | 36.8 us (fast) | 23.2 us | model with the logic in Icarus, fitted on the extracted divider, blocks bench | met |
-| Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 1.45 MHz (slow), 2.45 MHz (fast) | 0.05 MHz | model, the same blocks runs | met |
+| Tracking bandwidth (bandwidth) | 1.4 to 2.6 MHz | 1.45 MHz (slow), 2.47 MHz (fast) | 0.05 MHz | model, the same blocks runs | met |
 | Bandwidth within 15 % (stretch) | 1.7 to 2.3 MHz | 1.45 MHz (slow) | -0.25 MHz | model, the same blocks runs | printed, gates nothing |
-| Jitter peaking (peaking) | at most 1.0 dB | 0.78 dB (slow) | 0.22 dB | model, the same blocks runs | met |
-| Acquisition gear (project row) | 3.6 to 4.4 | 3.61 (slow) | 0.01 | model, the same blocks runs | met |
-| Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.171 ps (estimate) | 1.829 ps | .noise and impulse sensitivity on the extracted divider with the model, the same blocks run at tt | met |
-| Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.171 ps (estimate) | 1.329 ps | the same | met, gates nothing |
-| I-to-Q error (iq_error) | at most 2.0 deg | 2.089 deg over 40 samples at slow (1 over the limit), 0.921 deg over CI's ten | -0.089 deg | extracted divider with every finger, iq bench over ten samples at each corner in CI and over 40 with `make iq-samples` (2026-12-23) | fails at slow over 40 samples, not mended |
-| Duty cycle (duty_low, duty_high) | 48 to 52 % | 49.886 % (slow) to 50.043 % (slow) | 1.886 % | the same | met |
-| Monitor error (monitor) | at most 2.5 deg | 2.642 deg (slow) | -0.142 deg | schematic monitor on a tank replica and the extracted divider, monitor bench at each corner | pending at slow, met at tt (1.359) and fast (1.194) |
+| Jitter peaking (peaking) | at most 1.0 dB | 0.79 dB (slow) | 0.21 dB | model, the same blocks runs | met |
+| Acquisition gear (project row) | 3.6 to 4.4 | 3.57 (slow) | -0.03 | model, the same blocks runs | pending |
+| Integrated jitter of I (jitter) | at most 2.0 ps rms at tt | 0.176 ps (estimate) | 1.824 ps | .noise and impulse sensitivity on the extracted divider with the model, the same blocks run at tt | met |
+| Jitter of 1.5 ps (stretch) | at most 1.5 ps rms at tt | 0.176 ps (estimate) | 1.324 ps | the same | met, gates nothing |
+| I-to-Q error (iq_error) | at most 2.0 deg | 1.200 deg at slow, over CI's ten and over 40 samples; 1.355 deg over 40 at tt and 125 C | 0.645 deg | extracted divider with every finger, iq bench over ten samples at each corner in CI and over 40 with `make iq-samples` | met |
+| Duty cycle (duty_low, duty_high) | 48 to 52 % | 49.847 % (slow) to 50.059 % (slow) | 1.847 % | the same | met |
+| Monitor error (monitor) | at most 2.5 deg | 2.277 deg (slow) | 0.223 deg | schematic monitor on a tank replica and the extracted divider, monitor bench at each corner | met (1.627 at tt, 1.228 at fast) |
 | Monitor in pll_core (project row) | built | not joined |  | the whole cell's operating point does not converge | pending |
 | Logic bench (logic_bench) | no failed case | 0 of 28 failed |  | logic bench, Icarus and cocotb | met |
 | Reset test (logic_reset) | no unknown output | 0 |  | logic bench, Icarus | met |

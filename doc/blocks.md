@@ -102,15 +102,15 @@ The model takes the fit above (plant.CornerFit) and the gains that the logic's c
 
 The bandwidth at slow rose from 1.35 MHz to 1.43 MHz and now meets its row, and the gear ratio from 3.47 to 3.57. Both follow the oscillator's share of the detector's jitter at slow, which had been read from kicks bunched into part of the cycle (`doc/failures/blocks_kick_phases.md`). Kicks spread over the whole cycle and the waveform rule agree on it (0.081 and 0.075 ps). The gear ratio missed its row at slow in those runs, where the detector's input jitter (0.57 ps, most of it bbpd's) narrows the acquisition gear more than the tracking gear, and calibration corrects Kf only. These figures are from `signoff sim` runs of the bench on 2026-12-22.
 
-With the dco's tail on vbd the bench gave these figures in the clean-clone CI of 6117922 (2026-12-23). The gear ratio at slow now meets its row with 0.006 to spare, and the detector's input jitter there is unchanged (0.567 ps).
+With the dco's tail on vbd and four units a clock transistor in iqdiv the bench gave these figures in the clean-clone CI of ba0b645 (2026-12-24). The gear ratio at slow misses its row again (3.571), and the detector's input jitter there is unchanged (0.567 ps). With two units a clock transistor it read 3.606 in the CI of 6117922, and what moved it was not run.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Cold start to lock, worst of 20 (lock_time_us) | 36.0 us | 36.2 us | 36.8 us | 60 us |
-| Tracking bandwidth (bandwidth_mhz) | 2.00 MHz | 1.45 MHz | 2.45 MHz | 1.4 to 2.6 MHz (stretch 1.7 to 2.3) |
-| Jitter peaking (peaking_db) | 0.70 dB | 0.78 dB | 0.66 dB | 1.0 dB |
-| Acquisition over tracking bandwidth (gear_ratio) | 4.01 | 3.61 | 4.05 | 3.6 to 4.4 |
-| Integrated jitter of I, estimate (jitter_rms_ps) | 0.171 ps | 0.262 ps | 0.132 ps | 2.0 ps at tt |
+| Tracking bandwidth (bandwidth_mhz) | 2.01 MHz | 1.45 MHz | 2.47 MHz | 1.4 to 2.6 MHz (stretch 1.7 to 2.3) |
+| Jitter peaking (peaking_db) | 0.70 dB | 0.79 dB | 0.64 dB | 1.0 dB |
+| Acquisition over tracking bandwidth (gear_ratio) | 4.00 | 3.57 | 4.07 | 3.6 to 4.4 |
+| Integrated jitter of I, estimate (jitter_rms_ps) | 0.176 ps | 0.262 ps | 0.135 ps | 2.0 ps at tt |
 
 ## Fault
 

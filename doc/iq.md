@@ -30,7 +30,7 @@ The bench also prints the tank's frequency (tank_ghz), the fine code of the judg
 
 ## Tank frequency
 
-The lock codes are constants from the loop bench, so the bench measures the tank in its own run. They are the loop bench's codes from before the dco's tail moved to vbd. On the present tank the loop locks at 15 and 989 at tt, 7 and 1210 at slow and 24 and 983 at fast (`signoff sim` of the loop bench, 2026-12-23), and at the bench's codes the tank of the 40 samples at slow on the two-unit drawing lay from -2291 to +227 ppm, four of them retuned by the rule below; the codes were not moved, because the kick is trimmed at them. The frequency is fitted to the tank's differential crossings over the settled window, and the judged run's tank must lie within 0.2 % of 4.0 GHz. Mismatch moves the tank at fixed codes, and a loop in lock would take that out with its fine code. So when the run at the lock codes leaves the tank more than 0.2 % off, the bench works out a new fine code and runs the deck again at that code in the sample's `retuned` folder. Only the retuned run gives the figures, and it is held to the same 0.2 %.
+The lock codes are constants from the loop bench, so the bench measures the tank in its own run. They are the loop bench's codes from before the dco's tail moved to vbd. On the present tank the loop locks at 15 and 840 at tt, 7 and 1016 at slow and 23 and 1171 at fast (clean-clone CI of ba0b645), and on the four-unit drawing the bench's codes put the tank of CI's 30 samples from -4597 to -1783 ppm off (clean-clone CI of ba0b645), so 28 of the 30 are retuned by the rule below, which doubles the bench's CPU. The codes were not moved to the loop's present ones, and doing so is the next change to the bench. The frequency is fitted to the tank's differential crossings over the settled window, and the judged run's tank must lie within 0.2 % of 4.0 GHz. Mismatch moves the tank at fixed codes, and a loop in lock would take that out with its fine code. So when the run at the lock codes leaves the tank more than 0.2 % off, the bench works out a new fine code and runs the deck again at that code in the sample's `retuned` folder. Only the retuned run gives the figures, and it is held to the same 0.2 %.
 
 A larger fine code adds capacitance and lowers the tank. The new code is the lock code plus the tank's offset divided by the loop bench's fine gain (55.13, 50.30 and 58.95 kHz a code at tt, slow and fast), rounded, and a code outside 0 to 2047 fails the bench. A tank 9.0 MHz high at tt therefore takes a code 163 higher. Each retune costs one more run of the deck, about 16 s of CPU at tt. The check and the retune are `aegquadclock.tank_frequency`, tested in `tests/test_tank_frequency.py`.
 

@@ -129,22 +129,22 @@ Since commit c771ae3 the bench simulates the drawn quadrature divider's extracti
 
 At fast the difference of the two runs moved by -0.031 and -0.050 ps in the first two cycles after the step, before the codes parted after six cycles, and it ended at less than half the model's response. The cause is not found (`doc/failures/loop_model_agreement_fast.md`). The lock codes moved from fine 1075 to 1057.5 at tt and from 1078 to 1051 at fast against the schematic runs, because the drawn wiring adds capacitance to the tank.
 
-## Results with the dco's tail on vbd
+## Results on the present design
 
-The clean-clone CI of commit 6117922 (2026-12-23) ran the bench at every corner at 5 ps, with the dco's tail on vbd, two units a clock transistor in the drawn divider and the model on the bank's measured steps.
+The clean-clone CI of commit ba0b645 (2026-12-24) ran the bench at every corner at 5 ps, with the dco's tail on vbd, four units a clock transistor in the drawn divider and the model on the bank's measured steps. The CI of 6117922, with two units, gave model_error_pct 15.1, 4.4 and 11.1 % (24.1 % at fast on the quadratic alone) and dj_pp_ps 0.300 ps.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | settling run and both transistor runs |
-| lock_coarse, lock_fine, fine_gain_khz | 15, 988.97, 55.08 | 7, 1210.31, 50.14 | 24, 982.54, 59.40 | settling run |
-| Measured fine steps around the lock code | 54.4 to 54.6 kHz | 49.2 to 49.9 kHz | 51.4 to 57.4 kHz | four oscillator runs |
-| Settling: cycles to settle, longest run, worst phase, period error | 424, 5, 0.70 ps, -0.07 ppm | 483, 5, 0.72 ps, 0.01 ppm | 231, 6, 1.49 ps, 0.08 ppm | settling run |
-| Response after 12 cycles, transistors and model | 0.394 ps, 0.382 ps | 0.335 ps, 0.347 ps | 0.310 ps, 0.308 ps | transistor runs, model |
-| model_error_pct, and on the quadratic alone | 15.1 %, 14.9 % | 4.4 %, 5.5 % | 11.1 %, 24.1 % | transistor runs against the model |
-| dj_pp_ps, longest run, worst phase | | 0.300 ps, 6, 1.32 ps | | jitter run |
-| power_mw (logic not included) | 42.95 mW | 36.94 mW | 52.25 mW | transistor runs |
+| lock_coarse, lock_fine, fine_gain_khz | 15, 840.11, 55.22 | 7, 1015.75, 50.35 | 23, 1170.58, 59.76 | settling run |
+| Measured fine steps around the lock code | 54.9 to 60.5 kHz | 49.5 to 55.2 kHz | 54.6 to 58.6 kHz | four oscillator runs |
+| Settling: cycles to settle, longest run, worst phase, period error | 429, 7, 0.72 ps, -0.03 ppm | 486, 5, 0.72 ps, 0.02 ppm | 231, 8, 1.50 ps, -0.06 ppm | settling run |
+| Response after 12 cycles, transistors and model | 0.360 ps, 0.341 ps | 0.446 ps, 0.381 ps | 0.425 ps, 0.410 ps | transistor runs, model |
+| model_error_pct, and on the quadratic alone | 5.8 %, 8.5 % | 15.1 %, 18.6 % | 6.4 %, 4.8 % | transistor runs against the model |
+| dj_pp_ps, longest run, worst phase | | 0.308 ps, 7, 1.34 ps | | jitter run |
+| power_mw (logic not included) | 42.95 mW | 36.95 mW | 50.25 mW | transistor runs |
 | ip_rating_margin_v | -0.101 V | -0.008 V | -0.183 V | both transistor runs |
-| Wall time of the corner | 779 s | 1930 s | 853 s | |
+| Wall time of the corner | 836 s | 1969 s | 925 s | |
 
 ## Cost
 

@@ -64,7 +64,7 @@ The tt run with the replica's check (`signoff sim signoff/aegquadclock.toml moni
 
 The monitor reads low by about 1 degree at tt and by about 2 degrees at slow, so the row is met at tt and fast and missed at slow. The same capacitors move Q further at slow, where the replica's swing is lowest, so the sweep there reaches about 16 degrees.
 
-With the dco's tail on vbd and the replica sized to that tank's swing, error_deg read 1.359, 2.642 and 1.194 degrees at tt, slow and fast in the clean-clone CI of 6117922 (2026-12-23), so the row is still missed at slow. At fast the replica drifted by up to +97 ppm a reference cycle, against +3.5 to +5.2 ppm at slow.
+With the dco's tail on vbd and the replica sized to that tank's swing, error_deg read 1.359, 2.642 and 1.194 degrees at tt, slow and fast in the clean-clone CI of 6117922 (2026-12-23), with two units a clock transistor in iqdiv. With four units and the start states made again for that drawing (MONITOR_START_STATE=1) it read 1.627, 2.277 and 1.228 degrees in the clean-clone CI of ba0b645 (2026-12-24), so the row is met at every corner. Made again on the two-unit drawing, the start state gave 2.642 degrees at slow as before, so the change at slow comes with the drawing.
 
 The bench before its present decks ran a 14 ns XOR run with the monitor turned on at 0.1 ns, and a 6 ns process for each decision with the comparator's latch left at its balance point. On the same netlists (2026-12-22) it gave error_deg 1.130 at tt in 176 s of CPU and 3.218 at slow in 208 s, and the fast corner's codes of the clean-clone CI of f6847f1 are the same as the present ones. Every skew agrees with the present bench's within 0.012 degree, and every XOR level is now 0.12 to 0.27 mV lower, because the XOR transistors start at their settled temperatures instead of warming through the run. One code moved at tt (point 2, from -3.5 to -3.0 degrees) and four at slow (points 1, 3 and 4 up by 0.5 degree, point 5 down by 0.5 degree), which took the worst error at slow from 3.218 to 2.712 degrees (point 1). Points 1 and 5 at slow moved because the earlier decisions there came from the latch's race near a tap, not from the level.
 

@@ -34,3 +34,5 @@ The bench measures the codes from one below the anchored lock code to two above 
 | tt | 988.97 | 54.42, 54.48, 54.61 kHz | 55.08 kHz | 15.1 % | 14.9 % |
 
 The four runs took 64 s of wall time at fast and 54 s at tt, two at a time.
+
+With four units a clock transistor in iqdiv (clean-clone CI of ba0b645, 2026-12-24) the lock codes moved and model_error_pct read 5.8 %, 15.1 % and 6.4 % at tt, slow and fast, against 8.5 %, 18.6 % and 4.8 % on the quadratic alone.
