@@ -16,7 +16,7 @@ aegquadclock is a 4.0 GHz LC phase-locked loop in IHP SG13G2 that gives 2.0 GHz 
 
 ## Results
 
-The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of ba0b645, 2026-12-24, whose circuits are the present ones, except the I-to-Q error over 40 samples, from `make iq-samples` on the same circuits. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
+The table follows the results table of the datasheet (`doc/datasheet.md`), which gives every figure by corner. The margin is to the limit at the worst corner, and a negative margin is a miss. Every figure is from the clean-clone CI of ba0b645, 2026-12-24, whose circuits are the present ones, except the I-to-Q error over 40 samples, from `make iq-samples` on the same circuits. The clean-clone CI of bb8e01a, on the same circuits, gave the same judged figures and SIGNOFF OPEN with every failing row pending, and SIGNOFF PASS for the drawn divider. The quadrature divider is drawn, and every bench that holds it simulates its extraction with the couplings under 0.1 fF grounded. Runs without mismatch merge its identical fingers into one instance, and the mismatch samples keep every finger. The other blocks are simulated from their schematics with estimated wire loads.
 
 | Row | Limit | Worst figure | Margin | Source | Status |
 |---|---|---|---|---|---|

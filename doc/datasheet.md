@@ -337,7 +337,7 @@ Every block's shortest bench was also run at slow and cold, fast and hot at low 
 
 ## Bench cost
 
-The clean-clone CI of commit 3aa8cd2 (2026-12-22, 8 cores, beside one loop bench of the halving study for its first 25 minutes) took 172.2 core-minutes of CPU, user plus system, and 29.7 minutes of wall time from install to verdict (`/usr/bin/time` over `bash .ci/run`, which also prints its own total). That is within the 200 core-minutes that CI may spend, and by that count a machine of 2 cores would need about 90 minutes. The loop bench at slow, with its jitter run, was the longest chain (1480 s of wall time). The clean-clone CI of 81ca184, alone on the machine, gave every figure of the results table unchanged in 30.9 minutes and 182.0 core-minutes, so the run-to-run spread of the CPU count is some 6 %. The clean-clone CI of 3ab4d5d (2026-12-23, alone on the machine) ran the same circuits and gave the same figures, ip_rating_margin at -0.183 V against -0.184 V, in 37.6 minutes and 230.0 core-minutes, which is over the limit of 200. Every bench took longer than in the table below (loop 63.2, tuning 44.5, blocks 25.3, iq 10.1 and monitor 5.3 core-minutes), so the machine's speed varied by more than that spread. The clean-clone CI of aab387f a few hours later, with the same circuits, figures and the shared lock beside it, took 29.2 minutes and 176.4 core-minutes, so the cost has no margin left on a slow day. The clean-clone CI of b613715 later that day, whose circuits are those of aab387f and which gave the same figures (ip_rating_margin -0.183 V, headroom 0.139 step at slow and 125 C), took 72.5 minutes and 428.3 core-minutes, more than twice the limit. Its tuning runs took 870 to 1151 s of CPU each (2.2 to 4 times the table's 4.8 to 6.6 core-minutes), the blocks bench 960, 779 and 736 s at tt, slow and fast (about twice the table's), and the loop's transistor pair alone 1189 s at tt, more than the table's 13.3 core-minutes for the whole loop bench there, while its iq decks took 39.5 s each, as did the same decks run alone that morning (39.0 s). The tuning bench at slow and 125 C, run alone on the machine after that CI, took 693 s of CPU, so the machine itself ran slower than on the day of the table. The clean-clone CI of 6117922 (2026-12-23, the dco's tail on vbd) took 221.2 core-minutes and 38.0 minutes, over the limit, and its loop bench at slow, with the held and jitter runs, was the longest chain (1930 s of wall time). Its iq decks took 14 to 23 s of CPU each at the lock codes, against 12 to 16 s in the CI of 94275cd, so part of the rise may again be the machine's. The clean-clone CI of ba0b645 (2026-12-24, four-unit clock transistors) was stopped after its spec stage, so it gives the CPU of each bench in the table below but no total. Its loop bench at slow is again the longest chain (1969 s of wall time), and 28 of its 30 iq samples ran twice, because the tank lay more than 0.2 % from 4.0 GHz at the bench's codes. The cost is listed as pending (ci_cost) until a clean-clone CI is again within 200 core-minutes.
+The clean-clone CI of commit 3aa8cd2 (2026-12-22, 8 cores, beside one loop bench of the halving study for its first 25 minutes) took 172.2 core-minutes of CPU, user plus system, and 29.7 minutes of wall time from install to verdict (`/usr/bin/time` over `bash .ci/run`, which also prints its own total). That is within the 200 core-minutes that CI may spend, and by that count a machine of 2 cores would need about 90 minutes. The loop bench at slow, with its jitter run, was the longest chain (1480 s of wall time). The clean-clone CI of 81ca184, alone on the machine, gave every figure of the results table unchanged in 30.9 minutes and 182.0 core-minutes, so the run-to-run spread of the CPU count is some 6 %. The clean-clone CI of 3ab4d5d (2026-12-23, alone on the machine) ran the same circuits and gave the same figures, ip_rating_margin at -0.183 V against -0.184 V, in 37.6 minutes and 230.0 core-minutes, which is over the limit of 200. Every bench took longer than in the table below (loop 63.2, tuning 44.5, blocks 25.3, iq 10.1 and monitor 5.3 core-minutes), so the machine's speed varied by more than that spread. The clean-clone CI of aab387f a few hours later, with the same circuits, figures and the shared lock beside it, took 29.2 minutes and 176.4 core-minutes, so the cost has no margin left on a slow day. The clean-clone CI of b613715 later that day, whose circuits are those of aab387f and which gave the same figures (ip_rating_margin -0.183 V, headroom 0.139 step at slow and 125 C), took 72.5 minutes and 428.3 core-minutes, more than twice the limit. Its tuning runs took 870 to 1151 s of CPU each (2.2 to 4 times the table's 4.8 to 6.6 core-minutes), the blocks bench 960, 779 and 736 s at tt, slow and fast (about twice the table's), and the loop's transistor pair alone 1189 s at tt, more than the table's 13.3 core-minutes for the whole loop bench there, while its iq decks took 39.5 s each, as did the same decks run alone that morning (39.0 s). The tuning bench at slow and 125 C, run alone on the machine after that CI, took 693 s of CPU, so the machine itself ran slower than on the day of the table. The clean-clone CI of 6117922 (2026-12-23, the dco's tail on vbd) took 221.2 core-minutes and 38.0 minutes, over the limit, and its loop bench at slow, with the held and jitter runs, was the longest chain (1930 s of wall time). Its iq decks took 14 to 23 s of CPU each at the lock codes, against 12 to 16 s in the CI of 94275cd, so part of the rise may again be the machine's. The clean-clone CI of ba0b645 (2026-12-24, four-unit clock transistors) was stopped after its spec stage, so it gives the CPU of each bench in the table below but no total. Its loop bench at slow is again the longest chain (1969 s of wall time), and 28 of its 30 iq samples ran twice, because the tank lay more than 0.2 % from 4.0 GHz at the bench's codes. The clean-clone CI of bb8e01a (2026-12-24), on the same circuits as ba0b645, ran to its verdict in 41.2 minutes and 226.8 core-minutes, over the limit. The cost is listed as pending (ci_cost) until a clean-clone CI is again within 200 core-minutes.
 
 Every ngspice process runs on one thread in one of the project's core slots, one slot a core (`python/aegquadclock/cores.py`), and a bench that lowers its priority waits for its slots behind the others. `.ci/run` takes the machine's core count from nproc: it starts one and a half bench runs a core and gives the flow a thread for every two cores.
 
