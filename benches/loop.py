@@ -246,26 +246,14 @@ def run_side_by_side(work, decks):
     KLU's operating point fails on some starts of the whole loop (the transistor pair at slow, with the
     self-heating nodes held), where the default solver converges, so a deck whose operating point fails
     on KLU runs again on the default solver. Any other failure fails the bench."""
-    outcomes = {}
+    # Keep the KLU run's log, and leave ngspice's own message out of the bench's output, since the
+    # deck's figures come from the run on the default solver
+    def falling_back(name):
+        progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs again "
+                 f"on the default solver")
+
     raws = {name: [f"{name}.raw"] for name in decks}
-    try:
-        runs = spicerun.run_many(work, decks, len(decks), raws=raws, ended=outcomes.__setitem__)
-    except BenchError:
-        failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
-        retry = {name: spicerun.without_klu(decks[name]) for name, error in failed.items()
-                 if spicerun.OPERATING_POINT_FAILED in str(error)
-                 and spicerun.without_klu(decks[name]) != decks[name]}
-        if set(retry) != set(failed):
-            raise
-        # Keep the KLU run's log, and leave ngspice's own message out of the bench's output, since the
-        # deck's figures come from the run on the default solver
-        for name in failed:
-            (work / f"{name}.log").rename(work / f"{name}_klu.log")
-            progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs again "
-                     f"on the default solver")
-        decks = {**decks, **retry}
-        runs = {name: outcome for name, outcome in outcomes.items() if name not in retry}
-        runs.update(spicerun.run_many(work, retry, len(retry), raws=raws))
+    runs, decks = spicerun.run_many_on_either_solver(work, decks, len(decks), raws=raws, falling_back=falling_back)
     return {name: (finished(run, decks[name]), run.cpu, run.points, run.wall) for name, run in runs.items()}
 
 

@@ -255,36 +255,20 @@ def run_decks(config, decks):
     for name in decks:
         for old in [work / f"{name}.raw", work / f"{name}_op.raw", *work.glob(f"{name}_[0-9][0-9][0-9].raw")]:
             old.unlink(missing_ok=True)
-    outcomes = {}
 
-    def retried(name, error):
-        text = decks[name].text
-        return spicerun.OPERATING_POINT_FAILED in str(error) and spicerun.without_klu(text) != text
-
-    # Keep ngspice's message of a KLU operating point out of the output, since the deck runs again
-    def ended(name, outcome, first=True):
-        outcomes[name] = outcome
-        if not isinstance(outcome, BenchError):
-            progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.1f} s CPU")
-        elif not (first and retried(name, outcome)):
+    def ended(name, outcome):
+        if isinstance(outcome, BenchError):
             progress(f"{name} failed: {outcome}")
+        else:
+            progress(f"{name} done: {outcome.wall:.0f} s wall, {outcome.cpu:.1f} s CPU")
+
+    def falling_back(name):
+        progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs "
+                 f"again on the default solver")
 
     longest_first = sorted(decks, key=lambda name: -decks[name].cost)
-    try:
-        found = spicerun.run_many(work, {name: decks[name].text for name in longest_first}, PROCESSES, ended=ended)
-    except BenchError:
-        failed = {name: outcome for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
-        retry = {name: spicerun.without_klu(decks[name].text) for name, error in failed.items()
-                 if retried(name, error)}
-        if set(retry) != set(failed):
-            raise
-        for name in retry:
-            (work / f"{name}.log").rename(work / f"{name}_klu.log")
-            progress(f"{name}: the operating point did not converge on KLU ({name}_klu.log), so the deck runs "
-                     f"again on the default solver")
-        found = {name: outcome for name, outcome in outcomes.items() if name not in retry}
-        found.update(spicerun.run_many(work, retry, PROCESSES,
-                                       ended=lambda name, outcome: ended(name, outcome, first=False)))
+    found, _ = spicerun.run_many_on_either_solver(work, {name: decks[name].text for name in longest_first}, PROCESSES,
+                                                  ended=ended, falling_back=falling_back)
     try:
         return {name: (checked(config, name, decks[name], found[name]), found[name]) for name in decks}
     except ValueError as error:

@@ -67,6 +67,39 @@ def without_klu(text):
     return re.sub(r"^(\.options\b[^\n]*?)\s+klu\b", r"\1", text, flags=re.IGNORECASE | re.MULTILINE)
 
 
+def run_many_on_either_solver(work, decks, processes, raws=None, ended=None, falling_back=None):
+    """run_many, where a deck whose operating point fails on KLU runs again on the default solver.
+
+    Returns ({name: Run}, {name: text of the deck as it last ran}). ended sees each deck's last outcome
+    only, so ngspice's message of a KLU operating point stays out of a bench's output; falling_back(name)
+    is called as such a deck is run again, with its KLU log kept as NAME_klu.log. Any other failure is raised."""
+    outcomes = {}
+
+    def fell(name, outcome):
+        return (isinstance(outcome, BenchError) and OPERATING_POINT_FAILED in str(outcome)
+                and without_klu(decks[name]) != decks[name])
+
+    def first(name, outcome):
+        outcomes[name] = outcome
+        if ended and not fell(name, outcome):
+            ended(name, outcome)
+
+    try:
+        return run_many(work, decks, processes, raws=raws, ended=first), dict(decks)
+    except BenchError:
+        failed = {name for name, outcome in outcomes.items() if isinstance(outcome, BenchError)}
+        retry = {name: without_klu(decks[name]) for name in failed if fell(name, outcomes[name])}
+        if set(retry) != failed:
+            raise
+        for name in retry:
+            (Path(work) / f"{name}.log").rename(Path(work) / f"{name}_klu.log")
+            if falling_back:
+                falling_back(name)
+        runs = {name: outcome for name, outcome in outcomes.items() if name not in retry}
+        runs.update(run_many(work, retry, min(processes, len(retry)), raws=raws, ended=ended))
+        return runs, {**decks, **retry}
+
+
 def nominal_netlist(header, netlist, work):
     """The netlist to simulate: in a run that draws no mismatch, a copy in work with the drawn cells'
     identical parallel fingers merged, else netlist itself.
